@@ -1,0 +1,129 @@
+* Lane clock and word source
+
+* Bench buffer, two kit inverters, so no signal is inverted
+.subckt tb_buf2 a y vdd vss params: fins=8
+N1p mid a vdd vdd pmos_lvt l=20n nfin=3 $ light load on the source resistor
+N1n mid a vss vss nmos_lvt l=20n nfin=3 $ light load on the source resistor
+N2p y mid vdd vdd pmos_lvt l=20n nfin={fins} $ set by the caller for its load
+N2n y mid vss vss nmos_lvt l=20n nfin={fins} $ set by the caller for its load
+Cmid mid vss {0.15f*wscale}
+.ends
+
+.subckt tb_lane_source p0 p45 p90 p135 p180 p225 p270 p315 ck ckb
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7
++ st0 st1 st2 st3 st4 st5 st6 st7
++ sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7
++ vdd vss
+
+* Sources rise at the 50% point of their first edge, p0 and ck together at 6 ps.
+
+* 3.2 GHz phases, 12 ps edges
+Vp0 p0_src vss pulse(0 {vdd} 0p 12p 12p 144.25p 312.5p)
+Vp45 p45_src vss pulse(0 {vdd} 39.0625p 12p 12p 144.25p 312.5p)
+Vp90 p90_src vss pulse(0 {vdd} 78.125p 12p 12p 144.25p 312.5p)
+Vp135 p135_src vss pulse(0 {vdd} 117.1875p 12p 12p 144.25p 312.5p)
+Vp180 p180_src vss pulse(0 {vdd} 156.25p 12p 12p 144.25p 312.5p)
+Vp225 p225_src vss pulse(0 {vdd} 195.3125p 12p 12p 144.25p 312.5p)
+Vp270 p270_src vss pulse(0 {vdd} 234.375p 12p 12p 144.25p 312.5p)
+Vp315 p315_src vss pulse(0 {vdd} 273.4375p 12p 12p 144.25p 312.5p)
+
+* 1.6 GHz clock pair
+Vck ck_src vss pulse(0 {vdd} 0 12p 12p 300.5p 625p)
+Vckb ckb_src vss pulse({vdd} 0 0 12p 12p 300.5p 625p)
+
+* Feed every clock through 50 ohm into its buffer
+Rp0 p0_src p0_in 50
+Rp45 p45_src p45_in 50
+Rp90 p90_src p90_in 50
+Rp135 p135_src p135_in 50
+Rp180 p180_src p180_in 50
+Rp225 p225_src p225_in 50
+Rp270 p270_src p270_in 50
+Rp315 p315_src p315_in 50
+Rck ck_src ck_in 50
+Rckb ckb_src ckb_in 50
+Xp0 p0_in p0 vdd vss tb_buf2 fins=12
+Xp45 p45_in p45 vdd vss tb_buf2 fins=12
+Xp90 p90_in p90 vdd vss tb_buf2 fins=12
+Xp135 p135_in p135 vdd vss tb_buf2 fins=12
+Xp180 p180_in p180 vdd vss tb_buf2 fins=12
+Xp225 p225_in p225 vdd vss tb_buf2 fins=12
+Xp270 p270_in p270 vdd vss tb_buf2 fins=12
+Xp315 p315_in p315 vdd vss tb_buf2 fins=12
+Xck ck_in ck vdd vss tb_buf2 fins=16
+Xckb ckb_in ckb vdd vss tb_buf2 fins=16
+
+* Release reset after 3 ns
+Vrst rst_src vss pwl(0 0 3n 0 3.015n {vdd})
+
+* Sample clock and reset into the logic
+Aclk [ck rst_src] [ck_dig rst_dig] clock_adc
+.model clock_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+
+* The logic compiles to lane_words.vvp in the run folder. The name must stay lower case,
+* because ngspice lowers the case of the path.
+Alogic [ck_dig rst_dig]
++ [sc7_dig sc6_dig sc5_dig sc4_dig sc3_dig sc2_dig sc1_dig sc0_dig
++ st7_dig st6_dig st5_dig st4_dig st3_dig st2_dig st1_dig st0_dig
++ dq7_dig dq6_dig dq5_dig dq4_dig dq3_dig dq2_dig dq1_dig dq0_dig] null lane_logic
+.model lane_logic d_cosim simulation="ivlng" sim_args=["lane_words.vvp"]
+
+* Drive the bytes out with 15 ps edges
+Abytes [sc7_dig sc6_dig sc5_dig sc4_dig sc3_dig sc2_dig sc1_dig sc0_dig
++ st7_dig st6_dig st5_dig st4_dig st3_dig st2_dig st1_dig st0_dig
++ dq7_dig dq6_dig dq5_dig dq4_dig dq3_dig dq2_dig dq1_dig dq0_dig]
++ [sc7_dac sc6_dac sc5_dac sc4_dac sc3_dac sc2_dac sc1_dac sc0_dac
++ st7_dac st6_dac st5_dac st4_dac st3_dac st2_dac st1_dac st0_dac
++ dq7_dac dq6_dac dq5_dac dq4_dac dq3_dac dq2_dac dq1_dac dq0_dac] byte_dac
+.model byte_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=15p t_fall=15p)
+
+* Buffer every bit through 100 ohm
+Rdq0 dq0_dac dq0_in 100
+Rdq1 dq1_dac dq1_in 100
+Rdq2 dq2_dac dq2_in 100
+Rdq3 dq3_dac dq3_in 100
+Rdq4 dq4_dac dq4_in 100
+Rdq5 dq5_dac dq5_in 100
+Rdq6 dq6_dac dq6_in 100
+Rdq7 dq7_dac dq7_in 100
+Rst0 st0_dac st0_in 100
+Rst1 st1_dac st1_in 100
+Rst2 st2_dac st2_in 100
+Rst3 st3_dac st3_in 100
+Rst4 st4_dac st4_in 100
+Rst5 st5_dac st5_in 100
+Rst6 st6_dac st6_in 100
+Rst7 st7_dac st7_in 100
+Rsc0 sc0_dac sc0_in 100
+Rsc1 sc1_dac sc1_in 100
+Rsc2 sc2_dac sc2_in 100
+Rsc3 sc3_dac sc3_in 100
+Rsc4 sc4_dac sc4_in 100
+Rsc5 sc5_dac sc5_in 100
+Rsc6 sc6_dac sc6_in 100
+Rsc7 sc7_dac sc7_in 100
+Xdq0 dq0_in dq0 vdd vss tb_buf2 fins=4
+Xdq1 dq1_in dq1 vdd vss tb_buf2 fins=4
+Xdq2 dq2_in dq2 vdd vss tb_buf2 fins=4
+Xdq3 dq3_in dq3 vdd vss tb_buf2 fins=4
+Xdq4 dq4_in dq4 vdd vss tb_buf2 fins=4
+Xdq5 dq5_in dq5 vdd vss tb_buf2 fins=4
+Xdq6 dq6_in dq6 vdd vss tb_buf2 fins=4
+Xdq7 dq7_in dq7 vdd vss tb_buf2 fins=4
+Xst0 st0_in st0 vdd vss tb_buf2 fins=4
+Xst1 st1_in st1 vdd vss tb_buf2 fins=4
+Xst2 st2_in st2 vdd vss tb_buf2 fins=4
+Xst3 st3_in st3 vdd vss tb_buf2 fins=4
+Xst4 st4_in st4 vdd vss tb_buf2 fins=4
+Xst5 st5_in st5 vdd vss tb_buf2 fins=4
+Xst6 st6_in st6 vdd vss tb_buf2 fins=4
+Xst7 st7_in st7 vdd vss tb_buf2 fins=4
+Xsc0 sc0_in sc0 vdd vss tb_buf2 fins=4
+Xsc1 sc1_in sc1 vdd vss tb_buf2 fins=4
+Xsc2 sc2_in sc2 vdd vss tb_buf2 fins=4
+Xsc3 sc3_in sc3 vdd vss tb_buf2 fins=4
+Xsc4 sc4_in sc4 vdd vss tb_buf2 fins=4
+Xsc5 sc5_in sc5 vdd vss tb_buf2 fins=4
+Xsc6 sc6_in sc6 vdd vss tb_buf2 fins=4
+Xsc7 sc7_in sc7 vdd vss tb_buf2 fins=4
+.ends

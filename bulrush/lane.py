@@ -1,0 +1,238 @@
+"""Whole-lane transistor run"""
+
+import argparse
+import subprocess
+import sys
+
+import numpy as np
+
+from bulrush import corner as corners
+from bulrush import fixture, measure
+from bulrush.corner import ROOT, SimulationError
+
+UI = 78.125e-12
+SETTLE = 8e-9
+COMPARED_BITS = 280
+TAIL = 1.5e-9
+
+# Codes set by hand until the logic finds them on the model.
+# ZQ code 30 is the pull-up count that gives 50 ohm at typical in the driver bench.
+# Post-cursor weight 3 gives 20 log10(30/24) = 1.9 dB, about a third of the 8 dB channel's
+# first post-cursor at the pin.
+# Trim code 0 is the untrimmed op-amp, whose offset is zero without mismatch.
+ZQ_CODE = 30
+POST_WEIGHT = 3
+TRIM_CODE = 0
+
+PARENTS = ["spice/bq_dq_tx.sp", "spice/bq_bias.sp", "spice/dram/dram_end.sp", "channel/ch8db.sp",
+           "bench/lane_source.sp"]
+RTL = ["rtl/bq_wordclk.sv", "rtl/bq_ser16to8.sv", "bench/lane_words.sv"]
+
+SAVED = ["v(dram_dq)", "v(dram_st)", "v(dram_sc)", "v(xdram.dq_late)", "v(q_rise)", "v(q_fall)", "v(vpd)",
+         "i(vq_dq)", "i(vd_dq)", "i(vp_dq)", "i(vp_st)", "i(vp_sc)", "i(vp_7)", "i(vd_bias)", "i(vq_bias)"]
+
+
+def trim_levels(code):
+    """Trim bits as supply nets, two's complement in six bits."""
+    bits = code & 0x3F
+    return " ".join("vdd" if bits >> index & 1 else "0" for index in range(6))
+
+
+def deck_text(setting, tdelay, tstop, zq_code, post_weight, trim_code):
+    includes = "\n".join(f".include {ROOT / path}" for path in PARENTS)
+    return f"""* bulrush-dq lane at {setting.name}
+.include {setting.header}
+.include {setting.netlist}
+{includes}
+.param wscale=1
+.option method=gear reltol=1e-3 chgtol=1e-16
+
+* Supplies, one DQ on its own sources
+vvdd vdd 0 {{vdd}}
+vvddq vddq 0 {{vdd}}
+vd_dq vdd_dq 0 {{vdd}}
+vq_dq vddq_dq 0 {{vdd}}
+vd_bias vdd_bias 0 {{vdd}}
+vq_bias vddq_bias 0 {{vdd}}
+
+* VPD senses, rail to each load
+vp_dq vpd vpd_dq 0
+vp_st vpd vpd_st 0
+vp_sc vpd vpd_sc 0
+vp_7 vpd vpd_7 0
+
+* Clocks, phases and serialised bytes
+xsource p0 p45 p90 p135 p180 p225 p270 p315 ck ckb
++ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 st0 st1 st2 st3 st4 st5 st6 st7 sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7
++ vdd 0 tb_lane_source
+
+* Pins under test
+xdq dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 ck ckb p0 p90 p180 p270 pad_dq vdd_dq vddq_dq vpd_dq 0 bq_dq_tx n={zq_code} w={post_weight}
+xst st0 st1 st2 st3 st4 st5 st6 st7 ck ckb p45 p135 p225 p315 pad_st vdd vddq vpd_st 0 bq_dq_tx n={zq_code} w={post_weight}
+xsc sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 ck ckb p45 p135 p225 p315 pad_sc vdd vddq vpd_sc 0 bq_dq_tx n={zq_code} w={post_weight}
+
+* Other seven DQs on the same data, own buffers
+xb7d0 dq0 s7d0 vdd 0 tb_buf2 m=7
+xb7d1 dq1 s7d1 vdd 0 tb_buf2 m=7
+xb7d2 dq2 s7d2 vdd 0 tb_buf2 m=7
+xb7d3 dq3 s7d3 vdd 0 tb_buf2 m=7
+xb7d4 dq4 s7d4 vdd 0 tb_buf2 m=7
+xb7d5 dq5 s7d5 vdd 0 tb_buf2 m=7
+xb7d6 dq6 s7d6 vdd 0 tb_buf2 m=7
+xb7d7 dq7 s7d7 vdd 0 tb_buf2 m=7
+xb7ck ck s7ck vdd 0 tb_buf2 m=7
+xb7cb ckb s7ckb vdd 0 tb_buf2 m=7
+xb7p0 p0 s7p0 vdd 0 tb_buf2 m=7
+xb7p1 p90 s7p90 vdd 0 tb_buf2 m=7
+xb7p2 p180 s7p180 vdd 0 tb_buf2 m=7
+xb7p3 p270 s7p270 vdd 0 tb_buf2 m=7
+x7 s7d0 s7d1 s7d2 s7d3 s7d4 s7d5 s7d6 s7d7 s7ck s7ckb s7p0 s7p90 s7p180 s7p270 pad_7 vdd vddq vpd_7 0 bq_dq_tx n={zq_code} w={post_weight} m=7
+cpad7 pad_7 0 1.4p
+rterm7 pad_7 vddq {{50/7}}
+
+* Shared bias, trim by hand
+ximirror ibias_src 0 vdd_bias 0 tb_iref
+xbias vddq_bias {trim_levels(trim_code)} 0 ibias_src vpd mid vdd_bias 0 bq_bias
+
+* Pads and channels
+cpad_dq pad_dq 0 200f
+cpad_st pad_st 0 200f
+cpad_sc pad_sc 0 200f
+xch_dq pad_dq dram_dq ch8db
+xch_st pad_st dram_st ch8db
+xch_sc pad_sc dram_sc ch8db
+
+* DRAM end
+vref vref 0 {{0.75*vdd}}
+xdram dram_dq dram_st dram_sc vref q_rise q_fall vdd vddq 0 dram_end tdelay={tdelay}
+
+.tran 1p {tstop} 0 1p
+.save {" ".join(SAVED)}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+wrdata lane.dat {" ".join(SAVED)}
+.endc
+.end
+"""
+
+
+def compile_rtl(folder):
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "lane_words.vvp"),
+                           *(str(ROOT / path) for path in RTL)], capture_output=True, text=True)
+    if done.returncode:
+        raise SimulationError(f"iverilog failed: {done.stderr.strip()[:400]}")
+
+
+def lane(setting, zq_code=ZQ_CODE, post_weight=POST_WEIGHT, trim_code=TRIM_CODE, plot=None):
+    folder = setting.folder
+
+    print(f"lane: corner {setting.name}, n = {zq_code}, w = {post_weight}, trim = {trim_code}", flush=True)
+    tdelay = fixture.receiver_delay(setting.header, setting.netlist, folder)
+    print(f"lane: strobe receiver delay {tdelay * 1e12:.1f} ps", flush=True)
+
+    compile_rtl(folder)
+    tstop = SETTLE + (COMPARED_BITS + 4) * UI + tdelay + TAIL
+    deck = folder / "lane.sp"
+    deck.write_text(deck_text(setting, tdelay, tstop, zq_code, post_weight, trim_code))
+    print(f"lane: transient to {tstop * 1e9:.2f} ns", flush=True)
+    corners.run(deck, folder, timeout_minutes=45)
+
+    waves = measure.read_waveforms(folder / "lane.dat", SAVED)
+    time = waves["time"]
+    if time[-1] < tstop * 0.999:
+        raise SimulationError(f"transient ended at {time[-1] * 1e9:.3f} ns of {tstop * 1e9:.3f} ns")
+
+    # Strobe crossings at the DRAM pins, each with a UI of waveform either side
+    strobe = waves["v(dram_st)"] - waves["v(dram_sc)"]
+    window = time >= SETTLE
+    edges = sorted([(instant, "v(q_rise)") for instant in measure.crossings(time, strobe, 0.0, +1)]
+                   + [(instant, "v(q_fall)") for instant in measure.crossings(time, strobe, 0.0, -1)])
+    edges = [(instant, name) for instant, name in edges if SETTLE <= instant < time[-1] - 2 * UI - tdelay]
+    centres = np.array([instant for instant, _ in edges])
+
+    # Slicer decisions, each read one UI after its strobe edge reached the slicer
+    received = np.array([np.interp(instant + tdelay + UI, time, waves[name]) > setting.vdd / 2
+                         for instant, name in edges], dtype=np.uint8)
+    pattern = measure.prbs7(127)
+    result = measure.compare(pattern, received)
+    print(f"lane: {result.bits} bits compared, {result.errors} errors, pattern shift {result.shift}", flush=True)
+
+    # Far-end eye at the DRAM pin, classified by the bits sent
+    sent = pattern[(np.arange(len(centres)) + result.shift) % len(pattern)]
+    vref = 0.75 * setting.vdd
+    pin = measure.eye(time, waves["v(dram_dq)"], centres, UI, vref, bits=sent)
+    late = measure.eye(time, waves["v(xdram.dq_late)"], centres + tdelay, UI, vref, bits=sent)
+    fixture_error = abs(late.height_v - pin.height_v) / max(abs(pin.height_v), 1e-6) * 100
+
+    # Energy of one DQ over the compared bits, currents as ngspice signs them
+    t_start, t_stop = centres[0], centres[0] + result.bits * UI
+    vdd = setting.vdd
+    vpd_loads = waves["i(vp_dq)"] + waves["i(vp_st)"] + waves["i(vp_sc)"] + waves["i(vp_7)"]
+    bias_supplies = waves["i(vd_bias)"] + waves["i(vq_bias)"]
+    terms = [
+        (vdd, waves["i(vq_dq)"]),
+        (vdd, -(vdd - waves["v(dram_dq)"]) / 50.0),
+        (vdd, waves["i(vd_dq)"]),
+        (vdd, -waves["i(vp_dq)"]),
+        (vdd, (bias_supplies + vpd_loads) / 10.0),
+    ]
+    energy = measure.energy_per_bit(time, terms, t_start, t_stop, result.bits)
+    vpd = waves["v(vpd)"][window]
+    ripple = float(vpd.max() - vpd.min())
+
+    if plot:
+        plot_eye(time, waves["v(dram_dq)"], centres, vref, setting.name, plot)
+
+    figures = {
+        "errors": result.errors,
+        "bits": result.bits,
+        "eye_height_mv": pin.height_v * 1e3,
+        "eye_width_ui": pin.width_ui,
+        "energy_pj_per_bit": energy * 1e12,
+        "vpd_ripple_mv": ripple * 1e3,
+        "vpd_v": float(vpd.mean()),
+        "receiver_delay_ps": tdelay * 1e12,
+        "fixture_height_error_pct": fixture_error,
+    }
+    return figures
+
+
+def plot_eye(time, volts, centres, vref, name, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    for centre in centres[1:-1]:
+        chosen = (time >= centre - UI) & (time <= centre + UI)
+        axes.plot((time[chosen] - centre) / UI, volts[chosen], color="tab:blue", alpha=0.15, linewidth=0.8)
+    axes.axhline(vref, color="tab:red", linewidth=0.8)
+    axes.set_xlim(-1, 1)
+    axes.set_xlabel("time from strobe crossing (UI)")
+    axes.set_ylabel("DRAM pin (V)")
+    axes.set_title(f"Far-end eye, 8 dB channel, {name} (schematic)")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the whole lane on transistors at one corner")
+    parser.add_argument("--corner", default="tt", help="corner for a hand run outside signoff")
+    parser.add_argument("--plot", help="write the far-end eye to this PNG")
+    arguments = parser.parse_args()
+    setting = corners.from_environment("lane", arguments.corner)
+    try:
+        figures = lane(setting, plot=arguments.plot or setting.folder / "eye.png")
+    except (SimulationError, measure.MeasureError) as error:
+        print(f"lane failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

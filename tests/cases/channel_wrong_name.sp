@@ -1,0 +1,8 @@
+* Garbled channel: the subcircuit has another name
+.subckt ch8 in out
+C0 in 0 2.5e-14 $ half arm at the ladder end
+R1dc in series1_0 1.22 $ DC resistance of the section
+L1 series1_0 lossy 1.2e-09 $ inductance left in the ladder
+C1 lossy 0 2.5e-14 $ half arm at the ladder end
+Tdelay lossy 0 out 0 Z0=50 TD=1417p rel=10 $ rest of the channel delay
+.ends ch8

@@ -1,0 +1,114 @@
+"""Bias bench measurements"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bulrush import bias
+from bulrush.corner import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def first_order(moments, start, low, final, tau):
+    return np.where(moments < start, low, final - (final - low) * np.exp(-(moments - start) / tau))
+
+
+def test_startup_case_settles_at_known_time():
+    # 0.13 V from final with tau 20 ns reaches 2 mV after 20 ns x ln(65) = 83.5 ns
+    moments, values = bias.read_waveform(CASES / "bias_startup.txt")
+    print("startup case:", len(moments), "samples")
+    settle, final = bias.settling_time(moments, values, 500e-9, 2e-3, 20e-9)
+    assert settle == pytest.approx(83.5e-9, abs=0.6e-9)
+    assert final == pytest.approx(0.48, abs=1e-6)
+
+
+def test_settling_from_above_and_below_agree():
+    moments = np.arange(0, 800e-9, 0.1e-9)
+    below = first_order(moments, 500e-9, 0.35, 0.48, 20e-9)
+    above = first_order(moments, 500e-9, 0.61, 0.48, 20e-9)
+    settle_below, _ = bias.settling_time(moments, below, 500e-9, 2e-3, 20e-9)
+    settle_above, final = bias.settling_time(moments, above, 500e-9, 2e-3, 20e-9)
+    assert settle_below == pytest.approx(settle_above, abs=0.2e-9)
+    assert final == pytest.approx(0.48, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(10e-3, 4e-3), (4e-3, 10e-3)])
+def test_settling_takes_the_last_excursion(first, second):
+    moments = np.arange(0, 1000e-9, 1e-9)
+    values = np.full_like(moments, 0.48)
+    values[(moments >= 550e-9) & (moments < 560e-9)] -= first
+    values[(moments >= 700e-9) & (moments < 730e-9)] += second
+    settle, _ = bias.settling_time(moments, values, 500e-9, 2e-3, 20e-9)
+    assert settle == pytest.approx(230e-9, abs=1e-12)
+
+
+def test_settling_counts_from_release():
+    moments = np.arange(0, 1000e-9, 1e-9)
+    values = np.where(moments < 640e-9, 0.30, 0.48)
+    settle, _ = bias.settling_time(moments, values, 600e-9, 2e-3, 20e-9)
+    assert settle == pytest.approx(40e-9, abs=1e-12)
+
+
+def test_still_moving_at_the_end_fails():
+    moments = np.arange(0, 1000e-9, 1e-9)
+    values = 0.40 + 0.5 * moments / 1e-6
+    with pytest.raises(SimulationError):
+        bias.settling_time(moments, values, 500e-9, 2e-3, 20e-9)
+
+
+def test_run_shorter_than_window_fails():
+    moments = np.arange(0, 510e-9, 1e-9)
+    with pytest.raises(SimulationError):
+        bias.settling_time(moments, np.full_like(moments, 0.48), 500e-9, 2e-3, 20e-9)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(SimulationError):
+        bias.read_waveform(CASES / "bias_garbled.txt")
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        bias.read_waveform(tmp_path / "startup.txt")
+
+
+def test_empty_waveform_fails(tmp_path):
+    empty = tmp_path / "startup.txt"
+    empty.write_text("")
+    with pytest.raises(SimulationError):
+        bias.read_waveform(empty)
+
+
+def test_open_parent_breaks_the_inverting_input():
+    text = (".subckt bq_bias vddq trim0 trim1 trim2 trim3 trim4 trim5 cal ibias vpd mid vdd vss\n"
+            "Xopamp half mid trim0 trim1 trim2 trim3 trim4 trim5 cal ibias gate vdd vss bq_opamp\n.ends")
+    opened, gate = bias.open_parent(text)
+    assert gate == "gate"
+    assert "Xopamp half inn_open trim0" in opened
+    assert opened.split("\n")[0].endswith("vdd vss inn_open")
+    assert opened.split("\n")[0].startswith(".subckt bq_bias_open ")
+
+
+def test_open_parent_without_opamp_fails():
+    with pytest.raises(SimulationError):
+        bias.open_parent(".subckt bq_bias vddq vpd mid vdd vss\n.ends")
+
+
+def test_prbs7_repeats_after_127_bits():
+    bits = bias.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+
+
+def test_data_pattern_keeps_polarity():
+    # A high bit must give a high source level, so the buffer's two inversions keep data polarity
+    text = bias.data_pwl(0.7, 10e-9, 10e-9 + 8 * bias.UI).split()
+    values = [float(value) for value in text[1::2]]
+    moments = [float(moment.rstrip("p")) for moment in text[0::2]]
+    first_bit = bias.prbs7(1)[0]
+    assert values[0] == 0
+    assert moments == sorted(moments)
+    if first_bit:
+        assert moments[1] == pytest.approx(10e3) and values[2] == pytest.approx(0.7)
