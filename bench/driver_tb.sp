@@ -2,7 +2,10 @@ SST driver bench, impedance code and de-emphasis at typical
 .include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
 .temp 25
 .param vdd=0.7 rspread=1 wscale=1
-.param n=30 w=0 vpd_typ=0.480
+.param n=30 w=0
+
+* VPD at which one slice pull-down equals its pull-up at VDDQ/2, typical
+.param vpd_typ=0.480
 .include ../spice/bq_slice.sp
 .include ../spice/bq_predrv.sp
 .option maxstep=1p
@@ -110,6 +113,7 @@ let best_error = 1e9
 let code = 20
 let weight = 0
 let delay = 0
+let deemph_zero = 0
 
 * sweep the code at DC
 echo "driver DC at VDDQ/2, VPD = 0.480 V"
@@ -179,7 +183,6 @@ while weight <= 8
     echo "pad rise 20-80 $&t_rise s, fall 80-20 $&t_fall s"
 
     * gate edges of the main group
-    let vpd_level = vpd_typ
     let pug_fall80 = -1
     let pug_fall20 = -1
     let pdg_rise20 = -1
@@ -199,18 +202,24 @@ while weight <= 8
     echo "VPD current $&i_vpd A, charge per pull-down gate rising edge $&q_edge C"
   end
 
-  * sample bit centres after each edge and at the end of each run
-  let t_trans_high = t_first + 4.5*ui + delay
-  let t_steady_high = t_first + 10.5*ui + delay
-  let t_trans_low = t_first + 11.5*ui + delay
-  let t_steady_low = t_first + 16.5*ui + delay
+  * sample late in the first bit after each edge and in the last bit of each run
+  * Sample at 0.75 UI after the crossing, because the pad RC (450 fF, 25 ohm) has not settled at mid-bit.
+  let t_trans_high = t_first + 4.75*ui + delay
+  let t_steady_high = t_first + 10.75*ui + delay
+  let t_trans_low = t_first + 11.75*ui + delay
+  let t_steady_low = t_first + 16.75*ui + delay
   meas tran v_trans_high find v(pad) at=$&t_trans_high
   meas tran v_steady_high find v(pad) at=$&t_steady_high
   meas tran v_trans_low find v(pad) at=$&t_trans_low
   meas tran v_steady_low find v(pad) at=$&t_steady_low
   let deemph = 20*log10((v_trans_high - v_trans_low)/(v_steady_high - v_steady_low))
+  if weight = 0
+    let deemph_zero = deemph
+  end
+  let deemph_relative = deemph - deemph_zero
   let expected = 20*log10(best_n/(best_n - 2*weight))
-  echo "w = $&weight   transition $&v_trans_low V to $&v_trans_high V   steady $&v_steady_low V to $&v_steady_high V   de-emphasis $&deemph dB   expected $&expected dB"
+  echo "w = $&weight   transition $&v_trans_low V to $&v_trans_high V   steady $&v_steady_low V to $&v_steady_high V"
+  echo "w = $&weight   de-emphasis $&deemph dB, $&deemph_relative dB over w = 0, expected $&expected dB"
   if weight = 8
     meas tran q_vpd_post integ i(vvpd) from=$&t_start to=$&t_stop
     let i_vpd_post = -q_vpd_post / (127*ui)

@@ -17,15 +17,16 @@ Cmid mid vss {0.15f*wscale}
 
 * Sources rise at the 50% point of their first edge, p0 and ck together at 6 ps.
 
-* 3.2 GHz phases, 12 ps edges
+* 3.2 GHz phases, 12 ps edges. The phases that are high at t = 0 start high, so every
+* complementary pair is complementary at the operating point and no C2MOS node floats there.
 Vp0 p0_src vss pulse(0 {vdd} 0p 12p 12p 144.25p 312.5p)
 Vp45 p45_src vss pulse(0 {vdd} 39.0625p 12p 12p 144.25p 312.5p)
 Vp90 p90_src vss pulse(0 {vdd} 78.125p 12p 12p 144.25p 312.5p)
 Vp135 p135_src vss pulse(0 {vdd} 117.1875p 12p 12p 144.25p 312.5p)
-Vp180 p180_src vss pulse(0 {vdd} 156.25p 12p 12p 144.25p 312.5p)
-Vp225 p225_src vss pulse(0 {vdd} 195.3125p 12p 12p 144.25p 312.5p)
-Vp270 p270_src vss pulse(0 {vdd} 234.375p 12p 12p 144.25p 312.5p)
-Vp315 p315_src vss pulse(0 {vdd} 273.4375p 12p 12p 144.25p 312.5p)
+Vp180 p180_src vss pulse({vdd} 0 0p 12p 12p 144.25p 312.5p)
+Vp225 p225_src vss pulse({vdd} 0 39.0625p 12p 12p 144.25p 312.5p)
+Vp270 p270_src vss pulse({vdd} 0 78.125p 12p 12p 144.25p 312.5p)
+Vp315 p315_src vss pulse({vdd} 0 117.1875p 12p 12p 144.25p 312.5p)
 
 * 1.6 GHz clock pair
 Vck ck_src vss pulse(0 {vdd} 0 12p 12p 300.5p 625p)
@@ -61,12 +62,15 @@ Aclk [ck rst_src] [ck_dig rst_dig] clock_adc
 .model clock_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 
 * The logic compiles to lane_words.vvp in the run folder. The name must stay lower case,
-* because ngspice lowers the case of the path.
+* because ngspice lowers the case of the path. The 100 ps delay stands for the clock to
+* output and route of the 2:1 stage, and puts each byte change well clear of both the ck
+* edge and the p180 edge that first samples the byte. Vector bits are listed most
+* significant first, as d_cosim maps them.
 Alogic [ck_dig rst_dig]
 + [sc7_dig sc6_dig sc5_dig sc4_dig sc3_dig sc2_dig sc1_dig sc0_dig
 + st7_dig st6_dig st5_dig st4_dig st3_dig st2_dig st1_dig st0_dig
 + dq7_dig dq6_dig dq5_dig dq4_dig dq3_dig dq2_dig dq1_dig dq0_dig] null lane_logic
-.model lane_logic d_cosim simulation="ivlng" sim_args=["lane_words.vvp"]
+.model lane_logic d_cosim simulation="ivlng" sim_args=["lane_words.vvp"] delay=100p
 
 * Drive the bytes out with 15 ps edges
 Abytes [sc7_dig sc6_dig sc5_dig sc4_dig sc3_dig sc2_dig sc1_dig sc0_dig
@@ -75,7 +79,7 @@ Abytes [sc7_dig sc6_dig sc5_dig sc4_dig sc3_dig sc2_dig sc1_dig sc0_dig
 + [sc7_dac sc6_dac sc5_dac sc4_dac sc3_dac sc2_dac sc1_dac sc0_dac
 + st7_dac st6_dac st5_dac st4_dac st3_dac st2_dac st1_dac st0_dac
 + dq7_dac dq6_dac dq5_dac dq4_dac dq3_dac dq2_dac dq1_dac dq0_dac] byte_dac
-.model byte_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=15p t_fall=15p)
+.model byte_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=15p t_fall=15p)
 
 * Buffer every bit through 100 ohm
 Rdq0 dq0_dac dq0_in 100

@@ -47,8 +47,9 @@ Xpd_st_off st_dm st_dp vss vss st_pug3 st_pdg3 vdd vpd vss bq_predrv m={48-n}
 Cst_dm_route st_dm vss {48*0.15f*wscale}
 Cst_dp_route st_dp vss {48*0.15f*wscale}
 
+* Start from zero with uic, because the operating point does not converge at ff (-40 C)
 .option maxstep=1p
-.tran 1p 300n
+.tran 1p 40n uic
 
 .control
 set wr_singlescale

@@ -1,6 +1,7 @@
 """Whole-lane transistor run"""
 
 import argparse
+import re
 import subprocess
 import sys
 
@@ -33,19 +34,21 @@ SAVED = ["v(dram_dq)", "v(dram_st)", "v(dram_sc)", "v(xdram.dq_late)", "v(q_rise
 
 
 def trim_levels(code):
-    """Trim bits as supply nets, two's complement in six bits."""
-    bits = code & 0x3F
-    return " ".join("vdd" if bits >> index & 1 else "0" for index in range(6))
+    """Trim bits as supply nets, sign and magnitude: trim0 to trim4 the size, trim5 set for negative."""
+    if not -31 <= code <= 31:
+        raise ValueError(f"trim code {code} is outside -31 to 31")
+    bits = abs(code) | (32 if code < 0 else 0)
+    return " ".join("vdd_bias" if bits >> index & 1 else "0" for index in range(6))
 
 
-def deck_text(setting, tdelay, tstop, zq_code, post_weight, trim_code):
+def deck_text(setting, tdelay, tstop, zq_code, post_weight, trim_code, bias_nodes):
+    initial = "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(bias_nodes.items()))
     includes = "\n".join(f".include {ROOT / path}" for path in PARENTS)
     return f"""* bulrush-dq lane at {setting.name}
 .include {setting.header}
 .include {setting.netlist}
 {includes}
 .param wscale=1
-.option method=gear reltol=1e-3 chgtol=1e-16
 
 * Supplies, one DQ on its own sources
 vvdd vdd 0 {{vdd}}
@@ -67,46 +70,45 @@ xsource p0 p45 p90 p135 p180 p225 p270 p315 ck ckb
 + vdd 0 tb_lane_source
 
 * Pins under test
-xdq dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 ck ckb p0 p90 p180 p270 pad_dq vdd_dq vddq_dq vpd_dq 0 bq_dq_tx n={zq_code} w={post_weight}
-xst st0 st1 st2 st3 st4 st5 st6 st7 ck ckb p45 p135 p225 p315 pad_st vdd vddq vpd_st 0 bq_dq_tx n={zq_code} w={post_weight}
-xsc sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 ck ckb p45 p135 p225 p315 pad_sc vdd vddq vpd_sc 0 bq_dq_tx n={zq_code} w={post_weight}
+xdq dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 ck ckb p0 p90 p180 p270 pad_dq dm_dq dp_dq vdd_dq vddq_dq vpd_dq 0 bq_dq_tx n={zq_code} w={post_weight}
+xst st0 st1 st2 st3 st4 st5 st6 st7 ck ckb p45 p135 p225 p315 pad_st dm_st dp_st vdd vddq vpd_st 0 bq_dq_tx n={zq_code} w={post_weight}
+xsc sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 ck ckb p45 p135 p225 p315 pad_sc dm_sc dp_sc vdd vddq vpd_sc 0 bq_dq_tx n={zq_code} w={post_weight}
 
-* Other seven DQs on the same data, own buffers
-xb7d0 dq0 s7d0 vdd 0 tb_buf2 m=7
-xb7d1 dq1 s7d1 vdd 0 tb_buf2 m=7
-xb7d2 dq2 s7d2 vdd 0 tb_buf2 m=7
-xb7d3 dq3 s7d3 vdd 0 tb_buf2 m=7
-xb7d4 dq4 s7d4 vdd 0 tb_buf2 m=7
-xb7d5 dq5 s7d5 vdd 0 tb_buf2 m=7
-xb7d6 dq6 s7d6 vdd 0 tb_buf2 m=7
-xb7d7 dq7 s7d7 vdd 0 tb_buf2 m=7
-xb7ck ck s7ck vdd 0 tb_buf2 m=7
-xb7cb ckb s7ckb vdd 0 tb_buf2 m=7
-xb7p0 p0 s7p0 vdd 0 tb_buf2 m=7
-xb7p1 p90 s7p90 vdd 0 tb_buf2 m=7
-xb7p2 p180 s7p180 vdd 0 tb_buf2 m=7
-xb7p3 p270 s7p270 vdd 0 tb_buf2 m=7
-x7 s7d0 s7d1 s7d2 s7d3 s7d4 s7d5 s7d6 s7d7 s7ck s7ckb s7p0 s7p90 s7p180 s7p270 pad_7 vdd vddq vpd_7 0 bq_dq_tx n={zq_code} w={post_weight} m=7
+* Other seven DQs, one pin's predriver and slice groups seven times over on the DQ's data
+* Each group carries its multiple itself, because ngspice drops an outer m on OSDI devices.
+xbuf7m dm_dq dm_7 vdd 0 tb_buf2 fins=24
+xbuf7p dp_dq dp_7 vdd 0 tb_buf2 fins=24
+xpre7_main dm_7 dp_7 0 vdd pug7_main pdg7_main vdd vpd_7 0 bq_predrv m={7 * (zq_code - post_weight)}
+xpre7_post dm_7 dp_7 vdd vdd pug7_post pdg7_post vdd vpd_7 0 bq_predrv m={7 * post_weight}
+xpre7_off dm_7 dp_7 0 0 pug7_off pdg7_off vdd vpd_7 0 bq_predrv m={7 * (48 - zq_code)}
+xsl7_main pug7_main pdg7_main pad_7 vddq 0 bq_slice m={7 * (zq_code - post_weight)}
+xsl7_post pug7_post pdg7_post pad_7 vddq 0 bq_slice m={7 * post_weight}
+xsl7_off pug7_off pdg7_off pad_7 vddq 0 bq_slice m={7 * (48 - zq_code)}
 cpad7 pad_7 0 1.4p
 rterm7 pad_7 vddq {{50/7}}
 
 * Shared bias, trim by hand
-ximirror ibias_src 0 vdd_bias 0 tb_iref
-xbias vddq_bias {trim_levels(trim_code)} 0 ibias_src vpd mid vdd_bias 0 bq_bias
+iref ibias 0 10u
+xbias vddq_bias {trim_levels(trim_code)} 0 ibias vpd mid vdd_bias 0 bq_bias
 
-* Pads and channels
-cpad_dq pad_dq 0 200f
-cpad_st pad_st 0 200f
-cpad_sc pad_sc 0 200f
+* Channels
 xch_dq pad_dq dram_dq ch8db
 xch_st pad_st dram_st ch8db
 xch_sc pad_sc dram_sc ch8db
 
 * DRAM end
-vref vref 0 {{0.75*vdd}}
+vref vref_source 0 {{0.75*vdd}}
+rref vref_source vref 100
+cref vref 0 100f
 xdram dram_dq dram_st dram_sc vref q_rise q_fall vdd vddq 0 dram_end tdelay={tdelay}
 
-.tran 1p {tstop} 0 1p
+* Start the bias at its own operating point and every other node at zero, because the
+* serialiser's dynamic nodes have no DC solution while the clocks stand still.
+{initial}
+* Merge breakpoints closer than 10 fs, because the sources, bridges and delayed T-line edges
+* otherwise meet within rounding and the step collapses to 1e-24 s.
+.option minbreak=1e-14
+.tran 1p {tstop} 0 1p uic
 .save {" ".join(SAVED)}
 .control
 set wr_singlescale
@@ -116,6 +118,37 @@ wrdata lane.dat {" ".join(SAVED)}
 .endc
 .end
 """
+
+
+def bias_deck(setting, trim_code):
+    return f"""* bulrush-dq bias operating point at {setting.name}
+.include {setting.header}
+.include {setting.netlist}
+.include {ROOT / "spice/bq_bias.sp"}
+.param wscale=1
+vd_bias vdd_bias 0 {{vdd}}
+vq_bias vddq_bias 0 {{vdd}}
+iref ibias 0 10u
+xbias vddq_bias {trim_levels(trim_code)} 0 ibias vpd mid vdd_bias 0 bq_bias
+.control
+op
+print all
+.endc
+.end
+"""
+
+
+def bias_operating_point(setting, folder, trim_code):
+    """Node voltages of the bias alone at its DC operating point, for the lane's initial conditions."""
+    deck = folder / "bias_op.sp"
+    deck.write_text(bias_deck(setting, trim_code))
+    log = corners.run(deck, folder)
+    found = {name: float(value) for name, value in
+             re.findall(r"(?m)^([a-z_][\w.]*) = ([-+0-9.eE]+)$", log)
+             if not name.startswith("n.") and name not in ("vdd_bias", "vddq_bias")}
+    if not {"vpd", "mid", "xbias.gate"} <= set(found):
+        raise SimulationError("the bias operating point lacks vpd, mid or the pass gate")
+    return found
 
 
 def compile_rtl(folder):
@@ -132,10 +165,13 @@ def lane(setting, zq_code=ZQ_CODE, post_weight=POST_WEIGHT, trim_code=TRIM_CODE,
     tdelay = fixture.receiver_delay(setting.header, setting.netlist, folder)
     print(f"lane: strobe receiver delay {tdelay * 1e12:.1f} ps", flush=True)
 
+    bias_nodes = bias_operating_point(setting, folder, trim_code)
+    print(f"lane: bias operating point, VPD {bias_nodes['vpd']:.4f} V, mid {bias_nodes['mid']:.4f} V", flush=True)
+
     compile_rtl(folder)
     tstop = SETTLE + (COMPARED_BITS + 4) * UI + tdelay + TAIL
     deck = folder / "lane.sp"
-    deck.write_text(deck_text(setting, tdelay, tstop, zq_code, post_weight, trim_code))
+    deck.write_text(deck_text(setting, tdelay, tstop, zq_code, post_weight, trim_code, bias_nodes))
     print(f"lane: transient to {tstop * 1e9:.2f} ns", flush=True)
     corners.run(deck, folder, timeout_minutes=45)
 
@@ -226,7 +262,7 @@ def main():
     setting = corners.from_environment("lane", arguments.corner)
     try:
         figures = lane(setting, plot=arguments.plot or setting.folder / "eye.png")
-    except (SimulationError, measure.MeasureError) as error:
+    except (SimulationError, measure.MeasureError, fixture.FixtureError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -159,6 +159,32 @@ def isolated_widths(time_ps, values, level, start_ps=0.0, ui=UI_PS):
     return ones, zeros
 
 
+def launch_delays(time_ps, clock, data, level, start_ps=0.0):
+    """Delay of every data change after the last rising clock edge."""
+    clock_times, clock_dirs = crossings(time_ps, clock, level)
+    rises = clock_times[clock_dirs > 0]
+    changes, _ = crossings(time_ps, data, level)
+    changes = changes[(changes > start_ps) & (changes > rises[0])] if len(rises) else changes[:0]
+    if not len(changes):
+        raise CheckError("no data change after a clock edge")
+    return changes - rises[np.searchsorted(rises, changes) - 1]
+
+
+def window_margins(time_ps, stream, p0, level, window, start_ps=0.0, ui=UI_PS):
+    """Least time from a change of stream to the opening of its main window and from the closing
+    of its post window, which spans window to window + 2 UI after the p0 edge."""
+    p0_times, p0_dirs = crossings(time_ps, p0, level)
+    opens = p0_times[p0_dirs > 0] + window * ui
+    changes, _ = crossings(time_ps, stream, level)
+    changes = changes[(changes > start_ps) & (changes > opens[0]) & (changes < opens[-1])]
+    if not len(changes):
+        raise CheckError("no stream change between windows")
+    index = np.searchsorted(opens, changes)
+    before_open = opens[index] - changes
+    after_close = changes - (opens[index - 1] + 2 * ui)
+    return before_open.min(), after_close.min()
+
+
 def build_deck(corner, stop_ns, folder):
     """The bench deck for one corner, with absolute includes, written into the run folder."""
     setting = CORNERS[corner]
@@ -170,7 +196,7 @@ def build_deck(corner, stop_ns, folder):
         (r"^\.param vdd=0\.7 rspread=1 wscale=1$",
          f".param vdd={setting['vdd']} rspread={setting['rspread']} wscale=1"),
         (r"^\.temp 25$", f".temp {setting['temp']}"),
-        (r"^\.tran 1p \S+$", f".tran 1p {stop_ns}n"),
+        (r"^\.tran 1p \S+ uic$", f".tran 1p {stop_ns}n uic"),
     ]
     for pattern, text in replacements:
         source, count = re.subn(pattern, text, source, flags=re.MULTILINE)
@@ -225,7 +251,7 @@ def run_bench(corner, stop_ns, folder):
 
 def check(path, vdd, stop_ns, settle_ns=9.0):
     """Figures of the serial outputs; raises CheckError on a wrong bit."""
-    columns = ["dq_dm", "dq_dp", "st_dm", "st_dp"]
+    columns = ["dq_dm", "dq_dp", "st_dm", "st_dp", "p0", "ck", "dq0", "dq_q0", "dq_q1", "dq_q2", "dq_q3"]
     time_ps, signals = read_wrdata(path, columns)
     if time_ps[-1] < stop_ns * 1e3 - 1.0:
         raise CheckError(f"run ended at {time_ps[-1] / 1e3:.3f} ns, before {stop_ns} ns")
@@ -242,7 +268,8 @@ def check(path, vdd, stop_ns, settle_ns=9.0):
     figures["bits"] = len(main_bits)
     figures["post_errors"] = delayed_errors(main_bits, post_bits)
     post_edges, _ = crossings(time_ps, signals["dq_dp"], level)
-    figures["post_delay_ps"] = (edge_phase(post_edges[post_edges > start]) - phase) % UI_PS + UI_PS
+    post_phase = edge_phase(post_edges[post_edges > start])
+    figures["post_skew_ps"] = (post_phase - phase + UI_PS / 2) % UI_PS - UI_PS / 2
 
     # Check the strobe alternates on its own phase
     strobe_edges, _ = crossings(time_ps, signals["st_dm"], level)
@@ -259,6 +286,14 @@ def check(path, vdd, stop_ns, settle_ns=9.0):
     figures.update(rise_ps_max=rises.max(), fall_ps_max=falls.max(), rise_ps_mean=rises.mean(),
                    fall_ps_mean=falls.mean(), one_width_ps_min=ones.min(), one_width_ps_max=ones.max(),
                    zero_width_ps_min=zeros.min(), zero_width_ps_max=zeros.max())
+
+    # Time the byte against the ck edge and the p180 edge 6 UI later that first samples it
+    delays = launch_delays(time_ps, signals["ck"], signals["dq0"], level, start)
+    figures["byte_hold_ps"] = delays.min()
+    figures["byte_setup_ps"] = 6 * UI_PS - delays.max()
+    margins = [window_margins(time_ps, signals[f"dq_q{k}"], signals["p0"], level, k, start) for k in range(4)]
+    figures["window_setup_ps"] = min(margin[0] for margin in margins)
+    figures["window_hold_ps"] = min(margin[1] for margin in margins)
     return figures
 
 

@@ -4,22 +4,22 @@
 * Carry m on every device by hand, because ngspice does not pass an instance multiplier on to OSDI
 * devices. Floor it at 1e-3 so that a group at m = 0 keeps a DC path at its internal nodes.
 
-* select inverse
+* invert the select
 Nsel_p selb sel vdd vdd pmos_lvt l=20n nfin=1 m={max(m,1e-3)} $ static, minimum
 Nsel_n selb sel vss vss nmos_lvt l=20n nfin=1 m={max(m,1e-3)} $ static, minimum
 
-* invert post data
-Npost_p dpb dp vdd vdd pmos_lvt l=20n nfin=1 m={max(m,1e-3)} $ minimum, dp fans out to every predriver
-Npost_n dpb dp vss vss nmos_lvt l=20n nfin=1 m={max(m,1e-3)} $ minimum, dp fans out to every predriver
+* invert the post data
+Npost_p dpb dp vdd vdd pmos_lvt l=20n nfin=1 m={max(m,1e-3)} $ minimum, the post mux drives 48 of these
+Npost_n dpb dp vss vss nmos_lvt l=20n nfin=1 m={max(m,1e-3)} $ minimum, the post mux drives 48 of these
 
 * main tri-state inverter, on while sel is low
-Nmain_p1 main_p dm vdd vdd pmos_lvt l=20n nfin=2 m={max(m,1e-3)} $ minimum, dm fans out to every predriver
-Nmain_p2 data_b sel main_p vdd pmos_lvt l=20n nfin=2 m={max(m,1e-3)} $ twice the data device to keep the stack fast
-Nmain_n2 data_b selb main_n vss nmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ twice the data device to keep the stack fast
-Nmain_n1 main_n dm vss vss nmos_lvt l=20n nfin=1 m={max(m,1e-3)} $ minimum, dm fans out to every predriver
+Nmain_p1 main_p dm vdd vdd pmos_lvt l=20n nfin=2 m={max(m,1e-3)} $ two fins, so data_b rises about as fast as it falls
+Nmain_p2 data_b sel main_p vdd pmos_lvt l=20n nfin=2 m={max(m,1e-3)} $ as wide as the data device above it
+Nmain_n2 data_b selb main_n vss nmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ wide select device lowers the stack resistance without loading dm
+Nmain_n1 main_n dm vss vss nmos_lvt l=20n nfin=1 m={max(m,1e-3)} $ minimum, the main mux drives 48 of these
 
 * post tri-state inverter, on while sel is high
-Npost_p1 post_p dpb vdd vdd pmos_lvt l=20n nfin=2 m={max(m,1e-3)} $ same as the main stack so both taps see the same edge
+Npost_p1 post_p dpb vdd vdd pmos_lvt l=20n nfin=2 m={max(m,1e-3)} $ same as the main stack, so both taps have the same edges
 Npost_p2 data_b selb post_p vdd pmos_lvt l=20n nfin=2 m={max(m,1e-3)} $ same as the main stack
 Npost_n2 data_b sel post_n vss nmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ same as the main stack
 Npost_n1 post_n dpb vss vss nmos_lvt l=20n nfin=1 m={max(m,1e-3)} $ same as the main stack
@@ -27,20 +27,20 @@ Npost_n1 post_n dpb vss vss nmos_lvt l=20n nfin=1 m={max(m,1e-3)} $ same as the 
 * pull-up path
 Npu_inv_p data data_b vdd vdd pmos_lvt l=20n nfin=2 m={max(m,1e-3)} $ fanout of about three into the output NAND
 Npu_inv_n data data_b vss vss nmos_lvt l=20n nfin=2 m={max(m,1e-3)} $ fanout of about three into the output NAND
-Npu_p1 pug data vdd vdd pmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ turns the 17-fin pull-up off
-Npu_p2 pug en vdd vdd pmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ holds pug high while disabled
-Npu_n1 pug data pu_stack vss nmos_lvt l=20n nfin=4 m={max(m,1e-3)} $ two in series drive the 17-fin gate low in about 5 ps
-Npu_n2 pu_stack en vss vss nmos_lvt l=20n nfin=4 m={max(m,1e-3)} $ two in series drive the 17-fin gate low in about 5 ps
+Npu_p1 pug data vdd vdd pmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ turns the 17-fin pull-up off within 1 ps of the pull-down turning on
+Npu_p2 pug en vdd vdd pmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ static, as wide as Npu_p1 to hold a disabled pull-up firmly off
+Npu_n1 pug data pu_stack vss nmos_lvt l=20n nfin=4 m={max(m,1e-3)} $ series pair pulls the 17-fin gate down in about 8 ps (20 to 80%)
+Npu_n2 pu_stack en vss vss nmos_lvt l=20n nfin=4 m={max(m,1e-3)} $ series pair pulls the 17-fin gate down in about 8 ps (20 to 80%)
 
 * pull-down path
-Npd_p1 pd_gate_b data_b vdd vdd pmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ fanout of about three into the VPD inverter
-Npd_p2 pd_gate_b en vdd vdd pmos_lvt l=20n nfin=2 m={max(m,1e-3)} $ holds the pull-down off while disabled
-Npd_n1 pd_gate_b data_b pd_stack vss nmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ series pair matched to the pull-up path delay
-Npd_n2 pd_stack en vss vss nmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ series pair matched to the pull-up path delay
+Npd_p1 pd_gate_b data_b vdd vdd pmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ turns the pull-down off within 1 ps of the pull-up turning on
+Npd_p2 pd_gate_b en vdd vdd pmos_lvt l=20n nfin=2 m={max(m,1e-3)} $ static, holds a disabled pull-down off
+Npd_n1 pd_gate_b data_b pd_stack vss nmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ series pair, sized so the pull-down turns on as the pull-up turns off
+Npd_n2 pd_stack en vss vss nmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ series pair, sized so the pull-down turns on as the pull-up turns off
 
 * VPD output inverter
-Npd_out_p pdg pd_gate_b vpd vpd pmos_lvt l=20n nfin=8 m={max(m,1e-3)} $ only VPD of overdrive, so wider to raise the 20-fin gate in time
-Npd_out_n pdg pd_gate_b vss vss nmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ full VDD of overdrive discharges the gate quickly
+Npd_out_p pdg pd_gate_b vpd vpd pmos_lvt l=20n nfin=8 m={max(m,1e-3)} $ only VPD of overdrive, so wide enough to raise the 20-fin gate in about 6 ps
+Npd_out_n pdg pd_gate_b vss vss nmos_lvt l=20n nfin=3 m={max(m,1e-3)} $ full VDD of overdrive, 3 fins discharge the gate in about 4 ps
 
 * wire load
 Cselb selb vss {0.15f*wscale} m={max(m,1e-3)}

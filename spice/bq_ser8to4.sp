@@ -5,15 +5,16 @@
 * are used while ck is low, before they change, so they need no capture. Bits 4 to 7 are
 * used while ck is high and are held by latches that close on the rising edge of ck.
 
-* The flops are dynamic C2MOS pairs that take the complement clock from the opposite input
-* (ckb with ck, p0 with p180, p90 with p270), so C2MOS tolerates the overlap of the two
-* buffered edges. No node floats for longer than 312 ps.
+* Every latch and flop is built from dynamic C2MOS stages. Each takes its complement clock
+* from the opposite input (ckb for ck, p0 for p180, p90 for p270) instead of a local
+* inverter, which C2MOS allows because it does not race through when the two edges overlap
+* slightly. No node is left floating for more than 312 ps.
 
 * hold bit 4 while ck is high
-Nhold4_p1 hold4_sp d4 vdd vdd pmos_lvt l=20n nfin=2 $ two fins, one load on the bench data net
-Nhold4_p2 hold4_n ck hold4_sp vdd pmos_lvt l=20n nfin=2 $ two fins, one load on the bench data net
-Nhold4_n2 hold4_n ckb hold4_sn vss nmos_lvt l=20n nfin=2 $ two fins, one load on the bench data net
-Nhold4_n1 hold4_sn d4 vss vss nmos_lvt l=20n nfin=2 $ two fins, one load on the bench data net
+Nhold4_p1 hold4_sp d4 vdd vdd pmos_lvt l=20n nfin=2 $ two fins, one gate load on the incoming bit
+Nhold4_p2 hold4_n ck hold4_sp vdd pmos_lvt l=20n nfin=2 $ two fins, one gate load on the incoming bit
+Nhold4_n2 hold4_n ckb hold4_sn vss nmos_lvt l=20n nfin=2 $ two fins, one gate load on the incoming bit
+Nhold4_n1 hold4_sn d4 vss vss nmos_lvt l=20n nfin=2 $ two fins, one gate load on the incoming bit
 Nhold4_o_p l4 hold4_n vdd vdd pmos_lvt l=20n nfin=2 $ two fins, restores the level into one mux stack
 Nhold4_o_n l4 hold4_n vss vss nmos_lvt l=20n nfin=2 $ two fins, restores the level into one mux stack
 
@@ -42,10 +43,10 @@ Nhold7_o_p l7 hold7_n vdd vdd pmos_lvt l=20n nfin=2 $ same as bit 4
 Nhold7_o_n l7 hold7_n vss vss nmos_lvt l=20n nfin=2 $ same as bit 4
 
 * select stream 0, d0 while ck is low and l4 while ck is high
-Nsel0a_p1 sel0a_sp d0 vdd vdd pmos_lvt l=20n nfin=2 $ two fins, one load on the bench data net
-Nsel0a_p2 x0 ck sel0a_sp vdd pmos_lvt l=20n nfin=2 $ two fins, one load on the bench data net
-Nsel0a_n2 x0 ckb sel0a_sn vss nmos_lvt l=20n nfin=2 $ two fins, one load on the bench data net
-Nsel0a_n1 sel0a_sn d0 vss vss nmos_lvt l=20n nfin=2 $ two fins, one load on the bench data net
+Nsel0a_p1 sel0a_sp d0 vdd vdd pmos_lvt l=20n nfin=2 $ two fins, one gate load on the incoming bit
+Nsel0a_p2 x0 ck sel0a_sp vdd pmos_lvt l=20n nfin=2 $ two fins, one gate load on the incoming bit
+Nsel0a_n2 x0 ckb sel0a_sn vss nmos_lvt l=20n nfin=2 $ two fins, one gate load on the incoming bit
+Nsel0a_n1 sel0a_sn d0 vss vss nmos_lvt l=20n nfin=2 $ two fins, one gate load on the incoming bit
 Nsel0b_p1 sel0b_sp l4 vdd vdd pmos_lvt l=20n nfin=2 $ matches the other branch
 Nsel0b_p2 x0 ckb sel0b_sp vdd pmos_lvt l=20n nfin=2 $ matches the other branch
 Nsel0b_n2 x0 ck sel0b_sn vss nmos_lvt l=20n nfin=2 $ matches the other branch
@@ -80,6 +81,9 @@ Nsel3b_p1 sel3b_sp l7 vdd vdd pmos_lvt l=20n nfin=2 $ same as stream 0
 Nsel3b_p2 x3 ckb sel3b_sp vdd pmos_lvt l=20n nfin=2 $ same as stream 0
 Nsel3b_n2 x3 ck sel3b_sn vss nmos_lvt l=20n nfin=2 $ same as stream 0
 Nsel3b_n1 sel3b_sn l7 vss vss nmos_lvt l=20n nfin=2 $ same as stream 0
+
+* Each mux output x is the inverse of the selected bit, and so is the output of a centring
+* flop, which has no output inverter. The retiming flops restore the polarity.
 
 * Stream 0 is taken straight from its mux on p270, between the ck edges where the mux
 * switches. Streams 1 to 3 switch too close to their own phase, so they are first taken on

@@ -9,7 +9,7 @@ UI = sc.UI_PS
 VDD = 0.7
 
 
-def waveform(bits, start=1000.0, rise=(10.0,), fall=(10.0,), step=0.25, widths=None):
+def waveform(bits, start=1000.0, rise=(10.0,), fall=(10.0,), step=0.25, widths=None, stop=None):
     """Piecewise-linear levels for bits; rise and fall are 0-100% ramp times, cycled edge by edge."""
     edges = []
     level, position, rise_index, fall_index = 0, start, 0, 0
@@ -20,7 +20,7 @@ def waveform(bits, start=1000.0, rise=(10.0,), fall=(10.0,), step=0.25, widths=N
             edges.append((position, ramp, bit))
             level = bit
         position += widths[index] if widths else UI
-    time_ps = np.arange(0.0, position + 2 * UI, step)
+    time_ps = np.arange(0.0, stop or position + 2 * UI, step)
     values = np.zeros_like(time_ps)
     for centre, ramp, bit in edges:
         ramp_shape = np.clip((time_ps - centre) / ramp + 0.5, 0.0, 1.0)
@@ -94,17 +94,26 @@ def test_isolated_pulses_keep_their_sign():
 
 
 def bench_waveforms(post_delay=1, stop_ps=30000.0):
-    count = int((stop_ps - 1000.0) / UI) - 2
+    count = int((stop_ps - 1000.0) / UI) + 4
     main = sc.prbs7(count + 40)[17:17 + count]
     post = np.concatenate([np.zeros(post_delay, dtype=int), main[:-post_delay]]) if post_delay else main
     strobe = np.arange(count) % 2
-    time_ps, dq_dm = waveform(main)
+    time_ps, dq_dm = waveform(main, stop=stop_ps)
     columns = {"dq_dm": dq_dm}
     for name, bits, offset in (("dq_dp", post, 0.0), ("st_dm", strobe, UI / 2),
                                ("st_dp", np.concatenate([[1], strobe[:-1]]), UI / 2)):
-        _, values = waveform(bits, start=1000.0 + offset)
-        columns[name] = np.interp(time_ps, *waveform(bits, start=1000.0 + offset)) if len(values) != len(time_ps) \
-            else values
+        columns[name] = waveform(bits, start=1000.0 + offset, stop=stop_ps)[1]
+
+    # Clocks, one byte bit and the four streams, changing 48 ps before their windows open
+    def toggle(period, offset):
+        count = int(stop_ps / period) + 2
+        return waveform([1, 0] * count, start=offset, widths=[period / 2] * 2 * count, stop=stop_ps)[1]
+
+    columns["p0"] = toggle(4 * UI, 1000.0)
+    columns["ck"] = toggle(8 * UI, 1000.0)
+    columns["dq0"] = toggle(16 * UI, 1030.0)
+    for k in range(4):
+        columns[f"dq_q{k}"] = toggle(8 * UI, 1000.0 + 4 * UI + k * UI - 48.0)
     return time_ps, columns
 
 
@@ -117,9 +126,13 @@ def test_bench_check_passes_a_good_run(tmp_path):
     assert figures["bits"] > 300
     assert figures["post_errors"] == 0
     assert figures["strobe_errors"] == 0
-    assert figures["post_delay_ps"] == pytest.approx(UI, abs=1.0)
+    assert figures["post_skew_ps"] == pytest.approx(0.0, abs=1.0)
     assert figures["strobe_offset_ps"] == pytest.approx(UI / 2, abs=1.0)
     assert figures["rise_ps_max"] == pytest.approx(6.0, abs=0.3)
+    assert figures["byte_hold_ps"] == pytest.approx(30.0, abs=0.5)
+    assert figures["byte_setup_ps"] == pytest.approx(6 * UI - 30.0, abs=0.5)
+    assert figures["window_setup_ps"] == pytest.approx(48.0, abs=0.5)
+    assert figures["window_hold_ps"] == pytest.approx(2 * UI - 48.0, abs=0.5)
 
 
 def test_bench_check_catches_undelayed_post(tmp_path):
@@ -156,3 +169,43 @@ def test_missing_and_garbled_files_fail(tmp_path):
     headless.write_text("0 0\n1e-12 0.1\n")
     with pytest.raises(sc.CheckError, match="header"):
         sc.read_wrdata(headless, ["dq_dm"])
+
+
+def square(period, count, offset, ramp=10.0, step=0.25):
+    bits = [1, 0] * count
+    time_ps, values = waveform(bits, start=offset, rise=(ramp,), fall=(ramp,), step=step, widths=[period / 2] * len(bits))
+    return time_ps, values
+
+
+def test_launch_delay_of_data_after_clock():
+    print("data changing 30 ps after every other clock edge")
+    time_ps, clock = square(625.0, 12, 1000.0)
+    data_bits = [0, 1, 1, 0, 1] * 2
+    _, data = waveform(data_bits, start=1030.0, widths=[625.0] * len(data_bits), stop=time_ps[-1] + 0.125)
+    data = data[:len(time_ps)]
+    delays = sc.launch_delays(time_ps, clock, data, VDD / 2)
+    assert delays == pytest.approx(30.0, abs=0.3)
+
+
+def test_window_margins_are_not_swapped():
+    print("stream 1 changing 40 ps before its main window opens")
+    time_ps, p0 = square(312.5, 20, 1000.0)
+    bits = [0, 1, 1, 0, 1, 0, 0, 1] * 2
+    _, stream = waveform(bits, start=1000.0 + UI - 40.0 + 312.5, widths=[312.5] * len(bits),
+                         stop=time_ps[-1] + 0.125)
+    stream = stream[:len(time_ps)]
+    before_open, after_close = sc.window_margins(time_ps, stream, p0, VDD / 2, window=1)
+    assert before_open == pytest.approx(40.0, abs=0.3)
+    assert after_close == pytest.approx(2 * UI - 40.0, abs=0.3)
+
+
+def test_bench_deck_takes_the_corner(tmp_path):
+    print("writing the ss deck")
+    deck = sc.build_deck("ss", 12, tmp_path).read_text()
+    assert "7nm_SS.pm" in deck and "7nm_TT.pm" not in deck
+    assert ".param vdd=0.665 rspread=1.2 wscale=1" in deck
+    assert ".temp 125" in deck
+    assert ".tran 1p 12n uic" in deck
+    for line in deck.splitlines():
+        if line.startswith(".include") and "PDK" not in line and "/asap7/" not in line:
+            assert (sc.Path(line.split()[1])).is_file(), line

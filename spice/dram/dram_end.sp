@@ -17,7 +17,9 @@ Rdqs_c dqs_c vddq 50
 * it loads the pin and rings.
 Ebuffer line_drive vss dq vss 2
 Rsource line_drive line_in 50
-Tline line_in vss dq_late vss z0=50 td={tdelay}
+* rel=10 sets fewer breakpoints, because the default gives one on every wiggle of dq and the
+* lane's step then collapses.
+Tline line_in vss dq_late vss z0=50 td={tdelay} rel=10
 Rfar dq_late vss 50
 
 * strobe receiver
