@@ -41,6 +41,14 @@ def trim_levels(code):
     return " ".join("vdd_bias" if bits >> index & 1 else "0" for index in range(6))
 
 
+def clock_buffers(pin, supply, phases):
+    """Two-inverter buffers from the lane's clocks to one pin's clock inputs."""
+    sources = ["ck", "ckb", *phases.split()]
+    targets = [f"{name}_{pin}" for name in ("ck", "ckb", "pa", "pb", "pc", "pd")]
+    return "\n".join(f"xclk_{target} {source} {target} {supply} 0 tb_buf2 fins=12"
+                     for source, target in zip(sources, targets))
+
+
 def deck_text(setting, tdelay, tstop, zq_code, post_weight, trim_code, bias_nodes):
     initial = "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(bias_nodes.items()))
     includes = "\n".join(f".include {ROOT / path}" for path in PARENTS)
@@ -69,10 +77,15 @@ xsource p0 p45 p90 p135 p180 p225 p270 p315 ck ckb
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 st0 st1 st2 st3 st4 st5 st6 st7 sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7
 + vdd 0 tb_lane_source
 
+* Clock buffers of each pin, on the pin's own supply, so the pin's clock load is in its energy
+{clock_buffers("dq", "vdd_dq", "p0 p90 p180 p270")}
+{clock_buffers("st", "vdd", "p45 p135 p225 p315")}
+{clock_buffers("sc", "vdd", "p45 p135 p225 p315")}
+
 * Pins under test
-xdq dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 ck ckb p0 p90 p180 p270 pad_dq dm_dq dp_dq vdd_dq vddq_dq vpd_dq 0 bq_dq_tx n={zq_code} w={post_weight}
-xst st0 st1 st2 st3 st4 st5 st6 st7 ck ckb p45 p135 p225 p315 pad_st dm_st dp_st vdd vddq vpd_st 0 bq_dq_tx n={zq_code} w={post_weight}
-xsc sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 ck ckb p45 p135 p225 p315 pad_sc dm_sc dp_sc vdd vddq vpd_sc 0 bq_dq_tx n={zq_code} w={post_weight}
+xdq dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 ck_dq ckb_dq pa_dq pb_dq pc_dq pd_dq pad_dq dm_dq dp_dq vdd_dq vddq_dq vpd_dq 0 bq_dq_tx n={zq_code} w={post_weight}
+xst st0 st1 st2 st3 st4 st5 st6 st7 ck_st ckb_st pa_st pb_st pc_st pd_st pad_st dm_st dp_st vdd vddq vpd_st 0 bq_dq_tx n={zq_code} w={post_weight}
+xsc sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 ck_sc ckb_sc pa_sc pb_sc pc_sc pd_sc pad_sc dm_sc dp_sc vdd vddq vpd_sc 0 bq_dq_tx n={zq_code} w={post_weight}
 
 * Other seven DQs, one pin's predriver and slice groups seven times over on the DQ's data
 * Each group carries its multiple itself, because ngspice drops an outer m on OSDI devices.
@@ -114,6 +127,8 @@ xdram dram_dq dram_st dram_sc vref q_rise q_fall vdd vddq 0 dram_end tdelay={tde
 set wr_singlescale
 set wr_vecnames
 run
+* Resample on the 1 ps grid, because a collapsed step prints equal times.
+linearize {" ".join(SAVED)}
 wrdata lane.dat {" ".join(SAVED)}
 .endc
 .end
@@ -207,14 +222,17 @@ def lane(setting, zq_code=ZQ_CODE, post_weight=POST_WEIGHT, trim_code=TRIM_CODE,
     vdd = setting.vdd
     vpd_loads = waves["i(vp_dq)"] + waves["i(vp_st)"] + waves["i(vp_sc)"] + waves["i(vp_7)"]
     bias_supplies = waves["i(vd_bias)"] + waves["i(vq_bias)"]
-    terms = [
-        (vdd, waves["i(vq_dq)"]),
-        (vdd, -(vdd - waves["v(dram_dq)"]) / 50.0),
-        (vdd, waves["i(vd_dq)"]),
-        (vdd, -waves["i(vp_dq)"]),
-        (vdd, (bias_supplies + vpd_loads) / 10.0),
-    ]
-    energy = measure.energy_per_bit(time, terms, t_start, t_stop, result.bits)
+    terms = {
+        "driver": (vdd, waves["i(vq_dq)"]),
+        "termination": (vdd, -(vdd - waves["v(dram_dq)"]) / 50.0),
+        "muxes and predrivers": (vdd, waves["i(vd_dq)"]),
+        "VPD": (vdd, -waves["i(vp_dq)"]),
+        "bias tenth": (vdd, (bias_supplies + vpd_loads) / 10.0),
+    }
+    energy = measure.energy_per_bit(time, list(terms.values()), t_start, t_stop, result.bits)
+    shares = ", ".join(f"{name} {measure.energy_per_bit(time, [term], t_start, t_stop, result.bits) * 1e12:.3f}"
+                       for name, term in terms.items())
+    print(f"lane: energy in pJ/bit: {shares}", flush=True)
     vpd = waves["v(vpd)"][window]
     ripple = float(vpd.max() - vpd.min())
 

@@ -10,15 +10,11 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+from bulrush import measure
+from bulrush.corner import CORNERS, ROOT
+
 UI_PS = 78.125
 PRBS7_PERIOD = 127
-
-CORNERS = {
-    "tt": {"card": "7nm_TT.pm", "vdd": 0.7, "temp": 25, "rspread": 1.0},
-    "ss": {"card": "7nm_SS.pm", "vdd": 0.665, "temp": 125, "rspread": 1.2},
-    "ff": {"card": "7nm_FF.pm", "vdd": 0.735, "temp": -40, "rspread": 0.8},
-}
 
 RTL_SOURCES = ["bench/lane_words.sv", "rtl/bq_wordclk.sv", "rtl/bq_ser16to8.sv"]
 
@@ -29,13 +25,7 @@ class CheckError(RuntimeError):
 
 def prbs7(count, seed=0x7F):
     """PRBS7 bits as the lane logic sends them, first bit first."""
-    state = seed & 0x7F
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return np.array(bits, dtype=int)
+    return measure.prbs7(count, seed).astype(int)
 
 
 def read_wrdata(path, columns):
@@ -192,7 +182,7 @@ def build_deck(corner, stop_ns, folder):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     replacements = [
         (r"^\.include \$PDK_ROOT/asap7/models/ngspice/7nm_TT\.pm$",
-         f".include {pdk}/asap7/models/ngspice/{setting['card']}"),
+         f".include {pdk}/asap7/models/ngspice/7nm_{setting['process'].upper()}.pm"),
         (r"^\.param vdd=0\.7 rspread=1 wscale=1$",
          f".param vdd={setting['vdd']} rspread={setting['rspread']} wscale=1"),
         (r"^\.temp 25$", f".temp {setting['temp']}"),

@@ -19,12 +19,42 @@ word[15:0] 800 MHz   d8[7:0] 1.6 GHz      q[3:0] 3.2 Gb/s             dm, dp 12.
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads), made
-by the run named beside it. No figure comes from a layout, and the model is not built yet.
+Every figure below is from the schematic (transistor netlists with estimated wire loads of
+0.15 fF a net). None comes from a layout, and the model is not built yet. The lane ran the
+8 dB channel with PRBS7 and the post-cursor on, at ZQ code 30, post-cursor weight 3 and trim
+code 0, which are set by hand until the logic finds them. The lane figures come from
+`python -m bulrush.lane --corner C`, the same script that `make lane` runs through signoff, and
+the bias figures from `python -m bulrush.bias --corner C`.
 
-| Figure | Value | Limit | Source | Run |
-|---|---|---|---|---|
-| PRBS7 errors, 8 dB channel, post-cursor on, typical | see below | 0 | schematic | `make lane` (tt) |
+| Figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors | 0 | 9 | FF_ERRORS | 0 | schematic, lane |
+| Bits compared after settling | 302 | 301 | FF_BITS | 254 or more | schematic, lane |
+| Far-end eye height (mV) | 126 | 90 | FF_HEIGHT | 60 or more at ss | schematic, lane |
+| Far-end eye width (UI) | 0.62 | 0.08 | FF_WIDTH | 0.50 or more at ss | schematic, lane |
+| Energy per bit of one DQ (pJ) | 0.236 | 0.172 | FF_ENERGY | 0.8 or less at tt | schematic, lane |
+| VPD ripple in the lane (mV) | 0.99 | 1.33 | FF_RIPPLE | 5 or less | schematic, lane |
+| VPD (V) | 0.480 | 0.451 | 0.496 | 0.40 to 0.58 | schematic, bias |
+| Headroom VDD - VPD (mV) | 220 | 214 | 240 | 150 or more | schematic, bias |
+| Op-amp gain at its operating point (dB) | 50.0 | 45.8 | 49.3 | 40 or more | schematic, bias |
+| Bias loop phase margin (deg) | 78 | 82 | 79 | 60 or more | schematic, bias |
+| VPD sag, static to toggling (mV) | 1.09 | 1.39 | 1.15 | 5 or less | schematic, bias |
+
+At ss the hand-set code 30 leaves the pull-down at about 66 ohm, so the DRAM pin swings between
+0.43 and 0.64 V and its centre sits 36 mV above VREF. The eye is open (90 mV) but not at VREF,
+which is why the errors and the narrow width there. The ZQ loop will set the code for each
+corner.
+
+The typical energy splits into 0.176 pJ of termination, 0.023 pJ from the driver's own VDDQ,
+0.028 pJ of muxes, predrivers and the pin's clock buffers, 0.004 pJ of VPD current counted at
+VDD and 0.006 pJ for a tenth of the bias.
+
+![Far-end eye at typical](doc/eye_tt.png)
+
+The channels are the project's own scikit-rf models (`channel/make.py`), 3.0 dB and 8.0 dB at
+6.4 GHz. No compliance with a standard is claimed.
+
+![Channel loss](doc/channel_loss.png)
 
 The open rows and parts are listed in `signoff/pending`, each with its reason.
 
