@@ -28,12 +28,12 @@ the bias figures from `python -m bulrush.bias --corner C`.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors | 0 | 9 | FF_ERRORS | 0 | schematic, lane |
-| Bits compared after settling | 302 | 301 | FF_BITS | 254 or more | schematic, lane |
-| Far-end eye height (mV) | 126 | 90 | FF_HEIGHT | 60 or more at ss | schematic, lane |
-| Far-end eye width (UI) | 0.62 | 0.08 | FF_WIDTH | 0.50 or more at ss | schematic, lane |
-| Energy per bit of one DQ (pJ) | 0.236 | 0.172 | FF_ENERGY | 0.8 or less at tt | schematic, lane |
-| VPD ripple in the lane (mV) | 0.99 | 1.33 | FF_RIPPLE | 5 or less | schematic, lane |
+| PRBS7 errors | 0 | 9 | 0 | 0 | schematic, lane |
+| Bits compared after settling | 302 | 301 | 301 | 254 or more | schematic, lane |
+| Far-end eye height (mV) | 126 | 90 | 157 | 60 or more at ss | schematic, lane |
+| Far-end eye width (UI) | 0.62 | 0.08 | 0.76 | 0.50 or more at ss | schematic, lane |
+| Energy per bit of one DQ (pJ) | 0.236 | 0.172 | 0.308 | 0.8 or less at tt | schematic, lane |
+| VPD ripple in the lane (mV) | 0.99 | 1.33 | 0.98 | 5 or less | schematic, lane |
 | VPD (V) | 0.480 | 0.451 | 0.496 | 0.40 to 0.58 | schematic, bias |
 | Headroom VDD - VPD (mV) | 220 | 214 | 240 | 150 or more | schematic, bias |
 | Op-amp gain at its operating point (dB) | 50.0 | 45.8 | 49.3 | 40 or more | schematic, bias |
