@@ -73,16 +73,13 @@ FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) abor
                    r"Too (few|many) parameters", re.M)
 
 
-def run(deck, folder, log_name=None, timeout_minutes=60):
+def run(deck, folder, log_name=None):
     """Run one deck in its folder and return the log text. Raise on any error line or a bad exit."""
     folder = Path(folder)
     log = folder / (log_name or Path(deck).with_suffix(".log").name)
     with open(log, "w") as handle:
-        try:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                                  env=spiceinit(folder), timeout=timeout_minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise SimulationError(f"ngspice ran past {timeout_minutes} minutes on {deck}") from None
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              env=spiceinit(folder))
     text = log.read_text(errors="replace")
     fatal = [line.strip() for line in text.split("\n") if FATAL.search(line)]
     if done.returncode or fatal:

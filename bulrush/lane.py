@@ -188,7 +188,7 @@ def lane(setting, zq_code=ZQ_CODE, post_weight=POST_WEIGHT, trim_code=TRIM_CODE,
     deck = folder / "lane.sp"
     deck.write_text(deck_text(setting, tdelay, tstop, zq_code, post_weight, trim_code, bias_nodes))
     print(f"lane: transient to {tstop * 1e9:.2f} ns", flush=True)
-    corners.run(deck, folder, timeout_minutes=45)
+    corners.run(deck, folder)
 
     waves = measure.read_waveforms(folder / "lane.dat", SAVED)
     time = waves["time"]

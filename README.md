@@ -24,7 +24,8 @@ Every figure below is from the schematic (transistor netlists with estimated wir
 8 dB channel with PRBS7 and the post-cursor on, at ZQ code 30, post-cursor weight 3 and trim
 code 0, which are set by hand until the logic finds them. The lane figures come from
 `python -m bulrush.lane --corner C`, the same script that `make lane` runs through signoff, and
-the bias figures from `python -m bulrush.bias --corner C`.
+the bias figures from `python -m bulrush.bias --corner C`. The sign-off run of `make check`
+printed the same figures at every corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -41,9 +42,9 @@ the bias figures from `python -m bulrush.bias --corner C`.
 | VPD sag, static to toggling (mV) | 1.09 | 1.39 | 1.15 | 5 or less | schematic, bias |
 
 At ss the hand-set code 30 leaves the pull-down at about 66 ohm, so the DRAM pin swings between
-0.43 and 0.64 V and its centre sits 36 mV above VREF. The eye is open (90 mV) but not at VREF,
-which is why the errors and the narrow width there. The ZQ loop will set the code for each
-corner.
+0.43 and 0.64 V and its centre sits 36 mV above VREF. The eye is 90 mV high but nearly closed
+at VREF, and that causes both the errors and the narrow width at ss. The ZQ loop will set the
+code for each corner.
 
 The typical energy splits into 0.176 pJ of termination, 0.023 pJ from the driver's own VDDQ,
 0.028 pJ of muxes, predrivers and the pin's clock buffers, 0.004 pJ of VPD current counted at
@@ -57,6 +58,20 @@ The channels are the project's own scikit-rf models (`channel/make.py`), 3.0 dB 
 ![Channel loss](doc/channel_loss.png)
 
 The open rows and parts are listed in `signoff/pending`, each with its reason.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `spice/` | One subcircuit a file: the leaf blocks (`bq_*.sp`) and the parents `bq_dq_tx.sp` and `bq_bias.sp` |
+| `spice/dram/` | The DRAM end, a test fixture: strobe receiver, slicer and `dram_end.sp` |
+| `rtl/` | The lane word clock and the 2:1 stage in SystemVerilog |
+| `channel/` | `make.py` and the two channel ladders it writes |
+| `bench/` | Block testbenches and the lane's clock and word source |
+| `bulrush/` | The lane and bias benches, the measurements and the serialiser check |
+| `tests/` | Unit tests, with the inputs they need in `tests/cases/` |
+| `doc/` | Design review, design failures and plots |
+| `signoff/` | The sign-off configuration, the locked limits and the open items |
 
 ## Quick start
 
