@@ -18,8 +18,8 @@ TAIL = 1.5e-9
 
 # Codes set by hand until the logic finds them on the model.
 # ZQ code 30 is the pull-up count that gives 50 ohm at typical in the driver bench.
-# Post-cursor weight 3 gives 20 log10(30/24) = 1.9 dB, about a third of the 8 dB channel's
-# first post-cursor at the pin.
+# Post-cursor weight 3 gives 20 log10(30/24) = 1.9 dB, a light setting for the 8 dB channel
+# until the model chooses the weight.
 # Trim code 0 is the untrimmed op-amp, whose offset is zero without mismatch.
 ZQ_CODE = 30
 POST_WEIGHT = 3
@@ -173,6 +173,20 @@ def compile_rtl(folder):
         raise SimulationError(f"iverilog failed: {done.stderr.strip()[:400]}")
 
 
+def slicer_decisions(time, strobe, q_rise, q_fall, tdelay, vdd, settle=SETTLE):
+    """Strobe crossings after settling, each with a UI of waveform either side, and the slicer bit read
+    one UI after that crossing reached the slicer: q_rise on rising crossings, q_fall on falling ones."""
+    edges = sorted([(instant, q_rise) for instant in measure.crossings(time, strobe, 0.0, +1)]
+                   + [(instant, q_fall) for instant in measure.crossings(time, strobe, 0.0, -1)], key=lambda edge: edge[0])
+    edges = [(instant, output) for instant, output in edges if settle <= instant < time[-1] - 2 * UI - tdelay]
+    if len(edges) < 2:
+        raise measure.MeasureError("the strobe has fewer than two crossings after settling")
+    centres = np.array([instant for instant, _ in edges])
+    bits = np.array([np.interp(instant + tdelay + UI, time, output) > vdd / 2 for instant, output in edges],
+                    dtype=np.uint8)
+    return centres, bits
+
+
 def lane(setting, zq_code=ZQ_CODE, post_weight=POST_WEIGHT, trim_code=TRIM_CODE, plot=None):
     folder = setting.folder
 
@@ -195,17 +209,10 @@ def lane(setting, zq_code=ZQ_CODE, post_weight=POST_WEIGHT, trim_code=TRIM_CODE,
     if time[-1] < tstop * 0.999:
         raise SimulationError(f"transient ended at {time[-1] * 1e9:.3f} ns of {tstop * 1e9:.3f} ns")
 
-    # Strobe crossings at the DRAM pins, each with a UI of waveform either side
-    strobe = waves["v(dram_st)"] - waves["v(dram_sc)"]
+    # Strobe crossings at the DRAM pins and the slicer decisions on them
     window = time >= SETTLE
-    edges = sorted([(instant, "v(q_rise)") for instant in measure.crossings(time, strobe, 0.0, +1)]
-                   + [(instant, "v(q_fall)") for instant in measure.crossings(time, strobe, 0.0, -1)])
-    edges = [(instant, name) for instant, name in edges if SETTLE <= instant < time[-1] - 2 * UI - tdelay]
-    centres = np.array([instant for instant, _ in edges])
-
-    # Slicer decisions, each read one UI after its strobe edge reached the slicer
-    received = np.array([np.interp(instant + tdelay + UI, time, waves[name]) > setting.vdd / 2
-                         for instant, name in edges], dtype=np.uint8)
+    centres, received = slicer_decisions(time, waves["v(dram_st)"] - waves["v(dram_sc)"], waves["v(q_rise)"],
+                                         waves["v(q_fall)"], tdelay, setting.vdd)
     pattern = measure.prbs7(127)
     result = measure.compare(pattern, received)
     print(f"lane: {result.bits} bits compared, {result.errors} errors, pattern shift {result.shift}", flush=True)
