@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the
-plan. Findings R1 to R10 came from that review. S1 to S3 came from a second reading of the plan
+plan. Findings R1 to R10 came from that review. Figures in the table are from schematic runs of
+the ``bias`` bench at tt, ss and ff. S1 to S3 came from a second reading of the plan
 and were each checked against the design as built. Every finding has a test or a run that
 covers it, or an open row in ``signoff/pending`` until its part is built.
 

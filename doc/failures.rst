@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the lane was built, with its cause and the fix that was
-made. Simulator traps come first, then the blocks in data-path order.
+made. Simulator traps come first, then the blocks in data-path order. Every figure here is
+from a schematic run of the block's own testbench or of the lane, at typical unless a corner
+is named.
 
 Simulator and benches
 ---------------------
@@ -26,6 +28,21 @@ The lane has no DC operating point
    fail or end in NaN. Fix: the lane computes the operating point of the bias alone and starts
    from it with ``.ic``. Every other node starts at zero with ``uic`` and settles in the first
    8 ns, which the compare skips.
+
+Lane time step collapsed after 1.3 ns
+   Cause: pulse sources, bridge events and edges delayed by the T lines met within rounding,
+   and ngspice cut the step to 1e-24 s and aborted ("timestep too small"). Fix:
+   ``.option minbreak=1e-14`` in the lane deck, which merges such breakpoints.
+
+Lane ran at 20 s a UI and aborted at 5 ns
+   Cause: the fixture's 22 ps capture line, at the default ``rel``, set a breakpoint on every
+   wiggle of the pin waveform. Fix: ``rel=10`` on that line, which brought the lane to about
+   2.4 s a UI.
+
+Equal times in the lane's waveform file
+   Cause: after a collapsed step at ff, ``wrdata`` printed equal times, which the reader
+   refuses. Fix: the lane resamples its vectors on the 1 ps grid with ``linearize`` before
+   writing them.
 
 Failed ``wrdata`` and ``meas`` still exit 0
    Cause: ngspice writes no file for an unknown vector and keeps the old value of a failed

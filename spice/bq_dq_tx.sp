@@ -20,5 +20,5 @@ Xslice_post pug_post pdg_post pad vddq vss bq_slice m={w}
 Xslice_off pug_off pdg_off pad vddq vss bq_slice m={48-n}
 
 * pad and ESD
-Cpad pad vss 200f
+Cpad pad vss 200f $ stated pad and ESD load
 .ends

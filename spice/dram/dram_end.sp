@@ -2,12 +2,12 @@
 .subckt dram_end dq dqs_t dqs_c vref q_rise q_fall vdd vddq vss params: tdelay=25p
 
 * pin loads
-Cdq dq vss 250f
-Rdq dq vddq 50
-Cdqs_t dqs_t vss 250f
-Rdqs_t dqs_t vddq 50
-Cdqs_c dqs_c vss 250f
-Rdqs_c dqs_c vddq 50
+Cdq dq vss 250f $ stated DRAM pin load
+Rdq dq vddq 50 $ stated termination to VDDQ
+Cdqs_t dqs_t vss 250f $ stated DRAM pin load
+Rdqs_t dqs_t vddq 50 $ stated termination to VDDQ
+Cdqs_c dqs_c vss 250f $ stated DRAM pin load
+Rdqs_c dqs_c vddq 50 $ stated termination to VDDQ
 
 * matched capture delay
 * The buffer and line are fixture, not IP. They are allowed here because they only copy the pin.
@@ -16,11 +16,11 @@ Rdqs_c dqs_c vddq 50
 * in the source resistor and never reaches the pin. Never leave a line open at the pin, because
 * it loads the pin and rings.
 Ebuffer line_drive vss dq vss 2
-Rsource line_drive line_in 50
+Rsource line_drive line_in 50 $ matches the 50 ohm line at its source
 * rel=10 sets fewer breakpoints, because the default gives one on every wiggle of dq and the
 * lane's step then collapses.
 Tline line_in vss dq_late vss z0=50 td={tdelay} rel=10
-Rfar dq_late vss 50
+Rfar dq_late vss 50 $ matches the 50 ohm line at the slicers
 
 * strobe receiver
 Xreceiver dqs_t dqs_c ck ckb vdd vss dram_dqs_rx
