@@ -38,8 +38,8 @@ def open_parent(text):
     if len(header) != 1 or len(opamp) != 1:
         raise SimulationError("bias parent must hold one bq_bias subcircuit with one bq_opamp instance")
     tokens = lines[opamp[0]].split()
-    if len(tokens) != 15:
-        raise SimulationError(f"op-amp instance has {len(tokens) - 2} nets, not 13")
+    if len(tokens) != 16:
+        raise SimulationError(f"op-amp instance has {len(tokens) - 2} nets, not 14")
     gate = tokens[11]
     tokens[2] = "inn_open"
     lines[opamp[0]] = " ".join(tokens)
@@ -76,7 +76,7 @@ def deck_head(corner, title, extra=""):
 
 def bias_pins(suffix, supply="vdd"):
     """Pin list of one bias copy, trim code 0 tied low through the source resistors."""
-    return f"vddq t0 t1 t2 t3 t4 t5 calin ibias{suffix} vpd{suffix} mid{suffix} {supply} 0"
+    return f"vddq t0 t1 t2 t3 t4 t5 calin ibias{suffix} vpd{suffix} mid{suffix} sense{suffix} {supply} 0"
 
 
 def static_controls():

@@ -102,7 +102,7 @@ rterm7 pad_7 vddq {{50/7}}
 
 * Shared bias, trim by hand
 iref ibias 0 10u
-xbias vddq_bias {trim_levels(trim_code)} 0 ibias vpd mid vdd_bias 0 bq_bias
+xbias vddq_bias {trim_levels(trim_code)} 0 ibias vpd mid sense vdd_bias 0 bq_bias
 
 * Channels
 xch_dq pad_dq dram_dq ch8db
@@ -144,7 +144,7 @@ def bias_deck(setting, trim_code):
 vd_bias vdd_bias 0 {{vdd}}
 vq_bias vddq_bias 0 {{vdd}}
 iref ibias 0 10u
-xbias vddq_bias {trim_levels(trim_code)} 0 ibias vpd mid vdd_bias 0 bq_bias
+xbias vddq_bias {trim_levels(trim_code)} 0 ibias vpd mid sense vdd_bias 0 bq_bias
 .control
 op
 print all

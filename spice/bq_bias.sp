@@ -1,5 +1,5 @@
 * Shared replica bias
-.subckt bq_bias vddq trim0 trim1 trim2 trim3 trim4 trim5 cal ibias vpd mid vdd vss
+.subckt bq_bias vddq trim0 trim1 trim2 trim3 trim4 trim5 cal ibias vpd mid sense vdd vss
 
 * replica segment
 Xreplica vddq vpd mid vss bq_replica
@@ -11,7 +11,7 @@ Rbottom half vss 10k $ ideal, equal halves
 
 * error amplifier
 * mid goes to the inverting input, because the PMOS pass device inverts once more.
-Xopamp half mid trim0 trim1 trim2 trim3 trim4 trim5 cal ibias gate vdd vss bq_opamp
+Xopamp half mid trim0 trim1 trim2 trim3 trim4 trim5 cal ibias gate sense vdd vss bq_opamp
 
 * pass regulator
 Xvpdreg gate cal vpd vdd vss bq_vpdreg

@@ -1,5 +1,5 @@
 * Bias error amplifier
-.subckt bq_opamp inp inn trim0 trim1 trim2 trim3 trim4 trim5 cal ibias out vdd vss
+.subckt bq_opamp inp inn trim0 trim1 trim2 trim3 trim4 trim5 cal ibias out sense vdd vss
 
 * bias mirror, 10 uA drawn from ibias
 Nbias ibias ibias vdd vdd pmos_lvt l=20n nfin=32 $ 0.31 uA a fin keeps every mirror in weak inversion for headroom
@@ -23,6 +23,11 @@ Nload_o first diode vss vss nmos_lvt l=20n nfin=4 $ mirrors the diode side
 * second stage
 Ngain out first vss vss nmos_lvt l=20n nfin=32 $ eight times the load mirror, so 80 uA balances the current source
 Nsource out ibias vdd vdd pmos_lvt l=20n nfin=256 $ 80 uA, enough to move the pass gate in a few ns
+
+* trim sense
+* Read by the trim loop in cal only, when out sits at a rail, so a minimum inverter is enough.
+Nsense_p sense out vdd vdd pmos_lvt l=20n nfin=1 $ minimum, loads out by well under a fin of the 15 fF pass gate
+Nsense_n sense out vss vss nmos_lvt l=20n nfin=1 $ minimum, loads out by well under a fin of the 15 fF pass gate
 
 * trim reference
 Ntrim_ref trim_bias ibias vdd vdd pmos_lvt l=20n nfin=32 $ copies the 10 uA reference
@@ -60,4 +65,5 @@ Ctap3 tap3 vss {0.15f*wscale}
 Ctap4 tap4 vss {0.15f*wscale}
 Ctrim_sum trim_sum vss {0.15f*wscale}
 Csignb signb vss {0.15f*wscale}
+Csense sense vss {0.15f*wscale}
 .ends

@@ -82,8 +82,8 @@ def test_empty_waveform_fails(tmp_path):
 
 
 def test_open_parent_breaks_the_inverting_input():
-    text = (".subckt bq_bias vddq trim0 trim1 trim2 trim3 trim4 trim5 cal ibias vpd mid vdd vss\n"
-            "Xopamp half mid trim0 trim1 trim2 trim3 trim4 trim5 cal ibias gate vdd vss bq_opamp\n.ends")
+    text = (".subckt bq_bias vddq trim0 trim1 trim2 trim3 trim4 trim5 cal ibias vpd mid sense vdd vss\n"
+            "Xopamp half mid trim0 trim1 trim2 trim3 trim4 trim5 cal ibias gate sense vdd vss bq_opamp\n.ends")
     opened, gate = bias.open_parent(text)
     assert gate == "gate"
     assert "Xopamp half inn_open trim0" in opened
