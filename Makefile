@@ -7,7 +7,7 @@ SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 CONFIG := signoff/bulrush.toml
 CORNER ?= tt
 
-.PHONY: all setup lane bias test check signoff pending channels plots clean
+.PHONY: all setup lane model bias logic reset window test check signoff pending channels plots clean
 
 all: lane
 
@@ -24,9 +24,24 @@ setup: $(VENV)/ok
 lane: setup
 	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
 
+# Model margins at one corner, a few minutes
+model: setup
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+
 # Bias alone at one corner
 bias: setup
 	$(SIGNOFF) sim $(CONFIG) bias --corner $(CORNER)
+
+# Logic bench on the model, and the reset test
+logic: setup
+	$(SIGNOFF) sim $(CONFIG) logic
+
+reset: setup
+	$(SIGNOFF) sim $(CONFIG) reset
+
+# ZQ window from the model at ff and ss
+window: setup
+	$(PYTHON) -m bulrush.window
 
 # Unit tests of the project's own code
 test: setup
@@ -46,9 +61,11 @@ check: test pending signoff
 channels: setup
 	$(PYTHON) channel/make.py
 
-# Far-end eye at typical, from a hand run of the lane
+# Far-end eye, margin scans and training trace at typical
 plots: setup
 	$(PYTHON) -m bulrush.lane --corner tt --plot doc/eye_tt.png
+	$(PYTHON) -m bulrush.model --corner tt --plot doc
+	$(PYTHON) -m bulrush.training --corner tt --plot doc/training_tt.png
 
 clean:
 	rm -rf build

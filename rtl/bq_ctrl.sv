@@ -1,0 +1,393 @@
+// Lane bring-up and registers
+
+module bq_ctrl (
+    input  logic         clk_word,
+    input  logic         rst_n,
+    input  logic [5:0]   reg_addr,
+    input  logic [7:0]   reg_wdata,
+    input  logic         reg_write,
+    output logic [7:0]   reg_rdata,
+    input  logic [127:0] user_word,
+    output logic [127:0] dq_word,
+    output logic [15:0]  dqs_t_word,
+    output logic [15:0]  dqs_c_word,
+    input  logic [127:0] check_word,
+    output logic [5:0]   zq_code,
+    output logic [39:0]  post_weight,
+    output logic [5:0]   trim,
+    output logic         cal,
+    input  logic         trim_sense,
+    output logic         zq_clk,
+    output logic         zq_swap,
+    output logic         zq_half,
+    input  logic         zq_out,
+    output logic         ready,
+    output logic         fail
+);
+
+    `include "bq_timing.svh"
+    `include "bq_zq_window.svh"
+
+    localparam logic [5:0] ZQ_DEFAULT = 6'd30;
+    localparam logic [5:0] TRIM_DEFAULT = 6'd0;
+
+    // Samples of zq_out are ignored for the zq_clk pulse and the two synchroniser flops,
+    // because until then they hold the previous decision.
+    localparam int ZQ_SYNC_CLOCKS = 3;
+
+    localparam int STEP_LIMIT = SETTLE_WATCHDOG_CLOCKS > CAL_CLOCKS ? SETTLE_WATCHDOG_CLOCKS : CAL_CLOCKS;
+    localparam int STEP_WIDTH = $clog2(STEP_LIMIT + 1);
+    localparam int WAIT_LIMIT = TRIM_STEP_CLOCKS > ZQ_STEP_CLOCKS ? TRIM_STEP_CLOCKS : ZQ_STEP_CLOCKS;
+    localparam int WAIT_WIDTH = $clog2(WAIT_LIMIT + 1);
+
+    // Check the timing constants
+    if (TRIM_WATCHDOG_CLOCKS >= CAL_CLOCKS) begin : trim_watchdog_check
+        $error("TRIM_WATCHDOG_CLOCKS must be below CAL_CLOCKS");
+    end
+    if (SETTLE_WATCHDOG_CLOCKS <= SETTLE_CLOCKS) begin : settle_watchdog_check
+        $error("SETTLE_WATCHDOG_CLOCKS must exceed SETTLE_CLOCKS");
+    end
+    if (ZQ_SYNC_CLOCKS > WAIT_LIMIT) begin : zq_sync_check
+        $error("ZQ_SYNC_CLOCKS does not fit the wait counter");
+    end
+
+    typedef enum logic [2:0] {
+        CAUSE_NONE            = 3'd0,
+        CAUSE_TRIM_RANGE      = 3'd1,
+        CAUSE_ZQ_WINDOW       = 3'd2,
+        CAUSE_TRIM_WATCHDOG   = 3'd3,
+        CAUSE_SETTLE_WATCHDOG = 3'd4,
+        CAUSE_ZQ_WATCHDOG     = 3'd5
+    } cause_t;
+
+    typedef enum logic [3:0] {
+        IDLE,
+        TRIM_WAIT,
+        TRIM_DECIDE,
+        TRIM_HOLD,
+        SETTLE,
+        ZQ_WAIT,
+        ZQ_PULSE,
+        ZQ_SYNC,
+        ZQ_DECIDE
+    } state_t;
+
+    state_t state;
+    cause_t cause, fail_cause;
+    logic [STEP_WIDTH-1:0] step_clocks;
+    logic [WAIT_WIDTH-1:0] wait_clocks;
+    logic       trim_sign_known;
+    logic [4:0] trim_bit;
+    logic [5:0] zq_bit;
+    logic [5:0] zq_first;
+    logic [5:0] zq_result;
+    logic [6:0] zq_sum;
+    logic [5:0] zq_mean;
+    logic       busy;
+
+    logic start, check_clear, prbs_enable;
+    logic [3:0] weight [10];
+    logic [3:0] weight_clamped [10];
+    logic [5:0] weight_limit;
+
+    logic sense_value, sense_stable;
+    logic zq_value, zq_stable;
+    logic trim_go_further, trim_out_of_range;
+    logic zq_keep, zq_last, zq_outside;
+
+    logic [6:0]  prbs_state, prbs_next;
+    logic [15:0] prbs_bits;
+    logic [7:0]  lock;
+    logic [15:0] error_count [8];
+
+    // Register writes
+    assign start = reg_write && reg_addr == 6'h00 && reg_wdata[0];
+    assign check_clear = reg_write && reg_addr == 6'h00 && reg_wdata[2];
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            prbs_enable <= 1'b0;
+            for (int k = 0; k < 10; k++)
+                weight[k] <= 4'd0;
+        end else if (reg_write) begin
+            if (reg_addr == 6'h00)
+                prbs_enable <= reg_wdata[1];
+            for (int k = 0; k < 10; k++)
+                if (reg_addr == 6'(4 + k))
+                    weight[k] <= reg_wdata[3:0];
+        end
+    end
+
+    // Clamp post weights to a third of the pull-up count
+    assign weight_limit = zq_code / 6'd3;
+    for (genvar k = 0; k < 10; k++) begin : clamp
+        assign weight_clamped[k] = ({2'b00, weight[k]} > weight_limit) ? weight_limit[3:0] : weight[k];
+        assign post_weight[4*k +: 4] = weight_clamped[k];
+    end
+
+    // Synchronise the comparators
+    bq_sync #(.STABLE(STABLE_CLOCKS)) sense_sync (
+        .clk_word(clk_word), .rst_n(rst_n), .in(trim_sense), .restart(1'b0),
+        .value(sense_value), .stable(sense_stable)
+    );
+
+    bq_sync #(.STABLE(STABLE_CLOCKS)) zq_sync (
+        .clk_word(clk_word), .rst_n(rst_n), .in(zq_out), .restart(state == ZQ_PULSE || state == ZQ_SYNC),
+        .value(zq_value), .stable(zq_stable)
+    );
+
+    // Decide a trial bit
+    // A negative trim goes further while sense is low. The leg is weaker than the
+    // resistor while out is low with the inputs straight, and while it is high swapped.
+    assign trim_go_further = sense_value ^ trim[5];
+    assign zq_keep = zq_value == zq_swap;
+    assign zq_result = zq_keep ? zq_code : zq_code & ~zq_bit;
+    assign zq_sum = {1'b0, zq_first} + {1'b0, zq_result} + 7'd1;
+    assign zq_mean = zq_sum[6:1];
+    assign trim_out_of_range = trim_bit[0] && trim[4:0] == 5'd31 && trim_go_further;
+    assign zq_last = zq_bit[0];
+    assign zq_outside = zq_mean < 6'(ZQ_CODE_MIN) || zq_mean > 6'(ZQ_CODE_MAX);
+
+    assign busy = state != IDLE;
+
+    // Find a failure in the current step
+    always_comb begin
+        fail_cause = CAUSE_NONE;
+        case (state)
+            TRIM_WAIT:
+                if (step_clocks >= STEP_WIDTH'(TRIM_WATCHDOG_CLOCKS - 1))
+                    fail_cause = CAUSE_TRIM_WATCHDOG;
+
+            // Flag the range only when sense still points outward at the end code
+            TRIM_DECIDE:
+                if (sense_stable) begin
+                    if (trim_sign_known && trim_out_of_range)
+                        fail_cause = CAUSE_TRIM_RANGE;
+                end else if (step_clocks >= STEP_WIDTH'(TRIM_WATCHDOG_CLOCKS - 1)) begin
+                    fail_cause = CAUSE_TRIM_WATCHDOG;
+                end
+
+            SETTLE:
+                if (step_clocks >= STEP_WIDTH'(SETTLE_WATCHDOG_CLOCKS - 1))
+                    fail_cause = CAUSE_SETTLE_WATCHDOG;
+
+            ZQ_WAIT, ZQ_PULSE, ZQ_SYNC:
+                if (step_clocks >= STEP_WIDTH'(ZQ_WATCHDOG_CLOCKS - 1))
+                    fail_cause = CAUSE_ZQ_WATCHDOG;
+
+            ZQ_DECIDE:
+                if (zq_stable) begin
+                    if (zq_swap && zq_last && zq_outside)
+                        fail_cause = CAUSE_ZQ_WINDOW;
+                end else if (step_clocks >= STEP_WIDTH'(ZQ_WATCHDOG_CLOCKS - 1)) begin
+                    fail_cause = CAUSE_ZQ_WATCHDOG;
+                end
+
+            default: ;
+        endcase
+    end
+
+    // Bring-up sequence
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            state           <= IDLE;
+            cause           <= CAUSE_NONE;
+            ready           <= 1'b0;
+            fail            <= 1'b0;
+            cal             <= 1'b0;
+            trim            <= TRIM_DEFAULT;
+            trim_sign_known <= 1'b0;
+            trim_bit        <= '0;
+            zq_code         <= ZQ_DEFAULT;
+            zq_bit          <= '0;
+            zq_first        <= '0;
+            zq_clk          <= 1'b0;
+            zq_swap         <= 1'b0;
+            zq_half         <= 1'b0;
+            step_clocks     <= '0;
+            wait_clocks     <= '0;
+        end else if (start) begin
+            state           <= TRIM_WAIT;
+            cause           <= CAUSE_NONE;
+            ready           <= 1'b0;
+            fail            <= 1'b0;
+            cal             <= 1'b1;
+            trim            <= TRIM_DEFAULT;
+            trim_sign_known <= 1'b0;
+            trim_bit        <= '0;
+            zq_code         <= ZQ_DEFAULT;
+            zq_bit          <= '0;
+            zq_clk          <= 1'b0;
+            zq_swap         <= 1'b0;
+            zq_half         <= 1'b0;
+            step_clocks     <= '0;
+            wait_clocks     <= '0;
+        end else if (fail_cause != CAUSE_NONE) begin
+            state   <= IDLE;
+            cause   <= fail_cause;
+            fail    <= 1'b1;
+            cal     <= 1'b0;
+            trim    <= TRIM_DEFAULT;
+            zq_code <= ZQ_DEFAULT;
+            zq_clk  <= 1'b0;
+            zq_swap <= 1'b0;
+            zq_half <= 1'b0;
+        end else begin
+            step_clocks <= step_clocks + 1'b1;
+            wait_clocks <= wait_clocks + 1'b1;
+
+            case (state)
+                IDLE: begin
+                    step_clocks <= '0;
+                    wait_clocks <= '0;
+                end
+
+                // Trim: sign at code 0, then the magnitude from the top bit
+                TRIM_WAIT:
+                    if (wait_clocks >= WAIT_WIDTH'(TRIM_STEP_CLOCKS - 1))
+                        state <= TRIM_DECIDE;
+
+                TRIM_DECIDE:
+                    if (sense_stable) begin
+                        wait_clocks <= '0;
+                        state <= TRIM_WAIT;
+                        if (!trim_sign_known) begin
+                            trim_sign_known <= 1'b1;
+                            trim[5]   <= ~sense_value;
+                            trim[4:0] <= 5'b10000;
+                            trim_bit  <= 5'b10000;
+                        end else begin
+                            if (trim_go_further)
+                                trim[4:0] <= trim[4:0] | (trim_bit >> 1);
+                            else
+                                trim[4:0] <= (trim[4:0] & ~trim_bit) | (trim_bit >> 1);
+                            trim_bit <= trim_bit >> 1;
+                            if (trim_bit == 5'b00001)
+                                state <= TRIM_HOLD;
+                        end
+                    end
+
+                // Hold cal for the discharge, whatever the search took
+                TRIM_HOLD:
+                    if (step_clocks >= STEP_WIDTH'(CAL_CLOCKS - 1)) begin
+                        cal         <= 1'b0;
+                        step_clocks <= '0;
+                        state       <= SETTLE;
+                    end
+
+                SETTLE:
+                    if (step_clocks >= STEP_WIDTH'(SETTLE_CLOCKS - 1)) begin
+                        step_clocks <= '0;
+                        wait_clocks <= '0;
+                        zq_half     <= 1'b1;
+                        zq_code     <= 6'b100000;
+                        zq_bit      <= 6'b100000;
+                        state       <= ZQ_WAIT;
+                    end
+
+                // ZQ: two searches, the second with the comparator inputs swapped
+                ZQ_WAIT:
+                    if (wait_clocks >= WAIT_WIDTH'(ZQ_STEP_CLOCKS - 1)) begin
+                        zq_clk <= 1'b1;
+                        state  <= ZQ_PULSE;
+                    end
+
+                ZQ_PULSE: begin
+                    zq_clk      <= 1'b0;
+                    wait_clocks <= '0;
+                    state       <= ZQ_SYNC;
+                end
+
+                ZQ_SYNC:
+                    if (wait_clocks >= WAIT_WIDTH'(ZQ_SYNC_CLOCKS - 2))
+                        state <= ZQ_DECIDE;
+
+                ZQ_DECIDE:
+                    if (zq_stable) begin
+                        wait_clocks <= '0;
+                        state <= ZQ_WAIT;
+                        if (zq_keep)
+                            zq_code <= zq_code | (zq_bit >> 1);
+                        else
+                            zq_code <= (zq_code & ~zq_bit) | (zq_bit >> 1);
+                        zq_bit <= zq_bit >> 1;
+
+                        // Start the swapped search, or finish on the rounded mean
+                        if (zq_last && !zq_swap) begin
+                            zq_first <= zq_result;
+                            zq_swap  <= 1'b1;
+                            zq_code  <= 6'b100000;
+                            zq_bit   <= 6'b100000;
+                        end else if (zq_last) begin
+                            zq_swap <= 1'b0;
+                            zq_half <= 1'b0;
+                            zq_code <= zq_mean;
+                            ready   <= 1'b1;
+                            state   <= IDLE;
+                        end
+                    end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+    // Pattern words
+    bq_prbs7 generator (.state(prbs_state), .next_state(prbs_next), .bits(prbs_bits));
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            prbs_state <= 7'h7F;
+            dq_word    <= '0;
+            dqs_t_word <= 16'h0000;
+            dqs_c_word <= 16'h0000;
+        end else begin
+            dqs_t_word <= 16'hAAAA;
+            dqs_c_word <= 16'h5555;
+            if (prbs_enable) begin
+                prbs_state <= prbs_next;
+                dq_word    <= {8{prbs_bits}};
+            end else begin
+                prbs_state <= 7'h7F;
+                dq_word    <= user_word;
+            end
+        end
+    end
+
+    // Checkers on DQ0 to DQ7
+    for (genvar k = 0; k < 8; k++) begin : dq_check
+        bq_prbs7_check prbs_check (
+            .clk_word(clk_word), .rst_n(rst_n), .clear(check_clear), .word(check_word[16*k +: 16]),
+            .locked(lock[k]), .error_count(error_count[k])
+        );
+    end
+
+    // Register reads, one clock late
+    // The strobes have no checker, so their lock bits in 0x0F and their counts at 0x20 to 0x23 read zero.
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            reg_rdata <= 8'h00;
+        end else begin
+            reg_rdata <= 8'h00;
+            case (reg_addr)
+                6'h00: reg_rdata <= {6'b0, prbs_enable, 1'b0};
+                6'h01: reg_rdata <= {2'b0, cause, busy, fail, ready};
+                6'h02: reg_rdata <= {2'b0, zq_code};
+                6'h03: reg_rdata <= {2'b0, trim};
+                6'h0E: reg_rdata <= lock;
+                default: begin
+                    for (int k = 0; k < 10; k++)
+                        if (reg_addr == 6'(4 + k))
+                            reg_rdata <= {4'b0, weight_clamped[k]};
+                    for (int k = 0; k < 8; k++) begin
+                        if (reg_addr == 6'(16 + 2 * k))
+                            reg_rdata <= error_count[k][7:0];
+                        if (reg_addr == 6'(17 + 2 * k))
+                            reg_rdata <= error_count[k][15:8];
+                    end
+                end
+            endcase
+        end
+    end
+
+endmodule

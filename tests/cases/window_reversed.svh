@@ -1,0 +1,4 @@
+// ZQ window
+// n_ff 23.41, n_ss 38.77
+localparam int ZQ_CODE_MIN = 41;
+localparam int ZQ_CODE_MAX = 39;
