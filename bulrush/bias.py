@@ -1,6 +1,7 @@
 """Replica bias bench"""
 
 import argparse
+import math
 import sys
 import time
 import warnings
@@ -9,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from bulrush.corner import CORNERS, ROOT, SimulationError, from_environment, measures, run
+from bulrush.timing import TimingError, logic_timing
 
 CELLS = ["spice/bq_slice.sp", "spice/bq_replica.sp", "spice/bq_predrv.sp", "spice/bq_opamp.sp",
          "spice/bq_vpdreg.sp"]
@@ -20,10 +22,12 @@ SLICES = 30
 UI = 78.125e-12
 EDGE = 12e-12
 SOURCE_OHM = 100
+WORD_CLOCK = 1.25e-9
 
 # Stimulus timing
-CAL_HOLD = 500e-9
-STARTUP_STOP = 2.5e-6
+CAL_START = 2e-9
+STARTUP_AFTER_CAL = 2e-6
+DISCHARGE_DROP = 20e-3
 STATIC_TIME = 10e-9
 TOGGLE_STOP = 150e-9
 RIPPLE_WINDOW = 2 * 127 * UI
@@ -142,19 +146,22 @@ def loop_deck(corner, heavy_amps=None):
     return text + "\n" + control, copies
 
 
-def startup_deck(corner):
-    """Trim mode with VPD at VDD, then cal released."""
+def startup_deck(corner, cal_hold):
+    """VPD starting at VDD, cal raised for cal_hold, then released."""
+    release = CAL_START + cal_hold
+    stop = release + STARTUP_AFTER_CAL
     text = deck_head(corner, "bias start-up") + static_controls()
-    text += (f"Vcal cal_src 0 pwl(0 {{vdd}} {CAL_HOLD:.4e} {{vdd}} {CAL_HOLD + EDGE:.4e} 0)\n"
+    text += (f"Vcal cal_src 0 pwl(0 0 {CAL_START:.4e} 0 {CAL_START + EDGE:.4e} {{vdd}} "
+             f"{release:.4e} {{vdd}} {release + EDGE:.4e} 0)\n"
              f"Rcal cal_src calin {SOURCE_OHM}\n" + pin_sources() + "Vdata data_src 0 0\n"
              + bench_buffer("data_src", "data") + f"\nIbiass ibiass 0 {IBIAS:g}\n"
              f"Xbiass {bias_pins('s')} bq_bias\n" + load("s", "data") + ".ic v(vpds)={vdd}\n")
-    text += (f".tran 100p {STARTUP_STOP:.4e}\n.option maxstep=1n\n"
+    text += (f".tran 100p {stop:.4e}\n.option maxstep=1n\n"
              ".control\nrun\nlet t_end = time[length(time) - 1]\nprint t_end\n"
              "let mid_error_s = v(mids) - v(xbiass.half)\n"
-             f"meas tran mid_error_end avg mid_error_s from={STARTUP_STOP - 20e-9:.4e} to={STARTUP_STOP:.4e}\n"
+             f"meas tran mid_error_end avg mid_error_s from={stop - 20e-9:.4e} to={stop:.4e}\n"
              "wrdata startup.txt v(vpds)\n.endc\n.end\n")
-    return text
+    return text, release, stop
 
 
 def toggle_deck(corner):
@@ -215,6 +222,23 @@ def settling_time(moments, values, start, band, final_window):
     return float(moments[last + 1] - start), final
 
 
+def discharge_time(moments, values, start, stop, target):
+    """Time from start until the value first falls below target, which must happen before stop."""
+    if moments[0] > start or moments[-1] < stop:
+        raise SimulationError("waveform does not cover the discharge window")
+    inside = (moments >= start) & (moments <= stop)
+    below = np.nonzero(inside & (values < target))[0]
+    if below.size == 0:
+        raise SimulationError(f"VPD stays above {target:.4f} V until cal falls")
+    first = below[0]
+    if first == 0 or moments[first - 1] < start:
+        return float(moments[first] - start)
+    # Interpolate the crossing
+    before, after = values[first - 1], values[first]
+    fraction = (before - target) / (before - after)
+    return float(moments[first - 1] + fraction * (moments[first] - moments[first - 1]) - start)
+
+
 def check_end(text, stop, name):
     """Raise unless the run reached its stop time or frequency."""
     end = measures(text, [name])[name]
@@ -233,6 +257,8 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     corner = from_environment("bias", options.corner, CELLS, options.folder)
     print(f"bias: corner {corner.name}, VDD {corner.vdd:g} V, folder {corner.folder}", flush=True)
+    cal_clocks = logic_timing()["CAL_CLOCKS"]
+    cal_hold = cal_clocks * WORD_CLOCK
     started = time.monotonic()
 
     # Operating point and loop gain
@@ -250,15 +276,23 @@ def main(arguments=None):
               f"op-amp {loop[f'opamp_db_{copy}']:.1f} dB, crossover {loop[f'crossover_{copy}'] / 1e6:.2f} MHz, "
               f"margin {margins[copy]:.1f} deg", flush=True)
 
-    # Start-up from trim
-    print(f"bias: start-up, cal held {CAL_HOLD * 1e9:g} ns with VPD starting at VDD", flush=True)
-    (corner.folder / "startup.sp").write_text(startup_deck(corner))
+    # Discharge in trim and start-up after it
+    print(f"bias: start-up, cal held CAL_CLOCKS = {cal_clocks} word clocks ({cal_hold * 1e9:g} ns) "
+          "with VPD starting at VDD", flush=True)
+    text, release, stop = startup_deck(corner, cal_hold)
+    (corner.folder / "startup.sp").write_text(text)
     log = run(corner.folder / "startup.sp", corner.folder)
-    check_end(log, STARTUP_STOP, "t_end")
+    check_end(log, stop, "t_end")
     startup_error = measures(log, ["mid_error_end"])["mid_error_end"]
     moments, values = read_waveform(corner.folder / "startup.txt")
-    startup, final = settling_time(moments, values, CAL_HOLD, SETTLE_BAND, 20e-9)
+    startup, final = settling_time(moments, values, release, SETTLE_BAND, 20e-9)
     print(f"bias: VPD settles to {final:.4f} V", flush=True)
+
+    # Cal must outlast the discharge, so VPD is below its target when the loop starts
+    cal_rise = CAL_START + EDGE / 2
+    discharge = discharge_time(moments, values, cal_rise, release, final - DISCHARGE_DROP)
+    print(f"bias: VPD falls {DISCHARGE_DROP * 1e3:g} mV below {final:.4f} V in {discharge * 1e9:.1f} ns, "
+          f"cal is held {cal_hold * 1e9:g} ns", flush=True)
 
     # Static to toggling
     print(f"bias: {PINS} pins static, then toggling from {STATIC_TIME * 1e9:g} ns", flush=True)
@@ -289,7 +323,10 @@ def main(arguments=None):
     report("headroom_mv", (corner.vdd - vpd) * 1e3)
     report("opamp_gain_db", min(loop["opamp_db_f"], loop["opamp_db_b"], heavy["opamp_db_h"]))
     report("mid_error_mv", loop["mid_error_f"] * 1e3)
+    report("cal_hold_ns", cal_hold * 1e9)
+    report("discharge_ns", discharge * 1e9)
     report("startup_ns", startup * 1e9)
+    report("settle_clocks_needed", math.ceil(2 * startup / WORD_CLOCK))
     report("settled_mid_error_mv", startup_error * 1e3)
     report("phase_margin_deg", min(margins.values()))
     report("vpd_sag_mv", (toggle["vpd_static"] - toggle["vpd_low"]) * 1e3)
@@ -300,6 +337,6 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         main()
-    except SimulationError as error:
+    except (SimulationError, TimingError) as error:
         print(f"bias: FAILED: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -8,12 +8,12 @@ localparam int CAL_CLOCKS = 480;
 localparam int STABLE_CLOCKS = 2;
 
 // Settle, twice the slowest VPD start-up
-localparam int SETTLE_CLOCKS = 1600;
+localparam int SETTLE_CLOCKS = 448;
 
 // ZQ
 localparam int ZQ_STEP_CLOCKS = 8;
 
 // Watchdogs, the trim one below CAL_CLOCKS
 localparam int TRIM_WATCHDOG_CLOCKS = 448;
-localparam int SETTLE_WATCHDOG_CLOCKS = 1664;
+localparam int SETTLE_WATCHDOG_CLOCKS = 512;
 localparam int ZQ_WATCHDOG_CLOCKS = 256;

@@ -112,3 +112,55 @@ def test_data_pattern_keeps_polarity():
     assert moments == sorted(moments)
     if first_bit:
         assert moments[1] == pytest.approx(10e3) and values[2] == pytest.approx(0.7)
+
+
+def discharge(moments, start, high, floor, tau):
+    return np.where(moments < start, high, floor + (high - floor) * np.exp(-(moments - start) / tau))
+
+
+def test_discharge_reaches_its_target_at_known_time():
+    # 0.7 V falling towards 0 with tau 50 ns passes 0.43 V after 50 ns x ln(0.7 / 0.43) = 24.37 ns
+    print("discharge of a known exponential")
+    moments = np.arange(0, 600e-9, 0.1e-9)
+    values = discharge(moments, 2e-9, 0.7, 0.0, 50e-9)
+    took = bias.discharge_time(moments, values, 2e-9, 500e-9, 0.43)
+    assert took == pytest.approx(50e-9 * np.log(0.7 / 0.43), abs=0.05e-9)
+
+
+@pytest.mark.parametrize("fast, slow", [(20e-9, 80e-9), (80e-9, 20e-9)])
+def test_discharge_scales_with_the_time_constant(fast, slow):
+    moments = np.arange(0, 600e-9, 0.1e-9)
+    quick = bias.discharge_time(moments, discharge(moments, 2e-9, 0.7, 0.0, fast), 2e-9, 500e-9, 0.43)
+    late = bias.discharge_time(moments, discharge(moments, 2e-9, 0.7, 0.0, slow), 2e-9, 500e-9, 0.43)
+    assert late / quick == pytest.approx(slow / fast, rel=0.01)
+
+
+def test_discharge_counts_from_cal_rising():
+    moments = np.arange(0, 600e-9, 0.1e-9)
+    values = np.where(moments < 100e-9, 0.7, 0.40)
+    assert bias.discharge_time(moments, values, 30e-9, 500e-9, 0.43) == pytest.approx(70e-9, abs=0.1e-9)
+
+
+def test_discharge_longer_than_cal_fails():
+    print("discharge that cal does not outlast")
+    moments = np.arange(0, 600e-9, 0.1e-9)
+    values = discharge(moments, 2e-9, 0.7, 0.0, 400e-9)
+    with pytest.raises(SimulationError):
+        bias.discharge_time(moments, values, 2e-9, 150e-9, 0.43)
+
+
+def test_discharge_outside_the_waveform_fails():
+    moments = np.arange(0, 100e-9, 0.1e-9)
+    with pytest.raises(SimulationError):
+        bias.discharge_time(moments, np.full_like(moments, 0.3), 2e-9, 500e-9, 0.43)
+
+
+def test_startup_deck_holds_cal_for_the_given_length():
+    class Corner:
+        header = "header.spice"
+        netlist = "cells.spice"
+    text, release, stop = bias.startup_deck(Corner(), 600e-9)
+    assert release == pytest.approx(bias.CAL_START + 600e-9)
+    assert stop == pytest.approx(release + bias.STARTUP_AFTER_CAL)
+    line = next(line for line in text.split("\n") if line.startswith("Vcal "))
+    assert f"{release:.4e} {{vdd}}" in line and line.rstrip(")").endswith(" 0")
