@@ -93,17 +93,10 @@ def run_cases(tables_by_corner, cases, folder):
 
 
 def model_tables(setting, folder):
-    """The comparators' DC tables at one corner, from the model's decks run one after the other."""
+    """The comparators' DC tables at one corner, from the model's decks."""
     from bulrush import dc
 
-    folder = Path(folder).resolve()
-    pin_v, amps, _ = dc.run_driver(setting, folder / "driver")
-    offsets = dc.run_opamp(setting, folder / "opamp")
-    tables = {"corner": setting.name, "vdd": setting.vdd, "slice_pin_v": [float(value) for value in pin_v],
-              "slice_amps": [float(value) for value in amps], "trim_codes": list(dc.TRIM_CODES),
-              "trim_offset_mv": offsets, "n_real": dc.slice_code(pin_v, amps, setting.vdd, dc.ZQ_OHM)}
-    (folder / "comparator_tables.json").write_text(json.dumps(tables, indent=1) + "\n")
-    return comparators.check_tables(tables)
+    return comparators.check_tables(dc.tables(setting, folder))
 
 
 def bring_up(tables, folder, resistor_ohm=50.0, zq_offset_mv=0.0, opamp_offset_mv=0.0, sense_stuck=None,
