@@ -1,7 +1,7 @@
 * Model 4:1 mux window timing
 
 * The wrapper includes the corner header, the cells, the bias parent, the bench buffer, the pin
-* and its phases (model_pin.sp), and a subcircuit named channel for the channel under test. It
+* and its phases (bq_dq_drv.sp and model_pin.sp), and a subcircuit named channel for the channel under test. It
 * sets n, the trim bits trim_b0 to trim_b5 (0 or 1), the bit swap_bit (a multiple of 4) at which
 * the clock pattern changes phase, tstop, the maximum time step max_step, and the bias's
 * operating point as .nodeset lines.
@@ -53,7 +53,7 @@ Xq2 q2_in q2 vdd 0 tb_buf2 fins=3 $ as strong as the 8:4 mux's 3-fin output inve
 Xq3 q3_in q3 vdd 0 tb_buf2 fins=3 $ as strong as the 8:4 mux's 3-fin output inverter
 
 * pin under test, no post-cursor
-Xpin q0 q1 q2 q3 pa pb pc pd pad dm dp vdd vddq vpd 0 model_pin n={n} w=0
+Xpin q0 q1 q2 q3 pa pb pc pd pad dm dp vdd vddq vpd 0 bq_dq_drv n={n} w=0
 
 * channel and DRAM pin
 Xchannel pad dram channel

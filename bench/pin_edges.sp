@@ -1,7 +1,7 @@
 * One pin into the 8 dB channel
 
 * This file is the body of the bench. In front of it you need the corner's models and .temp,
-* .param vdd and rspread, the cells, spice/bq_dq_tx.sp, spice/bq_bias.sp, bench/lane_source.sp,
+* .param vdd and rspread, the cells, spice/bq_dq_drv.sp, spice/bq_dq_tx.sp, spice/bq_bias.sp, bench/lane_source.sp,
 * channel/ch8db.sp, .param n and w, and the bias operating point as .ic lines. python -m
 * bulrush.edges writes that front file as pin_edges_run.sp in its run folder, which you can
 * rerun there with ngspice -b pin_edges_run.sp.

@@ -27,7 +27,7 @@ PATTERN = np.array([int(bit) for bit in
                     "11111111" "00000000" "10101000" "00111110" "01111110" "11000010" "00000110" "11110000"],
                    dtype=np.uint8)
 
-PARENTS = ["spice/bq_dq_tx.sp", "spice/bq_bias.sp", "bench/lane_source.sp", "channel/ch8db.sp"]
+PARENTS = ["spice/bq_dq_drv.sp", "spice/bq_dq_tx.sp", "spice/bq_bias.sp", "bench/lane_source.sp", "channel/ch8db.sp"]
 SAVED = ["v(dram)", "v(pad)", "v(vpd)"]
 
 
