@@ -92,7 +92,7 @@ rdram dram vddq_dram 50 $ stated termination to VDDQ
 * within rounding and the step collapses.
 .option minbreak=1e-14
 .tran 1p 12n 0 1p uic
-.save v(dram) v(pad) v(vpd) v(dm) v(xdq.pug_main) v(xdq.pdg_main)
+.save v(dram) v(pad) v(vpd) v(dm) v(xdq.xdrv.pug_main) v(xdq.xdrv.pdg_main)
 
 .control
 set wr_singlescale
@@ -101,6 +101,6 @@ run
 let t_end = time[length(time) - 1]
 print t_end
 * Resample on the 1 ps grid, because a collapsed step prints equal times.
-linearize v(dram) v(pad) v(vpd) v(dm) v(xdq.pug_main) v(xdq.pdg_main)
-wrdata pin_edges.dat v(dram) v(pad) v(vpd) v(dm) v(xdq.pug_main) v(xdq.pdg_main)
+linearize v(dram) v(pad) v(vpd) v(dm) v(xdq.xdrv.pug_main) v(xdq.xdrv.pdg_main)
+wrdata pin_edges.dat v(dram) v(pad) v(vpd) v(dm) v(xdq.xdrv.pug_main) v(xdq.xdrv.pdg_main)
 .endc

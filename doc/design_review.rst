@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the
-plan. Findings R1 to R10 came from that review. Figures in the table are from schematic runs of
-the ``bias`` bench at tt, ss and ff. S1 to S3 came from a second reading of the plan
-and were each checked against the design as built. Every finding has a test or a run that
+plan. Findings R1 to R10 came from that review, S1 to S3 from a second reading of the plan, A1 to A5
+from a review of the revised plan, and B1 to B6 from a reading of the lane as built. Each was
+checked against the design. Figures in the table are from schematic runs of the ``bias`` bench and
+the pin-edge bench at tt, ss and ff, unless the model is named. Every finding has a test or a run that
 covers it, or an open row in ``signoff/pending`` until its part is built.
 
 .. list-table::
@@ -22,8 +23,8 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - high
      - Sweep the 4-bit weight 0 to 15 at the calibrated code. The logic clamps the weight to
        n/3.
-     - ``deemph`` bench at ss and a cocotb case of w = 15 at n = 22. Not built yet, listed in
-       ``signoff/pending`` (``deemph_*``, ``logic_sequencer``).
+     - ``logic`` bench case ``weight_clamp_n22``: w = 15 written at n = 22 reads back 7
+       (``logic_failures``). The ``deemph`` bench is not built yet, listed (``deemph_*``).
    * - R2
      - The PMOS pass device only sources, so after trim VPD falls by leakage alone and bring-up
        times out or runs with an overdriven pull-down.
@@ -52,19 +53,22 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - medium
      - A fail flag when the final code is outside the window that 50 ohm gives, or when trim
        ends at a range end.
-     - cocotb cases of 25 ohm, 100 ohm, an open pin and a large offset. Not built yet, listed
-       (``logic_zq_fail``, ``zq_window``).
+     - ``logic`` bench: 25 ohm, 100 ohm and an open pin at tt, ss and ff fail with cause
+       ``zq_window`` (``logic_zq_fail``), and an op-amp offset beyond the trim range fails with
+       ``trim_range`` (``logic_failures``).
    * - R6
      - The timing margin was read at VREF although the budget allows 8 mV of VREF error and
        slicer offset.
      - medium
      - Read the margin from the 1e-12 contour at VREF ± 8 mV.
-     - The model's margin and its unit test. Not built yet, listed (``margin_*``).
+     - ``tests/test_pda.py`` (margins of a known eye), and the ``model`` bench rows
+       ``margin_*_ui`` at every corner.
    * - R7
      - ``.noise`` of a StrongARM latch gives no meaningful σ.
      - medium
      - Slicer noise from a transient run with seeded noise sources and a swept input.
-     - The model's slicer noise bench. Not built yet, listed (``model_noise``).
+     - Not built. The model states 1.0 mV rms (``model_noise``, printed) and the measured noise
+       bench is listed in ``signoff/pending`` (``slicer_noise_bench``).
    * - R8
      - A pull-down sized for VPD = 0.60 V at ss needs more than VDD at ff and -40 °C, and a
        one-stage op-amp leaves 25 mV at mid.
@@ -100,8 +104,8 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - medium
      - The window must be the codes that 50 ohm gives over corners and resistor spread, with
        no added allowance.
-     - 25 ohm and 100 ohm cases on the slow and fast models. Not built yet, listed
-       (``zq_window``).
+     - ``logic`` bench: 25 ohm and 100 ohm at tt, ss and ff on the model's own DC tables, and a
+       check that the committed window equals floor(n_ff) to ceil(n_ss) (``logic_zq_fail``).
    * - S3
      - With a divider in every pin, a reset released one 1.6 GHz cycle late sends the high byte
        first, and two pins whose resets straddle a clock edge are 8 UI apart.
@@ -110,3 +114,79 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        word clock on which words are launched, and a shared byte select.
      - ``tests/test_ser16to8.py``: two DQs, reset released in both phases and straddling a
        rising edge.
+   * - A1
+     - At ss, 50 ohm needs n = 39.78. A successive-approximation search returns the floor, so a
+       window "as found" ends at 39, and a comparator offset of 1 to 3 mV then fails bring-up with
+       the specified resistor. At ff the code lands a whole step low.
+     - high
+     - One of the leg's slices is a half-strength slice during the search (``zq_half``), so each
+       search returns the nearest code. The window is floor(n_ff) to ceil(n_ss) from the model's
+       DC sweep, written by ``python -m bulrush.window``.
+     - ``logic`` bench: 50 ohm at tt, ss and ff with the comparator's offset at 0, +3 and -3 mV
+       (``logic_failures``). It also checks the committed window against its own DC runs.
+   * - A2
+     - A checker that locks on its first seven bits locks on idle zeros when ``prbs_enable`` and
+       ``check_clear`` are written together, and then counts about 64 errors a period.
+     - high
+     - A checker locks only on a non-zero seed confirmed by 32 clean bits, counts only while
+       locked, relocks after a word with four or more errors and shows its lock.
+     - ``logic`` bench: enable and clear in one write with idle words first, an error inside the
+       lock window, and one later error counted exactly once (``logic_failures``).
+   * - A3
+     - The op-amp's offset σ is about 14 mV, so a ±31 mV trim range fails 3 to 9% of dice at
+       cold, and the trim step falls with temperature.
+     - high
+     - The logic flags ``trim_range`` only when sense has not changed sign at the end code. The
+       wider trim range and a step that tracks the pair's gm are not built yet.
+     - ``logic`` bench: an offset beyond the range, a stuck sense, and an offset just inside the
+       range, which must not flag. The trim range itself is open (``bias_trim_range`` in
+       ``signoff/pending``).
+   * - A4
+     - A 43 ps PDA width at VREF ± 8 mV leaves 0.138 UI of timing margin, below the 0.15 UI row,
+       because the 1e-12 contour lies 7.03σ inside the PDA boundary.
+     - medium
+     - The model reads the PDA width at VREF ± 15 mV and chooses the post-cursor weight of each
+       channel by margin.
+     - ``tests/test_pda.py`` (margin arithmetic on a known eye); ``model`` bench rows
+       ``margin_*_ui`` at every corner.
+   * - A5
+     - Settle alone is 960 to 1,520 word clocks and the discharge needs about 400 more, and a
+       trim cut short leaves VPD above its target when ``cal`` falls.
+     - medium
+     - ``cal`` is held for ``CAL_CLOCKS`` (``rtl/bq_timing.svh``), at least the discharge time,
+       and the bias bench measures start-up from exactly that trim length.
+     - ``bias`` bench prints ``discharge_ns`` and ``startup_ns``; the ``model`` bench prints
+       ``cal_word_clocks`` (``cal_time``).
+   * - B1
+     - The lane cost 4.1 to 7.4 CPU-s a UI in CI, and CI took 52 minutes with the lane and the bias
+       only.
+     - high
+     - See the lane's settings in ``doc/failures.rst``.
+     - The lane prints ``cpu_s_per_ui``; CI time.
+   * - B2
+     - Code 30, set by hand for tt, leaves 66 ohm at ss, and weight 3 was set by hand.
+     - medium
+     - The lane runs at the codes that the logic finds on the model at that corner, and the model
+       chooses the weight of each channel by margin.
+     - ``lane`` at every corner (``prbs_corners``, ``eye_*``).
+   * - B3
+     - The first bits after a static period are never compared on transistors.
+     - low
+     - Covered by the bias bench's static-to-toggling run.
+     - ``bias_sag``.
+   * - B4
+     - The fixture had its own ngspice runner and start-up file.
+     - low
+     - One runner, ``bulrush.corner.run``, for every deck.
+     - The lane and its tests.
+   * - B5
+     - At ss with n = 40 the eye crossed about 30 mV above VREF, so the eye was 0.48 UI wide.
+     - high
+     - Balanced pull-down path in the predriver; the model chooses the weight.
+     - ``eye_width`` at ss; the model prints the rising and falling edge times side by side.
+   * - B6
+     - ``make lane`` ran 36 minutes silently and ended with make's Error 1.
+     - medium
+     - The lane prints the simulated time as it runs, exits 0 when its rows hold, and ``make
+       model`` gives the margins at one corner in a few minutes.
+     - The README's two commands from a fresh clone.

@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the lane was built, with its cause and the fix that was
-made. Simulator traps come first, then the blocks in data-path order. Every figure here is
-from a schematic run of the block's own testbench or of the lane, at typical unless a corner
+made, or the attempts that were made where a row is still missed. Simulator traps come first,
+then the blocks in data-path order. Every figure here is from a schematic run of the named
+bench or of the lane, or from the model where the model is named, at typical unless a corner
 is named.
 
 Simulator and benches
@@ -100,6 +101,21 @@ Pull-down turned off late
    pull-up turned on. Fix: the NAND and data PMOS were widened, which brings the two paths
    within 0.1 to 1.0 ps.
 
+Eye crossing above VREF at every corner
+   Cause: the pull-down's gate swings only to VPD, so its slice turns on late in the gate's edge
+   and the pad fell about 9 ps later than it rose. The eye at the DRAM pin crossed 19 (ff), 23 (tt)
+   and 30 mV (ss) above VREF and was 0.49 UI wide at ss (``python -m bulrush.edges``, one pin, 8 dB
+   channel, n for 50 ohm, w = 4). Fix: the predriver delays the pull-up turn-on and hastens the
+   pull-down turn-on (a 36-fin VPD output device, a faster ``pd_gate_b``), so falling pad edges lead
+   by about 6 ps, and the crossing is within 2 mV of VREF at every corner in the same runs.
+
+Falling edge looks faster than the rising one after short runs
+   Cause: timed against the levels at the end of runs of four or more bits, the fall at the DRAM
+   pin was 15% shorter than the rise at ss, because the low level settles more slowly through the
+   8 dB channel and still lies about 20 mV above its DC value after four bits. Fix: none needed in
+   the circuit. The measure is kept as it is, and the balanced predriver brings the ratio to 0.91
+   at ss.
+
 Headroom at the fast corner
    Cause: with a 16-fin pull-down the fast corner at -40 °C needed VPD = 0.590 V, 145 mV below
    VDD. Fix: 20 fins, which puts VPD at 0.45 to 0.50 V at every corner.
@@ -118,6 +134,188 @@ Decoupling of 1 nF unstable
 VPD too slow to leave trim
    Cause: the 100 µA bleeder alone needs microseconds to empty C_dec. Fix: a 128-fin
    discharge device pulls VPD down while ``cal`` is high, so the loop always starts from below.
+
+Cal held for a fixed 500 ns in the bias bench
+   Cause: the start-up run held ``cal`` for a fixed 500 ns from time zero, so neither the discharge
+   time nor the start-up after the logic's real trim length was measured. Fix: the bench takes
+   ``CAL_CLOCKS`` from ``rtl/bq_timing.svh``, raises ``cal`` on VPD at VDD, prints ``discharge_ns``,
+   and fails when VPD has not fallen 20 mV below its regulated value before ``cal`` falls.
+
+Model
+-----
+
+Op-amp offset sweep took a minute
+   Cause: one fine sweep of inn over +-80 mV at each of the 63 trim codes spent most of its
+   points in the high-gain region, where each point needs many Newton steps (56 s at typical).
+   Fix: each code sweeps 3 mV at 0.1 mV about the crossing that the two codes before it predict,
+   and only the first two codes, or one whose crossing falls outside, start with a 2 mV coarse
+   sweep. The trim bits are changed with ``alter`` on their sources, which needs no reset.
+
+Driver impedance against code is slow
+   Cause: every code is an ``alterparam`` and a reset, and the bias then needs dynamic gmin
+   stepping for its operating point, about 1.5 s a code. Fix: only codes 20 to 44 in steps of 8
+   are run. The ZQ loop uses the slice table, which is one DC sweep.
+
+Control vectors lost between the two op-amp sweeps
+   Cause: the coarse crossing made after the first ``dc`` was gone at the second. Fix: every
+   vector of the deck is defined before the first analysis, and the supply is read with
+   ``@vvdd[dc]`` instead of from an operating point.
+
+Edges recorded in one run were not independent
+   Cause: the 8 dB channel's skin-effect stages have time constants up to 19 ns, so the rising
+   edge was still 11 mV short of VDDQ 4 ns later, when the falling step started, and the falling
+   response carried the rest of the rising tail. Fix: each edge is its own run from the
+   operating point, which costs about the same CPU time as one long run.
+
+Truncated tails made the worst-case eye too kind
+   Cause: a record that stops before the tail has settled leaves out part of the intersymbol
+   interference that peak distortion analysis must count in full. Fix: each record is continued
+   as an exponential, fitted to its last 0.6 ns, to the level at which the opposite run starts,
+   and a record more than 10% of the swing short of that level fails the bench.
+
+Ends of the step runs missed by half a picosecond
+   Cause: ``linearize`` puts its last point on the 1 ps grid, below a stop time of 8437.5 ps.
+   Fix: stop times are rounded up to whole picoseconds, and the check allows half a step.
+
+False mux edges where the two clock patterns meet
+   Cause: the edge search ran over the two patterns joined together, which found a crossing in
+   the gap and gave 5 ps of spread from four equal windows. Fix: each pattern is searched on its
+   own, and the delay is a circular mean because the pad delay can sit near a whole UI.
+
+Step runs over the CPU budget
+   Cause: the eight step runs and the mux run took 243 s of CPU at typical with a 1 ps maximum
+   step. Fix: a 2 ps maximum step, kept after the whole model at typical gave the same result at
+   both settings (8 dB margins 24.1 and 24.3 mV, 0.147 and 0.148 UI; 3 dB margins 86.3 mV and
+   0.350 UI at both) for 167 s of CPU.
+
+Model margins on the 8 dB channel
+---------------------------------
+
+The 8 dB rows (20 mV and 0.15 UI) are still missed at ss, and the timing row at tt. Three
+changes to the 4:1 mux and the predriver were tried and none is kept, so ``bq_mux4to1`` and
+``bq_predrv`` are as they were before. Every margin below comes from ``bulrush.model`` at a
+hand-run corner, each run in its own folder. The edge-balance figures come from the
+pin-edges bench (one pin, 8 dB channel, w 4) at the code of each corner.
+
+Figures of the design as it stands:
+
+======  ============  ============  ===========  ================  ======  ============
+Corner  8 dB margin   3 dB margin   Mux spread   PDA height,       Weight  Rows
+                                                 width (8 dB)      (8 dB)
+======  ============  ============  ===========  ================  ======  ============
+tt      24.1 mV,      86.3 mV,      6.21 ps      100.9 mV,         5       UI missed
+        0.147 UI      0.350 UI                   0.464 UI
+ss      9.3 mV,       77.0 mV,      9.44 ps      82.7 mV,          7       both missed
+        0.036 UI      0.315 UI                   0.283 UI
+ff      34.0 mV,      93.5 mV,      4.84 ps      115.6 mV,         4       met
+        0.198 UI      0.356 UI                   0.550 UI
+======  ============  ============  ===========  ================  ======  ============
+
+The pin edges of the design as it stands, for comparison with the attempts:
+
+======  ==================  =========
+Corner  Crossing from VREF  Fall/rise
+======  ==================  =========
+tt      -0.8 mV             0.927
+ss      +0.9 mV             0.906
+ff      -1.5 mV             0.934
+======  ==================  =========
+
+Mux windows up to 9.4 ps apart (first attempt, not kept)
+   Cause: the NAND4 that merges the four windows was one series stack with w0 at the top and w3
+   at the bottom. A window whose input sits low in the stack must charge or discharge the nodes
+   above it, so the windows differed in edge time by 6.2 (tt), 9.4 (ss) and 4.8 ps (ff). Change:
+   the pull-down became four parallel stacks of 1-fin devices, each with the windows in a
+   rotated order, so that every window sits once at each position. The spread fell to 0.23 ps
+   (tt), 0.25 ps (ss) and 0.23 ps (ff), and the jitter term fell to the stated 5 ps. The margins
+   still fell, to 22.8 mV and 0.122 UI at tt and 5.2 mV and 0.010 UI at ss (PDA 107.1 mV and
+   0.397 UI, w 6, at tt and 88.0 mV and 0.174 UI, w 8, at ss). The step runs all leave from
+   window 0, which in the single stack had the fastest rise and the slowest fall of the four.
+   With equal windows the step runs see the mean window, in which the pad rises about 9 ps later
+   against its fall, and the worst-case eye at ss moved from 17 to 24 mV below VREF. The mean
+   mux delay also grew by 2 to 4.5 ps (at ss 70.0 to 74.4 ps rising and 72.8 to 75.9 ps
+   falling), because the rising output now charges the stack nodes between it and the device
+   that turns off. At ff an 8 dB post-tap step run failed its operating point (gmin and source
+   stepping both fail, "trouble with node ibias"), so the model did not finish there.
+
+Worst-case eye below VREF (second attempt, not kept)
+   Change: on top of the rotated stacks, the predriver turned the pull-up on earlier
+   (``Npu_inv_p`` 1 to 3 fins, ``Npu_n1`` and ``Npu_n2`` 3 to 4 fins), to bring the pad's rise
+   back level with its fall in the step runs. The 8 dB margins were 26.0 mV and 0.153 UI at tt
+   (PDA 107.1 mV and 0.460 UI, w 6) and 9.9 mV and 0.054 UI at ss (87.6 mV and 0.261 UI, w 8),
+   with the 3 dB margins at 87.0 mV and 0.349 UI (tt) and 76.1 mV and 0.345 UI (ss). The pin
+   edges stayed balanced, as in the table below. It was not kept because an 8 dB post-tap
+   step run at ff still failed its operating point, so the model can't run at ff. Checked with
+   ``.op`` alone on their decks, most post-tap step runs at ff failed with 2-fin NAND4 pull-ups
+   for each of the three window orders tried.
+
+   ======  ==================  =========
+   Corner  Crossing from VREF  Fall/rise
+   ======  ==================  =========
+   tt      +2.3 mV             0.927
+   ss      +4.0 mV             0.912
+   ff      +1.5 mV             0.933
+   ======  ==================  =========
+
+Faster NAND4 pull-ups (third attempt, not kept)
+   Change: the rotated stacks with 3-fin NAND4 pull-ups instead of 2. The mean mux delay at ss
+   became 68.7 ps rising and 77.4 ps falling, against 70.0 and 72.8 ps for the single stack.
+   With these the operating point of all eight step runs converged at tt, ss and ff (each
+   checked with ``.op`` on its own deck). In the mux run at ss the pad's mean rising edge then
+   leads its falling edge by 2.7 ps, where it lagged by 4.9 ps with 2-fin pull-ups. The
+   predriver was therefore run with its original sizes and with ``Npu_n1`` and ``Npu_n2`` at 1,
+   2 and 4 fins, and once more at 4 fins with ``Npd_out_p`` cut from 36 to 30 fins to slow the
+   pad's fall. The best at ss was the last, with 9.1 mV and 0.062 UI (PDA 82.8 mV and 0.279 UI,
+   w 7) and 33.6 mV and 0.196 UI at ff (115.5 mV and 0.545 UI, w 4). With 4 fins alone the
+   margins were 23.7 mV and 0.152 UI at tt (PDA 101.0 mV and 0.457 UI, w 5) and 8.9 mV and 0.060
+   UI at ss (83.3 mV and 0.274 UI, w 7). The original predriver gave 8.6 mV and 0.057 UI at ss,
+   and 1 fin gave 6.2 mV and 0.031 UI. The 3 dB margins stayed within 1.1 mV of the design as it
+   stands, except with 1 fin (73.9 mV at ss). In every variant the fall/rise ratio at ss was
+   below 0.90, as listed below, so the edges are more than 10% apart. At tt the pin edges were
+   run for 2 fins only (+2.0 mV, 0.920). Runs not listed here were not made.
+
+   ===================  ==================  =========
+   ``Npu_n1``, ss       Crossing from VREF  Fall/rise
+   ===================  ==================  =========
+   1 fin                +1.8 mV             0.874
+   2 fins               +5.0 mV             0.891
+   3 fins (original)    +6.4 mV             0.895
+   4 fins               +7.2 mV             0.897
+   4 fins, 30-fin       +8.1 mV             0.892
+   ``Npd_out_p``
+   ===================  ==================  =========
+
+What limits the 8 dB rows at ss
+   The DC levels put the eye centre 2.5 mV above VREF at ss, yet the worst-case eye sits 17 mV
+   below it. Its worst one is 84.6 mV under the one level and its worst zero only 45.5 mV over
+   the zero level. Nearly all of that comes from the continued tails of the step records. At
+   the end of the record, 1.6 ns after the edge, the rising step is 12.65 mV short of its final
+   level with a fitted time constant of 2.61 ns, and the falling step 11.28 mV short with
+   2.35 ns. Summed over the bits after the record, the continued tail is 422 mV for the rising
+   step and 339 mV for the falling one. Peak distortion analysis toggles every one of those
+   bits, so their difference pulls the worst one down far more than it lifts the worst zero.
+
+   The difference in the tails comes from the source impedance that the channel sees in the
+   two states. A DC sweep of 40 slices at ss gives 47.4 ohm (incremental) for the pull-up with
+   the pad at VDDQ, and 60.6 to 62.9 ohm for the pull-down with the pad at the low level
+   (0.32 to 0.335 V, VPD 0.451 V), where its large-signal value is 49.3 ohm. With only VPD on
+   its gate, the pull-down transistor is close to saturation at the low level. The lower
+   impedance in the high state leaves a larger and slower skin-effect tail on the rising step.
+
+   The recorded responses of the design as it stands show how much is at stake, with the model's
+   own jitter terms. When each rising response is replaced by the mirror image of the falling
+   one, as a linear driver would give, the 8 dB margins become 45.9 mV and 0.251 UI at ss and
+   47.4 mV and 0.270 UI at tt. Mirroring only the part more than 1.6 ns after the edge reaches
+   the DRAM pin gives 44.7 mV and 0.230 UI at ss. Edge timing can't make up for it. Moving the
+   rising responses earlier gains about 1 mV a ps at ss, and even 16 ps gives only 18.9 mV and
+   0.108 UI, while the pin-edge crossing rises by about 2 mV a ps and the fall/rise ratio drops.
+   These figures are sums over the recorded responses, not circuit runs.
+
+   The rows at ss therefore need the incremental impedance of the two legs matched at their
+   own operating points, in the slice or the bias (for example a smaller transistor share in
+   the pull-down leg, or more gate drive on it). The rotated NAND4 stacks remain worth having
+   for the lane, where all four windows carry data, once the model's step runs converge with
+   them at ff.
 
 DRAM fixture
 ------------
