@@ -13,7 +13,7 @@ Cmid mid vss {0.15f*wscale}
 + dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7
 + st0 st1 st2 st3 st4 st5 st6 st7
 + sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7
-+ vdd vss
++ vdd vss params: release=3n
 
 * Sources rise at the 50% point of their first edge, p0 and ck together at 6 ps.
 
@@ -54,8 +54,8 @@ Xp315 p315_in p315 vdd vss tb_buf2 fins=12
 Xck ck_in ck vdd vss tb_buf2 fins=16
 Xckb ckb_in ckb vdd vss tb_buf2 fins=16
 
-* Release reset after 3 ns
-Vrst rst_src vss pwl(0 0 3n 0 3.015n {vdd})
+* Release reset at the given time
+Vrst rst_src vss pwl(0 0 {release} 0 {release+15p} {vdd})
 
 * Sample clock and reset into the logic
 Aclk [ck rst_src] [ck_dig rst_dig] clock_adc

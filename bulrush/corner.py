@@ -4,6 +4,7 @@ import dataclasses
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,34 +57,123 @@ def from_environment(bench, corner="tt", cells=LEAF_BLOCKS, folder=None):
     return Corner(corner, setting["vdd"], setting["temp"], setting["rspread"], header, netlist, folder)
 
 
-def spiceinit(folder):
-    """Environment for ngspice: signoff's start-up file, or one written into the run folder."""
-    environment = dict(os.environ)
-    if not environment.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-            f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi\n")
-        environment["SPICE_USERINIT_DIR"] = str(folder)
-    environment["OMP_NUM_THREADS"] = "1"
+STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"]
+
+# Seconds of wall time between progress lines
+PROGRESS_PERIOD = 30.0
+
+REFERENCE = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
+
+
+def startup_lines():
+    """Lines of signoff's start-up file, or the project's own for a hand run."""
+    signoff = os.environ.get("SPICE_USERINIT_DIR")
+    if not signoff:
+        return list(STARTUP)
+    path = Path(signoff) / ".spiceinit"
+    if not path.is_file():
+        raise SimulationError(f"SPICE_USERINIT_DIR names {signoff}, which holds no .spiceinit")
+    return path.read_text().splitlines()
+
+
+def spiceinit(folder, progress=False):
+    """Environment for ngspice, with signoff's start-up file or the project's own copied into the run folder.
+
+    ngspice reads a .spiceinit in its working folder ahead of the one in SPICE_USERINIT_DIR, so
+    the file is always written there. A run that reports progress gets it without norefvalue,
+    because ngspice reads that flag once at start-up and then prints no reference times.
+    """
+    lines = startup_lines()
+    if progress:
+        lines = [line for line in lines if line.split() != ["set", "norefvalue"]]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(Path(folder).resolve()), OMP_NUM_THREADS="1")
     return environment
 
 
-FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|Timestep too small|"
+FATAL = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|Timestep too small|"
                    r"interrupted due to error|no such command|Unable to open|^Undefined parameter|"
-                   r"Too (few|many) parameters", re.M)
+                   r"Too (few|many) parameters|is not a valid .* line, ignored", re.M)
 
 
-def run(deck, folder, log_name=None):
-    """Run one deck in its folder and return the log text. Raise on any error line or a bad exit."""
+class RunLog(str):
+    """The log text of one run, with the CPU and wall seconds that ngspice took."""
+
+    cpu_seconds = 0.0
+    wall_seconds = 0.0
+
+
+def fatal_lines(text):
+    """Error lines of a log. Reference times end in a carriage return, so lines split on both."""
+    return [line.strip() for line in re.split(r"[\r\n]", text) if FATAL.search(line)]
+
+
+def last_reference(path):
+    """The last simulated time that ngspice reported in a log, or None before the first."""
+    try:
+        with open(path, "rb") as handle:
+            handle.seek(max(0, handle.seek(0, os.SEEK_END) - 4096))
+            tail = handle.read().decode(errors="replace")
+    except OSError:
+        return None
+    found = REFERENCE.findall(tail)
+    return float(found[-1]) if found else None
+
+
+def child_cpu(pid):
+    """CPU seconds a running child has used so far, from /proc."""
+    try:
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except (OSError, IndexError):
+        return 0.0
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def run(deck, folder, log_name=None, progress=None, stop_time=None):
+    """Run one deck in its folder and return the log text. Raise on any error line or a bad exit.
+
+    With progress set to a label, print the simulated time and the CPU time so far every
+    PROGRESS_PERIOD seconds while the transient runs, against stop_time when given.
+    """
     folder = Path(folder)
     log = folder / (log_name or Path(deck).with_suffix(".log").name)
+    started = time.monotonic()
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
-                              env=spiceinit(folder))
-    text = log.read_text(errors="replace")
-    fatal = [line.strip() for line in text.split("\n") if FATAL.search(line)]
-    if done.returncode or fatal:
-        raise SimulationError(f"ngspice failed on {deck} (exit {done.returncode}): {'; '.join(fatal[:3])}")
+        try:
+            child = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
+                                     stderr=subprocess.STDOUT, env=spiceinit(folder, progress is not None))
+        except FileNotFoundError as error:
+            raise SimulationError("ngspice is not installed") from error
+
+        # Wait on the child itself, so its own resource use can be read back
+        pause, reported = 0.05, started
+        try:
+            while True:
+                pid, status, usage = os.wait4(child.pid, os.WNOHANG)
+                if pid:
+                    break
+                time.sleep(pause)
+                pause = min(2 * pause, 1.0)
+                if progress is not None and time.monotonic() - reported >= PROGRESS_PERIOD:
+                    reported = time.monotonic()
+                    simulated = last_reference(log)
+                    where = "starting" if simulated is None else f"at {simulated * 1e9:.2f} ns"
+                    if simulated is not None and stop_time:
+                        where += f" of {stop_time * 1e9:.2f} ns"
+                    print(f"{progress}: {where}, {child_cpu(child.pid):.0f} CPU-s, "
+                          f"{reported - started:.0f} s", flush=True)
+        except BaseException:
+            child.kill()
+            child.wait()
+            raise
+        child.returncode = os.waitstatus_to_exitcode(status)
+
+    text = RunLog(log.read_text(errors="replace"))
+    text.cpu_seconds = usage.ru_utime + usage.ru_stime
+    text.wall_seconds = time.monotonic() - started
+    fatal = fatal_lines(text)
+    if child.returncode or fatal:
+        raise SimulationError(f"ngspice failed on {deck} (exit {child.returncode}): {'; '.join(fatal[:3])}")
     return text
 
 

@@ -1,9 +1,10 @@
 """Strobe receiver delay of the DRAM end fixture."""
 
-import os
 import re
-import subprocess
 from pathlib import Path
+
+from bulrush import corner as corners
+from bulrush.corner import SimulationError
 
 STOP_TIME = 900e-12
 MEASURES = ("delay_rise", "delay_fall", "end_check")
@@ -19,16 +20,6 @@ ABORT_MARKERS = (
 
 class FixtureError(RuntimeError):
     pass
-
-
-def spiceinit_text():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise FixtureError("PDK_ROOT is not set")
-    osdi = Path(pdk_root) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
-    if not osdi.is_file():
-        raise FixtureError(f"missing model library {osdi}")
-    return f"set num_threads=1\nset ng_nomodcheck\nosdi {osdi}\n"
 
 
 def delay_deck(header, netlists, swing=0.15, edge=25e-12, wscale=1):
@@ -104,7 +95,7 @@ def mean_delay(log_text):
     return (rise + fall) / 2
 
 
-def receiver_delay(header, netlists, folder, swing=0.15, edge=25e-12, timeout=300):
+def receiver_delay(header, netlists, folder, swing=0.15, edge=25e-12):
     """Return the mean strobe-to-ck delay in seconds over rising and falling strobe edges."""
     if isinstance(netlists, (str, Path)):
         netlists = [netlists]
@@ -112,36 +103,18 @@ def receiver_delay(header, netlists, folder, swing=0.15, edge=25e-12, timeout=30
         if not Path(path).is_file():
             raise FixtureError(f"missing input file {path}")
 
-    # write the run folder
+    # Write the deck into the run folder
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit_text())
     deck = folder / "dqs_rx_delay.sp"
     deck.write_text(delay_deck(header, netlists, swing, edge))
-    log = folder / "dqs_rx_delay.log"
 
-    # run ngspice
+    # Run it and read the delays
     print(f"fixture: running {deck}", flush=True)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
     try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name],
-            cwd=folder,
-            env=environment,
-            capture_output=True,
-            text=True,
-            timeout=timeout,
-        )
-    except FileNotFoundError as error:
-        raise FixtureError("ngspice is not installed") from error
-    except subprocess.TimeoutExpired as error:
-        raise FixtureError(f"ngspice ran past {timeout} s") from error
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise FixtureError(f"ngspice exited with {result.returncode}, see {log}")
-
-    # read the delays
-    log_text = log.read_text()
+        log_text = corners.run(deck, folder)
+    except SimulationError as error:
+        raise FixtureError(str(error)) from error
     rise, fall = parse_delays(log_text)
     delay = mean_delay(log_text)
     print(f"fixture: rise {rise * 1e12:.2f} ps, fall {fall * 1e12:.2f} ps, mean {delay * 1e12:.2f} ps", flush=True)

@@ -4,6 +4,7 @@ import argparse
 import re
 import subprocess
 import sys
+import time as clock
 
 import numpy as np
 
@@ -12,151 +13,73 @@ from bulrush import fixture, measure
 from bulrush.corner import ROOT, SimulationError
 
 UI = 78.125e-12
-SETTLE = 8e-9
-COMPARED_BITS = 280
-TAIL = 1.5e-9
+DECK = ROOT / "bench" / "lane.sp"
+BIAS_DECK = ROOT / "bench" / "lane_bias.sp"
+START_BENCH = ROOT / "bench" / "lane_start_tb.sv"
 
-# Codes set by hand until the logic finds them on the model.
-# ZQ code 30 is the pull-up count that gives 50 ohm at typical in the driver bench.
-# Post-cursor weight 3 gives 20 log10(30/24) = 1.9 dB, a light setting for the 8 dB channel
-# until the model chooses the weight.
-# Trim code 0 is the untrimmed op-amp, whose offset is zero without mismatch.
-ZQ_CODE = 30
-POST_WEIGHT = 3
-TRIM_CODE = 0
+# Word source that d_cosim runs: the real logic, which enables PRBS7 once reset is released
+WORD_SOURCE = "lane_logic"
 
-PARENTS = ["spice/bq_dq_tx.sp", "spice/bq_bias.sp", "spice/dram/dram_end.sp", "channel/ch8db.sp",
-           "bench/lane_source.sp"]
-RTL = ["rtl/bq_wordclk.sv", "rtl/bq_ser16to8.sv", "bench/lane_words.sv"]
+# Reset is released once every clock buffer has seen a few edges.
+RESET_RELEASE = 0.5e-9
+
+# From a byte change at the logic's output to the same bit at the DRAM pin: the d_cosim delay,
+# the 8:4 and 4:1 muxes, the driver and the 8 dB channel (2.19 ns at tt).
+BYTE_TO_PIN = 2.2e-9
+
+# PRBS7 bits that reach the DRAM pin before the first compared bit, so the pin has forgotten
+# the idle zeros before the pattern. The check after the run allows no fewer than HISTORY_MIN.
+HISTORY = 20
+HISTORY_MIN = 16
+
+# PRBS7 never holds a level for more than seven bits
+LONGEST_RUN = 7
+
+# Compared bits, with a few above the 254 the specification asks, and the UIs after the last
+# compared crossing that its slicer decision and eye need
+COMPARED_BITS = 256
+TAIL = 4
 
 SAVED = ["v(dram_dq)", "v(dram_st)", "v(dram_sc)", "v(xdram.dq_late)", "v(q_rise)", "v(q_fall)", "v(vpd)",
          "i(vq_dq)", "i(vd_dq)", "i(vp_dq)", "i(vp_st)", "i(vp_sc)", "i(vp_7)", "i(vd_bias)", "i(vq_bias)"]
 
 
-def trim_levels(code):
-    """Trim bits as supply nets, sign and magnitude: trim0 to trim4 the size, trim5 set for negative."""
+class LaneError(RuntimeError):
+    pass
+
+
+def trim_bits(code):
+    """Trim bits trim0 to trim5, sign and magnitude: trim0 to trim4 the size, trim5 set for negative."""
     if not -31 <= code <= 31:
         raise ValueError(f"trim code {code} is outside -31 to 31")
     bits = abs(code) | (32 if code < 0 else 0)
-    return " ".join("vdd_bias" if bits >> index & 1 else "0" for index in range(6))
+    return [bits >> index & 1 for index in range(6)]
 
 
-def clock_buffers(pin, supply, phases):
-    """Two-inverter buffers from the lane's clocks to one pin's clock inputs."""
-    sources = ["ck", "ckb", *phases.split()]
-    targets = [f"{name}_{pin}" for name in ("ck", "ckb", "pa", "pb", "pc", "pd")]
-    return "\n".join(f"xclk_{target} {source} {target} {supply} 0 tb_buf2 fins=12"
-                     for source, target in zip(sources, targets))
+def trim_levels(code):
+    """Trim bits as supply nets, for decks that tie them to vdd_bias or ground."""
+    return " ".join("vdd_bias" if bit else "0" for bit in trim_bits(code))
 
 
-def deck_text(setting, tdelay, tstop, zq_code, post_weight, trim_code, bias_nodes):
-    initial = "\n".join(f".ic v({name})={value:.6g}" for name, value in sorted(bias_nodes.items()))
-    includes = "\n".join(f".include {ROOT / path}" for path in PARENTS)
-    return f"""* bulrush-dq lane at {setting.name}
-.include {setting.header}
-.include {setting.netlist}
-{includes}
-.param wscale=1
-
-* Supplies, one DQ on its own sources
-vvdd vdd 0 {{vdd}}
-vvddq vddq 0 {{vdd}}
-vd_dq vdd_dq 0 {{vdd}}
-vq_dq vddq_dq 0 {{vdd}}
-vd_bias vdd_bias 0 {{vdd}}
-vq_bias vddq_bias 0 {{vdd}}
-
-* VPD senses, rail to each load
-vp_dq vpd vpd_dq 0
-vp_st vpd vpd_st 0
-vp_sc vpd vpd_sc 0
-vp_7 vpd vpd_7 0
-
-* Clocks, phases and serialised bytes
-xsource p0 p45 p90 p135 p180 p225 p270 p315 ck ckb
-+ dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 st0 st1 st2 st3 st4 st5 st6 st7 sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7
-+ vdd 0 tb_lane_source
-
-* Clock buffers of each pin, on the pin's own supply, so the pin's clock load is in its energy
-{clock_buffers("dq", "vdd_dq", "p0 p90 p180 p270")}
-{clock_buffers("st", "vdd", "p45 p135 p225 p315")}
-{clock_buffers("sc", "vdd", "p45 p135 p225 p315")}
-
-* Pins under test
-xdq dq0 dq1 dq2 dq3 dq4 dq5 dq6 dq7 ck_dq ckb_dq pa_dq pb_dq pc_dq pd_dq pad_dq dm_dq dp_dq vdd_dq vddq_dq vpd_dq 0 bq_dq_tx n={zq_code} w={post_weight}
-xst st0 st1 st2 st3 st4 st5 st6 st7 ck_st ckb_st pa_st pb_st pc_st pd_st pad_st dm_st dp_st vdd vddq vpd_st 0 bq_dq_tx n={zq_code} w={post_weight}
-xsc sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7 ck_sc ckb_sc pa_sc pb_sc pc_sc pd_sc pad_sc dm_sc dp_sc vdd vddq vpd_sc 0 bq_dq_tx n={zq_code} w={post_weight}
-
-* Other seven DQs, one pin's predriver and slice groups seven times over on the DQ's data
-* Each group carries its multiple itself, because ngspice drops an outer m on OSDI devices.
-xbuf7m dm_dq dm_7 vdd 0 tb_buf2 fins=24
-xbuf7p dp_dq dp_7 vdd 0 tb_buf2 fins=24
-xpre7_main dm_7 dp_7 0 vdd pug7_main pdg7_main vdd vpd_7 0 bq_predrv m={7 * (zq_code - post_weight)}
-xpre7_post dm_7 dp_7 vdd vdd pug7_post pdg7_post vdd vpd_7 0 bq_predrv m={7 * post_weight}
-xpre7_off dm_7 dp_7 0 0 pug7_off pdg7_off vdd vpd_7 0 bq_predrv m={7 * (48 - zq_code)}
-xsl7_main pug7_main pdg7_main pad_7 vddq 0 bq_slice m={7 * (zq_code - post_weight)}
-xsl7_post pug7_post pdg7_post pad_7 vddq 0 bq_slice m={7 * post_weight}
-xsl7_off pug7_off pdg7_off pad_7 vddq 0 bq_slice m={7 * (48 - zq_code)}
-cpad7 pad_7 0 1.4p
-rterm7 pad_7 vddq {{50/7}}
-
-* Shared bias, trim by hand
-iref ibias 0 10u
-xbias vddq_bias {trim_levels(trim_code)} 0 ibias vpd mid sense vdd_bias 0 bq_bias
-
-* Channels
-xch_dq pad_dq dram_dq ch8db
-xch_st pad_st dram_st ch8db
-xch_sc pad_sc dram_sc ch8db
-
-* DRAM end
-vref vref_source 0 {{0.75*vdd}}
-rref vref_source vref 100
-cref vref 0 100f
-xdram dram_dq dram_st dram_sc vref q_rise q_fall vdd vddq 0 dram_end tdelay={tdelay}
-
-* Start the bias at its own operating point and every other node at zero, because the
-* serialiser's dynamic nodes have no DC solution while the clocks stand still.
-{initial}
-* Merge breakpoints closer than 10 fs, because the sources, bridges and delayed T-line edges
-* otherwise meet within rounding and the step collapses to 1e-24 s.
-.option minbreak=1e-14
-.tran 1p {tstop} 0 1p uic
-.save {" ".join(SAVED)}
-.control
-set wr_singlescale
-set wr_vecnames
-run
-* Resample on the 1 ps grid, because a collapsed step prints equal times.
-linearize {" ".join(SAVED)}
-wrdata lane.dat {" ".join(SAVED)}
-.endc
-.end
-"""
+def front_file(setting, title, parameters, body, initial=None):
+    """The few lines in front of a body deck: models, cells, parameters and initial conditions."""
+    lines = [title, f".include {setting.header}", f".include {setting.netlist}"]
+    lines += [f".param {name}={value}" for name, value in parameters.items()]
+    if initial:
+        lines.append(f".include {initial}")
+    lines += [f".include {body}", ".end"]
+    return "\n".join(lines) + "\n"
 
 
-def bias_deck(setting, trim_code):
-    return f"""* bulrush-dq bias operating point at {setting.name}
-.include {setting.header}
-.include {setting.netlist}
-.include {ROOT / "spice/bq_bias.sp"}
-.param wscale=1
-vd_bias vdd_bias 0 {{vdd}}
-vq_bias vddq_bias 0 {{vdd}}
-iref ibias 0 10u
-xbias vddq_bias {trim_levels(trim_code)} 0 ibias vpd mid sense vdd_bias 0 bq_bias
-.control
-op
-print all
-.endc
-.end
-"""
+def trim_parameters(trim_code):
+    return {f"trim_b{index}": bit for index, bit in enumerate(trim_bits(trim_code))}
 
 
 def bias_operating_point(setting, folder, trim_code):
     """Node voltages of the bias alone at its DC operating point, for the lane's initial conditions."""
-    deck = folder / "bias_op.sp"
-    deck.write_text(bias_deck(setting, trim_code))
+    deck = folder / "lane_bias_run.sp"
+    parameters = {"wscale": 1, **trim_parameters(trim_code)}
+    deck.write_text(front_file(setting, f"* Lane bias operating point at {setting.name}", parameters, BIAS_DECK))
     log = corners.run(deck, folder)
     found = {name: float(value) for name, value in
              re.findall(r"(?m)^([a-z_][\w.]*) = ([-+0-9.eE]+)$", log)
@@ -166,14 +89,27 @@ def bias_operating_point(setting, folder, trim_code):
     return found
 
 
-def compile_rtl(folder):
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "lane_words.vvp"),
-                           *(str(ROOT / path) for path in RTL)], capture_output=True, text=True)
-    if done.returncode:
-        raise SimulationError(f"iverilog failed: {done.stderr.strip()[:400]}")
+def compile_words(folder):
+    """Compile the word source for d_cosim, and a start-up bench of the same source."""
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))] + [str(ROOT / "bench" / f"{WORD_SOURCE}.sv")]
+    for target, top, extra in (("lane_words.vvp", WORD_SOURCE, []), ("lane_start.vvp", "lane_start_tb", [str(START_BENCH)])):
+        done = subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), f"-DWORD_SOURCE={WORD_SOURCE}", "-s", top,
+                               "-o", str(folder / target), *sources, *extra], capture_output=True, text=True)
+        if done.returncode:
+            raise SimulationError(f"iverilog failed on {target}: {done.stderr.strip()[:400]}")
 
 
-def slicer_decisions(time, strobe, q_rise, q_fall, tdelay, vdd, settle=SETTLE):
+def first_byte_time(folder, release):
+    """Time of the first DQ byte that is not zero, from the start-up bench of the word source."""
+    done = subprocess.run(["vvp", "-n", str(folder / "lane_start.vvp"), f"+release_ps={round(release * 1e12)}"],
+                          cwd=folder, capture_output=True, text=True)
+    found = re.findall(r"(?m)^first_byte_ps = (\d+)$", done.stdout)
+    if done.returncode or len(found) != 1:
+        raise SimulationError(f"the word source start-up bench gave no first byte: {done.stdout.strip()[-300:]}")
+    return int(found[0]) * 1e-12
+
+
+def slicer_decisions(time, strobe, q_rise, q_fall, tdelay, vdd, settle):
     """Strobe crossings after settling, each with a UI of waveform either side, and the slicer bit read
     one UI after that crossing reached the slicer: q_rise on rising crossings, q_fall on falling ones."""
     edges = sorted([(instant, q_rise) for instant in measure.crossings(time, strobe, 0.0, +1)]
@@ -187,46 +123,103 @@ def slicer_decisions(time, strobe, q_rise, q_fall, tdelay, vdd, settle=SETTLE):
     return centres, bits
 
 
-def lane(setting, zq_code=ZQ_CODE, post_weight=POST_WEIGHT, trim_code=TRIM_CODE, plot=None):
-    folder = setting.folder
+def pattern_reached(time, volts, vref, first_centre):
+    """Whether the pin crossed VREF in the eight UIs from HISTORY_MIN before the first compared bit.
 
+    Idle zeros never cross there, while PRBS7 must, because no run of it is longer than seven bits.
+    A start-up glitch long before is no evidence, so only that window counts.
+    """
+    start = first_centre - HISTORY_MIN * UI
+    toggles = measure.crossings(time, volts, vref, 0)
+    return bool(np.any((toggles >= start) & (toggles < start + (LONGEST_RUN + 1) * UI)))
+
+
+def percent_error(model, lane):
+    if lane <= 0:
+        raise measure.MeasureError(f"the lane's eye is closed ({lane:.4g}), so no error can be taken against it")
+    return abs(model - lane) / lane * 100
+
+
+def model_errors(lane_time, lane_volts, model_time, model_volts, centres, sent, vref, align):
+    """Height and width errors of the model's pattern eye against the lane's, in percent of the lane.
+
+    The model waveform is moved by the delay that align finds, and then both eyes are measured
+    at the lane's strobe centres with the same VREF and the same sent bits.
+    """
+    inside = (lane_time >= centres[0] - UI) & (lane_time <= centres[-1] + UI)
+    delay = float(align(lane_time[inside], lane_volts[inside], model_time, model_volts))
+    lane_eye = measure.eye(lane_time, lane_volts, centres, UI, vref, bits=sent)
+    model_eye = measure.eye(np.asarray(model_time) + delay, model_volts, centres, UI, vref, bits=sent)
+    return {
+        "model_height_error_pct": percent_error(model_eye.height_v, lane_eye.height_v),
+        "model_width_error_pct": percent_error(model_eye.width_ui, lane_eye.width_ui),
+        "model_eye_height_mv": model_eye.height_v * 1e3,
+        "model_eye_width_ui": model_eye.width_ui,
+        "model_delay_ps": delay * 1e12,
+    }
+
+
+def lane(setting, codes, model=None, deck=DECK, plot=None):
+    folder = setting.folder
+    zq_code, post_weight, trim_code = codes["zq_code"], codes["weight_8db"], codes["trim"]
     print(f"lane: corner {setting.name}, n = {zq_code}, w = {post_weight}, trim = {trim_code}", flush=True)
+
+    # Strobe receiver delay and the bias start
     tdelay = fixture.receiver_delay(setting.header, setting.netlist, folder)
     print(f"lane: strobe receiver delay {tdelay * 1e12:.1f} ps", flush=True)
-
     bias_nodes = bias_operating_point(setting, folder, trim_code)
     print(f"lane: bias operating point, VPD {bias_nodes['vpd']:.4f} V, mid {bias_nodes['mid']:.4f} V", flush=True)
 
-    compile_rtl(folder)
-    tstop = SETTLE + (COMPARED_BITS + 4) * UI + tdelay + TAIL
-    deck = folder / "lane.sp"
-    deck.write_text(deck_text(setting, tdelay, tstop, zq_code, post_weight, trim_code, bias_nodes))
-    print(f"lane: transient to {tstop * 1e9:.2f} ns", flush=True)
-    corners.run(deck, folder)
+    # Time the word source and set the run's length from it
+    compile_words(folder)
+    first_byte = first_byte_time(folder, RESET_RELEASE)
+    settle = first_byte + BYTE_TO_PIN + HISTORY * UI
+    tstop = settle + (COMPARED_BITS + TAIL) * UI + tdelay
+    print(f"lane: first PRBS byte at {first_byte * 1e9:.3f} ns, compare from {settle * 1e9:.2f} ns", flush=True)
+
+    # Write the front file and run
+    initial = folder / "lane_bias.ic"
+    initial.write_text("".join(f".ic v({name})={value:.6g}\n" for name, value in sorted(bias_nodes.items())))
+    parameters = {"wscale": 1, "zq_code": zq_code, "post_weight": post_weight, **trim_parameters(trim_code),
+                  "treset": f"{RESET_RELEASE * 1e12:.3f}p", "tdelay": f"{tdelay * 1e12:.3f}p",
+                  "tstop": f"{tstop * 1e12:.3f}p"}
+    run_deck = folder / "lane_run.sp"
+    run_deck.write_text(front_file(setting, f"* Lane at {setting.name}", parameters, deck, initial))
+    print(f"lane: transient to {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI)", flush=True)
+    started = clock.monotonic()
+    log = corners.run(run_deck, folder, progress="lane", stop_time=tstop)
+    wall = clock.monotonic() - started
 
     waves = measure.read_waveforms(folder / "lane.dat", SAVED)
     time = waves["time"]
     if time[-1] < tstop * 0.999:
         raise SimulationError(f"transient ended at {time[-1] * 1e9:.3f} ns of {tstop * 1e9:.3f} ns")
+    cpu_per_ui = log.cpu_seconds / (tstop / UI)
+    print(f"lane: transient done, {log.cpu_seconds:.0f} CPU-s, {wall:.0f} s, {cpu_per_ui:.2f} CPU-s a UI", flush=True)
 
     # Strobe crossings at the DRAM pins and the slicer decisions on them
-    window = time >= SETTLE
+    vdd = setting.vdd
+    vref = 0.75 * vdd
     centres, received = slicer_decisions(time, waves["v(dram_st)"] - waves["v(dram_sc)"], waves["v(q_rise)"],
-                                         waves["v(q_fall)"], tdelay, setting.vdd)
+                                         waves["v(q_fall)"], tdelay, vdd, settle)
     pattern = measure.prbs7(127)
     result = measure.compare(pattern, received)
     print(f"lane: {result.bits} bits compared, {result.errors} errors, pattern shift {result.shift}", flush=True)
 
+    # Check that PRBS7 reached the pin early enough
+    if not pattern_reached(time, waves["v(dram_dq)"], vref, centres[0]):
+        raise LaneError(f"the DQ pin did not toggle between {HISTORY_MIN} and {HISTORY_MIN - LONGEST_RUN - 1} UI "
+                        f"before the first compared bit at {centres[0] * 1e9:.3f} ns, so PRBS7 came later than "
+                        f"BYTE_TO_PIN allows for")
+
     # Far-end eye at the DRAM pin, classified by the bits sent
     sent = pattern[(np.arange(len(centres)) + result.shift) % len(pattern)]
-    vref = 0.75 * setting.vdd
     pin = measure.eye(time, waves["v(dram_dq)"], centres, UI, vref, bits=sent)
     late = measure.eye(time, waves["v(xdram.dq_late)"], centres + tdelay, UI, vref, bits=sent)
     fixture_error = abs(late.height_v - pin.height_v) / max(abs(pin.height_v), 1e-6) * 100
 
     # Energy of one DQ over the compared bits, currents as ngspice signs them
     t_start, t_stop = centres[0], centres[0] + result.bits * UI
-    vdd = setting.vdd
     vpd_loads = waves["i(vp_dq)"] + waves["i(vp_st)"] + waves["i(vp_sc)"] + waves["i(vp_7)"]
     bias_supplies = waves["i(vd_bias)"] + waves["i(vq_bias)"]
     terms = {
@@ -240,7 +233,7 @@ def lane(setting, zq_code=ZQ_CODE, post_weight=POST_WEIGHT, trim_code=TRIM_CODE,
     shares = ", ".join(f"{name} {measure.energy_per_bit(time, [term], t_start, t_stop, result.bits) * 1e12:.3f}"
                        for name, term in terms.items())
     print(f"lane: energy in pJ/bit: {shares}", flush=True)
-    vpd = waves["v(vpd)"][window]
+    vpd = waves["v(vpd)"][time >= settle]
     ripple = float(vpd.max() - vpd.min())
 
     if plot:
@@ -256,7 +249,26 @@ def lane(setting, zq_code=ZQ_CODE, post_weight=POST_WEIGHT, trim_code=TRIM_CODE,
         "vpd_v": float(vpd.mean()),
         "receiver_delay_ps": tdelay * 1e12,
         "fixture_height_error_pct": fixture_error,
+        "cpu_s_per_ui": cpu_per_ui,
+        "transient_cpu_s": log.cpu_seconds,
+        "transient_wall_s": wall,
+        "simulated_ui": tstop / UI,
+        "zq_code": zq_code,
+        "post_weight": post_weight,
+        "trim": trim_code,
     }
+
+    # Model's pattern eye for the same bits, from a few bits before the first compared one
+    if model is not None:
+        from bulrush import pda
+        before = HISTORY
+        bits = pattern[(np.arange(-before, len(centres) + TAIL) + result.shift) % len(pattern)]
+        model_time, model_volts = pda.pattern_waveform(model.edges["8db"], bits, post_weight, 0.0)
+        found = model_errors(time, waves["v(dram_dq)"], np.asarray(model_time), np.asarray(model_volts),
+                             centres, sent, vref, pda.align)
+        figures.update(found)
+        print(f"lane: model eye {found['model_eye_height_mv']:.1f} mV, {found['model_eye_width_ui']:.3f} UI, "
+              f"moved by {found['model_delay_ps']:.1f} ps", flush=True)
     return figures
 
 
@@ -279,16 +291,39 @@ def plot_eye(time, volts, centres, vref, name, path):
     plt.close(figure)
 
 
+def hand_codes(text):
+    try:
+        zq_code, weight, trim = (int(field) for field in text.split(","))
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"expected N,W,TRIM as three integers, got {text!r}") from error
+    return {"zq_code": zq_code, "weight_8db": weight, "trim": trim}
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Run the whole lane on transistors at one corner")
+    parser = argparse.ArgumentParser(description="Run the model, then the whole lane on transistors at the "
+                                                 "model's codes, at one corner")
     parser.add_argument("--corner", default="tt", help="corner for a hand run outside signoff")
+    parser.add_argument("--codes", type=hand_codes, metavar="N,W,TRIM",
+                        help="run the lane at these codes and skip the model, for development runs; "
+                             "the sign-off figures come from the model's codes")
     parser.add_argument("--plot", help="write the far-end eye to this PNG")
     arguments = parser.parse_args()
     setting = corners.from_environment("lane", arguments.corner)
+
     try:
-        figures = lane(setting, plot=arguments.plot or setting.folder / "eye.png")
-    except (SimulationError, measure.MeasureError, fixture.FixtureError) as error:
-        print(f"lane failed: {error}", file=sys.stderr)
+        model_result = None
+        codes = arguments.codes
+        if codes is None:
+            try:
+                from bulrush import model
+            except ImportError as error:
+                raise LaneError(f"the model can't be loaded ({error}), and no --codes were given") from error
+            print("lane: running the model first", flush=True)
+            model_result = model.run(setting, setting.folder / "model")
+            codes = model_result.codes
+        figures = lane(setting, codes, model=model_result, plot=arguments.plot or setting.folder / "eye.png")
+    except (RuntimeError, ValueError) as error:
+        print(f"lane failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

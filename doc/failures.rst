@@ -59,6 +59,31 @@ Control vectors vanish after an analysis
    Cause: the code model delays its outputs by 1 ns unless told otherwise, so the byte reached
    the 8:4 mux 390 ps after ``ck``. Fix: the delay is set to 100 ps.
 
+The lane printed nothing while its transient ran
+   Cause: the start-up file sets ``norefvalue``, which ngspice reads once at start-up, so no
+   reference time reached the log. Fix: a run that reports progress gets the start-up file
+   without that line, and the runner prints the last reference time every 30 s.
+
+A stale start-up file overrode signoff's
+   Cause: ngspice reads a ``.spiceinit`` in its working folder ahead of the one that
+   ``SPICE_USERINIT_DIR`` names, so a file left in a run folder won. Fix: the one runner,
+   ``bulrush.corner.run``, always writes the start-up file it means into the run folder, and the
+   fixture's own runner and start-up file are gone.
+
+Cheaper time-step settings collapsed the step at ff
+   Cause: a 2 ps maximum step with reltol=2e-3 and KLU matched the 1 ps run at typical (eye
+   height 126.43 against 126.45 mV, width 0.618 UI, energy within 0.1%) for half the CPU a UI,
+   but at ff (code 23, weight 4) the step collapsed on ``dram_st`` at 5.20 ns with
+   ``xtrtol=7`` and at 26.60 ns without it. A 4 ps maximum step collapsed at 0.14 ns. Fix: the
+   deck keeps the 1 ps step, the default reltol and solver, and trtol at the 1 that XSPICE sets.
+
+The DQ pin's first crossing was a start-up glitch
+   Cause: at typical the pin crossed VREF at 1.5 ns, while the nodes charged from zero, and
+   PRBS7 reached it only at 7.66 ns, so a check on the first crossing proves nothing. Fix: the
+   lane times the word source in Icarus before the run, compares from 20 UI after the pattern
+   reaches the pin, and fails unless the pin crosses VREF in the eight UIs from 16 UI before
+   the first compared bit.
+
 Channels
 --------
 

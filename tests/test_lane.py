@@ -1,9 +1,12 @@
 """Lane bit reading and trim coding on known answers."""
 
+import re
+import shutil
+
 import numpy as np
 import pytest
 
-from bulrush import lane, measure
+from bulrush import corner, lane, measure
 
 UI = lane.UI
 DELAY = 22e-12
@@ -68,3 +71,137 @@ def test_trim_coding():
         lane.trim_levels(32)
     with pytest.raises(ValueError):
         lane.trim_levels(-32)
+
+
+def test_trim_parameters():
+    print("checking trim parameters of the deck")
+    assert lane.trim_parameters(-5) == {"trim_b0": 1, "trim_b1": 0, "trim_b2": 1, "trim_b3": 0, "trim_b4": 0,
+                                        "trim_b5": 1}
+    assert lane.trim_bits(31) == [1, 1, 1, 1, 1, 0]
+
+
+# Pattern eyes for the model comparison
+
+LOW, HIGH = 0.35, 0.70
+VREF_EYE = 0.525
+RISE = 20e-12
+
+
+def pin_waveform(bits, start, step=1e-12):
+    """NRZ bits with smooth edges, bit k centred on start + k UI."""
+    time = np.arange(start - 2 * UI, start + (len(bits) + 2) * UI, step)
+    volts = np.full_like(time, LOW if bits[0] == 0 else HIGH)
+    for index in np.flatnonzero(np.diff(bits)) + 1:
+        edge = start + (index - 0.5) * UI
+        swing = (HIGH - LOW) * (1 if bits[index] else -1)
+        volts += swing * (0.5 + 0.5 * np.tanh((time - edge) / RISE))
+    return time, volts
+
+
+def model_case(scale=1.0, delay=0.0):
+    bits = measure.prbs7(140)
+    time, volts = pin_waveform(bits, 2e-9)
+    centres = 2e-9 + np.arange(10, 130) * UI
+    sent = bits[10:130]
+    model_time = time - delay
+    model_volts = VREF_EYE + scale * (volts - VREF_EYE)
+    return time, volts, model_time, model_volts, centres, sent
+
+
+def test_equal_eyes_give_no_error():
+    print("comparing a pattern eye with itself moved by 37 ps")
+    from bulrush import pda
+    time, volts, model_time, model_volts, centres, sent = model_case(delay=37e-12)
+    found = lane.model_errors(time, volts, model_time, model_volts, centres, sent, VREF_EYE, pda.align)
+    assert found["model_delay_ps"] == pytest.approx(37.0, abs=0.5)
+    assert found["model_height_error_pct"] == pytest.approx(0.0, abs=0.5)
+    assert found["model_width_error_pct"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_wrong_alignment_shows():
+    print("comparing with the model left 30 ps off")
+    time, volts, model_time, model_volts, centres, sent = model_case(delay=30e-12)
+    found = lane.model_errors(time, volts, model_time, model_volts, centres, sent, VREF_EYE, lambda *_: 0.0)
+    assert found["model_height_error_pct"] > 20
+
+
+@pytest.mark.parametrize("scale, expected", [(2.0, 100.0), (0.5, 50.0)])
+def test_height_error_against_the_lane(scale, expected):
+    print(f"comparing a model eye {scale} times the lane's height")
+    from bulrush import pda
+    time, volts, model_time, model_volts, centres, sent = model_case(scale=scale, delay=12e-12)
+    found = lane.model_errors(time, volts, model_time, model_volts, centres, sent, VREF_EYE, pda.align)
+    assert found["model_height_error_pct"] == pytest.approx(expected, rel=0.02)
+    assert found["model_width_error_pct"] == pytest.approx(0.0, abs=1.0)
+
+
+def test_closed_lane_eye_fails():
+    print("comparing against a lane eye that is closed")
+    time, volts, model_time, model_volts, centres, sent = model_case()
+    with pytest.raises(measure.MeasureError):
+        lane.model_errors(time, np.full_like(volts, VREF_EYE), model_time, model_volts, centres, sent, VREF_EYE,
+                          lambda *_: 0.0)
+
+
+def test_garbled_model_waveform_fails():
+    print("comparing against a model waveform with a nan in it")
+    time, volts, model_time, model_volts, centres, sent = model_case()
+    model_volts[len(model_volts) // 2] = np.nan
+    with pytest.raises(measure.MeasureError):
+        lane.model_errors(time, volts, model_time, model_volts, centres, sent, VREF_EYE, lambda *_: 0.0)
+
+
+# Deck and word source
+
+def test_front_file_order(tmp_path):
+    print("writing a front file")
+    setting = corner.Corner("tt", 0.7, 25, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    text = lane.front_file(setting, "* title", {"zq_code": 30, "tstop": "2n"}, tmp_path / "body.sp",
+                           tmp_path / "bias.ic")
+    lines = text.strip().split("\n")
+    assert lines[0] == "* title"
+    assert lines[1:3] == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}"]
+    assert lines[3:5] == [".param zq_code=30", ".param tstop=2n"]
+    assert lines[5:] == [f".include {tmp_path / 'bias.ic'}", f".include {tmp_path / 'body.sp'}", ".end"]
+
+
+def test_deck_uses_only_the_front_file_parameters():
+    print("matching the deck's parameters with the front file's")
+    text = lane.DECK.read_text()
+    body = "\n".join(line for line in text.split("\n") if not line.startswith("*"))
+    names = set(re.findall(r"[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", body))))
+    given = {"vdd", "wscale", "zq_code", "post_weight", "treset", "tdelay", "tstop",
+             *lane.trim_parameters(0)}
+    assert names <= given, f"the deck uses {sorted(names - given)}, which no front file sets"
+    assert {"zq_code", "post_weight", "treset", "tdelay", "tstop"} <= names
+
+
+def test_word_source_starts_after_reset(tmp_path):
+    if shutil.which("iverilog") is None:
+        pytest.fail("iverilog is not installed")
+    print("timing the first PRBS byte of the word source")
+    lane.compile_words(tmp_path)
+    early = lane.first_byte_time(tmp_path, 0.5e-9)
+    late = lane.first_byte_time(tmp_path, 3.0e-9)
+    clock_period = 625e-12
+    assert 0.5e-9 < early < 0.5e-9 + 16 * clock_period
+    assert late - early == pytest.approx(4 * clock_period, abs=1e-12)
+    assert early / clock_period == pytest.approx(round(early / clock_period), abs=1e-6)
+
+
+def test_pattern_reached_the_pin_in_time():
+    print("telling PRBS7 from idle zeros before the first compared bit")
+    bits = np.concatenate([np.zeros(60, dtype=np.uint8), measure.prbs7(200)])
+    start = 2e-9
+    time, volts = pin_waveform(bits, start)
+    first_prbs = start + 60 * UI
+    assert lane.pattern_reached(time, volts, VREF_EYE, first_prbs + lane.HISTORY * UI)
+    assert not lane.pattern_reached(time, volts, VREF_EYE, first_prbs + 4 * UI)
+
+
+def test_start_up_glitch_is_no_pattern():
+    print("ignoring a glitch long before the first compared bit")
+    bits = np.zeros(100, dtype=np.uint8)
+    bits[3] = 1
+    time, volts = pin_waveform(bits, 2e-9)
+    assert not lane.pattern_reached(time, volts, VREF_EYE, 2e-9 + 90 * UI)
