@@ -75,13 +75,19 @@ xsl7_off pug7_off pdg7_off pad_7 vddq 0 bq_slice m={7*(48-zq_code)}
 cpad7 pad_7 0 1.4p $ seven stated pad loads
 rterm7 pad_7 vddq {50/7} $ seven stated terminations
 
-* shared bias, trim held at its code
-vtrim0 trim0 0 {trim_b0*vdd}
-vtrim1 trim1 0 {trim_b1*vdd}
-vtrim2 trim2 0 {trim_b2*vdd}
-vtrim3 trim3 0 {trim_b3*vdd}
-vtrim4 trim4 0 {trim_b4*vdd}
-vtrim5 trim5 0 {trim_b5*vdd}
+* shared bias, trim held at its code through the register's output resistance
+vtrim0 trim0_src 0 {trim_b0*vdd}
+rtrim0 trim0_src trim0 100
+vtrim1 trim1_src 0 {trim_b1*vdd}
+rtrim1 trim1_src trim1 100
+vtrim2 trim2_src 0 {trim_b2*vdd}
+rtrim2 trim2_src trim2 100
+vtrim3 trim3_src 0 {trim_b3*vdd}
+rtrim3 trim3_src trim3 100
+vtrim4 trim4_src 0 {trim_b4*vdd}
+rtrim4 trim4_src trim4 100
+vtrim5 trim5_src 0 {trim_b5*vdd}
+rtrim5 trim5_src trim5 100
 iref ibias 0 10u
 xbias vddq_bias trim0 trim1 trim2 trim3 trim4 trim5 0 ibias vpd mid sense vdd_bias 0 bq_bias
 
@@ -100,10 +106,12 @@ xdram dram_dq dram_st dram_sc vref q_rise q_fall vdd vddq 0 dram_end tdelay={tde
 * otherwise meet within rounding and the step collapses to 1e-24 s.
 .option minbreak=1e-14
 
-* Keep the 1 ps maximum step, the default reltol and the default solver. A 2 ps step with
-* reltol=2e-3 and KLU gave the same eye and energy at typical for half the CPU, but the step
-* collapsed on dram_st at the fast corner.
-.tran 1p {tstop} 0 1p uic
+* Integrate with gear, because the trapezoidal rule rings on the stiff drain nodes of the
+* seven-pin stand-in at ff and the step falls to 1 fs near 0.8 ns. A 2 ps maximum step with
+* reltol=2e-3 and KLU takes about half the CPU of the 1 ps default run; doc/failures.rst
+* compares the two at typical.
+.option method=gear reltol=2e-3 klu
+.tran 1p {tstop} 0 2p uic
 .save v(dram_dq) v(dram_st) v(dram_sc) v(xdram.dq_late) v(q_rise) v(q_fall) v(vpd)
 + i(vq_dq) i(vd_dq) i(vp_dq) i(vp_st) i(vp_sc) i(vp_7) i(vd_bias) i(vq_bias)
 

@@ -32,6 +32,9 @@ BYTE_TO_PIN = 2.2e-9
 HISTORY = 20
 HISTORY_MIN = 16
 
+# Idle bits in front of PRBS7 in the model's pattern, longer than the channel's slow tail
+IDLE_BITS = 64
+
 # PRBS7 never holds a level for more than seven bits
 LONGEST_RUN = 7
 
@@ -132,6 +135,19 @@ def pattern_reached(time, volts, vref, first_centre):
     start = first_centre - HISTORY_MIN * UI
     toggles = measure.crossings(time, volts, vref, 0)
     return bool(np.any((toggles >= start) & (toggles < start + (LONGEST_RUN + 1) * UI)))
+
+
+def model_bits(shift, compared):
+    """Bits that the pin carried up to the last compared one: idle zeros, then PRBS7 from its seed.
+
+    The logic restarts PRBS7 from its seed when the lane enables it, so the first compared bit is
+    bit number shift of the sequence, and the bits before it went out after the idle words.
+    """
+    if not 0 <= shift <= 2 * HISTORY:
+        raise LaneError(f"the first compared bit is bit {shift} of PRBS7, but about {HISTORY} should have "
+                        f"reached the pin before it")
+    sequence = measure.prbs7(shift + compared + TAIL)
+    return np.concatenate((np.zeros(IDLE_BITS, dtype=np.uint8), sequence))
 
 
 def percent_error(model, lane):
@@ -258,11 +274,10 @@ def lane(setting, codes, model=None, deck=DECK, plot=None):
         "trim": trim_code,
     }
 
-    # Model's pattern eye for the same bits, from a few bits before the first compared one
+    # Model's pattern eye for the same bits, from the idle low before PRBS7 reached the pin
     if model is not None:
         from bulrush import pda
-        before = HISTORY
-        bits = pattern[(np.arange(-before, len(centres) + TAIL) + result.shift) % len(pattern)]
+        bits = model_bits(result.shift, len(centres))
         model_time, model_volts = pda.pattern_waveform(model.edges["8db"], bits, post_weight, 0.0)
         found = model_errors(time, waves["v(dram_dq)"], np.asarray(model_time), np.asarray(model_volts),
                              centres, sent, vref, pda.align)

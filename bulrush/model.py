@@ -134,6 +134,11 @@ def channel_edges(records, n, channel):
     longest = max((values[0] for values in continued.values()), key=len)
     responses = {key: np.concatenate((volts, np.full(longest.size - volts.size, finals[key])))
                  for key, (_, volts, _) in continued.items()}
+    # Make the tails past the shortest record odd, so a pattern does not drift on them
+    record_end = min(time[-1] for time, _ in records.values())
+    for tap in ("main", "post"):
+        responses[(tap, 0)], responses[(tap, 1)] = pda.symmetric_tails(longest, responses[(tap, 0)],
+                                                                       responses[(tap, 1)], record_end)
     edges = pda.Edges(longest, responses[("main", 0)], responses[("main", 1)], responses[("post", 0)],
                       responses[("post", 1)], n, channel)
     return edges, max(residuals.values()), max(taus.values())

@@ -128,6 +128,30 @@ def edge_value(edges_time, response, moments):
     return np.where(moments < 0, 0.0, values)
 
 
+def symmetric_tails(time, rise, fall, start, blend=0.6e-9):
+    """Rising and falling steps whose tails after start are the odd part of the two.
+
+    Each step freezes the driver in its final state for the whole tail, so the pull-up's and the
+    pull-down's unequal source impedance leave unequal tails. In a pattern the driver changes
+    state every few bits, and superposing the frozen tails makes the pattern drift by their
+    difference, which the transistor lane does not show. After start, each deviation from its
+    final level is therefore replaced by half the difference of the two, faded in over blend
+    before start.
+    """
+    time = _vector(time, "edge time", 8)
+    rise = _vector(rise, "rising step", 8)
+    fall = _vector(fall, "falling step", 8)
+    if rise.size != time.size or fall.size != time.size:
+        raise PdaError("the steps and their time differ in length")
+    if not (time[0] < start - blend and start <= time[-1]):
+        raise PdaError("the tails must start inside the record, after the blend")
+    rise_offset, fall_offset = rise - rise[-1], fall - fall[-1]
+    odd = (rise_offset - fall_offset) / 2
+    weight = np.clip((time - (start - blend)) / blend, 0.0, 1.0)
+    return (rise[-1] + (1 - weight) * rise_offset + weight * odd,
+            fall[-1] + (1 - weight) * fall_offset - weight * odd)
+
+
 def extend_tail(time, volts, final, fit_time=0.6e-9, decays=6.0, longest=60e-9):
     """A step response continued past the end of its record to its final level.
 

@@ -72,10 +72,20 @@ A stale start-up file overrode signoff's
 
 Cheaper time-step settings collapsed the step at ff
    Cause: a 2 ps maximum step with reltol=2e-3 and KLU matched the 1 ps run at typical (eye
-   height 126.43 against 126.45 mV, width 0.618 UI, energy within 0.1%) for half the CPU a UI,
-   but at ff (code 23, weight 4) the step collapsed on ``dram_st`` at 5.20 ns with
-   ``xtrtol=7`` and at 26.60 ns without it. A 4 ps maximum step collapsed at 0.14 ns. Fix: the
-   deck keeps the 1 ps step, the default reltol and solver, and trtol at the 1 that XSPICE sets.
+   height 126.43 against 126.45 mV, width 0.618 UI, energy within 0.1%, on the cells before the
+   predriver change) for half the CPU a UI, but at ff (code 23, weight 4) the step collapsed on
+   ``dram_st`` at 5.20 ns with ``xtrtol=7`` and at 26.60 ns without it. A 4 ps maximum step
+   collapsed at 0.14 ns. Fix: see the next entry.
+
+Lane crawled at ff near 0.8 ns
+   Cause: with the balanced predriver, the lane at ff crawled from 0.8 ns with a time step near
+   1 fs. The nodes that moved were the internal drain nodes of the seven-pin stand-in's
+   predrivers and slices, ringing point to point at femtovolts, which is the trapezoidal rule's
+   ringing on stiff nodes. With ``method=gear`` and the cheaper settings the run went through,
+   but at typical it then collapsed at 2.03 ns on the branch of an ideal trim-bit source that
+   fed a gate directly. Fix: the lane integrates with gear at a 2 ps maximum step, reltol=2e-3
+   and KLU, and each trim bit reaches the bias through 100 ohm, as a register's output would.
+   Short runs to 4 ns at tt, ss and ff then pass the places where they stopped.
 
 The DQ pin's first crossing was a start-up glitch
    Cause: at typical the pin crossed VREF at 1.5 ns, while the nodes charged from zero, and
@@ -216,13 +226,15 @@ Step runs over the CPU budget
 Model margins on the 8 dB channel
 ---------------------------------
 
-The 8 dB rows (20 mV and 0.15 UI) are still missed at ss, and the timing row at tt. Three
-changes to the 4:1 mux and the predriver were tried and none is kept, so ``bq_mux4to1`` and
-``bq_predrv`` are as they were before. Every margin below comes from ``bulrush.model`` at a
-hand-run corner, each run in its own folder. The edge-balance figures come from the
-pin-edges bench (one pin, 8 dB channel, w 4) at the code of each corner.
+The first model missed the 8 dB rows (20 mV and 0.15 UI) at ss, and the timing row at tt.
+Three changes to the 4:1 mux and the predriver were tried and none is kept, so ``bq_mux4to1``
+and ``bq_predrv`` are as they were before. The cause turned out to lie in the model's tails, and
+the last entry of this section gives the correction and the figures after it. Every margin
+below comes from ``bulrush.model`` at a hand-run corner, each run in its own folder. The
+edge-balance figures come from the pin-edges bench (one pin, 8 dB channel, w 4) at the code of
+each corner.
 
-Figures of the design as it stands:
+Figures of the first model, before the tail correction:
 
 ======  ============  ============  ===========  ================  ======  ============
 Corner  8 dB margin   3 dB margin   Mux spread   PDA height,       Weight  Rows
@@ -310,7 +322,7 @@ Faster NAND4 pull-ups (third attempt, not kept)
    ``Npd_out_p``
    ===================  ==================  =========
 
-What limits the 8 dB rows at ss
+What limited the 8 dB rows at ss
    The DC levels put the eye centre 2.5 mV above VREF at ss, yet the worst-case eye sits 17 mV
    below it. Its worst one is 84.6 mV under the one level and its worst zero only 45.5 mV over
    the zero level. Nearly all of that comes from the continued tails of the step records. At
@@ -336,11 +348,25 @@ What limits the 8 dB rows at ss
    0.108 UI, while the pin-edge crossing rises by about 2 mV a ps and the fall/rise ratio drops.
    These figures are sums over the recorded responses, not circuit runs.
 
-   The rows at ss therefore need the incremental impedance of the two legs matched at their
-   own operating points, in the slice or the bias (for example a smaller transistor share in
-   the pull-down leg, or more gate drive on it). The rotated NAND4 stacks remain worth having
-   for the lane, where all four windows carry data, once the model's step runs converge with
-   them at ff.
+   The rotated NAND4 stacks remain worth having for the lane, where all four windows carry
+   data, once the model's step runs converge with them at ff.
+
+Model tails frozen in one driver state
+   Cause: each step record holds the driver in its final state for the whole continued tail, so
+   the pull-up's lower source impedance gives the rising step a larger and slower tail than the
+   falling one. Superposed for a pattern, the unequal tails add up over every earlier pair of
+   edges. In a pattern the driver changes state every few bits, and the transistor lane shows
+   no such drift. Against the lane at ss (n 40, w 7, 258 bits), the model's PRBS7 waveform sat
+   24 mV below the lane's on average, with 25.8 mV rms difference and 14% width error, and its
+   crossings sat 7 ps late on rising and 5 ps early on falling edges, where the lane's are
+   centred. The worst-case eye took the same drift, which is what put it 17 mV below VREF. Fix:
+   after the shortest record ends, each tap's rising and falling tails are replaced by the odd
+   part of the two (half their difference), faded in over the last 0.6 ns of the record, while
+   the measured edges themselves are kept. Against the same lane run the model's waveform then
+   sits 7 mV below the lane's, with 10.8 mV rms difference, 3.4% height and 9.1% width error, and
+   centred crossings. The 8 dB margins became 49.6 mV and 0.265 UI at tt, 44.5 mV and 0.233 UI
+   at ss, and 50.8 mV and 0.274 UI at ff (``python -m bulrush.model`` at each corner), with the
+   3 dB margins within about 1 mV of the first model.
 
 DRAM fixture
 ------------

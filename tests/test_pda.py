@@ -338,3 +338,38 @@ def test_slow_tail_counts_in_full():
     loss = 0.03 * swing
     assert clean.worst_one[0] - tailed.worst_one[0] == pytest.approx(loss, rel=0.1)
     assert tailed.worst_zero[0] - clean.worst_zero[0] == pytest.approx(loss, rel=0.1)
+
+
+def test_symmetric_tails_keep_the_record_and_cancel_later():
+    print("making unequal tails odd after the record")
+    time = np.arange(0, 60e-9, 1e-12)
+    rise = 1.0 - 0.012 * np.exp(-time / 2.6e-9)
+    fall = 0.5 + 0.010 * np.exp(-time / 2.3e-9)
+    new_rise, new_fall = pda.symmetric_tails(time, rise, fall, 2e-9, blend=0.5e-9)
+    early = time < 1.5e-9
+    assert np.array_equal(new_rise[early], rise[early]) and np.array_equal(new_fall[early], fall[early])
+    late = time >= 2e-9
+    assert np.allclose((new_rise - new_rise[-1])[late] + (new_fall - new_fall[-1])[late], 0.0, atol=1e-12)
+    middle = late & (time < 20e-9)
+    assert np.all(new_rise[middle] < new_rise[-1]) and np.all(new_fall[middle] > new_fall[-1])
+    assert np.max(np.abs(np.diff(new_rise))) < 2e-4
+
+
+def test_symmetric_tails_in_both_orders():
+    print("swapping which tail is longer")
+    time = np.arange(0, 60e-9, 1e-12)
+    long_tail = 0.012 * np.exp(-time / 2.6e-9)
+    short_tail = 0.006 * np.exp(-time / 2.6e-9)
+    first = pda.symmetric_tails(time, 1.0 - long_tail, 0.5 + short_tail, 2e-9)
+    second = pda.symmetric_tails(time, 1.0 - short_tail, 0.5 + long_tail, 2e-9)
+    late = time >= 2e-9
+    assert np.allclose(first[0][late], second[0][late]) and np.allclose(first[1][late], second[1][late])
+    assert np.allclose(1.0 - first[0][late], 0.009 * np.exp(-time[late] / 2.6e-9), atol=1e-9)
+
+
+def test_symmetric_tails_refuse_a_start_outside_the_record():
+    time = np.arange(0, 1e-9, 1e-12)
+    with pytest.raises(pda.PdaError):
+        pda.symmetric_tails(time, time * 0 + 1.0, time * 0, 2e-9)
+    with pytest.raises(pda.PdaError):
+        pda.symmetric_tails(time, np.ones(5), np.zeros(5), 0.5e-9)
