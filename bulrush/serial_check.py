@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from bulrush import corner as corners
 from bulrush import measure
 from bulrush.corner import CORNERS, ROOT
 
@@ -203,9 +204,6 @@ def build_deck(corner, stop_ns, folder):
 def run_bench(corner, stop_ns, folder):
     """Compile the logic, run ngspice and return the waveform file and the CPU time."""
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n"
-        f"osdi {os.environ.get('PDK_ROOT', '/opt/pdk')}/asap7/models/osdi/bsimcmg.osdi\n")
     for tool in ("iverilog", "ngspice"):
         if not shutil.which(tool):
             raise CheckError(f"{tool} not found")
@@ -223,20 +221,11 @@ def run_bench(corner, stop_ns, folder):
     if output.exists():
         output.unlink()
     print(f"running ngspice on {deck.name} at {corner} for {stop_ns} ns", flush=True)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    before = os.times()
-    with open(folder / "ngspice.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                env=environment)
-    after = os.times()
-    cpu = (after.children_user + after.children_system) - (before.children_user + before.children_system)
-    text = (folder / "ngspice.log").read_text(errors="replace")
-    if result.returncode:
-        raise CheckError(f"ngspice exited with {result.returncode}")
-    for pattern in ("Timestep too small", "simulation(s) aborted", "Error:"):
-        if pattern in text:
-            raise CheckError(f"ngspice log reports '{pattern}'")
-    return output, cpu
+    try:
+        log = corners.run(deck, folder, log_name="ngspice.log")
+    except corners.SimulationError as error:
+        raise CheckError(str(error)) from None
+    return output, log.cpu_seconds
 
 
 def check(path, vdd, stop_ns, settle_ns=9.0):

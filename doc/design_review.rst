@@ -121,9 +121,13 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - high
      - One of the leg's slices is a half-strength slice during the search (``zq_half``), so each
        search returns the nearest code. The window is floor(n_ff) to ceil(n_ss) from the model's
-       DC sweep, written by ``python -m bulrush.window``.
-     - ``logic`` bench: 50 ohm at tt, ss and ff with the comparator's offset at 0, +3 and -3 mV
-       (``logic_failures``). It also checks the committed window against its own DC runs.
+       DC sweep, written by ``python -m bulrush.window`` (22 to 40). Note that with an offset
+       near half a step the two whole-number searches differ by one, and the rounded mean then
+       lands one step high (31 instead of 30 at tt with ±3 mV, about 48.5 ohm), inside the
+       impedance row.
+     - ``logic`` bench: 50 ohm at tt, ss and ff with the comparator's offset at 0, +3 and -3 mV,
+       each code within 0.5 step plus the offset in steps of n_real (``logic_failures``). It
+       also checks the committed window against its own DC runs.
    * - A2
      - A checker that locks on its first seven bits locks on idle zeros when ``prbs_enable`` and
        ``check_clear`` are written together, and then counts about 64 errors a period.
@@ -146,7 +150,9 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        because the 1e-12 contour lies 7.03σ inside the PDA boundary.
      - medium
      - The model reads the PDA width at VREF ± 15 mV and chooses the post-cursor weight of each
-       channel by margin.
+       channel by margin. Its step tails past the record are made odd, because tails frozen in
+       one driver state made a pattern drift that the transistor lane does not show
+       (``doc/failures.rst``).
      - ``tests/test_pda.py`` (margin arithmetic on a known eye); ``model`` bench rows
        ``margin_*_ui`` at every corner.
    * - A5
@@ -161,8 +167,10 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - The lane cost 4.1 to 7.4 CPU-s a UI in CI, and CI took 52 minutes with the lane and the bias
        only.
      - high
-     - See the lane's settings in ``doc/failures.rst``.
-     - The lane prints ``cpu_s_per_ui``; CI time.
+     - The compare starts 20 UI after PRBS7 reaches the pin (356 UI in all instead of 406), and
+       the lane integrates with gear at a 2 ps maximum step, reltol=2e-3 and KLU, which the
+       trapezoidal rule could not do at ff (``doc/failures.rst``).
+     - The lane prints ``cpu_s_per_ui``; the CI run's time.
    * - B2
      - Code 30, set by hand for tt, leaves 66 ohm at ss, and weight 3 was set by hand.
      - medium
@@ -182,8 +190,11 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
    * - B5
      - At ss with n = 40 the eye crossed about 30 mV above VREF, so the eye was 0.48 UI wide.
      - high
-     - Balanced pull-down path in the predriver; the model chooses the weight.
-     - ``eye_width`` at ss; the model prints the rising and falling edge times side by side.
+     - The predriver delays the pull-up turn-on and hastens the pull-down turn-on, so the
+       crossing at the DRAM pin is within 2 mV of VREF at tt, ss and ff (pin-edge bench, one pin,
+       8 dB channel, w = 4), and the model chooses the weight.
+     - ``eye_width`` at ss; the model prints the rising and falling edge times side by side;
+       ``python -m bulrush.edges`` at each corner.
    * - B6
      - ``make lane`` ran 36 minutes silently and ended with make's Error 1.
      - medium
