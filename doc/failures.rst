@@ -85,7 +85,11 @@ Lane crawled at ff near 0.8 ns
    but at typical it then collapsed at 2.03 ns on the branch of an ideal trim-bit source that
    fed a gate directly. Fix: the lane integrates with gear at a 2 ps maximum step, reltol=2e-3
    and KLU, and each trim bit reaches the bias through 100 ohm, as a register's output would.
-   Short runs to 4 ns at tt, ss and ff then pass the places where they stopped.
+   Short runs to 4 ns at tt, ss and ff then pass the places where they stopped. At tt (code 30,
+   weight 5, trim 0, 258 bits) the 1 ps trapezoidal run and the new settings gave 0 errors each,
+   eye heights of 141.49 and 141.02 mV, widths of 0.834 and 0.830 UI, 0.2641 and 0.2646 pJ/bit
+   and 0.876 mV of VPD ripple, for 5.18 and 3.63 CPU-s a UI on a shared machine. At ff the new
+   settings still cost about 5.7 CPU-s a UI.
 
 The DQ pin's first crossing was a start-up glitch
    Cause: at typical the pin crossed VREF at 1.5 ns, while the nodes charged from zero, and

@@ -6,51 +6,70 @@ low-threshold models at VDD = VDDQ = 0.7 V ±5% from -40 to 125 °C. Each pin is
 driver of 48 slices with a main and a post-cursor tap, fed by an RTL 2:1 stage, a transistor 8:4
 flip-flop mux and two quarter-rate 4:1 NAND muxes. One replica bias, shared by all ten pins,
 sets the supply of every pull-down predriver (VPD) so that each pull-down tracks its pull-up.
+The bring-up logic trims the bias op-amp's offset, finds the ZQ code against the external 50 ohm
+resistor, holds a post-cursor weight for each pin and sends and checks PRBS7.
 
 ```
 word[15:0] 800 MHz   d8[7:0] 1.6 GHz      q[3:0] 3.2 Gb/s             dm, dp 12.8 Gb/s
  ──► bq_ser16to8 ──► bq_ser8to4 ──┬► bq_mux4to1 main (pa pb pc pd) ──► bq_predrv x48 ──► bq_slice x48 ──► pad
-     (RTL)  ▲                     └► bq_mux4to1 post (pb pc pd pa) ──┘  PU on VDD, PD on VPD           200 fF
-     bq_wordclk: one divider, clk_word out                                                              │
-                                                                                        8 dB or 3 dB channel
- shared bias: bq_replica ── mid ──► bq_opamp (trim, cal) ──► bq_vpdreg ──► VPD, C_dec 4 nF           ▼
+  bq_logic (RTL) ▲                └► bq_mux4to1 post (pb pc pd pa) ──┘  PU on VDD, PD on VPD           200 fF
+  bq_ctrl: trim, ZQ, weights, PRBS7                                                                     │
+  bq_wordclk: one divider, clk_word out                                                 8 dB or 3 dB channel
+ shared bias: bq_replica ── mid ──► bq_opamp (trim, cal, sense) ──► bq_vpdreg ──► VPD, C_dec 4 nF     ▼
                                                                                  DRAM pin 250 fF, 50 ohm to VDDQ
 ```
 
 ## Results
 
-Every figure below is from the schematic (transistor netlists with estimated wire loads of
-0.15 fF a net). None comes from a layout, and the model is not built yet. The lane ran the
-8 dB channel with PRBS7 and the post-cursor on, at ZQ code 30, post-cursor weight 3 and trim
-code 0, which are set by hand until the logic finds them. The lane figures come from
-`python -m bulrush.lane --corner C`, the same script that `make lane` runs through signoff, and
-the bias figures from `python -m bulrush.bias --corner C`. The sign-off run of `make check`
-printed the same figures at every corner.
+Every figure below comes from one sign-off run, the `signoff run signoff/bulrush.toml` that
+`.ci/run` started on commit 09c199f in a clean clone with 8 cores. Lane and bias figures are from
+the schematic (transistor netlists with estimated wire loads of 0.15 fF a net). Margins are
+model estimates at 1e-12, from the edge responses of the same corner's transistors, with 1.0 mV
+rms of slicer noise, 0.5 ps rms of random jitter and 5 ps of deterministic jitter and skew, or
+the measured spread of the 4:1 mux's windows where that is larger. No figure comes from a
+layout. The lane runs PRBS7 on the 8 dB channel at the ZQ code, trim code and 8 dB post-cursor
+weight that the logic found on the model of that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors | 0 | 9 | 0 | 0 | schematic, lane |
-| Bits compared after settling | 302 | 301 | 301 | 254 or more | schematic, lane |
-| Far-end eye height (mV) | 126 | 90 | 157 | 60 or more at ss | schematic, lane |
-| Far-end eye width (UI) | 0.62 | 0.08 | 0.76 | 0.50 or more at ss | schematic, lane |
-| Energy per bit of one DQ (pJ) | 0.236 | 0.172 | 0.308 | 0.8 or less at tt | schematic, lane |
-| VPD ripple in the lane (mV) | 0.99 | 1.33 | 0.98 | 5 or less | schematic, lane |
-| VPD (V) | 0.480 | 0.451 | 0.496 | 0.40 to 0.58 | schematic, bias |
+| Codes from the logic: ZQ n, trim, 8 dB weight | 30, 0, 6 | 40, 0, 8 | 23, 0, 4 | | model, logic |
+| PRBS7 errors | 0 | 0 | 0 | 0 | schematic, lane |
+| Bits compared after settling | 258 | 258 | 258 | 254 or more | schematic, lane |
+| Far-end eye height (mV) | 144 | 136 | 151 | 60 or more at ss | schematic, lane |
+| Far-end eye width (UI) | 0.84 | 0.80 | 0.84 | 0.50 or more at ss | schematic, lane |
+| Energy per bit of one DQ (pJ) | 0.268 | 0.241 | 0.296 | 0.8 or less at tt | schematic, lane |
+| VPD ripple in the lane (mV) | 0.88 | 1.51 | 0.77 | 5 or less | schematic, lane |
+| Model against lane, eye height (%) | 3.7 | 3.6 | 2.2 | 20 or less | model and schematic, lane |
+| Model against lane, eye width (%) | 2.7 | 7.5 | 1.9 | 20 or less | model and schematic, lane |
+| Lane cost (CPU-s a UI, 8 cores shared) | 3.67 | 3.28 | 5.52 | | lane |
+| Margin, 8 dB channel (mV, UI) | 49.6, 0.265 | 44.5, 0.233 | 50.8, 0.274 | 20, 0.15 or more | model |
+| Margin, 3 dB channel (mV, UI) | 85.3, 0.359 | 76.9, 0.317 | 93.4, 0.367 | 20, 0.15 or more | model |
+| Post-cursor weight, 8 dB and 3 dB | 6, 3 | 8, 5 | 4, 2 | | model |
+| Worst-case eye, 8 dB (mV, UI at VREF ± 15 mV) | 131, 0.70 | 122, 0.68 | 132, 0.70 | | model |
+| Deterministic jitter used (ps) | 6.2 | 9.4 | 5.0 | | model (mux spread, or 5) |
+| Bring-up time (word clocks) | 1160 | 1160 | 1160 | 4096 or less (stretch) | logic on the model |
+| VPD (V) | 0.480 | 0.451 | 0.495 | 0.40 to 0.58 | schematic, bias |
 | Headroom VDD - VPD (mV) | 220 | 214 | 240 | 150 or more | schematic, bias |
-| Op-amp gain at its operating point (dB) | 50.0 | 45.8 | 49.3 | 40 or more | schematic, bias |
-| Bias loop phase margin (deg) | 78 | 82 | 79 | 60 or more | schematic, bias |
-| VPD sag, static to toggling (mV) | 1.09 | 1.39 | 1.15 | 5 or less | schematic, bias |
+| Op-amp gain at its operating point (dB) | 49.9 | 45.8 | 49.2 | 40 or more | schematic, bias |
+| Bias loop phase margin (deg) | 77 | 81 | 78 | 60 or more | schematic, bias |
+| VPD sag, static to toggling (mV) | 1.36 | 1.71 | 1.43 | 5 or less | schematic, bias |
+| VPD discharge in cal, start-up after it (ns) | 174, 232 | 249, 280 | 129, 166 | cal 600, settle 640 | schematic, bias |
 
-At ss the hand-set code 30 leaves the pull-down at about 66 ohm, so the DRAM pin swings between
-0.43 and 0.64 V and its centre sits 36 mV above VREF. The eye is 90 mV high but nearly closed
-at VREF, and that causes both the errors and the narrow width at ss. The ZQ loop will set the
-code for each corner.
+The logic bench passed all 31 of its cases on the model's comparators at tt, ss and ff
+(`failures` 0, `zq_out_of_range_flagged` 1), and the reset test found no unknown output of
+`bq_logic`. PRBS7 rows count the bits simulated, so they prove no low error rate, and the
+margins are estimates. The 8 dB margins rest on the model's treatment of the channel's slow
+tail, which `doc/failures.rst` describes together with the transistor run that supports it.
 
-The typical energy splits into 0.176 pJ of termination, 0.023 pJ from the driver's own VDDQ,
-0.028 pJ of muxes, predrivers and the pin's clock buffers, 0.004 pJ of VPD current counted at
-VDD and 0.006 pJ for a tenth of the bias.
+At typical the energy of one DQ splits into 0.188 pJ of termination, 0.035 pJ from the
+driver's own VDDQ, 0.034 pJ of muxes, predrivers and the pin's clock buffers, 0.005 pJ of VPD
+current counted at VDD and 0.006 pJ for a tenth of the bias.
 
 ![Far-end eye at typical](doc/eye_tt.png)
+
+![Worst-case eye of the model, 8 dB channel, typical](doc/margin_8db.png)
+
+![Worst-case eye of the model, 3 dB channel, typical](doc/margin_3db.png)
 
 The channels are the project's own scikit-rf models (`channel/make.py`), 3.0 dB and 8.0 dB at
 6.4 GHz. No compliance with a standard is claimed.
@@ -59,17 +78,31 @@ The channels are the project's own scikit-rf models (`channel/make.py`), 3.0 dB 
 
 The open rows and parts are listed in `signoff/pending`, each with its reason.
 
+## Bring-up
+
+A write of the start bit (register 0x00, bit 0) starts bring-up on the word clock. The trim step
+holds `cal` high for 480 word clocks and searches the op-amp's trim code on its `sense` output.
+The settle step then waits 512 word clocks while VPD starts up from below. The ZQ step runs two
+6-bit searches against the 50 ohm resistor, the second with the comparator's inputs swapped, and
+takes their rounded mean. A code outside 22 to 40 (`rtl/bq_zq_window.svh`, written by
+`make window` from the model at ff and ss) fails with cause `zq_window`. The status register
+(0x01) then shows ready or fail with its cause. Write the post-cursor weight of each pin into
+0x04 to 0x0D; it reads back clamped to floor(n/3). Set `prbs_enable` to send PRBS7 on the DQs,
+and read each checker's lock (0x0E) and error count (0x10 onwards).
+
+![Bring-up on the model at typical](doc/training_tt.png)
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One subcircuit a file: the leaf blocks (`bq_*.sp`) and the parents `bq_dq_tx.sp` and `bq_bias.sp` |
+| `spice/` | One subcircuit a file: the leaf blocks (`bq_*.sp`) and the parents `bq_dq_drv.sp` (4:1 muxes to pad), `bq_dq_tx.sp` and `bq_bias.sp` |
 | `spice/dram/` | The DRAM end, a test fixture: strobe receiver, slicer and `dram_end.sp` |
-| `rtl/` | The lane word clock and the 2:1 stage in SystemVerilog |
+| `rtl/` | The logic in SystemVerilog: `bq_logic`, the controller `bq_ctrl`, PRBS7, the word clock and the 2:1 stage, with the timing and the ZQ window |
 | `channel/` | `make.py` and the two channel ladders it writes |
-| `bench/` | Block testbenches and the lane's clock and word source |
-| `bulrush/` | The lane and bias benches, the measurements and the serialiser check |
-| `tests/` | Unit tests, with the inputs they need in `tests/cases/` |
+| `bench/` | Plain ngspice decks of the lane, the model and the block benches, the lane's clock and word source, the reset test and the cocotb bench (`bench/logic/`) |
+| `bulrush/` | The scripts that run the decks and measure: lane, model (DC tables, peak distortion analysis), bias, pin edges, bring-up on the model, logic bench and reset test |
+| `tests/` | Unit tests, with the inputs they need in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design review, design failures and plots |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 
@@ -80,11 +113,18 @@ Verilog, the ASAP7 kit in `$PDK_ROOT`) and `signoff`, the project's sign-off com
 commands below make a Python environment in `.venv` first.
 
 ```
-make lane     # the whole transistor lane at the typical corner, printing its figures
+make lane     # the model, then the whole transistor lane at its codes, at the typical corner
 make check    # unit tests, the open items, then signoff run on signoff/bulrush.toml
 ```
 
-`make lane CORNER=ss` runs another corner. `make bias` runs the bias bench alone.
+`make lane` prints its progress every 30 seconds. In the sign-off run above, with the other
+benches sharing 8 cores, the model took about 4 minutes at each corner and the lane's
+transient 22 minutes at tt, 20 at ss and 33 at ff. The whole `.ci/run`, including the
+Python environment, the unit tests and the two planted faults, took 42 minutes.
+
+`make lane CORNER=ss` runs another corner. For margins only, `make model` runs the model at one
+corner in about 4 minutes. `make bias`, `make logic` and `make reset` run the bias bench, the
+logic bench and the reset test alone.
 
 ## Sign-off
 
