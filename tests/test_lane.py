@@ -205,3 +205,19 @@ def test_start_up_glitch_is_no_pattern():
     bits[3] = 1
     time, volts = pin_waveform(bits, 2e-9)
     assert not lane.pattern_reached(time, volts, VREF_EYE, 2e-9 + 90 * UI)
+
+
+def test_model_bits_start_idle_then_follow_prbs7_from_its_seed():
+    print("building the model's bits for a known shift")
+    bits = lane.model_bits(20, 30)
+    assert np.array_equal(bits[:lane.IDLE_BITS], np.zeros(lane.IDLE_BITS))
+    sequence = measure.prbs7(127)
+    assert np.array_equal(bits[lane.IDLE_BITS:], sequence[:20 + 30 + lane.TAIL])
+    assert np.array_equal(bits[lane.IDLE_BITS + 20:lane.IDLE_BITS + 50], sequence[20:50])
+
+
+def test_model_bits_refuse_a_shift_the_pin_could_not_have_had():
+    with pytest.raises(lane.LaneError):
+        lane.model_bits(2 * lane.HISTORY + 1, 30)
+    with pytest.raises(lane.LaneError):
+        lane.model_bits(-1, 30)
