@@ -15,22 +15,24 @@ Cmid mid vss {0.15f*wscale}
 + sc0 sc1 sc2 sc3 sc4 sc5 sc6 sc7
 + vdd vss params: release=3n
 
-* Sources rise at the 50% point of their first edge, p0 and ck together at 6 ps.
+* Sine sources, as an LC oscillator gives them, squared up by the buffers below. A sine has no
+* breakpoints, so the time step follows the circuit and not the corners of a trapezoid. Each
+* phase rises through VDD/2 at its slot plus 6 ps, as the 12 ps trapezoids did before; the
+* phase angle is -360 f t for that crossing, plus 180 degrees for the falling phases.
 
-* 3.2 GHz phases, 12 ps edges. The phases that are high at t = 0 start high, so every
-* complementary pair is complementary at the operating point and no C2MOS node floats there.
-Vp0 p0_src vss pulse(0 {vdd} 0p 12p 12p 144.25p 312.5p)
-Vp45 p45_src vss pulse(0 {vdd} 39.0625p 12p 12p 144.25p 312.5p)
-Vp90 p90_src vss pulse(0 {vdd} 78.125p 12p 12p 144.25p 312.5p)
-Vp135 p135_src vss pulse(0 {vdd} 117.1875p 12p 12p 144.25p 312.5p)
-Vp180 p180_src vss pulse({vdd} 0 0p 12p 12p 144.25p 312.5p)
-Vp225 p225_src vss pulse({vdd} 0 39.0625p 12p 12p 144.25p 312.5p)
-Vp270 p270_src vss pulse({vdd} 0 78.125p 12p 12p 144.25p 312.5p)
-Vp315 p315_src vss pulse({vdd} 0 117.1875p 12p 12p 144.25p 312.5p)
+* 3.2 GHz phases
+Vp0 p0_src vss sin({vdd/2} {vdd/2} 3.2g 0 0 -6.9120)
+Vp45 p45_src vss sin({vdd/2} {vdd/2} 3.2g 0 0 -51.9120)
+Vp90 p90_src vss sin({vdd/2} {vdd/2} 3.2g 0 0 -96.9120)
+Vp135 p135_src vss sin({vdd/2} {vdd/2} 3.2g 0 0 -141.9120)
+Vp180 p180_src vss sin({vdd/2} {vdd/2} 3.2g 0 0 173.0880)
+Vp225 p225_src vss sin({vdd/2} {vdd/2} 3.2g 0 0 128.0880)
+Vp270 p270_src vss sin({vdd/2} {vdd/2} 3.2g 0 0 83.0880)
+Vp315 p315_src vss sin({vdd/2} {vdd/2} 3.2g 0 0 38.0880)
 
-* 1.6 GHz clock pair
-Vck ck_src vss pulse(0 {vdd} 0 12p 12p 300.5p 625p)
-Vckb ckb_src vss pulse({vdd} 0 0 12p 12p 300.5p 625p)
+* 1.6 GHz word clock and its complement
+Vck ck_src vss sin({vdd/2} {vdd/2} 1.6g 0 0 -3.4560)
+Vckb ckb_src vss sin({vdd/2} {vdd/2} 1.6g 0 0 176.5440)
 
 * Feed every clock through 50 ohm into its buffer
 Rp0 p0_src p0_in 50
@@ -81,53 +83,30 @@ Abytes [sc7_dig sc6_dig sc5_dig sc4_dig sc3_dig sc2_dig sc1_dig sc0_dig
 + dq7_dac dq6_dac dq5_dac dq4_dac dq3_dac dq2_dac dq1_dac dq0_dac] byte_dac
 .model byte_dac dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=15p t_fall=15p)
 
-* Buffer every bit through 100 ohm
-Rdq0 dq0_dac dq0_in 100
-Rdq1 dq1_dac dq1_in 100
-Rdq2 dq2_dac dq2_in 100
-Rdq3 dq3_dac dq3_in 100
-Rdq4 dq4_dac dq4_in 100
-Rdq5 dq5_dac dq5_in 100
-Rdq6 dq6_dac dq6_in 100
-Rdq7 dq7_dac dq7_in 100
-Rst0 st0_dac st0_in 100
-Rst1 st1_dac st1_in 100
-Rst2 st2_dac st2_in 100
-Rst3 st3_dac st3_in 100
-Rst4 st4_dac st4_in 100
-Rst5 st5_dac st5_in 100
-Rst6 st6_dac st6_in 100
-Rst7 st7_dac st7_in 100
-Rsc0 sc0_dac sc0_in 100
-Rsc1 sc1_dac sc1_in 100
-Rsc2 sc2_dac sc2_in 100
-Rsc3 sc3_dac sc3_in 100
-Rsc4 sc4_dac sc4_in 100
-Rsc5 sc5_dac sc5_in 100
-Rsc6 sc6_dac sc6_in 100
-Rsc7 sc7_dac sc7_in 100
-Xdq0 dq0_in dq0 vdd vss tb_buf2 fins=4
-Xdq1 dq1_in dq1 vdd vss tb_buf2 fins=4
-Xdq2 dq2_in dq2 vdd vss tb_buf2 fins=4
-Xdq3 dq3_in dq3 vdd vss tb_buf2 fins=4
-Xdq4 dq4_in dq4 vdd vss tb_buf2 fins=4
-Xdq5 dq5_in dq5 vdd vss tb_buf2 fins=4
-Xdq6 dq6_in dq6 vdd vss tb_buf2 fins=4
-Xdq7 dq7_in dq7 vdd vss tb_buf2 fins=4
-Xst0 st0_in st0 vdd vss tb_buf2 fins=4
-Xst1 st1_in st1 vdd vss tb_buf2 fins=4
-Xst2 st2_in st2 vdd vss tb_buf2 fins=4
-Xst3 st3_in st3 vdd vss tb_buf2 fins=4
-Xst4 st4_in st4 vdd vss tb_buf2 fins=4
-Xst5 st5_in st5 vdd vss tb_buf2 fins=4
-Xst6 st6_in st6 vdd vss tb_buf2 fins=4
-Xst7 st7_in st7 vdd vss tb_buf2 fins=4
-Xsc0 sc0_in sc0 vdd vss tb_buf2 fins=4
-Xsc1 sc1_in sc1 vdd vss tb_buf2 fins=4
-Xsc2 sc2_in sc2 vdd vss tb_buf2 fins=4
-Xsc3 sc3_in sc3 vdd vss tb_buf2 fins=4
-Xsc4 sc4_in sc4 vdd vss tb_buf2 fins=4
-Xsc5 sc5_in sc5 vdd vss tb_buf2 fins=4
-Xsc6 sc6_in sc6 vdd vss tb_buf2 fins=4
-Xsc7 sc7_in sc7 vdd vss tb_buf2 fins=4
+* Each bit reaches its serialiser input through 1 kohm, which stands for the output resistance
+* of the flop that drives it; the bridge gives the 15 ps edges.
+Rdq0 dq0_dac dq0 1k
+Rdq1 dq1_dac dq1 1k
+Rdq2 dq2_dac dq2 1k
+Rdq3 dq3_dac dq3 1k
+Rdq4 dq4_dac dq4 1k
+Rdq5 dq5_dac dq5 1k
+Rdq6 dq6_dac dq6 1k
+Rdq7 dq7_dac dq7 1k
+Rst0 st0_dac st0 1k
+Rst1 st1_dac st1 1k
+Rst2 st2_dac st2 1k
+Rst3 st3_dac st3 1k
+Rst4 st4_dac st4 1k
+Rst5 st5_dac st5 1k
+Rst6 st6_dac st6 1k
+Rst7 st7_dac st7 1k
+Rsc0 sc0_dac sc0 1k
+Rsc1 sc1_dac sc1 1k
+Rsc2 sc2_dac sc2 1k
+Rsc3 sc3_dac sc3 1k
+Rsc4 sc4_dac sc4 1k
+Rsc5 sc5_dac sc5 1k
+Rsc6 sc6_dac sc6 1k
+Rsc7 sc7_dac sc7 1k
 .ends

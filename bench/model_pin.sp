@@ -1,6 +1,8 @@
 * Phases of one model pin
 
 * Sources with 12 ps edges feed the lane's phase buffer through 50 ohm, then the pin's own clock buffer.
+* The lane's sources are sines (bench/lane_source.sp), which set no breakpoints; the model's runs
+* start from an operating point, which needs every phase at a rail at t = 0, so they keep trapezoids.
 .subckt model_phases pa pb pc pd vdd vss
 Vp0 p0_src vss pulse(0 {vdd} 0p 12p 12p 144.25p 312.5p)
 Vp90 p90_src vss pulse(0 {vdd} 78.125p 12p 12p 144.25p 312.5p)

@@ -43,6 +43,10 @@ LONGEST_RUN = 7
 COMPARED_BITS = 256
 TAIL = 4
 
+# The model's four 8 dB step runs and its mux run go at once, because they stand before the
+# transient on the lane's critical path; each is one single-threaded ngspice.
+MODEL_WORKERS = 5
+
 SAVED = ["v(dram_dq)", "v(dram_st)", "v(dram_sc)", "v(xdram.dq_late)", "v(q_rise)", "v(q_fall)", "v(vpd)",
          "i(vq_dq)", "i(vd_dq)", "i(vp_dq)", "i(vp_st)", "i(vp_sc)", "i(vp_7)", "i(vd_bias)", "i(vq_bias)"]
 
@@ -333,8 +337,8 @@ def main():
                 from bulrush import model
             except ImportError as error:
                 raise LaneError(f"the model can't be loaded ({error}), and no --codes were given") from error
-            print("lane: running the model first", flush=True)
-            model_result = model.run(setting, setting.folder / "model")
+            print("lane: running the model first, on the 8 dB channel only", flush=True)
+            model_result = model.run(setting, setting.folder / "model", channels=("8db",), workers=MODEL_WORKERS)
             codes = model_result.codes
         figures = lane(setting, codes, model=model_result, plot=arguments.plot or setting.folder / "eye.png")
     except (RuntimeError, ValueError) as error:

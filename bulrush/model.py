@@ -229,8 +229,9 @@ def bring_up(tables, folder):
     return int(outcome["zq_code"]), int(outcome["trim"]), weights[0], int(outcome["cal_word_clocks"])
 
 
-def run(setting, folder):
-    """Model at one corner: DC tables, codes from the logic, edge responses and margins."""
+def run(setting, folder, channels=tuple(CHANNELS), workers=WORKERS):
+    """Model at one corner: DC tables, codes from the logic, edge responses and margins on the channels
+    asked for, with up to workers step runs at a time."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vref = VREF_RATIO * setting.vdd
@@ -255,11 +256,11 @@ def run(setting, folder):
     started = child_cpu()
     bias_nodes = lane.bias_operating_point(setting, folder, trim)
     print(f"model: step responses at n = {zq_code}, trim {trim}, VPD {bias_nodes['vpd']:.4f} V, "
-          f"{WORKERS} runs at a time", flush=True)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+          f"{workers} runs at a time", flush=True)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         steps = {(channel, tap, start): pool.submit(run_step, setting, folder / f"step_{channel}_{tap}_{start}",
                                                     channel, tap, start, zq_code, trim, bias_nodes)
-                 for channel in CHANNELS for tap in ("main", "post") for start in (0, 1)}
+                 for channel in channels for tap in ("main", "post") for start in (0, 1)}
         mux = pool.submit(run_mux, setting, folder / "mux", zq_code, trim, bias_nodes)
         steps = {key: job.result() for key, job in steps.items()}
         spread = mux.result()
@@ -272,7 +273,7 @@ def run(setting, folder):
     # Margins a channel
     figures = {}
     edges, eyes = {}, {}
-    for channel in CHANNELS:
+    for channel in channels:
         records = {(tap, start): steps[(channel, tap, start)] for tap in ("main", "post") for start in (0, 1)}
         edges[channel], settle, tau = channel_edges(records, zq_code, channel)
         rise_time, fall_time = edge_times(edges[channel].time, edges[channel].main_rise, edges[channel].main_fall)
@@ -308,8 +309,8 @@ def run(setting, folder):
         "trim": trim,
         "cpu_s": total_cpu() - begun,
     })
-    codes = {"zq_code": zq_code, "trim": trim, "weight_8db": figures["weight_8db"],
-             "weight_3db": figures["weight_3db"]}
+    codes = {"zq_code": zq_code, "trim": trim,
+             **{f"weight_{channel}": figures[f"weight_{channel}"] for channel in channels}}
     return ModelResult(codes, figures, edges, eyes, tables)
 
 

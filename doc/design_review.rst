@@ -169,7 +169,11 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - high
      - The compare starts 20 UI after PRBS7 reaches the pin (356 UI in all instead of 406), and
        the lane integrates with gear at a 2 ps maximum step, reltol=2e-3 and KLU, which the
-       trapezoidal rule could not do at ff (``doc/failures.rst``).
+       trapezoidal rule could not do at ff. Newton's current check stops at 1e-10 A, the clocks
+       are sines (no breakpoints) with the usual truncation tolerance (``xtrtol=7``), the data
+       bits reach the serialiser through 1 kohm without bench buffers, and the lane's model runs
+       only the 8 dB channel, five runs at a time: alone, 2.0, 1.9 and 2.2 CPU-s a UI at tt, ss
+       and ff, with each eye compared at the old and new settings (``doc/failures.rst``).
      - The lane prints ``cpu_s_per_ui``; the CI run's time.
    * - B2
      - Code 30, set by hand for tt, leaves 66 ohm at ss, and weight 3 was set by hand.

@@ -91,6 +91,39 @@ Lane crawled at ff near 0.8 ns
    and 0.876 mV of VPD ripple, for 5.18 and 3.63 CPU-s a UI on a shared machine. At ff the new
    settings still cost about 5.7 CPU-s a UI.
 
+Lane too slow for a 30-minute CI
+   Cause: in the CI run of 09c199f the lane at ff cost 5.5 CPU-s a UI, 33 minutes of transient,
+   and CI took 42 minutes. Alone on this machine (hand run of ``python -m bulrush.lane --corner
+   ff --codes 23,4,0``, the codes that CI run found) it cost 1587 CPU-s, 4.45 a UI, of which
+   about 270 s went on 0.8 to 1.1 ns; the first 1.1 ns averaged 24 Newton iterations a time
+   point. A profile of the
+   first 5 ns put 78% of the time in the kit's BSIM-CMG model, so the cost is device evaluations
+   times iterations. Three things made them: Newton's default 1e-12 A current check, which the
+   kit's gate-current terms kept from converging at -40 C; the four breakpoints that every
+   trapezoid clock source sets in each period, ten sources in all, each followed by a few small
+   steps; and the truncation tolerance, which XSPICE cuts to 1 for its bridges. Fix, each step
+   compared with the run before it at the same codes:
+
+   * ``abstol=1e-10``: at ff 1251 CPU-s, 3.51 a UI; eye 151.25 against 150.85 mV, 0.843 UI and
+     0.2955 pJ/bit in both, VPD ripple 0.771 mV in both. At tt (code 30, weight 6) the cost did
+     not change (1076 against 1058 CPU-s) and the eye agreed to 0.01 mV.
+   * On the first 10 ns at ff with ``abstol=1e-10``: sine clock sources alone 405 against
+     399 CPU-s, sines with ``xtrtol=7`` 247 CPU-s, and without the 24 bench buffers on the data
+     bits (each bit through 1 kohm from its bridge instead) 230 CPU-s. ``xtrtol=7`` moved the
+     DRAM pin by 0.42 mV rms against the same run without it, as much as the 2 ps maximum step
+     moves it against 1 ps. Maximum steps of 3 ps and 4 ps collapsed near 0.1 ns.
+   * All of it in the lane (``bench/lane.sp``, ``bench/lane_source.sp``): tt 717 CPU-s, 2.01 a
+     UI, eye 146.20 mV and 0.835 UI against 144.30 mV and 0.840 UI, 0.2649 against
+     0.2675 pJ/bit; ff 791 CPU-s, 2.22 a UI, 152.16 mV and 0.863 UI against 150.85 mV and
+     0.843 UI, 0.2923 against 0.2955 pJ/bit; ss with its model first (code 40, weight 8)
+     673 CPU-s, 1.89 a UI, 136.14 mV and 0.784 UI against 136 mV and 0.80 UI in the CI run of
+     09c199f. Every run had 0 errors in 258 bits. The sines move the clock edges by about
+     10 ps and shape them differently, which is where the changes of up to 2.4% in the eye come
+     from; the model's own runs keep trapezoid clocks, because they start from an operating
+     point, and its width error against the lane at ss went from 7.5% to 10.2%.
+   * The lane's model runs only the 8 dB channel, five step runs at a time, about a minute at
+     ss instead of three.
+
 The DQ pin's first crossing was a start-up glitch
    Cause: at typical the pin crossed VREF at 1.5 ns, while the nodes charged from zero, and
    PRBS7 reached it only at 7.66 ns, so a check on the first crossing proves nothing. Fix: the
