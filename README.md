@@ -22,7 +22,7 @@ word[15:0] 800 MHz   d8[7:0] 1.6 GHz      q[3:0] 3.2 Gb/s             dm, dp 12.
 ## Results
 
 Every figure below comes from one sign-off run, the `signoff run signoff/bulrush.toml` that
-`.ci/run` started on commit 09c199f in a clean clone with 8 cores. Lane and bias figures are from
+`.ci/run` started on commit 2a1b587 in a clean clone with 8 cores. Lane and bias figures are from
 the schematic (transistor netlists with estimated wire loads of 0.15 fF a net). Margins are
 model estimates at 1e-12, from the edge responses of the same corner's transistors, with 1.0 mV
 rms of slicer noise, 0.5 ps rms of random jitter and 5 ps of deterministic jitter and skew, or
@@ -35,13 +35,13 @@ weight that the logic found on the model of that corner.
 | Codes from the logic: ZQ n, trim, 8 dB weight | 30, 0, 6 | 40, 0, 8 | 23, 0, 4 | | model, logic |
 | PRBS7 errors | 0 | 0 | 0 | 0 | schematic, lane |
 | Bits compared after settling | 258 | 258 | 258 | 254 or more | schematic, lane |
-| Far-end eye height (mV) | 144 | 136 | 151 | 60 or more at ss | schematic, lane |
-| Far-end eye width (UI) | 0.84 | 0.80 | 0.84 | 0.50 or more at ss | schematic, lane |
-| Energy per bit of one DQ (pJ) | 0.268 | 0.241 | 0.296 | 0.8 or less at tt | schematic, lane |
-| VPD ripple in the lane (mV) | 0.88 | 1.51 | 0.77 | 5 or less | schematic, lane |
-| Model against lane, eye height (%) | 3.7 | 3.6 | 2.2 | 20 or less | model and schematic, lane |
-| Model against lane, eye width (%) | 2.7 | 7.5 | 1.9 | 20 or less | model and schematic, lane |
-| Lane cost (CPU-s a UI, 8 cores shared) | 3.67 | 3.28 | 5.52 | | lane |
+| Far-end eye height (mV) | 146 | 136 | 152 | 60 or more at ss | schematic, lane |
+| Far-end eye width (UI) | 0.83 | 0.78 | 0.86 | 0.50 or more at ss | schematic, lane |
+| Energy per bit of one DQ (pJ) | 0.265 | 0.240 | 0.292 | 0.8 or less at tt | schematic, lane |
+| VPD ripple in the lane (mV) | 0.84 | 1.49 | 0.75 | 5 or less | schematic, lane |
+| Model against lane, eye height (%) | 2.3 | 3.8 | 1.6 | 20 or less | model and schematic, lane |
+| Model against lane, eye width (%) | 2.9 | 10.2 | 0.6 | 20 or less | model and schematic, lane |
+| Lane cost (CPU-s a UI, 8 cores shared) | 1.86 | 1.78 | 2.04 | | lane |
 | Margin, 8 dB channel (mV, UI) | 49.6, 0.265 | 44.5, 0.233 | 50.8, 0.274 | 20, 0.15 or more | model |
 | Margin, 3 dB channel (mV, UI) | 85.3, 0.359 | 76.9, 0.317 | 93.4, 0.367 | 20, 0.15 or more | model |
 | Post-cursor weight, 8 dB and 3 dB | 6, 3 | 8, 5 | 4, 2 | | model |
@@ -61,9 +61,12 @@ The logic bench passed all 31 of its cases on the model's comparators at tt, ss 
 margins are estimates. The 8 dB margins rest on the model's treatment of the channel's slow
 tail, which `doc/failures.rst` describes together with the transistor run that supports it.
 
-At typical the energy of one DQ splits into 0.188 pJ of termination, 0.035 pJ from the
+At typical the energy of one DQ splits into 0.185 pJ of termination, 0.035 pJ from the
 driver's own VDDQ, 0.034 pJ of muxes, predrivers and the pin's clock buffers, 0.005 pJ of VPD
 current counted at VDD and 0.006 pJ for a tenth of the bias.
+
+The plots come from `make plots` on 2a1b587: the eye from the lane at typical (schematic,
+146.2 mV and 0.835 UI, as in the sign-off run), the worst-case eyes from the model.
 
 ![Far-end eye at typical](doc/eye_tt.png)
 
@@ -118,9 +121,9 @@ make check    # unit tests, the open items, then signoff run on signoff/bulrush.
 ```
 
 `make lane` prints its progress every 30 seconds. In the sign-off run above, with the other
-benches sharing 8 cores, the model took about 4 minutes at each corner and the lane's
-transient 22 minutes at tt, 20 at ss and 33 at ff. The whole `.ci/run`, including the
-Python environment, the unit tests and the two planted faults, took 42 minutes.
+benches sharing 8 cores, the lane's transient took 11 minutes at tt, 11 at ss and 12 at ff,
+after about a minute of the model on the 8 dB channel. The whole `.ci/run`, including the
+Python environment, the unit tests and the two planted faults, took 19 minutes.
 
 `make lane CORNER=ss` runs another corner. For margins only, `make model` runs the model at one
 corner in about 4 minutes. `make bias`, `make logic` and `make reset` run the bias bench, the
