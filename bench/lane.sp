@@ -109,9 +109,9 @@ xdram dram_dq dram_st dram_sc vref q_rise q_fall vdd vddq 0 dram_end tdelay={tde
 * Integrate with gear, because the trapezoidal rule rings on the stiff drain nodes of the
 * seven-pin stand-in at ff and the step falls to 1 fs near 0.8 ns. A 2 ps maximum step with
 * reltol=2e-3 and KLU takes about half the CPU of the 1 ps default run; doc/failures.rst
-* compares the two at typical. Newton's current check stops at 1e-10 A, not 1e-12 A: the kit's
-* gate-current terms kept the fast corner iterating to 1 fs steps for minutes near 0.8 ns, and
-* the eye at ff moved by 0.4 mV. XSPICE cuts trtol to 1 for its bridges; xtrtol=7 gives the
+* compares the two at typical. Newton's current check stops at 1e-10 A, not 1e-12 A: at 1e-12 A
+* the fast corner iterated at 1 fs steps for minutes near 0.8 ns, and at 1e-10 A the eye at ff
+* moved by 0.4 mV. XSPICE cuts trtol to 1 for its bridges; xtrtol=7 gives the
 * analog part back the usual truncation tolerance. doc/failures.rst has both comparisons.
 .option method=gear reltol=2e-3 klu abstol=1e-10 xtrtol=7
 .tran 1p {tstop} 0 2p uic

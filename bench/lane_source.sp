@@ -17,8 +17,8 @@ Cmid mid vss {0.15f*wscale}
 
 * Sine sources, as an LC oscillator gives them, squared up by the buffers below. A sine has no
 * breakpoints, so the time step follows the circuit and not the corners of a trapezoid. Each
-* phase rises through VDD/2 at its slot plus 6 ps, as the 12 ps trapezoids did before; the
-* phase angle is -360 f t for that crossing, plus 180 degrees for the falling phases.
+* phase rises through VDD/2 at its slot plus 6 ps; the phase angle is -360 f t for that
+* crossing, plus 180 degrees for the phases that start falling.
 
 * 3.2 GHz phases
 Vp0 p0_src vss sin({vdd/2} {vdd/2} 3.2g 0 0 -6.9120)

@@ -96,10 +96,11 @@ Lane too slow for a 30-minute CI
    and CI took 42 minutes. Alone on this machine (hand run of ``python -m bulrush.lane --corner
    ff --codes 23,4,0``, the codes that CI run found) it cost 1587 CPU-s, 4.45 a UI, of which
    about 270 s went on 0.8 to 1.1 ns; the first 1.1 ns averaged 24 Newton iterations a time
-   point. A profile of the
-   first 5 ns put 78% of the time in the kit's BSIM-CMG model, so the cost is device evaluations
-   times iterations. Three things made them: Newton's default 1e-12 A current check, which the
-   kit's gate-current terms kept from converging at -40 C; the four breakpoints that every
+   point. A perf profile of the first 5 ns (with ``abstol=1e-10``) put 62% of the time in the
+   kit's BSIM-CMG model and 17% in the maths library's pow, log and exp, so the cost is device
+   evaluations times iterations.
+   Three things made them: Newton's default 1e-12 A current check, which the fast corner did not
+   meet for tens of iterations a time point (why was not traced); the four breakpoints that every
    trapezoid clock source sets in each period, ten sources in all, each followed by a few small
    steps; and the truncation tolerance, which XSPICE cuts to 1 for its bridges. Fix, each step
    compared with the run before it at the same codes:
