@@ -7,7 +7,7 @@ SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 CONFIG := signoff/bulrush.toml
 CORNER ?= tt
 
-.PHONY: all setup lane model bias logic reset window test check signoff pending channels plots clean
+.PHONY: all setup lane model bias zq deemph mismatch logic reset window wires crossed test check signoff pending channels plots clean
 
 all: lane
 
@@ -32,6 +32,16 @@ model: setup
 bias: setup
 	$(SIGNOFF) sim $(CONFIG) bias --corner $(CORNER)
 
+# Impedance, de-emphasis and mismatch benches at one corner (mismatch at tt only)
+zq: setup
+	$(SIGNOFF) sim $(CONFIG) zq --corner $(CORNER)
+
+deemph: setup
+	$(SIGNOFF) sim $(CONFIG) deemph --corner $(CORNER)
+
+mismatch: setup
+	$(SIGNOFF) sim $(CONFIG) mismatch --corner tt
+
 # Logic bench on the model, and the reset test
 logic: setup
 	$(SIGNOFF) sim $(CONFIG) logic
@@ -42,6 +52,14 @@ reset: setup
 # ZQ window from the model at ff and ss
 window: setup
 	$(PYTHON) -m bulrush.window
+
+# Model and lane at normal and doubled wire loads at tt, ss and ff, six runs at once, about 20 minutes
+wires: setup
+	$(PYTHON) -m bulrush.wires
+
+# Shortest bench of each block at the four crossed corners, two ngspice runs at a time
+crossed: setup
+	$(PYTHON) -m bulrush.crossed --folder build/crossed
 
 # Unit tests of the project's own code
 test: setup

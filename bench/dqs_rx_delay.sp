@@ -1,12 +1,11 @@
-* Strobe receiver delay at tt
-.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm
-.temp 25
-.param vdd=0.7
-.param wscale=1
-.param common={0.75*vdd} swing=0.15 edge=25p ui=78.125p
+* Strobe receiver delay
 
-.include ../spice/dram/dram_dqs_rx.sp
-.include ../spice/dram/dram_slicer.sp
+* This file is the body of the bench. In front of it you need the corner's models and .temp,
+* .param vdd, the fixture cells dram_dqs_rx and dram_slicer, and .param lines for wscale, swing and
+* edge. python -m bulrush.fixture writes that front file as dqs_rx_delay.sp in its run folder,
+* which you can rerun there with ngspice -b dqs_rx_delay.sp.
+
+.param common={0.75*vdd} ui=78.125p
 
 * supply
 Vvdd vdd 0 {vdd}
@@ -42,4 +41,4 @@ Bprobe strobe_diff 0 v=v(dqs_t)-v(dqs_c)
 .meas tran delay_average param={(delay_rise+delay_fall)/2}
 .meas tran ck_mean avg v(ck) from={100p+4*ui} to={100p+10*ui}
 .meas tran ck_duty param={ck_mean/vdd}
-.end
+.meas tran end_check find v(vdd) at=900p

@@ -97,7 +97,8 @@ while k < 10
   let sample = clock_edge + 146p
   let decision = -1
   meas tran decision find v(q_a) at=$&sample
-  if decision < 0
+* A failed measure leaves -1, and a low output can sit a little below 0 V at ff and -40 C
+  if decision < -0.5
     echo "cycle $&k has no decision FAIL"
     let fails = fails + 1
   end
@@ -191,7 +192,7 @@ while k < 20
     set output = q_fall
   end
   let got = captured gt half
-  if captured < 0
+  if captured < -0.5
     echo "bit $&k has no capture FAIL"
     let fails = fails + 1
   end

@@ -125,6 +125,20 @@ def zq_decision(pin_v, vddq, swap, offset_v):
     return (pin_v - vddq / 2 + offset_v) > 0
 
 
+def measured_decision(pin_v, vddq, swap, thresholds_v, min_input_v):
+    """ZQ comparator from its bench figures.
+
+    thresholds_v holds the zq minus ref input at which out flips, with swap low and high. A pin at
+    least min_input_v beyond its threshold is decided as zq_decision decides it. Inside that band
+    the decision goes the wrong way, the worst case that the bench allows.
+    """
+    beyond = pin_v - vddq / 2 - thresholds_v[1 if swap else 0]
+    above = beyond > 0
+    if abs(beyond) < min_input_v:
+        above = not above
+    return above != bool(swap)
+
+
 def signed_trim(bits):
     """Signed trim code from sign and magnitude, trim5 the sign."""
     magnitude = bits & 0x1F
@@ -147,6 +161,8 @@ class Comparators:
     tables: dict
     resistor_ohm: float | None = 50.0
     zq_offset_mv: float = 0.0
+    zq_threshold_mv: tuple | None = None
+    zq_min_input_mv: float = 0.0
     opamp_offset_mv: float = 0.0
     sense_stuck: int | None = None
     sense_chatter: bool = False
@@ -159,11 +175,30 @@ class Comparators:
         if self.resistor_ohm is not None and not self.resistor_ohm > 0:
             raise ValueError(f"ZQ resistor must be positive or open, not {self.resistor_ohm!r}")
 
+        # Check the measured comparator, which replaces the stated offset
+        if not (isinstance(self.zq_min_input_mv, (int, float)) and math.isfinite(self.zq_min_input_mv)
+                and self.zq_min_input_mv >= 0):
+            raise ValueError(f"smallest resolved input must be a number of 0 mV or more, not {self.zq_min_input_mv!r}")
+        if self.zq_threshold_mv is not None:
+            try:
+                thresholds = tuple(float(value) for value in self.zq_threshold_mv)
+            except (TypeError, ValueError):
+                raise ValueError(f"ZQ thresholds must be two numbers, not {self.zq_threshold_mv!r}") from None
+            if len(thresholds) != 2 or not all(math.isfinite(value) for value in thresholds):
+                raise ValueError(f"ZQ thresholds must be two finite numbers, straight and swapped, not {self.zq_threshold_mv!r}")
+            if self.zq_offset_mv:
+                raise ValueError("give the ZQ comparator a stated offset or measured thresholds, not both")
+            self.zq_threshold_mv = thresholds
+
     def zq_out(self, code, half, swap, word_clock):
         if self.zq_chatter:
             return bool(word_clock & 1)
         volts = pin_voltage(self.tables, leg_slices(code, half), self.resistor_ohm)
-        return zq_decision(volts, float(self.tables["vdd"]), swap, self.zq_offset_mv * 1e-3)
+        if self.zq_threshold_mv is None and not self.zq_min_input_mv:
+            return zq_decision(volts, float(self.tables["vdd"]), swap, self.zq_offset_mv * 1e-3)
+        thresholds = self.zq_threshold_mv or (-self.zq_offset_mv, self.zq_offset_mv)
+        return measured_decision(volts, float(self.tables["vdd"]), swap, [value * 1e-3 for value in thresholds],
+                                 self.zq_min_input_mv * 1e-3)
 
     def sense(self, trim_bits, word_clock):
         if self.sense_chatter:

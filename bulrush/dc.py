@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import re
 import sys
 import warnings
 from pathlib import Path
@@ -40,9 +39,7 @@ def trim_bits(code):
 
 def wire_scale(setting):
     """A .param line for wscale, unless the corner's header sets it, as the doubled-load run does."""
-    if re.search(r"(?im)^\s*\.param\b.*\bwscale\s*=", Path(setting.header).read_text()):
-        return []
-    return [".param wscale=1"]
+    return [f".param {name}={value}" for name, value in corners.wire_scale(setting.header).items()]
 
 
 def wrapper(setting, title, body, parents=(), lines=()):

@@ -85,7 +85,7 @@ def trim_parameters(trim_code):
 def bias_operating_point(setting, folder, trim_code):
     """Node voltages of the bias alone at its DC operating point, for the lane's initial conditions."""
     deck = folder / "lane_bias_run.sp"
-    parameters = {"wscale": 1, **trim_parameters(trim_code)}
+    parameters = {**corners.wire_scale(setting.header), **trim_parameters(trim_code)}
     deck.write_text(front_file(setting, f"* Lane bias operating point at {setting.name}", parameters, BIAS_DECK))
     log = corners.run(deck, folder)
     found = {name: float(value) for name, value in
@@ -200,7 +200,7 @@ def lane(setting, codes, model=None, deck=DECK, plot=None):
     # Write the front file and run
     initial = folder / "lane_bias.ic"
     initial.write_text("".join(f".ic v({name})={value:.6g}\n" for name, value in sorted(bias_nodes.items())))
-    parameters = {"wscale": 1, "zq_code": zq_code, "post_weight": post_weight, **trim_parameters(trim_code),
+    parameters = {**corners.wire_scale(setting.header), "zq_code": zq_code, "post_weight": post_weight, **trim_parameters(trim_code),
                   "treset": f"{RESET_RELEASE * 1e12:.3f}p", "tdelay": f"{tdelay * 1e12:.3f}p",
                   "tstop": f"{tstop * 1e12:.3f}p"}
     run_deck = folder / "lane_run.sp"
@@ -326,8 +326,10 @@ def main():
                         help="run the lane at these codes and skip the model, for development runs; "
                              "the sign-off figures come from the model's codes")
     parser.add_argument("--plot", help="write the far-end eye to this PNG")
+    parser.add_argument("--folder", help="hand-run folder (default build/lane/CORNER)")
+    parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
     arguments = parser.parse_args()
-    setting = corners.from_environment("lane", arguments.corner)
+    setting = corners.from_environment("lane", arguments.corner, folder=arguments.folder, wscale=arguments.wscale)
 
     try:
         model_result = None

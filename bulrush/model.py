@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from bulrush import corner as corners
-from bulrush import comparators, dc, lane, measure, pda, training
+from bulrush import comparators, dc, lane, measure, pda, training, zqcmp
 from bulrush.corner import ROOT, SimulationError
 from bulrush.timing import TimingError
 
@@ -218,15 +218,49 @@ def edge_times(time, rise, fall):
     return result
 
 
-def bring_up(tables, folder):
-    """Codes from the logic on the model's comparators."""
-    outcome = training.bring_up(tables, folder, weights=[ASKED_WEIGHT] * PINS)
+def bring_up(tables, folder, zq_threshold_mv=None, zq_min_input_mv=0.0):
+    """Codes from the logic on the model's comparators, with the ZQ comparator's bench figures when given."""
+    outcome = training.bring_up(tables, folder, weights=[ASKED_WEIGHT] * PINS, zq_threshold_mv=zq_threshold_mv,
+                                zq_min_input_mv=zq_min_input_mv)
     if not outcome["ready"] or outcome["fail"]:
         raise ModelError(f"bring-up failed with cause {outcome['cause']}")
     weights = [int(weight) for weight in outcome["weights"]]
     if len(weights) != PINS or len(set(weights)) != 1:
         raise ModelError(f"the post weights read back as {weights}, not one value on every pin")
     return int(outcome["zq_code"]), int(outcome["trim"]), weights[0], int(outcome["cal_word_clocks"])
+
+
+@dataclasses.dataclass
+class Calibration:
+    tables: dict
+    comparator: dict
+    zq_code: int
+    trim: int
+    clamp: int
+    cal_word_clocks: int
+
+
+def calibrate(setting, folder, label):
+    """DC tables and the ZQ comparator's figures at one corner, then the codes that the logic finds on them."""
+    folder = Path(folder)
+    print(f"{label}: corner {setting.name}, DC tables of the slice, driver and op-amp", flush=True)
+    tables = dc.tables(setting, folder / "dc")
+    dc.report(tables)
+
+    # Measure the ZQ comparator
+    print(f"{label}: ZQ comparator offset and smallest resolved input", flush=True)
+    comparator = zqcmp.measure(setting, folder / "zqcmp")
+    print(f"{label}: ZQ comparator offset {comparator['offset_mv']:.3f} mV straight, "
+          f"{comparator['offset_swapped_mv']:.3f} mV swapped, smallest resolved input "
+          f"{comparator['min_input_mv']:.3f} mV", flush=True)
+
+    # Run the logic on the model
+    print(f"{label}: bring-up on the model comparators", flush=True)
+    zq_code, trim, clamp, clocks = bring_up(
+        tables, folder / "logic", zq_threshold_mv=(comparator["offset_mv"], comparator["offset_swapped_mv"]),
+        zq_min_input_mv=comparator["min_input_mv"])
+    print(f"{label}: zq_code {zq_code}, trim {trim}, weights read back as {clamp}, {clocks} word clocks", flush=True)
+    return Calibration(tables, comparator, zq_code, trim, clamp, clocks)
 
 
 def run(setting, folder, channels=tuple(CHANNELS), workers=WORKERS):
@@ -237,20 +271,12 @@ def run(setting, folder, channels=tuple(CHANNELS), workers=WORKERS):
     vref = VREF_RATIO * setting.vdd
     begun = total_cpu()
 
-    # DC tables
-    print(f"model: corner {setting.name}, DC tables of the slice, driver and op-amp", flush=True)
+    # DC tables, ZQ comparator and codes
     started = child_cpu()
-    tables = dc.tables(setting, folder / "dc")
-    dc.report(tables)
-    cpu = {"dc": child_cpu() - started}
-
-    # Codes
-    print("model: bring-up on the model comparators", flush=True)
-    started = child_cpu()
-    zq_code, trim, clamp, cal_word_clocks = bring_up(tables, folder / "logic")
-    cpu["logic"] = child_cpu() - started
-    print(f"model: zq_code {zq_code}, trim {trim}, weights read back as {clamp}, {cal_word_clocks} word clocks",
-          flush=True)
+    found = calibrate(setting, folder, "model")
+    tables, comparator = found.tables, found.comparator
+    zq_code, trim, clamp, cal_word_clocks = found.zq_code, found.trim, found.clamp, found.cal_word_clocks
+    cpu = {"calibration": child_cpu() - started}
 
     # Edge responses and mux windows
     started = child_cpu()
@@ -265,8 +291,8 @@ def run(setting, folder, channels=tuple(CHANNELS), workers=WORKERS):
         steps = {key: job.result() for key, job in steps.items()}
         spread = mux.result()
     cpu["steps"] = child_cpu() - started
-    print(f"model: CPU seconds: DC tables {cpu['dc']:.0f}, logic {cpu['logic']:.0f}, steps and mux {cpu['steps']:.0f}",
-          flush=True)
+    print(f"model: CPU seconds: DC tables, ZQ comparator and logic {cpu['calibration']:.0f}, steps and mux "
+          f"{cpu['steps']:.0f}", flush=True)
     dj = max(pda.DJ_S, spread)
     print(f"model: mux window spread {spread * 1e12:.2f} ps, deterministic jitter {dj * 1e12:.2f} ps", flush=True)
 
@@ -305,6 +331,9 @@ def run(setting, folder, channels=tuple(CHANNELS), workers=WORKERS):
         "mux_spread_ps": spread * 1e12,
         "cal_word_clocks": cal_word_clocks,
         "n_real": tables["n_real"],
+        "zq_offset_mv": comparator["offset_mv"],
+        "zq_offset_swapped_mv": comparator["offset_swapped_mv"],
+        "zq_min_input_mv": comparator["min_input_mv"],
         "zq_code": zq_code,
         "trim": trim,
         "cpu_s": total_cpu() - begun,
@@ -343,8 +372,9 @@ def main(arguments=None):
     parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS), help="hand-run corner without signoff")
     parser.add_argument("--folder", help="hand-run folder (default build/model/CORNER)")
     parser.add_argument("--plot", help="write margin_8db.png and margin_3db.png into this folder")
+    parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
     options = parser.parse_args(arguments)
-    setting = corners.from_environment("model", options.corner, folder=options.folder)
+    setting = corners.from_environment("model", options.corner, folder=options.folder, wscale=options.wscale)
     try:
         result = run(setting, setting.folder)
         if options.plot:

@@ -1,6 +1,7 @@
 """Serial output check of the serialiser bench"""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -16,6 +17,7 @@ from bulrush.corner import CORNERS, ROOT
 
 UI_PS = 78.125
 PRBS7_PERIOD = 127
+SETTLE_NS = 9.0
 
 RTL_SOURCES = ["bench/lane_words.sv", "rtl/bq_wordclk.sv", "rtl/bq_ser16to8.sv"]
 
@@ -176,9 +178,17 @@ def window_margins(time_ps, stream, p0, level, window, start_ps=0.0, ui=UI_PS):
     return before_open.min(), after_close.min()
 
 
-def build_deck(corner, stop_ns, folder):
-    """The bench deck for one corner, with absolute includes, written into the run folder."""
-    setting = CORNERS[corner]
+def stop_for_bits(bits, settle_ns=SETTLE_NS):
+    """Stop time in ns, on a 0.1 ns grid, that leaves at least bits sampled after settling."""
+    return math.ceil((settle_ns * 1e3 + (bits + 1) * UI_PS) / 100) / 10
+
+
+def build_deck(corner, stop_ns, folder, code=None):
+    """The bench deck for one corner or crossing, with absolute includes, written into the run folder.
+
+    A code replaces the deck's n, which splits the 48 predriver loads between main, post and off.
+    """
+    setting = corners.hand_setting(corner)
     source = (ROOT / "bench" / "ser_tb.sp").read_text()
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     replacements = [
@@ -189,6 +199,8 @@ def build_deck(corner, stop_ns, folder):
         (r"^\.temp 25$", f".temp {setting['temp']}"),
         (r"^\.tran 1p \S+ uic$", f".tran 1p {stop_ns}n uic"),
     ]
+    if code is not None:
+        replacements.append((r"^\.param n=30 w=4$", f".param n={code} w=4"))
     for pattern, text in replacements:
         source, count = re.subn(pattern, text, source, flags=re.MULTILINE)
         if count != 1:
@@ -201,7 +213,7 @@ def build_deck(corner, stop_ns, folder):
     return deck
 
 
-def run_bench(corner, stop_ns, folder):
+def run_bench(corner, stop_ns, folder, code=None):
     """Compile the logic, run ngspice and return the waveform file and the CPU time."""
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "ngspice"):
@@ -216,7 +228,7 @@ def run_bench(corner, stop_ns, folder):
         raise CheckError(f"iverilog failed: {result.stderr.strip()}")
 
     # Run the deck and check that it reached its end
-    deck = build_deck(corner, stop_ns, folder)
+    deck = build_deck(corner, stop_ns, folder, code)
     output = folder / "ser_tb.txt"
     if output.exists():
         output.unlink()
@@ -228,7 +240,7 @@ def run_bench(corner, stop_ns, folder):
     return output, log.cpu_seconds
 
 
-def check(path, vdd, stop_ns, settle_ns=9.0):
+def check(path, vdd, stop_ns, settle_ns=SETTLE_NS):
     """Figures of the serial outputs; raises CheckError on a wrong bit."""
     columns = ["dq_dm", "dq_dp", "st_dm", "st_dp", "p0", "ck", "dq0", "dq_q0", "dq_q1", "dq_q2", "dq_q3"]
     time_ps, signals = read_wrdata(path, columns)
@@ -280,10 +292,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", choices=sorted(CORNERS), default="tt")
     parser.add_argument("--stop-ns", type=float, default=40.0)
+    parser.add_argument("--bits", type=int, help="bits to compare after settling, which sets the stop time instead")
     parser.add_argument("--folder", type=Path, required=True, help="run folder, outside the repository")
     parser.add_argument("--waveform", type=Path, help="check this wrdata file instead of running ngspice")
     arguments = parser.parse_args(argv)
     vdd = CORNERS[arguments.corner]["vdd"]
+    if arguments.bits is not None:
+        if arguments.bits < PRBS7_PERIOD:
+            parser.error(f"--bits must be at least one PRBS7 period, {PRBS7_PERIOD}")
+        arguments.stop_ns = stop_for_bits(arguments.bits)
 
     try:
         if arguments.waveform:

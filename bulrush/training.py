@@ -100,17 +100,29 @@ def model_tables(setting, folder):
 
 
 def bring_up(tables, folder, resistor_ohm=50.0, zq_offset_mv=0.0, opamp_offset_mv=0.0, sense_stuck=None,
-             weights=None, sense_chatter=False, zq_chatter=False):
-    """The logic's bring-up against the model comparators of one corner, then the post weights."""
+             weights=None, sense_chatter=False, zq_chatter=False, zq_threshold_mv=None, zq_min_input_mv=0.0):
+    """The logic's bring-up against the model comparators of one corner, then the post weights.
+
+    zq_threshold_mv (straight and swapped) and zq_min_input_mv are the ZQ comparator's bench
+    figures, which replace the stated zq_offset_mv.
+    """
     comparators.check_tables(tables)
     corner = str(tables.get("corner", "model"))
     if resistor_ohm is not None and math.isinf(resistor_ohm):
         resistor_ohm = None
     resistor = "open" if resistor_ohm is None else f"{resistor_ohm:g} ohm"
-    print(f"training: corner {corner}, ZQ {resistor}, comparator offset {zq_offset_mv:g} mV, "
-          f"op-amp offset {opamp_offset_mv:g} mV", flush=True)
+    if zq_threshold_mv is None:
+        comparator = f"comparator offset {zq_offset_mv:g} mV"
+    else:
+        zq_threshold_mv = [float(value) for value in zq_threshold_mv]
+        comparator = (f"comparator thresholds {zq_threshold_mv[0]:.3f} mV straight and {zq_threshold_mv[1]:.3f} mV "
+                      f"swapped")
+    if zq_min_input_mv:
+        comparator += f", smallest input {zq_min_input_mv:.3f} mV"
+    print(f"training: corner {corner}, ZQ {resistor}, {comparator}, op-amp offset {opamp_offset_mv:g} mV", flush=True)
     case = {"name": "bring_up", "kind": "bring_up", "corner": corner, "resistor_ohm": resistor_ohm,
-            "zq_offset_mv": zq_offset_mv, "opamp_offset_mv": opamp_offset_mv, "sense_stuck": sense_stuck,
+            "zq_offset_mv": zq_offset_mv, "zq_threshold_mv": zq_threshold_mv, "zq_min_input_mv": zq_min_input_mv,
+            "opamp_offset_mv": opamp_offset_mv, "sense_stuck": sense_stuck,
             "sense_chatter": sense_chatter, "zq_chatter": zq_chatter, "weights": weights}
     result = run_cases({corner: tables}, [case], folder)[0]
     outcome = {"ready": result["ready"], "fail": result["fail"], "cause": result["cause"],

@@ -132,6 +132,40 @@ The DQ pin's first crossing was a start-up glitch
    reaches the pin, and fails unless the pin crosses VREF in the eight UIs from 16 UI before
    the first compared bit.
 
+Comparator decisions stopped the transient
+   Cause: near a metastable decision of the ZQ comparator, and on clock edges reached in long
+   steps, ngspice ended with "timestep too small" under trapezoidal and gear integration alike,
+   with ``chgtol`` from 1e-14 to 1e-16, ``reltol`` 5e-3 and ``trtol`` 20. A MOS capacitor written
+   as ``m=8`` also failed at ff where the same capacitor as ``nfin=320`` ran. Fix: the comparator
+   bench and the ZQ leg deck use gear, ``chgtol=1e-19``, ``reltol=2e-3``, ``rshunt=1e12`` and a
+   breakpoint 100 ps before each clock edge (12 of 12 hand runs over corners and mismatch draws
+   passed), and every MOS capacitor is written with its fins.
+
+No operating point at -40 °C
+   Cause: a node between two off devices (a NAND stack of the 4:1 mux, a predriver stack) is
+   held only by leakage, which the slow and typical models nearly lose at -40 °C. The model's
+   step and window decks failed at ss models, -40 °C and 0.665 V (``make crossed``), and the
+   deemph deck at ff from weight 1, with gmin stepping, source stepping and the transient
+   operating point alike. Fix: ``.option rshunt=1e10`` in the model's step and window decks and
+   ``rshunt=1e9`` in the deemph deck. VPD moved by 4 µV and 7 µV or less.
+
+Source stepping alone failed at ff
+   Cause: to save Newton iterations the deemph deck first skipped gmin stepping
+   (``noopiter gminsteps=0``), which passed at tt and ss but failed every method at ff, and
+   ngspice then spent 13 minutes on its transient fallback. Nodesets from the weight-0 operating
+   point failed at ff weight 6. Fix: default stepping with ``rshunt``, about 35 s of CPU a corner.
+
+A low slicer output read as a failed measure
+   Cause: the slicer bench took any value below 0 V for its "measure failed" sentinel of -1,
+   and at ff and -40 °C a low output sits at -0.47 mV, which gave four false failures. Fix: the
+   sentinel is tested against -0.5 V.
+
+Doubled wire loads ignored by the bias bench
+   Cause: the bias decks set ``.param wscale=1`` after the corner header, and ngspice keeps the
+   last ``.param``, so a header with ``wscale = 2`` was overridden. The lane's bias operating
+   point and its front file did the same. Fix: every bench takes ``wscale`` from
+   ``bulrush.corner.wire_scale``, which leaves a header's value alone.
+
 Channels
 --------
 
@@ -213,6 +247,45 @@ Cal held for a fixed 500 ns in the bias bench
    time nor the start-up after the logic's real trim length was measured. Fix: the bench takes
    ``CAL_CLOCKS`` from ``rtl/bq_timing.svh``, raises ``cal`` on VPD at VDD, prints ``discharge_ns``,
    and fails when VPD has not fallen 20 mV below its regulated value before ``cal`` falls.
+
+Trim range of 2 sigma
+   Cause: the op-amp's offset sigma was 14.3 mV (per-device sensitivity run, tt, ss and ff), most
+   of it from the 4-fin load mirror, against a trim range of ±30 to ±40 mV, and the step was a
+   fixed copy of ibias into a weak-inversion pair, so it followed kT/q (0.98 mV at ff, 1.31 mV
+   at ss). Fix: 128-fin loads and pair, which bring the sigma to 4.9 mV, and a constant-gm
+   reference that biases the pair, so a fixed trim current gives a step that does not follow
+   kT/q (0.95 to 1.28 mV). The range is 6.1 to 7.9 sigma at the three corners (``bias`` bench).
+
+Trim not monotonic under mismatch
+   Cause: the unit sinks of 1 to 16 fins ran at 0.21 µA a fin in weak inversion, so a threshold
+   offset of 26 mV/sqrt(nfin) was a 40 to 75% current error on the small bits. In the
+   ``mismatch`` bench, seed 11 gave +14.2 mV at code +15 and +1.7 mV at +16, the search stopped
+   at +7 with 6.9 mV left, and the worst trimmed mismatch was 4.2% (untrimmed 14.6%). Fix: PMOS
+   trim sources mirrored from the ibias diode, each device a stack of eight, so a unit
+   mismatches by about 8% and the top bit by 0.35 to 0.58 LSB (one sigma). A first version with
+   a single-device mirror still had a full-scale error of 20 to 40%.
+
+Phase margin of 58° after the op-amp grew
+   Cause: a 256-fin gain device put its Miller capacitance on the first stage and brought that
+   pole near the 50 MHz crossover (57.8° at the toggling load at tt). Fix: 64-fin gain and source
+   devices at the load's current density, 67.5° or more at every corner.
+
+ZQ comparator
+-------------
+
+Kickback decided 30 mV the wrong way
+   Cause: with the swap switches closed through the decision, the 5 kohm reference recovered
+   from the input pair's kickback far more slowly than the 25 ohm pin. Fix: the switches open
+   while the clock is high, and the pair decides on 16 fF hold capacitors.
+
+Gates pulled down by the tail
+   Cause: with the switches open and no hold capacitors, the tail's fall pulled both gates down
+   by 180 mV and the latch did not reach a rail in 1.25 ns. Fix: the 16 fF hold capacitors.
+
+Offset that the swap did not cancel
+   Cause: the switches' charge split unequally between the low-impedance pin and the 5 kohm
+   reference, which gave 0.85 to 1.04 mV of offset with the same sign at both swap settings.
+   Fix: 160 fF on the reference input, which brings it to -0.06 mV at tt, ss and ff.
 
 Model
 -----

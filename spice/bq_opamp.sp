@@ -1,8 +1,32 @@
 * Bias error amplifier
 .subckt bq_opamp inp inn trim0 trim1 trim2 trim3 trim4 trim5 cal ibias out sense vdd vss
 
-* bias mirror, 10 uA drawn from ibias
-Nbias ibias ibias vdd vdd pmos_lvt l=20n nfin=32 $ 0.31 uA a fin keeps every mirror in weak inversion for headroom
+* reference stack, 10 uA drawn from ibias
+* Build every trim source and this diode as eight devices in series, because l is fixed at 20 nm and a
+* single fin at under 1 uA mismatches by about 80%. The stack acts as one long channel.
+Nbias0 bias_1 ibias vdd vdd pmos_lvt l=20n nfin=32 $ 32 fins put the diode at the current density of the trim sources
+Nbias1 bias_2 ibias bias_1 vdd pmos_lvt l=20n nfin=32 $ as Nbias0, one stack
+Nbias2 bias_3 ibias bias_2 vdd pmos_lvt l=20n nfin=32 $ as Nbias0, one stack
+Nbias3 bias_4 ibias bias_3 vdd pmos_lvt l=20n nfin=32 $ as Nbias0, one stack
+Nbias4 bias_5 ibias bias_4 vdd pmos_lvt l=20n nfin=32 $ as Nbias0, one stack
+Nbias5 bias_6 ibias bias_5 vdd pmos_lvt l=20n nfin=32 $ as Nbias0, one stack
+Nbias6 bias_7 ibias bias_6 vdd pmos_lvt l=20n nfin=32 $ as Nbias0, one stack
+Nbias7 ibias ibias bias_7 vdd pmos_lvt l=20n nfin=32 $ as Nbias0, one stack
+
+* constant-gm reference
+* Bias the input pair from a loop whose gm is set by Rref, so that a trim current copied from ibias
+* gives a step in volts that does not follow kT/q. The step then scales with Rref and its spread.
+Nref_a pbias pbias vdd vdd pmos_lvt l=20n nfin=32 $ 7.8 uA, the current density of the input pair, so the pair's gm follows this device's gm
+Nref_b ref_n pbias degen vdd pmos_lvt l=20n nfin=128 $ four times Nref_a, so Nref_a's gm is near ln 4 over Rref at every corner
+Rref vdd degen {7.9k*rspread} $ ideal, because the kit has none, and spread with rspread like the slice resistors
+Nref_c ref_n ref_n vss vss nmos_lvt l=20n nfin=16 $ forces equal currents in Nref_a and Nref_b
+Nref_d pbias ref_n vss vss nmos_lvt l=20n nfin=16 $ matches Nref_c
+
+* reference start-up
+* Pull pbias down while the reference carries no current, because the loop also holds at zero.
+Nstart_src kick ibias vdd vdd pmos_lvt l=20n nfin=1 $ about 3 uA, well below what Nstart_sense sinks once the reference runs
+Nstart_sense kick ref_n vss vss nmos_lvt l=20n nfin=16 $ copies the reference current, so kick sits near vss while the reference runs
+Nstart_kick pbias kick vss vss nmos_lvt l=20n nfin=1 $ minimum, so its leakage into pbias stays near 1 nA
 
 * input switches
 * Steer the inverting input to inp while cal is high, and open it from the pin, so the trim search sees a true zero input.
@@ -14,56 +38,136 @@ Nshort_n inp cal minus vss nmos_lvt l=20n nfin=2 $ same as the run switch, so th
 Nshort_p inp calb minus vdd pmos_lvt l=20n nfin=2 $ same as the run switch
 
 * first stage
-Ntail tail ibias vdd vdd pmos_lvt l=20n nfin=64 $ 20 uA, twice the reference
-Nin_p first inp tail vdd pmos_lvt l=20n nfin=32 $ 0.31 uA a fin, weak inversion for gain and a low source node that leaves the tail in saturation
-Nin_m diode minus tail vdd pmos_lvt l=20n nfin=32 $ matches the other input, 4.6 mV sigma a device
-Nload_d diode diode vss vss nmos_lvt l=20n nfin=4 $ 2.5 uA a fin, same density as the second stage
-Nload_o first diode vss vss nmos_lvt l=20n nfin=4 $ mirrors the diode side
+Ntail tail pbias vdd vdd pmos_lvt l=20n nfin=256 $ 58 uA at tt, eight times Nref_a
+Nin_p first inp tail vdd pmos_lvt l=20n nfin=128 $ 0.23 uA a fin, the density of Nref_a, and 2.3 mV offset sigma
+Nin_m diode minus tail vdd pmos_lvt l=20n nfin=128 $ matches Nin_p
+Nload_d diode diode vss vss nmos_lvt l=20n nfin=128 $ 128 fins hold the load's share of the input offset to 2.5 mV sigma a device
+Nload_o first diode vss vss nmos_lvt l=20n nfin=128 $ mirrors the diode side
 
 * second stage
-Ngain out first vss vss nmos_lvt l=20n nfin=32 $ eight times the load mirror, so 80 uA balances the current source
-Nsource out ibias vdd vdd pmos_lvt l=20n nfin=256 $ 80 uA, enough to move the pass gate in a few ns
+Ngain out first vss vss nmos_lvt l=20n nfin=64 $ the load's current density, so the stage balances without offset, and few fins keep the first pole clear of the loop crossover
+Nsource out pbias vdd vdd pmos_lvt l=20n nfin=64 $ 18 uA at tt, the current that Ngain carries at the load's density
 
 * trim sense
 * Read by the trim loop in cal only, when out sits at a rail, so a minimum inverter is enough.
 Nsense_p sense out vdd vdd pmos_lvt l=20n nfin=1 $ minimum, loads out by well under a fin of the 15 fF pass gate
 Nsense_n sense out vss vss nmos_lvt l=20n nfin=1 $ minimum, loads out by well under a fin of the 15 fF pass gate
 
-* trim reference
-Ntrim_ref trim_bias ibias vdd vdd pmos_lvt l=20n nfin=32 $ copies the 10 uA reference
-Ntrim_diode trim_bias trim_bias vss vss nmos_lvt l=20n nfin=48 $ 0.21 uA a unit fin, which is 1 mV of input offset at typical
+* trim sources, about 0.9 uA a unit
+* Each bit is a stack like the reference, with the unit's 3 fins times its weight, so a unit mismatches by
+* about 8% and the top bit's step by about 0.5 LSB (one sigma).
+Nunit0_0 unit0_1 ibias vdd vdd pmos_lvt l=20n nfin=3 $ one unit, eight deep for matching
+Nunit0_1 unit0_2 ibias unit0_1 vdd pmos_lvt l=20n nfin=3 $ as Nunit0_0, one stack
+Nunit0_2 unit0_3 ibias unit0_2 vdd pmos_lvt l=20n nfin=3 $ as Nunit0_0, one stack
+Nunit0_3 unit0_4 ibias unit0_3 vdd pmos_lvt l=20n nfin=3 $ as Nunit0_0, one stack
+Nunit0_4 unit0_5 ibias unit0_4 vdd pmos_lvt l=20n nfin=3 $ as Nunit0_0, one stack
+Nunit0_5 unit0_6 ibias unit0_5 vdd pmos_lvt l=20n nfin=3 $ as Nunit0_0, one stack
+Nunit0_6 unit0_7 ibias unit0_6 vdd pmos_lvt l=20n nfin=3 $ as Nunit0_0, one stack
+Nunit0_7 tap0 ibias unit0_7 vdd pmos_lvt l=20n nfin=3 $ as Nunit0_0, one stack
+Nunit1_0 unit1_1 ibias vdd vdd pmos_lvt l=20n nfin=6 $ two units, eight deep for matching
+Nunit1_1 unit1_2 ibias unit1_1 vdd pmos_lvt l=20n nfin=6 $ as Nunit1_0, one stack
+Nunit1_2 unit1_3 ibias unit1_2 vdd pmos_lvt l=20n nfin=6 $ as Nunit1_0, one stack
+Nunit1_3 unit1_4 ibias unit1_3 vdd pmos_lvt l=20n nfin=6 $ as Nunit1_0, one stack
+Nunit1_4 unit1_5 ibias unit1_4 vdd pmos_lvt l=20n nfin=6 $ as Nunit1_0, one stack
+Nunit1_5 unit1_6 ibias unit1_5 vdd pmos_lvt l=20n nfin=6 $ as Nunit1_0, one stack
+Nunit1_6 unit1_7 ibias unit1_6 vdd pmos_lvt l=20n nfin=6 $ as Nunit1_0, one stack
+Nunit1_7 tap1 ibias unit1_7 vdd pmos_lvt l=20n nfin=6 $ as Nunit1_0, one stack
+Nunit2_0 unit2_1 ibias vdd vdd pmos_lvt l=20n nfin=12 $ four units, eight deep for matching
+Nunit2_1 unit2_2 ibias unit2_1 vdd pmos_lvt l=20n nfin=12 $ as Nunit2_0, one stack
+Nunit2_2 unit2_3 ibias unit2_2 vdd pmos_lvt l=20n nfin=12 $ as Nunit2_0, one stack
+Nunit2_3 unit2_4 ibias unit2_3 vdd pmos_lvt l=20n nfin=12 $ as Nunit2_0, one stack
+Nunit2_4 unit2_5 ibias unit2_4 vdd pmos_lvt l=20n nfin=12 $ as Nunit2_0, one stack
+Nunit2_5 unit2_6 ibias unit2_5 vdd pmos_lvt l=20n nfin=12 $ as Nunit2_0, one stack
+Nunit2_6 unit2_7 ibias unit2_6 vdd pmos_lvt l=20n nfin=12 $ as Nunit2_0, one stack
+Nunit2_7 tap2 ibias unit2_7 vdd pmos_lvt l=20n nfin=12 $ as Nunit2_0, one stack
+Nunit3_0 unit3_1 ibias vdd vdd pmos_lvt l=20n nfin=24 $ eight units, eight deep for matching
+Nunit3_1 unit3_2 ibias unit3_1 vdd pmos_lvt l=20n nfin=24 $ as Nunit3_0, one stack
+Nunit3_2 unit3_3 ibias unit3_2 vdd pmos_lvt l=20n nfin=24 $ as Nunit3_0, one stack
+Nunit3_3 unit3_4 ibias unit3_3 vdd pmos_lvt l=20n nfin=24 $ as Nunit3_0, one stack
+Nunit3_4 unit3_5 ibias unit3_4 vdd pmos_lvt l=20n nfin=24 $ as Nunit3_0, one stack
+Nunit3_5 unit3_6 ibias unit3_5 vdd pmos_lvt l=20n nfin=24 $ as Nunit3_0, one stack
+Nunit3_6 unit3_7 ibias unit3_6 vdd pmos_lvt l=20n nfin=24 $ as Nunit3_0, one stack
+Nunit3_7 tap3 ibias unit3_7 vdd pmos_lvt l=20n nfin=24 $ as Nunit3_0, one stack
+Nunit4_0 unit4_1 ibias vdd vdd pmos_lvt l=20n nfin=48 $ sixteen units, eight deep for matching
+Nunit4_1 unit4_2 ibias unit4_1 vdd pmos_lvt l=20n nfin=48 $ as Nunit4_0, one stack
+Nunit4_2 unit4_3 ibias unit4_2 vdd pmos_lvt l=20n nfin=48 $ as Nunit4_0, one stack
+Nunit4_3 unit4_4 ibias unit4_3 vdd pmos_lvt l=20n nfin=48 $ as Nunit4_0, one stack
+Nunit4_4 unit4_5 ibias unit4_4 vdd pmos_lvt l=20n nfin=48 $ as Nunit4_0, one stack
+Nunit4_5 unit4_6 ibias unit4_5 vdd pmos_lvt l=20n nfin=48 $ as Nunit4_0, one stack
+Nunit4_6 unit4_7 ibias unit4_6 vdd pmos_lvt l=20n nfin=48 $ as Nunit4_0, one stack
+Nunit4_7 tap4 ibias unit4_7 vdd pmos_lvt l=20n nfin=48 $ as Nunit4_0, one stack
 
-* trim sinks, sign and magnitude
-* A set bit sinks its weight from one side of the first stage, and trim5 picks the side.
-Nunit0 tap0 trim_bias vss vss nmos_lvt l=20n nfin=1 $ one unit
-Nunit1 tap1 trim_bias vss vss nmos_lvt l=20n nfin=2 $ two units
-Nunit2 tap2 trim_bias vss vss nmos_lvt l=20n nfin=4 $ four units
-Nunit3 tap3 trim_bias vss vss nmos_lvt l=20n nfin=8 $ eight units
-Nunit4 tap4 trim_bias vss vss nmos_lvt l=20n nfin=16 $ sixteen units
-Nbit0 trim_sum trim0 tap0 vss nmos_lvt l=20n nfin=2 $ switch, wide enough to keep the sink saturated
-Nbit1 trim_sum trim1 tap1 vss nmos_lvt l=20n nfin=2 $ switch
-Nbit2 trim_sum trim2 tap2 vss nmos_lvt l=20n nfin=2 $ switch
-Nbit3 trim_sum trim3 tap3 vss nmos_lvt l=20n nfin=4 $ switch, wider for the larger current
-Nbit4 trim_sum trim4 tap4 vss nmos_lvt l=20n nfin=4 $ switch, wider for the larger current
+* trim switches, sign and magnitude
+* A set bit sources its weight into one side of the first stage, and trim5 picks the side.
+Nbit0 tap0 trim0 trim_sum vss nmos_lvt l=20n nfin=2 $ switch, wide enough to keep the source saturated
+Nbit1 tap1 trim1 trim_sum vss nmos_lvt l=20n nfin=2 $ switch
+Nbit2 tap2 trim2 trim_sum vss nmos_lvt l=20n nfin=2 $ switch
+Nbit3 tap3 trim3 trim_sum vss nmos_lvt l=20n nfin=4 $ switch, wider for the larger current
+Nbit4 tap4 trim4 trim_sum vss nmos_lvt l=20n nfin=4 $ switch, wider for the larger current
 Nsign_inv_p signb trim5 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
 Nsign_inv_n signb trim5 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
-Nsign_pos first signb trim_sum vss nmos_lvt l=20n nfin=4 $ steers the sum to the output side while trim5 is low
-Nsign_neg diode trim5 trim_sum vss nmos_lvt l=20n nfin=4 $ steers the sum to the diode side while trim5 is high
+Nsign_pos trim_sum signb diode vss nmos_lvt l=20n nfin=4 $ steers the sum to the diode side while trim5 is low
+Nsign_neg trim_sum trim5 first vss nmos_lvt l=20n nfin=4 $ steers the sum to the output side while trim5 is high
 
 * wire load
+Cpbias pbias vss {0.15f*wscale}
+Cdegen degen vss {0.15f*wscale}
+Cref_n ref_n vss {0.15f*wscale}
+Ckick kick vss {0.15f*wscale}
 Ccalb calb vss {0.15f*wscale}
 Cminus minus vss {0.15f*wscale}
 Ctail tail vss {0.15f*wscale}
 Cfirst first vss {0.15f*wscale}
 Cdiode diode vss {0.15f*wscale}
 Cout out vss {0.15f*wscale}
-Ctrim_bias trim_bias vss {0.15f*wscale}
+Csense sense vss {0.15f*wscale}
+Ctrim_sum trim_sum vss {0.15f*wscale}
+Csignb signb vss {0.15f*wscale}
 Ctap0 tap0 vss {0.15f*wscale}
 Ctap1 tap1 vss {0.15f*wscale}
 Ctap2 tap2 vss {0.15f*wscale}
 Ctap3 tap3 vss {0.15f*wscale}
 Ctap4 tap4 vss {0.15f*wscale}
-Ctrim_sum trim_sum vss {0.15f*wscale}
-Csignb signb vss {0.15f*wscale}
-Csense sense vss {0.15f*wscale}
+Cbias_1 bias_1 vss {0.15f*wscale}
+Cbias_2 bias_2 vss {0.15f*wscale}
+Cbias_3 bias_3 vss {0.15f*wscale}
+Cbias_4 bias_4 vss {0.15f*wscale}
+Cbias_5 bias_5 vss {0.15f*wscale}
+Cbias_6 bias_6 vss {0.15f*wscale}
+Cbias_7 bias_7 vss {0.15f*wscale}
+Cunit0_1 unit0_1 vss {0.15f*wscale}
+Cunit0_2 unit0_2 vss {0.15f*wscale}
+Cunit0_3 unit0_3 vss {0.15f*wscale}
+Cunit0_4 unit0_4 vss {0.15f*wscale}
+Cunit0_5 unit0_5 vss {0.15f*wscale}
+Cunit0_6 unit0_6 vss {0.15f*wscale}
+Cunit0_7 unit0_7 vss {0.15f*wscale}
+Cunit1_1 unit1_1 vss {0.15f*wscale}
+Cunit1_2 unit1_2 vss {0.15f*wscale}
+Cunit1_3 unit1_3 vss {0.15f*wscale}
+Cunit1_4 unit1_4 vss {0.15f*wscale}
+Cunit1_5 unit1_5 vss {0.15f*wscale}
+Cunit1_6 unit1_6 vss {0.15f*wscale}
+Cunit1_7 unit1_7 vss {0.15f*wscale}
+Cunit2_1 unit2_1 vss {0.15f*wscale}
+Cunit2_2 unit2_2 vss {0.15f*wscale}
+Cunit2_3 unit2_3 vss {0.15f*wscale}
+Cunit2_4 unit2_4 vss {0.15f*wscale}
+Cunit2_5 unit2_5 vss {0.15f*wscale}
+Cunit2_6 unit2_6 vss {0.15f*wscale}
+Cunit2_7 unit2_7 vss {0.15f*wscale}
+Cunit3_1 unit3_1 vss {0.15f*wscale}
+Cunit3_2 unit3_2 vss {0.15f*wscale}
+Cunit3_3 unit3_3 vss {0.15f*wscale}
+Cunit3_4 unit3_4 vss {0.15f*wscale}
+Cunit3_5 unit3_5 vss {0.15f*wscale}
+Cunit3_6 unit3_6 vss {0.15f*wscale}
+Cunit3_7 unit3_7 vss {0.15f*wscale}
+Cunit4_1 unit4_1 vss {0.15f*wscale}
+Cunit4_2 unit4_2 vss {0.15f*wscale}
+Cunit4_3 unit4_3 vss {0.15f*wscale}
+Cunit4_4 unit4_4 vss {0.15f*wscale}
+Cunit4_5 unit4_5 vss {0.15f*wscale}
+Cunit4_6 unit4_6 vss {0.15f*wscale}
+Cunit4_7 unit4_7 vss {0.15f*wscale}
 .ends

@@ -155,12 +155,153 @@ def test_discharge_outside_the_waveform_fails():
         bias.discharge_time(moments, np.full_like(moments, 0.3), 2e-9, 500e-9, 0.43)
 
 
-def test_startup_deck_holds_cal_for_the_given_length():
+def hand_corner(folder, header=".param vdd=0.7\n"):
     class Corner:
-        header = "header.spice"
-        netlist = "cells.spice"
-    text, release, stop = bias.startup_deck(Corner(), 600e-9)
+        name = "tt"
+        vdd = 0.7
+    Corner.folder = folder
+    Corner.header = folder / "header.spice"
+    Corner.netlist = folder / "cells.spice"
+    Corner.header.write_text(header)
+    return Corner()
+
+
+def test_startup_deck_holds_cal_for_the_given_length(tmp_path):
+    text, release, stop = bias.startup_deck(hand_corner(tmp_path), 600e-9)
     assert release == pytest.approx(bias.CAL_START + 600e-9)
     assert stop == pytest.approx(release + bias.STARTUP_AFTER_CAL)
-    line = next(line for line in text.split("\n") if line.startswith("Vcal "))
-    assert f"{release:.4e} {{vdd}}" in line and line.rstrip(")").endswith(" 0")
+    line = next(line for line in text.split("\n") if line.startswith(".param cal_start="))
+    values = dict(item.split("=") for item in line.split()[1:])
+    print("start-up parameters:", values)
+    assert float(values["cal_release"]) == pytest.approx(release, rel=1e-9)
+    assert float(values["run_stop"]) == pytest.approx(stop, rel=1e-9)
+    assert float(values["cal_start"]) == pytest.approx(bias.CAL_START, rel=1e-9)
+    assert float(values["edge"]) == pytest.approx(bias.EDGE, rel=1e-9)
+
+
+def test_wrapper_includes_the_plain_deck_last(tmp_path):
+    corner = hand_corner(tmp_path)
+    text, _, _ = bias.startup_deck(corner, 600e-9)
+    lines = text.splitlines()
+    print(text)
+    assert lines[0].startswith("* Bias start-up at tt")
+    assert lines[1:4] == [f".include {corner.header}", f".include {corner.netlist}",
+                          f".include {bias.ROOT / bias.PARENT}"]
+    assert ".param wscale=1" in lines
+    assert lines[-2:] == [f".include {bias.STARTUP_DECK}", ".end"]
+
+
+def test_wrapper_leaves_a_header_wscale_alone(tmp_path):
+    text, _ = bias.loop_deck(hand_corner(tmp_path, ".param vdd=0.7 wscale=2\n"))
+    assert "wscale" not in text
+
+
+def test_loop_deck_includes_the_opened_parent(tmp_path):
+    text, copies = bias.loop_deck(hand_corner(tmp_path))
+    assert copies == ["b", "f"]
+    assert f".include {tmp_path / 'bias_open.sp'}" in text.splitlines()
+    opened = (tmp_path / "bias_open.sp").read_text()
+    assert ".subckt bq_bias_open " in opened and " inn_open " in opened
+    text, copies = bias.loop_deck(hand_corner(tmp_path), heavy_amps=8.7e-4)
+    assert copies == ["h"]
+    assert ".param toggle_amps=0.00087" in text.splitlines()
+    assert text.splitlines()[-2] == f".include {bias.HEAVY_DECK}"
+
+
+def test_toggle_deck_writes_its_data_source(tmp_path):
+    text = bias.toggle_deck(hand_corner(tmp_path))
+    data = (tmp_path / "toggle_data.sp").read_text().splitlines()
+    assert f".include {tmp_path / 'toggle_data.sp'}" in text.splitlines()
+    assert data[1].startswith("Vdata data_src 0 pwl(0.000p 0 ")
+    assert len(data) == 2
+
+
+# Op-amp offset sigma and trim
+
+def test_opamp_devices_reads_the_opamp_only():
+    devices = bias.opamp_devices((CASES / "bias_opamp.sp").read_text())
+    print("op-amp devices:", devices)
+    assert devices == [("nin_p", 128), ("nin_m", 128), ("nload_d", 128)]
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt other a b\nNother a b 0 0 nmos_lvt l=20n nfin=3\n.ends\n",
+    ".subckt bq_opamp a b\nNin a b 0 0 nmos_lvt l=20n nfin=3 m=2\n.ends\n",
+    ".subckt bq_opamp a b\nNin a b 0 0 nmos_lvt l=20n\n.ends\n",
+    ".subckt bq_opamp a b\nNin a b 0 0 nmos_lvt l=20n nfin=2.5\n.ends\n",
+    ".subckt bq_opamp a b\nRin a b 1k\n.ends\n",
+])
+def test_opamp_devices_without_usable_transistors_fail(text):
+    with pytest.raises(SimulationError):
+        bias.opamp_devices(text)
+
+
+DEVICES = [("nin_p", 128), ("nin_m", 128), ("nload_d", 128)]
+
+
+def test_sensitivity_known_answer():
+    # Shifts of -3, +4 and 0 mV from a 0.5 mV base combine to 5 mV
+    shifts = bias.parse_sensitivity((CASES / "bias_offset_ok.txt").read_text(), DEVICES)
+    assert shifts["nin_p"] == pytest.approx(-3e-3)
+    assert shifts["nin_m"] == pytest.approx(4e-3)
+    assert shifts["nload_d"] == pytest.approx(0.0, abs=1e-12)
+    assert bias.offset_sigma(shifts) == pytest.approx(5e-3)
+
+
+@pytest.mark.parametrize("name", ["bias_offset_missing.txt", "bias_offset_garbled.txt", "bias_offset_twice.txt",
+                                  "bias_offset_fins.txt", "bias_offset_no_base.txt"])
+def test_bad_sensitivity_log_fails(name):
+    with pytest.raises(SimulationError):
+        bias.parse_sensitivity((CASES / name).read_text(), DEVICES)
+
+
+def test_sensitivity_of_a_device_outside_the_list_fails():
+    with pytest.raises(SimulationError):
+        bias.parse_sensitivity((CASES / "bias_offset_ok.txt").read_text(), DEVICES[:2])
+
+
+def test_empty_sensitivity_fails():
+    with pytest.raises(SimulationError):
+        bias.offset_sigma({})
+
+
+def trim_table(negative_step, positive_step, zero=0.3):
+    return [zero + code * (negative_step if code < 0 else positive_step) for code in range(-31, 32)]
+
+
+@pytest.mark.parametrize("negative_step, positive_step, nearer", [(1.0, 1.4, 31.0), (1.4, 1.0, 31.0)])
+def test_trim_range_takes_the_nearer_end(negative_step, positive_step, nearer):
+    step, reach = bias.trim_figures(trim_table(negative_step, positive_step))
+    assert step == pytest.approx((31 * negative_step + 31 * positive_step) / 62)
+    assert reach == pytest.approx(nearer)
+
+
+def test_trim_step_known_answer():
+    step, reach = bias.trim_figures(trim_table(1.2, 1.2, zero=-0.5))
+    assert step == pytest.approx(1.2)
+    assert reach == pytest.approx(37.2)
+
+
+@pytest.mark.parametrize("offsets", [
+    trim_table(-1.2, -1.2),
+    trim_table(1.2, 1.2)[:-1],
+    trim_table(1.2, 1.2)[:40] + [float("nan")] + trim_table(1.2, 1.2)[41:],
+    trim_table(1.2, 1.2)[:40] + [trim_table(1.2, 1.2)[39]] + trim_table(1.2, 1.2)[41:],
+])
+def test_bad_trim_table_fails(offsets):
+    with pytest.raises(SimulationError):
+        bias.trim_figures(offsets)
+
+
+def test_input_pair_shifts_the_offset_by_its_own_sigma(tmp_path):
+    # An input device's threshold shift moves the offset by about that shift, and the two sides oppose
+    corner = bias.from_environment("bias", "tt", bias.CELLS, tmp_path)
+    fins = dict(bias.opamp_devices(corner.netlist.read_text()))
+    pair = [("nin_p", fins["nin_p"]), ("nin_m", fins["nin_m"])]
+    print("input pair:", pair)
+    shifts = bias.run_offset(corner, tmp_path / "offset", pair)
+    sigma = 26e-3 / fins["nin_p"] ** 0.5
+    print(f"shifts {shifts}, sigma {sigma:.6f} V")
+    assert abs(shifts["nin_p"]) == pytest.approx(sigma, rel=0.1)
+    assert abs(shifts["nin_m"]) == pytest.approx(sigma, rel=0.1)
+    assert shifts["nin_p"] * shifts["nin_m"] < 0

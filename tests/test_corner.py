@@ -113,3 +113,14 @@ def test_failed_measure_is_refused():
         corner.measures("delay = failed\n", ["delay"])
     with pytest.raises(SimulationError):
         corner.measures("other = 1\n", ["delay"])
+
+
+def test_doubled_wire_loads_stay_in_the_header(tmp_path, monkeypatch):
+    print("a hand-run corner at wscale 2 keeps it, and one at 1 lets each deck set 1")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    doubled = corner.from_environment("test", "ss", cells=[], folder=tmp_path / "doubled", wscale=2)
+    assert ".param wscale=2" in doubled.header.read_text().splitlines()
+    assert corner.wire_scale(doubled.header) == {}
+    normal = corner.from_environment("test", "ss", cells=[], folder=tmp_path / "normal")
+    assert "wscale" not in normal.header.read_text()
+    assert corner.wire_scale(normal.header) == {"wscale": 1}

@@ -18,7 +18,8 @@ def comparators_for(plan, case):
     if resistor_ohm is not None and math.isinf(resistor_ohm):
         resistor_ohm = None
     return Comparators(plan["tables"][case["corner"]], resistor_ohm=resistor_ohm,
-                       zq_offset_mv=case.get("zq_offset_mv", 0.0), opamp_offset_mv=case.get("opamp_offset_mv", 0.0),
+                       zq_offset_mv=case.get("zq_offset_mv", 0.0), zq_threshold_mv=case.get("zq_threshold_mv"),
+                       zq_min_input_mv=case.get("zq_min_input_mv", 0.0), opamp_offset_mv=case.get("opamp_offset_mv", 0.0),
                        sense_stuck=case.get("sense_stuck"), sense_chatter=case.get("sense_chatter", False),
                        zq_chatter=case.get("zq_chatter", False))
 

@@ -1,0 +1,210 @@
+"""Doubled wire loads"""
+
+import argparse
+import datetime
+import json
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from bulrush import corner as corners
+from bulrush.corner import ROOT
+
+CORNER_NAMES = ("tt", "ss", "ff")
+SCALES = (1.0, 2.0)
+OUTPUT = ROOT / "doc" / "wire_loads.rst"
+PROGRESS_PERIOD = 60.0
+
+# Figures of the table, as (source, name, label, unit, digits)
+FIGURES = [
+    ("model", "margin_8db_mv", "Margin, 8 dB", "mV", 1),
+    ("model", "margin_8db_ui", "Margin, 8 dB", "UI", 3),
+    ("model", "margin_3db_mv", "Margin, 3 dB", "mV", 1),
+    ("model", "margin_3db_ui", "Margin, 3 dB", "UI", 3),
+    ("model", "pda_height_8db_mv", "PDA eye height, 8 dB", "mV", 1),
+    ("model", "pda_width_8db_ui", "PDA eye width, 8 dB", "UI", 3),
+    ("model", "pda_height_3db_mv", "PDA eye height, 3 dB", "mV", 1),
+    ("model", "pda_width_3db_ui", "PDA eye width, 3 dB", "UI", 3),
+    ("model", "weight_8db", "Post-cursor weight, 8 dB", "", 0),
+    ("model", "weight_3db", "Post-cursor weight, 3 dB", "", 0),
+    ("model", "dj_ps", "Deterministic jitter", "ps", 2),
+    ("model", "zq_code", "ZQ code", "", 0),
+    ("model", "trim", "Trim code", "", 0),
+    ("lane", "errors", "PRBS7 errors", "", 0),
+    ("lane", "bits", "Bits compared", "", 0),
+    ("lane", "eye_height_mv", "Eye height, 8 dB", "mV", 1),
+    ("lane", "eye_width_ui", "Eye width, 8 dB", "UI", 3),
+    ("lane", "energy_pj_per_bit", "Energy", "pJ/bit", 4),
+    ("lane", "vpd_ripple_mv", "VPD ripple", "mV", 2),
+    ("lane", "fixture_height_error_pct", "Fixture height error", "%", 2),
+    ("lane", "model_height_error_pct", "Model height error", "%", 1),
+    ("lane", "model_width_error_pct", "Model width error", "%", 1),
+    ("lane", "cpu_s_per_ui", "Lane cost", "CPU-s/UI", 2),
+]
+
+
+class WiresError(RuntimeError):
+    pass
+
+
+def run_one(name, wscale, folder):
+    """The model on both channels, then the lane at its codes, at one corner and wire-load scale."""
+    from bulrush import lane, model
+
+    setting = corners.from_environment("wires", name, folder=folder, wscale=wscale)
+    print(f"wires: {name} at wscale {wscale:g} in {setting.folder}", flush=True)
+    result = model.run(setting, setting.folder / "model")
+    figures = {"model": {key: float(value) for key, value in result.figures.items()}}
+    figures["lane"] = {key: float(value) for key, value in
+                       lane.lane(setting, result.codes, model=result, plot=setting.folder / "eye.png").items()}
+    (setting.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+    print(f"wires: {name} at wscale {wscale:g} done", flush=True)
+
+
+def read_figures(folder):
+    """Figures of one finished run, or None when it wrote none."""
+    path = Path(folder) / "figures.json"
+    if not path.is_file():
+        return None
+    try:
+        figures = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise WiresError(f"{path} is garbled: {error}") from None
+    if not isinstance(figures, dict) or set(figures) != {"model", "lane"}:
+        raise WiresError(f"{path} does not hold model and lane figures")
+    return figures
+
+
+def change_text(normal, doubled, digits):
+    difference = doubled - normal
+    text = f"{difference:+.{digits}f}"
+    if digits and abs(normal) > 1e-12:
+        text += f" ({100 * difference / abs(normal):+.1f}%)"
+    return text
+
+
+def value_text(value, digits):
+    return f"{value:.{digits}f}"
+
+
+def table_rows(results):
+    """One row a corner and figure: normal, doubled and the change, or what is missing."""
+    rows = []
+    for name in CORNER_NAMES:
+        normal, doubled = results.get((name, 1.0)), results.get((name, 2.0))
+        for source, key, label, unit, digits in FIGURES:
+            values = [None if run is None else run[source].get(key) for run in (normal, doubled)]
+            cells = ["failed" if run is None else ("missing" if value is None else value_text(value, digits))
+                     for run, value in zip((normal, doubled), values)]
+            change = change_text(values[0], values[1], digits) if None not in values else ""
+            rows.append([name, f"{label} ({unit})" if unit else label, *cells, change])
+    return rows
+
+
+def rst_table(header, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    lines.append(rule)
+    return "\n".join(lines)
+
+
+def commit_name():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "a tree outside git"
+    return f"commit {head}" + (" with uncommitted changes" if dirty else "")
+
+
+def document(results, failed, source, day):
+    rows = table_rows(results)
+    lines = [
+        "Doubled wire loads",
+        "==================",
+        "",
+        ".. Generated by `make wires` (python -m bulrush.wires); do not edit by hand.",
+        "",
+        "No analog block of the lane is drawn, so the wire loads are estimates: 0.15 fF on every local net",
+        "of every block (``wscale`` = 1). This table shows what doubling them (``wscale`` = 2) does to every",
+        "margin and eye figure. Each corner ran twice, at the normal and at the doubled loads: the model on",
+        "both channels, then the whole transistor lane at the codes that the logic found on that model.",
+        "Margins come from the model, and the eye, errors, energy and ripple from the schematic lane.",
+        "",
+        f"The runs were made by ``make wires`` on {source}, on {day}, at hand-run corners equal to the",
+        "locked ones (tt, ss and ff).",
+        "",
+    ]
+    if failed:
+        lines += ["These runs failed and have no figures:", ""]
+        lines += [f"- {name} at wscale {wscale:g}: {reason}" for (name, wscale), reason in sorted(failed.items())]
+        lines.append("")
+    else:
+        lines += ["Every run finished.", ""]
+    lines += [rst_table(["Corner", "Figure", "Normal", "Doubled", "Change"], rows), ""]
+    return "\n".join(lines)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Model and lane at normal and doubled wire loads")
+    parser.add_argument("--folder", default=str(ROOT / "build/wires"), help="run folders go below this")
+    parser.add_argument("--output", default=str(OUTPUT), help="table to write")
+    parser.add_argument("--one", nargs=2, metavar=("CORNER", "WSCALE"), help="run one corner and scale only")
+    options = parser.parse_args(arguments)
+    base = Path(options.folder).resolve()
+
+    if options.one:
+        name, wscale = options.one[0], float(options.one[1])
+        run_one(name, wscale, base / f"{name}_w{wscale:g}")
+        return 0
+
+    # Start one process a corner and scale
+    runs = {(name, wscale): base / f"{name}_w{wscale:g}" for name in CORNER_NAMES for wscale in SCALES}
+    children = {}
+    for (name, wscale), folder in runs.items():
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "figures.json").unlink(missing_ok=True)
+        log = open(folder / "wires.log", "w")
+        children[(name, wscale)] = (subprocess.Popen([sys.executable, "-m", "bulrush.wires", "--folder", str(base),
+                                                      "--one", name, f"{wscale:g}"], cwd=ROOT, stdout=log,
+                                                     stderr=subprocess.STDOUT), log)
+    print(f"wires: {len(children)} runs started in {base}", flush=True)
+
+    # Report progress until every run has ended
+    started = reported = time.monotonic()
+    while any(child.poll() is None for child, _ in children.values()):
+        time.sleep(2.0)
+        if time.monotonic() - reported >= PROGRESS_PERIOD:
+            reported = time.monotonic()
+            for (name, wscale), (child, _) in children.items():
+                lines = (runs[(name, wscale)] / "wires.log").read_text(errors="replace").strip().splitlines()
+                state = "running" if child.poll() is None else f"ended ({child.returncode})"
+                print(f"wires: {reported - started:.0f} s, {name} wscale {wscale:g} {state}: "
+                      f"{lines[-1] if lines else ''}", flush=True)
+
+    # Gather the figures
+    results, failed = {}, {}
+    for key, (child, log) in children.items():
+        log.close()
+        figures = read_figures(runs[key]) if child.returncode == 0 else None
+        if figures is None:
+            lines = (runs[key] / "wires.log").read_text(errors="replace").strip().splitlines()
+            failed[key] = f"exit {child.returncode}, {lines[-1] if lines else 'no output'}"
+            print(f"wires: {key[0]} at wscale {key[1]:g} FAILED: {failed[key]}", flush=True)
+        else:
+            results[key] = figures
+    day = datetime.date.today().isoformat()
+    Path(options.output).write_text(document(results, failed, commit_name(), day))
+    print(f"wires: table written to {options.output}", flush=True)
+    for row in table_rows(results):
+        print("wires: " + " | ".join(str(cell) for cell in row), flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+* ZQ leg and comparator
+.subckt bq_zq zq clk swap out vdd vddq vss params: n=30 half=1 rzq=50
+
+* Groups carry m as the driver does, and bq_slice floors an empty group at 1e-3. The leg has 48
+* slices and one half-strength slice, two slices in series, which stands in for one of the n
+* slices while half is 1.
+
+* pull-up slices at code n, pull-downs off
+Xleg_on vss vss zq vddq vss bq_slice m={n-min(half,n)}
+Xleg_off vddq vss zq vddq vss bq_slice m={48-n+min(half,n)}
+
+* half-strength slice
+Xhalf_on_top vss vss half_on_mid vddq vss bq_slice m={min(half,n)}
+Xhalf_on_bottom vss vss zq half_on_mid vss bq_slice m={min(half,n)}
+Xhalf_off_top vddq vss half_off_mid vddq vss bq_slice m={1-min(half,n)}
+Xhalf_off_bottom vddq vss zq half_off_mid vss bq_slice m={1-min(half,n)}
+
+* pad, resistor and reference
+* Ideal, because the kit has none: the stated pad load and external resistor, and a VDDQ/2
+* divider equal to the bias's.
+Cpad zq vss 200f
+Rzq zq vss {rzq}
+Rtop vddq ref 10k
+Rbottom ref vss 10k
+
+* comparator
+Xcomparator zq ref clk swap out vdd vss bq_zqcmp
+
+* wire loads
+Cref ref vss {0.15f*wscale}
+Chalf_on_mid half_on_mid vss {0.15f*wscale}
+Chalf_off_mid half_off_mid vss {0.15f*wscale}
+.ends bq_zq

@@ -99,14 +99,14 @@ and read each checker's lock (0x0E) and error count (0x10 onwards).
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One subcircuit a file: the leaf blocks (`bq_*.sp`) and the parents `bq_dq_drv.sp` (4:1 muxes to pad), `bq_dq_tx.sp` and `bq_bias.sp` |
+| `spice/` | One subcircuit a file: the leaf blocks (`bq_*.sp`, the ZQ comparator `bq_zqcmp.sp` among them) and the parents `bq_dq_drv.sp` (4:1 muxes to pad), `bq_dq_tx.sp`, `bq_bias.sp` and `bq_zq.sp` (ZQ leg and comparator) |
 | `spice/dram/` | The DRAM end, a test fixture: strobe receiver, slicer and `dram_end.sp` |
 | `rtl/` | The logic in SystemVerilog: `bq_logic`, the controller `bq_ctrl`, PRBS7, the word clock and the 2:1 stage, with the timing and the ZQ window |
 | `channel/` | `make.py` and the two channel ladders it writes |
 | `bench/` | Plain ngspice decks of the lane, the model and the block benches, the lane's clock and word source, the reset test and the cocotb bench (`bench/logic/`) |
-| `bulrush/` | The scripts that run the decks and measure: lane, model (DC tables, peak distortion analysis), bias, pin edges, bring-up on the model, logic bench and reset test |
+| `bulrush/` | The scripts that run the decks and measure: lane, model (DC tables, ZQ comparator, peak distortion analysis), bias, zq, deemph, mismatch, pin edges, bring-up on the model, logic bench, reset test, crossed corners and doubled wire loads |
 | `tests/` | Unit tests, with the inputs they need in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Design review, design failures and plots |
+| `doc/` | Design review, design failures, crossed corners, doubled wire loads and plots |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
 
 ## Quick start
@@ -126,8 +126,11 @@ after about a minute of the model on the 8 dB channel. The whole `.ci/run`, incl
 Python environment, the unit tests and the two planted faults, took 19 minutes.
 
 `make lane CORNER=ss` runs another corner. For margins only, `make model` runs the model at one
-corner in about 4 minutes. `make bias`, `make logic` and `make reset` run the bias bench, the
-logic bench and the reset test alone.
+corner in about 4 minutes. `make bias`, `make zq`, `make deemph`, `make mismatch`, `make logic`
+and `make reset` run one bench alone. Two longer runs stay outside CI and record their results in
+`doc/`: `make wires` runs the model and the lane at normal and doubled wire loads at tt, ss and ff
+(`doc/wire_loads.rst`), and `make crossed` runs each block's shortest bench at the crossed
+corners (`doc/corners.rst`).
 
 ## Sign-off
 
