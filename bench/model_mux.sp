@@ -62,9 +62,6 @@ Rterm dram vddq 50 $ stated termination to VDDQ
 
 .tran 1p {tstop} 0 {max_step}
 .option minbreak=1e-14
-* Give every node 10 Gohm to ground, because a node between two off devices of a NAND stack floats
-* at -40 C on the slow and typical models, and the operating point then ends in NaN.
-.option rshunt=1e10
 .save v(pad) v(dm) v(pa)
 .control
 set wr_singlescale

@@ -24,7 +24,9 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - Sweep the 4-bit weight 0 to 15 at the calibrated code. The logic clamps the weight to
        n/3.
      - ``logic`` bench case ``weight_clamp_n22``: w = 15 written at n = 22 reads back 7
-       (``logic_failures``). The ``deemph`` bench is not built yet, listed (``deemph_*``).
+       (``logic_failures``). ``deemph`` bench at every corner: the driver into 50 ohm at the
+       calibrated code, weights 0 to 15 as the logic clamps them (``deemph_*`` at ss), and the
+       planted fault ``circuit_post_polarity``.
    * - R2
      - The PMOS pass device only sources, so after trim VPD falls by leakage alone and bring-up
        times out or runs with an overdriven pull-down.
@@ -82,8 +84,9 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - medium
      - Two searches with the comparator inputs swapped, and pull-up to pull-down matching
        designed for 3%.
-     - ``zq`` and ``mismatch`` benches. Not built yet, listed (``z_*``, ``pupd_*``,
-       ``cell_bq_zqcmp``).
+     - ``zq`` bench at every corner (``z_pullup``, ``z_pulldown``); ``mismatch`` bench, seeds 1
+       to 20 at tt with the comparator's drawn offset, prints the worst r_pu and r_pd
+       (``pupd_*``).
    * - R10
      - One predriver at m = 7 stood in for the other seven DQs, a third of the real VPD load.
      - medium
@@ -127,7 +130,11 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        impedance row.
      - ``logic`` bench: 50 ohm at tt, ss and ff with the comparator's offset at 0, +3 and -3 mV,
        each code within 0.5 step plus the offset in steps of n_real (``logic_failures``). It
-       also checks the committed window against its own DC runs.
+       also checks the committed window against its own DC runs. ``zq`` bench at every corner:
+       the logic on the model with the transistor comparator's measured offset and smallest
+       input, then the transistor leg and comparator at n - 1, n and n + 1 must decide as the
+       model did (``z_*``). ``mismatch`` bench: the ZQ loop with each seed's comparator, whose
+       drawn offsets of up to about 13 mV put 5 of 20 seeds one step high (n = 31, 48.4 ohm).
    * - A2
      - A checker that locks on its first seven bits locks on idle zeros when ``prbs_enable`` and
        ``check_clear`` are written together, and then counts about 64 errors a period.
@@ -141,10 +148,14 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        cold, and the trim step falls with temperature.
      - high
      - The logic flags ``trim_range`` only when sense has not changed sign at the end code. The
-       wider trim range and a step that tracks the pair's gm are not built yet.
-     - ``logic`` bench: an offset beyond the range, a stuck sense, and an offset just inside the
-       range, which must not flag. The trim range itself is open (``bias_trim_range`` in
-       ``signoff/pending``).
+       op-amp has 128-fin loads and pair (offset sigma 4.9 mV from the stated per-device sigma),
+       a constant-gm reference that biases the pair, so a fixed trim current gives a step that
+       does not follow kT/q (0.95 to 1.28 mV), and trim sources built as stacks of eight devices
+       for matching. The range is 6.1 to 7.9 sigma at tt, ss and ff.
+     - ``bias`` bench at every corner: ``trim_range_sigma`` from a per-device sensitivity run and
+       the trim sweep (own row ``bias_trim_range``, 4 or more). ``mismatch`` bench: each seed's
+       untrimmed offset and its trim code. ``logic`` bench: an offset beyond the range, a stuck
+       sense, and an offset just inside the range, which must not flag.
    * - A4
      - A 43 ps PDA width at VREF ± 8 mV leaves 0.138 UI of timing margin, below the 0.15 UI row,
        because the 1e-12 contour lies 7.03σ inside the PDA boundary.

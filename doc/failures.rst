@@ -144,10 +144,13 @@ Comparator decisions stopped the transient
 No operating point at -40 °C
    Cause: a node between two off devices (a NAND stack of the 4:1 mux, a predriver stack) is
    held only by leakage, which the slow and typical models nearly lose at -40 °C. The model's
-   step and window decks failed at ss models, -40 °C and 0.665 V (``make crossed``), and the
-   deemph deck at ff from weight 1, with gmin stepping, source stepping and the transient
-   operating point alike. Fix: ``.option rshunt=1e10`` in the model's step and window decks and
-   ``rshunt=1e9`` in the deemph deck. VPD moved by 4 µV and 7 µV or less.
+   step and window decks failed at ss models, -40 °C and 0.665 V (the ``ss_cold`` crossing), and
+   the deemph deck at ff from weight 1, with gmin stepping, source stepping and the transient
+   operating point alike. Fix: ``.option rshunt=1e9`` in the deemph deck, which moves its levels
+   by 7 µV or less. The same option at 1e10 let the model's decks solve at ``ss_cold``, but with
+   the op-amp's constant-gm reference it broke their operating point at the locked ff ("trouble
+   with node ibias"), so the model's decks carry no ``rshunt``, and ``doc/corners.rst`` lists the
+   model at ``ss_cold`` as not solved.
 
 Source stepping alone failed at ff
    Cause: to save Newton iterations the deemph deck first skipped gmin stepping
