@@ -62,7 +62,9 @@ Cdram dram 0 250f $ stated DRAM pin load
 Rterm dram vddq 50 $ stated termination to VDDQ
 
 .tran 1p {tstop} 0 {max_step}
-.option minbreak=1e-14
+* Loosen the tolerances to the lane's, because with the op-amp's constant-gm reference the
+* operating point of this deck at ff fails at the default reltol of 1e-3.
+.option minbreak=1e-14 reltol=2e-3 abstol=1e-10
 .save v(dram) v(pad) v(vpd)
 .control
 set wr_singlescale
