@@ -163,6 +163,9 @@ def main(arguments=None):
         run_one(name, wscale, base / f"{name}_w{wscale:g}")
         return 0
 
+    # Name the tree before the runs, so edits made while they go are not taken for theirs
+    source = commit_name()
+
     # Start one process a corner and scale
     runs = {(name, wscale): base / f"{name}_w{wscale:g}" for name in CORNER_NAMES for wscale in SCALES}
     children = {}
@@ -199,7 +202,7 @@ def main(arguments=None):
         else:
             results[key] = figures
     day = datetime.date.today().isoformat()
-    Path(options.output).write_text(document(results, failed, commit_name(), day))
+    Path(options.output).write_text(document(results, failed, source, day))
     print(f"wires: table written to {options.output}", flush=True)
     for row in table_rows(results):
         print("wires: " + " | ".join(str(cell) for cell in row), flush=True)

@@ -149,156 +149,219 @@ The serialiser bench takes about 16 minutes at tt for its 40 ns. At the crossing
 bits, one PRBS7 period and a few more, so it stops at 20.1 ns (``serial_check --bits``) and takes
 about 8 minutes.
 
-The ZQ comparator, zq and deemph benches join later. ``--blocks zqcmp zq deemph`` calls
-``measure`` in ``bulrush.zqcmp``, ``calibrate`` in ``bulrush.zq`` and ``run`` in
-``bulrush.deemph`` with the crossing's setting, because their mains take only the locked corners,
-and holds the figures to the rows of those benches.
+The ZQ comparator, zq and deemph blocks call ``measure`` in ``bulrush.zqcmp``, ``calibrate`` in
+``bulrush.zq`` and ``run`` in ``bulrush.deemph`` with the crossing's setting, because their mains
+take only the locked corners, and hold the figures to the rows of those benches: impedance 45 to
+55 ohm, and de-emphasis under 0.1 dB at weight 0, 6 dB or more at the top and steps of 2 dB or
+less. The zq and deemph blocks calibrate on the model at the crossing, so their codes come from
+the logic with the comparator measured there.
 
 Results
 -------
 
-The runs below were made in the working tree on top of commit cce7b53, with the script on this
-page. Run folders are under ``/work/runs/crossed``.
+The runs below were made with ``python -m bulrush.crossed`` in three parts, because the blocks
+were finished one after another. Run folders are under ``/work/runs`` on the build machine.
+
+* ``crossed/run1``, ``ser`` and ``crossed/bias_head``: the serialiser, mux, receiver and slicer on
+  commit cce7b53 with the working tree of that time (these blocks have not changed since), and
+  the bias with the op-amp of cce7b53.
+* ``crossed2``: the ZQ comparator and the window run on commit 60390ca.
+* ``crossed3``: the bias, zq and deemph blocks on commit b9a05d1, which has the op-amp with the
+  constant-gm reference built of stacks. ``crossed4``: the window run at ``ss_cold`` on ff22c1c.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 9 37 17
+   :widths: 10 10 9 40 14
 
    * - Block
      - Crossing
      - Result
      - Figures
-     - Run folder
+     - Run
    * - serialiser
      - ss_cold
      - met
      - 142 bits, 0 errors, window margins 58.2 and 90.1 ps, rise 10.5 ps
-     - ``ser``
+     - ``crossed/ser``
    * - serialiser
      - ff_hot_low
      - met
      - 142 bits, 0 errors, window margins 61.2 and 88.4 ps, rise 10.2 ps
-     - ``ser``
+     - ``crossed/ser``
    * - serialiser
      - ff_rslow
      - met
      - 141 bits, 0 errors, window margins 62.7 and 86.1 ps, rise 7.3 ps
-     - ``ser``
+     - ``crossed/ser``
    * - serialiser
      - ss_rfast
      - met
      - 142 bits, 0 errors, window margins 56.5 and 91.9 ps, rise 14.3 ps
-     - ``ser``
+     - ``crossed/ser``
    * - mux
      - ss_cold
      - met
      - 0 errors, eye 124.0 mV and 0.753 UI, fall/rise 0.928, crossing -2.3 mV from VREF
-     - ``mux_ss_cold``
+     - ``crossed/mux_ss_cold``
    * - mux
      - ff_hot_low
      - met
      - 0 errors, eye 129.6 mV and 0.791 UI, fall/rise 0.920, crossing -3.0 mV
-     - ``run1``
+     - ``crossed/run1``
    * - mux
      - ff_rslow
      - met
      - 0 errors, eye 141.5 mV and 0.804 UI, fall/rise 0.984, crossing -2.7 mV
-     - ``run1``
+     - ``crossed/run1``
    * - mux
      - ss_rfast
      - met
      - 0 errors, eye 121.8 mV and 0.730 UI, fall/rise 0.851, crossing +4.5 mV
-     - ``run1``
+     - ``crossed/run1``
    * - windows
      - ss_cold
      - failed
      - no operating point, see below
-     - ``windows``
+     - ``crossed4``
    * - windows
      - ff_hot_low
      - met
      - spread 6.31 ps
-     - ``windows``
+     - ``crossed2``
    * - windows
      - ff_rslow
      - met
      - spread 4.88 ps
-     - ``windows``
+     - ``crossed2``
    * - windows
      - ss_rfast
      - met
      - spread 9.42 ps
-     - ``windows``
+     - ``crossed2``
    * - receiver
      - ss_cold
      - met
      - rise 24.15 ps, fall 25.32 ps
-     - ``run1``
+     - ``crossed/run1``
    * - receiver
      - ff_hot_low
      - met
      - rise 21.75 ps, fall 23.76 ps
-     - ``run1``
+     - ``crossed/run1``
    * - receiver
      - ff_rslow
      - met
      - rise 17.92 ps, fall 18.89 ps
-     - ``run1``
+     - ``crossed/run1``
    * - receiver
      - ss_rfast
      - met
      - rise 27.63 ps, fall 30.10 ps
-     - ``run1``
+     - ``crossed/run1``
    * - slicer
      - ss_cold
      - missed rows
      - decisions and captures right, 1 mV resolved in 46.1 ps
-     - ``run1``
+     - ``crossed/run1``
    * - slicer
      - ff_hot_low
      - met
      - decisions and captures right, 1 mV resolved in 38.7 ps
-     - ``run1``
+     - ``crossed/run1``
    * - slicer
      - ff_rslow
      - met
      - decisions and captures right, 1 mV resolved in 29.3 ps
-     - ``run1``
+     - ``crossed/run1``
    * - slicer
      - ss_rfast
      - missed rows
      - decisions and captures right, 1 mV resolved in 52.9 ps
-     - ``run1``
+     - ``crossed/run1``
+   * - zqcmp
+     - ss_cold
+     - met
+     - offset -0.059 mV straight, -0.059 mV swapped, smallest input 0.062 mV, slowest decision 103 ps
+     - ``crossed2``
+   * - zqcmp
+     - ff_hot_low
+     - met
+     - offset -0.054 mV straight, -0.054 mV swapped, smallest input 0.060 mV, slowest decision 75 ps
+     - ``crossed2``
+   * - zqcmp
+     - ff_rslow
+     - met
+     - offset -0.058 mV straight, -0.057 mV swapped, smallest input 0.062 mV, slowest decision 62 ps
+     - ``crossed2``
+   * - zqcmp
+     - ss_rfast
+     - met
+     - offset -0.055 mV straight, -0.055 mV swapped, smallest input 0.061 mV, slowest decision 105 ps
+     - ``crossed2``
+   * - zq
+     - ss_cold
+     - met
+     - n = 35, trim 0, pull-up 50.73 ohm, pull-down 50.72 ohm, leg decisions as the model's
+     - ``crossed3``
+   * - zq
+     - ff_hot_low
+     - met
+     - n = 26, trim 0, pull-up 49.49 ohm, pull-down 49.32 ohm, leg decisions as the model's
+     - ``crossed3``
+   * - zq
+     - ff_rslow
+     - met
+     - n = 31, trim 0, pull-up 50.18 ohm, pull-down 50.13 ohm, leg decisions as the model's
+     - ``crossed3``
+   * - zq
+     - ss_rfast
+     - met
+     - n = 32, trim 0, pull-up 50.44 ohm, pull-down 50.35 ohm, leg decisions as the model's
+     - ``crossed3``
+   * - deemph
+     - ss_cold
+     - met
+     - n = 35, 0.0004 dB at weight 0, 8.19 dB at the top, largest step 1.06 dB
+     - ``crossed3``
+   * - deemph
+     - ff_hot_low
+     - met
+     - n = 26, 0.0006 dB at weight 0, 7.94 dB at the top, largest step 1.30 dB
+     - ``crossed3``
+   * - deemph
+     - ff_rslow
+     - met
+     - n = 31, 0.0005 dB at weight 0, 8.86 dB at the top, largest step 1.08 dB
+     - ``crossed3``
+   * - deemph
+     - ss_rfast
+     - met
+     - n = 32, 0.0005 dB at weight 0, 8.29 dB at the top, largest step 1.15 dB
+     - ``crossed3``
    * - bias
      - ss_cold
      - met
-     - VPD 0.478 V, headroom 187 mV, gain 52.3 dB, margin 69.6°, sag 0.89 mV, ripple 0.30 mV,
-       start-up 271 ns (435 word clocks of settle)
-     - ``bias``
+     - op-amp of cce7b53: VPD 0.478 V, headroom 187 mV, gain 52.3 dB, margin 69.6°, sag 0.89 mV,
+       ripple 0.30 mV, start-up 271 ns (435 word clocks of settle)
+     - ``crossed/bias``
    * - bias
      - ff_hot_low
      - met
-     - VPD 0.456 V, headroom 209 mV, gain 44.6 dB, margin 83.6°, sag 2.40 mV, ripple 0.34 mV,
-       start-up 223 ns (357)
-     - ``bias``
+     - VPD 0.458 V, headroom 207 mV, gain 49.9 dB, margin 67.2°, sag 1.37 mV, ripple 0.37 mV,
+       start-up 209 ns (335), trim step 0.87 mV, range 26.1 mV, 5.3 sigma
+     - ``crossed3``
    * - bias
      - ff_rslow
      - met
-     - VPD 0.479 V, headroom 256 mV, gain 49.2 dB, margin 81.8°, sag 2.05 mV, ripple 0.37 mV,
-       start-up 160 ns (257)
-     - ``bias_head``
+     - op-amp of cce7b53: VPD 0.479 V, headroom 256 mV, gain 49.2 dB, margin 81.8°, sag 2.05 mV,
+       ripple 0.37 mV, start-up 160 ns (257)
+     - ``crossed/bias_head``
    * - bias
      - ss_rfast
      - met
-     - VPD 0.467 V, headroom 199 mV, gain 45.9 dB, margin 77.4°, sag 1.23 mV, ripple 0.29 mV,
-       start-up 296 ns (475)
-     - ``bias_head``
-
-Every bias run used ``spice/bq_opamp.sp`` as committed (git blob fbca01afdf). The file changed in
-the working tree while the bias runs were going, so the ff_rslow and ss_rfast runs were made again
-with a copy of the committed file (``bias_head``). The two runs that had taken the changed file
-(blob bff7b8aa43, folder ``bias``) stopped in the start-up deck at 602 ns, just after cal falls,
-with a time step that collapsed on the trim bit node ``t0``.
+     - op-amp of cce7b53: VPD 0.467 V, headroom 199 mV, gain 45.9 dB, margin 77.4°, sag 1.23 mV,
+       ripple 0.29 mV, start-up 296 ns (475)
+     - ``crossed/bias_head``
 
 The window run at ``ss_cold`` has no operating point. Gmin and source stepping both fail and every
 node ends at NaN, in ``bench/model_mux.sp`` and in the model's step deck ``bench/model_step.sp``
@@ -306,32 +369,33 @@ alike. The same decks converge at -20 °C and with the ff models at -40 °C, and
 models at -40 °C and 0.665 V. One ``bq_mux4to1`` alone fails in the same way with every phase and
 data input low, and converges at -20 °C. At -40 °C the off devices of the slow and typical models
 leak so little that a node between two of them in a NAND stack is held by almost nothing, and
-Newton's method ends in NaN. With ``.option rshunt=1e10`` in the decks (0.1 nA/V from every node
-to ground) both converge. VPD then moves by 4 µV against the bias alone, the spread at
-``ss_cold`` is 6.74 ps, and the spread at ``ff_rslow`` stays at 4.88 ps. Neither deck carries the
-option yet, so the model, and the lane's codes that come from it, can't be run at ``ss_cold``.
-The pin-edge bench and the lane start from ``.ic`` with ``uic`` and are not affected.
+Newton's method ends in NaN. With ``.option rshunt=1e10`` in the decks both converged there
+(spread 6.73 ps, ``crossed2``), but with the op-amp's constant-gm reference the same option left
+the decks without an operating point at the locked ff, so the decks carry no ``rshunt``, and the
+model, and with it the lane's codes, can't be run at ``ss_cold``. The pin-edge bench and the lane
+start from ``.ic`` with ``uic`` and are not affected, and the mux works there (pin-edge eye 124.0
+mV and 0.753 UI). This case is open in ``signoff/pending`` (``crossed_model_ss_cold``).
 
 The slicer bench allows 40 ps for the slower clock-to-q edge at 1 mV. The slicer takes 46.1 ps at
 ``ss_cold`` and 52.9 ps at ``ss_rfast``, which is the locked ss, where the bench had not been run
 before. Every decision and capture is still right. In the lane the slicer outputs are read a UI
 and the capture delay after each strobe crossing, about 100 ps after the clock, so the lane does
 not depend on the 40 ps. The limit holds at tt (38.7 ps) and ff (29.3 ps) (folder
-``scratch/try``).
+``crossed/scratch/try``). The miss is open in ``signoff/pending`` (``slicer_clock_to_q``).
 
 At ``ss_rfast`` the falling edge at the DRAM pin is 15% faster than the rising one (fall/rise
 0.851). The same bench at ss gives 0.907, with an eye of 118.2 mV and 0.712 UI (folder
-``scratch/try/ss``), so the eye at ``ss_rfast`` is still the wider of the two. No row sets the
-ratio. The settle that the bias needs at ``ss_rfast``, 475 word clocks, is the largest of the
-locked corners and the crossings (448 at ss in the sign-off run) and leaves 37 of the logic's 512.
+``crossed/scratch/try/ss``), so the eye at ``ss_rfast`` is still the wider of the two. No row sets the
+ratio. With the op-amp of cce7b53 the settle that the bias needs at ``ss_rfast``, 475 word
+clocks, was the largest of the locked corners and the crossings, and left 37 of the logic's 512.
 
 Not run
 -------
 
-* The ZQ comparator, zq and deemph benches, which join later.
 * The lane and the model at the crossings. The model's decks have no operating point at
   ``ss_cold`` (see above), so the lane's codes could not come from the model there.
 * The mismatch bench and the doubled wire loads at the crossings.
-* The bias at the crossings with the op-amp that is being redesigned, which stopped at two of
-  them as described above.
+* The bias with the present op-amp at ``ss_cold``, ``ff_rslow`` and ``ss_rfast``. Those rows
+  come from the op-amp of cce7b53, before the trim range was widened; ``crossed3`` was still
+  running them when this page was written.
 * ``make crossed`` as one run. The results come from the separate runs named in the table.

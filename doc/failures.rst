@@ -152,6 +152,14 @@ No operating point at -40 °C
    with node ibias"), so the model's decks carry no ``rshunt``, and ``doc/corners.rst`` lists the
    model at ``ss_cold`` as not solved.
 
+Model's decks without an operating point at ff
+   Cause: with the op-amp's constant-gm reference, the model's step and window decks found no
+   operating point at ff ("trouble with node ibias"), although the bias alone solved there, and
+   ``rshunt``, ``itl1``, more gmin and source steps, KLU, a looser ``gmin`` and dropping the
+   nodesets did not help. The op-amp before the reference solved in the same deck. Fix: the two
+   decks run at the lane's tolerances, ``reltol=2e-3`` and ``abstol=1e-10``, with which all eight
+   step decks and the window deck solve at ff.
+
 Source stepping alone failed at ff
    Cause: to save Newton iterations the deemph deck first skipped gmin stepping
    (``noopiter gminsteps=0``), which passed at tt and ss but failed every method at ff, and
@@ -272,6 +280,21 @@ Phase margin of 58° after the op-amp grew
    Cause: a 256-fin gain device put its Miller capacitance on the first stage and brought that
    pole near the 50 MHz crossover (57.8° at the toggling load at tt). Fix: 64-fin gain and source
    devices at the load's current density, 67.5° or more at every corner.
+
+Trim step spread by the reference's own mismatch
+   Cause: the constant-gm reference was a weak-inversion beta multiplier of 32 and 128 fins with
+   a 16-fin NMOS mirror, whose current is about n·UT·ln 4 over Rref, 47 mV across the resistor.
+   A few millivolts of threshold between its devices moved the reference current, the pair's gm
+   and the trim step, which spread from 0.64 to 2.38 mV over mismatch seeds 1 to 20 at tt (nominal
+   1.1 mV), and only the reference caused it. A step that small narrows a die's trim range, and
+   one that large leaves up to 2.4 mV after trim (1.6% of pull-up to pull-down mismatch on seed
+   14). Attempt: the loop devices as stacks (four deep at 256 and 2048 fins, ratio 8, so 60 mV
+   lies across Rref), the NMOS mirror twelve deep in strong inversion, and the tail and
+   second-stage source as stacks of the same depth. Over the same seeds the step became 1.00 to
+   1.43 mV (sigma 8.2% with every device drawn), but the bias loop's phase margin at ss fell to
+   52.8° against the 60° row (``signoff run`` in ``.ci/run`` on ff22c1c), so the op-amp went back
+   to the reference of 60390ca. The spread is open in ``signoff/pending``
+   (``trim_step_spread``).
 
 ZQ comparator
 -------------

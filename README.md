@@ -21,14 +21,20 @@ word[15:0] 800 MHz   d8[7:0] 1.6 GHz      q[3:0] 3.2 Gb/s             dm, dp 12.
 
 ## Results
 
-Every figure below comes from one sign-off run, the `signoff run signoff/bulrush.toml` that
-`.ci/run` started on commit 2a1b587 in a clean clone with 8 cores. Lane and bias figures are from
-the schematic (transistor netlists with estimated wire loads of 0.15 fF a net). Margins are
-model estimates at 1e-12, from the edge responses of the same corner's transistors, with 1.0 mV
-rms of slicer noise, 0.5 ps rms of random jitter and 5 ps of deterministic jitter and skew, or
-the measured spread of the 4:1 mux's windows where that is larger. No figure comes from a
-layout. The lane runs PRBS7 on the 8 dB channel at the ZQ code, trim code and 8 dB post-cursor
-weight that the logic found on the model of that corner.
+The lane, model, impedance and de-emphasis figures below come from the
+`signoff run signoff/bulrush.toml` that `.ci/run` started on commit ff22c1c in a clean clone with
+8 cores. That commit's op-amp had a constant-gm reference built of stacks, which the same run
+showed to leave 52.8° of phase margin at ss, so the op-amp in the tree is the one of commit
+60390ca. The bias, trim and mismatch figures come from hand runs made while that op-amp was
+designed (`python -m bulrush.bias` at tt, ss and ff, and `python -m bulrush.mismatch` at tt,
+seeds 1 to 20), on its 79 devices, and the file was not compared line by line with those runs.
+All figures are from the schematic (transistor netlists with estimated
+wire loads of 0.15 fF a net), except margins, which are model estimates at 1e-12 from the edge
+responses of the same corner's transistors, with 1.0 mV rms of slicer noise, 0.5 ps rms of random
+jitter and 5 ps of deterministic jitter and skew, or the measured spread of the 4:1 mux's windows
+where that is larger. No figure comes from a layout. The lane runs PRBS7 on the 8 dB channel at
+the ZQ code, trim code and 8 dB post-cursor weight that the logic found on the model of that
+corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -36,24 +42,30 @@ weight that the logic found on the model of that corner.
 | PRBS7 errors | 0 | 0 | 0 | 0 | schematic, lane |
 | Bits compared after settling | 258 | 258 | 258 | 254 or more | schematic, lane |
 | Far-end eye height (mV) | 146 | 136 | 152 | 60 or more at ss | schematic, lane |
-| Far-end eye width (UI) | 0.83 | 0.78 | 0.86 | 0.50 or more at ss | schematic, lane |
-| Energy per bit of one DQ (pJ) | 0.265 | 0.240 | 0.292 | 0.8 or less at tt | schematic, lane |
-| VPD ripple in the lane (mV) | 0.84 | 1.49 | 0.75 | 5 or less | schematic, lane |
-| Model against lane, eye height (%) | 2.3 | 3.8 | 1.6 | 20 or less | model and schematic, lane |
-| Model against lane, eye width (%) | 2.9 | 10.2 | 0.6 | 20 or less | model and schematic, lane |
-| Lane cost (CPU-s a UI, 8 cores shared) | 1.86 | 1.78 | 2.04 | | lane |
-| Margin, 8 dB channel (mV, UI) | 49.6, 0.265 | 44.5, 0.233 | 50.8, 0.274 | 20, 0.15 or more | model |
-| Margin, 3 dB channel (mV, UI) | 85.3, 0.359 | 76.9, 0.317 | 93.4, 0.367 | 20, 0.15 or more | model |
-| Post-cursor weight, 8 dB and 3 dB | 6, 3 | 8, 5 | 4, 2 | | model |
-| Worst-case eye, 8 dB (mV, UI at VREF ± 15 mV) | 131, 0.70 | 122, 0.68 | 132, 0.70 | | model |
+| Far-end eye width (UI) | 0.84 | 0.79 | 0.87 | 0.50 or more at ss | schematic, lane |
+| Energy per bit of one DQ (pJ) | 0.267 | 0.242 | 0.294 | 0.8 or less at tt | schematic, lane |
+| VPD ripple in the lane (mV) | 0.64 | 0.38 | 0.98 | 5 or less | schematic, lane |
+| Model against lane, eye height (%) | 2.3 | 3.7 | 1.7 | 20 or less | model and schematic, lane |
+| Model against lane, eye width (%) | 2.0 | 9.1 | 1.1 | 20 or less | model and schematic, lane |
+| Lane cost (CPU-s a UI, 8 cores shared) | 2.25 | 2.12 | 2.45 | | lane |
+| Margin, 8 dB channel (mV, UI) | 49.9, 0.264 | 44.8, 0.233 | 51.1, 0.273 | 20, 0.15 or more | model |
+| Margin, 3 dB channel (mV, UI) | 86.7, 0.360 | 77.2, 0.317 | 93.8, 0.366 | 20, 0.15 or more | model |
+| Post-cursor weight, 8 dB and 3 dB | 6, 2 | 8, 5 | 4, 2 | | model |
 | Deterministic jitter used (ps) | 6.2 | 9.4 | 5.0 | | model (mux spread, or 5) |
 | Bring-up time (word clocks) | 1160 | 1160 | 1160 | 4096 or less (stretch) | logic on the model |
-| VPD (V) | 0.480 | 0.451 | 0.495 | 0.40 to 0.58 | schematic, bias |
-| Headroom VDD - VPD (mV) | 220 | 214 | 240 | 150 or more | schematic, bias |
-| Op-amp gain at its operating point (dB) | 49.9 | 45.8 | 49.2 | 40 or more | schematic, bias |
-| Bias loop phase margin (deg) | 77 | 81 | 78 | 60 or more | schematic, bias |
-| VPD sag, static to toggling (mV) | 1.36 | 1.71 | 1.43 | 5 or less | schematic, bias |
-| VPD discharge in cal, start-up after it (ns) | 174, 232 | 249, 280 | 129, 166 | cal 600, settle 640 | schematic, bias |
+| Pull-up and pull-down after calibration (ohm) | 50.1, 50.0 | 49.7, 49.6 | 49.9, 49.9 | 45 to 55 | schematic, zq |
+| ZQ comparator offset, smallest input (mV) | -0.057, 0.062 | -0.055, 0.061 | -0.058, 0.062 | | schematic, zq |
+| De-emphasis at weight 0, largest, largest step (dB) | | 0.0004, 8.70, 0.89 | | 0.1 or less, 6 or more, 2 or less at ss | schematic, deemph |
+| Pull-up to pull-down mismatch, 20 seeds, trimmed and untrimmed (%) | 1.61, 4.92 | | | 6 or less (untrimmed: stretch) | schematic, mismatch (hand run) |
+| Worst pull-up and pull-down over the seeds (ohm) | 48.4, 48.1 | | | | schematic, mismatch (hand run) |
+| VPD (V) | 0.480 | 0.452 | 0.496 | 0.40 to 0.58 | schematic, bias (hand runs) |
+| Headroom VDD - VPD (mV) | 220 | 213 | 239 | 150 or more | schematic, bias (hand runs) |
+| Op-amp gain at its operating point (dB) | 52.1 | 48.2 | 51.7 | 40 or more | schematic, bias (hand runs) |
+| Bias loop phase margin (deg) | 68 | 73 | 69 | 60 or more | schematic, bias (hand runs) |
+| VPD sag, static to toggling (mV) | 1.13 | 1.34 | 1.16 | 5 or less | schematic, bias (hand runs) |
+| VPD discharge in cal, start-up after it (ns) | 174, 222 | 248, 261 | 129, 160 | cal 600, settle 640 | schematic, bias (hand runs) |
+| Op-amp trim step, range (mV) | 1.16, 35.8 | 1.28, 39.2 | 0.95, 29.5 | | schematic, bias (hand runs) |
+| Op-amp offset sigma (mV), range over sigma | 4.87, 7.4 | 4.94, 7.9 | 4.84, 6.1 | 4 or more (own row) | schematic, bias (hand runs) |
 
 The logic bench passed all 31 of its cases on the model's comparators at tt, ss and ff
 (`failures` 0, `zq_out_of_range_flagged` 1), and the reset test found no unknown output of
@@ -61,12 +73,13 @@ The logic bench passed all 31 of its cases on the model's comparators at tt, ss 
 margins are estimates. The 8 dB margins rest on the model's treatment of the channel's slow
 tail, which `doc/failures.rst` describes together with the transistor run that supports it.
 
-At typical the energy of one DQ splits into 0.185 pJ of termination, 0.035 pJ from the
+At typical the energy of one DQ splits into 0.186 pJ of termination, 0.035 pJ from the
 driver's own VDDQ, 0.034 pJ of muxes, predrivers and the pin's clock buffers, 0.005 pJ of VPD
-current counted at VDD and 0.006 pJ for a tenth of the bias.
+current counted at VDD and 0.007 pJ for a tenth of the bias.
 
-The plots come from `make plots` on 2a1b587: the eye from the lane at typical (schematic,
-146.2 mV and 0.835 UI, as in the sign-off run), the worst-case eyes from the model.
+The plots come from `make plots` on 2a1b587, before the ZQ comparator and the op-amp's wider trim
+range: the eye from the lane at typical (schematic, 146.2 mV and 0.835 UI), the worst-case eyes
+from the model. They have not been made again since.
 
 ![Far-end eye at typical](doc/eye_tt.png)
 
@@ -121,9 +134,12 @@ make check    # unit tests, the open items, then signoff run on signoff/bulrush.
 ```
 
 `make lane` prints its progress every 30 seconds. In the sign-off run above, with the other
-benches sharing 8 cores, the lane's transient took 11 minutes at tt, 11 at ss and 12 at ff,
-after about a minute of the model on the 8 dB channel. The whole `.ci/run`, including the
-Python environment, the unit tests and the two planted faults, took 19 minutes.
+benches sharing 8 cores, the lane's transient took about 21 minutes at each corner, after a few
+minutes of the model. That `.ci/run` did not pass: on a machine that was also running other
+simulations its spec checks alone took 34 minutes, over the 30 minutes that CI aims at, and the
+bias bench, slowed by the stacked reference's larger op-amp, ran past its 20-minute time-out at tt
+and ff. The op-amp has since gone back to that of 60390ca and the bias bench's time-out is 40
+minutes, and `.ci/run` has not been run on that state (listed in `signoff/pending`).
 
 `make lane CORNER=ss` runs another corner. For margins only, `make model` runs the model at one
 corner in about 4 minutes. `make bias`, `make zq`, `make deemph`, `make mismatch`, `make logic`
