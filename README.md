@@ -139,7 +139,9 @@ minutes of the model. That `.ci/run` did not pass: on a machine that was also ru
 simulations its spec checks alone took 34 minutes, over the 30 minutes that CI aims at, and the
 bias bench, slowed by the stacked reference's larger op-amp, ran past its 20-minute time-out at tt
 and ff. The op-amp has since gone back to that of 60390ca and the bias bench's time-out is 40
-minutes, and `.ci/run` has not been run on that state (listed in `signoff/pending`).
+minutes, and `.ci/run` has not been run on that state (listed in `signoff/pending`). A hand run
+of the bias bench at ss on that state failed in its start-up deck, 602 ns into the run, just after
+cal falls (time step too small at the trim bit node), so the bias is not yet working at ss.
 
 `make lane CORNER=ss` runs another corner. For margins only, `make model` runs the model at one
 corner in about 4 minutes. `make bias`, `make zq`, `make deemph`, `make mismatch`, `make logic`
