@@ -151,10 +151,9 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        op-amp has 128-fin loads and pair (offset sigma 4.9 mV from the stated per-device sigma),
        a constant-gm reference that biases the pair, so a fixed trim current gives a step that
        does not follow kT/q (0.95 to 1.28 mV), and trim sources built as stacks of eight devices
-       for matching. The range is 6.1 to 7.9 sigma at tt, ss and ff. The reference's own
-       mismatch spreads the step from 0.64 to 2.38 mV over 20 seeds; a reference of matched
-       stacks cured that but cost the bias loop its phase margin at ss, so the spread is open
-       (``trim_step_spread`` in ``signoff/pending``).
+       for matching. The range is 6.1 to 7.9 sigma at tt, ss and ff. The reference is built of
+       matched stacks, so its own mismatch moves the step by about 5% (one sigma); over 20 seeds
+       the step is 1.00 to 1.45 mV.
      - ``bias`` bench at every corner: ``trim_range_sigma`` from a per-device sensitivity run and
        the trim sweep (own row ``bias_trim_range``, 4 or more). ``mismatch`` bench: each seed's
        untrimmed offset and its trim code. ``logic`` bench: an offset beyond the range, a stuck

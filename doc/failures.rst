@@ -288,13 +288,18 @@ Trim step spread by the reference's own mismatch
    and the trim step, which spread from 0.64 to 2.38 mV over mismatch seeds 1 to 20 at tt (nominal
    1.1 mV), and only the reference caused it. A step that small narrows a die's trim range, and
    one that large leaves up to 2.4 mV after trim (1.6% of pull-up to pull-down mismatch on seed
-   14). Attempt: the loop devices as stacks (four deep at 256 and 2048 fins, ratio 8, so 60 mV
-   lies across Rref), the NMOS mirror twelve deep in strong inversion, and the tail and
-   second-stage source as stacks of the same depth. Over the same seeds the step became 1.00 to
-   1.43 mV (sigma 8.2% with every device drawn), but the bias loop's phase margin at ss fell to
-   52.8° against the 60° row (``signoff run`` in ``.ci/run`` on ff22c1c), so the op-amp went back
-   to the reference of 60390ca. The spread is open in ``signoff/pending``
-   (``trim_step_spread``).
+   14). Fix: the loop devices are stacks (four deep at 256 and 2048 fins, ratio 8, so 60 mV lies
+   across Rref), the NMOS mirror is twelve deep in strong inversion, and the tail is a stack of
+   the same depth. Over the same seeds the step is now 1.00 to 1.45 mV (sigma 8.7% with every
+   device drawn, 5.4% from the reference alone).
+
+Phase margin lost to a stacked second-stage source
+   Cause: with the reference, the second stage's current source was first built as a stack too.
+   Its output resistance added about 5 dB of gain and moved the crossover at the toggling load
+   from 55 to 75 MHz: 41.3° at tt in a hand run of the loop deck, and 52.8° at ss in
+   ``signoff run`` on ff22c1c, against the 60° row. Fix: one 64-fin source device, at the current
+   that the stage carried before, which gives 67.6°, 73.0° and 68.8° at tt, ss and ff (``bias``
+   bench, hand runs).
 
 ZQ comparator
 -------------

@@ -16,16 +16,47 @@ Nbias7 ibias ibias bias_7 vdd pmos_lvt l=20n nfin=32 $ as Nbias0, one stack
 * constant-gm reference
 * Bias the input pair from a loop whose gm is set by Rref, so that a trim current copied from ibias
 * gives a step in volts that does not follow kT/q. The step then scales with Rref and its spread.
-Nref_a pbias pbias vdd vdd pmos_lvt l=20n nfin=32 $ 7.8 uA, the current density of the input pair, so the pair's gm follows this device's gm
-Nref_b ref_n pbias degen vdd pmos_lvt l=20n nfin=128 $ four times Nref_a, so Nref_a's gm is near ln 4 over Rref at every corner
-Rref vdd degen {7.9k*rspread} $ ideal, because the kit has none, and spread with rspread like the slice resistors
-Nref_c ref_n ref_n vss vss nmos_lvt l=20n nfin=16 $ forces equal currents in Nref_a and Nref_b
-Nref_d pbias ref_n vss vss nmos_lvt l=20n nfin=16 $ matches Nref_c
+* Build each device of the loop as a stack, and the tail as a stack of the same depth, because a few
+* millivolts of threshold in the loop move its current, and the step, by several percent. A stack acts
+* as one long channel, so many fins in series match well at the pair's density.
+Nref_a0 ref_a_1 pbias vdd vdd pmos_lvt l=20n nfin=256 $ four deep at 256 fins acts as 64 fins, so its 14.6 uA is the input pair's density and the pair's gm follows this stack's gm
+Nref_a1 ref_a_2 pbias ref_a_1 vdd pmos_lvt l=20n nfin=256 $ as Nref_a0, one stack
+Nref_a2 ref_a_3 pbias ref_a_2 vdd pmos_lvt l=20n nfin=256 $ as Nref_a0, one stack
+Nref_a3 pbias pbias ref_a_3 vdd pmos_lvt l=20n nfin=256 $ as Nref_a0, one stack
+Nref_b0 ref_b_1 pbias degen vdd pmos_lvt l=20n nfin=2048 $ eight times Nref_a, so Nref_a's gm is near ln 8 over Rref and the 60 mV across Rref dwarfs the stacks' threshold mismatch
+Nref_b1 ref_b_2 pbias ref_b_1 vdd pmos_lvt l=20n nfin=2048 $ as Nref_b0, one stack
+Nref_b2 ref_b_3 pbias ref_b_2 vdd pmos_lvt l=20n nfin=2048 $ as Nref_b0, one stack
+Nref_b3 ref_n pbias ref_b_3 vdd pmos_lvt l=20n nfin=2048 $ as Nref_b0, one stack
+Rref vdd degen {4.2k*rspread} $ ideal, because the kit has none, and spread with rspread like the slice resistors
+Nref_c0 ref_c_1 ref_n vss vss nmos_lvt l=20n nfin=16 $ twelve deep, so the mirror sits at about 0.4 V in strong inversion, where a threshold error costs a third of the current it would in weak inversion
+Nref_c1 ref_c_2 ref_n ref_c_1 vss nmos_lvt l=20n nfin=16 $ as Nref_c0, one stack
+Nref_c2 ref_c_3 ref_n ref_c_2 vss nmos_lvt l=20n nfin=16 $ as Nref_c0, one stack
+Nref_c3 ref_c_4 ref_n ref_c_3 vss nmos_lvt l=20n nfin=16 $ as Nref_c0, one stack
+Nref_c4 ref_c_5 ref_n ref_c_4 vss nmos_lvt l=20n nfin=16 $ as Nref_c0, one stack
+Nref_c5 ref_c_6 ref_n ref_c_5 vss nmos_lvt l=20n nfin=16 $ as Nref_c0, one stack
+Nref_c6 ref_c_7 ref_n ref_c_6 vss nmos_lvt l=20n nfin=16 $ as Nref_c0, one stack
+Nref_c7 ref_c_8 ref_n ref_c_7 vss nmos_lvt l=20n nfin=16 $ as Nref_c0, one stack
+Nref_c8 ref_c_9 ref_n ref_c_8 vss nmos_lvt l=20n nfin=16 $ as Nref_c0, one stack
+Nref_c9 ref_c_10 ref_n ref_c_9 vss nmos_lvt l=20n nfin=16 $ as Nref_c0, one stack
+Nref_c10 ref_c_11 ref_n ref_c_10 vss nmos_lvt l=20n nfin=16 $ as Nref_c0, one stack
+Nref_c11 ref_n ref_n ref_c_11 vss nmos_lvt l=20n nfin=16 $ as Nref_c0, one stack
+Nref_d0 ref_d_1 ref_n vss vss nmos_lvt l=20n nfin=16 $ matches Nref_c0, so Nref_a and Nref_b carry equal currents
+Nref_d1 ref_d_2 ref_n ref_d_1 vss nmos_lvt l=20n nfin=16 $ as Nref_d0, one stack
+Nref_d2 ref_d_3 ref_n ref_d_2 vss nmos_lvt l=20n nfin=16 $ as Nref_d0, one stack
+Nref_d3 ref_d_4 ref_n ref_d_3 vss nmos_lvt l=20n nfin=16 $ as Nref_d0, one stack
+Nref_d4 ref_d_5 ref_n ref_d_4 vss nmos_lvt l=20n nfin=16 $ as Nref_d0, one stack
+Nref_d5 ref_d_6 ref_n ref_d_5 vss nmos_lvt l=20n nfin=16 $ as Nref_d0, one stack
+Nref_d6 ref_d_7 ref_n ref_d_6 vss nmos_lvt l=20n nfin=16 $ as Nref_d0, one stack
+Nref_d7 ref_d_8 ref_n ref_d_7 vss nmos_lvt l=20n nfin=16 $ as Nref_d0, one stack
+Nref_d8 ref_d_9 ref_n ref_d_8 vss nmos_lvt l=20n nfin=16 $ as Nref_d0, one stack
+Nref_d9 ref_d_10 ref_n ref_d_9 vss nmos_lvt l=20n nfin=16 $ as Nref_d0, one stack
+Nref_d10 ref_d_11 ref_n ref_d_10 vss nmos_lvt l=20n nfin=16 $ as Nref_d0, one stack
+Nref_d11 pbias ref_n ref_d_11 vss nmos_lvt l=20n nfin=16 $ as Nref_d0, one stack
 
 * reference start-up
 * Pull pbias down while the reference carries no current, because the loop also holds at zero.
 Nstart_src kick ibias vdd vdd pmos_lvt l=20n nfin=1 $ about 3 uA, well below what Nstart_sense sinks once the reference runs
-Nstart_sense kick ref_n vss vss nmos_lvt l=20n nfin=16 $ copies the reference current, so kick sits near vss while the reference runs
+Nstart_sense kick ref_n vss vss nmos_lvt l=20n nfin=2 $ two fins at the mirror's 0.4 V hold kick near vss while the reference runs
 Nstart_kick pbias kick vss vss nmos_lvt l=20n nfin=1 $ minimum, so its leakage into pbias stays near 1 nA
 
 * input switches
@@ -38,14 +69,19 @@ Nshort_n inp cal minus vss nmos_lvt l=20n nfin=2 $ same as the run switch, so th
 Nshort_p inp calb minus vdd pmos_lvt l=20n nfin=2 $ same as the run switch
 
 * first stage
-Ntail tail pbias vdd vdd pmos_lvt l=20n nfin=256 $ 58 uA at tt, eight times Nref_a
-Nin_p first inp tail vdd pmos_lvt l=20n nfin=128 $ 0.23 uA a fin, the density of Nref_a, and 2.3 mV offset sigma
+Ntail0 tail_1 pbias vdd vdd pmos_lvt l=20n nfin=1024 $ 57 uA at tt, four times Nref_a at the same depth
+Ntail1 tail_2 pbias tail_1 vdd pmos_lvt l=20n nfin=1024 $ as Ntail0, one stack
+Ntail2 tail_3 pbias tail_2 vdd pmos_lvt l=20n nfin=1024 $ as Ntail0, one stack
+Ntail3 tail pbias tail_3 vdd pmos_lvt l=20n nfin=1024 $ as Ntail0, one stack
+Nin_p first inp tail vdd pmos_lvt l=20n nfin=128 $ 0.22 uA a fin, the density of the Nref_a stack, and 2.3 mV offset sigma
 Nin_m diode minus tail vdd pmos_lvt l=20n nfin=128 $ matches Nin_p
 Nload_d diode diode vss vss nmos_lvt l=20n nfin=128 $ 128 fins hold the load's share of the input offset to 2.5 mV sigma a device
 Nload_o first diode vss vss nmos_lvt l=20n nfin=128 $ mirrors the diode side
 
 * second stage
 Ngain out first vss vss nmos_lvt l=20n nfin=64 $ the load's current density, so the stage balances without offset, and few fins keep the first pole clear of the loop crossover
+* Keep Nsource a single device. A stack's output resistance adds about 5 dB to the op-amp and moves the
+* regulator's crossover at the toggling load from 55 to 75 MHz, where the margin falls to about 40 degrees.
 Nsource out pbias vdd vdd pmos_lvt l=20n nfin=64 $ 18 uA at tt, the current that Ngain carries at the load's density
 
 * trim sense
@@ -170,4 +206,35 @@ Cunit4_4 unit4_4 vss {0.15f*wscale}
 Cunit4_5 unit4_5 vss {0.15f*wscale}
 Cunit4_6 unit4_6 vss {0.15f*wscale}
 Cunit4_7 unit4_7 vss {0.15f*wscale}
+Cref_a_1 ref_a_1 vss {0.15f*wscale}
+Cref_a_2 ref_a_2 vss {0.15f*wscale}
+Cref_a_3 ref_a_3 vss {0.15f*wscale}
+Cref_b_1 ref_b_1 vss {0.15f*wscale}
+Cref_b_2 ref_b_2 vss {0.15f*wscale}
+Cref_b_3 ref_b_3 vss {0.15f*wscale}
+Cref_c_1 ref_c_1 vss {0.15f*wscale}
+Cref_c_2 ref_c_2 vss {0.15f*wscale}
+Cref_c_3 ref_c_3 vss {0.15f*wscale}
+Cref_c_4 ref_c_4 vss {0.15f*wscale}
+Cref_c_5 ref_c_5 vss {0.15f*wscale}
+Cref_c_6 ref_c_6 vss {0.15f*wscale}
+Cref_c_7 ref_c_7 vss {0.15f*wscale}
+Cref_c_8 ref_c_8 vss {0.15f*wscale}
+Cref_c_9 ref_c_9 vss {0.15f*wscale}
+Cref_c_10 ref_c_10 vss {0.15f*wscale}
+Cref_c_11 ref_c_11 vss {0.15f*wscale}
+Cref_d_1 ref_d_1 vss {0.15f*wscale}
+Cref_d_2 ref_d_2 vss {0.15f*wscale}
+Cref_d_3 ref_d_3 vss {0.15f*wscale}
+Cref_d_4 ref_d_4 vss {0.15f*wscale}
+Cref_d_5 ref_d_5 vss {0.15f*wscale}
+Cref_d_6 ref_d_6 vss {0.15f*wscale}
+Cref_d_7 ref_d_7 vss {0.15f*wscale}
+Cref_d_8 ref_d_8 vss {0.15f*wscale}
+Cref_d_9 ref_d_9 vss {0.15f*wscale}
+Cref_d_10 ref_d_10 vss {0.15f*wscale}
+Cref_d_11 ref_d_11 vss {0.15f*wscale}
+Ctail_1 tail_1 vss {0.15f*wscale}
+Ctail_2 tail_2 vss {0.15f*wscale}
+Ctail_3 tail_3 vss {0.15f*wscale}
 .ends

@@ -23,18 +23,17 @@ word[15:0] 800 MHz   d8[7:0] 1.6 GHz      q[3:0] 3.2 Gb/s             dm, dp 12.
 
 The lane, model, impedance and de-emphasis figures below come from the
 `signoff run signoff/bulrush.toml` that `.ci/run` started on commit ff22c1c in a clean clone with
-8 cores. That commit's op-amp had a constant-gm reference built of stacks, which the same run
-showed to leave 52.8° of phase margin at ss, so the op-amp in the tree is the one of commit
-60390ca. The bias, trim and mismatch figures come from hand runs made while that op-amp was
-designed (`python -m bulrush.bias` at tt, ss and ff, and `python -m bulrush.mismatch` at tt,
-seeds 1 to 20), on its 79 devices, and the file was not compared line by line with those runs.
-All figures are from the schematic (transistor netlists with estimated
-wire loads of 0.15 fF a net), except margins, which are model estimates at 1e-12 from the edge
-responses of the same corner's transistors, with 1.0 mV rms of slicer noise, 0.5 ps rms of random
-jitter and 5 ps of deterministic jitter and skew, or the measured spread of the 4:1 mux's windows
-where that is larger. No figure comes from a layout. The lane runs PRBS7 on the 8 dB channel at
-the ZQ code, trim code and 8 dB post-cursor weight that the logic found on the model of that
-corner.
+8 cores. The bias, trim and mismatch figures come from hand runs of `python -m bulrush.bias` at
+tt, ss and ff and of `python -m bulrush.mismatch` at tt (seeds 1 to 20) with the op-amp now in the
+tree, whose device lines equal those of the runs' netlists. That op-amp differs from ff22c1c's in
+its second-stage source only (one 64-fin device instead of a stack), which sets the bias loop's
+phase margin (VPD at ss 0.4520 V in that run and 0.4519 V in the hand run). All figures are from the schematic (transistor
+netlists with estimated wire loads of 0.15 fF a net), except margins, which are model estimates at
+1e-12 from the edge responses of the same corner's transistors, with 1.0 mV rms of slicer noise,
+0.5 ps rms of random jitter and 5 ps of deterministic jitter and skew, or the measured spread of
+the 4:1 mux's windows where that is larger. No figure comes from a layout. The lane runs PRBS7 on
+the 8 dB channel at the ZQ code, trim code and 8 dB post-cursor weight that the logic found on the
+model of that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -56,16 +55,16 @@ corner.
 | Pull-up and pull-down after calibration (ohm) | 50.1, 50.0 | 49.7, 49.6 | 49.9, 49.9 | 45 to 55 | schematic, zq |
 | ZQ comparator offset, smallest input (mV) | -0.057, 0.062 | -0.055, 0.061 | -0.058, 0.062 | | schematic, zq |
 | De-emphasis at weight 0, largest, largest step (dB) | | 0.0004, 8.70, 0.89 | | 0.1 or less, 6 or more, 2 or less at ss | schematic, deemph |
-| Pull-up to pull-down mismatch, 20 seeds, trimmed and untrimmed (%) | 1.61, 4.92 | | | 6 or less (untrimmed: stretch) | schematic, mismatch (hand run) |
+| Pull-up to pull-down mismatch, 20 seeds, trimmed and untrimmed (%) | 1.18, 4.66 | | | 6 or less (untrimmed: stretch) | schematic, mismatch (hand run) |
 | Worst pull-up and pull-down over the seeds (ohm) | 48.4, 48.1 | | | | schematic, mismatch (hand run) |
 | VPD (V) | 0.480 | 0.452 | 0.496 | 0.40 to 0.58 | schematic, bias (hand runs) |
 | Headroom VDD - VPD (mV) | 220 | 213 | 239 | 150 or more | schematic, bias (hand runs) |
-| Op-amp gain at its operating point (dB) | 52.1 | 48.2 | 51.7 | 40 or more | schematic, bias (hand runs) |
+| Op-amp gain at its operating point (dB) | 52.1 | 48.3 | 51.7 | 40 or more | schematic, bias (hand runs) |
 | Bias loop phase margin (deg) | 68 | 73 | 69 | 60 or more | schematic, bias (hand runs) |
-| VPD sag, static to toggling (mV) | 1.13 | 1.34 | 1.16 | 5 or less | schematic, bias (hand runs) |
+| VPD sag, static to toggling (mV) | 1.12 | 1.33 | 1.16 | 5 or less | schematic, bias (hand runs) |
 | VPD discharge in cal, start-up after it (ns) | 174, 222 | 248, 261 | 129, 160 | cal 600, settle 640 | schematic, bias (hand runs) |
-| Op-amp trim step, range (mV) | 1.16, 35.8 | 1.28, 39.2 | 0.95, 29.5 | | schematic, bias (hand runs) |
-| Op-amp offset sigma (mV), range over sigma | 4.87, 7.4 | 4.94, 7.9 | 4.84, 6.1 | 4 or more (own row) | schematic, bias (hand runs) |
+| Op-amp trim step, range (mV) | 1.17, 35.7 | 1.35, 40.7 | 0.97, 29.7 | | schematic, bias (hand runs) |
+| Op-amp offset sigma (mV), range over sigma | 4.86, 7.4 | 4.93, 8.3 | 4.84, 6.1 | 4 or more (own row) | schematic, bias (hand runs) |
 
 The logic bench passed all 31 of its cases on the model's comparators at tt, ss and ff
 (`failures` 0, `zq_out_of_range_flagged` 1), and the reset test found no unknown output of
@@ -137,11 +136,10 @@ make check    # unit tests, the open items, then signoff run on signoff/bulrush.
 benches sharing 8 cores, the lane's transient took about 21 minutes at each corner, after a few
 minutes of the model. That `.ci/run` did not pass: on a machine that was also running other
 simulations its spec checks alone took 34 minutes, over the 30 minutes that CI aims at, and the
-bias bench, slowed by the stacked reference's larger op-amp, ran past its 20-minute time-out at tt
-and ff. The op-amp has since gone back to that of 60390ca and the bias bench's time-out is 40
-minutes, and `.ci/run` has not been run on that state (listed in `signoff/pending`). A hand run
-of the bias bench at ss on that state failed in its start-up deck, 602 ns into the run, just after
-cal falls (time step too small at the trim bit node), so the bias is not yet working at ss.
+bias bench ran past its 20-minute time-out at tt and ff and left 52.8° of phase margin at ss. The
+op-amp's second-stage source has since gone back to one device, which gives 67.6° or more in the
+hand runs above, and the bias bench's time-out is 40 minutes. `.ci/run` has not been run on that
+state (listed in `signoff/pending`).
 
 `make lane CORNER=ss` runs another corner. For margins only, `make model` runs the model at one
 corner in about 4 minutes. `make bias`, `make zq`, `make deemph`, `make mismatch`, `make logic`
