@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import resource
 import sys
 from pathlib import Path
 
@@ -96,29 +95,24 @@ def run_legs(setting, folder, code):
         raise ZqError(f"code {code} leaves no leg at code - 1 or code + 1 within 1 to {comparators.SLICES}")
     deck = folder / "zq_leg_run.sp"
     deck.write_text(dc.wrapper(setting, "ZQ leg decisions around the calibrated code", LEG_DECK, [ZQ_PARENT],
-                               [f".param code={code}"]))
+                               [f".param code={code}"], source="bulrush.zq"))
     log = corners.run(deck, folder)
     corners.measures(log, ["end_time"])
     return read_legs(log, code, setting.vdd), log.cpu_seconds
-
-
-def child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def calibrate(setting, folder):
     """Model tables and comparator figures, the logic's codes on the model, the transistor leg's
     decisions around the code, and the driver at that code and trim. Returns the figures."""
     folder = Path(folder).resolve()
-    started = child_cpu()
+    started = model.child_cpu()
     cpu = {}
 
     # Codes from the logic on the model with the measured comparator
     found = model.calibrate(setting, folder, "zq")
     tables, figures, code, trim = found.tables, found.comparator, found.zq_code, found.trim
     thresholds = (figures["offset_mv"], figures["offset_swapped_mv"])
-    cpu["calibration"] = child_cpu() - started
+    cpu["calibration"] = model.child_cpu() - started
     print(f"zq: logic on the model gives n = {code} (n_real {tables['n_real']:.3f}), trim {trim}, slowest comparator "
           f"decision {figures['decision_ps']:.0f} ps", flush=True)
 
@@ -131,9 +125,9 @@ def calibrate(setting, folder):
 
     # Driver at the code and trim found
     print(f"zq: driver DC at n = {code}, trim {trim}", flush=True)
-    mark = child_cpu()
+    mark = model.child_cpu()
     _, _, driver = dc.run_driver(setting, folder / "driver", codes=(code, code, 1), trim_code=trim)
-    cpu["driver"] = child_cpu() - mark
+    cpu["driver"] = model.child_cpu() - mark
     print("zq: CPU seconds: " + ", ".join(f"{name} {value:.0f}" for name, value in cpu.items()), flush=True)
     return {
         "r_pu_ohm": driver["r_pu_ohm"][0],
@@ -146,7 +140,7 @@ def calibrate(setting, folder):
         "comparator_min_input_mv": figures["min_input_mv"],
         "leg_decisions_compared": compared,
         "vpd_v": driver["vpd_v"][0],
-        "cpu_s": child_cpu() - started,
+        "cpu_s": model.child_cpu() - started,
     }
 
 
