@@ -17,7 +17,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from bulrush import bias, dc, edges, fixture, lane, measure, model, serial_check, window
+from bulrush import bias, dc, edges, fixture, measure, model, serial_check, window
+from bulrush.decks import bias_operating_point
 from bulrush import corner as corners
 from bulrush.corner import CROSSINGS, ROOT, SimulationError
 from bulrush.timing import TimingError
@@ -299,7 +300,7 @@ def run_mux(crossing):
 def run_windows(crossing):
     real, code = crossing.code()
     setting = crossing.setting("windows")
-    nodes = lane.bias_operating_point(setting, setting.folder, 0)
+    nodes = bias_operating_point(setting, setting.folder, 0)
     say(f"crossed: windows at {crossing.name}: bias operating point, VPD {nodes['vpd']:.4f} V")
     figures = {"window_spread_ps": model.run_mux(setting, setting.folder / "mux", code, 0, nodes) * 1e12,
                "n_real": real, "zq_code": code}

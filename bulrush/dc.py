@@ -11,7 +11,7 @@ import numpy as np
 
 from bulrush import corner as corners
 from bulrush.corner import ROOT, SimulationError
-from bulrush.lane import trim_levels
+from bulrush.decks import trim_bits
 
 DRIVER_DECK = ROOT / "bench/model_dc.sp"
 OPAMP_DECK = ROOT / "bench/model_opamp.sp"
@@ -29,12 +29,6 @@ DRIVER_CODES = (20, 44, 8)
 
 class TableError(SimulationError):
     pass
-
-
-def trim_bits(code):
-    """Trim bits 0 to 5 as 0 or 1, sign and magnitude."""
-    nets = trim_levels(code).split()
-    return [0 if net == "0" else 1 for net in nets]
 
 
 def wire_scale(setting):

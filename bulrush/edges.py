@@ -9,7 +9,7 @@ import numpy as np
 from bulrush import corner as corners
 from bulrush import measure
 from bulrush.corner import ROOT, SimulationError
-from bulrush.lane import bias_operating_point
+from bulrush.decks import bias_operating_point
 from bulrush.measure import MeasureError
 
 UI = 78.125e-12

@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from bulrush import corner as corners
-from bulrush import comparators, dc, lane, measure, pda, training, zqcmp
+from bulrush import comparators, dc, measure, pda, training, zqcmp
+from bulrush.decks import bias_operating_point, trim_parameters
 from bulrush.corner import ROOT, SimulationError
 from bulrush.timing import TimingError
 
@@ -87,10 +88,6 @@ def wrapper(setting, title, body, channel, params, bias_nodes):
     return "\n".join(lines)
 
 
-def trim_params(trim):
-    return {f"trim_b{index}": bit for index, bit in enumerate(dc.trim_bits(trim))}
-
-
 def read_run(path, names, tstop):
     """Waveforms of a run, which must reach its stop time on the 1 ps grid."""
     waves = measure.read_waveforms(path, names)
@@ -103,7 +100,7 @@ def run_step(setting, folder, channel, tap, start, n, trim, bias_nodes):
     """One data step from a settled start with every slice on one tap; returns the DRAM pin after it."""
     folder.mkdir(parents=True, exist_ok=True)
     record, tstop = step_time(channel)
-    params = {"n": n, "w": n if tap == "post" else 0, **trim_params(trim), "start": start, "step_bit": STEP_BIT,
+    params = {"n": n, "w": n if tap == "post" else 0, **trim_parameters(trim), "start": start, "step_bit": STEP_BIT,
               "tstop": f"{tstop * 1e12:.0f}p", "max_step": MAX_STEP}
     direction = "falling" if start else "rising"
     deck = folder / "model_step_run.sp"
@@ -148,7 +145,7 @@ def run_mux(setting, folder, n, trim, bias_nodes):
     """Edge times of the four mux windows at the pad, in a clock pattern that changes phase once."""
     folder.mkdir(parents=True, exist_ok=True)
     tstop = math.ceil((MUX_STOP_BITS * UI + 0.1e-9) / 1e-12) * 1e-12
-    params = {"n": n, **trim_params(trim), "swap_bit": SWAP_BIT, "tstop": f"{tstop * 1e12:.3f}p",
+    params = {"n": n, **trim_parameters(trim), "swap_bit": SWAP_BIT, "tstop": f"{tstop * 1e12:.3f}p",
               "max_step": MAX_STEP}
     deck = folder / "model_mux_run.sp"
     deck.write_text(wrapper(setting, "Model mux window timing", MUX_DECK, "3db", params, bias_nodes))
@@ -280,7 +277,7 @@ def run(setting, folder, channels=tuple(CHANNELS), workers=WORKERS):
 
     # Edge responses and mux windows
     started = child_cpu()
-    bias_nodes = lane.bias_operating_point(setting, folder, trim)
+    bias_nodes = bias_operating_point(setting, folder, trim)
     print(f"model: step responses at n = {zq_code}, trim {trim}, VPD {bias_nodes['vpd']:.4f} V, "
           f"{workers} runs at a time", flush=True)
     with ThreadPoolExecutor(max_workers=workers) as pool:

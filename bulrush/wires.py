@@ -3,12 +3,13 @@
 import argparse
 import datetime
 import json
+import math
+import re
 import subprocess
 import sys
 import time
 from pathlib import Path
 
-from bulrush import corner as corners
 from bulrush.corner import ROOT
 
 CORNER_NAMES = ("tt", "ss", "ff")
@@ -48,17 +49,51 @@ class WiresError(RuntimeError):
     pass
 
 
-def run_one(name, wscale, folder):
-    """The model on both channels, then the lane at its codes, at one corner and wire-load scale."""
-    from bulrush import lane, model
+FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 
-    setting = corners.from_environment("wires", name, folder=folder, wscale=wscale)
-    print(f"wires: {name} at wscale {wscale:g} in {setting.folder}", flush=True)
-    result = model.run(setting, setting.folder / "model")
-    figures = {"model": {key: float(value) for key, value in result.figures.items()}}
-    figures["lane"] = {key: float(value) for key, value in
-                       lane.lane(setting, result.codes, model=result, plot=setting.folder / "eye.png").items()}
-    (setting.folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+
+def printed_figures(text):
+    """The name = number lines that a bench command prints; a line of that form with no number raises."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise WiresError(f"garbled figure line: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise WiresError(f"figure {match[1]} is not finite")
+        found[match[1]] = value
+    return found
+
+
+def run_bench(module, name, wscale, folder):
+    """One bench command at a hand-run corner and wire-load scale; returns its printed figures."""
+    command = [sys.executable, "-m", f"bulrush.{module}", "--corner", name, "--wscale", f"{wscale:g}",
+               "--folder", str(folder)]
+    print(f"wires: {' '.join(command[1:])}", flush=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    (Path(folder) / f"{module}.out").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        last = (done.stderr or done.stdout).strip().splitlines()
+        raise WiresError(f"{module} exited {done.returncode}: {last[-1] if last else 'no output'}")
+    figures = printed_figures(done.stdout)
+    if not figures:
+        raise WiresError(f"{module} printed no figures")
+    return figures
+
+
+def run_one(name, wscale, folder):
+    """The model on both channels, then the lane bench (its own model on the 8 dB channel and the
+    transistor lane at the codes found), at one corner and wire-load scale."""
+    folder = Path(folder)
+    print(f"wires: {name} at wscale {wscale:g} in {folder}", flush=True)
+    figures = {"model": run_bench("model", name, wscale, folder / "model"),
+               "lane": run_bench("lane", name, wscale, folder / "lane")}
+    (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
     print(f"wires: {name} at wscale {wscale:g} done", flush=True)
 
 

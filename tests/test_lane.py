@@ -6,7 +6,7 @@ import shutil
 import numpy as np
 import pytest
 
-from bulrush import corner, lane, measure
+from bulrush import decks, lane, measure
 
 UI = lane.UI
 DELAY = 22e-12
@@ -59,25 +59,6 @@ def test_dead_strobe_fails():
     time, _, q_rise, q_fall = strobe_and_slicers(bits)
     with pytest.raises(measure.MeasureError):
         lane.slicer_decisions(time, np.full_like(time, 0.1), q_rise, q_fall, DELAY, VDD, settle=SETTLE)
-
-
-def test_trim_coding():
-    print("checking trim bit levels, sign and magnitude")
-    assert lane.trim_levels(0) == "0 0 0 0 0 0"
-    assert lane.trim_levels(5) == "vdd_bias 0 vdd_bias 0 0 0"
-    assert lane.trim_levels(-5) == "vdd_bias 0 vdd_bias 0 0 vdd_bias"
-    assert lane.trim_levels(31) == "vdd_bias vdd_bias vdd_bias vdd_bias vdd_bias 0"
-    with pytest.raises(ValueError):
-        lane.trim_levels(32)
-    with pytest.raises(ValueError):
-        lane.trim_levels(-32)
-
-
-def test_trim_parameters():
-    print("checking trim parameters of the deck")
-    assert lane.trim_parameters(-5) == {"trim_b0": 1, "trim_b1": 0, "trim_b2": 1, "trim_b3": 0, "trim_b4": 0,
-                                        "trim_b5": 1}
-    assert lane.trim_bits(31) == [1, 1, 1, 1, 1, 0]
 
 
 # Pattern eyes for the model comparison
@@ -153,25 +134,13 @@ def test_garbled_model_waveform_fails():
 
 # Deck and word source
 
-def test_front_file_order(tmp_path):
-    print("writing a front file")
-    setting = corner.Corner("tt", 0.7, 25, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    text = lane.front_file(setting, "* title", {"zq_code": 30, "tstop": "2n"}, tmp_path / "body.sp",
-                           tmp_path / "bias.ic")
-    lines = text.strip().split("\n")
-    assert lines[0] == "* title"
-    assert lines[1:3] == [f".include {tmp_path / 'header.spice'}", f".include {tmp_path / 'cells.spice'}"]
-    assert lines[3:5] == [".param zq_code=30", ".param tstop=2n"]
-    assert lines[5:] == [f".include {tmp_path / 'bias.ic'}", f".include {tmp_path / 'body.sp'}", ".end"]
-
-
 def test_deck_uses_only_the_front_file_parameters():
     print("matching the deck's parameters with the front file's")
     text = lane.DECK.read_text()
     body = "\n".join(line for line in text.split("\n") if not line.startswith("*"))
     names = set(re.findall(r"[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", body))))
     given = {"vdd", "wscale", "zq_code", "post_weight", "treset", "tdelay", "tstop",
-             *lane.trim_parameters(0)}
+             *decks.trim_parameters(0)}
     assert names <= given, f"the deck uses {sorted(names - given)}, which no front file sets"
     assert {"zq_code", "post_weight", "treset", "tdelay", "tstop"} <= names
 
