@@ -20,9 +20,16 @@ $(VENV)/ok: requirements.txt
 
 setup: $(VENV)/ok
 
-# Whole lane at one corner
+# Whole lane at one corner, its progress shown while signoff runs it
+LANE_RUN := build/signoff/bulrush.sim.lane
 lane: setup
-	$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER)
+	@rm -rf $(LANE_RUN) build/lane_$(CORNER).out
+	@mkdir -p build
+	@echo "lane: signoff sim at $(CORNER), progress from $(LANE_RUN)/spec/lane/$(CORNER)/command.log"
+	@$(SIGNOFF) sim $(CONFIG) lane --corner $(CORNER) > build/lane_$(CORNER).out 2>&1 & pid=$$!; \
+	$(PYTHON) -m bulrush.follow $(LANE_RUN)/spec/lane/$(CORNER)/command.log --pid $$pid --label lane; \
+	wait $$pid; status=$$?; cat build/lane_$(CORNER).out; \
+	if [ $$status -ne 0 ]; then echo "lane: signoff sim exited $$status"; fi; exit $$status
 
 # Model margins at one corner, a few minutes
 model: setup

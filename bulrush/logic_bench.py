@@ -6,6 +6,7 @@ import math
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bulrush import comparators
@@ -37,18 +38,20 @@ DEFAULTS = {"zq_code": 30, "trim": 0}
 
 
 def hand_run_tables(folder):
-    """DC tables at tt, ss and ff, each from its own hand-run corner."""
+    """DC tables at tt, ss and ff, each from its own hand-run corner, the three corners side by side."""
     from bulrush.corner import from_environment
 
-    tables = {}
-    with without_signoff_corner():
-        for name in CORNER_NAMES:
-            corner = from_environment("logic", name, folder=folder / name)
-            print(f"logic: DC tables at {name} in {corner.folder}", flush=True)
-            tables[name] = model_tables(corner, corner.folder)
-            print(f"logic: {name}: n_real = {tables[name]['n_real']:.3f}, slice table balance at 50 ohm = "
-                  f"{comparators.balance_slices(tables[name], 50.0):.3f}", flush=True)
-    return tables
+    def corner_tables(name):
+        corner = from_environment("logic", name, folder=folder / name)
+        print(f"logic: DC tables at {name} in {corner.folder}", flush=True)
+        found = model_tables(corner, corner.folder)
+        print(f"logic: {name}: n_real = {found['n_real']:.3f}, slice table balance at 50 ohm = "
+              f"{comparators.balance_slices(found, 50.0):.3f}", flush=True)
+        return found
+
+    with without_signoff_corner(), ThreadPoolExecutor(max_workers=len(CORNER_NAMES)) as pool:
+        jobs = {name: pool.submit(corner_tables, name) for name in CORNER_NAMES}
+        return {name: job.result() for name, job in jobs.items()}
 
 
 @contextlib.contextmanager
