@@ -324,7 +324,7 @@ def margins(eye, vref, noise=NOISE_V_RMS, rj=RJ_S_RMS, dj=DJ_S, ui=UI):
     return Margins(sample, worst_one - worst_zero, voltage, width, timing, contour, dj)
 
 
-def best_weight(edges, vref, weights, dj=DJ_S, ui=UI):
+def best_weight(edges, vref, weights, dj=DJ_S, ui=UI, noise=NOISE_V_RMS):
     """The post-cursor weight with the best margin against the rows, with its eye and margins.
 
     Ties go to the lighter weight.
@@ -335,7 +335,7 @@ def best_weight(edges, vref, weights, dj=DJ_S, ui=UI):
     found = []
     for weight in weights:
         eye = worst_case(edges, weight, eye_phases(edges, weight, ui), ui)
-        found.append((weight, eye, margins(eye, vref, dj=dj, ui=ui)))
+        found.append((weight, eye, margins(eye, vref, noise=noise, dj=dj, ui=ui)))
     return max(found, key=lambda item: (item[2].score(), -item[0]))
 
 

@@ -272,6 +272,29 @@ def test_best_weight_prefers_lighter_on_a_tie():
         pda.best_weight(edges, VREF, [])
 
 
+def test_doubled_noise_lowers_the_voltage_margin():
+    print("doubling the slicer noise on a known eye")
+    plain = pda.margins(triangle_eye(), VREF)
+    doubled = pda.margins(triangle_eye(), VREF, noise=2e-3)
+    assert plain.voltage_v - doubled.voltage_v == pytest.approx(7.03e-3, abs=1e-6)
+    assert doubled.contour_v - plain.contour_v == pytest.approx(7.03e-3, abs=1e-9)
+    assert plain.width_s - doubled.width_s == pytest.approx(2 * 7.03e-12, abs=0.01e-12)
+
+    # The weight search passes the noise on, and its default is the stated 1 mV
+    print("doubling it in the weight search")
+    edges = make_edges(single_pole(30e-12))
+    weight, _, default = pda.best_weight(edges, VREF, range(0, 8))
+    _, _, stated = pda.best_weight(edges, VREF, range(0, 8), noise=1e-3)
+    heavy_weight, _, heavy = pda.best_weight(edges, VREF, range(0, 8), noise=2e-3)
+    assert stated == default
+    assert heavy_weight == weight
+    assert default.voltage_v - heavy.voltage_v == pytest.approx(7.03e-3, abs=0.3e-3)
+    assert heavy.contour_v - default.contour_v == pytest.approx(7.03e-3, abs=1e-9)
+    for bad in (-1e-3, float("nan")):
+        with pytest.raises(PdaError):
+            pda.best_weight(edges, VREF, [0], noise=bad)
+
+
 def test_extend_tail_recovers_exponential():
     # A record cut 3 ns into a 5 ns tail is continued to its final level along the same curve
     time = np.arange(0.0, 3e-9, 1e-12)
