@@ -1,6 +1,7 @@
 * Model op-amp offset against trim code
 
-* The wrapper includes the corner header and the cells, and sets wscale.
+* The wrapper includes the corner header and the cells, and sets wscale and the first and last
+* trim codes of the run (code_first and code_last, within -31 to 31).
 
 * supplies and reference current
 Vvdd vdd 0 {vdd}
@@ -33,9 +34,14 @@ Rtrim5 trim5_src trim5 100
 Xopamp inp inn trim0 trim1 trim2 trim3 trim4 trim5 cal ibias out sense vdd 0 bq_opamp
 Cout out 0 15f $ pass gate behind the regulator's gate switch
 
+* trim codes of the run, read back in the loop
+Vcode_first code_first_value 0 {code_first}
+Vcode_last code_last_value 0 {code_last}
+
 .control
 * Define every vector before the first analysis, because ngspice drops those made after one.
-let code = -31
+let code = @vcode_first[dc]
+let code_end = @vcode_last[dc]
 let failures = 0
 let magnitude = 0
 let rest = 0
@@ -61,7 +67,7 @@ let supply = @vvdd[dc]
 let half_vdd = supply / 2
 
 * sweep each signed code
-while code <= 31
+while code <= code_end
   let magnitude = abs(code)
   let b4 = magnitude ge 16
   let rest = magnitude - 16*b4

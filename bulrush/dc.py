@@ -4,7 +4,9 @@ import argparse
 import json
 import math
 import sys
+import time
 import warnings
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -20,6 +22,12 @@ BIAS_PARENT = ROOT / "spice/bq_bias.sp"
 SLICES = 48
 ZQ_OHM = 50.0
 TRIM_CODES = list(range(-31, 32))
+
+# Trim codes of each op-amp run, which run side by side.
+# The deck centres each fine sweep on the crossing that the two codes before predict, so the first
+# two codes of a run take the coarse sweep. The offsets differ from one run over every code only
+# by the interpolation between sweep points.
+OPAMP_RUNS = ((-31, -11), (-10, 10), (11, 31))
 
 # Driver codes simulated for the impedance print, first, last and step.
 # Each costs an operating point of the whole bias, so the range covers the codes that 50 ohm needs at
@@ -110,6 +118,8 @@ def parse_trim(log):
                 raise TableError(f"garbled trim line: {line.strip()}") from None
             if not math.isfinite(volts) or abs(volts) >= 0.08:
                 raise TableError(f"trim code {code} has no crossing inside the sweep ({volts:g} V)")
+            if code in found:
+                raise TableError(f"trim code {code} appears twice")
             found[code] = volts * 1e3
     missing = [code for code in TRIM_CODES if code not in found]
     if missing:
@@ -122,8 +132,39 @@ def parse_trim(log):
 
 # Runs
 
-def run_driver(setting, folder, codes=DRIVER_CODES, trim_code=0):
-    """Slice table against the ZQ pin and the driver's impedance at VDDQ/2 against code."""
+def side_by_side(calls, workers=None):
+    """Results of independent calls, each a function and its arguments, run in threads, in call order.
+
+    A failing call cancels the calls not yet started, and its own error is raised once the running
+    ones have ended, because an ngspice run is not stopped halfway.
+    """
+    calls = list(calls)
+    if not calls:
+        return []
+    with ThreadPoolExecutor(max_workers=workers or len(calls)) as pool:
+        jobs = [pool.submit(*call) for call in calls]
+        wait(jobs, return_when=FIRST_EXCEPTION)
+        failed = [job for job in jobs if job.done() and not job.cancelled() and job.exception() is not None]
+        if failed:
+            for job in jobs:
+                job.cancel()
+            wait(jobs)
+            raise failed[0].exception()
+        return [job.result() for job in jobs]
+
+
+def timed(label, function, *arguments):
+    """Result of one step, after a line with its wall seconds and, from a run log or a cpu_s figure, its CPU seconds."""
+    started = time.monotonic()
+    result = function(*arguments)
+    cpu = result.get("cpu_s") if isinstance(result, dict) else getattr(result, "cpu_seconds", None)
+    cpu = f", {cpu:.1f} CPU-s" if cpu is not None else ""
+    print(f"{label}: {time.monotonic() - started:.1f} s{cpu}", flush=True)
+    return result
+
+
+def driver_deck(setting, folder, codes=DRIVER_CODES, trim_code=0):
+    """Log of the driver deck, which leaves the slice sweep in model_slice.dat of the folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     first, last, step = codes
@@ -136,33 +177,58 @@ def run_driver(setting, folder, codes=DRIVER_CODES, trim_code=0):
     log = corners.run(deck, folder)
     if "model_dc: done" not in log:
         raise TableError("the driver deck did not finish")
-    pin_v, amps = read_slice(folder / "model_slice.dat", setting.vdd)
+    return log
+
+
+def read_driver(setting, folder, log, codes=DRIVER_CODES):
+    """Slice table and driver rows of a driver deck's run."""
+    first, last, step = codes
+    pin_v, amps = read_slice(Path(folder) / "model_slice.dat", setting.vdd)
     simulated = list(range(first, last + 1, step)) if step > 0 else []
-    driver = parse_driver(log, simulated)
-    return pin_v, amps, driver
+    return pin_v, amps, parse_driver(log, simulated)
 
 
-def run_opamp(setting, folder):
-    """Op-amp input offset at every signed trim code."""
+def run_driver(setting, folder, codes=DRIVER_CODES, trim_code=0):
+    """Slice table against the ZQ pin and the driver's impedance at VDDQ/2 against code."""
+    return read_driver(setting, folder, driver_deck(setting, folder, codes, trim_code), codes)
+
+
+def run_opamp_codes(setting, folder, first, last):
+    """Log of the op-amp deck over the trim codes first to last."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "model_opamp_run.sp"
-    deck.write_text(wrapper(setting, "Model op-amp offset against trim code", OPAMP_DECK))
+    deck.write_text(wrapper(setting, f"Model op-amp offset at trim codes {first} to {last}", OPAMP_DECK,
+                            lines=[f".param code_first={first} code_last={last}"]))
     log = corners.run(deck, folder)
     if "model_opamp: done" not in log:
-        raise TableError("the op-amp deck did not finish")
-    return parse_trim(log)
+        raise TableError(f"the op-amp deck at trim codes {first} to {last} did not finish")
+    return log
 
 
-def tables(setting, folder):
-    """DC tables of the model at one corner, also written to dc_tables.json in the folder."""
+def opamp_calls(setting, folder):
+    return [(timed, f"dc: op-amp deck, trim codes {first} to {last}", run_opamp_codes, setting,
+             Path(folder) / f"codes_{index}", first, last) for index, (first, last) in enumerate(OPAMP_RUNS, 1)]
+
+
+def run_opamp(setting, folder):
+    """Op-amp input offset at every signed trim code, from the runs of OPAMP_RUNS side by side."""
+    return parse_trim("\n".join(side_by_side(opamp_calls(setting, folder))))
+
+
+def table_calls(setting, folder):
+    """The independent runs of the DC tables, the op-amp runs first because they take longest."""
+    folder = Path(folder).resolve()
+    return opamp_calls(setting, folder / "opamp") + [(timed, "dc: driver deck", driver_deck, setting, folder / "driver")]
+
+
+def collect(setting, folder, found):
+    """DC tables from the results of table_calls, also written to dc_tables.json in the folder."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-
-    # Run the two decks, one ngspice at a time
-    pin_v, amps, driver = run_driver(setting, folder / "driver")
-    offsets = run_opamp(setting, folder / "opamp")
-
+    *logs, driver_log = found
+    offsets = parse_trim("\n".join(logs))
+    pin_v, amps, driver = read_driver(setting, folder / "driver", driver_log)
     result = {
         "corner": setting.name,
         "vdd": setting.vdd,
@@ -175,6 +241,11 @@ def tables(setting, folder):
     }
     (folder / "dc_tables.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
+
+
+def tables(setting, folder, workers=None):
+    """DC tables of the model at one corner, with up to workers runs at a time (default all)."""
+    return collect(setting, folder, side_by_side(table_calls(setting, folder), workers))
 
 
 def report(result):

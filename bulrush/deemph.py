@@ -3,6 +3,7 @@
 import argparse
 import math
 import sys
+import time
 from pathlib import Path
 
 from bulrush import comparators, dc, model, training
@@ -115,23 +116,26 @@ def run_deck(setting, folder, code, trim, last_weight):
     return parse_levels(log, last_weight), log.cpu_seconds
 
 
-def run(setting, folder):
-    """Codes from the logic on the model, then the driver's levels at every weight; return the figures."""
+def run(setting, folder, workers=None):
+    """Codes from the logic on the model, with up to workers ngspice runs at a time (default all), then
+    the driver's levels at every weight; return the figures."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    started = model.child_cpu()
+    started, begun = model.child_cpu(), time.monotonic()
 
     # Calibrate on the model with the measured comparator
-    found = model.calibrate(setting, folder, "deemph")
+    found = model.calibrate(setting, folder, "deemph", workers)
     code, trim, clamp = found.zq_code, found.trim, found.clamp
     check_codes(code, clamp)
     print(f"deemph: zq_code {code}, trim {trim}, weight clamp read back {clamp} (floor(n/3) = {code // 3})",
           flush=True)
-    calibration = model.child_cpu() - started
+    calibration, calibration_wall = model.child_cpu() - started, time.monotonic() - begun
 
     # Run the driver at weights 0 to the clamp
     print(f"deemph: driver levels at weights 0 to {clamp}, one operating point a weight", flush=True)
+    begun = time.monotonic()
     found, deck_cpu = run_deck(setting, folder / "deck", code, trim, clamp)
+    deck_wall = time.monotonic() - begun
 
     # Report each asked weight
     rows = sweep(found, clamp)
@@ -143,7 +147,8 @@ def run(setting, folder):
     figures = summary([value for _, _, value in rows])
     if "weight_6db" not in figures:
         print(f"deemph: no weight reaches {TARGET_DB:g} dB, so max_step_db covers every weight", flush=True)
-    print(f"deemph: CPU seconds: calibration {calibration:.1f}, deck {deck_cpu:.1f}", flush=True)
+    print(f"deemph: calibration {calibration_wall:.1f} s and {calibration:.1f} CPU-s, deck {deck_wall:.1f} s and "
+          f"{deck_cpu:.1f} CPU-s", flush=True)
     return {**figures, "zq_code": code, "trim": trim, "weight_clamp": clamp}
 
 
@@ -151,10 +156,11 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="De-emphasis of one driver at the calibrated code")
     parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS), help="hand-run corner without signoff")
     parser.add_argument("--folder", help="run folder (default build/deemph/CORNER)")
+    parser.add_argument("--workers", type=int, help="ngspice runs at a time (default all that are ready)")
     options = parser.parse_args(arguments)
     setting = corners.from_environment("deemph", options.corner, cells=CELLS, folder=options.folder)
     try:
-        figures = run(setting, setting.folder)
+        figures = run(setting, setting.folder, options.workers)
     except (SimulationError, DeemphError, training.TrainingError, model.ModelError, comparators.TableError,
             TimingError) as error:
         print(f"deemph: FAILED: {error}", file=sys.stderr, flush=True)

@@ -9,7 +9,6 @@ import re
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -498,27 +497,42 @@ def measure_comparator(setting, folder, netlist):
     return result
 
 
-def seed_front(setting, folder, cells_text, bias_text, seed):
-    """Seed netlist, trim search, untrimmed op-amp offset and comparator figures of one seed."""
+def seed_netlist(folder, cells_text, bias_text, seed):
+    """The seed's cells netlist and draws, written into its folder; returns the netlist and the number of draws."""
     folder.mkdir(parents=True, exist_ok=True)
     text, draws = seed_cells(cells_text, bias_text, seed)
     netlist = folder / "cells.spice"
     netlist.write_text(text)
     write_draws(draws, folder / "draws.txt")
-    local = seed_corner(setting, netlist)
+    return netlist, len(draws)
 
-    log = run_deck(local, folder / "trim", f"Trim search of seed {seed}", TRIM_DECK, [BIAS_PARENT])
-    trim = parse_trim(log)
-    cpu = {"trim": log.cpu_seconds}
-    log = run_deck(local, folder / "opamp", f"Untrimmed op-amp of seed {seed}", OPAMP_DECK)
-    offset = parse_offset(log)
-    cpu["op-amp"] = log.cpu_seconds
-    comparator = measure_comparator(setting, folder / "comparator", netlist)
-    cpu["comparator"] = comparator["cpu_s"]
+
+def seed_trim(setting, folder, seed, netlist):
+    log = run_deck(seed_corner(setting, netlist), folder / "trim", f"Trim search of seed {seed}", TRIM_DECK,
+                   [BIAS_PARENT])
+    return {**parse_trim(log), "cpu_s": log.cpu_seconds}
+
+
+def seed_opamp(setting, folder, seed, netlist):
+    log = run_deck(seed_corner(setting, netlist), folder / "opamp", f"Untrimmed op-amp of seed {seed}", OPAMP_DECK)
+    return {"offset_mv": parse_offset(log), "cpu_s": log.cpu_seconds}
+
+
+def seed_comparator(setting, folder, seed, netlist):
+    return measure_comparator(setting, folder / "comparator", netlist)
+
+
+# Decks of a seed that need only its netlist, the longest first
+SEED_RUNS = {"comparator": seed_comparator, "trim": seed_trim, "op-amp": seed_opamp}
+
+
+def seed_front(seed, netlist, draws, found):
+    """Trim search, untrimmed op-amp offset and comparator figures of one seed, from its SEED_RUNS."""
+    trim, opamp, comparator = found["trim"], found["op-amp"], found["comparator"]
     return {"seed": seed, "netlist": netlist, "trim": trim["code"], "trim_range": trim["out_of_range"],
-            "opamp_offset_mv": offset, "zq_offset_mv": comparator["offset_mv"],
+            "opamp_offset_mv": opamp["offset_mv"], "zq_offset_mv": comparator["offset_mv"],
             "zq_offset_swapped_mv": comparator["offset_swapped_mv"], "zq_min_input_mv": comparator["min_input_mv"],
-            "draws": len(draws), "cpu": cpu}
+            "draws": draws, "cpu": {name: found[name]["cpu_s"] for name in ("trim", "op-amp", "comparator")}}
 
 
 def driver(setting, folder, cells_text, result):
@@ -576,19 +590,8 @@ def seed_line(result):
             f"{result['trimmed_pct']:.2f} % trimmed")
 
 
-def gather(pool, calls):
-    """Results of calls run on the pool, in order; the first failure cancels those not started."""
-    jobs = [pool.submit(*call) for call in calls]
-    try:
-        return [job.result() for job in jobs]
-    except BaseException:
-        for job in jobs:
-            job.cancel()
-        raise
-
-
 def run(setting, folder, seeds=SEEDS, workers=WORKERS):
-    """Every seed through trim, ZQ and the driver.
+    """Every seed through trim, ZQ and the driver, up to workers ngspice runs at a time.
 
     Returns the results of the seeds that came through, and the reason for each that did not.
     """
@@ -604,37 +607,62 @@ def run(setting, folder, seeds=SEEDS, workers=WORKERS):
             print(text, flush=True)
 
     def failed(seed, error):
-        failures[seed] = str(error)
+        with lock:
+            failures.setdefault(seed, str(error))
         say(f"mismatch: seed {seed}: FAILED: {error}")
 
-    def front_job(seed):
+    def seed_job(name, seed, netlist):
+        started = time.monotonic()
         try:
-            result = seed_front(setting, folder / f"seed_{seed:02d}", cells_text, bias_text, seed)
+            result = SEED_RUNS[name](setting, folder / f"seed_{seed:02d}", seed, netlist)
         except (RuntimeError, ValueError, OSError) as error:
-            return failed(seed, error)
-        if result["trim_range"]:
-            return failed(seed, f"the trim search ends at code {result['trim']:+d} with sense unchanged")
-        say(f"mismatch: seed {seed}: {result['draws']} devices drawn, trim {result['trim']:+d}, "
-            f"op-amp offset {result['opamp_offset_mv']:+.2f} mV, "
-            f"comparator offset {result['zq_offset_mv']:+.2f} mV ({result['zq_offset_swapped_mv']:+.2f} swapped), "
-            f"smallest input {result['zq_min_input_mv']:.2f} mV")
+            return failed(seed, f"{name}: {error}")
+        say(f"mismatch: seed {seed}: {name} in {time.monotonic() - started:.1f} s, {result['cpu_s']:.1f} CPU-s")
         return result
 
     def driver_job(front):
+        started = time.monotonic()
         try:
-            return driver(setting, folder / f"seed_{front['seed']:02d}", cells_text, front)
+            result = driver(setting, folder / f"seed_{front['seed']:02d}", cells_text, front)
         except (RuntimeError, ValueError, OSError) as error:
             return failed(front["seed"], error)
+        say(f"mismatch: seed {front['seed']}: driver in {time.monotonic() - started:.1f} s, "
+            f"{result['cpu']['driver']:.1f} CPU-s")
+        return result
 
-    def tables_job():
-        say("mismatch: nominal DC tables of the model")
-        return dc.tables(setting, folder / "dc")
-
-    # Trim, op-amp and comparator of every seed, beside the nominal tables
+    # Write the seed netlists
     print(f"mismatch: corner {setting.name}, seeds {seeds[0]} to {seeds[-1]}, {workers} runs at a time", flush=True)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        tables, *fronts = gather(pool, [(tables_job,)] + [(front_job, seed) for seed in seeds])
-    fronts = [front for front in fronts if front]
+    netlists = {}
+    for seed in seeds:
+        try:
+            netlists[seed] = seed_netlist(folder / f"seed_{seed:02d}", cells_text, bias_text, seed)
+        except (RuntimeError, ValueError, OSError) as error:
+            failed(seed, error)
+
+    # Run the nominal tables and every seed's decks, the longest first, so the short ones fill the tail
+    print("mismatch: nominal DC tables of the model beside the comparator, trim and op-amp decks of every seed",
+          flush=True)
+    table_calls = dc.table_calls(setting, folder / "dc")
+    seed_calls = [(name, seed) for name in SEED_RUNS for seed in netlists]
+    found = dc.side_by_side(table_calls + [(seed_job, name, seed, netlists[seed][0]) for name, seed in seed_calls],
+                            workers)
+    tables = dc.collect(setting, folder / "dc", found[:len(table_calls)])
+    by_seed = {seed: {} for seed in netlists}
+    for (name, seed), result in zip(seed_calls, found[len(table_calls):]):
+        by_seed[seed][name] = result
+    fronts = []
+    for seed, runs in by_seed.items():
+        if seed in failures:
+            continue
+        front = seed_front(seed, *netlists[seed], runs)
+        if front["trim_range"]:
+            failed(seed, f"the trim search ends at code {front['trim']:+d} with sense unchanged")
+            continue
+        say(f"mismatch: seed {seed}: {front['draws']} devices drawn, trim {front['trim']:+d}, "
+            f"op-amp offset {front['opamp_offset_mv']:+.2f} mV, "
+            f"comparator offset {front['zq_offset_mv']:+.2f} mV ({front['zq_offset_swapped_mv']:+.2f} swapped), "
+            f"smallest input {front['zq_min_input_mv']:.2f} mV")
+        fronts.append(front)
 
     # ZQ codes from the logic on the model
     if fronts:
@@ -645,8 +673,7 @@ def run(setting, folder, seeds=SEEDS, workers=WORKERS):
         fronts = [{**front, "n": codes[front["seed"]]} for front in fronts if front["seed"] in codes]
 
     # Driver of every seed at its code
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = [result for result in gather(pool, [(driver_job, front) for front in fronts]) if result]
+    results = [result for result in dc.side_by_side([(driver_job, front) for front in fronts], workers) if result]
     return sorted(results, key=lambda result: result["seed"]), dict(sorted(failures.items()))
 
 

@@ -6,7 +6,7 @@ import math
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
 from pathlib import Path
 
 import numpy as np
@@ -20,7 +20,7 @@ from bulrush.timing import TimingError
 UI = pda.UI
 VREF_RATIO = 0.75
 PLOT_BAND_V = 15e-3
-WORKERS = 1
+WORKERS = 9
 
 STEP_DECK = ROOT / "bench/model_step.sp"
 MUX_DECK = ROOT / "bench/model_mux.sp"
@@ -237,59 +237,68 @@ class Calibration:
     cal_word_clocks: int
 
 
-def calibrate(setting, folder, label):
-    """DC tables and the ZQ comparator's figures at one corner, then the codes that the logic finds on them."""
-    folder = Path(folder)
-    print(f"{label}: corner {setting.name}, DC tables of the slice, driver and op-amp", flush=True)
-    tables = dc.tables(setting, folder / "dc")
-    dc.report(tables)
+def calibrate(setting, folder, label, workers=None):
+    """DC tables and the ZQ comparator's figures at one corner, then the codes that the logic finds on them.
 
-    # Measure the ZQ comparator
-    print(f"{label}: ZQ comparator offset and smallest resolved input", flush=True)
-    comparator = zqcmp.measure(setting, folder / "zqcmp")
+    The DC decks and the comparator bench run side by side, up to workers at a time (default all).
+    """
+    folder = Path(folder)
+    started = time.monotonic()
+
+    # Run the DC decks beside the ZQ comparator
+    print(f"{label}: corner {setting.name}, DC tables of the slice, driver and op-amp beside the ZQ comparator's "
+          "offset and smallest resolved input", flush=True)
+    calls = dc.table_calls(setting, folder / "dc")
+    calls.append((dc.timed, f"{label}: ZQ comparator bench", zqcmp.measure, setting, folder / "zqcmp"))
+    *found, comparator = dc.side_by_side(calls, workers)
+    tables = dc.collect(setting, folder / "dc", found)
+    dc.report(tables)
+    print(f"{label}: DC tables and ZQ comparator in {time.monotonic() - started:.1f} s", flush=True)
     print(f"{label}: ZQ comparator offset {comparator['offset_mv']:.3f} mV straight, "
           f"{comparator['offset_swapped_mv']:.3f} mV swapped, smallest resolved input "
           f"{comparator['min_input_mv']:.3f} mV", flush=True)
 
     # Run the logic on the model
     print(f"{label}: bring-up on the model comparators", flush=True)
+    started = time.monotonic()
     zq_code, trim, clamp, clocks = bring_up(
         tables, folder / "logic", zq_threshold_mv=(comparator["offset_mv"], comparator["offset_swapped_mv"]),
         zq_min_input_mv=comparator["min_input_mv"])
-    print(f"{label}: zq_code {zq_code}, trim {trim}, weights read back as {clamp}, {clocks} word clocks", flush=True)
+    print(f"{label}: zq_code {zq_code}, trim {trim}, weights read back as {clamp}, {clocks} word clocks, "
+          f"{time.monotonic() - started:.1f} s", flush=True)
     return Calibration(tables, comparator, zq_code, trim, clamp, clocks)
 
 
 def run(setting, folder, channels=tuple(CHANNELS), workers=WORKERS):
     """Model at one corner: DC tables, codes from the logic, edge responses and margins on the channels
-    asked for, with up to workers step runs at a time."""
+    asked for, with up to workers ngspice runs at a time."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vref = VREF_RATIO * setting.vdd
     begun = total_cpu()
 
     # DC tables, ZQ comparator and codes
-    started = child_cpu()
-    found = calibrate(setting, folder, "model")
+    started, cpu_started = time.monotonic(), child_cpu()
+    found = calibrate(setting, folder, "model", workers)
     tables, comparator = found.tables, found.comparator
     zq_code, trim, clamp, cal_word_clocks = found.zq_code, found.trim, found.clamp, found.cal_word_clocks
-    cpu = {"calibration": child_cpu() - started}
+    wall, cpu = {"calibration": time.monotonic() - started}, {"calibration": child_cpu() - cpu_started}
 
-    # Edge responses and mux windows
-    started = child_cpu()
+    # Edge responses and mux windows, the 8 dB runs first because they take longest
+    started, cpu_started = time.monotonic(), child_cpu()
     bias_nodes = bias_operating_point(setting, folder, trim)
     print(f"model: step responses at n = {zq_code}, trim {trim}, VPD {bias_nodes['vpd']:.4f} V, "
           f"{workers} runs at a time", flush=True)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        steps = {(channel, tap, start): pool.submit(run_step, setting, folder / f"step_{channel}_{tap}_{start}",
-                                                    channel, tap, start, zq_code, trim, bias_nodes)
-                 for channel in channels for tap in ("main", "post") for start in (0, 1)}
-        mux = pool.submit(run_mux, setting, folder / "mux", zq_code, trim, bias_nodes)
-        steps = {key: job.result() for key, job in steps.items()}
-        spread = mux.result()
-    cpu["steps"] = child_cpu() - started
-    print(f"model: CPU seconds: DC tables, ZQ comparator and logic {cpu['calibration']:.0f}, steps and mux "
-          f"{cpu['steps']:.0f}", flush=True)
+    keys = [(channel, tap, start) for channel in channels for tap in ("main", "post") for start in (0, 1)]
+    calls = [(dc.timed, f"model: step run {channel} {tap} {start}", run_step, setting,
+              folder / f"step_{channel}_{tap}_{start}", channel, tap, start, zq_code, trim, bias_nodes)
+             for channel, tap, start in keys]
+    calls.append((dc.timed, "model: mux run", run_mux, setting, folder / "mux", zq_code, trim, bias_nodes))
+    *records, spread = dc.side_by_side(calls, workers)
+    steps = dict(zip(keys, records))
+    wall["steps"], cpu["steps"] = time.monotonic() - started, child_cpu() - cpu_started
+    print(f"model: DC tables, ZQ comparator and logic {wall['calibration']:.0f} s and {cpu['calibration']:.0f} CPU-s, "
+          f"bias, steps and mux {wall['steps']:.0f} s and {cpu['steps']:.0f} CPU-s", flush=True)
     dj = max(pda.DJ_S, spread)
     print(f"model: mux window spread {spread * 1e12:.2f} ps, deterministic jitter {dj * 1e12:.2f} ps", flush=True)
 
@@ -366,7 +375,8 @@ def plot_margin(result, channel, corner_name, vref, path):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Edge-response model and its margins at one corner")
-    parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS), help="hand-run corner without signoff")
+    parser.add_argument("--corner", default="tt", choices=sorted({**corners.CORNERS, **corners.CROSSINGS}),
+                        help="hand-run corner or crossing without signoff")
     parser.add_argument("--folder", help="hand-run folder (default build/model/CORNER)")
     parser.add_argument("--plot", help="write margin_8db.png and margin_3db.png into this folder")
     parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")

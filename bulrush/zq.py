@@ -3,6 +3,7 @@
 import argparse
 import dataclasses
 import sys
+import time
 from pathlib import Path
 
 from bulrush import comparators, dc, model, training, zqcmp
@@ -101,34 +102,44 @@ def run_legs(setting, folder, code):
     return read_legs(log, code, setting.vdd), log.cpu_seconds
 
 
-def calibrate(setting, folder):
+def driver_at(setting, folder, code, trim):
+    """The driver deck at one code and trim; returns its rows and its CPU seconds."""
+    log = dc.driver_deck(setting, folder, codes=(code, code, 1), trim_code=trim)
+    _, _, driver = dc.read_driver(setting, folder, log, codes=(code, code, 1))
+    return driver, log.cpu_seconds
+
+
+def calibrate(setting, folder, workers=None):
     """Model tables and comparator figures, the logic's codes on the model, the transistor leg's
-    decisions around the code, and the driver at that code and trim. Returns the figures."""
+    decisions around the code, and the driver at that code and trim, up to workers ngspice runs at a
+    time (default all). Returns the figures."""
     folder = Path(folder).resolve()
-    started = model.child_cpu()
-    cpu = {}
+    started, begun = model.child_cpu(), time.monotonic()
+    cpu, wall = {}, {}
 
     # Codes from the logic on the model with the measured comparator
-    found = model.calibrate(setting, folder, "zq")
+    found = model.calibrate(setting, folder, "zq", workers)
     tables, figures, code, trim = found.tables, found.comparator, found.zq_code, found.trim
     thresholds = (figures["offset_mv"], figures["offset_swapped_mv"])
-    cpu["calibration"] = model.child_cpu() - started
+    cpu["calibration"], wall["calibration"] = model.child_cpu() - started, time.monotonic() - begun
     print(f"zq: logic on the model gives n = {code} (n_real {tables['n_real']:.3f}), trim {trim}, slowest comparator "
           f"decision {figures['decision_ps']:.0f} ps", flush=True)
 
-    # Transistor leg against the model comparator
-    print(f"zq: transistor leg and comparator at codes {code - 1} to {code + 1}, half-strength slice on", flush=True)
-    decisions, cpu["leg"] = run_legs(setting, folder / "leg", code)
+    # Run the transistor leg beside the driver at the code and trim found
+    print(f"zq: transistor leg and comparator at codes {code - 1} to {code + 1}, half-strength slice on, beside the "
+          f"driver DC at n = {code}, trim {trim}", flush=True)
+    mark = time.monotonic()
+    (decisions, cpu["leg"]), (driver, cpu["driver"]) = dc.side_by_side([
+        (dc.timed, "zq: leg deck", run_legs, setting, folder / "leg", code),
+        (dc.timed, "zq: driver deck", driver_at, setting, folder / "driver", code, trim)], workers)
+    wall["leg and driver"] = time.monotonic() - mark
+
+    # Check the leg against the model comparator
     comparator = comparators.Comparators(tables, resistor_ohm=ZQ_OHM, zq_threshold_mv=thresholds,
                                          zq_min_input_mv=figures["min_input_mv"])
     compared = check_legs(decisions, comparator)
-
-    # Driver at the code and trim found
-    print(f"zq: driver DC at n = {code}, trim {trim}", flush=True)
-    mark = model.child_cpu()
-    _, _, driver = dc.run_driver(setting, folder / "driver", codes=(code, code, 1), trim_code=trim)
-    cpu["driver"] = model.child_cpu() - mark
-    print("zq: CPU seconds: " + ", ".join(f"{name} {value:.0f}" for name, value in cpu.items()), flush=True)
+    print("zq: CPU seconds: " + ", ".join(f"{name} {value:.0f}" for name, value in cpu.items()) + "; wall seconds: "
+          + ", ".join(f"{name} {value:.0f}" for name, value in wall.items()), flush=True)
     return {
         "r_pu_ohm": driver["r_pu_ohm"][0],
         "r_pd_ohm": driver["r_pd_ohm"][0],
@@ -148,10 +159,11 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="ZQ calibration on the model, checked on the transistor leg")
     parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS), help="hand-run corner without signoff")
     parser.add_argument("--folder", help="hand-run folder (default build/zq/CORNER)")
+    parser.add_argument("--workers", type=int, help="ngspice runs at a time (default all that are ready)")
     options = parser.parse_args(arguments)
     setting = corners.from_environment("zq", options.corner, folder=options.folder)
     try:
-        result = calibrate(setting, setting.folder)
+        result = calibrate(setting, setting.folder, options.workers)
     except (SimulationError, MeasureError, model.ModelError, training.TrainingError, comparators.TableError,
             TimingError, ValueError) as error:
         print(f"zq: FAILED: {error}", file=sys.stderr, flush=True)

@@ -1,7 +1,9 @@
 """DC table and ZQ window tests"""
 
+import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bulrush import dc, window
@@ -101,3 +103,91 @@ def test_wire_scale_left_to_the_header(tmp_path):
     assert dc.wire_scale(setting) == [".param wscale=1"]
     header.write_text(".temp 25\n.param vdd=0.7 wscale=2\n")
     assert dc.wire_scale(setting) == []
+
+
+# Runs side by side, with a stand-in for ngspice
+
+def test_side_by_side_keeps_call_order():
+    import time
+
+    def late(value, pause):
+        time.sleep(pause)
+        return value
+
+    assert dc.side_by_side([(late, "first", 0.2), (late, "second", 0.0), (late, "third", 0.1)]) == \
+        ["first", "second", "third"]
+    assert dc.side_by_side([]) == []
+
+
+def test_side_by_side_failure_reaches_the_caller():
+    started = []
+
+    def step(name):
+        started.append(name)
+        if name == "broken":
+            raise TableError("the broken run did not finish")
+        return name
+
+    with pytest.raises(TableError, match="broken run did not finish"):
+        dc.side_by_side([(step, "broken"), (step, "second"), (step, "third")], workers=1)
+    assert started == ["broken"]
+
+
+class StandIn:
+    """ngspice stand-in: each op-amp deck prints 1.05 mV a code plus 0.4 mV over its own codes."""
+
+    def __init__(self, broken=None, unfinished=None):
+        self.broken, self.unfinished = broken, unfinished
+
+    def __call__(self, deck, folder, *arguments, **keywords):
+        from bulrush.corner import RunLog, SimulationError
+
+        text = Path(deck).read_text()
+        if "model_dc.sp" in text:
+            volts = np.linspace(0.0, VDD, 281)
+            np.savetxt(Path(folder) / "model_slice.dat", np.column_stack((volts, (VDD - volts) / 1500 + 1e-6)))
+            lines = [f"driver {code} {1500 / code:.4f} {1500 / code:.4f} 0.48" for code in range(20, 45, 8)]
+            return RunLog("\n".join(lines + ["model_dc: done"]))
+        first, last = (int(value) for value in re.search(r"code_first=(-?\d+) code_last=(-?\d+)", text).groups())
+        if first == self.broken:
+            raise SimulationError(f"ngspice failed on {deck} (exit 1): Timestep too small")
+        lines = [f"trim_offset {code} {(1.05 * code + 0.4) * 1e-3:.6g}" for code in range(first, last + 1)]
+        if first != self.unfinished:
+            lines.append("model_opamp: done")
+        return RunLog("\n".join(lines))
+
+
+@pytest.fixture
+def setting(tmp_path):
+    from bulrush.corner import Corner
+
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param vdd=0.7\n")
+    return Corner("tt", VDD, 25, 1.0, header, tmp_path / "cells.spice", tmp_path)
+
+
+def test_split_op_amp_runs_cover_every_code_once(setting, monkeypatch):
+    monkeypatch.setattr(dc.corners, "run", StandIn())
+    result = dc.tables(setting, setting.folder / "dc")
+    assert result["trim_offset_mv"] == pytest.approx([1.05 * code + 0.4 for code in range(-31, 32)])
+    assert result["r_pu_ohm"] == pytest.approx([1500 / code for code in range(20, 45, 8)], rel=1e-4)
+    assert dc.run_opamp(setting, setting.folder / "trim") == pytest.approx(result["trim_offset_mv"])
+
+
+@pytest.mark.parametrize("index", range(len(dc.OPAMP_RUNS)))
+def test_failing_op_amp_run_reaches_the_caller(setting, monkeypatch, index):
+    from bulrush.corner import SimulationError
+
+    first = dc.OPAMP_RUNS[index][0]
+    monkeypatch.setattr(dc.corners, "run", StandIn(broken=first))
+    with pytest.raises(SimulationError, match=f"codes_{index + 1}.*Timestep too small"):
+        dc.tables(setting, setting.folder / "dc")
+    monkeypatch.setattr(dc.corners, "run", StandIn(unfinished=first))
+    with pytest.raises(TableError, match=f"trim codes {first} to"):
+        dc.run_opamp(setting, setting.folder / "trim")
+
+
+def test_trim_code_twice_fails():
+    text = "\n".join(f"trim_offset {code} {code * 1e-3:g}" for code in [*range(-31, 32), 5])
+    with pytest.raises(TableError, match="twice"):
+        dc.parse_trim(text)

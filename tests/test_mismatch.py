@@ -242,3 +242,48 @@ def test_unreadable_value_fails(text):
     with pytest.raises(MismatchError):
         mismatch.evaluate(text, {"m": 4.0})
 
+
+
+# Runs side by side, with stand-ins for the decks and the logic
+
+def stand_in_bench(monkeypatch, tmp_path, broken_seed=None, broken_table=False):
+    from bulrush import dc
+
+    def table_run():
+        if broken_table:
+            raise corner.SimulationError("ngspice failed on model_opamp_run.sp (exit 1): Timestep too small")
+        return "log"
+
+    def seed_run(name):
+        def run(setting, folder, seed, netlist):
+            if seed == broken_seed and name == "trim":
+                raise corner.SimulationError("ngspice failed on mismatch_trim_run.sp (exit 1): Timestep too small")
+            return {"code": 0, "out_of_range": False, "offset_mv": 0.1 * seed, "offset_swapped_mv": 0.0,
+                    "min_input_mv": 0.06, "cpu_s": 1.0}
+        return run
+
+    for name in mismatch.SEED_RUNS:
+        monkeypatch.setitem(mismatch.SEED_RUNS, name, seed_run(name))
+    monkeypatch.setattr(mismatch, "flatten", lambda path: "")
+    monkeypatch.setattr(mismatch, "seed_netlist", lambda folder, cells, bias, seed: (folder / "cells.spice", 176))
+    monkeypatch.setattr(dc, "table_calls", lambda setting, folder: [(table_run,), (table_run,)])
+    monkeypatch.setattr(dc, "collect", lambda setting, folder, found: {"found": found})
+    monkeypatch.setattr(mismatch, "zq_codes", lambda tables, fronts, setting, folder:
+                        ({front["seed"]: 30 for front in fronts}, {}))
+    monkeypatch.setattr(mismatch, "driver", lambda setting, folder, cells, front:
+                        {**front, "cpu": {**front["cpu"], "driver": 1.0}})
+    return corner.Corner("tt", 0.7, 25, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+
+
+def test_failing_seed_run_is_that_seed_failure(tmp_path, monkeypatch):
+    setting = stand_in_bench(monkeypatch, tmp_path, broken_seed=2)
+    results, failures = mismatch.run(setting, tmp_path / "run", seeds=range(1, 4), workers=2)
+    assert [result["seed"] for result in results] == [1, 3]
+    assert [result["opamp_offset_mv"] for result in results] == pytest.approx([0.1, 0.3])
+    assert list(failures) == [2] and "trim" in failures[2] and "Timestep too small" in failures[2]
+
+
+def test_failing_table_run_reaches_the_caller(tmp_path, monkeypatch):
+    setting = stand_in_bench(monkeypatch, tmp_path, broken_table=True)
+    with pytest.raises(corner.SimulationError, match="model_opamp_run.sp.*Timestep too small"):
+        mismatch.run(setting, tmp_path / "run", seeds=range(1, 4), workers=2)

@@ -99,3 +99,22 @@ def test_bring_up_with_measured_thresholds(linear, tmp_path):
                                 zq_min_input_mv=0.06)
     assert outcome["ready"] and not outcome["fail"]
     assert outcome["zq_code"] == 32
+
+
+# Leg and driver side by side, with stand-ins for the decks
+
+@pytest.mark.parametrize("broken", ["leg", "driver"])
+def test_failing_leg_or_driver_run_reaches_the_caller(linear, tmp_path, monkeypatch, broken):
+    from bulrush import model
+
+    def deck(setting, folder, *arguments):
+        if folder.name == broken:
+            raise SimulationError(f"ngspice failed on {folder.name} (exit 1): Timestep too small")
+        return [], 1.0
+
+    figures = {"offset_mv": 0.0, "offset_swapped_mv": 0.0, "min_input_mv": 0.06, "decision_ps": 80.0}
+    monkeypatch.setattr(model, "calibrate", lambda *arguments: model.Calibration(linear, figures, 30, 0, 10, 1160))
+    monkeypatch.setattr(zq, "run_legs", deck)
+    monkeypatch.setattr(zq, "driver_at", deck)
+    with pytest.raises(SimulationError, match=f"{broken} .*Timestep too small"):
+        zq.calibrate(None, tmp_path)
