@@ -43,9 +43,9 @@ LONGEST_RUN = 7
 COMPARED_BITS = 256
 TAIL = 4
 
-# The model's four 8 dB step runs and its mux run go at once, because they stand before the
-# transient on the lane's critical path; each is one single-threaded ngspice.
-MODEL_WORKERS = 5
+# The model's four 8 dB step runs, its mux run and the slicer noise bench go at once, because they
+# stand before the transient on the lane's critical path; each is one single-threaded ngspice.
+MODEL_WORKERS = 6
 
 SAVED = ["v(dram_dq)", "v(dram_st)", "v(dram_sc)", "v(xdram.dq_late)", "v(q_rise)", "v(q_fall)", "v(vpd)",
          "i(vq_dq)", "i(vd_dq)", "i(vp_dq)", "i(vp_st)", "i(vp_sc)", "i(vp_7)", "i(vd_bias)", "i(vq_bias)"]

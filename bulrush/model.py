@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from bulrush import corner as corners
-from bulrush import comparators, dc, measure, pda, training, zqcmp
+from bulrush import comparators, dc, measure, noise, pda, training, zqcmp
 from bulrush.decks import bias_operating_point, trim_parameters
 from bulrush.corner import ROOT, SimulationError
 from bulrush.timing import TimingError
@@ -294,13 +294,16 @@ def run(setting, folder, channels=tuple(CHANNELS), workers=WORKERS):
               folder / f"step_{channel}_{tap}_{start}", channel, tap, start, zq_code, trim, bias_nodes)
              for channel, tap, start in keys]
     calls.append((dc.timed, "model: mux run", run_mux, setting, folder / "mux", zq_code, trim, bias_nodes))
-    *records, spread = dc.side_by_side(calls, workers)
+    calls.append((dc.timed, "model: slicer noise bench", noise.measure, setting, folder / "noise"))
+    *records, spread, (sigma, noise_figures) = dc.side_by_side(calls, workers)
     steps = dict(zip(keys, records))
     wall["steps"], cpu["steps"] = time.monotonic() - started, child_cpu() - cpu_started
     print(f"model: DC tables, ZQ comparator and logic {wall['calibration']:.0f} s and {cpu['calibration']:.0f} CPU-s, "
           f"bias, steps and mux {wall['steps']:.0f} s and {cpu['steps']:.0f} CPU-s", flush=True)
     dj = max(pda.DJ_S, spread)
     print(f"model: mux window spread {spread * 1e12:.2f} ps, deterministic jitter {dj * 1e12:.2f} ps", flush=True)
+    print(f"model: slicer noise {sigma * 1e3:.3f} mV rms measured, +- {noise_figures['noise_error_mv_rms']:.3f} mV",
+          flush=True)
 
     # Margins a channel
     figures = {}
@@ -314,7 +317,7 @@ def run(setting, folder, channels=tuple(CHANNELS), workers=WORKERS):
               f"{settle * 1e3:.1f} mV from the final level, tail continued with tau up to {tau * 1e9:.2f} ns",
               flush=True)
 
-        weight, eye, found = pda.best_weight(edges[channel], vref, range(0, clamp + 1), dj=dj)
+        weight, eye, found = pda.best_weight(edges[channel], vref, range(0, clamp + 1), dj=dj, noise=sigma)
         eyes[channel] = (weight, eye, found)
         print(f"model: {channel} weight {weight}, PDA height {found.height_v * 1e3:.1f} mV, width "
               f"{found.width_s * 1e12:.1f} ps at VREF +- {found.contour_v * 1e3:.2f} mV, margins "
@@ -331,7 +334,9 @@ def run(setting, folder, channels=tuple(CHANNELS), workers=WORKERS):
         })
 
     figures.update({
-        "noise_mv_rms": pda.NOISE_V_RMS * 1e3,
+        "noise_mv_rms": sigma * 1e3,
+        "noise_error_mv_rms": noise_figures["noise_error_mv_rms"],
+        "noise_offset_mv": noise_figures["noise_offset_mv"],
         "rj_ps_rms": pda.RJ_S_RMS * 1e12,
         "dj_ps": dj * 1e12,
         "mux_spread_ps": spread * 1e12,
