@@ -49,8 +49,9 @@ Xslicet pugt pdgt padt vddq 0 bq_slice m=300
 Cpadt padt 0 2000f
 Rtermt padt vddq 5
 
-.tran 1p {toggle_stop}
-.option maxstep=1p
+* A 3 ps maximum step, a quarter of the data edge, gives the sag, ripple and current of a 1 ps step
+* within 0.4% for less than half the CPU. At 2 ps the run at ff cost almost as much as at 1 ps.
+.tran 3p {toggle_stop} 0 3p
 .control
 run
 let t_end = time[length(time) - 1]

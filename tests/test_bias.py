@@ -1,12 +1,14 @@
 """Bias bench measurements"""
 
+import multiprocessing
+import time
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bulrush import bias
-from bulrush.corner import SimulationError
+from bulrush.corner import Corner, SimulationError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -305,3 +307,147 @@ def test_input_pair_shifts_the_offset_by_its_own_sigma(tmp_path):
     assert abs(shifts["nin_p"]) == pytest.approx(sigma, rel=0.1)
     assert abs(shifts["nin_m"]) == pytest.approx(sigma, rel=0.1)
     assert shifts["nin_p"] * shifts["nin_m"] < 0
+
+
+# Decks side by side, with a stand-in for ngspice
+
+LOOP_LOG = """f_end = 1e10
+vpd_b = 0.47
+mid_error_b = 1e-4
+pass_gate_b = 0.2
+opamp_db_b = 52
+phase_dc_b = 0
+crossover_b = 4e7
+phase_cross_b = -110
+vpd_f = 0.48
+mid_error_f = 2e-4
+pass_gate_f = 0.21
+opamp_db_f = 51
+phase_dc_f = 0
+crossover_f = 5e7
+phase_cross_f = -112
+"""
+
+TOGGLE_LOG = """t_end = 1.5e-7
+vpd_static = 0.48
+vpd_low = 0.4788
+vpd_ripple = 0.0009
+vpd_end = 0.4795
+vpd_before = 0.4794
+toggle_amps = -1.77e-3
+supply_static = -0.9e-3
+"""
+
+
+def deck_parameters(text):
+    values = {}
+    for line in text.splitlines():
+        if line.startswith(".param "):
+            values.update(item.split("=") for item in line.split()[1:])
+    return {name: float(value) for name, value in values.items()}
+
+
+def stand_in(events, heavy_cross=-115.0, failing=None, error=SimulationError):
+    """A runner that writes what each deck's ngspice run would, and logs when each run starts and ends."""
+    def run(deck, folder):
+        deck, folder = Path(deck), Path(folder)
+        name = deck.stem
+        with open(events, "a") as handle:
+            handle.write(f"start {name}\n")
+        if name == failing:
+            raise error(f"ngspice failed on {deck} (exit 1): Timestep too small")
+        if name == "toggle":
+            time.sleep(0.5)
+            text = TOGGLE_LOG
+        elif name == "loop":
+            text = LOOP_LOG
+        elif name == "heavy":
+            amps = deck_parameters(deck.read_text())["toggle_amps"]
+            text = (f"f_end = 1e10\nvpd_h = 0.479\nopamp_db_h = {50 + amps * 1e3}\nphase_dc_h = 0\n"
+                    f"crossover_h = 5.5e7\nphase_cross_h = {heavy_cross}\n")
+        elif name == "startup":
+            times = deck_parameters(deck.read_text())
+            moments = np.arange(0, times["run_stop"] + 0.05e-9, 0.1e-9)
+            cal_rise = times["cal_start"] + times["edge"] / 2
+            falling = 0.3 + 0.4 * np.exp(-np.clip(moments - cal_rise, 0, None) / 50e-9)
+            rising = 0.48 - 0.18 * np.exp(-np.clip(moments - times["cal_release"], 0, None) / 20e-9)
+            values = np.where(moments < times["cal_release"], falling, rising)
+            np.savetxt(folder / "startup.txt", np.column_stack([moments, values]))
+            text = f"t_end = {moments[-1]}\nmid_error_end = 1e-4\n"
+        elif name == "opamp_offset_run":
+            (folder / "opamp_offset.txt").write_text((CASES / "bias_offset_ok.txt").read_text())
+            text = "opamp_offset: done\n"
+        else:
+            raise SimulationError(f"no stand-in for {deck}")
+        with open(events, "a") as handle:
+            handle.write(f"end {name}\n")
+        return text
+    return run
+
+
+def stand_in_corner(folder):
+    header = folder / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    return Corner("tt", 0.7, 25, 1.0, header, CASES / "bias_opamp.sp", folder)
+
+
+@pytest.fixture
+def decks(tmp_path, monkeypatch):
+    events = tmp_path / "events.txt"
+    monkeypatch.setattr(bias.dc, "run_opamp", lambda corner, folder: trim_table(1.2, 1.2, zero=-0.5))
+    return stand_in_corner(tmp_path), events
+
+
+@pytest.mark.parametrize("heavy_cross, margin", [(-115.0, 65.0), (-100.0, 68.0)])
+def test_decks_side_by_side_give_the_known_figures(decks, monkeypatch, heavy_cross, margin):
+    corner, events = decks
+    monkeypatch.setattr(bias, "run", stand_in(events, heavy_cross))
+    figures = bias.measure(corner, cores=3)
+    print("figures:", figures)
+    assert figures["offset_sigma_mv"] == pytest.approx(5.0)
+    assert figures["trim_step_mv"] == pytest.approx(1.2)
+    assert figures["trim_range_sigma"] == pytest.approx(37.2 / 5.0)
+    assert figures["headroom_mv"] == pytest.approx(220.0)
+    assert figures["phase_margin_deg"] == pytest.approx(margin)
+    assert figures["vpd_sag_mv"] == pytest.approx(1.2)
+    # 0.4 V falling to 0.3 V with tau 50 ns passes 0.46 V after 50 ns x ln(0.4 / 0.16) = 45.8 ns
+    assert figures["discharge_ns"] == pytest.approx(50 * np.log(0.4 / 0.16), abs=0.1)
+    # 0.18 V from final with tau 20 ns reaches 2 mV after 20 ns x ln(90) = 90.0 ns
+    assert figures["startup_ns"] == pytest.approx(20 * np.log(90), abs=0.2)
+
+
+def test_heavy_loop_takes_the_toggle_current_after_the_toggle_run(decks, monkeypatch):
+    corner, events = decks
+    monkeypatch.setattr(bias, "run", stand_in(events))
+    figures = bias.measure(corner, cores=5)
+    lines = events.read_text().splitlines()
+    print("events:", lines)
+    assert lines.index("start heavy") > lines.index("end toggle")
+    # supply_static - toggle_amps = -0.90 mA + 1.77 mA
+    heavy = deck_parameters((corner.folder / "heavy" / "heavy.sp").read_text())
+    assert heavy["toggle_amps"] == pytest.approx(0.87e-3)
+    assert figures["opamp_gain_db"] == pytest.approx(50.87)
+    assert (corner.folder / "heavy" / "bias_open.sp").is_file()
+    assert (corner.folder / "loop" / "bias_open.sp").is_file()
+
+
+@pytest.mark.parametrize("failing, error, reason", [
+    ("startup", SimulationError, "start-up: ngspice failed"),
+    ("loop", SimulationError, "loop gain: ngspice failed"),
+    ("startup", ValueError, "start-up: ValueError"),
+])
+def test_a_failing_deck_fails_the_bench_with_its_reason(decks, monkeypatch, failing, error, reason):
+    corner, events = decks
+    monkeypatch.setattr(bias, "run", stand_in(events, failing=failing, error=error))
+    with pytest.raises(SimulationError) as caught:
+        bias.measure(corner, cores=5)
+    print("failure:", caught.value)
+    assert reason in str(caught.value)
+    assert "Timestep too small" in str(caught.value)
+
+    # The toggle run was awaited, and the heavy loop never started
+    lines = events.read_text().splitlines()
+    assert "end toggle" in lines
+    assert "start heavy" not in lines
+    assert multiprocessing.active_children() == []
+
