@@ -60,6 +60,29 @@ Xchannel pad dram channel
 Cdram dram 0 250f $ stated DRAM pin load
 Rterm dram vddq 50 $ stated termination to VDDQ
 
+* hold the stack nodes for the operating point
+* At ss models and -40 °C a node between two off devices, or one reached only through a device
+* passing a weak level, is held by almost nothing, and Newton ends in NaN. These nodes are held at
+* their levels for the phases at t = 0 (pa and pb low, pc and pd high) and the 1010 pattern, so
+* dm starts low and dp high. ngspice holds them during the operating point alone, and the
+* transient releases them. The mux stacks switch before the first edge that is measured, and a
+* predriver node that still floats sits behind a device held off.
+.ic v(xpin.xmux_main.w0_s1)=0 v(xpin.xmux_main.w0_s2)=0 v(xpin.xmux_main.w1_s1)=0 v(xpin.xmux_main.w1_s2)=0
+.ic v(xpin.xmux_main.w2_s1)={vdd} v(xpin.xmux_main.w2_s2)=0
+.ic v(xpin.xmux_main.w3_s1)={vdd} v(xpin.xmux_main.w3_s2)={vdd}
+.ic v(xpin.xmux_main.yn_s1)=0 v(xpin.xmux_main.yn_s2)=0 v(xpin.xmux_main.yn_s3)=0
+.ic v(xpin.xmux_post.w0_s1)=0 v(xpin.xmux_post.w0_s2)=0 v(xpin.xmux_post.w1_s1)={vdd} v(xpin.xmux_post.w1_s2)=0
+.ic v(xpin.xmux_post.w2_s1)=0 v(xpin.xmux_post.w2_s2)=0
+.ic v(xpin.xmux_post.w3_s1)=0 v(xpin.xmux_post.w3_s2)=0
+.ic v(xpin.xmux_post.yn_s1)={vdd} v(xpin.xmux_post.yn_s2)={vdd} v(xpin.xmux_post.yn_s3)=0
+.ic v(xpin.xpredrv_main.main_p)={vdd} v(xpin.xpredrv_main.main_n)={vdd}
+.ic v(xpin.xpredrv_main.post_p)={vdd} v(xpin.xpredrv_main.post_n)=0
+.ic v(xpin.xpredrv_post.main_p)={vdd} v(xpin.xpredrv_post.main_n)=0
+.ic v(xpin.xpredrv_post.post_p)={vdd} v(xpin.xpredrv_post.post_n)={vdd}
+.ic v(xpin.xpredrv_off.main_p)={vdd} v(xpin.xpredrv_off.main_n)={vdd}
+.ic v(xpin.xpredrv_off.post_p)={vdd} v(xpin.xpredrv_off.post_n)=0
+.ic v(xpin.xpredrv_off.pu_stack)={vdd} v(xpin.xpredrv_off.pd_stack)={vdd}
+
 .tran 1p {tstop} 0 {max_step}
 * Loosen the tolerances to the lane's, because with the op-amp's constant-gm reference the
 * operating point of this deck at ff fails at the default reltol of 1e-3.

@@ -1,12 +1,14 @@
 """Model bench measurement tests"""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from bulrush import measure, model
+from bulrush.corner import ROOT
 from bulrush.model import UI, ModelError
 
 CASES = Path(__file__).parent / "cases"
@@ -118,3 +120,168 @@ def test_channel_edges_continue_to_opposite_start():
 def test_channel_edges_unsettled_fails():
     with pytest.raises(ModelError):
         model.channel_edges(records(short=0.08), 30, "8db")
+
+
+# Calibration runs side by side, with stand-ins for the decks
+
+def calibration_stand_ins(monkeypatch, broken):
+    from bulrush import dc, zqcmp
+    from bulrush.corner import SimulationError
+
+    def deck(name):
+        if name == broken:
+            raise SimulationError(f"ngspice failed on {name} (exit 1): Timestep too small")
+        return name
+
+    def comparator(setting, folder):
+        if broken == "zqcmp":
+            raise zqcmp.ComparatorError("the highest input, 8.000 mV, was not decided above")
+        return {"offset_mv": 0.1, "offset_swapped_mv": -0.1, "min_input_mv": 0.05, "cpu_s": 1.0}
+
+    monkeypatch.setattr(dc, "table_calls", lambda setting, folder: [(deck, "opamp"), (deck, "driver")])
+    monkeypatch.setattr(dc, "collect", lambda setting, folder, found: pytest.fail("tables made from a failed run"))
+    monkeypatch.setattr(zqcmp, "measure", comparator)
+
+
+@pytest.mark.parametrize("broken, reason", [("opamp", "opamp.*Timestep too small"), ("driver", "driver.*Timestep"),
+                                            ("zqcmp", "not decided above")])
+def test_calibration_failure_reaches_the_caller(tmp_path, monkeypatch, broken, reason):
+    from bulrush.corner import Corner
+
+    calibration_stand_ins(monkeypatch, broken)
+    setting = Corner("tt", 0.7, 25, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(RuntimeError, match=reason):
+        model.calibrate(setting, tmp_path, "model")
+
+
+@pytest.mark.parametrize("broken", ["step_8db_post_1", "mux"])
+def test_failing_step_or_mux_run_reaches_the_caller(tmp_path, monkeypatch, broken):
+    from bulrush.corner import Corner, SimulationError
+
+    def run(setting, folder, *arguments):
+        if folder.name == broken:
+            raise SimulationError(f"{folder.name} ends at 1.200 ns of 3.500 ns")
+        return folder.name
+
+    calibration = model.Calibration({"n_real": 30.0}, {"offset_mv": 0.0}, 30, 0, 10, 1160)
+    monkeypatch.setattr(model, "calibrate", lambda *arguments: calibration)
+    monkeypatch.setattr(model, "bias_operating_point", lambda *arguments: {"vpd": 0.48})
+    monkeypatch.setattr(model, "run_step", run)
+    monkeypatch.setattr(model, "run_mux", run)
+    monkeypatch.setattr(model, "channel_edges", lambda *arguments: pytest.fail("edges made from a failed run"))
+    setting = Corner("tt", 0.7, 25, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(SimulationError, match=f"{broken} ends at 1.200 ns"):
+        model.run(setting, tmp_path)
+
+
+# Levels held during the operating point of the step and window decks
+
+RAILS = {"vdd": 1, "vss": 0, "vpd": 1}
+DEVICE = re.compile(r"(?im)^N\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+([np])mos_lvt\b")
+INSTANCE = re.compile(r"(?im)^(X\S+)\s+([^=\n]+?)\s+(\w+)(?:\s+\w+=\S+)*\s*$")
+
+
+def subcircuit(name):
+    """Ports and transistors (drain, gate, source, n or p) of a leaf cell."""
+    text = (ROOT / "spice" / f"{name}.sp").read_text()
+    found = re.search(rf"(?ims)^\.subckt\s+{name}\s+(.*?)(?:\s+params:.*?)?$(.*?)^\.ends", text)
+    return found[1].split(), DEVICE.findall(found[2])
+
+
+def pin_devices():
+    """Transistors of the pin's muxes and predrivers, named as in a deck under Xpin."""
+    devices = []
+    for instance, nodes, cell in INSTANCE.findall((ROOT / "spice/bq_dq_drv.sp").read_text()):
+        if cell not in ("bq_mux4to1", "bq_predrv"):
+            continue
+        ports, inner = subcircuit(cell)
+        mapping = dict(zip(ports, nodes.split()))
+        name = lambda node: mapping.get(node) or f"{instance.lower()}.{node}"
+        devices += [(name(drain), name(gate), name(source), kind) for drain, gate, source, kind in inner]
+    return devices
+
+
+def value(text, parameters):
+    return eval(text.strip("{}"), {}, {"vdd": 1, **parameters})
+
+
+def start_levels(deck, parameters):
+    """Levels at t = 0 of the pin's phase and data inputs, carried from the sources through resistors and buffers."""
+    text = (ROOT / "bench/model_pin.sp").read_text() + deck
+    levels = {}
+    for node, pulse, pwl in re.findall(r"(?im)^V\S*\s+(\S+)\s+\S+\s+(?:pulse\(\s*(\S+)|pwl\(\s*\S+\s+(\S+))", text):
+        levels[node] = round(value(pulse or pwl, parameters))
+    links = re.findall(r"(?im)^R\S*\s+(\S+)\s+(\S+)\s", text)
+    links += re.findall(r"(?im)^X\S*\s+(\S+)\s+(\S+)\s+\S+\s+\S+\s+tb_buf2\b", text)
+    while True:
+        added = {second: levels[first] for first, second in links if first in levels and second not in levels}
+        if not added:
+            return levels
+        levels.update(added)
+
+
+def switch_levels(devices, inputs):
+    """Level of every channel node at DC, or None where no on device reaches a rail."""
+    levels = dict(inputs)
+    while True:
+        parent = {}
+
+        def root(node):
+            while parent.get(node, node) != node:
+                node = parent[node]
+            return node
+
+        for drain, gate, source, kind in devices:
+            if levels.get(gate) == (1 if kind == "n" else 0):
+                parent[root(drain)] = root(source)
+        reached = {}
+        for rail, level in RAILS.items():
+            reached.setdefault(root(rail), set()).add(level)
+        found = dict(inputs)
+        for node in {node for drain, _, source, _ in devices for node in (drain, source)} - set(RAILS):
+            rails = reached.get(root(node), set())
+            if len(rails) > 1:
+                raise AssertionError(f"{node} reaches both rails")
+            found[node] = next(iter(rails)) if rails else None
+        if found == levels:
+            return levels
+        levels = found
+
+
+def hold_faults(deck, parameters):
+    """Held nodes that are missing from the pin or held at the wrong level, and floating nodes left unheld."""
+    holds = {}
+    for line in re.findall(r"(?im)^\.ic\s+(.*)$", deck):
+        entries = re.findall(r"v\(xpin\.(\S+?)\)=(\S+)", line)
+        if not entries or len(entries) != line.count("="):
+            raise ValueError(f"unparsed hold line: {line}")
+        holds.update((node, round(value(level, parameters))) for node, level in entries)
+    if not holds:
+        raise ValueError("the deck holds no node")
+    devices = pin_devices()
+    levels = switch_levels(devices, {**start_levels(deck, parameters), **RAILS})
+    faults = [f"{node} is not a node of the pin" for node in holds if node not in levels]
+    faults += [f"{node} is held at {level} but driven to {levels[node]}" for node, level in holds.items()
+               if levels.get(node) not in (None, level)]
+    faults += [f"{node} floats and is not held" for node, level in levels.items() if level is None and node not in holds]
+    return faults
+
+
+@pytest.mark.parametrize("deck, parameters", [("model_step.sp", {"start": 0}), ("model_step.sp", {"start": 1}),
+                                              ("model_mux.sp", {})])
+def test_held_levels_match_the_start(deck, parameters):
+    assert hold_faults((ROOT / "bench" / deck).read_text(), parameters) == []
+
+
+@pytest.mark.parametrize("case, fault", [("model_hold_flipped.sp", "held at 0 but driven to 1"),
+                                         ("model_hold_missing.sp", "floats and is not held"),
+                                         ("model_hold_unknown.sp", "not a node of the pin")])
+def test_wrong_holds_are_found(case, fault):
+    faults = hold_faults((CASES / case).read_text(), {"start": 0})
+    assert len(faults) == 1 and fault in faults[0]
+
+
+@pytest.mark.parametrize("case", ["model_hold_garbled.sp", "model_hold_none.sp"])
+def test_garbled_holds_fail(case):
+    with pytest.raises(ValueError):
+        hold_faults((CASES / case).read_text(), {"start": 0})
