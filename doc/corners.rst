@@ -7,7 +7,8 @@ resistors, and the fast models meet the high supply, the cold end and low resist
 specification's ranges (VDD = VDDQ = 0.7 V ±5%, -40 to 125 °C, resistors ±20%) also allow other
 pairings. Before the corners count as closed, the shortest bench of each block runs once at four
 of them, the crossings, by hand and outside CI. Every figure on this page comes from the schematic
-(transistor netlists with the estimated wire loads), none from the model.
+(transistor netlists with the estimated wire loads), except the model's margins at ``ss_cold``,
+which are marked as such.
 
 Locked corners
 --------------
@@ -168,6 +169,10 @@ were finished one after another. Run folders are under ``/work/runs`` on the bui
 * ``crossed2``: the ZQ comparator and the window run on commit 60390ca.
 * ``crossed3``: the bias, zq and deemph blocks on commit b9a05d1, which has the op-amp with the
   constant-gm reference built of stacks. ``crossed4``: the window run at ``ss_cold`` on ff22c1c.
+* ``build/work/cold/model_ss_cold`` and ``build/work/cold/lane_ss_cold`` in the project: the model
+  (with the window run) and the lane at ``ss_cold``, run by hand with ``bulrush.model`` and
+  ``bulrush.lane`` rather than ``bulrush.crossed``, on commit e57ea73 with uncommitted changes,
+  which include the held stack nodes in the model's decks.
 
 .. list-table::
    :header-rows: 1
@@ -220,9 +225,9 @@ were finished one after another. Run folders are under ``/work/runs`` on the bui
      - ``crossed/run1``
    * - windows
      - ss_cold
-     - failed
-     - no operating point, see below
-     - ``crossed4``
+     - met
+     - spread 6.69 ps
+     - ``build/work/cold/model_ss_cold``
    * - windows
      - ff_hot_low
      - met
@@ -363,18 +368,137 @@ were finished one after another. Run folders are under ``/work/runs`` on the bui
        ripple 0.29 mV, start-up 296 ns (475)
      - ``crossed/bias_head``
 
-The window run at ``ss_cold`` has no operating point. Gmin and source stepping both fail and every
-node ends at NaN, in ``bench/model_mux.sp`` and in the model's step deck ``bench/model_step.sp``
-alike. The same decks converge at -20 °C and with the ff models at -40 °C, and fail with the tt
-models at -40 °C and 0.665 V. One ``bq_mux4to1`` alone fails in the same way with every phase and
-data input low, and converges at -20 °C. At -40 °C the off devices of the slow and typical models
-leak so little that a node between two of them in a NAND stack is held by almost nothing, and
-Newton's method ends in NaN. With ``.option rshunt=1e10`` in the decks both converged there
-(spread 6.73 ps, ``crossed2``), but with the op-amp's constant-gm reference the same option left
-the decks without an operating point at the locked ff, so the decks carry no ``rshunt``, and the
-model, and with it the lane's codes, can't be run at ``ss_cold``. The pin-edge bench and the lane
-start from ``.ic`` with ``uic`` and are not affected, and the mux works there (pin-edge eye 124.0
-mV and 0.753 UI). This case is open in ``signoff/pending`` (``crossed_model_ss_cold``).
+The model's step and window decks (``bench/model_step.sp``, ``bench/model_mux.sp``) had no
+operating point at ``ss_cold``. With the slow models at -40 °C, a node between two off devices in a
+stack of the 4:1 mux or the predriver, or one reached only through a device passing a weak level,
+is held by almost nothing, and Newton's method ended in NaN. ``.option rshunt=1e10`` cured it
+there but broke the constant-gm reference at the locked ff. The decks now hold each of these
+nodes with ``.ic`` at its level for the phases and data at t = 0. ngspice keeps a node given by
+``.ic`` without ``uic`` at that level during the operating point and releases it when the
+transient starts, so the channel still starts settled. The mux stacks switch within the first
+clock period, before any edge that is measured, and a predriver node that still floats sits
+behind a device that is held off. Starting from the bias's operating point with
+``uic``, as the lane does, was not chosen, because the 8 dB channel would then need tens of ns to
+settle before the step. ``tests/test_model.py`` checks the held levels against a switch-level
+evaluation of the stacks. All nine decks at ``ss_cold`` now solve in dynamic gmin stepping. At tt
+and ss one deck each still fell back to source stepping after gmin stepping failed, and at ff none
+did. Without the holds two decks did so at tt, one at ss and two at ff.
+
+The holds leave the locked corners where they were. Each corner was run with and without them on
+the same working tree (on top of 2f8aca6, ``build/work/cold/before_CORNER`` without and
+``build/work/cold/model_CORNER`` with them, model). The codes are unchanged (zq_code 30, 40 and 23,
+trim 0), the records before the step are identical, and at every weight from 0 to 10 the margins
+moved by 0.08 mV and 0.0005 UI or less, rise and fall by 0.003 ps or less and the window spread
+by 0.0013 ps or less. The only visible change is the 3 dB weight at tt, where weights 2 and 3 score
+within 0.001 of each other and the choice went from 2 to 3. Changing the maximum time step from 2
+to 1.9 ps moves the 3 dB step records by 0.3 and 0.9 mV, against 1.2 and 1.0 mV for the holds in
+the same two runs, so these differences are numerical noise.
+
+.. list-table:: Model with and without the held nodes at the locked corners (model)
+   :header-rows: 1
+   :widths: 10 10 26 26 14
+
+   * - Corner
+     - Holds
+     - 8 dB margins (weight)
+     - 3 dB margins (weight)
+     - Spread
+   * - tt
+     - without
+     - 49.77 mV, 0.2647 UI (6)
+     - 86.56 mV, 0.3591 UI (2)
+     - 6.24 ps
+   * - tt
+     - with
+     - 49.72 mV, 0.2650 UI (6)
+     - 85.38 mV, 0.3590 UI (3)
+     - 6.24 ps
+   * - ss
+     - without
+     - 44.78 mV, 0.2329 UI (8)
+     - 77.13 mV, 0.3172 UI (5)
+     - 9.45 ps
+   * - ss
+     - with
+     - 44.77 mV, 0.2329 UI (8)
+     - 77.12 mV, 0.3171 UI (5)
+     - 9.45 ps
+   * - ff
+     - without
+     - 50.89 mV, 0.2741 UI (4)
+     - 93.54 mV, 0.3667 UI (2)
+     - 4.84 ps
+   * - ff
+     - with
+     - 50.89 mV, 0.2741 UI (4)
+     - 93.55 mV, 0.3666 UI (2)
+     - 4.84 ps
+
+At ``ss_cold`` the model and the lane were then run by hand, the model on both channels in
+``build/work/cold/model_ss_cold`` and the lane, which runs the model on the 8 dB channel first, in
+``build/work/cold/lane_ss_cold``. Both found the same codes. The logic settles on zq_code 35, one
+below the nearest whole count to n_real in the table above, as in the zq row at ``ss_cold``. Every
+row of the model and the lane is met there, including those that the limits set only at ss or tt.
+
+.. list-table:: Model and lane at ss_cold
+   :header-rows: 1
+   :widths: 44 32 24
+
+   * - Figure
+     - Value
+     - Row
+   * - Codes from the logic on the model
+     - zq_code 35, trim 0, weights read back as 11, 1160 word clocks
+     - at most 4096 word clocks
+   * - 8 dB margins (model)
+     - 44.36 mV and 0.258 UI at weight 7
+     - 20 mV and 0.15 UI
+   * - 8 dB PDA eye, rise and fall (model)
+     - 123.1 mV and 0.691 UI, 134.1 ps and 135.5 ps
+     - none
+   * - 3 dB margins (model)
+     - 75.58 mV and 0.351 UI at weight 4
+     - 20 mV and 0.15 UI
+   * - Window spread, deterministic jitter (model)
+     - 6.69 ps
+     - none
+   * - Model run
+     - 348 CPU-s, 197 s with two ngspice runs at a time
+     - none
+   * - Lane codes
+     - n = 35, w = 7, trim 0
+     - none
+   * - PRBS7 bits compared and errors
+     - 258 bits, 0 errors
+     - at least 254 bits, 0 errors
+   * - Far-end eye at the DRAM pin
+     - 137.7 mV and 0.816 UI
+     - 60 mV and 0.50 UI, set at ss
+   * - Energy of one DQ
+     - 0.235 pJ/bit
+     - 0.8 pJ/bit, set at tt
+   * - VPD and its ripple
+     - 0.4777 V, 0.51 mV
+     - none
+   * - Model eye against the lane
+     - 141.2 mV and 0.867 UI, height error 2.5%, width error 6.2%
+     - 20% each
+   * - Lane transient
+     - 356 UI in 772 CPU-s and 777 s, 2.17 CPU-s a UI
+     - none
+
+The lane's transient took 2.17 CPU-s a UI, a little above the 1.8 to 2.1 of the locked corners,
+and the lane command took 1052 CPU-s and 944 s in all, its model run included. The strobe
+receiver delay was 24.7 ps and the fixture's late copy of the pin differed from the pin by
+0.013% in height.
+
+The margins above assume the stated 1.0 mV rms of slicer noise. The model now measures that
+noise itself (``bulrush.noise``), and at ``ss_cold`` it measured 2.47 mV rms (±0.25 mV), which
+leaves 34.36 mV and 0.209 UI at weight 7 on the 8 dB channel and 65.26 mV and 0.332 UI at weight
+4 on the 3 dB channel, with the same codes (zq_code 35, trim 0). These figures come from the
+model in ``build/work/lead/model_ss_cold`` on commit 2161b45 with the held nodes added. The lane
+ran at weight 7, which the model still chooses with the measured noise. The pin-edge bench and the lane start from ``.ic`` with ``uic`` and were not
+affected by the operating point.
 
 The slicer bench allows 40 ps for the slower clock-to-q edge at 1 mV. The slicer takes 46.1 ps at
 ``ss_cold`` and 52.9 ps at ``ss_rfast``, which is the locked ss, where the bench had not been run
@@ -392,8 +516,7 @@ clocks, was the largest of the locked corners and the crossings, and left 37 of 
 Not run
 -------
 
-* The lane and the model at the crossings. The model's decks have no operating point at
-  ``ss_cold`` (see above), so the lane's codes could not come from the model there.
+* The lane and the model at ``ff_hot_low``, ``ff_rslow`` and ``ss_rfast``.
 * The mismatch bench and the doubled wire loads at the crossings.
 * The bias with the present op-amp at ``ss_cold``, ``ff_rslow`` and ``ss_rfast``. Those rows
   come from the op-amp of cce7b53, before the trim range was widened; ``crossed3`` was still

@@ -521,3 +521,78 @@ Strobe receiver stuck at a high common mode
 Slicer hysteresis
    Cause: the NAND latch loaded the two StrongARM outputs unequally, depending on the state it
    held, which gave up to 5 mV of hysteresis. Fix: equal inverter pairs ahead of the latch.
+
+Slicer noise bench at seven times its CPU budget
+   Cause: seeded noise held for 1 ps at every slicer input puts a breakpoint on every
+   picosecond, and ngspice takes four or five steps between breakpoints. Seven slicers over
+   twenty cycles took 65 CPU-s against 9 CPU-s without noise (schematic runs at tt in
+   ``build/work/noise/scratch/t1``). Fix: 2 ps input pulses showed that the decision follows
+   its input only from about 2 ps before to 8 ps after clk crosses VDD/2 at tt, ss and ff (same
+   folder), so ``bench/slicer_noise.sp`` draws PWL noise in that window alone, placed by a short
+   run without noise, with KLU and a sine clock source.
+
+Slicer noise bench time step collapsed at ff
+   Cause: left to the DC solution, the set-reset latches sat between the rails, and at ff the
+   first decision collapsed the step at qb. With the latches started at q low, a 3 ps maximum
+   step still collapsed at the third decision at ff, and 5 ps collapsed it at tt. Fix: ``.ic``
+   with q low on every slicer and a 2 ps maximum step.
+
+Slicer noise above the stated 1.0 mV rms
+   Cause: the input pair discharges node_p and node_n within a few picoseconds, so the decision
+   takes its input over a window of about 5 ps and integrates the pair's 7.0 to 12.5 nV/rtHz
+   over a noise bandwidth of 70 to 130 GHz. ``python -m bulrush.noise`` measures 2.71 mV rms at
+   tt, 3.33 mV at ss and 2.52 mV at ff, each with about 10% statistical error (schematic, 299
+   decisions a corner, working tree on top of 2f8aca6, ``build/work/noise/tt``, ``ss`` and
+   ``ff``), against the 1.0 mV that the model states. The same deck at tt with the density set by
+   hand gave 5.33 mV at 3.9 times the density, 1.97 times the sigma
+   (``build/work/noise/check_four``), and decided every cycle alike within 0.05 mV without noise
+   (``build/work/noise/check_quiet``), so the figure is the circuit's and not the simulator's.
+   Not mended: at 7.03 sigma a side it takes 11 to 16 mV more of the voltage margin than the
+   model allows for.
+
+Bias bench took 12 to 14 minutes a corner
+   Cause: the six decks ran one after another, and the static-to-toggling run, 150 ns at a 1 ps
+   maximum step, took 513 to 532 of the 677 to 780 CPU-s that the bench used (schematic, hand
+   runs of f65c30b in ``build/work/bias/before_tt``, ``before_ss`` and ``before_ff``, 718 to
+   820 s a corner). The step set that cost, not the tolerances: with the lane's reltol=2e-3 and
+   abstol=1e-10 at 1 ps the run took 542 CPU-s at tt (``build/work/bias/exp/tt_b``). Fix: the
+   decks run side by side, each in its own folder under the corner's, and the loop at the
+   toggling load starts when the toggle run ends. The toggle run takes a 3 ps maximum step. Alone,
+   the toggle deck cost these CPU seconds (``build/work/bias/exp``, 4 ps at tt only):
+
+   ====  ===  ===  ===
+   Step  tt   ss   ff
+   ====  ===  ===  ===
+   1 ps  532  513  530
+   2 ps  315  275  482
+   3 ps  214  230  252
+   4 ps  195
+   ====  ===  ===  ===
+
+   At 3 ps every figure of the bench is that of the serial runs, except the three that the
+   toggle run sets, below (working tree on top of e57ea73, ``build/work/bias/tt``, ``ss`` and
+   ``ff``, three runs at a time). Those runs took 276, 238 and 349 s.
+
+   ======================  ==============  ==============  ==============
+   Figure                  tt, 1 and 3 ps  ss, 1 and 3 ps  ff, 1 and 3 ps
+   ======================  ==============  ==============  ==============
+   VPD sag (mV)            1.1217, 1.1241  1.3337, 1.3361  1.1569, 1.1590
+   VPD ripple (mV)         0.3460, 0.3467  0.2910, 0.2916  0.3938, 0.3954
+   Phase margin (deg)      67.62, 67.59    72.98, 72.95    68.83, 68.82
+   ======================  ==============  ==============  ==============
+
+Model's decks at ``ss_cold`` still without an operating point
+   Cause: without ``rshunt`` the step and window decks still had no operating point at
+   ``ss_cold``. On the working tree on top of 2f8aca6 seven of the nine decks solved at n = 36
+   and the two post-tap decks starting low ended in NaN after gmin and source stepping
+   (``build/work/cold/scratch/head_ss_cold_36``). Holding any one of several unrelated nodes let
+   the 3 dB one pass, and ``.nodeset`` on the weak nodes or ``.ic`` on the bias nodes did not, so
+   the outcome hung on the path of the stepping. The weak nodes are not only those between two
+   off devices in the 4:1 mux's NAND stacks. A node reached through one device passing a weak
+   level, the stack under a disabled tri-state in the predriver, and the enable stacks of the
+   unused slices are as weak, and the pin failed the same way with an ideal VPD in place of the
+   bias (these trials in ``build/work/cold/scratch/exp``). Fix: both decks hold each such node
+   with ``.ic`` (without ``uic``) at its level for the phases and data at t = 0, which ngspice keeps during the operating point alone, and a test
+   checks the levels against a switch-level evaluation of the stacks. All nine decks then solve at
+   ``ss_cold`` in dynamic gmin stepping, and the model at tt, ss and ff agrees with the runs
+   without holds to within numerical noise (``build/work/cold``, Crossed corners, Results).
