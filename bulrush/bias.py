@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from bulrush import dc
-from bulrush.corner import CORNERS, ROOT, SimulationError, from_environment, measures, run
+from bulrush.corner import CORNERS, ROOT, SimulationError, background, from_environment, measures, run
 from bulrush.timing import TimingError, logic_timing
 
 CELLS = ["spice/bq_slice.sp", "spice/bq_replica.sp", "spice/bq_predrv.sp", "spice/bq_opamp.sp",
@@ -551,6 +551,7 @@ def main(arguments=None):
     parser.add_argument("--folder", help="hand-run folder (default build/bias/CORNER)")
     parser.add_argument("--cores", type=int, default=CORES, help="ngspice runs at a time")
     options = parser.parse_args(arguments)
+    background()
     corner = from_environment("bias", options.corner, CELLS, options.folder)
     for name, value in measure(corner, max(1, options.cores)).items():
         report(name, value)

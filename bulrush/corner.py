@@ -89,6 +89,15 @@ def wire_scale(header):
     return {} if WSCALE_PARAM.search(Path(header).read_text()) else {"wscale": 1}
 
 
+# Niceness of benches off the lane's chain, which sets the sign-off run's time
+BACKGROUND_NICE = 10
+
+
+def background():
+    """Lower this bench's priority, and so that of every ngspice it starts, below the lane's."""
+    os.nice(BACKGROUND_NICE)
+
+
 STARTUP = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", f"osdi {PDK_ROOT}/asap7/models/osdi/bsimcmg.osdi"]
 
 # Seconds of wall time between progress lines

@@ -386,6 +386,7 @@ def main(arguments=None):
     parser.add_argument("--plot", help="write margin_8db.png and margin_3db.png into this folder")
     parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
     options = parser.parse_args(arguments)
+    corners.background()
     setting = corners.from_environment("model", options.corner, folder=options.folder, wscale=options.wscale)
     try:
         result = run(setting, setting.folder)
