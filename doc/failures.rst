@@ -596,3 +596,23 @@ Model's decks at ``ss_cold`` still without an operating point
    checks the levels against a switch-level evaluation of the stacks. All nine decks then solve at
    ``ss_cold`` in dynamic gmin stepping, and the model at tt, ss and ff agrees with the runs
    without holds to within numerical noise (``build/work/cold``, Crossed corners, Results).
+
+Timing margin at ss missed at doubled wire loads
+   Cause: the 4:1 mux combined its four windows in one NAND4 stack. The window at the top of the
+   stack released the output through no inner node and the one at the bottom through three, so
+   the windows' edges at the pad differed by 6.2, 9.4 and 4.8 ps at tt, ss and ff and by 8.8, 15.1
+   and 6.3 ps at doubled wire loads, and the model takes that spread as deterministic jitter. In
+   ``make wires`` on 5ade421 (model, ``build/wires_first``) the 8 dB timing margin at ss fell
+   from 0.153 UI to 0.126 UI at doubled loads, against 0.15, and the lane's eye there from
+   136.2 mV and 0.788 UI to 123.1 mV and 0.725 UI (schematic). Fix: four NAND4 stacks in
+   parallel, one fin each, with the window inputs in rotated order, so every window meets every
+   place in a stack once. The spread fell to 0.24 ps at every corner and load (window runs of
+   ``bench/model_mux.sp`` in ``build/work/lead/mux``). With two-fin pull-ups, as before, the
+   rising edge then charged the inner nodes of three stacks and came 9.2 ps later at ss, and the
+   8 dB margin at ss fell to 0.147 UI at weight 7. Three-fin pull-ups gave 0.183 UI at ss, but
+   the model's 3 dB falling step at tt then collapsed its time step when the edge left the
+   channel's ideal line (``build/work/lead/symmux3/tt_w1``), with gear, a 1 ps maximum step,
+   minbreak of 1e-13 or 1e-12 s and rel=100 on the line alike. Two and four fins ran it in 26 to
+   28 s. Four-fin pull-ups are kept: 8 dB margins of 36.1, 28.8 and 39.9 mV and 0.217, 0.172
+   and 0.234 UI at tt, ss and ff, and 0.222, 0.182 and 0.245 UI at doubled loads (model,
+   ``build/work/lead/symmux4``).
