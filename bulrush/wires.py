@@ -45,6 +45,34 @@ FIGURES = [
 ]
 
 
+# Limits of the specification on the table's figures, as (lowest, highest, corners or None for all)
+LIMITS = {
+    ("model", "margin_8db_mv"): (20.0, None, None),
+    ("model", "margin_8db_ui"): (0.15, None, None),
+    ("model", "margin_3db_mv"): (20.0, None, None),
+    ("model", "margin_3db_ui"): (0.15, None, None),
+    ("lane", "errors"): (None, 0.0, None),
+    ("lane", "bits"): (254.0, None, None),
+    ("lane", "eye_height_mv"): (60.0, None, ("ss",)),
+    ("lane", "eye_width_ui"): (0.5, None, ("ss",)),
+    ("lane", "energy_pj_per_bit"): (None, 0.8, ("tt",)),
+    ("lane", "vpd_ripple_mv"): (None, 5.0, None),
+    ("lane", "fixture_height_error_pct"): (None, 2.0, None),
+    ("lane", "model_height_error_pct"): (None, 20.0, None),
+    ("lane", "model_width_error_pct"): (None, 20.0, None),
+}
+
+
+def misses(corner, source, key, value):
+    """Whether a figure misses the specification's limit at this corner."""
+    if (source, key) not in LIMITS or value is None:
+        return False
+    low, high, corners = LIMITS[(source, key)]
+    if corners is not None and corner not in corners:
+        return False
+    return (low is not None and value < low) or (high is not None and value > high)
+
+
 class WiresError(RuntimeError):
     pass
 
@@ -130,7 +158,8 @@ def table_rows(results):
         normal, doubled = results.get((name, 1.0)), results.get((name, 2.0))
         for source, key, label, unit, digits in FIGURES:
             values = [None if run is None else run[source].get(key) for run in (normal, doubled)]
-            cells = ["failed" if run is None else ("missing" if value is None else value_text(value, digits))
+            cells = ["failed" if run is None else ("missing" if value is None else value_text(value, digits)
+                                                   + (" (missed)" if misses(name, source, key, value) else ""))
                      for run, value in zip((normal, doubled), values)]
             change = change_text(values[0], values[1], digits) if None not in values else ""
             rows.append([name, f"{label} ({unit})" if unit else label, *cells, change])
@@ -157,6 +186,21 @@ def commit_name():
     return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 
+def missed_figures(results):
+    """Each figure that misses its limit, as text naming the corner, the load and the limit."""
+    found = []
+    labels = {(source, key): (label, unit) for source, key, label, unit, _ in FIGURES}
+    for (name, wscale), run in sorted(results.items()):
+        for (source, key), (low, high, _) in LIMITS.items():
+            value = run[source].get(key)
+            if misses(name, source, key, value):
+                label, unit = labels[(source, key)]
+                limit = f"{low:g} or more" if low is not None else f"{high:g} or less"
+                found.append(f"{name} at wscale {wscale:g}: {label} {value:.4g} {unit}".rstrip()
+                             + f", limit {limit}")
+    return found
+
+
 def document(results, failed, source, day):
     rows = table_rows(results)
     lines = [
@@ -181,8 +225,39 @@ def document(results, failed, source, day):
         lines.append("")
     else:
         lines += ["Every run finished.", ""]
+    missed = missed_figures(results)
+    if missed:
+        lines += ["These figures miss a limit of the specification and are marked (missed) in the table:", ""]
+        lines += [f"- {text}" for text in missed]
+        lines.append("")
+    else:
+        lines += ["No figure misses a limit of the specification.", ""]
     lines += [rst_table(["Corner", "Figure", "Normal", "Doubled", "Change"], rows), ""]
     return "\n".join(lines)
+
+
+SOURCE_FILE = "source.txt"
+
+
+def write_table(base, output):
+    """The table from finished runs, with the tree and day that their run recorded."""
+    path = base / SOURCE_FILE
+    if not path.is_file():
+        raise WiresError(f"{path} is missing, so the runs' tree is unknown")
+    lines = path.read_text().splitlines()
+    if len(lines) != 2 or not all(lines):
+        raise WiresError(f"{path} does not hold the tree and the day")
+    results, failed = {}, {}
+    for name in CORNER_NAMES:
+        for wscale in SCALES:
+            figures = read_figures(base / f"{name}_w{wscale:g}")
+            if figures is None:
+                failed[(name, wscale)] = "no figures"
+            else:
+                results[(name, wscale)] = figures
+    Path(output).write_text(document(results, failed, lines[0], lines[1]))
+    print(f"wires: table written to {output}", flush=True)
+    return 1 if failed else 0
 
 
 def main(arguments=None):
@@ -190,8 +265,13 @@ def main(arguments=None):
     parser.add_argument("--folder", default=str(ROOT / "build/wires"), help="run folders go below this")
     parser.add_argument("--output", default=str(OUTPUT), help="table to write")
     parser.add_argument("--one", nargs=2, metavar=("CORNER", "WSCALE"), help="run one corner and scale only")
+    parser.add_argument("--table-only", action="store_true",
+                        help="write the table from the finished runs under --folder, running nothing")
     options = parser.parse_args(arguments)
     base = Path(options.folder).resolve()
+
+    if options.table_only:
+        return write_table(base, options.output)
 
     if options.one:
         name, wscale = options.one[0], float(options.one[1])
@@ -200,6 +280,8 @@ def main(arguments=None):
 
     # Name the tree before the runs, so edits made while they go are not taken for theirs
     source = commit_name()
+    base.mkdir(parents=True, exist_ok=True)
+    (base / SOURCE_FILE).write_text(f"{source}\n{datetime.date.today().isoformat()}\n")
 
     # Start one process a corner and scale
     runs = {(name, wscale): base / f"{name}_w{wscale:g}" for name in CORNER_NAMES for wscale in SCALES}

@@ -598,21 +598,23 @@ Model's decks at ``ss_cold`` still without an operating point
    without holds to within numerical noise (``build/work/cold``, Crossed corners, Results).
 
 Timing margin at ss missed at doubled wire loads
-   Cause: the 4:1 mux combined its four windows in one NAND4 stack. The window at the top of the
-   stack released the output through no inner node and the one at the bottom through three, so
-   the windows' edges at the pad differed by 6.2, 9.4 and 4.8 ps at tt, ss and ff and by 8.8, 15.1
+   Cause: the 4:1 mux combines its four windows in one NAND4 stack. The window at the top of the
+   stack releases the output through no inner node and the one at the bottom through three, so
+   the windows' edges at the pad differ by 6.2, 9.4 and 4.8 ps at tt, ss and ff and by 8.8, 15.1
    and 6.3 ps at doubled wire loads, and the model takes that spread as deterministic jitter. In
-   ``make wires`` on 5ade421 (model, ``build/wires_first``) the 8 dB timing margin at ss fell
-   from 0.153 UI to 0.126 UI at doubled loads, against 0.15, and the lane's eye there from
-   136.2 mV and 0.788 UI to 123.1 mV and 0.725 UI (schematic). Fix: four NAND4 stacks in
-   parallel, one fin each, with the window inputs in rotated order, so every window meets every
-   place in a stack once. The spread fell to 0.24 ps at every corner and load (window runs of
-   ``bench/model_mux.sp`` in ``build/work/lead/mux``). With two-fin pull-ups, as before, the
-   rising edge then charged the inner nodes of three stacks and came 9.2 ps later at ss, and the
-   8 dB margin at ss fell to 0.147 UI at weight 7. Three-fin pull-ups gave 0.183 UI at ss, but
-   the model's 3 dB falling step at tt then collapsed its time step when the edge left the
-   channel's ideal line (``build/work/lead/symmux3/tt_w1``), with gear, a 1 ps maximum step,
-   minbreak of 1e-13 or 1e-12 s and rel=100 on the line alike. Two and four fins ran it in 26 to
-   28 s. Four-fin pull-ups are kept: 8 dB margins of 36.1, 28.8 and 39.9 mV and 0.217, 0.172
-   and 0.234 UI at tt, ss and ff, and 0.222, 0.182 and 0.245 UI at doubled loads (model,
-   ``build/work/lead/symmux4``).
+   ``make wires`` on 5ade421 (``build/wires_first``, ``doc/wire_loads.rst``) the model's 8 dB
+   timing margin at ss falls from 0.153 UI to 0.126 UI at doubled loads, against 0.15. The
+   transistor lane there stays error-free with a 123.1 mV and 0.725 UI eye (schematic).
+   Attempt: four NAND4 stacks in parallel, one fin each, the window inputs in rotated order, so
+   every window meets every place in a stack once (commit dd12935). The window spread fell to
+   0.24 ps at every corner and load (``build/work/lead/mux``, model), and with four-fin
+   pull-ups the model's 8 dB timing margin at ss rose to 0.172 UI and to 0.182 UI at doubled
+   loads (``build/wires_rotated``). With two-fin pull-ups the rising edge charged the inner
+   nodes of three stacks and came 9.2 ps later at ss, and with three-fin ones the model's 3 dB
+   falling step at tt collapsed its time step. But the transistor lane lost eye width at every
+   corner, 0.837, 0.788 and 0.864 UI at tt, ss and ff down to 0.787, 0.724 and 0.810 UI, and
+   0.725 down to 0.611 UI at ss with doubled loads, because the charge left on twelve inner nodes
+   now depends on the bits before, which the model's step responses do not see. Its width error
+   against the lane rose to 20.0% at ss and 40.8% at ss with doubled loads (``build/wires_rotated``,
+   schematic and model). The single stack was put back. Not mended: the miss stands in
+   ``signoff/pending`` (``wire_loads_ss_timing``) with this one recorded attempt.

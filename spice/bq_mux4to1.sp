@@ -37,29 +37,14 @@ Nw3_n2 w3_s1 p180 w3_s2 vss nmos_lvt l=20n nfin=3 $ same as window 0
 Nw3_n3 w3_s2 d3 vss vss nmos_lvt l=20n nfin=3 $ same as window 0
 
 * combine windows
-* Four stacks in parallel, each with the windows in another order, so every window input sits once
-* at each place in a stack. A single stack delays its lowest input most, and with the inner
-* nodes' wire loads that made the windows' edges differ by up to 15 ps at ss.
-Nor_p0 yn w0 vdd vdd pmos_lvt l=20n nfin=4 $ one on at a time; also charges inner nodes of three stacks
-Nor_p1 yn w1 vdd vdd pmos_lvt l=20n nfin=4 $ one on at a time; also charges inner nodes of three stacks
-Nor_p2 yn w2 vdd vdd pmos_lvt l=20n nfin=4 $ one on at a time; also charges inner nodes of three stacks
-Nor_p3 yn w3 vdd vdd pmos_lvt l=20n nfin=4 $ one on at a time; also charges inner nodes of three stacks
-Nor_a0 yn w0 yn_a1 vss nmos_lvt l=20n nfin=1 $ four stacks of one fin pull down as one of four fins
-Nor_a1 yn_a1 w1 yn_a2 vss nmos_lvt l=20n nfin=1 $ four in series
-Nor_a2 yn_a2 w2 yn_a3 vss nmos_lvt l=20n nfin=1 $ four in series
-Nor_a3 yn_a3 w3 vss vss nmos_lvt l=20n nfin=1 $ four in series
-Nor_b0 yn w1 yn_b1 vss nmos_lvt l=20n nfin=1 $ same as stack a, order rotated by one
-Nor_b1 yn_b1 w2 yn_b2 vss nmos_lvt l=20n nfin=1 $ same as stack a
-Nor_b2 yn_b2 w3 yn_b3 vss nmos_lvt l=20n nfin=1 $ same as stack a
-Nor_b3 yn_b3 w0 vss vss nmos_lvt l=20n nfin=1 $ same as stack a
-Nor_c0 yn w2 yn_c1 vss nmos_lvt l=20n nfin=1 $ same as stack a, order rotated by two
-Nor_c1 yn_c1 w3 yn_c2 vss nmos_lvt l=20n nfin=1 $ same as stack a
-Nor_c2 yn_c2 w0 yn_c3 vss nmos_lvt l=20n nfin=1 $ same as stack a
-Nor_c3 yn_c3 w1 vss vss nmos_lvt l=20n nfin=1 $ same as stack a
-Nor_d0 yn w3 yn_d1 vss nmos_lvt l=20n nfin=1 $ same as stack a, order rotated by three
-Nor_d1 yn_d1 w0 yn_d2 vss nmos_lvt l=20n nfin=1 $ same as stack a
-Nor_d2 yn_d2 w1 yn_d3 vss nmos_lvt l=20n nfin=1 $ same as stack a
-Nor_d3 yn_d3 w2 vss vss nmos_lvt l=20n nfin=1 $ same as stack a
+Nor_p0 yn w0 vdd vdd pmos_lvt l=20n nfin=2 $ one on at a time, light load
+Nor_p1 yn w1 vdd vdd pmos_lvt l=20n nfin=2 $ one on at a time, light load
+Nor_p2 yn w2 vdd vdd pmos_lvt l=20n nfin=2 $ one on at a time, light load
+Nor_p3 yn w3 vdd vdd pmos_lvt l=20n nfin=2 $ one on at a time, light load
+Nor_n0 yn w0 yn_s1 vss nmos_lvt l=20n nfin=4 $ four in series, twice the pull-up to match its edge
+Nor_n1 yn_s1 w1 yn_s2 vss nmos_lvt l=20n nfin=4 $ four in series
+Nor_n2 yn_s2 w2 yn_s3 vss nmos_lvt l=20n nfin=4 $ four in series
+Nor_n3 yn_s3 w3 vss vss nmos_lvt l=20n nfin=4 $ four in series
 
 * drive output
 Nout1_p yb yn vdd vdd pmos_lvt l=20n nfin=5 $ fanout of about five into the output stage
@@ -81,18 +66,9 @@ Cw2_s2 w2_s2 vss {0.15f*wscale}
 Cw3_s1 w3_s1 vss {0.15f*wscale}
 Cw3_s2 w3_s2 vss {0.15f*wscale}
 Cyn yn vss {0.15f*wscale}
-Cyn_a1 yn_a1 vss {0.15f*wscale}
-Cyn_a2 yn_a2 vss {0.15f*wscale}
-Cyn_a3 yn_a3 vss {0.15f*wscale}
-Cyn_b1 yn_b1 vss {0.15f*wscale}
-Cyn_b2 yn_b2 vss {0.15f*wscale}
-Cyn_b3 yn_b3 vss {0.15f*wscale}
-Cyn_c1 yn_c1 vss {0.15f*wscale}
-Cyn_c2 yn_c2 vss {0.15f*wscale}
-Cyn_c3 yn_c3 vss {0.15f*wscale}
-Cyn_d1 yn_d1 vss {0.15f*wscale}
-Cyn_d2 yn_d2 vss {0.15f*wscale}
-Cyn_d3 yn_d3 vss {0.15f*wscale}
+Cyn_s1 yn_s1 vss {0.15f*wscale}
+Cyn_s2 yn_s2 vss {0.15f*wscale}
+Cyn_s3 yn_s3 vss {0.15f*wscale}
 Cyb yb vss {0.15f*wscale}
 Cy y vss {0.15f*wscale}
 .ends

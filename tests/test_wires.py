@@ -31,7 +31,7 @@ def test_rows_put_normal_before_doubled():
     results = {("tt", 1.0): figures(150.0), ("tt", 2.0): figures(140.0, errors=3)}
     rows = wires.table_rows(results)
     assert row(rows, "tt", "Eye height, 8 dB (mV)")[2:] == ["150.0", "140.0", "-10.0 (-6.7%)"]
-    assert row(rows, "tt", "PRBS7 errors")[2:] == ["0", "3", "+3"]
+    assert row(rows, "tt", "PRBS7 errors")[2:] == ["0", "3 (missed)", "+3"]
 
 
 def test_failed_run_is_named():
@@ -73,3 +73,38 @@ def test_garbled_printed_figure_fails():
         wires.printed_figures("errors = 0\neye_height_mv = failed\n")
     with pytest.raises(wires.WiresError):
         wires.printed_figures("eye_height_mv = nan\n")
+
+
+def passing():
+    """Figures that meet every limit of the table."""
+    found = figures(140.0)
+    found["model"].update(margin_8db_mv=40.0, margin_8db_ui=0.2, margin_3db_mv=80.0, margin_3db_ui=0.3)
+    found["lane"].update(bits=258.0, eye_width_ui=0.8, energy_pj_per_bit=0.3)
+    return found
+
+
+def test_missed_limit_is_marked_and_listed():
+    print("a margin under its limit is marked and listed, one over it is not")
+    normal, doubled = passing(), passing()
+    normal["model"]["margin_8db_ui"], doubled["model"]["margin_8db_ui"] = 0.153, 0.126
+    rows = wires.table_rows({("ss", 1.0): normal, ("ss", 2.0): doubled})
+    assert row(rows, "ss", "Margin, 8 dB (UI)")[2:4] == ["0.153", "0.126 (missed)"]
+    listed = wires.missed_figures({("ss", 1.0): normal, ("ss", 2.0): doubled})
+    assert listed == ["ss at wscale 2: Margin, 8 dB 0.126 UI, limit 0.15 or more"]
+
+
+def test_limit_set_at_one_corner_only():
+    print("an eye under 60 mV misses at ss and not at tt")
+    assert wires.misses("ss", "lane", "eye_height_mv", 55.0)
+    assert not wires.misses("tt", "lane", "eye_height_mv", 55.0)
+    assert wires.misses("tt", "lane", "errors", 1.0)
+    assert not wires.misses("tt", "lane", "errors", 0.0)
+
+
+def test_table_from_runs_needs_their_source(tmp_path):
+    print("a table from finished runs without the runs' tree fails")
+    with pytest.raises(wires.WiresError):
+        wires.write_table(tmp_path, tmp_path / "table.rst")
+    (tmp_path / "source.txt").write_text("commit x\n")
+    with pytest.raises(wires.WiresError):
+        wires.write_table(tmp_path, tmp_path / "table.rst")

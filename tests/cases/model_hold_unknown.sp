@@ -18,9 +18,11 @@ Xq3 q3_in q3 vdd 0 tb_buf2 fins=3 $ as strong as the 8:4 mux's 3-fin output inve
 .ic v(xpin.xmux_main.w0_s1)=0 v(xpin.xmux_main.w0_s2)=0 v(xpin.xmux_main.w1_s1)=0 v(xpin.xmux_main.w1_s2)=0
 .ic v(xpin.xmux_main.w2_s1)={vdd} v(xpin.xmux_main.w2_s2)=0 v(xpin.xmux_main.w2_s3)=0
 .ic v(xpin.xmux_main.w3_s1)={(1-start)*vdd} v(xpin.xmux_main.w3_s2)={(1-start)*vdd}
+.ic v(xpin.xmux_main.yn_s1)={start*vdd} v(xpin.xmux_main.yn_s2)={start*vdd} v(xpin.xmux_main.yn_s3)={start*vdd}
 .ic v(xpin.xmux_post.w0_s1)=0 v(xpin.xmux_post.w0_s2)=0 v(xpin.xmux_post.w1_s1)={vdd} v(xpin.xmux_post.w1_s2)=0
 .ic v(xpin.xmux_post.w2_s1)={(1-start)*vdd} v(xpin.xmux_post.w2_s2)={(1-start)*vdd}
 .ic v(xpin.xmux_post.w3_s1)=0 v(xpin.xmux_post.w3_s2)=0
+.ic v(xpin.xmux_post.yn_s1)={start*vdd} v(xpin.xmux_post.yn_s2)={start*vdd} v(xpin.xmux_post.yn_s3)=0
 .ic v(xpin.xpredrv_main.main_p)={(1-start)*vdd} v(xpin.xpredrv_main.main_n)={(1-start)*vdd}
 .ic v(xpin.xpredrv_main.post_p)={vdd} v(xpin.xpredrv_main.post_n)=0
 .ic v(xpin.xpredrv_post.main_p)={vdd} v(xpin.xpredrv_post.main_n)=0
