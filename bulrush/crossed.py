@@ -40,8 +40,6 @@ SLICER_DECISIONS = 10
 SLICER_CAPTURES = 16
 SLICER_RESOLVE_PS = 40.0
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
-
 FAILURES = (SimulationError, measure.MeasureError, serial_check.CheckError, fixture.FixtureError, TimingError,
             model.ModelError, OSError, ValueError)
 
@@ -162,18 +160,10 @@ def worst_status(statuses):
 
 def read_figures(text):
     """name = number lines of a bench's output. A line whose value is not a number fails."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise CrossedError(f"garbled figure line: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise CrossedError(f"figure line without a finite value: {line.strip()}")
-        figures[match[1]] = value
+    try:
+        figures = measure.printed_figures(text)
+    except measure.MeasureError as error:
+        raise CrossedError(str(error)) from None
     if not figures:
         raise CrossedError("the bench printed no figures")
     return figures

@@ -1,6 +1,8 @@
 """Lane waveform measurements."""
 
+import math
 import operator
+import re
 from typing import NamedTuple
 
 import numpy as np
@@ -8,6 +10,27 @@ import numpy as np
 
 class MeasureError(RuntimeError):
     """A file, waveform or argument that can't be measured."""
+
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def printed_figures(text):
+    """The name = number lines that a bench command prints. A line of that form whose value is not
+    a finite number fails."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise MeasureError(f"garbled figure line: {line.strip()}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"figure line without a finite value: {line.strip()}")
+        figures[match[1]] = value
+    return figures
 
 
 class CompareResult(NamedTuple):

@@ -3,13 +3,12 @@
 import argparse
 import datetime
 import json
-import math
-import re
 import subprocess
 import sys
 import time
 from pathlib import Path
 
+from bulrush import measure
 from bulrush.corner import ROOT
 
 CORNER_NAMES = ("tt", "ss", "ff")
@@ -77,26 +76,6 @@ class WiresError(RuntimeError):
     pass
 
 
-FIGURE_LINE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
-
-
-def printed_figures(text):
-    """The name = number lines that a bench command prints; a line of that form with no number raises."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line.strip())
-        if not match:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise WiresError(f"garbled figure line: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise WiresError(f"figure {match[1]} is not finite")
-        found[match[1]] = value
-    return found
-
-
 def run_bench(module, name, wscale, folder):
     """One bench command at a hand-run corner and wire-load scale; returns its printed figures."""
     command = [sys.executable, "-m", f"bulrush.{module}", "--corner", name, "--wscale", f"{wscale:g}",
@@ -108,7 +87,10 @@ def run_bench(module, name, wscale, folder):
     if done.returncode:
         last = (done.stderr or done.stdout).strip().splitlines()
         raise WiresError(f"{module} exited {done.returncode}: {last[-1] if last else 'no output'}")
-    figures = printed_figures(done.stdout)
+    try:
+        figures = measure.printed_figures(done.stdout)
+    except measure.MeasureError as error:
+        raise WiresError(f"{module}: {error}") from None
     if not figures:
         raise WiresError(f"{module} printed no figures")
     return figures

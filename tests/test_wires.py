@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from bulrush import wires
+from bulrush import measure, wires
 
 
 def figures(height, errors=0):
@@ -64,15 +64,15 @@ def test_garbled_or_partial_figures_fail(tmp_path):
 def test_printed_figures_are_read():
     print("figures from a bench command's output, progress lines skipped")
     text = "lane: transient to 27.89 ns (357 UI)\nerrors = 0\nbits = 258\neye_height_mv = 146.2\nmodel: done\n"
-    assert wires.printed_figures(text) == {"errors": 0.0, "bits": 258.0, "eye_height_mv": 146.2}
+    assert measure.printed_figures(text) == {"errors": 0.0, "bits": 258.0, "eye_height_mv": 146.2}
 
 
 def test_garbled_printed_figure_fails():
     print("a figure line without a number fails")
-    with pytest.raises(wires.WiresError):
-        wires.printed_figures("errors = 0\neye_height_mv = failed\n")
-    with pytest.raises(wires.WiresError):
-        wires.printed_figures("eye_height_mv = nan\n")
+    with pytest.raises(measure.MeasureError):
+        measure.printed_figures("errors = 0\neye_height_mv = failed\n")
+    with pytest.raises(measure.MeasureError):
+        measure.printed_figures("eye_height_mv = nan\n")
 
 
 def passing():
