@@ -64,7 +64,7 @@ window: setup
 wires: setup
 	$(PYTHON) -m bulrush.wires
 
-# Shortest bench of each block at the four crossed corners, two ngspice runs at a time
+# Shortest bench of each block at the four crossed corners, four blocks at a time
 crossed: setup
 	$(PYTHON) -m bulrush.crossed --folder build/crossed
 

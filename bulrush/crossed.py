@@ -23,7 +23,7 @@ from bulrush import corner as corners
 from bulrush.corner import CROSSINGS, ROOT, SimulationError
 from bulrush.timing import TimingError
 
-WORKERS = 2
+WORKERS = 4
 ZQ_OHM = 50.0
 UI_PS = 78.125
 
@@ -52,7 +52,7 @@ PRINT_LOCK = threading.Lock()
 
 
 def say(text):
-    """Print one whole line, because two runs print at once."""
+    """Print one whole line, because several runs print at once."""
     with PRINT_LOCK:
         sys.stdout.write(text + "\n")
         sys.stdout.flush()
@@ -416,7 +416,7 @@ BLOCKS = {
     "zq": Block("ZQ leg and driver", module_bench("zq", "calibrate"), prefix="zq", module="bulrush.zq"),
     "deemph": Block("bq_dq_drv", module_bench("deemph", "run"), prefix="deemph", module="bulrush.deemph"),
 }
-DEFAULT_BLOCKS = ["serialiser", "mux", "windows", "receiver", "slicer", "bias"]
+DEFAULT_BLOCKS = ["serialiser", "mux", "windows", "receiver", "slicer", "zqcmp", "zq", "deemph", "bias"]
 
 
 def run_block(name, crossing, rows):
