@@ -81,8 +81,8 @@ choose blocks and crossings yourself::
 
    python -m bulrush.crossed --blocks slicer bias --crossings ss_cold --folder DIR
 
-The script runs at most two ngspice processes at a time (``--workers 1`` for one), and the bias
-after every other block. It prints the figures of each run as ``block.crossing.figure = value``
+The script runs at most four blocks at a time (``--workers`` sets fewer), and the bias after
+every other block. The bias bench itself runs up to four ngspice processes side by side. It prints the figures of each run as ``block.crossing.figure = value``
 lines followed by the run's result, then a summary table, and writes ``results.json`` into the
 folder. It exits 0 only when every run met every check. A result is one of the following:
 
@@ -160,213 +160,96 @@ the logic with the comparator measured there.
 Results
 -------
 
-The runs below were made with ``python -m bulrush.crossed`` in three parts, because the blocks
-were finished one after another. Run folders are under ``/work/runs`` on the build machine.
-
-* ``crossed/run1``, ``ser`` and ``crossed/bias_head``: the serialiser, mux, receiver and slicer on
-  commit cce7b53 with the working tree of that time (these blocks have not changed since), and
-  the bias with the op-amp of cce7b53.
-* ``crossed2``: the ZQ comparator and the window run on commit 60390ca.
-* ``crossed3``: the bias, zq and deemph blocks on commit b9a05d1, which has the op-amp with the
-  constant-gm reference built of stacks. ``crossed4``: the window run at ``ss_cold`` on ff22c1c.
-* ``build/work/cold/model_ss_cold`` and ``build/work/cold/lane_ss_cold`` in the project: the model
-  (with the window run) and the lane at ``ss_cold``, run by hand with ``bulrush.model`` and
-  ``bulrush.lane`` rather than ``bulrush.crossed``, on commit e57ea73 with uncommitted changes,
-  which include the held stack nodes in the model's decks.
+Every block ran at every crossing in one ``make crossed`` on commit d49aa11, in
+``build/crossed``, four blocks at a time (schematic). Its circuits and decks are those of the
+release tree. The model and the lane, which ``bulrush.crossed`` does not run, were run by hand at
+``ss_cold`` (below).
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 10 9 40 14
+   :widths: 11 10 11 68
 
    * - Block
      - Crossing
      - Result
      - Figures
-     - Run
    * - serialiser
-     - ss_cold
+     - all four
      - met
-     - 142 bits, 0 errors, window margins 58.2 and 90.1 ps, rise 10.5 ps
-     - ``crossed/ser``
-   * - serialiser
-     - ff_hot_low
-     - met
-     - 142 bits, 0 errors, window margins 61.2 and 88.4 ps, rise 10.2 ps
-     - ``crossed/ser``
-   * - serialiser
-     - ff_rslow
-     - met
-     - 141 bits, 0 errors, window margins 62.7 and 86.1 ps, rise 7.3 ps
-     - ``crossed/ser``
-   * - serialiser
-     - ss_rfast
-     - met
-     - 142 bits, 0 errors, window margins 56.5 and 91.9 ps, rise 14.3 ps
-     - ``crossed/ser``
+     - 141 or 142 bits, 0 errors, window setup margin 56.5 to 62.7 ps and hold 86.1 to 91.9 ps,
+       edges 7.3 ps (``ff_rslow``) to 14.3 ps (``ss_rfast``)
    * - mux
-     - ss_cold
+     - ``ss_cold``
      - met
-     - 0 errors, eye 124.0 mV and 0.753 UI, fall/rise 0.928, crossing -2.3 mV from VREF
-     - ``crossed/mux_ss_cold``
+     - 0 errors, eye 124.0 mV and 0.754 UI, fall/rise 0.929, crossing -2.5 mV from VREF
    * - mux
-     - ff_hot_low
+     - ``ff_hot_low``
      - met
-     - 0 errors, eye 129.6 mV and 0.791 UI, fall/rise 0.920, crossing -3.0 mV
-     - ``crossed/run1``
+     - 0 errors, eye 129.6 mV and 0.790 UI, fall/rise 0.921, crossing -3.2 mV
    * - mux
-     - ff_rslow
+     - ``ff_rslow``
      - met
-     - 0 errors, eye 141.5 mV and 0.804 UI, fall/rise 0.984, crossing -2.7 mV
-     - ``crossed/run1``
+     - 0 errors, eye 141.5 mV and 0.804 UI, fall/rise 0.985, crossing -2.9 mV
    * - mux
-     - ss_rfast
+     - ``ss_rfast``
      - met
-     - 0 errors, eye 121.8 mV and 0.730 UI, fall/rise 0.851, crossing +4.5 mV
-     - ``crossed/run1``
+     - 0 errors, eye 121.8 mV and 0.729 UI, fall/rise 0.852, crossing +4.5 mV
    * - windows
-     - ss_cold
+     - all four
      - met
-     - spread 6.69 ps
-     - ``build/work/cold/model_ss_cold``
-   * - windows
-     - ff_hot_low
-     - met
-     - spread 6.31 ps
-     - ``crossed2``
-   * - windows
-     - ff_rslow
-     - met
-     - spread 4.88 ps
-     - ``crossed2``
-   * - windows
-     - ss_rfast
-     - met
-     - spread 9.42 ps
-     - ``crossed2``
+     - spread 6.69, 6.31, 4.88 and 9.43 ps at ``ss_cold``, ``ff_hot_low``, ``ff_rslow`` and
+       ``ss_rfast``
    * - receiver
-     - ss_cold
+     - all four
      - met
-     - rise 24.15 ps, fall 25.32 ps
-     - ``crossed/run1``
-   * - receiver
-     - ff_hot_low
-     - met
-     - rise 21.75 ps, fall 23.76 ps
-     - ``crossed/run1``
-   * - receiver
-     - ff_rslow
-     - met
-     - rise 17.92 ps, fall 18.89 ps
-     - ``crossed/run1``
-   * - receiver
-     - ss_rfast
-     - met
-     - rise 27.63 ps, fall 30.10 ps
-     - ``crossed/run1``
+     - mean delay 24.7, 22.8, 18.4 and 28.9 ps, in the same order
    * - slicer
-     - ss_cold
+     - ``ff_hot_low``, ``ff_rslow``
+     - met
+     - decisions and captures right, 1 mV resolved in 38.7 and 29.3 ps
+   * - slicer
+     - ``ss_cold``, ``ss_rfast``
      - missed rows
-     - decisions and captures right, 1 mV resolved in 46.1 ps
-     - ``crossed/run1``
-   * - slicer
-     - ff_hot_low
-     - met
-     - decisions and captures right, 1 mV resolved in 38.7 ps
-     - ``crossed/run1``
-   * - slicer
-     - ff_rslow
-     - met
-     - decisions and captures right, 1 mV resolved in 29.3 ps
-     - ``crossed/run1``
-   * - slicer
-     - ss_rfast
-     - missed rows
-     - decisions and captures right, 1 mV resolved in 52.9 ps
-     - ``crossed/run1``
+     - decisions and captures right, 1 mV resolved in 46.1 and 52.9 ps, against the bench's 40 ps
    * - zqcmp
-     - ss_cold
+     - all four
      - met
-     - offset -0.059 mV straight, -0.059 mV swapped, smallest input 0.062 mV, slowest decision 103 ps
-     - ``crossed2``
-   * - zqcmp
-     - ff_hot_low
-     - met
-     - offset -0.054 mV straight, -0.054 mV swapped, smallest input 0.060 mV, slowest decision 75 ps
-     - ``crossed2``
-   * - zqcmp
-     - ff_rslow
-     - met
-     - offset -0.058 mV straight, -0.057 mV swapped, smallest input 0.062 mV, slowest decision 62 ps
-     - ``crossed2``
-   * - zqcmp
-     - ss_rfast
-     - met
-     - offset -0.055 mV straight, -0.055 mV swapped, smallest input 0.061 mV, slowest decision 105 ps
-     - ``crossed2``
+     - offset -0.054 to -0.059 mV straight and swapped, smallest input 0.060 to 0.062 mV, slowest
+       decision 62 ps (``ff_rslow``) to 105 ps (``ss_rfast``)
    * - zq
-     - ss_cold
+     - all four
      - met
-     - n = 35, trim 0, pull-up 50.73 ohm, pull-down 50.72 ohm, leg decisions as the model's
-     - ``crossed3``
-   * - zq
-     - ff_hot_low
-     - met
-     - n = 26, trim 0, pull-up 49.49 ohm, pull-down 49.32 ohm, leg decisions as the model's
-     - ``crossed3``
-   * - zq
-     - ff_rslow
-     - met
-     - n = 31, trim 0, pull-up 50.18 ohm, pull-down 50.13 ohm, leg decisions as the model's
-     - ``crossed3``
-   * - zq
-     - ss_rfast
-     - met
-     - n = 32, trim 0, pull-up 50.44 ohm, pull-down 50.35 ohm, leg decisions as the model's
-     - ``crossed3``
+     - n = 35, 26, 31 and 32, pull-up 50.73, 49.49, 50.18 and 50.44 ohm, pull-down 50.76,
+       49.34, 50.20 and 50.36 ohm, leg decisions as the model's
    * - deemph
-     - ss_cold
+     - all four
      - met
-     - n = 35, 0.0004 dB at weight 0, 8.19 dB at the top, largest step 1.06 dB
-     - ``crossed3``
-   * - deemph
-     - ff_hot_low
-     - met
-     - n = 26, 0.0006 dB at weight 0, 7.94 dB at the top, largest step 1.30 dB
-     - ``crossed3``
-   * - deemph
-     - ff_rslow
-     - met
-     - n = 31, 0.0005 dB at weight 0, 8.86 dB at the top, largest step 1.08 dB
-     - ``crossed3``
-   * - deemph
-     - ss_rfast
-     - met
-     - n = 32, 0.0005 dB at weight 0, 8.29 dB at the top, largest step 1.15 dB
-     - ``crossed3``
+     - 0.0004 to 0.0006 dB at weight 0, 7.94 to 8.85 dB at the top, largest step 1.05 to 1.30 dB
    * - bias
-     - ss_cold
+     - ``ss_rfast``
      - met
-     - op-amp of cce7b53: VPD 0.478 V, headroom 187 mV, gain 52.3 dB, margin 69.6°, sag 0.89 mV,
-       ripple 0.30 mV, start-up 271 ns (435 word clocks of settle)
-     - ``crossed/bias``
+     - VPD 0.467 V, headroom 198 mV, gain 48.0 dB, margin 70.9°, sag 0.96 mV, ripple 0.30 mV,
+       start-up 279 ns (447 word clocks of settle), trim step 0.95 mV, range 5.8 σ
    * - bias
-     - ff_hot_low
-     - met
-     - VPD 0.458 V, headroom 207 mV, gain 49.9 dB, margin 67.2°, sag 1.37 mV, ripple 0.37 mV,
-       start-up 209 ns (335), trim step 0.87 mV, range 26.1 mV, 5.3 sigma
-     - ``crossed3``
+     - ``ff_hot_low``, ``ff_rslow``
+     - failed
+     - the start-up deck collapsed its time step just after the fall of cal
    * - bias
-     - ff_rslow
-     - met
-     - op-amp of cce7b53: VPD 0.479 V, headroom 256 mV, gain 49.2 dB, margin 81.8°, sag 2.05 mV,
-       ripple 0.37 mV, start-up 160 ns (257)
-     - ``crossed/bias_head``
-   * - bias
-     - ss_rfast
-     - met
-     - op-amp of cce7b53: VPD 0.467 V, headroom 199 mV, gain 45.9 dB, margin 77.4°, sag 1.23 mV,
-       ripple 0.29 mV, start-up 296 ns (475)
-     - ``crossed/bias_head``
+     - ``ss_cold``
+     - failed
+     - the loop at the toggling load has no operating point
+
+The start-up deck failed at ``ff_hot_low`` and ``ff_rslow`` 35 and 57 ps after the fall of cal,
+with ngspice naming the trim input t0, and the loop at the toggling load found no operating point
+at ``ss_cold``, with NaN on the inner nodes of the op-amp's trim sources. Their other decks ran
+(offset, trim, loop and static-to-toggling at each). ``doc/failures.rst`` lists what was tried:
+gear integration, a shorter step, capacitance on the trim inputs, and switches that sink a clear
+bit's source. The last let the loop at ``ss_cold`` solve and gave 49.6° of phase margin at the
+toggling load, under the 60° of the row, but broke the start-up deck at ss, so it was not kept.
+Both cases are open in ``signoff/pending`` (``crossed_bias_startup_ff``, ``crossed_bias_ss_cold``).
+
+Model and lane at ss_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The model's step and window decks (``bench/model_step.sp``, ``bench/model_mux.sp``) had no
 operating point at ``ss_cold``. With the slow models at -40 °C, a node between two off devices in a
@@ -500,25 +383,23 @@ model in ``build/work/lead/model_ss_cold`` on commit 2161b45 with the held nodes
 ran at weight 7, which the model still chooses with the measured noise. The pin-edge bench and the lane start from ``.ic`` with ``uic`` and were not
 affected by the operating point.
 
-The slicer bench allows 40 ps for the slower clock-to-q edge at 1 mV. The slicer takes 46.1 ps at
-``ss_cold`` and 52.9 ps at ``ss_rfast``, which is the locked ss, where the bench had not been run
-before. Every decision and capture is still right. In the lane the slicer outputs are read a UI
-and the capture delay after each strobe crossing, about 100 ps after the clock, so the lane does
-not depend on the 40 ps. The limit holds at tt (38.7 ps) and ff (29.3 ps) (folder
-``crossed/scratch/try``). The miss is open in ``signoff/pending`` (``slicer_clock_to_q``).
+The slicer bench allows 40 ps for the slower clock-to-q edge at 1 mV. The DRAM fixture's slicer
+takes 46.1 ps at ``ss_cold`` and 52.9 ps at ``ss_rfast``, which is the locked ss for the slicer,
+because it has no slice resistors. Every decision and capture is still right. In the lane the
+slicer outputs are read a UI and the capture delay after each strobe crossing, about 100 ps after
+the clock, so the lane does not depend on the 40 ps. The limit holds at ``ff_hot_low`` (38.7 ps)
+and at ``ff_rslow`` (29.3 ps), which is the locked ff for the slicer. The miss is open in
+``signoff/pending`` (``slicer_clock_to_q``).
 
 At ``ss_rfast`` the falling edge at the DRAM pin is 15% faster than the rising one (fall/rise
-0.851). The same bench at ss gives 0.907, with an eye of 118.2 mV and 0.712 UI (folder
-``crossed/scratch/try/ss``), so the eye at ``ss_rfast`` is still the wider of the two. No row sets the
-ratio. With the op-amp of cce7b53 the settle that the bias needs at ``ss_rfast``, 475 word
-clocks, was the largest of the locked corners and the crossings, and left 37 of the logic's 512.
+0.852) and the eye crosses 4.5 mV above VREF, the widest imbalance of the crossings. No row sets
+the ratio, and the eye there is 121.8 mV and 0.729 UI. The bias at ``ss_rfast`` needs 447 word
+clocks of settle, the most of any corner or crossing that ran, and leaves 65 of the logic's 512.
 
 Not run
 -------
 
 * The lane and the model at ``ff_hot_low``, ``ff_rslow`` and ``ss_rfast``.
 * The mismatch bench and the doubled wire loads at the crossings.
-* The bias with the present op-amp at ``ss_cold``, ``ff_rslow`` and ``ss_rfast``. Those rows
-  come from the op-amp of cce7b53, before the trim range was widened; ``crossed3`` was still
-  running them when this page was written.
-* ``make crossed`` as one run. The results come from the separate runs named in the table.
+* The bias's start-up at ``ff_hot_low`` and ``ff_rslow`` and its loop at the toggling load at
+  ``ss_cold``, whose decks fail as described above.

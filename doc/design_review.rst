@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the
 plan. Findings R1 to R10 came from that review, S1 to S3 from a second reading of the plan, A1 to A5
-from a review of the revised plan, and B1 to B6 from a reading of the lane as built. Each was
+from a review of the revised plan, B1 to B6 from a reading of the lane as built, C1 to C5 from a
+third reading after three landings, and D1 from a review of the plan for the flow and the CI budget. Each was
 checked against the design. Figures in the table are from schematic runs of the ``bias`` bench and
 the pin-edge bench at tt, ss and ff, unless the model is named. Every finding has a test or a run that
 covers it, or an open row in ``signoff/pending`` until its part is built.
@@ -69,8 +70,13 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - ``.noise`` of a StrongARM latch gives no meaningful σ.
      - medium
      - Slicer noise from a transient run with seeded noise sources and a swept input.
-     - Not built. The model states 1.0 mV rms (``model_noise``, printed) and the measured noise
-       bench is listed in ``signoff/pending`` (``slicer_noise_bench``).
+       ``bench/slicer_noise_pair.sp`` takes the input pair's density from ``.noise`` at the bias
+       it has while it decides, and ``bench/slicer_noise.sp`` runs thirteen slicers 0.5 σ apart
+       with seeded noise in their decision window. ``bulrush.noise`` fits P(one) to a Gaussian.
+       It measures 2.5 to 3.3 mV rms, not the 1.0 mV that was stated, and the model takes the
+       measured figure at each corner.
+     - ``model`` bench at every corner (``model_noise`` prints the measured σ, and the margins
+       use it); ``tests/test_noise.py`` (a known σ, a swapped sign, garbled and missing runs).
    * - R8
      - A pull-down sized for VPD = 0.60 V at ss needs more than VDD at ff and -40 °C, and a
        one-stage op-amp leaves 25 mV at mid.
@@ -220,3 +226,55 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - The lane prints the simulated time as it runs, exits 0 when its rows hold, and ``make
        model`` gives the margins at one corner in a few minutes.
      - The README's two commands from a fresh clone.
+   * - C1
+     - ``.ci/run`` took 38 minutes on 8 cores. The bias bench ran its six decks one after another,
+       15 to 17 minutes a corner, and started 8 to 12 minutes in. The faults then ran for 10.6
+       minutes after the spec.
+     - high
+     - signoff starts command benches from a pool of eight in the order of the first row that
+       names them, the locked rows first, and runs the faults after the spec from a pool of
+       four. The bias's rows are the project's own and come last, so the bias can't start in the
+       first batch. Instead every bench runs its independent decks side by side: the bias's six
+       decks (its static-to-toggling run now at a 3 ps maximum step, compared at 1 ps), the
+       op-amp trim table in three runs beside the driver and the ZQ comparator, the model's steps,
+       mux run and noise bench at once, and the logic bench's three corners at once. Benches off
+       the lane's chain run at a lower priority, so the lanes keep their cores. Each fault stays
+       on the shortest bench that moves its row.
+     - ``.ci/run`` on a clean clone (CI_TIME_PLACEHOLDER).
+   * - C2
+     - ``make lane`` printed nothing for 15 minutes.
+     - medium
+     - ``make lane`` starts ``signoff sim`` in the background and shows the lane's progress lines
+       from its ``command.log`` (``bulrush.follow``), the simulated time every 30 s during the
+       transient and a line of its own after 50 s without one, then prints the figures and rows
+       and exits with ``signoff sim``'s status.
+     - The README's ``make lane`` from a fresh clone of 99799e4: 13 minutes, exit 0;
+       ``tests/test_follow.py``.
+   * - C3
+     - The model's step and window decks had no operating point at ss models, -40 °C and 0.665 V.
+     - medium
+     - The decks hold the weak inner nodes of the mux and predriver stacks with ``.ic`` without
+       ``uic``, which ngspice keeps during the operating point alone.
+     - The model and the lane at ``ss_cold`` by hand (``doc/corners.rst``);
+       ``tests/test_model.py`` checks the held levels against a switch-level evaluation.
+   * - C4
+     - ``bulrush/lane.py``, ``model.py`` and ``dc.py`` imported each other.
+     - low
+     - The trim bits, the front file and the bias operating point live in ``bulrush/decks.py``.
+       The lane imports the model, and ``make wires`` runs the model and lane commands.
+     - ``tests/test_decks.py`` fails if any module imports ``bulrush.lane``.
+   * - C5
+     - ``doc/corners.rst`` named folders on one machine, and the plots were old.
+     - low
+     - Run folders are named relative to the project. The plots are made again from the release
+       tree.
+     - ``doc/corners.rst`` and ``doc/wire_loads.rst`` name ``build/`` folders. The plots are
+       still those of 2a1b587 until the release.
+   * - D1
+     - The faults run after the spec, and a flow fault with OpenROAD on all cores would push CI
+       past 30 minutes.
+     - high
+     - The flow is to run on two cores and start first, and its fault within the fault phase.
+       Until the flow exists, the spec and fault phases are cut as in C1 to leave it room.
+     - ``.ci/run`` time (C1). The flow and its fault are open in ``signoff/pending``.
+

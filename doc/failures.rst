@@ -618,3 +618,18 @@ Timing margin at ss missed at doubled wire loads
    against the lane rose to 20.0% at ss and 40.8% at ss with doubled loads (``build/wires_rotated``,
    schematic and model). The single stack was put back. Not mended: the miss stands in
    ``signoff/pending`` (``wire_loads_ss_timing``) with this one recorded attempt.
+
+Bias start-up and toggling loop at the crossings
+   Cause: in ``make crossed`` on 99799e4 (``build/crossed``, schematic) the start-up deck
+   collapsed its time step 35 to 57 ps after the fall of cal at ``ff_hot_low`` and
+   ``ff_rslow``, with ngspice naming the trim input t0, and at ``ss_cold`` the loop at the
+   toggling load found no operating point, with NaN on the inner nodes of the op-amp's trim
+   sources. A trim source whose bit is clear has no DC path, so its stack floats up to VDD on
+   leakage alone. Attempts (``build/work/lead``): gear integration ran ``ff_hot_low`` but
+   collapsed at tt, where the trapezoidal rule runs; a 200 ps maximum step and 20 fF on each trim
+   input left the collapse in place; switches that sink a clear bit's source to ground let the
+   loop at ``ss_cold`` solve, but the start-up deck then collapsed at ss, a locked corner. That
+   run at ``ss_cold`` gave 49.6° of phase margin at the toggling load (crossover 76.5 MHz,
+   against 24.7 MHz at full static load), under the 60° of ``bias_phase_margin``. Not mended: the
+   op-amp and the decks are as before, and both cases stand in ``signoff/pending``
+   (``crossed_bias_startup_ff`` and ``crossed_bias_ss_cold``).

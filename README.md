@@ -116,7 +116,7 @@ and read each checker's lock (0x0E) and error count (0x10 onwards).
 | `rtl/` | The logic in SystemVerilog: `bq_logic`, the controller `bq_ctrl`, PRBS7, the word clock and the 2:1 stage, with the timing and the ZQ window |
 | `channel/` | `make.py` and the two channel ladders it writes |
 | `bench/` | Plain ngspice decks of the lane, the model and the block benches, the lane's clock and word source, the reset test and the cocotb bench (`bench/logic/`) |
-| `bulrush/` | The scripts that run the decks and measure: lane, model (DC tables, ZQ comparator, peak distortion analysis), bias, zq, deemph, mismatch, pin edges, bring-up on the model, logic bench, reset test, crossed corners and doubled wire loads |
+| `bulrush/` | The scripts that run the decks and measure: lane, model (DC tables, ZQ comparator, slicer noise, peak distortion analysis), bias, zq, deemph, mismatch, pin edges, bring-up on the model, logic bench, reset test, crossed corners and doubled wire loads, with the deck helpers they share (`decks.py`) and the progress follower of `make lane` (`follow.py`) |
 | `tests/` | Unit tests, with the inputs they need in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design review, design failures, crossed corners, doubled wire loads and plots |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
@@ -132,17 +132,14 @@ make lane     # the model, then the whole transistor lane at its codes, at the t
 make check    # unit tests, the open items, then signoff run on signoff/bulrush.toml
 ```
 
-`make lane` prints its progress every 30 seconds. In the sign-off run above, with the other
-benches sharing 8 cores, the lane's transient took about 21 minutes at each corner, after a few
-minutes of the model. That `.ci/run` did not pass: on a machine that was also running other
-simulations its spec checks alone took 34 minutes, over the 30 minutes that CI aims at, and the
-bias bench ran past its 20-minute time-out at tt and ff and left 52.8° of phase margin at ss. The
-op-amp's second-stage source has since gone back to one device, which gives 67.6° or more in the
-hand runs above, and the bias bench's time-out is 40 minutes. `.ci/run` has not been run on that
-state (listed in `signoff/pending`).
+`make lane` runs `signoff sim` on the lane bench and shows the bench's progress while it runs:
+the model's steps, then the simulated time of the transient every 30 seconds. It ends with the
+lane's figures and rows, and exits 0 when the rows hold and with `signoff sim`'s status when they
+don't. From a fresh clone of 99799e4 with an empty HOME, on 8 cores of which another run used two, it
+took 13 minutes, the Python environment included, and the transient cost 1.84 CPU-s a UI.
 
 `make lane CORNER=ss` runs another corner. For margins only, `make model` runs the model at one
-corner in about 4 minutes. `make bias`, `make zq`, `make deemph`, `make mismatch`, `make logic`
+corner in about 2 minutes. `make bias`, `make zq`, `make deemph`, `make mismatch`, `make logic`
 and `make reset` run one bench alone. Two longer runs stay outside CI and record their results in
 `doc/`: `make wires` runs the model and the lane at normal and doubled wire loads at tt, ss and ff
 (`doc/wire_loads.rst`), and `make crossed` runs each block's shortest bench at the crossed
