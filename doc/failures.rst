@@ -633,3 +633,11 @@ Bias start-up and toggling loop at the crossings
    against 24.7 MHz at full static load), under the 60° of ``bias_phase_margin``. Not mended: the
    op-amp and the decks are as before, and both cases stand in ``signoff/pending``
    (``crossed_bias_startup_ff`` and ``crossed_bias_ss_cold``).
+
+A pending row under a stretch row that is not measured
+   Cause: the ``.ci/run`` of 62f156c in a clean clone ended SIGNOFF FAIL after 1553 s, because
+   ``signoff/pending`` held a row for ``read_train_time``. That row is a stretch row, which
+   signoff prints as not measured while the read bench does not exist, so nothing failed under
+   the pending row, and signoff fails such a row. Fix: the row went, and the reason of the
+   project's own ``read_training`` row now says that ``read_train_time`` is printed as not
+   measured until the read training is built.
