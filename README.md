@@ -21,15 +21,13 @@ word[15:0] 800 MHz   d8[7:0] 1.6 GHz      q[3:0] 3.2 Gb/s             dm, dp 12.
 
 ## Results
 
-The lane, model, impedance and de-emphasis figures below come from the
-`signoff run signoff/bulrush.toml` that `.ci/run` started on commit ff22c1c in a clean clone with
-8 cores. The bias, trim and mismatch figures come from hand runs of `python -m bulrush.bias` at
-tt, ss and ff and of `python -m bulrush.mismatch` at tt (seeds 1 to 20) with the op-amp now in the
-tree, whose device lines equal those of the runs' netlists. That op-amp differs from ff22c1c's in
-its second-stage source only (one 64-fin device instead of a stack), which sets the bias loop's
-phase margin (VPD at ss 0.4520 V in that run and 0.4519 V in the hand run). All figures are from the schematic (transistor
-netlists with estimated wire loads of 0.15 fF a net), except margins, which are model estimates at
-1e-12 from the edge responses of the same corner's transistors, with 1.0 mV rms of slicer noise,
+Every figure below comes from the `signoff run signoff/bulrush.toml` that `.ci/run` started on
+commit 8e861f4 in a clean clone with an empty HOME on 8 cores. That run ended SIGNOFF OPEN after
+24 min 18 s: 30 of 44 specification items met, the 14 open ones being the rows of the logic's
+flow and of the read path, which are not built yet, and 3 of 3 planted faults caught. All figures
+are from the schematic (transistor netlists with estimated wire loads of 0.15 fF a net), except
+margins, which are model estimates at 1e-12 from the edge responses of the same corner's
+transistors, with the slicer noise measured on its transistor noise bench at that corner,
 0.5 ps rms of random jitter and 5 ps of deterministic jitter and skew, or the measured spread of
 the 4:1 mux's windows where that is larger. No figure comes from a layout. The lane runs PRBS7 on
 the 8 dB channel at the ZQ code, trim code and 8 dB post-cursor weight that the logic found on the
@@ -40,45 +38,56 @@ model of that corner.
 | Codes from the logic: ZQ n, trim, 8 dB weight | 30, 0, 6 | 40, 0, 8 | 23, 0, 4 | | model, logic |
 | PRBS7 errors | 0 | 0 | 0 | 0 | schematic, lane |
 | Bits compared after settling | 258 | 258 | 258 | 254 or more | schematic, lane |
-| Far-end eye height (mV) | 146 | 136 | 152 | 60 or more at ss | schematic, lane |
-| Far-end eye width (UI) | 0.84 | 0.79 | 0.87 | 0.50 or more at ss | schematic, lane |
-| Energy per bit of one DQ (pJ) | 0.267 | 0.242 | 0.294 | 0.8 or less at tt | schematic, lane |
-| VPD ripple in the lane (mV) | 0.64 | 0.38 | 0.98 | 5 or less | schematic, lane |
-| Model against lane, eye height (%) | 2.3 | 3.7 | 1.7 | 20 or less | model and schematic, lane |
-| Model against lane, eye width (%) | 2.0 | 9.1 | 1.1 | 20 or less | model and schematic, lane |
-| Lane cost (CPU-s a UI, 8 cores shared) | 2.25 | 2.12 | 2.45 | | lane |
-| Margin, 8 dB channel (mV, UI) | 49.9, 0.264 | 44.8, 0.233 | 51.1, 0.273 | 20, 0.15 or more | model |
-| Margin, 3 dB channel (mV, UI) | 86.7, 0.360 | 77.2, 0.317 | 93.8, 0.366 | 20, 0.15 or more | model |
-| Post-cursor weight, 8 dB and 3 dB | 6, 2 | 8, 5 | 4, 2 | | model |
+| Far-end eye height (mV) | 146.3 | 136.2 | 152.3 | 60 or more at ss | schematic, lane |
+| Far-end eye width (UI) | 0.837 | 0.788 | 0.864 | 0.50 or more at ss | schematic, lane |
+| Energy per bit of one DQ (pJ) | 0.266 | 0.241 | 0.293 | 0.8 or less at tt | schematic, lane |
+| VPD ripple in the lane (mV) | 0.27 | 0.79 | 0.53 | 5 or less | schematic, lane |
+| Model against lane, eye height (%) | 2.3 | 3.7 | 1.4 | 20 or less | model and schematic, lane |
+| Model against lane, eye width (%) | 2.7 | 9.5 | 0.5 | 20 or less | model and schematic, lane |
+| Lane cost (CPU-s a UI, 8 cores shared) | 2.16 | 2.03 | 2.38 | | lane |
+| Margin, 8 dB channel (mV, UI) | 38.1, 0.211 | 29.0, 0.153 | 40.6, 0.230 | 20, 0.15 or more | model |
+| Margin, 3 dB channel (mV, UI) | 73.4, 0.339 | 60.7, 0.287 | 83.0, 0.351 | 20, 0.15 or more | model |
+| Post-cursor weight, 8 dB and 3 dB | 6, 3 | 8, 5 | 4, 2 | | model |
+| Slicer noise used (mV rms), measured | 2.71 | 3.33 | 2.52 | | schematic, slicer noise bench in model |
 | Deterministic jitter used (ps) | 6.2 | 9.4 | 5.0 | | model (mux spread, or 5) |
 | Bring-up time (word clocks) | 1160 | 1160 | 1160 | 4096 or less (stretch) | logic on the model |
-| Pull-up and pull-down after calibration (ohm) | 50.1, 50.0 | 49.7, 49.6 | 49.9, 49.9 | 45 to 55 | schematic, zq |
+| Pull-up and pull-down after calibration (ohm) | 50.1, 50.1 | 49.7, 49.6 | 49.9, 50.0 | 45 to 55 | schematic, zq |
 | ZQ comparator offset, smallest input (mV) | -0.057, 0.062 | -0.055, 0.061 | -0.058, 0.062 | | schematic, zq |
 | De-emphasis at weight 0, largest, largest step (dB) | | 0.0004, 8.70, 0.89 | | 0.1 or less, 6 or more, 2 or less at ss | schematic, deemph |
-| Pull-up to pull-down mismatch, 20 seeds, trimmed and untrimmed (%) | 1.18, 4.66 | | | 6 or less (untrimmed: stretch) | schematic, mismatch (hand run) |
-| Worst pull-up and pull-down over the seeds (ohm) | 48.4, 48.1 | | | | schematic, mismatch (hand run) |
-| VPD (V) | 0.480 | 0.452 | 0.496 | 0.40 to 0.58 | schematic, bias (hand runs) |
-| Headroom VDD - VPD (mV) | 220 | 213 | 239 | 150 or more | schematic, bias (hand runs) |
-| Op-amp gain at its operating point (dB) | 52.1 | 48.3 | 51.7 | 40 or more | schematic, bias (hand runs) |
-| Bias loop phase margin (deg) | 68 | 73 | 69 | 60 or more | schematic, bias (hand runs) |
-| VPD sag, static to toggling (mV) | 1.12 | 1.33 | 1.16 | 5 or less | schematic, bias (hand runs) |
-| VPD discharge in cal, start-up after it (ns) | 174, 222 | 248, 261 | 129, 160 | cal 600, settle 640 | schematic, bias (hand runs) |
-| Op-amp trim step, range (mV) | 1.17, 35.7 | 1.35, 40.7 | 0.97, 29.7 | | schematic, bias (hand runs) |
-| Op-amp offset sigma (mV), range over sigma | 4.86, 7.4 | 4.93, 8.3 | 4.84, 6.1 | 4 or more (own row) | schematic, bias (hand runs) |
+| Pull-up to pull-down mismatch, 20 seeds, trimmed and untrimmed (%) | 1.18, 4.66 | | | 6 or less (untrimmed: stretch) | schematic, mismatch |
+| Worst pull-up and pull-down over the seeds (ohm) | 48.4, 48.1 | | | | schematic, mismatch |
+| VPD (V) | 0.480 | 0.452 | 0.496 | 0.40 to 0.58 | schematic, bias |
+| Headroom VDD - VPD (mV) | 220 | 213 | 239 | 150 or more | schematic, bias |
+| Op-amp gain at its operating point (dB) | 52.1 | 48.3 | 51.7 | 40 or more | schematic, bias |
+| Bias loop phase margin (deg) | 67.6 | 73.0 | 68.8 | 60 or more | schematic, bias |
+| VPD sag, static to toggling (mV) | 1.12 | 1.34 | 1.16 | 5 or less | schematic, bias |
+| VPD discharge in cal, start-up after it (ns) | 174, 222 | 248, 261 | 129, 160 | cal 600 | schematic, bias |
+| Twice the start-up, in word clocks | 356 | 418 | 257 | 512 or less | schematic, bias |
+| Op-amp trim step, range (mV) | 1.17, 35.7 | 1.35, 40.7 | 0.97, 29.7 | | schematic, bias |
+| Op-amp offset sigma (mV), range over sigma | 4.86, 7.4 | 4.93, 8.3 | 4.84, 6.1 | 4 or more | schematic, bias |
 
-The logic bench passed all 31 of its cases on the model's comparators at tt, ss and ff
-(`failures` 0, `zq_out_of_range_flagged` 1), and the reset test found no unknown output of
-`bq_logic`. PRBS7 rows count the bits simulated, so they prove no low error rate, and the
-margins are estimates. The 8 dB margins rest on the model's treatment of the channel's slow
-tail, which `doc/failures.rst` describes together with the transistor run that supports it.
+The ss timing margin on the 8 dB channel, 0.153 UI against 0.15, is the thinnest figure, and it
+falls to 0.126 UI at doubled wire loads (`doc/wire_loads.rst`), which stands open in
+`signoff/pending`. The slicer noise is measured at each corner by a transient run of the DRAM
+fixture's slicer with seeded noise sources and a swept input (`bench/slicer_noise.sp`), and it is
+2.5 to 3.3 mV rms, not the 1.0 mV that the plan assumed. The logic bench passed all 31 of its
+cases on the model's comparators at tt, ss and ff (`failures` 0, `zq_out_of_range_flagged` 1),
+and the reset test found no unknown output of `bq_logic`. PRBS7 rows count the bits simulated,
+so they prove no low error rate, and the margins are estimates. The 8 dB margins rest on the
+model's treatment of the channel's slow tail, which `doc/failures.rst` describes together with
+the transistor run that supports it.
 
 At typical the energy of one DQ splits into 0.186 pJ of termination, 0.035 pJ from the
 driver's own VDDQ, 0.034 pJ of muxes, predrivers and the pin's clock buffers, 0.005 pJ of VPD
 current counted at VDD and 0.007 pJ for a tenth of the bias.
 
-The plots come from `make plots` on 2a1b587, before the ZQ comparator and the op-amp's wider trim
-range: the eye from the lane at typical (schematic, 146.2 mV and 0.835 UI), the worst-case eyes
-from the model. They have not been made again since.
+In that run the three lanes started first and ended 16 to 19 minutes after `.ci/run` started;
+the bias benches started 11 minutes in, ran their six decks side by side for 7.5 to 8 minutes a
+corner and ended the specification phase at 19 minutes, and the faults took the last 5 minutes.
+
+The plots come from `make plots` on 2a1b587, before the ZQ comparator, the op-amp's wider trim
+range and the measured slicer noise: the eye from the lane at typical (schematic, 146.2 mV and
+0.835 UI), the worst-case eyes from the model. They have not been made again since.
 
 ![Far-end eye at typical](doc/eye_tt.png)
 
