@@ -13,7 +13,6 @@ import subprocess
 import sys
 import threading
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -31,7 +30,7 @@ UI_PS = 78.125
 SERIAL_BITS = 140
 
 SLICER_DECK = ROOT / "bench/slicer_tb.sp"
-LIMIT_FILES = (ROOT / "signoff/bulrush.limits.toml", ROOT / "signoff/bulrush.toml")
+LIMIT_FILES = measure.SPEC_FILES
 OPAMP = "spice/bq_opamp.sp"
 
 # Ten decisions of the slicer's sweep, sixteen captures of the DRAM end, and the bench's limit on
@@ -94,17 +93,10 @@ class Result:
 
 def read_rows(paths=LIMIT_FILES):
     """Every [[spec]] row of the sign-off files, by name."""
-    rows = {}
-    for path in paths:
-        try:
-            content = tomllib.loads(Path(path).read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise CrossedError(f"can't read the rows of {path}: {error}") from None
-        for row in content.get("spec", []):
-            if "name" not in row or "figure" not in row:
-                raise CrossedError(f"{path} holds a row without a name or a figure")
-            rows[row["name"]] = row
-    return rows
+    try:
+        return measure.spec_rows(paths)
+    except measure.MeasureError as error:
+        raise CrossedError(str(error)) from None
 
 
 def row_check(row, figure):

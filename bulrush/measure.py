@@ -3,6 +3,8 @@
 import math
 import operator
 import re
+import tomllib
+from pathlib import Path
 from typing import NamedTuple
 
 import numpy as np
@@ -31,6 +33,26 @@ def printed_figures(text):
             raise MeasureError(f"figure line without a finite value: {line.strip()}")
         figures[match[1]] = value
     return figures
+
+
+SPEC_FILES = (Path(__file__).resolve().parent.parent / "signoff/bulrush.limits.toml",
+              Path(__file__).resolve().parent.parent / "signoff/bulrush.toml")
+
+
+def spec_rows(paths=SPEC_FILES):
+    """Every [[spec]] row of the sign-off files, by name. A file that can't be read, or a row
+    without a name or a figure, fails."""
+    rows = {}
+    for path in paths:
+        try:
+            content = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise MeasureError(f"can't read the rows of {path}: {error}") from None
+        for row in content.get("spec", []):
+            if "name" not in row or "figure" not in row:
+                raise MeasureError(f"{path} holds a row without a name or a figure")
+            rows[row["name"]] = row
+    return rows
 
 
 class CompareResult(NamedTuple):

@@ -2,6 +2,7 @@
 
 import argparse
 import datetime
+import functools
 import json
 import subprocess
 import sys
@@ -44,32 +45,43 @@ FIGURES = [
 ]
 
 
-# Limits of the specification on the table's figures, as (lowest, highest, corners or None for all)
-LIMITS = {
-    ("model", "margin_8db_mv"): (20.0, None, None),
-    ("model", "margin_8db_ui"): (0.15, None, None),
-    ("model", "margin_3db_mv"): (20.0, None, None),
-    ("model", "margin_3db_ui"): (0.15, None, None),
-    ("lane", "errors"): (None, 0.0, None),
-    ("lane", "bits"): (254.0, None, None),
-    ("lane", "eye_height_mv"): (60.0, None, ("ss",)),
-    ("lane", "eye_width_ui"): (0.5, None, ("ss",)),
-    ("lane", "energy_pj_per_bit"): (None, 0.8, ("tt",)),
-    ("lane", "vpd_ripple_mv"): (None, 5.0, None),
-    ("lane", "fixture_height_error_pct"): (None, 2.0, None),
-    ("lane", "model_height_error_pct"): (None, 20.0, None),
-    ("lane", "model_width_error_pct"): (None, 20.0, None),
-}
+def spec_limits(rows):
+    """The limits that the sign-off files' rows set on the table's figures, stretch rows left out:
+    for each (source, name), a list of (lowest, highest, corners or None for all)."""
+    shown = {(source, key) for source, key, *_ in FIGURES}
+    limits = {}
+    for row in rows.values():
+        source, _, key = row["figure"].partition(".")
+        if (source, key) not in shown or row.get("stretch") or (row.get("min") is None and row.get("max") is None):
+            continue
+        corners = tuple(row["corners"]) if "corners" in row else None
+        limits.setdefault((source, key), []).append((row.get("min"), row.get("max"), corners))
+    return limits
+
+
+@functools.cache
+def limits():
+    try:
+        return spec_limits(measure.spec_rows())
+    except measure.MeasureError as error:
+        raise WiresError(str(error)) from None
+
+
+def missed_limit(corner, source, key, value):
+    """The first limit that a figure misses at this corner, as (lowest, highest), or None."""
+    if value is None:
+        return None
+    for low, high, corners in limits().get((source, key), []):
+        if corners is not None and corner not in corners:
+            continue
+        if (low is not None and value < low) or (high is not None and value > high):
+            return low, high
+    return None
 
 
 def misses(corner, source, key, value):
-    """Whether a figure misses the specification's limit at this corner."""
-    if (source, key) not in LIMITS or value is None:
-        return False
-    low, high, corners = LIMITS[(source, key)]
-    if corners is not None and corner not in corners:
-        return False
-    return (low is not None and value < low) or (high is not None and value > high)
+    """Whether a figure misses a limit of the specification at this corner."""
+    return missed_limit(corner, source, key, value) is not None
 
 
 class WiresError(RuntimeError):
@@ -171,15 +183,15 @@ def commit_name():
 def missed_figures(results):
     """Each figure that misses its limit, as text naming the corner, the load and the limit."""
     found = []
-    labels = {(source, key): (label, unit) for source, key, label, unit, _ in FIGURES}
     for (name, wscale), run in sorted(results.items()):
-        for (source, key), (low, high, _) in LIMITS.items():
+        for source, key, label, unit, _ in FIGURES:
             value = run[source].get(key)
-            if misses(name, source, key, value):
-                label, unit = labels[(source, key)]
-                limit = f"{low:g} or more" if low is not None else f"{high:g} or less"
-                found.append(f"{name} at wscale {wscale:g}: {label} {value:.4g} {unit}".rstrip()
-                             + f", limit {limit}")
+            missed = missed_limit(name, source, key, value)
+            if missed is None:
+                continue
+            low, high = missed
+            limit = f"{low:g} or more" if high is None else f"{high:g} or less" if low is None else f"{low:g} to {high:g}"
+            found.append(f"{name} at wscale {wscale:g}: {label} {value:.4g} {unit}".rstrip() + f", limit {limit}")
     return found
 
 

@@ -108,3 +108,33 @@ def test_table_from_runs_needs_their_source(tmp_path):
     (tmp_path / "source.txt").write_text("commit x\n")
     with pytest.raises(wires.WiresError):
         wires.write_table(tmp_path, tmp_path / "table.rst")
+
+
+def test_limits_come_from_the_rows():
+    print("a row's limit applies at its own corners only, stretch rows and other benches are left out")
+    rows = {
+        "eye": {"name": "eye", "figure": "lane.eye_height_mv", "min": 60, "corners": ["ss"]},
+        "errors_tt": {"name": "errors_tt", "figure": "lane.errors", "max": 0, "corners": ["tt"]},
+        "errors": {"name": "errors", "figure": "lane.errors", "max": 0},
+        "energy": {"name": "energy", "figure": "lane.energy_pj_per_bit", "max": 0.5, "stretch": True},
+        "zq": {"name": "zq", "figure": "zq.r_pu_ohm", "min": 45, "max": 55},
+    }
+    limits = wires.spec_limits(rows)
+    assert limits[("lane", "eye_height_mv")] == [(60, None, ("ss",))]
+    assert limits[("lane", "errors")] == [(None, 0, ("tt",)), (None, 0, None)]
+    assert ("lane", "energy_pj_per_bit") not in limits
+    assert ("zq", "r_pu_ohm") not in limits
+
+
+def test_rows_of_a_garbled_file_fail(tmp_path):
+    print("a sign-off file that is not TOML, or a row without a figure, fails")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = 1\n")
+    with pytest.raises(measure.MeasureError):
+        measure.spec_rows([garbled])
+    headless = tmp_path / "headless.toml"
+    headless.write_text('[[spec]]\nname = "eye"\nmin = 60\n')
+    with pytest.raises(measure.MeasureError):
+        measure.spec_rows([headless])
+    with pytest.raises(measure.MeasureError):
+        measure.spec_rows([tmp_path / "absent.toml"])
