@@ -161,8 +161,8 @@ Results
 -------
 
 Every block ran at every crossing in one ``make crossed`` on commit d49aa11, in
-``build/crossed``, four blocks at a time (schematic). Its circuits and decks are those of the
-release tree. The model and the lane, which ``bulrush.crossed`` does not run, were run by hand at
+``build/crossed``, four blocks at a time (schematic). No circuit or deck has changed since that
+commit. The model and the lane, which ``bulrush.crossed`` does not run, were run by hand at
 ``ss_cold`` (below).
 
 .. list-table::

@@ -620,7 +620,7 @@ Timing margin at ss missed at doubled wire loads
    ``signoff/pending`` (``wire_loads_ss_timing``) with this one recorded attempt.
 
 Bias start-up and toggling loop at the crossings
-   Cause: in ``make crossed`` on 99799e4 (``build/crossed``, schematic) the start-up deck
+   Cause: in ``make crossed`` on d49aa11 (``build/crossed``, schematic) the start-up deck
    collapsed its time step 35 to 57 ps after the fall of cal at ``ff_hot_low`` and
    ``ff_rslow``, with ngspice naming the trim input t0, and at ``ss_cold`` the loop at the
    toggling load found no operating point, with NaN on the inner nodes of the op-amp's trim
