@@ -9,7 +9,7 @@ import time as clock
 import numpy as np
 
 from bulrush import corner as corners
-from bulrush import fixture, measure
+from bulrush import caption, fixture, measure
 from bulrush.decks import bias_operating_point, front_file, trim_parameters
 from bulrush.corner import ROOT, SimulationError
 
@@ -138,7 +138,7 @@ def model_errors(lane_time, lane_volts, model_time, model_volts, centres, sent, 
     }
 
 
-def lane(setting, codes, model=None, deck=DECK, plot=None):
+def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMMITTED):
     folder = setting.folder
     zq_code, post_weight, trim_code = codes["zq_code"], codes["weight_8db"], codes["trim"]
     print(f"lane: corner {setting.name}, n = {zq_code}, w = {post_weight}, trim = {trim_code}", flush=True)
@@ -216,7 +216,8 @@ def lane(setting, codes, model=None, deck=DECK, plot=None):
     ripple = float(vpd.max() - vpd.min())
 
     if plot:
-        plot_eye(time, waves["v(dram_dq)"], centres, vref, setting.name, plot)
+        plot_eye(time, waves["v(dram_dq)"], centres, vref, setting.name, plot,
+                 caption.text(commit, setting.name, "schematic"))
 
     figures = {
         "errors": result.errors,
@@ -250,7 +251,7 @@ def lane(setting, codes, model=None, deck=DECK, plot=None):
     return figures
 
 
-def plot_eye(time, volts, centres, vref, name, path):
+def plot_eye(time, volts, centres, vref, name, path, run_caption):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -264,8 +265,10 @@ def plot_eye(time, volts, centres, vref, name, path):
     axes.set_xlabel("time from strobe crossing (UI)")
     axes.set_ylabel("DRAM pin (V)")
     axes.set_title(f"Far-end eye, 8 dB channel, {name} (schematic)")
-    figure.tight_layout()
-    figure.savefig(path)
+    caption.draw(figure, run_caption)
+
+    # Save at 90 dpi, since a few hundred faint traces make a large PNG at 100 dpi
+    figure.savefig(path, dpi=90)
     plt.close(figure)
 
 
@@ -289,6 +292,7 @@ def main():
     parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
     arguments = parser.parse_args()
     setting = corners.from_environment("lane", arguments.corner, folder=arguments.folder, wscale=arguments.wscale)
+    commit = caption.tree_commit()
 
     try:
         model_result = None
@@ -301,7 +305,8 @@ def main():
             print("lane: running the model first, on the 8 dB channel only", flush=True)
             model_result = model.run(setting, setting.folder / "model", channels=("8db",), workers=MODEL_WORKERS)
             codes = model_result.codes
-        figures = lane(setting, codes, model=model_result, plot=arguments.plot or setting.folder / "eye.png")
+        figures = lane(setting, codes, model=model_result, plot=arguments.plot or setting.folder / "eye.png",
+                       commit=commit)
     except (RuntimeError, ValueError) as error:
         print(f"lane failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from bulrush import corner as corners
-from bulrush import comparators, dc, measure, noise, pda, training, zqcmp
+from bulrush import caption, comparators, dc, measure, noise, pda, training, zqcmp
 from bulrush.decks import bias_operating_point, trim_parameters
 from bulrush.corner import ROOT, SimulationError
 from bulrush.timing import TimingError
@@ -354,7 +354,7 @@ def run(setting, folder, channels=tuple(CHANNELS), workers=WORKERS):
     return ModelResult(codes, figures, edges, eyes, tables)
 
 
-def plot_margin(result, channel, corner_name, vref, path):
+def plot_margin(result, channel, corner_name, vref, path, run_caption):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -373,7 +373,7 @@ def plot_margin(result, channel, corner_name, vref, path):
     axes.set_ylabel("DRAM pin (V)")
     axes.set_title(f"Worst-case eye, {channel[0]} dB channel, w = {weight}, {corner_name} (model)")
     axes.legend(loc="lower left", fontsize=8)
-    figure.tight_layout()
+    caption.draw(figure, run_caption)
     figure.savefig(path)
     plt.close(figure)
 
@@ -388,13 +388,16 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     corners.background()
     setting = corners.from_environment("model", options.corner, folder=options.folder, wscale=options.wscale)
+    commit = caption.tree_commit()
     try:
         result = run(setting, setting.folder)
         if options.plot:
             folder = Path(options.plot)
             folder.mkdir(parents=True, exist_ok=True)
+            run_caption = caption.text(commit, setting.name, "model")
             for channel in CHANNELS:
-                plot_margin(result, channel, setting.name, VREF_RATIO * setting.vdd, folder / f"margin_{channel}.png")
+                plot_margin(result, channel, setting.name, VREF_RATIO * setting.vdd, folder / f"margin_{channel}.png",
+                            run_caption)
             print(f"model: plots in {folder}", flush=True)
     except (SimulationError, measure.MeasureError, pda.PdaError, training.TrainingError, ModelError,
             comparators.TableError, TimingError) as error:

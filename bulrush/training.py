@@ -6,7 +6,7 @@ import math
 import sys
 from pathlib import Path
 
-from bulrush import comparators
+from bulrush import caption, comparators
 from bulrush.corner import CORNERS, ROOT, SimulationError
 from bulrush.timing import TimingError, logic_timing
 
@@ -135,7 +135,7 @@ def bring_up(tables, folder, resistor_ohm=50.0, zq_offset_mv=0.0, opamp_offset_m
     return outcome
 
 
-def plot(outcome, tables, path):
+def plot(outcome, tables, path, run_caption):
     """Trim and ZQ codes against word clocks."""
     import matplotlib
     matplotlib.use("Agg")
@@ -164,7 +164,7 @@ def plot(outcome, tables, path):
     zq_axis.legend(loc="center left", fontsize=8)
     figure.suptitle(f"Bring-up on the model, {tables.get('corner', '')}: ZQ code {outcome['zq_code']}, "
                     f"trim {outcome['trim']}, {outcome['cal_word_clocks']} word clocks", fontsize=9)
-    figure.tight_layout()
+    caption.draw(figure, run_caption)
     figure.savefig(path)
     plt.close(figure)
 
@@ -180,6 +180,7 @@ def main(arguments=None):
     from bulrush.corner import from_environment
 
     corner = from_environment("training", options.corner, folder=options.folder)
+    commit = caption.tree_commit()
     print(f"training: DC tables at {corner.name} in {corner.folder}", flush=True)
     tables = model_tables(corner, corner.folder / "dc")
     print(f"training: n_real = {tables['n_real']:.3f}", flush=True)
@@ -188,7 +189,7 @@ def main(arguments=None):
         print(f"{name} = {int(outcome[name])}", flush=True)
     print(f"cause = {outcome['cause']}", flush=True)
     if options.plot:
-        plot(outcome, tables, options.plot)
+        plot(outcome, tables, options.plot, caption.text(commit, corner.name, "model"))
         print(f"training: trace written to {options.plot}", flush=True)
 
 

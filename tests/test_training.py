@@ -44,7 +44,7 @@ def test_trace_follows_both_searches(inside):
 
 def test_plot(inside, linear, tmp_path):
     path = tmp_path / "trace.png"
-    training.plot(inside, linear, path)
+    training.plot(inside, linear, path, "commit abc1234, corner tt, from the model")
     assert path.stat().st_size > 1000
 
 

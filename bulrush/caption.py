@@ -1,0 +1,41 @@
+"""Run captions for plots"""
+
+import subprocess
+
+from bulrush.corner import ROOT
+
+UNCOMMITTED = "uncommitted"
+SOURCES = {"model": "the model", "schematic": "the schematic (transistor) simulation"}
+
+
+def git(root, *arguments):
+    return subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def tree_commit(root=ROOT):
+    """Short commit of the tree at root, or UNCOMMITTED when any file differs from it."""
+    # Skip PNGs, because the plots of one make run are written into the tree one after another
+    try:
+        head = git(root, "rev-parse", "--short", "HEAD")
+        changed = git(root, "status", "--porcelain", "--", ".", ":(exclude)*.png")
+    except (OSError, subprocess.CalledProcessError):
+        return UNCOMMITTED
+    return head if head and not changed else UNCOMMITTED
+
+
+def text(commit, corner, source, root=ROOT):
+    """Caption naming the run, with the commit read when the run started."""
+    if source not in SOURCES:
+        raise ValueError(f"unknown plot source {source!r}, expected one of {', '.join(SOURCES)}")
+
+    # Read the tree again, since a commit made during a long run is not what the run was made from
+    if commit != tree_commit(root):
+        commit = UNCOMMITTED
+    origin = "uncommitted tree" if commit == UNCOMMITTED else f"commit {commit}"
+    return f"{origin}, corner {corner}, from {SOURCES[source]}"
+
+
+def draw(figure, caption):
+    """Caption line at the foot of the figure, then the layout around it."""
+    figure.text(0.01, 0.01, caption, ha="left", va="bottom", fontsize=7, color="dimgray")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
