@@ -7,7 +7,7 @@ SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 CONFIG := signoff/bulrush.toml
 CORNER ?= tt
 
-.PHONY: all setup lane model bias zq deemph mismatch logic reset window wires crossed test check signoff pending channels plots clean
+.PHONY: all setup lane model bias zq deemph mismatch logic reset window wires crossed mux-timing test check signoff pending channels plots clean
 
 all: lane
 
@@ -67,6 +67,11 @@ wires: setup
 # Shortest bench of each block at the four crossed corners, four blocks at a time
 crossed: setup
 	$(PYTHON) -m bulrush.crossed --folder build/crossed
+
+# Input timing of the 8:4 mux, ss unless CORNER names corners, about 25 minutes a corner
+MUX_TIMING_CORNER := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),ss)
+mux-timing: setup
+	$(PYTHON) -m bulrush.mux_timing --corner $(MUX_TIMING_CORNER)
 
 # Unit tests of the project's own code
 test: setup
