@@ -97,6 +97,7 @@ module bq_ctrl (
 
     logic [6:0]  prbs_state, prbs_next;
     logic [15:0] prbs_bits;
+    logic [127:0] check_word_q;
     logic [7:0]  lock;
     logic [15:0] error_count [8];
 
@@ -354,10 +355,20 @@ module bq_ctrl (
         end
     end
 
+    // Register the words to check
+    // The checker's error count leaves no room for the controller core's output delay at the
+    // slow corner, so the words take one word clock here, as the user words do.
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n)
+            check_word_q <= '0;
+        else
+            check_word_q <= check_word;
+    end
+
     // Checkers on DQ0 to DQ7
     for (genvar k = 0; k < 8; k++) begin : dq_check
         bq_prbs7_check prbs_check (
-            .clk_word(clk_word), .rst_n(rst_n), .clear(check_clear), .word(check_word[16*k +: 16]),
+            .clk_word(clk_word), .rst_n(rst_n), .clear(check_clear), .word(check_word_q[16*k +: 16]),
             .locked(lock[k]), .error_count(error_count[k])
         );
     end
