@@ -86,6 +86,12 @@ set_input_delay 0 -clock clk_1g6 $async_inputs
 set_max_delay 625 -ignore_clock_latency -from $async_inputs
 set_false_path -hold -from $async_inputs
 
+# Exception: rst_sync_n is the only path from clk_1g6 to clk_word, and it also holds the word
+# clock's divider, so the first word clock edge after its release comes one clk_1g6 cycle later.
+# Its removal against the clk_word edge at the same clk_1g6 edge can never occur and has no hold
+# check; its recovery is still timed against the next edge.
+set_false_path -hold -from [get_clocks clk_1g6] -to [get_clocks clk_word]
+
 # The bytes are timed against the ideal clk_1g6 edge at the port, because the 8:4 muxes' ck
 # leaves the lane clock beside the logic's clock port, so the logic's own tree delays the bytes.
 # Each -max is 625 ps less the latest change after the launching edge of ck that the mux still
