@@ -7,7 +7,7 @@ SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 CONFIG := signoff/bulrush.toml
 CORNER ?= tt
 
-.PHONY: all setup lane model bias zq deemph mismatch logic reset window wires crossed mux-timing test check signoff pending channels plots clean
+.PHONY: all setup lane model bias zq deemph mismatch logic reset flow window wires crossed mux-timing test check signoff pending channels plots clean
 
 all: lane
 
@@ -55,6 +55,10 @@ logic: setup
 
 reset: setup
 	$(SIGNOFF) sim $(CONFIG) reset
+
+# Logic layout from RTL to routed timing, on two cores
+flow: setup
+	$(SIGNOFF) sim $(CONFIG) flow
 
 # ZQ window from the model at ff and ss
 window: setup
