@@ -39,9 +39,8 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export BQ_SDC_FILE = $(SDC_FILE)
 
 # No repair after global routing, so the detailed router can take the access points that global
-# routing found instead of searching them again, two minutes on two cores. The repair there also
-# chases hold misses at fast that come from clk_word's latency taken at slow up to its divider
-# in a session of both corners, which sign-off does not see, for five minutes.
+# routing found instead of searching them again, two minutes on two cores. Timing is repaired
+# once after the tree, and the routed timing of each corner judges it.
 export SKIP_INCREMENTAL_REPAIR = 1
 export DETAILED_ROUTE_ARGS = -no_pin_access -verbose 1 -drc_report_iter_step 5
 

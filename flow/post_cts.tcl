@@ -10,9 +10,9 @@ estimate_parasitics -placement
 repair_timing_helper -setup
 
 # Stop hold repair after one pass over the failing endpoints. With both corners in one session
-# the fast corner takes clk_word's latency at slow up to its divider, so every clk_word register's
-# reset removal shows about 140 ps short that a run of the fast corner alone does not, and each
-# further pass spends minutes on it. The routed timing of each corner alone judges hold.
+# the fast corner takes clk_word's latency at slow up to its divider, so hold on paths that cross
+# between clk_1g6 and clk_word is misjudged at fast, and further passes chase misses that a run
+# of the fast corner alone does not show. The routed timing of each corner alone judges hold.
 repair_timing_helper -hold -max_passes 1
 detailed_placement
 check_placement -verbose
