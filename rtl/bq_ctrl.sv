@@ -337,33 +337,28 @@ module bq_ctrl (
     bq_prbs7 generator (.state(prbs_state), .next_state(prbs_next), .bits(prbs_bits));
 
     always_ff @(posedge clk_word or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             prbs_state <= 7'h7F;
-            dq_word    <= '0;
-            dqs_t_word <= 16'h0000;
-            dqs_c_word <= 16'h0000;
-        end else begin
-            dqs_t_word <= 16'hAAAA;
-            dqs_c_word <= 16'h5555;
-            if (prbs_enable) begin
-                prbs_state <= prbs_next;
-                dq_word    <= {8{prbs_bits}};
-            end else begin
-                prbs_state <= 7'h7F;
-                dq_word    <= user_word;
-            end
-        end
+        else if (prbs_enable)
+            prbs_state <= prbs_next;
+        else
+            prbs_state <= 7'h7F;
+    end
+
+    // Load the words
+    // Word registers have no reset, because the 2:1 stages send their own reset bytes until
+    // the first word clock after reset has loaded them.
+    always_ff @(posedge clk_word) begin
+        dqs_t_word <= 16'hAAAA;
+        dqs_c_word <= 16'h5555;
+        dq_word    <= prbs_enable ? {8{prbs_bits}} : user_word;
     end
 
     // Register the words to check
     // The checker's error count leaves no room for the controller core's output delay at the
     // slow corner, so the words take one word clock here, as the user words do.
-    always_ff @(posedge clk_word or negedge rst_n) begin
-        if (!rst_n)
-            check_word_q <= '0;
-        else
-            check_word_q <= check_word;
-    end
+    always_ff @(posedge clk_word)
+        check_word_q <= check_word;
 
     // Checkers on DQ0 to DQ7
     for (genvar k = 0; k < 8; k++) begin : dq_check
