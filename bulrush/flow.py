@@ -16,6 +16,10 @@ CORNERS = ("slow", "fast")
 
 ROUTE_LOG = "5_2_route.log"
 TREE_LOG = "4_1_cts.log"
+CONSTRAINTS_REPORT = "2_5_constraints.txt"
+
+# Exit status of flow/run.sh when the constraints check stops the flow before placement
+STOPPED = 3
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 NUMBER = re.compile(r"^-?[0-9]+(\.[0-9]+)?$")
@@ -105,15 +109,29 @@ def worst(figures, check):
     return slacks[clock], clock, need(figures, f"{check}_endpoint_{clock}")
 
 
-def derate_pct(figures):
+def derate_pct(figures, parts=("cell", "net")):
     """Smallest of late - 1 and 1 - early over the measured cell and net arcs, in %.
 
     The net arc's wire delay is a few picoseconds at most, so its ratio carries the rounding of
     the timer's report into the fifth digit. The figure is rounded to 0.01 % to drop that.
     """
-    late = [need(figures, f"derate_{part}_late_{edge}") for part in ("cell", "net") for edge in ("rise", "fall")]
-    early = [need(figures, f"derate_{part}_early_{edge}") for part in ("cell", "net") for edge in ("rise", "fall")]
+    late = [need(figures, f"derate_{part}_late_{edge}") for part in parts for edge in ("rise", "fall")]
+    early = [need(figures, f"derate_{part}_early_{edge}") for part in parts for edge in ("rise", "fall")]
     return round(100.0 * min(min(late) - 1.0, 1.0 - max(early)), 2)
+
+
+def stopped(text):
+    """Figures of a flow that the constraints check stopped, from its report before placement."""
+    figures = parse_timing(text)
+    if figures.get("corner") != "slow":
+        raise FlowError("the constraints report is not of the slow corner")
+    if need(figures, "derate_reversed") != 1:
+        raise FlowError("the flow stopped at the constraints check, whose report finds nothing wrong")
+    return {
+        "derate_pct": derate_pct(figures, parts=("cell",)),
+        "word_period_ns": need(figures, "period_clk_word_ps") / 1000.0,
+        "ser_period_ns": need(figures, "period_clk_1g6_ps") / 1000.0,
+    }
 
 
 def clock_checks(figures):
@@ -181,9 +199,10 @@ def run_script(work, log_path):
             if stage:
                 print(f"flow: {stage.group(2)} at {time.monotonic() - started:.0f} s", flush=True)
         status = child.wait()
-    if status:
+    if status and status != STOPPED:
         tail = log_path.read_text(errors="replace").splitlines()[-5:]
         raise FlowError(f"flow/run.sh exited with {status}: " + " | ".join(tail))
+    return status
 
 
 def children_cpu():
@@ -208,12 +227,17 @@ def main(argv=None):
         if work.exists():
             raise FlowError(f"{work} is left from an earlier run")
         print(f"flow: running flow/run.sh in {work}", flush=True)
-        run_script(work, folder / "flow.log")
+        status = run_script(work, folder / "flow.log")
 
         logs = work / "logs" / STAGE_FOLDER
         reports = work / "reports" / STAGE_FOLDER
-        figures = summarise(read(logs / ROUTE_LOG), read(logs / TREE_LOG),
-                            {corner: read(reports / f"7_timing_{corner}.txt") for corner in CORNERS})
+        if status == STOPPED:
+            figures = stopped(read(reports / CONSTRAINTS_REPORT))
+            print("flow: stopped before placement, because the timer applies a late derate below 1 or an "
+                  "early derate above 1; the routed figures are not measured", flush=True)
+        else:
+            figures = summarise(read(logs / ROUTE_LOG), read(logs / TREE_LOG),
+                                {corner: read(reports / f"7_timing_{corner}.txt") for corner in CORNERS})
     except FlowError as error:
         print(f"flow failed: {error}", file=sys.stderr)
         return 1

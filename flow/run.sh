@@ -43,8 +43,19 @@ export TMPDIR=/tmp
 orfs=(make --no-print-directory -f "$FLOW_HOME/Makefile" FLOW_HOME="$FLOW_HOME"
       DESIGN_CONFIG="$flow_dir/config.mk" WORK_HOME="$work")
 
-# Synthesis to detailed routing
+# Synthesis and floorplan
 cd "$work"
+"${orfs[@]}" floorplan
+
+# Constraints on the floorplan, which stop the flow when the derate works backwards
+echo "Running constraints.tcl, stage 2_5_constraints"
+if ! "${orfs[@]}" NUM_CORES=1 RUN_SCRIPT="$flow_dir/constraints.tcl" RUN_LOG_NAME_STEM=2_5_constraints \
+     run > /dev/null; then
+  echo "flow: the constraints stop the flow before placement" >&2
+  exit 3
+fi
+
+# Placement to detailed routing
 "${orfs[@]}" route
 
 # Sign-off style timing, one corner a session, side by side

@@ -99,3 +99,34 @@ def test_unfinished_route_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow.FlowError, match="missing report"):
         flow.read(tmp_path / "7_timing_slow.txt")
+
+
+def test_stopped_flow_prints_the_reversed_derate():
+    figures = flow.stopped(CASES.joinpath("flow_constraints_reversed.txt").read_text())
+    assert figures == {"derate_pct": pytest.approx(-5.0), "word_period_ns": pytest.approx(1.25),
+                       "ser_period_ns": pytest.approx(0.625)}
+
+
+@pytest.mark.parametrize("late, early, expected", [(1.05, 0.97, 3.0), (1.03, 0.95, 3.0), (0.98, 0.95, -2.0)])
+def test_stopped_derate_takes_the_smaller_side(late, early, expected):
+    text = CASES.joinpath("flow_constraints_reversed.txt").read_text()
+    text = text.replace("late_rise = 0.95000", f"late_rise = {late:.5f}").replace("late_fall = 0.95000", f"late_fall = {late:.5f}")
+    text = text.replace("early_rise = 1.05000", f"early_rise = {early:.5f}").replace("early_fall = 1.05000", f"early_fall = {early:.5f}")
+    assert flow.derate_pct(flow.parse_timing(text), parts=("cell",)) == pytest.approx(expected)
+
+
+def test_stop_without_a_reversed_derate_fails():
+    with pytest.raises(flow.FlowError, match="finds nothing wrong"):
+        flow.stopped(CASES.joinpath("flow_constraints_ok.txt").read_text())
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("end = 1\n", "", "cut short"),
+    ("derate_cell_early_fall = 1.05000", "derate_cell_early_fall = 1,05", "garbled"),
+    ("period_clk_word_ps = 1250.000\n", "", "no period_clk_word_ps"),
+    ("corner = slow", "corner = fast", "not of the slow corner"),
+])
+def test_bad_constraints_report_fails(old, new, message):
+    text = CASES.joinpath("flow_constraints_reversed.txt").read_text().replace(old, new)
+    with pytest.raises(flow.FlowError, match=message):
+        flow.stopped(text)
