@@ -89,7 +89,8 @@ def wire_scale(header):
     return {} if WSCALE_PARAM.search(Path(header).read_text()) else {"wscale": 1}
 
 
-# Niceness of benches off the lane's chain, which sets the sign-off run's time
+# Niceness of benches off the sign-off run's long chains: the lanes, and the flow, which starts
+# once the impedance, de-emphasis, logic and reset benches have freed their places
 BACKGROUND_NICE = 10
 
 

@@ -158,7 +158,6 @@ def main(arguments=None):
     parser.add_argument("--folder", help="run folder (default build/deemph/CORNER)")
     parser.add_argument("--workers", type=int, help="ngspice runs at a time (default all that are ready)")
     options = parser.parse_args(arguments)
-    corners.background()
     setting = corners.from_environment("deemph", options.corner, cells=CELLS, folder=options.folder)
     try:
         figures = run(setting, setting.folder, options.workers)

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bulrush import comparators
-from bulrush.corner import ROOT, SimulationError, background
+from bulrush.corner import ROOT, SimulationError
 from bulrush.timing import TimingError, logic_timing, zq_window
 from bulrush.training import TrainingError, model_tables, run_cases
 
@@ -215,7 +215,6 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Logic bench on the model comparators at tt, ss and ff")
     parser.add_argument("--folder", help="run folder (default $SIGNOFF_DIR or build/logic)")
     options = parser.parse_args(arguments)
-    background()
     folder = Path(options.folder or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = time.monotonic()

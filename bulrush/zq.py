@@ -161,7 +161,6 @@ def main(arguments=None):
     parser.add_argument("--folder", help="hand-run folder (default build/zq/CORNER)")
     parser.add_argument("--workers", type=int, help="ngspice runs at a time (default all that are ready)")
     options = parser.parse_args(arguments)
-    corners.background()
     setting = corners.from_environment("zq", options.corner, folder=options.folder)
     try:
         result = calibrate(setting, setting.folder, options.workers)
