@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the
 plan. Findings R1 to R10 came from that review, S1 to S3 from a second reading of the plan, A1 to A5
 from a review of the revised plan, B1 to B6 from a reading of the lane as built, C1 to C5 from a
-third reading after three landings, and D1 from a review of the plan for the flow and the CI budget. Each was
+third reading after three landings, and D1 to D4 from a review of the plan for the flow and the CI budget. Each was
 checked against the design. Figures in the table are from schematic runs of the ``bias`` bench and
 the pin-edge bench at tt, ss and ff, unless the model is named. Every finding has a test or a run that
 covers it, or an open row in ``signoff/pending`` until its part is built.
@@ -269,15 +269,57 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
    * - C5
      - ``doc/corners.rst`` named folders on one machine, and the plots were old.
      - low
-     - Run folders are named relative to the project. The plots are made again from the release
-       tree.
-     - ``doc/corners.rst`` and ``doc/wire_loads.rst`` name ``build/`` folders. The plots are
-       still those of 2a1b587 until the release.
+     - Run folders are named relative to the project. Each plot names in a caption the commit
+       it was made from, the corner, and whether it comes from the model or the schematic.
+     - ``doc/corners.rst`` and ``doc/wire_loads.rst`` name ``build/`` folders. The plots were made
+       again by ``make plots`` in a clean clone of 6c2ab01; ``tests/test_caption.py``.
    * - D1
      - The faults run after the spec, and a flow fault with OpenROAD on all cores would push CI
        past 30 minutes.
      - high
-     - The flow is to run on two cores and start first, and its fault within the fault phase.
-       Until the flow exists, the spec and fault phases are cut as in C1 to leave it room.
-     - ``.ci/run`` time (C1). The flow and its fault are open in ``signoff/pending``.
-
+     - The flow runs on two cores at normal priority, beside the lanes, and checks its
+       constraints on the floorplan, where it stops when the derate works backwards, so the
+       flow fault ends in about 2 minutes. signoff starts the flow only after the lane,
+       impedance, mismatch, de-emphasis, model, logic and reset benches have freed places, so the
+       impedance, de-emphasis and logic benches run at normal priority to free them sooner. The
+       flow itself takes 28 minutes and 47 CPU-minutes (hand run of 9850cad), 34 of them in
+       detailed routing, which no placement setting tried made shorter (``doc/failures.rst``).
+     - ``.ci/run`` of 756470e in a clean clone with an empty HOME on 8 cores: 41 min 49 s,
+       SIGNOFF OPEN. The flow started 6 minutes into the specification phase and ended it after
+       33, and the four faults took 419 s. Not met: ``ci_time`` in ``signoff/pending``.
+   * - D2
+     - In ``bq_wordclk`` the register ``phase`` was at once the word clock, the ``clk_word``
+       output port and the byte select of the ten 2:1 stages, with no gate after it for the
+       generated clock.
+     - high
+     - The divider's register drives the word clock through the inverter ``wordclk.word_gate``,
+       a kit cell named in the RTL, where the SDC creates ``clk_word``. The pre-tree hook keeps
+       it whole, because the stock step clones a clock inverter next to its registers and the
+       tree builder then skipped ``clk_word`` with no sinks. ``byte_sel`` has a register of its
+       own with the same reset. Only input ports get port buffers.
+     - The ``flow`` bench fails on a tree-builder warning, a clock net without a tree or a
+       register clock pin off its clock's tree (``tests/test_flow.py``). The logic bench, the
+       reset test and the lane passed unchanged in the ``.ci/run`` of 756470e.
+   * - D3
+     - One output delay equal to a latch's setup would pass bytes that the 8:4 mux takes on p180
+       or p270, well before the next rising edge.
+     - high
+     - ``bench/ser8to4_timing.sp`` bisects, for each bit group, the latest and earliest data
+       change that the mux still sends right, against the lane's ck at the mux. At ss and ff
+       (schematic, 61fa835) bits 4 to 7 must change by 607.1 and 614.5 ps and not before -4.8 and
+       +2.5 ps, bits 1 to 3 by 429.7 and 444.2 ps, and bit 0 by 505.6 and 522.1 ps. The SDC
+       times each group against ``clk_1g6`` with the worse of the two: -max 18, 196 and 120 ps,
+       and -min -3 ps for the hold of bits 4 to 7 at the rising edge.
+     - ``flow_setup_slow`` at 63.7 ps and ``flow_hold_fast`` at 9.1 ps in the ``.ci/run`` of
+       756470e; ``make mux-timing``;
+       ``tests/test_mux_timing.py``.
+   * - D4
+     - ORFS does not rebuild after a change to ``config.mk`` or a hook alone, and a derate read
+       from the SDC's text prints 5% even with early and late swapped.
+     - medium
+     - ``flow/run.sh`` refuses a work folder that is not empty, and the bench gives each run a
+       new one. The derate is the ratio of a buffer's arrival step to its arc delay in the
+       timer, the smaller of late - 1 and 1 - early over cell and wire arcs. The flow fault
+       ``flow_derate_swap`` swaps early and late in the SDC.
+     - The flow fault caught in the ``.ci/run`` of 756470e, ``flow_derate`` at -5%, the flow
+       stopped at its constraints check; ``tests/test_flow.py``.

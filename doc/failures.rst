@@ -196,6 +196,62 @@ Inverse FFT overshoot
    Cause: the reference pulse was cut off at 100 GHz, which gave 1.5% overshoot on an ideal
    through. Fix: the full band to the Nyquist frequency of the 1 ps grid.
 
+Logic and flow
+--------------
+
+Figures in this section are from the ``flow`` bench (routed layout, each corner timed alone with
+extracted wires and the 5% derate) or from OpenROAD on the flow's intermediate databases where a
+step is named.
+
+The word clock's tree was skipped
+   Cause: the stock step before the clock tree clones every clock inverter next to its
+   registers. It cloned ``wordclk.word_gate``, which left ``clk_word`` on a net with no sinks,
+   so the tree builder skipped it (CTS-0041) and the controller's registers hung on clones that
+   carried no clock. Fix: the pre-tree hook sets ``dont_touch`` on the gate, and the bench fails
+   on any tree-builder warning.
+
+The error counts missed setup at slow through ripple adders
+   Cause: the flow's default full-adder map built ripple chains in the checkers' error sums,
+   -594 ps of setup slack at slow against -65 ps when abc maps the adders. Fix: ``config.mk``
+   leaves ``ADDER_MAP_FILE`` empty.
+
+The words to check left no room for the core's output delay
+   Cause: with the port budgets counted from the registers' mean ``clk_word`` arrival, the path
+   from ``check_word`` through the 16-bit error sum and the add into ``error_count`` missed
+   setup at slow by 70.1 ps (hand run of the bench on db0f5f0). Fix: ``bq_ctrl`` registers the
+   words to check for one word clock, as it does the user words (a8c1206). The ``signoff sim``
+   run of the flow on cb0000a then left 32.3 ps of setup slack at slow.
+
+Reset release from ``clk_1g6`` into the word clock's registers
+   Cause: the timer checked the removal of ``rst_sync_n`` at each ``clk_word`` register against
+   the word clock edge of the same ``clk_1g6`` edge, which arrives later by the divider, its gate
+   and the tree, -124 ps at fast and -233 ps at slow on the database after the tree. The flow
+   spent 2.5 to 5 minutes on hold buffers for it. That edge never comes, because the same reset
+   holds the divider, so the first word clock edge after release is one ``clk_1g6`` cycle later.
+   Fix: the SDC drops the hold check from ``clk_1g6`` to ``clk_word`` and keeps the recovery
+   check (c58bd6d).
+
+Hold repair chased misses that each corner alone does not have
+   Cause: with both corners loaded in one session, OpenROAD gives the fast corner the slow
+   corner's delay up to the word clock's divider (285 ps instead of 149 ps), so repair saw
+   -140 ps of hold at fast on every ``clk_word`` register that a run of the fast corner alone
+   shows met (+0.3 ps), and spent 4 to 5 minutes a pass on them. Fix: hold repair after the tree
+   makes one pass, there is no repair after global routing, and the rows take each corner's
+   routed timing loaded alone. Routed hold slack at fast came out at +9.1 to +11.1 ps.
+
+The flow takes 28 minutes on its two cores
+   Cause: detailed routing of about 6,900 nets takes 17 to 20 minutes and 34 CPU-minutes, two
+   passes of about 7 minutes each before the violations fall from about 1,300 to a few tens
+   (hand run of 9850cad: 1666 s and 47 CPU-minutes in all). Attempts: pin access once, in
+   global routing, and no repair after it (2 minutes less); utilisation 30% at density 0.45,
+   55% at density 0.70 and two sites of cell padding, each of which left the first pass of
+   detailed routing at 14 to 16 CPU-minutes (hand runs of the flow's stages to routing on the
+   trees of c58bd6d and 9850cad); the word registers of ``bq_ctrl`` without reset, 288 fewer set-reset flops
+   and tie cells (9850cad); the benches that signoff must finish before it starts the flow at
+   normal priority. The flow fault stops at the constraints check on the floorplan, in 114 s.
+   Not mended: ``.ci/run`` of 756470e took 41 min 49 s, the flow 1615 s and 2769 CPU-s of it,
+   and ``ci_time`` stands in ``signoff/pending``.
+
 Serialiser
 ----------
 

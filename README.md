@@ -7,7 +7,8 @@ driver of 48 slices with a main and a post-cursor tap, fed by an RTL 2:1 stage, 
 flip-flop mux and two quarter-rate 4:1 NAND muxes. One replica bias, shared by all ten pins,
 sets the supply of every pull-down predriver (VPD) so that each pull-down tracks its pull-up.
 The bring-up logic trims the bias op-amp's offset, finds the ZQ code against the external 50 ohm
-resistor, holds a post-cursor weight for each pin and sends and checks PRBS7.
+resistor, holds a post-cursor weight for each pin and sends and checks PRBS7. It is laid out by
+the kit's stock OpenROAD flow and timed at the slow and fast corners.
 
 ```
 word[15:0] 800 MHz   d8[7:0] 1.6 GHz      q[3:0] 3.2 Gb/s             dm, dp 12.8 Gb/s
@@ -22,16 +23,16 @@ word[15:0] 800 MHz   d8[7:0] 1.6 GHz      q[3:0] 3.2 Gb/s             dm, dp 12.
 ## Results
 
 Every figure below comes from the `signoff run signoff/bulrush.toml` that `.ci/run` started on
-commit 8e861f4 in a clean clone with an empty HOME on 8 cores. That run ended SIGNOFF OPEN after
-24 min 18 s: 30 of 44 specification items met, the 14 open ones being the rows of the logic's
-flow and of the read path, which are not built yet, and 3 of 3 planted faults caught. All figures
-are from the schematic (transistor netlists with estimated wire loads of 0.15 fF a net), except
-margins, which are model estimates at 1e-12 from the edge responses of the same corner's
-transistors, with the slicer noise measured on its transistor noise bench at that corner,
-0.5 ps rms of random jitter and 5 ps of deterministic jitter and skew, or the measured spread of
-the 4:1 mux's windows where that is larger. No figure comes from a layout. The lane runs PRBS7 on
-the 8 dB channel at the ZQ code, trim code and 8 dB post-cursor weight that the logic found on the
-model of that corner.
+commit 756470e in a clean clone with an empty HOME on 8 cores. That run ended SIGNOFF OPEN after
+41 min 49 s: 38 of 44 specification items met, the 6 open ones being the rows of the read path,
+which is not built yet, and 4 of 4 planted faults caught. All figures of the lane are from the
+schematic (transistor netlists with estimated wire loads of 0.15 fF a net), except margins, which
+are model estimates at 1e-12 from the edge responses of the same corner's transistors, with the
+slicer noise measured on its transistor noise bench at that corner, 0.5 ps rms of random jitter
+and 5 ps of deterministic jitter and skew, or the measured spread of the 4:1 mux's windows where
+that is larger. The logic's figures are from its routed layout. No analog figure comes from a
+layout. The lane runs PRBS7 on the 8 dB channel at the ZQ code, trim code and 8 dB post-cursor
+weight that the logic found on the model of that corner.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
@@ -44,7 +45,7 @@ model of that corner.
 | VPD ripple in the lane (mV) | 0.27 | 0.79 | 0.53 | 5 or less | schematic, lane |
 | Model against lane, eye height (%) | 2.3 | 3.7 | 1.4 | 20 or less | model and schematic, lane |
 | Model against lane, eye width (%) | 2.7 | 9.5 | 0.5 | 20 or less | model and schematic, lane |
-| Lane cost (CPU-s a UI, 8 cores shared) | 2.16 | 2.03 | 2.38 | | lane |
+| Lane cost (CPU-s a UI, 8 cores shared) | 2.45 | 2.34 | 2.79 | | lane |
 | Margin, 8 dB channel (mV, UI) | 38.1, 0.211 | 29.0, 0.153 | 40.6, 0.230 | 20, 0.15 or more | model |
 | Margin, 3 dB channel (mV, UI) | 73.4, 0.339 | 60.7, 0.287 | 83.0, 0.351 | 20, 0.15 or more | model |
 | Post-cursor weight, 8 dB and 3 dB | 6, 3 | 8, 5 | 4, 2 | | model |
@@ -77,17 +78,37 @@ so they prove no low error rate, and the margins are estimates. The 8 dB margins
 model's treatment of the channel's slow tail, which `doc/failures.rst` describes together with
 the transistor run that supports it.
 
+The logic's layout comes from the stock OpenROAD flow on ASAP7 (`flow/`), timed with extracted
+wires and a 5% derate at each corner loaded alone.
+
+| Figure of the logic, routed layout | Value | Limit |
+|---|---|---|
+| Router violations | 0 | 0 |
+| Derate as the timer applies it (%) | 5.0 | 5 or more |
+| Word clock and 2:1 stage periods (ns) | 1.250, 0.625 | 1.25, 0.625 or less |
+| Worst setup and hold slack at slow (ps) | 63.7, 25.2 | 0 or more |
+| Worst setup and hold slack at fast (ps) | 253.1, 9.1 | 0 or more |
+
+The bytes into the 8:4 muxes are timed by bit group, with output delays from the mux's input
+timing at ss and ff (`make mux-timing`, schematic, 61fa835): bits 4 to 7 by the rising edge of ck
+less 18 ps and not before 3 ps after it, bits 1 to 3 by 429 ps and bit 0 by 505 ps after the edge
+that launched them.
+
 At typical the energy of one DQ splits into 0.186 pJ of termination, 0.035 pJ from the
 driver's own VDDQ, 0.034 pJ of muxes, predrivers and the pin's clock buffers, 0.005 pJ of VPD
 current counted at VDD and 0.007 pJ for a tenth of the bias.
 
-In that run the three lanes started first and ended 16 to 19 minutes after `.ci/run` started;
-the bias benches started 11 minutes in, ran their six decks side by side for 7.5 to 8 minutes a
-corner and ended the specification phase at 19 minutes, and the faults took the last 5 minutes.
+In that run the specification phase started 2 minutes after `.ci/run`. The three lanes started
+first and ended 20 to 23 minutes into it, and the bias benches started 13 minutes in. The flow
+started 6 minutes in, once the impedance, de-emphasis, logic and reset benches had freed their
+places, and ended the phase after 33 minutes, 27 of them its own on two cores (2769 CPU-s). The
+faults took the last 7 minutes, so `.ci/run` does not end within 30 minutes with the flow; this
+stands open in `signoff/pending`.
 
-The plots come from `make plots` on 2a1b587, before the ZQ comparator, the op-amp's wider trim
-range and the measured slicer noise: the eye from the lane at typical (schematic, 146.2 mV and
-0.835 UI), the worst-case eyes from the model. They have not been made again since.
+The plots come from `make plots` in a clean clone of 6c2ab01, and each names its run in a caption:
+the eye from the lane at typical (schematic, 146.3 mV and 0.837 UI, 0 errors in 258 bits), the
+worst-case eyes from the model (8 dB 38.1 mV and 0.211 UI, 3 dB 73.4 mV and 0.339 UI) and the
+bring-up trace from the logic on the model (ZQ code 30, trim 0, 1160 word clocks).
 
 ![Far-end eye at typical](doc/eye_tt.png)
 
@@ -123,9 +144,10 @@ and read each checker's lock (0x0E) and error count (0x10 onwards).
 | `spice/` | One subcircuit a file: the leaf blocks (`bq_*.sp`, the ZQ comparator `bq_zqcmp.sp` among them) and the parents `bq_dq_drv.sp` (4:1 muxes to pad), `bq_dq_tx.sp`, `bq_bias.sp` and `bq_zq.sp` (ZQ leg and comparator) |
 | `spice/dram/` | The DRAM end, a test fixture: strobe receiver, slicer and `dram_end.sp` |
 | `rtl/` | The logic in SystemVerilog: `bq_logic`, the controller `bq_ctrl`, PRBS7, the word clock and the 2:1 stage, with the timing and the ZQ window |
+| `flow/` | The logic's layout: `run.sh` runs the stock OpenROAD flow with `config.mk`, the constraints `bq_logic.sdc`, two hooks around the clock tree, the constraints check before placement and the routed timing of each corner |
 | `channel/` | `make.py` and the two channel ladders it writes |
-| `bench/` | Plain ngspice decks of the lane, the model and the block benches, the lane's clock and word source, the reset test and the cocotb bench (`bench/logic/`) |
-| `bulrush/` | The scripts that run the decks and measure: lane, model (DC tables, ZQ comparator, slicer noise, peak distortion analysis), bias, zq, deemph, mismatch, pin edges, bring-up on the model, logic bench, reset test, crossed corners and doubled wire loads, with the deck helpers they share (`decks.py`) and the progress follower of `make lane` (`follow.py`) |
+| `bench/` | Plain ngspice decks of the lane, the model and the block benches, the 8:4 mux's input timing, the lane's clock and word source, the reset test and the cocotb bench (`bench/logic/`) |
+| `bulrush/` | The scripts that run the decks and measure: lane, model (DC tables, ZQ comparator, slicer noise, peak distortion analysis), bias, zq, deemph, mismatch, pin edges, bring-up on the model, logic bench, reset test, the flow bench, the 8:4 mux's input timing, crossed corners and doubled wire loads, with the deck helpers they share (`decks.py`) and the progress follower of `make lane` (`follow.py`) |
 | `tests/` | Unit tests, with the inputs they need in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design review, design failures, crossed corners, doubled wire loads and plots |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
@@ -133,7 +155,8 @@ and read each checker's lock (0x0E) and error count (0x10 onwards).
 ## Quick start
 
 You need the tools of the `chip` machine image (ngspice 45 with the OSDI BSIM-CMG model, Icarus
-Verilog, the ASAP7 kit in `$PDK_ROOT`) and `signoff`, the project's sign-off command. Both
+Verilog, the ASAP7 kit in `$PDK_ROOT`, OpenROAD, Yosys and the OpenROAD flow scripts in
+`$FLOW_HOME`) and `signoff`, the project's sign-off command. Both
 commands below make a Python environment in `.venv` first.
 
 ```
@@ -148,8 +171,11 @@ don't. From a fresh clone of 99799e4 with an empty HOME, on 8 cores of which ano
 took 13 minutes, the Python environment included, and the transient cost 1.84 CPU-s a UI.
 
 `make lane CORNER=ss` runs another corner. For margins only, `make model` runs the model at one
-corner in about 2 minutes. `make bias`, `make zq`, `make deemph`, `make mismatch`, `make logic`
-and `make reset` run one bench alone. Two longer runs stay outside CI and record their results in
+corner in about 2 minutes. `make bias`, `make zq`, `make deemph`, `make mismatch`, `make logic`,
+`make reset` and `make flow` run one bench alone; the flow needs the OpenROAD flow scripts in
+`$FLOW_HOME` and takes about 28 minutes on two cores. `make mux-timing` finds the 8:4 mux's input
+timing at ss (`CORNER=ff` for fast, about 25 minutes a corner), from which the constraints take
+the output delays of the bytes. Two longer runs stay outside CI and record their results in
 `doc/`: `make wires` runs the model and the lane at normal and doubled wire loads at tt, ss and ff
 (`doc/wire_loads.rst`), and `make crossed` runs each block's shortest bench at the crossed
 corners (`doc/corners.rst`).
