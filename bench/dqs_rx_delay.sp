@@ -1,7 +1,7 @@
 * Strobe receiver delay
 
 * This file is the body of the bench. In front of it you need the corner's models and .temp,
-* .param vdd, the fixture cells dram_dqs_rx and dram_slicer, and .param lines for wscale, swing and
+* .param vdd, the fixture cells dram_dqs_rx and bq_slicer, and .param lines for wscale, swing and
 * edge. python -m bulrush.fixture writes that front file as dqs_rx_delay.sp in its run folder,
 * which you can rerun there with ngspice -b dqs_rx_delay.sp.
 
@@ -25,8 +25,8 @@ Xreceiver dqs_t dqs_c ck ckb vdd 0 dram_dqs_rx
 * one slicer on each clock as load
 Vref vref 0 {common}
 Vdata data 0 {common+20m}
-Xload_rise data vref ck q_rise qb_rise vdd 0 dram_slicer
-Xload_fall data vref ckb q_fall qb_fall vdd 0 dram_slicer
+Xload_rise data vref ck q_rise qb_rise vdd 0 bq_slicer
+Xload_fall data vref ckb q_fall qb_fall vdd 0 bq_slicer
 
 * differential probe for the crossing
 Bprobe strobe_diff 0 v=v(dqs_t)-v(dqs_c)

@@ -56,7 +56,7 @@ Cref ref_quiet vss 100f
 Vnoise_ref ref_quiet ref pwl(0 0 1 0)
 
 * q and qb unloaded, as in the DRAM end fixture
-Xslicer in ref clk q qb vdd vss dram_slicer
+Xslicer in ref clk q qb vdd vss bq_slicer
 .ends noise_bench
 
 * thirteen slicers, six steps either side of VREF

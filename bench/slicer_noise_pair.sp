@@ -1,7 +1,7 @@
 * Slicer input pair noise density while it decides
 
 * The wrapper includes the corner header and sets pair_fins, pair_length, tail_fins and
-* tail_length from the dram_slicer cell. python -m bulrush.noise writes it as
+* tail_length from the bq_slicer cell. python -m bulrush.noise writes it as
 * slicer_noise_pair_run.sp in its run folder, where you can rerun it with ngspice -b.
 
 * Operating point of the decision

@@ -6,7 +6,7 @@
 .param vr={0.75*vdd} period=156.25p ui=78.125p tdelay=22.6p
 
 .include ../spice/dram/dram_dqs_rx.sp
-.include ../spice/dram/dram_slicer.sp
+.include ../spice/bq_slicer.sp
 .include ../spice/dram/dram_end.sp
 
 * supplies and clock source
@@ -31,7 +31,7 @@ Vin_a source_in_a 0 pwl(0 {vr+1m} 168.125p {vr+1m} 188.125p {vr-1m} 324.375p {vr
 Rin_a source_in_a in_a 25
 Vref_a source_ref_a 0 {vr}
 Rref_a source_ref_a ref_a 25
-Xslicer_a in_a ref_a clk_a q_a qb_a vdd 0 dram_slicer
+Xslicer_a in_a ref_a clk_a q_a qb_a vdd 0 bq_slicer
 
 * resolution, alternating inputs of +-dv
 .subckt bench_resolution clock_source vdd vss params: dv=1m
@@ -40,7 +40,7 @@ Vin source_in vss pulse({vr-dv} {vr+dv} 21.875p 10p 10p {period-10p} {2*period})
 Rin source_in in 25
 Vref source_ref vss {vr}
 Rref source_ref ref 25
-Xslicer in ref clk q qb vdd vss dram_slicer
+Xslicer in ref clk q qb vdd vss bq_slicer
 Bkick kick vss v=v(in)-v(source_in)
 .ends bench_resolution
 Xres1 clock_source vdd 0 bench_resolution dv=1m

@@ -176,7 +176,7 @@ def slicer_deck(setting, tdelay, folder):
         source, count = re.subn(pattern, text, source, flags=re.MULTILINE)
         if count != 1:
             raise CrossedError(f"slicer deck line {pattern} not found once")
-    source, count = re.subn(r"^\.include \.\./(spice/dram/\S+\.sp)$",
+    source, count = re.subn(r"^\.include \.\./(spice/\S+\.sp)$",
                             lambda match: f".include {ROOT / match[1]}", source, flags=re.MULTILINE)
     if count != 3:
         raise CrossedError(f"slicer deck holds {count} cell includes, not 3")
@@ -396,7 +396,7 @@ BLOCKS = {
         Check("delay_rise_ps", 0, UI_PS, "clock within a UI of the rising strobe", works=True),
         Check("delay_fall_ps", 0, UI_PS, "clock within a UI of the falling strobe", works=True),
     )),
-    "slicer": Block("dram_slicer", run_slicer, (
+    "slicer": Block("bq_slicer", run_slicer, (
         Check("decision_failures", None, 0, "decisions of the 1 to 20 mV sweep", works=True),
         Check("capture_failures", None, 0, "DRAM end captures", works=True),
         Check("resolve_1mv_ps", None, SLICER_RESOLVE_PS, "the slicer bench's resolution check"),

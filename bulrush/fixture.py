@@ -98,7 +98,7 @@ def main():
     parser = argparse.ArgumentParser(description="Measure the strobe receiver delay.")
     parser.add_argument("header", help="corner header: model include, .temp and .param vdd")
     parser.add_argument("folder", help="run folder")
-    parser.add_argument("netlists", nargs="+", help="files holding dram_dqs_rx and dram_slicer")
+    parser.add_argument("netlists", nargs="+", help="files holding dram_dqs_rx and bq_slicer")
     arguments = parser.parse_args()
     try:
         delay = receiver_delay(arguments.header, arguments.netlists, arguments.folder)

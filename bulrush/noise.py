@@ -20,7 +20,7 @@ PAIR_DECK = ROOT / "bench/slicer_noise_pair.sp"
 DECK = ROOT / "bench/slicer_noise.sp"
 PAIR_DATA = "slicer_noise_pair.dat"
 DATA = "slicer_noise.dat"
-CELL = "dram_slicer"
+CELL = "bq_slicer"
 
 # Sweep and decisions of the transient deck
 LEVELS = 13
@@ -92,8 +92,8 @@ def pair_sizes(netlist_text):
         raise NoiseError(f"the netlist holds no {CELL} subcircuit")
     header, *lines = match[1].split("\n")
     ports = header.split()
-    if len(ports) < 2 or ports[:2] != ["in", "vref"]:
-        raise NoiseError(f"{CELL} must start with ports in and vref, has {' '.join(ports[:2])}")
+    if len(ports) < 2 or ports[:2] != ["inp", "inn"]:
+        raise NoiseError(f"{CELL} must start with ports inp and inn, has {' '.join(ports[:2])}")
     devices = {}
     for line in lines:
         name = line.split()[0].lower() if line.split() else ""
@@ -105,8 +105,8 @@ def pair_sizes(netlist_text):
 
     # Check the topology the pair deck copies
     tail, plus, minus = devices["ntail"], devices["nin_p"], devices["nin_n"]
-    if plus[0][1] != "in" or minus[0][1] != "vref":
-        raise NoiseError(f"{CELL}'s pair gates are {plus[0][1]} and {minus[0][1]}, not in and vref")
+    if plus[0][1] != "inp" or minus[0][1] != "inn":
+        raise NoiseError(f"{CELL}'s pair gates are {plus[0][1]} and {minus[0][1]}, not inp and inn")
     if not plus[0][2] == minus[0][2] == tail[0][0]:
         raise NoiseError(f"{CELL}'s pair sources do not meet at the tail's drain")
     for name, (_, model, values) in devices.items():

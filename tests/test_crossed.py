@@ -97,7 +97,7 @@ def test_slicer_deck_at_a_crossing(tmp_path, hand_run):
     assert f".include {setting.header}\n" in text
     assert "$PDK_ROOT" not in text and ".temp 25" not in text and ".param vdd=0.7" not in text
     assert "tdelay=18.404p\n" in text and "22.6p" not in text
-    assert text.count(f".include {crossed.ROOT / 'spice/dram'}/") == 3
+    assert text.count(f".include {crossed.ROOT / 'spice'}/") == 3
 
 
 def test_slicer_deck_without_its_lines_fails(tmp_path, monkeypatch, hand_run):
@@ -287,7 +287,7 @@ def test_failed_run_and_shared_step(tmp_path, monkeypatch, hand_run):
         with pytest.raises(crossed.CrossedError, match="ngspice failed"):
             crossing._once("receiver delay", broken)
     assert len(calls) == 1
-    block = crossed.Block("dram_slicer", lambda _: crossing._once("receiver delay", broken), crossed.BLOCKS["slicer"].checks)
+    block = crossed.Block("bq_slicer", lambda _: crossing._once("receiver delay", broken), crossed.BLOCKS["slicer"].checks)
     monkeypatch.setitem(crossed.BLOCKS, "broken", block)
     result = crossed.run_block("broken", crossing, crossed.read_rows())
     assert result.status == "failed" and "receiver delay failed" in result.notes[0]

@@ -53,7 +53,7 @@ def test_receiver_delay_at_tt(tmp_path):
     header.write_text(
         ".include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n"
     )
-    netlists = [ROOT / "spice" / "dram" / "dram_dqs_rx.sp", ROOT / "spice" / "dram" / "dram_slicer.sp"]
+    netlists = [ROOT / "spice" / "dram" / "dram_dqs_rx.sp", ROOT / "spice" / "bq_slicer.sp"]
 
     # run the real receiver at tt
     print("running the strobe receiver at tt")

@@ -26,6 +26,6 @@ Rfar dq_late vss 50 $ matches the 50 ohm line at the slicers
 Xreceiver dqs_t dqs_c ck ckb vdd vss dram_dqs_rx
 
 * slicers
-Xslicer_rise dq_late vref ck q_rise qb_rise vdd vss dram_slicer
-Xslicer_fall dq_late vref ckb q_fall qb_fall vdd vss dram_slicer
+Xslicer_rise dq_late vref ck q_rise qb_rise vdd vss bq_slicer
+Xslicer_fall dq_late vref ckb q_fall qb_fall vdd vss bq_slicer
 .ends dram_end

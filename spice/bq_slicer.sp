@@ -1,12 +1,12 @@
-* DRAM StrongARM slicer
-.subckt dram_slicer in vref clk q qb vdd vss
+* StrongARM slicer
+.subckt bq_slicer inp inn clk q qb vdd vss
 
 * clocked tail
 Ntail tail clk vss vss nmos_lvt l=20n nfin=6 $ wider than the pair so the outputs leave vdd early in evaluation
 
 * input pair
-Nin_p node_p in tail vss nmos_lvt l=20n nfin=4 $ gm against the 1 mV resolution target at a 0.525 V common mode
-Nin_n node_n vref tail vss nmos_lvt l=20n nfin=4 $ matches its partner
+Nin_p node_p inp tail vss nmos_lvt l=20n nfin=4 $ gm against the 1 mV resolution target at a 0.525 V common mode
+Nin_n node_n inn tail vss nmos_lvt l=20n nfin=4 $ matches its partner
 
 * cross-coupled pair
 Ncross_np out_n out_p node_p vss nmos_lvt l=20n nfin=3 $ regeneration gm
@@ -54,4 +54,4 @@ Cset_x set_x vss {0.15f*wscale}
 Creset_x reset_x vss {0.15f*wscale}
 Cq q vss {0.15f*wscale}
 Cqb qb vss {0.15f*wscale}
-.ends dram_slicer
+.ends bq_slicer
