@@ -1,0 +1,511 @@
+"""Edge-response model of the read path"""
+
+import argparse
+import dataclasses
+import importlib
+import json
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.special import erfc
+
+from bulrush import corner as corners
+from bulrush import caption, comparators, dc, measure, model, pda, training
+from bulrush.corner import ROOT, SimulationError
+from bulrush.decks import bias_operating_point
+from bulrush.timing import TimingError
+
+UI = pda.UI
+VREF_RATIO = 0.75
+WORKERS = 2
+VREF_CODES = 64
+DELAY_CODES = 32
+EDGE_NAMES = ("rise", "fall")
+
+STEP_DECK = ROOT / "bench/read_step.sp"
+PARENTS = [ROOT / "bench/lane_source.sp", ROOT / "bench/model_pin.sp", ROOT / "spice/bq_dq_drv.sp",
+           ROOT / "spice/dram/dram_tx.sp", ROOT / "spice/bq_dq_term.sp"]
+ERRORS_FILE = "read_errors_{channel}.json"
+
+# Centre search
+CENTRE_ROUNDS = 40
+CENTRE_TOLERANCE_V = 0.05e-3
+
+# Jitter and noise integration of the error rate
+RJ_SPAN = 8.0
+RJ_POINTS = 65
+SMALLEST_RATE = 1e-30
+
+# Cap where the worst-case eye is shut from both sides, because a slicer that guesses does no worse
+LARGEST_RATE = 0.5
+
+# Strobe pattern, 1010, launched with every data bit
+STROBE_TAIL_BITS = 8
+
+PLOT_PHASES = 321
+PLOT_LEVELS = 241
+
+
+class ReadModelError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class ReadModel:
+    codes: dict
+    figures: dict
+    edges: dict
+    eyes: dict
+    tables: dict
+
+
+@dataclasses.dataclass
+class Centre:
+    vref: float
+    phase: float
+    margins: pda.Margins
+
+
+# Step runs
+
+def wrapper(setting, title, channel, params):
+    lines = [".subckt channel in out", f"Xline in out ch{channel}", ".ends",
+             ".param " + " ".join(f"{name}={value}" for name, value in params.items())]
+    return dc.wrapper(setting, title, STEP_DECK, [*PARENTS, model.CHANNELS[channel]], lines,
+                      source="bulrush.read_model")
+
+
+def run_step(setting, folder, channel, tap, start, n, vpd):
+    """One data step from a settled start with every fixture slice on one tap."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    record, tstop = model.step_time(channel)
+    params = {"n": n, "w": n if tap == "post" else 0, "vpd": f"{vpd:.6g}", "start": start,
+              "step_bit": model.STEP_BIT, "tstop": f"{tstop * 1e12:.0f}p", "max_step": model.MAX_STEP}
+    direction = "falling" if start else "rising"
+    deck = folder / "read_step_run.sp"
+    deck.write_text(wrapper(setting, f"Read model {tap} tap {direction} edge, {channel} channel", channel, params))
+    (folder / "read_step.dat").unlink(missing_ok=True)
+    corners.run(deck, folder)
+    return read_step(folder / "read_step.dat", record, tstop)
+
+
+def read_step(path, record, tstop):
+    """Record offsets after the step, and the pad and amplifier output (outp - outn) on them."""
+    waves = model.read_run(Path(path), ["v(pad)", "v(outp)", "v(outn)"], tstop)
+    offsets = np.arange(0.0, record - 0.5e-12, 1e-12)
+    moments = model.STEP_BIT * UI + offsets
+    pad = np.interp(moments, waves["time"], waves["v(pad)"])
+    amplifier = np.interp(moments, waves["time"], waves["v(outp)"] - waves["v(outn)"])
+    return offsets, pad, amplifier
+
+
+def crossing(time, volts, level, direction, label):
+    found = measure.crossings(time, volts, level, direction)
+    if found.size == 0:
+        raise ReadModelError(f"the {label} never crosses {level * 1e3:.1f} mV")
+    return float(found[0])
+
+
+def amplifier_delays(pad_edges, amplifier_edges, vref):
+    """Delay from the pad's crossing of vref to the amplifier output's zero crossing, rising and falling."""
+    delays = {}
+    for name, direction in (("rise", 1), ("fall", -1)):
+        pad = getattr(pad_edges, f"main_{name}")
+        out = getattr(amplifier_edges, f"main_{name}")
+        start = crossing(pad_edges.time, pad, vref, direction, f"pad's {name}")
+        delays[name] = crossing(amplifier_edges.time, out, 0.0, direction, f"amplifier output's {name}") - start
+    return delays
+
+
+# Eye and its centre
+
+def eye_of(edges, weight, ui=UI):
+    return pda.worst_case(edges, weight, pda.eye_phases(edges, weight, ui), ui)
+
+
+def centre(eye, noise=pda.NOISE_V_RMS, rj=pda.RJ_S_RMS, dj=pda.DJ_S, ui=UI):
+    """VREF and sampling phase at the eye's centre, with the margins there.
+
+    The phase is the centre of the eye's width at VREF, and VREF the middle of the vertical opening
+    at that phase. Both are taken in turn from the largest opening until VREF moves less than
+    CENTRE_TOLERANCE_V.
+    """
+    one = np.asarray(eye.worst_one, dtype=float)
+    zero = np.asarray(eye.worst_zero, dtype=float)
+    if one.size < 3 or one.size != zero.size or not np.all(np.isfinite(one)) or not np.all(np.isfinite(zero)):
+        raise pda.PdaError("the eye is garbled")
+    widest = int(np.argmax(one - zero))
+    vref = (one[widest] + zero[widest]) / 2
+
+    # Alternate the two until they agree
+    for _ in range(CENTRE_ROUNDS):
+        found = pda.margins(eye, vref, noise=noise, rj=rj, dj=dj, ui=ui)
+        middle = (np.interp(found.sample_phase, eye.phase, one) + np.interp(found.sample_phase, eye.phase, zero)) / 2
+        if abs(middle - vref) < CENTRE_TOLERANCE_V:
+            return Centre(float(middle), found.sample_phase, pda.margins(eye, middle, noise, rj, dj, ui))
+        vref = middle
+    raise pda.PdaError(f"the eye's centre does not settle after {CENTRE_ROUNDS} rounds")
+
+
+def read_weight(edges, weights, ui=UI):
+    """The post-cursor weight whose eye has the best margin at its own centre; ties go to the lighter."""
+    weights = list(weights)
+    if not weights:
+        raise pda.PdaError("no weights to search")
+    found = []
+    for weight in weights:
+        eye = eye_of(edges, weight, ui)
+        found.append((weight, eye, centre(eye, ui=ui)))
+    return max(found, key=lambda item: (item[2].margins.score(), -item[0]))
+
+
+def strobe_crossings(edges, weight, ui=UI):
+    """Time from the launch of a strobe edge to the differential crossing of DQS_t and DQS_c at the pads.
+
+    The pair leaves as 1010 and 0101 through the data's own transmitter and channel. Only crossings
+    whose every earlier edge lies within the edge record are kept, so they are those of the
+    endless pattern.
+    """
+    count = 2 * (math.ceil(edges.duration / ui / 2) + STROBE_TAIL_BITS)
+    bits = np.arange(count) % 2 == 0
+    moments, true = pda.pattern_waveform(edges, bits.astype(int), weight, 0.0, ui)
+    _, complement = pda.pattern_waveform(edges, (~bits).astype(int), weight, 0.0, ui)
+    difference = true - complement
+    expected = pda.arrival(edges, weight)
+    found = {}
+    for name, direction in (("rise", 1), ("fall", -1)):
+        times = measure.crossings(moments, difference, 0.0, direction)
+        launches = np.round((times - expected) / ui)
+        steady = launches * ui > edges.duration
+        if np.count_nonzero(steady) < 2:
+            raise ReadModelError(f"the strobe pattern has no steady {name} crossing")
+        offsets = times[steady] - launches[steady] * ui
+        if np.ptp(offsets) > 0.1e-12:
+            raise ReadModelError(f"the strobe's steady {name} crossings spread over {np.ptp(offsets) * 1e12:.2f} ps")
+        found[name] = float(np.mean(offsets))
+    return found
+
+
+# Tables of the other blocks
+
+def vref_levels(values, vdd):
+    """VREF at each of the 64 codes, checked."""
+    try:
+        levels = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ReadModelError("the VREF table is not numeric") from None
+    if levels.shape != (VREF_CODES,) or not np.all(np.isfinite(levels)):
+        raise ReadModelError(f"the VREF table must hold {VREF_CODES} numbers, got shape {levels.shape}")
+    if levels.min() <= 0 or levels.max() > vdd:
+        raise ReadModelError(f"the VREF table runs {levels.min():.4f} to {levels.max():.4f} V, outside 0 to VDDQ")
+    return levels
+
+
+def strobe_delay_table(values):
+    """Strobe delay from the amplifier's input crossing to the slicer clock at each of the 32 codes, both edges."""
+    if not isinstance(values, dict) or set(values) != set(EDGE_NAMES):
+        raise ReadModelError("the strobe delay table must hold exactly rise and fall")
+    delays = {}
+    for name in EDGE_NAMES:
+        try:
+            delays[name] = np.asarray(values[name], dtype=float)
+        except (TypeError, ValueError):
+            raise ReadModelError(f"the strobe delays of the {name} edge are not numeric") from None
+        if delays[name].shape != (DELAY_CODES,) or not np.all(np.isfinite(delays[name])):
+            raise ReadModelError(f"the strobe delays of the {name} edge must be {DELAY_CODES} numbers")
+        if delays[name].min() <= 0 or delays[name].max() > 2e-9:
+            raise ReadModelError(f"the strobe delays of the {name} edge run {delays[name].min() * 1e12:.1f} to "
+                                 f"{delays[name].max() * 1e12:.1f} ps")
+    return delays
+
+
+def block_tables():
+    """Functions giving the VREF table and the strobe delays from the VREF generator's and strobe path's benches."""
+    try:
+        vref = importlib.import_module("bulrush.vref")
+        rx_delay = importlib.import_module("bulrush.rx_delay")
+    except ImportError as error:
+        raise ReadModelError(f"a block table is not there yet: {error}") from None
+    return vref.table, rx_delay.strobe_delays
+
+
+# Codes
+
+def wrap(offset, ui=UI):
+    """An offset folded into half a UI either side of zero."""
+    return (np.asarray(offset, dtype=float) + ui / 2) % ui - ui / 2
+
+
+def sample_phases(strobe, delays, amplifier_delay):
+    """Sampling instant of each strobe edge at every delay code, referred to the data pad and its bit's launch."""
+    return {name: strobe[name] + delays[name] - amplifier_delay for name in EDGE_NAMES}
+
+
+def vref_code(levels, vref):
+    """The code whose level is nearest vref; ties go to the lower code."""
+    return int(np.argmin(np.abs(np.asarray(levels) - vref)))
+
+
+def delay_code(phases, target, ui=UI):
+    """The code whose worse strobe edge samples nearest target, modulo a UI; then the better edge, then lower."""
+    distance = {name: np.abs(wrap(phases[name] - target, ui)) for name in EDGE_NAMES}
+    worse = np.maximum(distance["rise"], distance["fall"])
+    total = distance["rise"] + distance["fall"]
+    order = np.lexsort((np.arange(worse.size), np.round(total / 1e-15), np.round(worse / 1e-15)))
+    return int(order[0])
+
+
+# Error rate
+
+def q_tail(x):
+    return 0.5 * erfc(np.asarray(x) / math.sqrt(2))
+
+
+def bit_error_rate(eye, levels, phases, noise=pda.NOISE_V_RMS, rj=pda.RJ_S_RMS, dj=pda.DJ_S, ui=UI):
+    """Bit error ratio at each VREF level (rows) and sampling phase (columns).
+
+    Every bit is taken at the worst-case one or zero of the eye, so the rate is an upper estimate,
+    capped at LARGEST_RATE.
+    The sampling instant carries the deterministic jitter as two equal impulses dj apart and the
+    random jitter as a Gaussian, and each level the noise as a Gaussian. A phase is folded into
+    half a UI either side of the eye's middle.
+    """
+    levels = np.atleast_1d(np.asarray(levels, dtype=float))
+    phases = np.atleast_1d(np.asarray(phases, dtype=float))
+    middle = (eye.phase[0] + eye.phase[-1]) / 2
+    phases = middle + wrap(phases - middle, ui)
+
+    # Instants and their weights
+    spread = np.linspace(-RJ_SPAN, RJ_SPAN, RJ_POINTS)
+    weights = np.exp(-spread ** 2 / 2)
+    weights = np.concatenate((weights, weights)) / (2 * weights.sum())
+    jitter = np.concatenate((spread * rj - dj / 2, spread * rj + dj / 2))
+    instants = phases[:, None] + jitter[None, :]
+    one = np.interp(instants, eye.phase, eye.worst_one)
+    zero = np.interp(instants, eye.phase, eye.worst_zero)
+
+    # Misses of each level
+    if noise <= 0:
+        raise pda.PdaError("the noise must be positive")
+    level = levels[:, None, None]
+    misses = 0.5 * (q_tail((one[None] - level) / noise) + q_tail((level - zero[None]) / noise))
+    return np.clip((misses * weights).sum(axis=2), SMALLEST_RATE, LARGEST_RATE)
+
+
+def error_rate(result, vref_code, delay_code, channel=None):
+    """Bit error ratio of a VREF code and a strobe delay code, both strobe edges together."""
+    channel = channel or next(iter(result.eyes))
+    tables = result.tables[channel]
+    if not 0 <= vref_code < VREF_CODES or not 0 <= delay_code < DELAY_CODES:
+        raise ReadModelError(f"codes {vref_code} and {delay_code} are outside 0 to 63 and 0 to 31")
+    _, eye, _ = result.eyes[channel]
+    phases = [tables["sample_phases"][name][delay_code] for name in EDGE_NAMES]
+    rates = bit_error_rate(eye, [tables["vref_levels"][vref_code]], phases)
+    return float(rates.mean())
+
+
+def error_table(eye, levels, phases):
+    """Bit error ratio at every VREF code (rows) and delay code (columns), both strobe edges together."""
+    rates = [bit_error_rate(eye, levels, phases[name]) for name in EDGE_NAMES]
+    return (rates[0] + rates[1]) / 2
+
+
+def write_errors(path, setting, channel, codes, levels, rates):
+    content = {
+        "corner": setting.name,
+        "channel": channel,
+        "vdd": setting.vdd,
+        "weight_read": codes["weight_read"],
+        "vref_code": codes["vref_code"],
+        "delay_code": codes["delay_code"],
+        "vref_v": [round(float(level), 6) for level in levels],
+        "ber": [[float(f"{rate:.3e}") for rate in row] for row in rates],
+    }
+    Path(path).write_text(json.dumps(content, indent=None, separators=(",", ":")) + "\n")
+
+
+# Run
+
+def run(setting, folder, channels=("8db",), workers=WORKERS):
+    """Read model at one corner: codes from the logic on the write model, step runs, read eye and read codes."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    channels = tuple(channels)
+    unknown = [channel for channel in channels if channel not in model.CHANNELS]
+    if not channels or unknown:
+        raise ReadModelError(f"channels must be among {', '.join(model.CHANNELS)}, got {channels}")
+    begun = model.total_cpu()
+    bench_vref = VREF_RATIO * setting.vdd
+    table_function, delay_function = block_tables()
+
+    # Codes of the lane and the fixture's VPD
+    found = model.calibrate(setting, folder, "read model", workers)
+    zq_code, trim, clamp = found.zq_code, found.trim, found.clamp
+    vpd = bias_operating_point(setting, folder, trim)["vpd"]
+    print(f"read model: step runs at n = {zq_code}, VPD {vpd:.4f} V, {workers} runs at a time", flush=True)
+
+    # Step runs beside the VREF and strobe delay benches
+    started, cpu_started = time.monotonic(), model.child_cpu()
+    keys = [(channel, tap, start) for channel in channels for tap in ("main", "post") for start in (0, 1)]
+    calls = [(dc.timed, f"read model: step run {channel} {tap} {start}", run_step, setting,
+              folder / f"step_{channel}_{tap}_{start}", channel, tap, start, zq_code, vpd)
+             for channel, tap, start in keys]
+    calls.append((dc.timed, "read model: VREF table", table_function, setting, folder / "vref"))
+    calls.append((dc.timed, "read model: strobe delays", delay_function, setting, folder / "rx_delay"))
+    *records, levels, delays = dc.side_by_side(calls, workers)
+    steps = dict(zip(keys, records))
+    levels = vref_levels(levels, setting.vdd)
+    delays = strobe_delay_table(delays)
+    print(f"read model: step runs and tables {time.monotonic() - started:.0f} s, "
+          f"{model.child_cpu() - cpu_started:.0f} CPU-s", flush=True)
+    print(f"read model: VREF {levels[0]:.4f} to {levels[-1]:.4f} V, strobe delay {delays['rise'][0] * 1e12:.1f} to "
+          f"{delays['rise'][-1] * 1e12:.1f} ps rising, {delays['fall'][0] * 1e12:.1f} to "
+          f"{delays['fall'][-1] * 1e12:.1f} ps falling", flush=True)
+
+    figures, codes, edges, eyes, tables = {}, {}, {}, {}, {}
+    for channel in channels:
+        suffix = "" if channel == channels[0] else f"_{channel}"
+
+        # Edges at the pad and at the amplifier output
+        pad_records = {(tap, start): steps[(channel, tap, start)][:2] for tap in ("main", "post") for start in (0, 1)}
+        amplifier_records = {(tap, start): (steps[(channel, tap, start)][0], steps[(channel, tap, start)][2])
+                             for tap in ("main", "post") for start in (0, 1)}
+        pad_edges, settle, tau = model.channel_edges(pad_records, zq_code, channel)
+        amplifier_edges, _, _ = model.channel_edges(amplifier_records, zq_code, channel)
+        edges[channel] = {"pad": pad_edges, "amplifier": amplifier_edges}
+        amplifier = amplifier_delays(pad_edges, amplifier_edges, bench_vref)
+        amplifier_delay = (amplifier["rise"] + amplifier["fall"]) / 2
+        print(f"read model: {channel} pad levels {pad_edges.main_rise[0]:.4f} and {pad_edges.main_fall[0]:.4f} V, "
+              f"record ends {settle * 1e3:.1f} mV from the final level, tail tau up to {tau * 1e9:.2f} ns, "
+              f"amplifier delay {amplifier['rise'] * 1e12:.1f} ps rising, {amplifier['fall'] * 1e12:.1f} ps falling",
+              flush=True)
+
+        # Read eye, weight and centre
+        weight, eye, middle = read_weight(pad_edges, range(0, clamp + 1))
+        eyes[channel] = (weight, eye, middle)
+        margins = middle.margins
+        print(f"read model: {channel} weight {weight}, centre {middle.vref:.4f} V at {middle.phase * 1e12:.1f} ps, "
+              f"PDA height {margins.height_v * 1e3:.1f} mV, width {margins.width_s * 1e12:.1f} ps, margins "
+              f"{margins.voltage_v * 1e3:.1f} mV and {margins.timing_ui:.3f} UI", flush=True)
+
+        # Codes of the read bench
+        strobe = strobe_crossings(pad_edges, weight)
+        phases = sample_phases(strobe, delays, amplifier_delay)
+        chosen_vref = vref_code(levels, middle.vref)
+        chosen_delay = delay_code(phases, middle.phase)
+        misses = {name: float(wrap(phases[name][chosen_delay] - middle.phase)) for name in EDGE_NAMES}
+        print(f"read model: {channel} strobe crossing {strobe['rise'] * 1e12:.1f} ps rising, "
+              f"{strobe['fall'] * 1e12:.1f} ps falling after launch; vref_code {chosen_vref} "
+              f"({levels[chosen_vref]:.4f} V), delay_code {chosen_delay} samples {misses['rise'] * 1e12:+.1f} ps and "
+              f"{misses['fall'] * 1e12:+.1f} ps from the centre", flush=True)
+        tables[channel] = {"vref_levels": levels, "strobe_delays": delays, "strobe_crossings": strobe,
+                           "sample_phases": phases, "amplifier_delays": amplifier}
+
+        # Errors of every pair of codes for the logic bench
+        rates = error_table(eye, levels, phases)
+        channel_codes = {"weight_read": weight, "vref_code": chosen_vref, "delay_code": chosen_delay}
+        path = folder / ERRORS_FILE.format(channel=channel)
+        write_errors(path, setting, channel, channel_codes, levels, rates)
+        tables[channel].update({"error_rates": rates, "codes": channel_codes})
+        print(f"read model: {channel} errors of every code pair in {path}, {rates[chosen_vref, chosen_delay]:.3g} "
+              f"at the chosen codes", flush=True)
+
+        figures.update({
+            f"margin_read{suffix}_mv": margins.voltage_v * 1e3,
+            f"margin_read{suffix}_ui": margins.timing_ui,
+            f"pda_height_read{suffix}_mv": margins.height_v * 1e3,
+            f"pda_width_read{suffix}_ui": margins.width_s / UI,
+            f"vref_centre{suffix}_v": middle.vref,
+            f"phase_centre{suffix}_ps": middle.phase * 1e12,
+            f"amp_delay_rise{suffix}_ps": amplifier["rise"] * 1e12,
+            f"amp_delay_fall{suffix}_ps": amplifier["fall"] * 1e12,
+            f"strobe_crossing{suffix}_ps": (strobe["rise"] + strobe["fall"]) / 2 * 1e12,
+            f"sample_error_rise{suffix}_ps": misses["rise"] * 1e12,
+            f"sample_error_fall{suffix}_ps": misses["fall"] * 1e12,
+            f"vref_error{suffix}_mv": (levels[chosen_vref] - middle.vref) * 1e3,
+            f"weight_read{suffix}": weight,
+            f"vref_code{suffix}": chosen_vref,
+            f"delay_code{suffix}": chosen_delay,
+            f"ber_chosen{suffix}": float(rates[chosen_vref, chosen_delay]),
+        })
+        if not suffix:
+            codes = {"zq_code": zq_code, "trim": trim, **channel_codes}
+
+    figures.update({"zq_code": zq_code, "trim": trim, "weight_clamp": clamp, "vpd_v": vpd,
+                    "cpu_s": model.total_cpu() - begun})
+    return ReadModel(codes, figures, edges, eyes, tables)
+
+
+# Plot
+
+def plot_scan(result, channel, corner_name, path, run_caption):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    weight, eye, middle = result.eyes[channel]
+    tables = result.tables[channel]
+    codes = tables["codes"]
+    low, high = float(np.min(eye.worst_zero)), float(np.max(eye.worst_one))
+    phases = middle.phase + np.linspace(-UI / 2, UI / 2, PLOT_PHASES)
+    levels = np.linspace(low, high, PLOT_LEVELS)
+    rates = bit_error_rate(eye, levels, phases)
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
+    shown = axes.contour((phases - middle.phase) / UI, levels, np.log10(rates), levels=[-12, -9, -6, -3],
+                         colors=["tab:blue", "tab:green", "tab:orange", "tab:red"], linewidths=0.9)
+    axes.clabel(shown, fmt=lambda value: f"1e{value:.0f}", fontsize=7)
+    axes.plot([0.0], [middle.vref], marker="+", color="black", markersize=10, label="eye centre")
+    axes.axhline(tables["vref_levels"][codes["vref_code"]], color="tab:purple", linewidth=0.8,
+                 label=f"vref_code {codes['vref_code']}")
+    for name, style in (("rise", "--"), ("fall", ":")):
+        offset = float(wrap(tables["sample_phases"][name][codes["delay_code"]] - middle.phase)) / UI
+        axes.axvline(offset, color="tab:purple", linewidth=0.8, linestyle=style,
+                     label=f"delay_code {codes['delay_code']}, {name} strobe")
+    axes.set_xlabel("sampling phase from the eye centre (UI)")
+    axes.set_ylabel("VREF (V)")
+    axes.set_title(f"Read error rate, {channel[0]} dB channel, w = {weight}, {corner_name} (model)")
+    axes.legend(loc="lower left", fontsize=7)
+    caption.draw(figure, run_caption)
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Edge-response model of the read path at one corner")
+    parser.add_argument("--corner", default="tt", choices=sorted({**corners.CORNERS, **corners.CROSSINGS}),
+                        help="hand-run corner or crossing without signoff")
+    parser.add_argument("--folder", help="hand-run folder (default build/read_model/CORNER)")
+    parser.add_argument("--channels", default="8db", help="channels, comma-separated (8db, 3db)")
+    parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
+    parser.add_argument("--plot", help="write read_scan_CHANNEL.png into this folder")
+    parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
+    options = parser.parse_args(arguments)
+    corners.background()
+    setting = corners.from_environment("read_model", options.corner, folder=options.folder, wscale=options.wscale)
+    commit = caption.tree_commit()
+    channels = tuple(channel.strip() for channel in options.channels.split(","))
+    try:
+        result = run(setting, setting.folder, channels, options.workers)
+        if options.plot:
+            folder = Path(options.plot)
+            folder.mkdir(parents=True, exist_ok=True)
+            run_caption = caption.text(commit, setting.name, "model")
+            for channel in channels:
+                plot_scan(result, channel, setting.name, folder / f"read_scan_{channel}.png", run_caption)
+            print(f"read model: plots in {folder}", flush=True)
+    except (SimulationError, measure.MeasureError, pda.PdaError, training.TrainingError, model.ModelError,
+            ReadModelError, comparators.TableError, TimingError) as error:
+        print(f"read model: FAILED: {error}", file=sys.stderr, flush=True)
+        return 1
+    for name, value in result.figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,322 @@
+"""Read model measurement tests"""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.optimize import brentq
+
+from bulrush import measure, model, pda, read_model
+from bulrush.corner import Corner
+from bulrush.pda import UI, Edges, Eye
+from bulrush.read_model import ReadModelError
+
+CASES = Path(__file__).parent / "cases"
+
+STEP = 0.25e-12
+DURATION = 1.2e-9
+DELAY = 100e-12
+LOW, HIGH = 0.35, 0.70
+MIDDLE = (LOW + HIGH) / 2
+SWING = HIGH - LOW
+
+
+def single_pole(tau, delay=DELAY):
+    def response(moments):
+        late = np.maximum(moments - delay, 0.0)
+        return np.where(moments >= delay, 1.0 - np.exp(-late / tau), 0.0)
+    return response
+
+
+def make_edges(rise_shape, fall_shape=None, low=LOW, high=HIGH, n=30):
+    """Edges whose post tap is the inverted main tap one UI later."""
+    fall_shape = fall_shape or rise_shape
+    time = np.arange(0.0, DURATION + STEP / 2, STEP)
+    swing = high - low
+    return Edges(time, low + swing * rise_shape(time), high - swing * fall_shape(time),
+                 high - swing * fall_shape(time - UI), low + swing * rise_shape(time - UI), n)
+
+
+def load(name):
+    return json.loads((CASES / name).read_text())
+
+
+# Eye centre
+
+def test_centre_of_single_pole_eye():
+    # Worst one after long zeros: the left side of the contour follows one pole from the step,
+    # the right side the next bit's falling edge, and the middle sits halfway
+    tau = 20e-12
+    edges = make_edges(single_pole(tau))
+    eye = read_model.eye_of(edges, 0)
+    found = read_model.centre(eye)
+    contour = pda.CONTOUR_V + pda.Q * pda.NOISE_V_RMS
+
+    def worst_one(moment):
+        late = moment - DELAY
+        return LOW + SWING * (math.exp(-(late - UI) / tau) - math.exp(-late / tau))
+
+    left = DELAY - tau * math.log(0.5 - contour / SWING)
+    right = brentq(lambda moment: worst_one(moment) - MIDDLE - contour, DELAY + UI, DELAY + 2 * UI, xtol=1e-16)
+    print(f"centre {found.phase * 1e12:.2f} ps against {(left + right) / 2 * 1e12:.2f} ps")
+    assert found.vref == pytest.approx(MIDDLE, abs=0.1e-3)
+    assert found.phase == pytest.approx((left + right) / 2, abs=0.3e-12)
+    assert found.margins.width_s == pytest.approx(right - left, abs=0.3e-12)
+
+
+def test_centre_follows_unequal_edges_in_both_orders():
+    # A slow fall leaves the worst zero high, so the centre rises; swapped, it falls as far
+    slow_fall = read_model.centre(read_model.eye_of(make_edges(single_pole(20e-12), single_pole(35e-12)), 0))
+    slow_rise = read_model.centre(read_model.eye_of(make_edges(single_pole(35e-12), single_pole(20e-12)), 0))
+    print(f"centre {slow_fall.vref:.4f} V with the slow fall, {slow_rise.vref:.4f} V with the slow rise")
+    assert slow_fall.vref - MIDDLE > 5e-3
+    assert MIDDLE - slow_rise.vref == pytest.approx(slow_fall.vref - MIDDLE, abs=0.1e-3)
+    assert slow_rise.phase == pytest.approx(slow_fall.phase, abs=0.3e-12)
+
+
+def test_centre_of_garbled_eye_fails():
+    phases = np.linspace(0.0, UI, 50)
+    with pytest.raises(pda.PdaError):
+        read_model.centre(Eye(phases, np.full(50, np.nan), np.zeros(50)))
+    with pytest.raises(pda.PdaError):
+        read_model.centre(Eye(phases, np.ones(49), np.zeros(50)))
+
+
+def test_read_weight_helps_a_slow_channel():
+    edges = make_edges(single_pole(60e-12))
+    weight, _, found = read_model.read_weight(edges, range(0, 11))
+    _, _, none = read_model.read_weight(edges, [0])
+    print(f"weight {weight}, score {found.margins.score():.3f} against {none.margins.score():.3f} at weight 0")
+    assert weight > 0
+    assert found.margins.score() > none.margins.score()
+
+
+# Strobe crossing
+
+def test_strobe_crossing_of_single_pole():
+    # An endless 1010 through one pole crosses the middle tau ln(1 + tanh(UI / 2 tau)) after each edge
+    tau = 40e-12
+    edges = make_edges(single_pole(tau))
+    found = read_model.strobe_crossings(edges, 0)
+    expected = DELAY + tau * math.log(1 + math.tanh(UI / (2 * tau)))
+    print(f"strobe crossings {found['rise'] * 1e12:.2f} and {found['fall'] * 1e12:.2f} ps, "
+          f"expected {expected * 1e12:.2f} ps")
+    assert found["rise"] == pytest.approx(expected, abs=0.1e-12)
+    assert found["fall"] == pytest.approx(expected, abs=0.1e-12)
+
+
+def test_strobe_crossing_with_unequal_edges_in_both_orders():
+    # Each crossing meets one rising and one falling pin, so both edges cross alike in either order
+    one = read_model.strobe_crossings(make_edges(single_pole(20e-12), single_pole(40e-12)), 0)
+    other = read_model.strobe_crossings(make_edges(single_pole(40e-12), single_pole(20e-12)), 0)
+    equal = read_model.strobe_crossings(make_edges(single_pole(20e-12)), 0)
+    assert one["rise"] == pytest.approx(one["fall"], abs=0.05e-12)
+    assert other["rise"] == pytest.approx(one["rise"], abs=0.05e-12)
+    assert one["rise"] - equal["rise"] > 3e-12
+
+
+# Amplifier delay
+
+def amplifier_pair(rise_delay, fall_delay):
+    pad = make_edges(single_pole(20e-12))
+    gain = 8.0
+    time = pad.time
+    level = 0.75 * 0.7
+
+    def output(volts, shift):
+        moved = np.interp(time - shift, time, volts, left=volts[0])
+        return np.tanh(gain * (moved - level))
+
+    amplifier = Edges(time, output(pad.main_rise, rise_delay), output(pad.main_fall, fall_delay),
+                      output(pad.post_rise, fall_delay), output(pad.post_fall, rise_delay), pad.n)
+    return pad, amplifier, level
+
+
+def test_amplifier_delays_unequal_in_both_orders():
+    pad, amplifier, level = amplifier_pair(12e-12, 20e-12)
+    found = read_model.amplifier_delays(pad, amplifier, level)
+    assert found["rise"] == pytest.approx(12e-12, abs=0.05e-12)
+    assert found["fall"] == pytest.approx(20e-12, abs=0.05e-12)
+    pad, amplifier, level = amplifier_pair(20e-12, 12e-12)
+    found = read_model.amplifier_delays(pad, amplifier, level)
+    assert found["rise"] == pytest.approx(20e-12, abs=0.05e-12)
+    assert found["fall"] == pytest.approx(12e-12, abs=0.05e-12)
+
+
+def test_amplifier_delay_without_crossing_fails():
+    pad, amplifier, _ = amplifier_pair(12e-12, 20e-12)
+    with pytest.raises(ReadModelError):
+        read_model.amplifier_delays(pad, amplifier, HIGH + 0.05)
+
+
+# Codes
+
+def test_vref_code_nearest_level():
+    levels = read_model.vref_levels(load("read_vref_table.json"), 0.7)
+    step = levels[1] - levels[0]
+    assert read_model.vref_code(levels, levels[37] + 0.4 * step) == 37
+    assert read_model.vref_code(levels, levels[37] - 0.4 * step) == 37
+    assert read_model.vref_code(levels, levels[37] + 0.6 * step) == 38
+    assert read_model.vref_code(levels, 0.1) == 0
+    assert read_model.vref_code(levels, 0.8) == 63
+
+
+@pytest.mark.parametrize("name", ["read_vref_short.json", "read_vref_garbled.json"])
+def test_garbled_vref_table_fails(name):
+    with pytest.raises(ReadModelError):
+        read_model.vref_levels(load(name), 0.7)
+
+
+def test_vref_table_beyond_vddq_fails():
+    levels = np.array(load("read_vref_table.json"))
+    with pytest.raises(ReadModelError):
+        read_model.vref_levels(levels * 1.2, 0.7)
+
+
+@pytest.mark.parametrize("name", ["read_strobe_no_fall.json", "read_strobe_garbled.json"])
+def test_garbled_strobe_table_fails(name):
+    with pytest.raises(ReadModelError):
+        read_model.strobe_delay_table(load(name))
+
+
+def test_missing_strobe_table_fails():
+    with pytest.raises(ReadModelError):
+        read_model.strobe_delay_table(None)
+
+
+def test_delay_code_takes_the_worse_edge_in_both_orders():
+    # Alone, the rising edge would take code 10 and the falling edge code 14; the worse of the two
+    # is nearest at 12, in either order
+    steps = np.arange(32) * 2e-12
+    target = 500e-12
+    tables = {"rise": target - 20e-12 + steps, "fall": target - 28e-12 + steps}
+    strobe = {"rise": 0.0, "fall": 0.0}
+    assert read_model.delay_code(read_model.sample_phases(strobe, tables, 0.0), target) == 12
+    swapped = {"rise": tables["fall"], "fall": tables["rise"]}
+    assert read_model.delay_code(read_model.sample_phases(strobe, swapped, 0.0), target) == 12
+    alone = {"rise": tables["rise"], "fall": tables["rise"]}
+    assert read_model.delay_code(read_model.sample_phases(strobe, alone, 0.0), target) == 10
+
+
+def test_delay_code_counts_modulo_a_ui():
+    delays = read_model.strobe_delay_table(load("read_strobe_delays.json"))
+    strobe = {"rise": 1000e-12, "fall": 1000e-12}
+    phases = read_model.sample_phases(strobe, delays, 20e-12)
+    # Three UI later, rising code 10 and falling code 11 sample the same bit position
+    target = phases["rise"][10] - 3 * UI
+    code = read_model.delay_code(phases, target)
+    assert code in (10, 11)
+    assert abs(read_model.wrap(phases["rise"][code] - target)) < 2.5e-12
+    assert read_model.delay_code(phases, target + UI) == code
+
+
+# Error rate
+
+def flat_eye(opening):
+    phases = np.arange(0.0, 2 * UI, 0.25e-12)
+    return Eye(phases, np.full(phases.size, MIDDLE + opening), np.full(phases.size, MIDDLE - opening))
+
+
+def q_tail(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def test_error_rate_of_flat_eye():
+    eye = flat_eye(3e-3)
+    rates = read_model.bit_error_rate(eye, [MIDDLE, MIDDLE + 1e-3], [UI])
+    assert rates[0, 0] == pytest.approx(q_tail(3.0), rel=1e-3)
+    assert rates[1, 0] == pytest.approx(0.5 * (q_tail(2.0) + q_tail(4.0)), rel=1e-3)
+
+
+def test_error_rate_sees_the_jitter():
+    # An eye shut for a window: a phase just outside it fails half the time from the deterministic jitter
+    eye = flat_eye(20e-3)
+    shut = (eye.phase > 70e-12) & (eye.phase < 90e-12)
+    eye.worst_one[shut], eye.worst_zero[shut] = MIDDLE - 20e-3, MIDDLE + 20e-3
+    near = read_model.bit_error_rate(eye, [MIDDLE], [70e-12 - 0.5e-12])[0, 0]
+    edge = read_model.bit_error_rate(eye, [MIDDLE], [70e-12 + 0.125e-12 - pda.DJ_S / 2])[0, 0]
+    far = read_model.bit_error_rate(eye, [MIDDLE], [40e-12])[0, 0]
+    print(f"error rates {near:.4f} near the shut window, {edge:.4f} with its jitter on the edge, {far:.3g} far")
+    assert near == pytest.approx(0.5, rel=1e-3)
+    assert edge == pytest.approx(0.25, abs=0.01)
+    assert far == read_model.SMALLEST_RATE
+
+
+def synthetic_result():
+    edges = make_edges(single_pole(20e-12))
+    eye = read_model.eye_of(edges, 0)
+    middle = read_model.centre(eye)
+    levels = read_model.vref_levels(load("read_vref_table.json"), 0.7)
+    delays = read_model.strobe_delay_table(load("read_strobe_delays.json"))
+    strobe = read_model.strobe_crossings(edges, 0)
+    phases = read_model.sample_phases(strobe, delays, 15e-12)
+    tables = {"8db": {"vref_levels": levels, "strobe_delays": delays, "sample_phases": phases}}
+    return read_model.ReadModel({}, {}, {"8db": edges}, {"8db": (0, eye, middle)}, tables)
+
+
+def test_error_table_best_at_the_chosen_codes():
+    result = synthetic_result()
+    _, eye, middle = result.eyes["8db"]
+    tables = result.tables["8db"]
+    rates = read_model.error_table(eye, tables["vref_levels"], tables["sample_phases"])
+    chosen = read_model.vref_code(tables["vref_levels"], middle.vref), \
+        read_model.delay_code(tables["sample_phases"], middle.phase)
+    print(f"codes {chosen}, error rate {rates[chosen]:.3g}")
+    assert rates.shape == (64, 32)
+    assert rates[chosen] == rates.min()
+    assert read_model.error_rate(result, *chosen) == pytest.approx(rates[chosen], rel=1e-9)
+    assert rates[0, chosen[1]] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_error_rate_of_codes_out_of_range_fails():
+    result = synthetic_result()
+    with pytest.raises(ReadModelError):
+        read_model.error_rate(result, 64, 0)
+    with pytest.raises(ReadModelError):
+        read_model.error_rate(result, 0, -1)
+
+
+def test_errors_file_holds_the_table(tmp_path):
+    rates = np.full((64, 32), 1e-3)
+    rates[10, 20] = 2.5e-17
+    setting = Corner("ss", 0.665, 125, 1.2, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    codes = {"weight_read": 4, "vref_code": 10, "delay_code": 20}
+    path = tmp_path / "errors.json"
+    read_model.write_errors(path, setting, "8db", codes, np.linspace(0.33, 0.63, 64), rates)
+    content = json.loads(path.read_text())
+    assert len(content["ber"]) == 64 and {len(row) for row in content["ber"]} == {32}
+    assert content["ber"][10][20] == pytest.approx(2.5e-17)
+    assert content["vref_code"] == 10 and content["delay_code"] == 20
+
+
+# Step records
+
+def test_step_record_reads_pad_and_amplifier(tmp_path):
+    time = np.arange(0.0, 400e-12, 1e-12)
+    pad = 0.35 + 0.35 * (time > model.STEP_BIT * UI + 20e-12)
+    lines = [" time v(pad) v(outp) v(outn)"]
+    lines += [f" {moment:.6e} {volts:.6e} {0.4 + (volts - 0.5) / 4:.6e} {0.4 - (volts - 0.5) / 4:.6e}"
+              for moment, volts in zip(time, pad)]
+    path = tmp_path / "read_step.dat"
+    path.write_text("\n".join(lines) + "\n")
+    offsets, found_pad, amplifier = read_model.read_step(path, 60e-12, 399e-12)
+    assert offsets.size == 60
+    assert found_pad[0] == pytest.approx(0.35) and found_pad[-1] == pytest.approx(0.70)
+    assert amplifier[-1] == pytest.approx(0.1, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, error", [("read_step_garbled.dat", measure.MeasureError),
+                                         ("read_step_short.dat", model.SimulationError),
+                                         ("read_step_no_amplifier.dat", measure.MeasureError),
+                                         ("read_step_missing.dat", measure.MeasureError)])
+def test_garbled_or_missing_step_record_fails(name, error):
+    with pytest.raises(error):
+        read_model.read_step(CASES / name, 1e-12, 100e-12)
+
+
+def test_unknown_channel_fails(tmp_path):
+    setting = Corner("tt", 0.7, 25, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(ReadModelError):
+        read_model.run(setting, tmp_path, channels=("5db",))
