@@ -22,6 +22,9 @@ PAIR_DATA = "slicer_noise_pair.dat"
 DATA = "slicer_noise.dat"
 CELL = "bq_slicer"
 
+# The multiplier that every device of the cell carries by hand, 1 in the benches here
+CELL_MULTIPLIER = "{max(m,1e-3)}"
+
 # Sweep and decisions of the transient deck
 LEVELS = 13
 CYCLES = 24
@@ -110,8 +113,10 @@ def pair_sizes(netlist_text):
     if not plus[0][2] == minus[0][2] == tail[0][0]:
         raise NoiseError(f"{CELL}'s pair sources do not meet at the tail's drain")
     for name, (_, model, values) in devices.items():
-        if model != "nmos_lvt" or "nfin" not in values or "l" not in values or "m" in values:
+        if model != "nmos_lvt" or "nfin" not in values or "l" not in values:
             raise NoiseError(f"{CELL}'s {name} is not a plain nmos_lvt with nfin and l")
+        if values.get("m", CELL_MULTIPLIER).replace(" ", "") != CELL_MULTIPLIER:
+            raise NoiseError(f"{CELL}'s {name} has m={values['m']}, not the cell's own {CELL_MULTIPLIER}")
     if plus[2] != minus[2]:
         raise NoiseError(f"{CELL}'s pair is unmatched: {plus[2]} against {minus[2]}")
     try:

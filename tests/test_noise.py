@@ -171,11 +171,13 @@ def test_pair_sizes_of_the_cell():
     print("reading the pair from the slicer cell")
     text = (ROOT / "spice/bq_slicer.sp").read_text()
     sizes = noise.pair_sizes(text)
-    assert (sizes.fins, sizes.length, sizes.tail_fins, sizes.tail_length) == (4, "20n", 6, "20n")
-    unmatched = text.replace("Nin_n node_n inn tail vss nmos_lvt l=20n nfin=4",
-                             "Nin_n node_n inn tail vss nmos_lvt l=20n nfin=5")
+    assert (sizes.fins, sizes.length, sizes.tail_fins, sizes.tail_length) == (16, "20n", 16, "20n")
+    unmatched = text.replace("Nin_n node_n inn tail vss nmos_lvt l=20n nfin=16",
+                             "Nin_n node_n inn tail vss nmos_lvt l=20n nfin=17")
     swapped = text.replace("Nin_p node_p inp tail", "Nin_p node_p inn tail")
-    for bad in (unmatched, swapped, text.replace("bq_slicer", "other_slicer"), text.replace("Ntail", "* Ntail")):
+    doubled = text.replace("Nin_p node_p inp tail vss nmos_lvt l=20n nfin=16 m={max(m,1e-3)}",
+                           "Nin_p node_p inp tail vss nmos_lvt l=20n nfin=16 m={2*max(m,1e-3)}")
+    for bad in (unmatched, swapped, doubled, text.replace("bq_slicer", "other_slicer"), text.replace("Ntail", "* Ntail")):
         assert bad != text
         with pytest.raises(NoiseError):
             noise.pair_sizes(bad)
