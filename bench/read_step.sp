@@ -2,7 +2,7 @@
 
 * The wrapper includes the corner header, the cells, the bench buffer, the phases, the DRAM
 * fixture's transmitter, the terminating pin and a subcircuit named channel for the channel under
-* test. It sets n and w, vpd, the data before the step (start, 0 or 1), the bit step_bit (a
+* test, and the cells include bq_rx_amp and bq_slicer. It sets n and w, vpd, the data before the step (start, 0 or 1), the bit step_bit (a
 * multiple of 4) at which the data steps, tstop and the maximum time step max_step. The run
 * starts from its operating point, so the channel starts settled.
 
@@ -45,6 +45,20 @@ Xchannel pad pin channel
 * terminating pin
 Xterm pad vdd vddq vpd 0 bq_dq_term n={n}
 
+* bench VREF
+Vvref vref_src 0 {0.75*vdd}
+Rvref vref_src vref 100 $ stands in for the VREF generator's decoupled output
+
+* DQ input amplifier
+Xamp pad vref outp outn vdd 0 bq_rx_amp
+
+* slicer inputs as the amplifier's load
+* Both clocks are held low, so the slicers sit in precharge and load the outputs with their input pairs.
+Vclk clk_src 0 0
+Rclk clk_src clk 100
+Xslicer_rise outp outn clk q_rise qb_rise vdd 0 bq_slicer
+Xslicer_fall outp outn clk q_fall qb_fall vdd 0 bq_slicer
+
 * hold the stack nodes for the operating point
 * These are the write model's holds on the fixture's own driver, for the same reason: at ss and
 * -40 °C a node between two off devices ends the operating point in NaN. The transient releases them.
@@ -64,13 +78,16 @@ Xterm pad vdd vddq vpd 0 bq_dq_term n={n}
 .ic v(xtx.xdrv.xpredrv_off.post_p)={vdd} v(xtx.xdrv.xpredrv_off.post_n)=0
 .ic v(xtx.xdrv.xpredrv_off.pu_stack)={vdd} v(xtx.xdrv.xpredrv_off.pd_stack)={vdd}
 
+* pick one state of each slicer's output latch
+.ic v(q_rise)=0 v(qb_rise)={vdd} v(q_fall)=0 v(qb_fall)={vdd}
+
 .tran 1p {tstop} 0 {max_step}
 .option minbreak=1e-14 reltol=2e-3 abstol=1e-10
-.save v(pad) v(pin)
+.save v(pad) v(pin) v(outp) v(outn)
 .control
 set wr_singlescale
 set wr_vecnames
 run
-linearize v(pad) v(pin)
-wrdata read_step.dat v(pad) v(pin)
+linearize v(pad) v(pin) v(outp) v(outn)
+wrdata read_step.dat v(pad) v(pin) v(outp) v(outn)
 .endc
