@@ -300,15 +300,10 @@ def run_slicer(crossing):
     tdelay = (rise + fall) / 2
     setting = crossing.setting("slicer")
     deck = slicer_deck(setting, tdelay, setting.folder)
-    try:
-        corners.run(deck, setting.folder)
-    except SimulationError as error:
-        # The deck exits 1 on a failed check, so read its log before giving up
-        log = setting.folder / "slicer_tb.log"
-        if not log.is_file() or not re.search(r"(?m)^FAIL: \d+ checks failed$", log.read_text(errors="replace")):
-            raise
-        say(f"crossed: slicer at {crossing.name}: the bench's own checks failed, so ngspice exited 1")
-    figures = slicer_figures((setting.folder / "slicer_tb.log").read_text(errors="replace"))
+
+    # Read back a log that the deck's own failed checks or an unresolved small input flagged
+    from bulrush import slicer
+    figures = slicer_figures(slicer.run_tolerant(deck, setting.folder, slicer.VERDICT))
     figures["tdelay_ps"] = tdelay * 1e12
     return f"bench/slicer_tb.sp, capture line {tdelay * 1e12:.2f} ps", figures
 
