@@ -1,0 +1,74 @@
+* Strobe delay and clocks against the delay code
+
+* The wrapper includes the corner header and the cells and sets wscale, first_code and last_code.
+* Each code gets its own transient of six strobe periods, and its waveforms from the fourth period
+* on go to rx_delay_CODE.dat. Run it by hand with ngspice -b in the folder that holds the wrapper.
+
+.param ui=78.125p
+.param common={0.75*vdd}
+.param swing=150m
+.param edge=25p
+.param start=100p
+.param code=0
+.csparam first_code={first_code}
+.csparam last_code={last_code}
+
+* supply
+Vvdd vdd 0 {vdd}
+
+* strobe pair through 25 ohm into the pad capacitance
+* The 25 ohm stands for the channel's 50 ohm in parallel with the lane's own 50 ohm termination.
+Vstrobe_t source_t 0 pulse({common-swing/2} {common+swing/2} {start} {edge} {edge} {ui-edge} {2*ui})
+Vstrobe_c source_c 0 pulse({common+swing/2} {common-swing/2} {start} {edge} {edge} {ui-edge} {2*ui})
+Rstrobe_t source_t dqs_t 25
+Rstrobe_c source_c dqs_c 25
+Cpad_t dqs_t 0 200f $ pad capacitance of the lane's pin
+Cpad_c dqs_c 0 200f $ pad capacitance of the lane's pin
+
+* code bits from the logic
+* Each bit is a CMOS level behind 1 kohm, a weak logic output.
+Vcode0 code0_source 0 {vdd*(floor(code/1)-2*floor(code/2))}
+Vcode1 code1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
+Vcode2 code2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
+Vcode3 code3_source 0 {vdd*(floor(code/8)-2*floor(code/16))}
+Vcode4 code4_source 0 {vdd*(floor(code/16)-2*floor(code/32))}
+Rcode0 code0_source code0 1k
+Rcode1 code1_source code1 1k
+Rcode2 code2_source code2 1k
+Rcode3 code3_source code3 1k
+Rcode4 code4_source code4 1k
+
+* strobe path
+Xamp dqs_t dqs_c amp_p amp_n vdd 0 bq_rx_amp
+Xdelay amp_p amp_n code0 code1 code2 code3 code4 delayed vdd 0 bq_rx_dly
+Xclocks delayed ck ckb vdd 0 bq_rx_clk
+
+* slicer clock loads
+* On each clock the DQ's own slicer and the other seven DQs' slicers as one instance at m = 7.
+* Their data inputs sit at the DQ amplifier's output common mode, 20 mV apart.
+Vdata_p data_p 0 {vdd-0.1}
+Vdata_n data_n 0 {vdd-0.12}
+Xslicer_rise data_p data_n ck q_rise qb_rise vdd 0 bq_slicer m=1
+Xslicer_fall data_p data_n ckb q_fall qb_fall vdd 0 bq_slicer m=1
+Xothers_rise data_p data_n ck q_others_rise qb_others_rise vdd 0 bq_slicer m=7
+Xothers_fall data_p data_n ckb q_others_fall qb_others_fall vdd 0 bq_slicer m=7
+
+* integration
+.option method=gear reltol=2e-3 abstol=1e-10 minbreak=1e-14 rshunt=1e12
+.save v(dqs_t) v(dqs_c) v(amp_p) v(amp_n) v(delayed) v(ck) v(ckb)
+.control
+set wr_singlescale
+set wr_vecnames
+let code = first_code
+while code <= last_code
+  alterparam code = $&code
+  reset
+  tran 0.2p 0.9n 0.55n 1p uic
+  linearize v(dqs_t) v(dqs_c) v(amp_p) v(amp_n) v(delayed) v(ck) v(ckb)
+  set name = "rx_delay_{$&code}.dat"
+  wrdata $name v(dqs_t) v(dqs_c) v(amp_p) v(amp_n) v(delayed) v(ck) v(ckb)
+  print code
+  rusage totiter
+  let code = code + 1
+end
+.endc
