@@ -39,10 +39,10 @@ RJ_SPAN = 8.0
 RJ_POINTS = 65
 SMALLEST_RATE = 1e-30
 
-# Cap where the worst-case eye is shut from both sides, because a slicer that guesses does no worse
+# Cap the rate where the worst-case eye is shut from both sides, because a guessing slicer does no worse
 LARGEST_RATE = 0.5
 
-# Strobe pattern, 1010, launched with every data bit
+# Strobe bits beyond the edge record, whose crossings are averaged
 STROBE_TAIL_BITS = 8
 
 PLOT_PHASES = 321
@@ -279,7 +279,7 @@ def bit_error_rate(eye, levels, phases, noise=pda.NOISE_V_RMS, rj=pda.RJ_S_RMS, 
     middle = (eye.phase[0] + eye.phase[-1]) / 2
     phases = middle + wrap(phases - middle, ui)
 
-    # Instants and their weights
+    # Spread the sampling instant over the jitter
     spread = np.linspace(-RJ_SPAN, RJ_SPAN, RJ_POINTS)
     weights = np.exp(-spread ** 2 / 2)
     weights = np.concatenate((weights, weights)) / (2 * weights.sum())
@@ -288,7 +288,7 @@ def bit_error_rate(eye, levels, phases, noise=pda.NOISE_V_RMS, rj=pda.RJ_S_RMS, 
     one = np.interp(instants, eye.phase, eye.worst_one)
     zero = np.interp(instants, eye.phase, eye.worst_zero)
 
-    # Misses of each level
+    # Count the misses at each level
     if noise <= 0:
         raise pda.PdaError("the noise must be positive")
     level = levels[:, None, None]
@@ -342,13 +342,13 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
     bench_vref = VREF_RATIO * setting.vdd
     table_function, delay_function = block_tables()
 
-    # Codes of the lane and the fixture's VPD
+    # Find the lane's codes and the fixture's VPD
     found = model.calibrate(setting, folder, "read model", workers)
     zq_code, trim, clamp = found.zq_code, found.trim, found.clamp
     vpd = bias_operating_point(setting, folder, trim)["vpd"]
     print(f"read model: step runs at n = {zq_code}, VPD {vpd:.4f} V, {workers} runs at a time", flush=True)
 
-    # Step runs beside the VREF and strobe delay benches
+    # Run the steps beside the VREF and strobe delay benches
     started, cpu_started = time.monotonic(), model.child_cpu()
     keys = [(channel, tap, start) for channel in channels for tap in ("main", "post") for start in (0, 1)]
     calls = [(dc.timed, f"read model: step run {channel} {tap} {start}", run_step, setting,
@@ -370,7 +370,7 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
     for channel in channels:
         suffix = "" if channel == channels[0] else f"_{channel}"
 
-        # Edges at the pad and at the amplifier output
+        # Continue the edges at the pad and at the amplifier output
         pad_records = {(tap, start): steps[(channel, tap, start)][:2] for tap in ("main", "post") for start in (0, 1)}
         amplifier_records = {(tap, start): (steps[(channel, tap, start)][0], steps[(channel, tap, start)][2])
                              for tap in ("main", "post") for start in (0, 1)}
@@ -384,7 +384,7 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
               f"amplifier delay {amplifier['rise'] * 1e12:.1f} ps rising, {amplifier['fall'] * 1e12:.1f} ps falling",
               flush=True)
 
-        # Read eye, weight and centre
+        # Find the read eye, its weight and its centre
         weight, eye, middle = read_weight(pad_edges, range(0, clamp + 1))
         eyes[channel] = (weight, eye, middle)
         margins = middle.margins
@@ -392,7 +392,7 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
               f"PDA height {margins.height_v * 1e3:.1f} mV, width {margins.width_s * 1e12:.1f} ps, margins "
               f"{margins.voltage_v * 1e3:.1f} mV and {margins.timing_ui:.3f} UI", flush=True)
 
-        # Codes of the read bench
+        # Choose the read bench's codes
         strobe = strobe_crossings(pad_edges, weight)
         phases = sample_phases(strobe, delays, amplifier_delay)
         chosen_vref = vref_code(levels, middle.vref)
@@ -405,7 +405,7 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
         tables[channel] = {"vref_levels": levels, "strobe_delays": delays, "strobe_crossings": strobe,
                            "sample_phases": phases, "amplifier_delays": amplifier}
 
-        # Errors of every pair of codes for the logic bench
+        # Write the errors of every pair of codes for the logic bench
         rates = error_table(eye, levels, phases)
         channel_codes = {"weight_read": weight, "vref_code": chosen_vref, "delay_code": chosen_delay}
         path = folder / ERRORS_FILE.format(channel=channel)
