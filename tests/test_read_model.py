@@ -320,3 +320,53 @@ def test_unknown_channel_fails(tmp_path):
     setting = Corner("tt", 0.7, 25, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     with pytest.raises(ReadModelError):
         read_model.run(setting, tmp_path, channels=("5db",))
+
+
+# Whole run, with stand-ins for the benches
+
+def stand_in_step(setting, folder, channel, tap, start, n, vpd):
+    time = np.arange(0.0, 1.2e-9, 1e-12)
+    shape = single_pole(20e-12)
+    moved = time - (UI if tap == "post" else 0.0)
+    rising = (start == 0) == (tap == "main")
+    pad = LOW + SWING * shape(moved) if rising else HIGH - SWING * shape(moved)
+    amplifier = np.tanh(8.0 * (np.interp(time - 7e-12, time, pad, left=pad[0]) - 0.75 * setting.vdd))
+    return time, pad, amplifier
+
+
+def stand_ins(monkeypatch, broken=None):
+    def step(setting, folder, channel, tap, start, n, vpd):
+        if (tap, start) == broken:
+            raise model.SimulationError("ngspice failed on read_step_run.sp (exit 1): Timestep too small")
+        return stand_in_step(setting, folder, channel, tap, start, n, vpd)
+
+    calibration = model.Calibration({}, {}, 30, 0, 6, 1160)
+    monkeypatch.setattr(model, "calibrate", lambda setting, folder, label, workers: calibration)
+    monkeypatch.setattr(read_model, "bias_operating_point", lambda setting, folder, trim: {"vpd": 0.48})
+    monkeypatch.setattr(read_model, "run_step", step)
+    monkeypatch.setattr(read_model, "block_tables", lambda: (lambda setting, folder: load("read_vref_table.json"),
+                                                             lambda setting, folder: load("read_strobe_delays.json")))
+
+
+def test_run_on_stand_ins(tmp_path, monkeypatch):
+    stand_ins(monkeypatch)
+    setting = Corner("tt", 0.7, 25, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    result = read_model.run(setting, tmp_path)
+    codes = result.codes
+    print(f"codes {codes}")
+    assert set(codes) == {"zq_code", "trim", "weight_read", "vref_code", "delay_code"}
+    assert result.figures["amp_delay_rise_ps"] == pytest.approx(7.0, abs=0.05)
+    assert result.figures["vref_centre_v"] == pytest.approx(MIDDLE, abs=0.2e-3)
+    assert abs(result.figures["sample_error_rise_ps"]) < 2.5 and abs(result.figures["sample_error_fall_ps"]) < 2.5
+    content = json.loads((tmp_path / "read_errors_8db.json").read_text())
+    assert content["vref_code"] == codes["vref_code"] and content["delay_code"] == codes["delay_code"]
+    rate = read_model.error_rate(result, codes["vref_code"], codes["delay_code"])
+    assert content["ber"][codes["vref_code"]][codes["delay_code"]] == pytest.approx(rate, rel=1e-3)
+
+
+@pytest.mark.parametrize("broken", [("main", 0), ("post", 1)])
+def test_failing_step_run_reaches_the_caller(tmp_path, monkeypatch, broken):
+    stand_ins(monkeypatch, broken)
+    setting = Corner("tt", 0.7, 25, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(model.SimulationError, match="Timestep too small"):
+        read_model.run(setting, tmp_path)
