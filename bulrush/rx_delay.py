@@ -27,8 +27,8 @@ HALF_UI_PS = UI / 2 * 1e12
 # Fixed delay of the strobe path beyond the amplifier, from the delay line's input to the rising
 # ck at code 0 (schematic, build/rx_delay/ss and build/rx_delay/ff): its spread between ss and ff
 # sets the range limit.
-FIXED_SS_PS = 66.11
-FIXED_FF_PS = 38.41
+FIXED_SS_PS = 76.41
+FIXED_FF_PS = 44.37
 
 
 class DelayError(SimulationError):

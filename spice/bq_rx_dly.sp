@@ -30,8 +30,8 @@ Nkeep_tp mid_t mid_c vdd vdd pmos_lvt l=20n nfin=1 $ a third of the first invert
 Nkeep_tn mid_t mid_c vss vss nmos_lvt l=20n nfin=1 $ same strength as the keeper pull-up
 Nkeep_cp mid_c mid_t vdd vdd pmos_lvt l=20n nfin=1 $ same as the true keeper
 Nkeep_cn mid_c mid_t vss vss nmos_lvt l=20n nfin=1 $ same as the true keeper
-Ndummy_p dummy mid_c vdd vdd pmos_lvt l=20n nfin=4 $ loads mid_c as the line's first stage loads mid_t
-Ndummy_n dummy mid_c vss vss nmos_lvt l=20n nfin=4 $ loads mid_c as the line's first stage loads mid_t
+Ndummy_p dummy mid_c vdd vdd pmos_lvt l=20n nfin=10 $ loads mid_c as the first loaded stage loads mid_t
+Ndummy_n dummy mid_c vss vss nmos_lvt l=20n nfin=10 $ loads mid_c as the first loaded stage loads mid_t
 
 * code buffers
 Ncode_b0p bar0 code0 vdd vdd pmos_lvt l=20n nfin=1 $ isolates the logic's code line from the switch gates
@@ -56,13 +56,17 @@ Ncode_t4p on4 bar4 vdd vdd pmos_lvt l=20n nfin=1 $ true gate drive of bit 4
 Ncode_t4n on4 bar4 vss vss nmos_lvt l=20n nfin=1 $ true gate drive of bit 4
 
 * loaded inverter chain
-* Two equal stages, so each strobe edge sees one rising and one falling loaded node.
-Nstage1p stage1 mid_t vdd vdd pmos_lvt l=20n nfin=5 $ sets the step with the unit load, 2.5 ps or less at ss
-Nstage1n stage1 mid_t vss vss nmos_lvt l=20n nfin=5 $ balanced with the pull-up
-Nstage2p stage2 stage1 vdd vdd pmos_lvt l=20n nfin=5 $ sets the step with the unit load, 2.5 ps or less at ss
-Nstage2n stage2 stage1 vss vss nmos_lvt l=20n nfin=5 $ balanced with the pull-up
-Nout_p out stage2 vdd vdd pmos_lvt l=20n nfin=4 $ restores the edge for the clock buffers
-Nout_n out stage2 vss vss nmos_lvt l=20n nfin=4 $ balanced with the pull-up
+* Four equal stages, so each strobe edge sees two rising and two falling loaded nodes.
+Nstage1p stage1 mid_t vdd vdd pmos_lvt l=20n nfin=10 $ with the unit load, sets a step of about 2.2 ps at ss
+Nstage1n stage1 mid_t vss vss nmos_lvt l=20n nfin=10 $ balanced with the pull-up
+Nstage2p stage2 stage1 vdd vdd pmos_lvt l=20n nfin=10 $ with the unit load, sets a step of about 2.2 ps at ss
+Nstage2n stage2 stage1 vss vss nmos_lvt l=20n nfin=10 $ balanced with the pull-up
+Nstage3p stage3 stage2 vdd vdd pmos_lvt l=20n nfin=10 $ with the unit load, sets a step of about 2.2 ps at ss
+Nstage3n stage3 stage2 vss vss nmos_lvt l=20n nfin=10 $ balanced with the pull-up
+Nstage4p stage4 stage3 vdd vdd pmos_lvt l=20n nfin=10 $ with the unit load, sets a step of about 2.2 ps at ss
+Nstage4n stage4 stage3 vss vss nmos_lvt l=20n nfin=10 $ balanced with the pull-up
+Nout_p out stage4 vdd vdd pmos_lvt l=20n nfin=4 $ restores the edge for the clock buffers
+Nout_n out stage4 vss vss nmos_lvt l=20n nfin=4 $ balanced with the pull-up
 
 * switched loads on stage1
 * A load of 2^k units per bit, each unit a transmission gate onto a one-fin gate capacitor, and
@@ -111,6 +115,52 @@ Nswitch2_4p stage2 bar4 load2_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high
 Nload2_4 vss load2_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
 Nhold2_4 load2_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the open capacitor at ground
 
+* switched loads on stage3
+* A load of 2^k units per bit, each unit a transmission gate onto a one-fin gate capacitor, and
+Nswitch3_0n stage3 on0 load3_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
+Nswitch3_0p stage3 bar0 load3_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
+Nload3_0 vss load3_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
+Nhold3_0 load3_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the open capacitor at ground
+Nswitch3_1n stage3 on1 load3_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
+Nswitch3_1p stage3 bar1 load3_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
+Nload3_1 vss load3_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
+Nhold3_1 load3_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the open capacitor at ground
+Nswitch3_2n stage3 on2 load3_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
+Nswitch3_2p stage3 bar2 load3_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
+Nload3_2 vss load3_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
+Nhold3_2 load3_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the open capacitor at ground
+Nswitch3_3n stage3 on3 load3_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
+Nswitch3_3p stage3 bar3 load3_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
+Nload3_3 vss load3_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
+Nhold3_3 load3_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the open capacitor at ground
+Nswitch3_4n stage3 on4 load3_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
+Nswitch3_4p stage3 bar4 load3_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
+Nload3_4 vss load3_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
+Nhold3_4 load3_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the open capacitor at ground
+
+* switched loads on stage4
+* A load of 2^k units per bit, each unit a transmission gate onto a one-fin gate capacitor, and
+Nswitch4_0n stage4 on0 load4_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
+Nswitch4_0p stage4 bar0 load4_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
+Nload4_0 vss load4_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
+Nhold4_0 load4_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the open capacitor at ground
+Nswitch4_1n stage4 on1 load4_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
+Nswitch4_1p stage4 bar1 load4_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
+Nload4_1 vss load4_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
+Nhold4_1 load4_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the open capacitor at ground
+Nswitch4_2n stage4 on2 load4_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
+Nswitch4_2p stage4 bar2 load4_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
+Nload4_2 vss load4_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
+Nhold4_2 load4_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the open capacitor at ground
+Nswitch4_3n stage4 on3 load4_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
+Nswitch4_3p stage4 bar3 load4_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
+Nload4_3 vss load4_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
+Nhold4_3 load4_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the open capacitor at ground
+Nswitch4_4n stage4 on4 load4_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
+Nswitch4_4p stage4 bar4 load4_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
+Nload4_4 vss load4_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
+Nhold4_4 load4_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the open capacitor at ground
+
 * wire loads
 * A bit's load net runs past all its units, so its wire grows with its weight and the weights stay
 * binary.
@@ -136,6 +186,8 @@ Con3 on3 vss {0.15f*wscale}
 Con4 on4 vss {0.15f*wscale}
 Cstage1 stage1 vss {0.15f*wscale}
 Cstage2 stage2 vss {0.15f*wscale}
+Cstage3 stage3 vss {0.15f*wscale}
+Cstage4 stage4 vss {0.15f*wscale}
 Cout out vss {0.15f*wscale}
 Cload1_0 load1_0 vss {0.15f*wscale}
 Cload1_1 load1_1 vss {2*0.15f*wscale}
@@ -147,4 +199,14 @@ Cload2_1 load2_1 vss {2*0.15f*wscale}
 Cload2_2 load2_2 vss {4*0.15f*wscale}
 Cload2_3 load2_3 vss {8*0.15f*wscale}
 Cload2_4 load2_4 vss {16*0.15f*wscale}
+Cload3_0 load3_0 vss {0.15f*wscale}
+Cload3_1 load3_1 vss {2*0.15f*wscale}
+Cload3_2 load3_2 vss {4*0.15f*wscale}
+Cload3_3 load3_3 vss {8*0.15f*wscale}
+Cload3_4 load3_4 vss {16*0.15f*wscale}
+Cload4_0 load4_0 vss {0.15f*wscale}
+Cload4_1 load4_1 vss {2*0.15f*wscale}
+Cload4_2 load4_2 vss {4*0.15f*wscale}
+Cload4_3 load4_3 vss {8*0.15f*wscale}
+Cload4_4 load4_4 vss {16*0.15f*wscale}
 .ends bq_rx_dly
