@@ -28,7 +28,7 @@ CROSSINGS = {
 LEAF_BLOCKS = ["spice/bq_ser8to4.sp", "spice/bq_mux4to1.sp", "spice/bq_predrv.sp", "spice/bq_slice.sp",
                "spice/bq_replica.sp", "spice/bq_opamp.sp", "spice/bq_vpdreg.sp", "spice/bq_zqcmp.sp",
                "spice/dram/dram_dqs_rx.sp", "spice/bq_slicer.sp", "spice/bq_rx_amp.sp",
-               "spice/bq_rx_dly.sp", "spice/bq_rx_clk.sp"]
+               "spice/bq_rx_dly.sp", "spice/bq_rx_clk.sp", "spice/bq_vref.sp"]
 
 
 class SimulationError(RuntimeError):
