@@ -349,26 +349,27 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
     vpd = bias_operating_point(setting, folder, trim)["vpd"]
     print(f"read model: step runs at n = {zq_code}, VPD {vpd:.4f} V, {workers} runs at a time", flush=True)
 
-    # Run the steps
+    # Run the steps beside the VREF table
     started, cpu["steps"] = time.monotonic(), model.child_cpu()
     keys = [(channel, tap, start) for channel in channels for tap in ("main", "post") for start in (0, 1)]
     calls = [(dc.timed, f"read model: step run {channel} {tap} {start}", run_step, setting,
               folder / f"step_{channel}_{tap}_{start}", channel, tap, start, zq_code, vpd)
              for channel, tap, start in keys]
-    steps = dict(zip(keys, dc.side_by_side(calls, workers)))
-    print(f"read model: step runs {time.monotonic() - started:.0f} s, {model.child_cpu() - cpu['steps']:.0f} CPU-s",
-          flush=True)
+    calls.append((dc.timed, "read model: VREF table", table_function, setting, folder / "vref"))
+    *records, levels = dc.side_by_side(calls, workers)
+    steps = dict(zip(keys, records))
+    levels = vref_levels(levels, setting.vdd)
+    print(f"read model: step runs and VREF table {time.monotonic() - started:.0f} s, "
+          f"{model.child_cpu() - cpu['steps']:.0f} CPU-s", flush=True)
 
-    # Take the VREF table and strobe delays from their own benches
-    # They run one after the other, because the strobe bench already runs two decks at a time.
-    started, cpu["tables"] = time.monotonic(), model.child_cpu()
-    levels = vref_levels(dc.timed("read model: VREF table", table_function, setting, folder / "vref"), setting.vdd)
+    # Take the strobe delays alone, because their bench already runs two decks at a time
+    started, cpu["delays"] = time.monotonic(), model.child_cpu()
     delays = strobe_delay_table(dc.timed("read model: strobe delays", delay_function, setting, folder / "rx_delay"))
     cpu["end"] = model.child_cpu()
     print(f"read model: VREF {levels[0]:.4f} to {levels[-1]:.4f} V, strobe delay {delays['rise'][0] * 1e12:.1f} to "
           f"{delays['rise'][-1] * 1e12:.1f} ps rising, {delays['fall'][0] * 1e12:.1f} to "
           f"{delays['fall'][-1] * 1e12:.1f} ps falling, {time.monotonic() - started:.0f} s and "
-          f"{cpu['end'] - cpu['tables']:.0f} CPU-s", flush=True)
+          f"{cpu['end'] - cpu['delays']:.0f} CPU-s for the delays", flush=True)
 
     figures, codes, edges, eyes, tables = {}, {}, {}, {}, {}
     for channel in channels:
@@ -440,8 +441,8 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
             codes = {"zq_code": zq_code, "trim": trim, **channel_codes}
 
     figures.update({"zq_code": zq_code, "trim": trim, "weight_clamp": clamp, "vpd_v": vpd,
-                    "cpu_calibration_s": cpu["steps"] - cpu["calibration"], "cpu_steps_s": cpu["tables"] - cpu["steps"],
-                    "cpu_tables_s": cpu["end"] - cpu["tables"], "cpu_s": model.total_cpu() - begun})
+                    "cpu_calibration_s": cpu["steps"] - cpu["calibration"], "cpu_steps_s": cpu["delays"] - cpu["steps"],
+                    "cpu_delays_s": cpu["end"] - cpu["delays"], "cpu_s": model.total_cpu() - begun})
     return ReadModel(codes, figures, edges, eyes, tables)
 
 
