@@ -1,0 +1,131 @@
+* Read path on transistors, 8 dB channel
+
+* This file is the body of the read bench. In front of it you need the corner's models, .temp,
+* .param vdd and rspread, the leaf cells, and .param lines for wscale, zq_code, read_weight,
+* vpd (the bias's VPD at its operating point), delay_b0 to delay_b4 and vref_b0 to vref_b5 (0 or
+* 1, b0 the least significant), vref_start (the VREF generator's level at its code) and tstop.
+* The DQ's four streams come from read_stimulus.sp in the folder you run in, a subckt
+* read_streams of four PWL sources. python -m bulrush.read writes both files into its run
+* folder, the front file as read_run.sp, and you can rerun the bench there with
+* ngspice -b read_run.sp.
+
+.include ../spice/bq_dq_drv.sp
+.include ../spice/dram/dram_tx.sp
+.include ../spice/bq_dq_term.sp
+.include ../channel/ch8db.sp
+.include lane_source.sp
+.include read_source.sp
+.include read_stimulus.sp
+
+* DRAM supplies
+vd_dram vdd_dram 0 {vdd}
+vq_dram vddq_dram 0 {vdd}
+
+* lane supplies
+vvdd vdd 0 {vdd}
+vvddq vddq 0 {vdd}
+
+* A read switches no bias loop, so the VPD rails of the fixture and of the terminating pins are
+* stated ideal sources at the bias's operating point.
+vp_dram vpd_dram 0 {vpd}
+vp_lane vpd 0 {vpd}
+
+* phases and streams
+xsource pa pb pc pd dq0 dq1 dq2 dq3 st0 st1 st2 st3 sc0 sc1 sc2 sc3 vdd_dram 0 tb_read_source
+
+* clock buffers of each transmitter
+xclk_pa_dq pa pa_dq vdd_dram 0 tb_buf2 fins=12
+xclk_pb_dq pb pb_dq vdd_dram 0 tb_buf2 fins=12
+xclk_pc_dq pc pc_dq vdd_dram 0 tb_buf2 fins=12
+xclk_pd_dq pd pd_dq vdd_dram 0 tb_buf2 fins=12
+xclk_pa_st pa pa_st vdd_dram 0 tb_buf2 fins=12
+xclk_pb_st pb pb_st vdd_dram 0 tb_buf2 fins=12
+xclk_pc_st pc pc_st vdd_dram 0 tb_buf2 fins=12
+xclk_pd_st pd pd_st vdd_dram 0 tb_buf2 fins=12
+xclk_pa_sc pa pa_sc vdd_dram 0 tb_buf2 fins=12
+xclk_pb_sc pb pb_sc vdd_dram 0 tb_buf2 fins=12
+xclk_pc_sc pc pc_sc vdd_dram 0 tb_buf2 fins=12
+xclk_pd_sc pd pd_sc vdd_dram 0 tb_buf2 fins=12
+
+* DRAM transmitters
+xtx_dq dq0 dq1 dq2 dq3 pa_dq pb_dq pc_dq pd_dq dram_dq vdd_dram vddq_dram vpd_dram 0 dram_tx n={zq_code} w={read_weight}
+xtx_st st0 st1 st2 st3 pa_st pb_st pc_st pd_st dram_st vdd_dram vddq_dram vpd_dram 0 dram_tx n={zq_code} w={read_weight}
+xtx_sc sc0 sc1 sc2 sc3 pa_sc pb_sc pc_sc pd_sc dram_sc vdd_dram vddq_dram vpd_dram 0 dram_tx n={zq_code} w={read_weight}
+
+* channels
+xch_dq dram_dq pad_dq ch8db
+xch_st dram_st pad_st ch8db
+xch_sc dram_sc pad_sc ch8db
+
+* lane pins in read mode
+xterm_dq pad_dq vdd vddq vpd 0 bq_dq_term n={zq_code}
+xterm_st pad_st vdd vddq vpd 0 bq_dq_term n={zq_code}
+xterm_sc pad_sc vdd vddq vpd 0 bq_dq_term n={zq_code}
+
+* register outputs for the codes
+vdly0 dly0_src 0 {delay_b0*vdd}
+vdly1 dly1_src 0 {delay_b1*vdd}
+vdly2 dly2_src 0 {delay_b2*vdd}
+vdly3 dly3_src 0 {delay_b3*vdd}
+vdly4 dly4_src 0 {delay_b4*vdd}
+rdly0 dly0_src dly0 100
+rdly1 dly1_src dly1 100
+rdly2 dly2_src dly2 100
+rdly3 dly3_src dly3 100
+rdly4 dly4_src dly4 100
+vvref0 vref0_src 0 {vref_b0*vdd}
+vvref1 vref1_src 0 {vref_b1*vdd}
+vvref2 vref2_src 0 {vref_b2*vdd}
+vvref3 vref3_src 0 {vref_b3*vdd}
+vvref4 vref4_src 0 {vref_b4*vdd}
+vvref5 vref5_src 0 {vref_b5*vdd}
+rvref0 vref0_src vref0 100
+rvref1 vref1_src vref1 100
+rvref2 vref2_src vref2 100
+rvref3 vref3_src vref3 100
+rvref4 vref4_src vref4 100
+rvref5 vref5_src vref5 100
+
+* VREF generator, started at its level so that its decoupling need not charge from zero
+xvref vref0 vref1 vref2 vref3 vref4 vref5 vref vddq 0 bq_vref
+.ic v(vref)={vref_start}
+
+* input amplifiers
+xamp_dq pad_dq vref amp_dq_p amp_dq_n vdd 0 bq_rx_amp
+xamp_st pad_st pad_sc amp_st_p amp_st_n vdd 0 bq_rx_amp
+
+* strobe delay and clocks
+xdelay amp_st_p amp_st_n dly0 dly1 dly2 dly3 dly4 strobe_late vdd 0 bq_rx_dly
+xclocks strobe_late ck ckb vdd 0 bq_rx_clk
+
+* DQ slicers
+xslicer_rise amp_dq_p amp_dq_n ck q_rise qb_rise vdd 0 bq_slicer
+xslicer_fall amp_dq_p amp_dq_n ckb q_fall qb_fall vdd 0 bq_slicer
+
+* Other seven DQs' slicers, as clock load. Their inputs sit 100 mV apart about the amplifier's
+* output level, so every decision resolves at once and draws the same clock current each cycle.
+vseven_p seven_p 0 {vdd-0.07}
+vseven_n seven_n 0 {vdd-0.17}
+xslicer7_rise seven_p seven_n ck q7_rise qb7_rise vdd 0 bq_slicer m=7
+xslicer7_fall seven_p seven_n ckb q7_fall qb7_fall vdd 0 bq_slicer m=7
+
+* Merge breakpoints closer than 10 fs, as in the lane, because the PWL corners and the delayed
+* T-line edges otherwise meet within rounding.
+.option minbreak=1e-14
+
+* Integrate as the lane does: gear, reltol=2e-3, KLU and Newton's current check at 1e-10 A.
+.option method=gear reltol=2e-3 klu abstol=1e-10
+.tran 1p {tstop} 0 2p uic
+.save v(pad_dq) v(pad_st) v(pad_sc) v(vref) v(amp_dq_p) v(amp_dq_n) v(ck) v(ckb) v(q_rise) v(q_fall)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let t_end = time[length(time) - 1]
+print t_end
+rusage traniter tranpoints accept rejected
+* Resample on the 1 ps grid, because a collapsed step prints equal times.
+linearize v(pad_dq) v(pad_st) v(pad_sc) v(vref) v(amp_dq_p) v(amp_dq_n) v(ck) v(ckb) v(q_rise) v(q_fall)
+wrdata read.dat v(pad_dq) v(pad_st) v(pad_sc) v(vref) v(amp_dq_p) v(amp_dq_n) v(ck) v(ckb) v(q_rise) v(q_fall)
+.endc

@@ -1,0 +1,411 @@
+"""Read bench on transistors"""
+
+import argparse
+import sys
+import time as clock
+
+import numpy as np
+
+from bulrush import corner as corners
+from bulrush import caption, lane, measure
+from bulrush.corner import ROOT, SimulationError
+from bulrush.decks import bias_operating_point, front_file
+
+UI = 78.125e-12
+DECK = ROOT / "bench" / "read.sp"
+STIMULUS = "read_stimulus.sp"
+WAVES = "read.dat"
+
+# Each phase crosses VDD/2 6 ps after its slot, and each stream changes 1.5 UI before its
+# window opens, as the 8:4 mux's retiming does
+PHASE_LEAD = 6e-12
+STREAM_LEAD = 1.5 * UI
+EDGE = 15e-12
+
+# Ones in front of PRBS7, so the pad idles high as a terminated read bus does
+IDLE_BITS = 16
+
+# From a window opening at the fixture to the same bit's crossing at the pad: the 4:1 mux, the
+# predrivers, the slices and the 8 dB channel (1.59 ns at ss)
+LAUNCH_TO_PAD = 1.6e-9
+
+# PRBS7 bits that reach the pad before the first compared bit, so its eye holds no idle ones
+HISTORY = lane.HISTORY
+
+# Compared bits and the UIs after them that the last decision and its eye need
+COMPARED_BITS = 256
+TAIL = 4
+
+# Longest strobe path, pad to slicer clock, that the run's length allows for (amplifier, delay
+# line at code 31 and clock buffers)
+STROBE_PATH = 3 * UI
+
+# A slicer is read 1.5 UI after its clock rises: after its slowest decision, before its next one
+READ_AFTER = 1.5 * UI
+
+# Read model runs at once: its four step runs and the two block tables
+MODEL_WORKERS = 6
+
+SAVED = ["v(pad_dq)", "v(pad_st)", "v(pad_sc)", "v(vref)", "v(amp_dq_p)", "v(amp_dq_n)", "v(ck)", "v(ckb)",
+         "v(q_rise)", "v(q_fall)"]
+CODE_NAMES = ("zq_code", "trim", "weight_read", "vref_code", "delay_code")
+VREF_CODES = 64
+DELAY_CODES = 32
+
+
+class ReadError(RuntimeError):
+    pass
+
+
+# Stimulus
+
+def sent_bits(count):
+    """Idle ones, then PRBS7 from its seed, count bits in all."""
+    if count <= IDLE_BITS:
+        raise ReadError(f"a run of {count} bits holds no PRBS7 after {IDLE_BITS} idle bits")
+    pattern = measure.prbs7(127)
+    return np.concatenate((np.ones(IDLE_BITS, dtype=np.uint8), np.resize(pattern, count - IDLE_BITS)))
+
+
+def stimulus(bits, vdd):
+    """Subckt read_streams: four PWL sources, stream k carrying bits k, k + 4, ... of bits.
+
+    Bit j goes out in window j mod 4, which opens PHASE_LEAD after j UI, and its stream moves
+    STREAM_LEAD before that with an EDGE-long ramp.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < 8 or not np.all((bits == 0) | (bits == 1)):
+        raise ReadError("the stimulus needs at least eight bits of 0 and 1")
+    lines = ["* DQ streams of one read run, written by bulrush.read", ".subckt read_streams q0 q1 q2 q3 vss"]
+    for stream in range(4):
+        own = bits[stream::4]
+        points = [(0.0, own[0])]
+        for index in np.flatnonzero(np.diff(own)) + 1:
+            change = (4 * index + stream) * UI + PHASE_LEAD - STREAM_LEAD
+            points += [(change, own[index - 1]), (change + EDGE, own[index])]
+        values = " ".join(f"{instant * 1e12:.3f}p {level * vdd:.6g}" for instant, level in points)
+        lines.append(f"Vq{stream} q{stream} vss pwl({values})")
+    lines.append(".ends read_streams")
+    return "\n".join(lines) + "\n"
+
+
+def code_bits(prefix, code, width):
+    if not 0 <= code < 1 << width:
+        raise ReadError(f"{prefix} code {code} is outside 0 to {(1 << width) - 1}")
+    return {f"{prefix}_b{index}": code >> index & 1 for index in range(width)}
+
+
+def vref_nominal(code, vdd):
+    """VREF of a code on the generator's string, 0.50 to 0.95 of VDDQ in 63 steps."""
+    return vdd * (0.50 + 0.45 * code / (VREF_CODES - 1))
+
+
+# Decisions
+
+def decisions(time, ck, ckb, q_rise, q_fall, vdd, start, stop):
+    """Slicer decisions in time order: the rising VDD/2 crossings of ck and ckb from start, each read
+    READ_AFTER later from its own slicer (q_rise on ck, q_fall on ckb), up to those read before stop.
+
+    Returns the clock instants, the bits and the slicer of each (0 rising, 1 falling). The two
+    clocks must take turns.
+    """
+    edges = sorted([(instant, 0) for instant in measure.crossings(time, ck, vdd / 2, +1)]
+                   + [(instant, 1) for instant in measure.crossings(time, ckb, vdd / 2, +1)])
+    edges = [(instant, slicer) for instant, slicer in edges if start <= instant and instant + READ_AFTER <= stop]
+    if len(edges) < 2:
+        raise measure.MeasureError("the slicer clocks have fewer than two rising edges in the compared window")
+    instants = np.array([instant for instant, _ in edges])
+    slicers = np.array([slicer for _, slicer in edges], dtype=np.uint8)
+    if np.any(slicers[1:] == slicers[:-1]):
+        where = instants[int(np.argmax(slicers[1:] == slicers[:-1])) + 1]
+        raise measure.MeasureError(f"the slicer clocks do not take turns at {where * 1e9:.3f} ns")
+    outputs = (q_rise, q_fall)
+    bits = np.array([np.interp(instant + READ_AFTER, time, outputs[slicer]) > vdd / 2
+                     for instant, slicer in edges], dtype=np.uint8)
+    return instants, bits, slicers
+
+
+def amplifier_delay(time, pad, vref, output, start, stop):
+    """Mean delay from the pad's VREF crossings to the same-direction zero crossings of the DQ
+    amplifier's differential output, over rising and falling edges, each the median of its own."""
+    delays = []
+    for direction, label in ((+1, "rising"), (-1, "falling")):
+        inputs = measure.crossings(time, pad - vref, 0.0, direction)
+        outputs = measure.crossings(time, output, 0.0, direction)
+        inputs = inputs[(inputs >= start) & (inputs <= stop)]
+        found = []
+        for instant in inputs:
+            later = outputs[(outputs >= instant) & (outputs < instant + UI / 2)]
+            if later.size:
+                found.append(later[0] - instant)
+        if len(found) < max(4, inputs.size // 2):
+            raise measure.MeasureError(f"the DQ amplifier's output follows {len(found)} of {inputs.size} {label} "
+                                       f"pad crossings within half a UI, so it is inverted, dead or slow")
+        delays.append(float(np.median(found)))
+    return (delays[0] + delays[1]) / 2, delays
+
+
+# Pad eye
+
+def bit_grid(time, pad, vref, start, stop):
+    """Phase of the pad's bit centres: half a UI after the circular mean of its VREF crossings."""
+    crossings = measure.crossings(time, pad, vref, 0)
+    crossings = crossings[(crossings >= start) & (crossings <= stop)]
+    if crossings.size < 8:
+        raise measure.MeasureError(f"the pad crosses VREF {crossings.size} times in the compared window")
+    phase = np.angle(np.mean(np.exp(2j * np.pi * crossings / UI))) / (2 * np.pi) * UI
+    return (phase + UI / 2) % UI
+
+
+def opening(time, volts, centres, bits, offset):
+    """Lowest one and highest zero of the eye sampled at centres + offset."""
+    samples = np.interp(np.asarray(centres) + offset, time, volts)
+    ones = np.asarray(bits) == 1
+    return float(samples[ones].min()), float(samples[~ones].max())
+
+
+def open_window(time, volts, centres, bits, vref, steps=129):
+    """Start and end, from the centres, of the run of offsets around zero where every one lies above
+    vref and every zero below; the run nearest zero when zero itself is closed."""
+    offsets = np.linspace(-UI, UI, steps)
+    margin = np.array([min(low - vref, vref - high)
+                       for low, high in (opening(time, volts, centres, bits, offset) for offset in offsets)])
+    open_runs, index = [], 0
+    while index < steps:
+        if margin[index] > 0:
+            first = index
+            while index + 1 < steps and margin[index + 1] > 0:
+                index += 1
+            open_runs.append((first, index))
+        index += 1
+    if not open_runs:
+        raise measure.MeasureError("the pad eye is closed at every offset within a UI")
+    first, last = min(open_runs, key=lambda run: 0 if offsets[run[0]] <= 0 <= offsets[run[1]]
+                      else min(abs(offsets[run[0]]), abs(offsets[run[1]])))
+
+    # Interpolate both edges
+    begin, end = offsets[first], offsets[last]
+    step = offsets[1] - offsets[0]
+    if first > 0:
+        begin -= step * margin[first] / (margin[first] - margin[first - 1])
+    if last + 1 < steps:
+        end += step * margin[last] / (margin[last] - margin[last + 1])
+    return float(begin), float(end)
+
+
+def read_figures(time, pad, vref, instants, slicers, sent, amplifier):
+    """Pad eye at its bit centres, and each slicer's sampling instant and VREF against that eye.
+
+    instants are the slicer clocks' rising crossings, one a bit, and the sampling instant at the
+    pad is amplifier earlier. The eye is taken on a grid of whole UIs at the pad's own bit
+    phase, moved to the middle of its open width, and each decision is matched with the grid
+    centre nearest its instant. The delay error is the worse slicer's mean offset from the
+    centres, and the VREF error the worse slicer's distance of vref from the middle of the pad
+    eye's opening at that slicer's mean offset, in percent of the opening.
+    """
+    sampled = np.asarray(instants) - amplifier
+    sent = np.asarray(sent)
+    slicers = np.asarray(slicers)
+    if not sampled.size == sent.size == slicers.size:
+        raise measure.MeasureError("instants, slicers and sent bits differ in count")
+    if sampled.size < 8:
+        raise measure.MeasureError(f"only {sampled.size} decisions to measure")
+    stop = sampled[-1] + UI
+    if sampled[0] - 2 * UI < time[0] or stop + UI > time[-1]:
+        raise measure.MeasureError("the decisions need two UI of pad waveform on either side")
+
+    # Match each decision with a bit centre
+    phase = bit_grid(time, pad, vref, sampled[0] - UI, stop)
+    slots = np.round((sampled - phase) / UI)
+    if np.any(np.diff(slots) != 1):
+        raise measure.MeasureError("two decisions fall in one bit, or a bit has none")
+    centres = slots * UI + phase
+    begin, end = open_window(time, pad, centres, sent, vref)
+    centres = centres + (begin + end) / 2
+
+    # Eye at the centres
+    found = measure.eye(time, pad, centres, UI, vref, bits=sent)
+    figures = {"eye_height_mv": found.height_v * 1e3, "eye_width_ui": found.width_ui}
+
+    # Each slicer against the eye
+    delay_errors, vref_errors = [], []
+    for slicer, name in ((0, "rise"), (1, "fall")):
+        mine = slicers == slicer
+        if not mine.any():
+            raise measure.MeasureError(f"the {name} slicer made no decision")
+        offset = float(np.mean(sampled[mine] - centres[mine]))
+        low, high = opening(time, pad, centres, sent, offset)
+        if low <= high:
+            raise measure.MeasureError(f"the pad eye is closed at the {name} slicer's sampling instant "
+                                       f"({offset * 1e12:+.1f} ps)")
+        middle = (low + high) / 2
+        figures[f"sample_offset_{name}_ps"] = offset * 1e12
+        figures[f"eye_middle_{name}_v"] = middle
+        delay_errors.append(abs(offset) / UI)
+        vref_errors.append(abs(vref - middle) / (low - high) * 100)
+    figures["delay_error_ui"] = max(delay_errors)
+    figures["vref_error_pct"] = max(vref_errors)
+    return figures, centres
+
+
+# Bench
+
+def read_waves(folder, tstop):
+    waves = measure.read_waveforms(folder / WAVES, SAVED)
+    if waves["time"][-1] < tstop * 0.999:
+        raise SimulationError(f"the transient ended at {waves['time'][-1] * 1e9:.3f} ns of {tstop * 1e9:.3f} ns")
+    return waves
+
+
+def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED):
+    folder = setting.folder
+    missing = [name for name in CODE_NAMES if name not in codes]
+    if missing:
+        raise ReadError(f"codes lack {', '.join(missing)}")
+    zq_code, trim, weight, vref_code, delay_code = (int(codes[name]) for name in CODE_NAMES)
+    print(f"read: corner {setting.name}, n = {zq_code}, trim = {trim}, w = {weight}, vref_code = {vref_code}, "
+          f"delay_code = {delay_code}", flush=True)
+    print("read: the codes come from the read model's eye centre until the logic trains them", flush=True)
+    vdd = setting.vdd
+
+    # VPD from the bias at its trim code
+    vpd = bias_operating_point(setting, folder, trim)["vpd"]
+    print(f"read: bias operating point, VPD {vpd:.4f} V", flush=True)
+
+    # Length of the run
+    first_at_pad = IDLE_BITS * UI + PHASE_LEAD + LAUNCH_TO_PAD
+    settle = first_at_pad + HISTORY * UI
+    tstop = settle + (COMPARED_BITS + TAIL) * UI + STROBE_PATH + READ_AFTER
+    bits = sent_bits(int(np.ceil(tstop / UI)) + 4)
+    (folder / STIMULUS).write_text(stimulus(bits, vdd))
+
+    # Write the front file and run
+    parameters = {**corners.wire_scale(setting.header), "zq_code": zq_code, "read_weight": weight,
+                  "vpd": f"{vpd:.6g}", **code_bits("delay", delay_code, 5), **code_bits("vref", vref_code, 6),
+                  "vref_start": f"{vref_nominal(vref_code, vdd):.6g}", "tstop": f"{tstop * 1e12:.3f}p"}
+    run_deck = folder / "read_run.sp"
+    run_deck.write_text(front_file(setting, f"* Read bench at {setting.name}", parameters, deck))
+    print(f"read: transient to {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI), compare from {settle * 1e9:.2f} ns",
+          flush=True)
+    started = clock.monotonic()
+    log = corners.run(run_deck, folder, progress="read", stop_time=tstop)
+    wall = clock.monotonic() - started
+    waves = read_waves(folder, tstop)
+    time = waves["time"]
+    cpu_per_ui = log.cpu_seconds / (tstop / UI)
+    print(f"read: transient done, {log.cpu_seconds:.0f} CPU-s, {wall:.0f} s, {cpu_per_ui:.2f} CPU-s a UI", flush=True)
+
+    # VREF and the amplifier's delay
+    pad = waves["v(pad_dq)"]
+    window = (time >= settle) & (time <= time[-1] - READ_AFTER)
+    vref = waves["v(vref)"]
+    vref_level = float(np.mean(vref[window]))
+    vref_ripple = float(np.ptp(vref[window]))
+    amplifier, edges = amplifier_delay(time, pad, vref, waves["v(amp_dq_p)"] - waves["v(amp_dq_n)"],
+                                       settle, time[-1] - READ_AFTER)
+    print(f"read: VREF {vref_level:.4f} V ({vref_ripple * 1e3:.1f} mV peak to peak), amplifier delay "
+          f"{edges[0] * 1e12:.1f} ps rising, {edges[1] * 1e12:.1f} ps falling", flush=True)
+
+    # Decisions from the pad-referred instant settle on, against PRBS7
+    instants, received, slicers = decisions(time, waves["v(ck)"], waves["v(ckb)"], waves["v(q_rise)"],
+                                            waves["v(q_fall)"], vdd, settle + amplifier, time[-1] - UI)
+    pattern = measure.prbs7(127)
+    result = measure.compare(pattern, received)
+    print(f"read: {result.bits} bits compared, {result.errors} errors, pattern shift {result.shift}", flush=True)
+    first_centre = instants[0] - amplifier
+    if not lane.pattern_reached(time, pad, vref_level, first_centre):
+        raise ReadError(f"the pad did not toggle between {lane.HISTORY_MIN} and "
+                        f"{lane.HISTORY_MIN - lane.LONGEST_RUN - 1} UI before the first compared bit at "
+                        f"{first_centre * 1e9:.3f} ns, so PRBS7 came later than LAUNCH_TO_PAD allows for")
+
+    # Pad eye and the sampling instants against it
+    sent = pattern[(np.arange(result.bits) + result.shift) % len(pattern)]
+    figures, centres = read_figures(time, pad, vref_level, instants, slicers, sent, amplifier)
+    print(f"read: samples {figures['sample_offset_rise_ps']:+.1f} ps rising and "
+          f"{figures['sample_offset_fall_ps']:+.1f} ps falling from the pad eye's centre", flush=True)
+    if plot:
+        plot_eye(time, pad, centres, vref_level, setting.name, plot, caption.text(commit, setting.name, "schematic"))
+
+    return {
+        "errors": result.errors,
+        "bits": result.bits,
+        **figures,
+        "zq_code": zq_code,
+        "trim": trim,
+        "weight_read": weight,
+        "vref_code": vref_code,
+        "delay_code": delay_code,
+        "vref_v": vref_level,
+        "vref_ripple_mv": vref_ripple * 1e3,
+        "amplifier_delay_ps": amplifier * 1e12,
+        "vpd_v": vpd,
+        "cpu_s_per_ui": cpu_per_ui,
+        "transient_cpu_s": log.cpu_seconds,
+        "transient_wall_s": wall,
+        "simulated_ui": tstop / UI,
+    }
+
+
+def plot_eye(time, volts, centres, vref, name, path, run_caption):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for centre in centres[1:-1]:
+        chosen = (time >= centre - UI) & (time <= centre + UI)
+        axes.plot((time[chosen] - centre) / UI, volts[chosen], color="tab:blue", alpha=0.15, linewidth=0.8)
+    axes.axhline(vref, color="tab:red", linewidth=0.8)
+    axes.set_xlim(-1, 1)
+    axes.set_xlabel("time from bit centre (UI)")
+    axes.set_ylabel("lane pad (V)")
+    axes.set_title(f"Read eye at the pad, 8 dB channel, {name} (schematic)")
+    caption.draw(figure, run_caption)
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
+def hand_codes(text):
+    try:
+        values = [int(field) for field in text.split(",")]
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"expected N,TRIM,W,VREF,DELAY as five integers, got {text!r}") from error
+    if len(values) != len(CODE_NAMES):
+        raise argparse.ArgumentTypeError(f"expected N,TRIM,W,VREF,DELAY as five integers, got {text!r}")
+    return dict(zip(CODE_NAMES, values))
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Run the read model, then the read bench on transistors at the "
+                                                 "model's codes, at one corner")
+    parser.add_argument("--corner", default="tt", help="corner for a hand run outside signoff")
+    parser.add_argument("--codes", type=hand_codes, metavar="N,TRIM,W,VREF,DELAY",
+                        help="run the bench at these codes and skip the model, for development runs; "
+                             "the sign-off figures come from the model's codes")
+    parser.add_argument("--plot", help="write the read eye at the pad to this PNG")
+    parser.add_argument("--folder", help="hand-run folder (default build/read/CORNER)")
+    parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
+    arguments = parser.parse_args()
+    setting = corners.from_environment("read", arguments.corner, folder=arguments.folder, wscale=arguments.wscale)
+    commit = caption.tree_commit()
+
+    try:
+        codes = arguments.codes
+        if codes is None:
+            try:
+                from bulrush import read_model
+            except ImportError as error:
+                raise ReadError(f"the read model can't be loaded ({error}), and no --codes were given") from error
+            print("read: running the read model first", flush=True)
+            codes = read_model.run(setting, setting.folder / "model", workers=MODEL_WORKERS).codes
+        figures = read(setting, codes, plot=arguments.plot, commit=commit)
+    except (RuntimeError, ValueError) as error:
+        print(f"read failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
