@@ -16,8 +16,10 @@
 * gets noise in the window, placed by the crossing of a short run without noise, and none
 * elsewhere, because every PWL corner is a breakpoint that costs four or five time steps.
 * The points are spaced 0.5 ps and joined by straight lines, so each source's density is flat
-* within 1 dB up to 380 GHz. Over the decision's own noise bandwidth of 70 to 130 GHz the
-* straight lines lose about 1% of the variance.
+* within 1 dB up to 380 GHz. Over the earlier fixture slicer's noise bandwidth of 70 to 130 GHz
+* the straight lines lost about 1% of the variance. The resized slicer decides over 90 to 190 GHz
+* (schematic, build/slicer/noise_ss and noise_ff), still well below the 1 dB point, where the
+* loss is larger and has not been measured.
 .param before=2p
 .param after=8p
 .param spacing=0.5p

@@ -43,8 +43,10 @@ FLICKER_TOP = 1e9
 FLATNESS = 1.1
 
 # The input step is half the sigma that the density gives over this bandwidth, close to the
-# decision's own, so the six steps either side span about three sigma.
-SWEEP_BANDWIDTH = 100e9
+# decision's own, so the six steps either side span about three sigma. The slicer's decision
+# bandwidth runs from about 90 GHz at ss to about 190 GHz at ff (schematic, build/slicer/noise_ss
+# and noise_ff), and a sweep sized for 100 GHz reached less than two sigma at ff.
+SWEEP_BANDWIDTH = 200e9
 STEP_SHARE = 0.5
 
 # Least sweep beyond the offset on each side, and largest step, in fitted sigma
