@@ -25,9 +25,10 @@ STEP_LIMIT_PS = 2.5
 HALF_UI_PS = UI / 2 * 1e12
 
 # Fixed delay of the strobe path beyond the amplifier, from the delay line's input to the rising
-# ck at code 0 (schematic, build/rx_delay/ss and build/rx_delay/ff): its spread between ss and ff
-# sets the range limit.
-FIXED_SS_PS = 76.41
+# slicer clock at code 0, mean of both strobe edges (schematic, hand runs of a74eaf6 in
+# build/rx_delay/ss and build/rx_delay/ff). Its spread between ss and ff sets the range limit, and
+# the amplifier's own delay is left out because the DQ path has the same amplifier.
+FIXED_SS_PS = 76.33
 FIXED_FF_PS = 44.37
 
 

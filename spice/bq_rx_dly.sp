@@ -70,96 +70,96 @@ Nout_n out stage4 vss vss nmos_lvt l=20n nfin=4 $ balanced with the pull-up
 
 * switched loads on stage1
 * A load of 2^k units per bit, each unit a transmission gate onto a one-fin gate capacitor, and
-* a hold device that grounds the capacitor while the gate is open.
+* a hold device that grounds the capacitor while the transmission gate is off.
 Nswitch1_0n stage1 on0 load1_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
 Nswitch1_0p stage1 bar0 load1_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
 Nload1_0 vss load1_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
-Nhold1_0 load1_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the open capacitor at ground
+Nhold1_0 load1_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
 Nswitch1_1n stage1 on1 load1_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
 Nswitch1_1p stage1 bar1 load1_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
 Nload1_1 vss load1_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
-Nhold1_1 load1_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the open capacitor at ground
+Nhold1_1 load1_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
 Nswitch1_2n stage1 on2 load1_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
 Nswitch1_2p stage1 bar2 load1_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
 Nload1_2 vss load1_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
-Nhold1_2 load1_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the open capacitor at ground
+Nhold1_2 load1_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
 Nswitch1_3n stage1 on3 load1_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
 Nswitch1_3p stage1 bar3 load1_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
 Nload1_3 vss load1_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
-Nhold1_3 load1_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the open capacitor at ground
+Nhold1_3 load1_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
 Nswitch1_4n stage1 on4 load1_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
 Nswitch1_4p stage1 bar4 load1_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
 Nload1_4 vss load1_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
-Nhold1_4 load1_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the open capacitor at ground
+Nhold1_4 load1_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
 
 * switched loads on stage2
 * A load of 2^k units per bit, each unit a transmission gate onto a one-fin gate capacitor, and
 Nswitch2_0n stage2 on0 load2_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
 Nswitch2_0p stage2 bar0 load2_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
 Nload2_0 vss load2_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
-Nhold2_0 load2_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the open capacitor at ground
+Nhold2_0 load2_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
 Nswitch2_1n stage2 on1 load2_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
 Nswitch2_1p stage2 bar1 load2_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
 Nload2_1 vss load2_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
-Nhold2_1 load2_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the open capacitor at ground
+Nhold2_1 load2_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
 Nswitch2_2n stage2 on2 load2_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
 Nswitch2_2p stage2 bar2 load2_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
 Nload2_2 vss load2_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
-Nhold2_2 load2_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the open capacitor at ground
+Nhold2_2 load2_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
 Nswitch2_3n stage2 on3 load2_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
 Nswitch2_3p stage2 bar3 load2_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
 Nload2_3 vss load2_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
-Nhold2_3 load2_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the open capacitor at ground
+Nhold2_3 load2_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
 Nswitch2_4n stage2 on4 load2_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
 Nswitch2_4p stage2 bar4 load2_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
 Nload2_4 vss load2_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
-Nhold2_4 load2_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the open capacitor at ground
+Nhold2_4 load2_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
 
 * switched loads on stage3
 * A load of 2^k units per bit, each unit a transmission gate onto a one-fin gate capacitor, and
 Nswitch3_0n stage3 on0 load3_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
 Nswitch3_0p stage3 bar0 load3_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
 Nload3_0 vss load3_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
-Nhold3_0 load3_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the open capacitor at ground
+Nhold3_0 load3_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
 Nswitch3_1n stage3 on1 load3_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
 Nswitch3_1p stage3 bar1 load3_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
 Nload3_1 vss load3_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
-Nhold3_1 load3_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the open capacitor at ground
+Nhold3_1 load3_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
 Nswitch3_2n stage3 on2 load3_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
 Nswitch3_2p stage3 bar2 load3_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
 Nload3_2 vss load3_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
-Nhold3_2 load3_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the open capacitor at ground
+Nhold3_2 load3_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
 Nswitch3_3n stage3 on3 load3_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
 Nswitch3_3p stage3 bar3 load3_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
 Nload3_3 vss load3_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
-Nhold3_3 load3_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the open capacitor at ground
+Nhold3_3 load3_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
 Nswitch3_4n stage3 on4 load3_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
 Nswitch3_4p stage3 bar4 load3_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
 Nload3_4 vss load3_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
-Nhold3_4 load3_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the open capacitor at ground
+Nhold3_4 load3_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
 
 * switched loads on stage4
 * A load of 2^k units per bit, each unit a transmission gate onto a one-fin gate capacitor, and
 Nswitch4_0n stage4 on0 load4_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
 Nswitch4_0p stage4 bar0 load4_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
 Nload4_0 vss load4_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
-Nhold4_0 load4_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the open capacitor at ground
+Nhold4_0 load4_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
 Nswitch4_1n stage4 on1 load4_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
 Nswitch4_1p stage4 bar1 load4_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
 Nload4_1 vss load4_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
-Nhold4_1 load4_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the open capacitor at ground
+Nhold4_1 load4_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
 Nswitch4_2n stage4 on2 load4_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
 Nswitch4_2p stage4 bar2 load4_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
 Nload4_2 vss load4_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
-Nhold4_2 load4_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the open capacitor at ground
+Nhold4_2 load4_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
 Nswitch4_3n stage4 on3 load4_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
 Nswitch4_3p stage4 bar3 load4_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
 Nload4_3 vss load4_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
-Nhold4_3 load4_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the open capacitor at ground
+Nhold4_3 load4_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
 Nswitch4_4n stage4 on4 load4_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
 Nswitch4_4p stage4 bar4 load4_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
 Nload4_4 vss load4_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
-Nhold4_4 load4_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the open capacitor at ground
+Nhold4_4 load4_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
 
 * wire loads
 * A bit's load net runs past all its units, so its wire grows with its weight and the weights stay
