@@ -13,8 +13,6 @@
 .csparam common={common}
 .csparam low_common={low_common}
 .csparam vdd={vdd}
-.csparam step={step}
-.csparam first={first}
 .csparam tstop={tstop}
 
 * supplies
@@ -23,7 +21,7 @@ Vvdd vdd 0 {vdd}
 * pad and VREF
 * The pad is driven through the 25 ohm of its own termination against the channel, VREF through
 * 100 ohm and 100 fF as in the slicer noise bench. The read-like step swings the pad 100 mV either
-* side of VREF with 30 ps edges, about what the 8 dB channel leaves of a lone transition.
+* side of VREF with 30 ps edges.
 Vpad pad_source 0 dc {common} ac 1 pwl(0 {common+step} {first} {common+step} {first+edge} {common-step}
 + {first+period} {common-step} {first+period+edge} {common+step} {first+2*period} {common+step}
 + {first+2*period+edge} {common-step} {first+3*period} {common-step} {first+3*period+edge} {common+step})
@@ -117,8 +115,5 @@ foreach edge 1 2
   let rise_ps = (out_rise - in_rise) * 1e12
   echo "edge $edge delay fall $&fall_ps ps rise $&rise_ps ps"
 end
-meas tran settled_high find output at=$&first
-let settled_mv = settled_high * 1e3
-echo "output_before_first_edge_mv = $&settled_mv"
 quit 0
 .endc
