@@ -2,7 +2,6 @@
 
 import argparse
 import dataclasses
-import importlib
 import json
 import math
 import sys
@@ -13,7 +12,7 @@ import numpy as np
 from scipy.special import erfc
 
 from bulrush import corner as corners
-from bulrush import caption, comparators, dc, measure, model, pda, training
+from bulrush import caption, comparators, dc, measure, model, pda, rx_delay, training, vref
 from bulrush.corner import ROOT, SimulationError
 from bulrush.decks import bias_operating_point
 from bulrush.timing import TimingError
@@ -110,13 +109,13 @@ def crossing(time, volts, level, direction, label):
     return float(found[0])
 
 
-def amplifier_delays(pad_edges, amplifier_edges, vref):
-    """Delay from the pad's crossing of vref to the amplifier output's zero crossing, rising and falling."""
+def amplifier_delays(pad_edges, amplifier_edges, level):
+    """Delay from the pad's crossing of level to the amplifier output's zero crossing, rising and falling."""
     delays = {}
     for name, direction in (("rise", 1), ("fall", -1)):
         pad = getattr(pad_edges, f"main_{name}")
         out = getattr(amplifier_edges, f"main_{name}")
-        start = crossing(pad_edges.time, pad, vref, direction, f"pad's {name}")
+        start = crossing(pad_edges.time, pad, level, direction, f"pad's {name}")
         delays[name] = crossing(amplifier_edges.time, out, 0.0, direction, f"amplifier output's {name}") - start
     return delays
 
@@ -139,15 +138,15 @@ def centre(eye, noise=pda.NOISE_V_RMS, rj=pda.RJ_S_RMS, dj=pda.DJ_S, ui=UI):
     if one.size < 3 or one.size != zero.size or not np.all(np.isfinite(one)) or not np.all(np.isfinite(zero)):
         raise pda.PdaError("the eye is garbled")
     widest = int(np.argmax(one - zero))
-    vref = (one[widest] + zero[widest]) / 2
+    level = (one[widest] + zero[widest]) / 2
 
     # Alternate the two until they agree
     for _ in range(CENTRE_ROUNDS):
-        found = pda.margins(eye, vref, noise=noise, rj=rj, dj=dj, ui=ui)
+        found = pda.margins(eye, level, noise=noise, rj=rj, dj=dj, ui=ui)
         middle = (np.interp(found.sample_phase, eye.phase, one) + np.interp(found.sample_phase, eye.phase, zero)) / 2
-        if abs(middle - vref) < CENTRE_TOLERANCE_V:
+        if abs(middle - level) < CENTRE_TOLERANCE_V:
             return Centre(float(middle), found.sample_phase, pda.margins(eye, middle, noise, rj, dj, ui))
-        vref = middle
+        level = middle
     raise pda.PdaError(f"the eye's centre does not settle after {CENTRE_ROUNDS} rounds")
 
 
@@ -223,16 +222,6 @@ def strobe_delay_table(values):
     return delays
 
 
-def block_tables():
-    """Functions giving the VREF table and the strobe delays from the VREF generator's and strobe path's benches."""
-    try:
-        vref = importlib.import_module("bulrush.vref")
-        rx_delay = importlib.import_module("bulrush.rx_delay")
-    except ImportError as error:
-        raise ReadModelError(f"a block table is not there yet: {error}") from None
-    return vref.table, rx_delay.strobe_delays
-
-
 # Codes
 
 def wrap(offset, ui=UI):
@@ -245,9 +234,9 @@ def sample_phases(strobe, delays, amplifier_delay):
     return {name: strobe[name] + delays[name] - amplifier_delay for name in EDGE_NAMES}
 
 
-def vref_code(levels, vref):
-    """The code whose level is nearest vref; ties go to the lower code."""
-    return int(np.argmin(np.abs(np.asarray(levels) - vref)))
+def vref_code(levels, target):
+    """The code whose level is nearest target; ties go to the lower code."""
+    return int(np.argmin(np.abs(np.asarray(levels) - target)))
 
 
 def delay_code(phases, target, ui=UI):
@@ -340,7 +329,6 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
         raise ReadModelError(f"channels must be among {', '.join(model.CHANNELS)}, got {channels}")
     begun = model.total_cpu()
     bench_vref = VREF_RATIO * setting.vdd
-    table_function, delay_function = block_tables()
 
     # Find the lane's codes and the fixture's VPD
     cpu = {"calibration": model.child_cpu()}
@@ -355,7 +343,7 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
     calls = [(dc.timed, f"read model: step run {channel} {tap} {start}", run_step, setting,
               folder / f"step_{channel}_{tap}_{start}", channel, tap, start, zq_code, vpd)
              for channel, tap, start in keys]
-    calls.append((dc.timed, "read model: VREF table", table_function, setting, folder / "vref"))
+    calls.append((dc.timed, "read model: VREF table", vref.table, setting, folder / "vref"))
     *records, levels = dc.side_by_side(calls, workers)
     steps = dict(zip(keys, records))
     levels = vref_levels(levels, setting.vdd)
@@ -364,7 +352,7 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
 
     # Take the strobe delays alone, because their bench already runs two decks at a time
     started, cpu["delays"] = time.monotonic(), model.child_cpu()
-    delays = strobe_delay_table(dc.timed("read model: strobe delays", delay_function, setting, folder / "rx_delay"))
+    delays = strobe_delay_table(dc.timed("read model: strobe delays", rx_delay.strobe_delays, setting, folder / "rx_delay"))
     cpu["end"] = model.child_cpu()
     print(f"read model: VREF {levels[0]:.4f} to {levels[-1]:.4f} V, strobe delay {delays['rise'][0] * 1e12:.1f} to "
           f"{delays['rise'][-1] * 1e12:.1f} ps rising, {delays['fall'][0] * 1e12:.1f} to "

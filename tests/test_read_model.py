@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from bulrush import measure, model, pda, read_model
+from bulrush import measure, model, pda, read_model, rx_delay, vref
 from bulrush.corner import Corner
 from bulrush.pda import UI, Edges, Eye
 from bulrush.read_model import ReadModelError
@@ -344,8 +344,8 @@ def stand_ins(monkeypatch, broken=None):
     monkeypatch.setattr(model, "calibrate", lambda setting, folder, label, workers: calibration)
     monkeypatch.setattr(read_model, "bias_operating_point", lambda setting, folder, trim: {"vpd": 0.48})
     monkeypatch.setattr(read_model, "run_step", step)
-    monkeypatch.setattr(read_model, "block_tables", lambda: (lambda setting, folder: load("read_vref_table.json"),
-                                                             lambda setting, folder: load("read_strobe_delays.json")))
+    monkeypatch.setattr(vref, "table", lambda setting, folder: load("read_vref_table.json"))
+    monkeypatch.setattr(rx_delay, "strobe_delays", lambda setting, folder: load("read_strobe_delays.json"))
 
 
 def test_run_on_stand_ins(tmp_path, monkeypatch):
