@@ -44,6 +44,10 @@ LARGEST_RATE = 0.5
 # Strobe bits beyond the edge record, whose crossings are averaged
 STROBE_TAIL_BITS = 8
 
+# Limits on the chosen codes' distance from the eye's centre, as for the trained codes on the read bench
+DELAY_ERROR_UI = 0.1
+VREF_ERROR_PCT = 10.0
+
 PLOT_PHASES = 321
 PLOT_LEVELS = 241
 
@@ -420,6 +424,8 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
             f"sample_error_rise{suffix}_ps": misses["rise"] * 1e12,
             f"sample_error_fall{suffix}_ps": misses["fall"] * 1e12,
             f"vref_error{suffix}_mv": (levels[chosen_vref] - middle.vref) * 1e3,
+            f"delay_error{suffix}_ui": max(abs(miss) for miss in misses.values()) / UI,
+            f"vref_error{suffix}_pct": abs(levels[chosen_vref] - middle.vref) / margins.height_v * 100,
             f"weight_read{suffix}": weight,
             f"vref_code{suffix}": chosen_vref,
             f"delay_code{suffix}": chosen_delay,
@@ -432,6 +438,17 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
                     "cpu_calibration_s": cpu["steps"] - cpu["calibration"], "cpu_steps_s": cpu["delays"] - cpu["steps"],
                     "cpu_delays_s": cpu["end"] - cpu["delays"], "cpu_s": model.total_cpu() - begun})
     return ReadModel(codes, figures, edges, eyes, tables)
+
+
+def failures(figures):
+    """Missed limits of the chosen codes, on every channel."""
+    missed = []
+    for name, value in figures.items():
+        if name.startswith("delay_error") and name.endswith("_ui") and value > DELAY_ERROR_UI:
+            missed.append(f"{name} {value:.3f} is above {DELAY_ERROR_UI}")
+        if name.startswith("vref_error") and name.endswith("_pct") and value > VREF_ERROR_PCT:
+            missed.append(f"{name} {value:.2f} is above {VREF_ERROR_PCT}")
+    return missed
 
 
 # Plot
@@ -498,7 +515,10 @@ def main(arguments=None):
         return 1
     for name, value in result.figures.items():
         print(f"{name} = {value:.6g}", flush=True)
-    return 0
+    missed = failures(result.figures)
+    for text in missed:
+        print(f"read model: FAILED: {text}", file=sys.stderr, flush=True)
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

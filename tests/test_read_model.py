@@ -358,10 +358,20 @@ def test_run_on_stand_ins(tmp_path, monkeypatch):
     assert result.figures["amp_delay_rise_ps"] == pytest.approx(7.0, abs=0.05)
     assert result.figures["vref_centre_v"] == pytest.approx(MIDDLE, abs=0.2e-3)
     assert abs(result.figures["sample_error_rise_ps"]) < 2.5 and abs(result.figures["sample_error_fall_ps"]) < 2.5
+    assert result.figures["delay_error_ui"] * UI * 1e12 == pytest.approx(
+        max(abs(result.figures["sample_error_rise_ps"]), abs(result.figures["sample_error_fall_ps"])))
+    assert read_model.failures(result.figures) == []
     content = json.loads((tmp_path / "read_errors_8db.json").read_text())
     assert content["vref_code"] == codes["vref_code"] and content["delay_code"] == codes["delay_code"]
     rate = read_model.error_rate(result, codes["vref_code"], codes["delay_code"])
     assert content["ber"][codes["vref_code"]][codes["delay_code"]] == pytest.approx(rate, rel=1e-3)
+
+
+def test_failures_name_each_missed_limit():
+    figures = {"delay_error_ui": 0.05, "vref_error_pct": 4.0, "delay_error_3db_ui": 0.05, "vref_error_3db_pct": 4.0}
+    assert read_model.failures(figures) == []
+    assert read_model.failures({**figures, "delay_error_ui": 0.16}) == ["delay_error_ui 0.160 is above 0.1"]
+    assert read_model.failures({**figures, "vref_error_3db_pct": 12.0}) == ["vref_error_3db_pct 12.00 is above 10.0"]
 
 
 @pytest.mark.parametrize("broken", [("main", 0), ("post", 1)])
