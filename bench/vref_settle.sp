@@ -48,8 +48,8 @@ Xvref code0 code1 code2 code3 code4 code5 vref vddq 0 bq_vref
 Xload pad_one pad_rest vref vddq 0 tb_vref_load
 
 * integration
-* KLU and a few Newton iterations a point, because the tree's operating point converges only
-* under gmin stepping.
+* A relative tolerance of 1e-4, so that the time step follows the tail of a 5 mV step to well
+* under a percent of it.
 .option klu method=gear reltol=1e-4 abstol=1e-10
 .tran 100p {10*dwell} 0 500p
 .save v(vref) v(bit0) v(bit1) v(bit2) v(bit3) v(bit4) v(bit5)

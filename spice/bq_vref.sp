@@ -107,7 +107,9 @@ Ncode5_t_n code5_t code5_b vss vss nmos_lvt l=20n nfin=16 $ as its PMOS
 * settling time constant. Each level's fins fall as one over the square root of its gate count,
 * which gives the least resistance for the tree's total fins: about 260 ohm at ss where both
 * devices of a gate are weakest, near 0.47 V, and 180 ohm at tt, from the 14.6 kohm and 10 kohm
-* of a gate of one fin a device (schematic, build/vref/scratch).
+* of a gate of one fin a device (schematic, build/vref/scratch). At ss and 125 C the off gates
+* of the wide upper levels leak through the on path, which narrows the step from code 31 to 32
+* to 4.1 mV (schematic, build/vref/ss).
 
 * level 0, code0 picks the odd input
 Nl0_0_n tap0 code0_b node1_0 vss nmos_lvt l=20n nfin=168 $ 168 fins for 64 gates in the level
@@ -374,10 +376,11 @@ Nl5_1_n node5_1 code5_t vref vss nmos_lvt l=20n nfin=960 $ as the level's first 
 Nl5_1_p node5_1 code5_b vref vddq pmos_lvt l=20n nfin=960 $ as the level's first gate
 
 * decoupling
-* The sixteen amplifier inputs on vref return about 0.15 pF times the pad's swing, so with the
+* The sixteen amplifier inputs on vref return about 0.15 pF times the pads' swing, so with the
 * pads in phase vref follows the data by 0.35 V x 0.15 pF / Cdec, 1.8 mV at 30 pF (schematic,
-* tt, build/vref/try/rip). 50 pF leaves about 1.1 mV, under the 2 mV limit with margin for the
-* corners.
+* tt, build/vref/try/rip). At 50 pF the ripple is 1.10, 0.89 and 1.32 mV at tt, ss and ff, and
+* a one-code step settles on a time constant of 17.7, 23.0 and 13.3 ns (14.2, 18.4 and 10.6 word
+* clocks), slowest at code 0 (schematic, build/vref/tt, ss and ff).
 Cdec vref vss 50p $ stated ideal decoupling capacitor, sized for ripple; with the string and tree it sets the settling
 
 * wire load

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bulrush import vref
+from bulrush import corner, vref
 from bulrush.measure import MeasureError
 
 CASES = Path(__file__).parent / "cases"
@@ -178,3 +178,33 @@ def test_short_ripple_run_fails():
         vref.ripple(time, np.full(time.size, 0.5))
     with pytest.raises(MeasureError):
         vref.read_ripple(CASES / "vref_ripple_missing.dat")
+
+
+# Runs and the command
+
+def test_netlist_without_the_generator_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bq_rx_amp inp inn outp outn vdd vss\n.ends\n.subckt bq_slicer a b\n.ends\n")
+    setting = corner.Corner("tt", VDD, 25, 1.0, tmp_path / "header.spice", netlist, tmp_path)
+    with pytest.raises(vref.VrefError, match="bq_vref"):
+        vref.table(setting, tmp_path / "run")
+
+
+def test_decode_takes_code0_as_the_lowest_bit():
+    bits = [np.array([VDD, 0.0]), np.array([0.0, 0.0]), np.array([0.0, 0.0]),
+            np.array([0.0, 0.0]), np.array([0.0, 0.0]), np.array([VDD, VDD])]
+    assert list(vref.decode(None, bits, VDD)) == [33, 32]
+
+
+@pytest.mark.parametrize("ripple_mv, code", [(1.2, 0), (2.3, 1)])
+def test_main_exits_non_zero_on_a_missed_limit(monkeypatch, tmp_path, ripple_mv, code):
+    figures = {**vref.table_figures(ideal_table(), VDD), "tau_step_ns": 20.0, "ripple_mv": ripple_mv}
+    monkeypatch.setattr(vref, "measure", lambda setting, folder: dict(figures))
+    assert vref.main(["--corner", "tt", "--folder", str(tmp_path)]) == code
+
+
+def test_main_exits_non_zero_on_a_failed_run(monkeypatch, tmp_path):
+    def failing(setting, folder):
+        raise MeasureError("the ripple run ends at 12.000 ns, not 29.766 ns")
+    monkeypatch.setattr(vref, "measure", failing)
+    assert vref.main(["--corner", "tt", "--folder", str(tmp_path)]) == 1
