@@ -260,6 +260,8 @@ def measure(setting, folder):
     result = table_figures(read_table(folder / TABLE_DATA), setting.vdd)
     result.update(settling_figures(read_settling(folder / SETTLE_DATA, setting.vdd)))
     result.update(read_ripple(folder / RIPPLE_DATA))
+    for name, log in zip(("ripple", "settle", "table"), logs):
+        result[f"cpu_{name}_s"] = log.cpu_seconds
     result["cpu_s"] = sum(log.cpu_seconds for log in logs)
     return result
 
