@@ -385,6 +385,7 @@ def main():
     parser.add_argument("--plot", help="write the read eye at the pad to this PNG")
     parser.add_argument("--folder", help="hand-run folder (default build/read/CORNER)")
     parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
+    parser.add_argument("--workers", type=int, default=MODEL_WORKERS, help="read model runs at once")
     arguments = parser.parse_args()
     setting = corners.from_environment("read", arguments.corner, folder=arguments.folder, wscale=arguments.wscale)
     commit = caption.tree_commit()
@@ -397,7 +398,7 @@ def main():
             except ImportError as error:
                 raise ReadError(f"the read model can't be loaded ({error}), and no --codes were given") from error
             print("read: running the read model first", flush=True)
-            codes = read_model.run(setting, setting.folder / "model", workers=MODEL_WORKERS).codes
+            codes = read_model.run(setting, setting.folder / "model", workers=arguments.workers).codes
         figures = read(setting, codes, plot=arguments.plot, commit=commit)
     except (RuntimeError, ValueError) as error:
         print(f"read failed: {type(error).__name__}: {error}", file=sys.stderr)
