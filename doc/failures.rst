@@ -697,3 +697,64 @@ A pending row under a stretch row that is not measured
    the pending row, and signoff fails such a row. Fix: the row went, and the reason of the
    project's own ``read_training`` row now says that ``read_train_time`` is printed as not
    measured until the read training is built.
+
+Read path
+---------
+
+Slicer took 52.9 ps to resolve 1 mV at ss
+   Cause: the NAND set-reset latch let q fall only after qb had risen, about 9 ps later, and
+   the small StrongARM core regenerated slowly after both outputs dipped together. Fix: a
+   set-reset latch that pulls each output up from its own side and down from the other, so q
+   moves in one gate, and a core two to four times larger (tail 16 fins, pair 16, cross-coupled
+   8 and 4). ``python -m bulrush.slicer`` gives 24.0, 32.6 and 18.2 ps at tt, ss and ff
+   (schematic, ``build/slicer``, commit 9059f1c).
+
+Slicer noise sweep too narrow for the resized slicer
+   Cause: the resized slicer decides over about 90 GHz at ss to 190 GHz at ff, and a sweep step
+   sized for 100 GHz reached only 1.63 sigma beyond the offset at ff, where the bench needs 2.
+   Fix: the sweep is sized for 200 GHz (commit e70bbe7). The measured noise fell with the
+   larger pair, to 1.54, 1.90 and 1.52 mV rms at tt, ss and ff (schematic, ``build/slicer``).
+
+Amplifier gain collapsed with its inputs at VDD
+   Cause: the first amplifier, with 1 kohm loads and about 0.2 V across them, let its drains
+   fall below the gates less a threshold, so the pair went into triode and the gain fell to 0.6
+   to 0.9. Fix: a pair of 720 fins a side in weak inversion on 500 ohm stated loads, with about
+   0.12 V across them.
+
+Amplifier gain spread from 2.5 at ss to 5.5 at ff
+   Cause: in weak inversion the transconductance follows the temperature. Fix: 20 ohm of stated
+   degeneration a side, which leaves 2.2 to 4.3 (``python -m bulrush.rx_amp``, ``build/rx_amp``,
+   schematic).
+
+Slicer bench read a passing slicer as failed
+   Cause: for inputs below its resolution the slicer deck leaves "measure out of interval"
+   lines, which ``corner.run`` treats as fatal, and the crossed run forgave only a failed verdict.
+   Fix: ``slicer.run_tolerant`` lets those measure lines through, and only with exactly one
+   verdict line in the log.
+
+Strobe delay's binary weights were wrong
+   Cause: the 0.15 fF wire load of each switched-load net is about one unit of load, so the
+   step from code 0 to 1 was 3.9 ps and the step from code 15 to 16 fell by 5.9 ps at ss. Fix:
+   each load net's wire load scales with its bit's weight, because the net runs past that many
+   units.
+
+Strobe delay bench had no operating point at code 31
+   Cause: gmin and source stepping failed in the whole strobe path, though the delay line alone
+   solved. Fix: the transient starts from ``uic``.
+
+Strobe delay's rising and falling delays 8.5 ps apart at ss
+   Cause: two loaded stages of 5 fins carried about 30 ps of added delay each at code 31, with
+   slews near the 78 ps half period, so the falling steps shrank to 0.68 ps. Fix: four loaded
+   stages of 10 fins, within 1.43 ps of each other.
+
+VREF generator found no operating point without gmin stepping
+   Cause: Newton did not converge on the transmission-gate tree at any code, whatever the
+   tolerances, ``rshunt`` or ``itl1``. Fix: each code gets a few Newton iterations before gmin
+   stepping, with KLU (``.option klu itl2=10``), which also cut the table from 91 to 37 CPU-s.
+
+VREF ripple close to its limit with the real amplifiers
+   Cause: with the real amplifiers' inputs on VREF, 30 pF gave 1.82 mV of ripple at tt, where a
+   stand-in input pair had predicted 1.2 mV. Fix: 50 pF, with the tree twice as wide and the
+   string cut from 1 kohm to 800 ohm so that the time constant at ss stays at 23 ns. The ripple
+   is 1.10, 0.89 and 1.32 mV at tt, ss and ff (``python -m bulrush.vref``, ``build/vref``,
+   schematic).
