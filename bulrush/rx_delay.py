@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -12,53 +13,98 @@ from bulrush.corner import ROOT, SimulationError
 from bulrush.measure import MeasureError, crossings, read_waveforms
 
 DECK = ROOT / "bench/rx_delay_tb.sp"
-CODES = 32
+CODE_BITS = 6
+CODES = 1 << CODE_BITS
 UI = 78.125e-12
 STROBE_PERIOD = 2 * UI
-VECTORS = ("v(dqs_t)", "v(dqs_c)", "v(amp_p)", "v(amp_n)", "v(delayed)", "v(ck)", "v(ckb)")
+STROBE_VECTORS = ("v(dqs_t)", "v(dqs_c)", "v(amp_p)", "v(amp_n)", "v(delayed)", "v(ck)", "v(ckb)")
+CODE_VECTORS = tuple(f"v(code{bit})" for bit in range(CODE_BITS))
+VECTORS = STROBE_VECTORS + CODE_VECTORS
 
 # Each deck steps half the codes, so the two halves run side by side
-HALVES = ((0, 15), (16, 31))
+HALVES = (0, 32)
+HALF_CODES = CODES // len(HALVES)
+
+# A strobe edge counts for a code only if it crosses at the pins this long after the code's last
+# bit changed, and its clock edge arrives before the next change. The bench changes the code 40 ps
+# before a strobe edge, and that first edge is not taken, because each edge's delay depends on the
+# edge before it, which the change disturbed.
+SETTLE = 120e-12
+SHORTEST = 40e-12
+
+# Longest delay from the pins to the slicer clock that is taken for real, three times the last
+# code's at ss
+LONGEST = 750e-12
 
 # Limits of the delay line
 STEP_LIMIT_PS = 2.5
 HALF_UI_PS = UI / 2 * 1e12
 
 # Fixed delay of the strobe path beyond the amplifier, from the delay line's input to the rising
-# slicer clock at code 0, mean of both strobe edges (schematic, hand runs of a74eaf6 in
-# build/rx_delay/ss and build/rx_delay/ff). Its spread between ss and ff sets the range limit, and
-# the amplifier's own delay is left out because the DQ path has the same amplifier.
-FIXED_SS_PS = 76.33
-FIXED_FF_PS = 44.37
+# slicer clock at code 0, mean of both strobe edges (schematic, hand runs of the eight-stage line in
+# build/rx_delay6/b_ss and build/rx_delay6/b_ff). Its spread between ss and ff sets the range
+# limit, and the amplifier's own delay is left out because the DQ path has the same amplifier.
+FIXED_SS_PS = 97.70
+FIXED_FF_PS = 56.97
 
 
 class DelayError(SimulationError):
     pass
 
 
-def file_name(code):
-    return f"rx_delay_{code}.dat"
+def file_name(first):
+    return f"rx_delay_{first}.dat"
 
 
-def edge_delays(time, start, start_direction, end, end_direction, vdd, start_level=0.0):
-    """Delays from each crossing of start through start_level to the next crossing of end through
-    VDD/2, in seconds. Each crossing must be answered within one strobe period."""
+def paired_delays(time, start, start_direction, end, end_direction, vdd, start_level=0.0):
+    """Launch times and delays from each crossing of start through start_level to the crossing of end
+    through VDD/2 that answers it, in seconds.
+
+    The n-th crossing of end after the first launch answers the n-th launch, since the strobe starts
+    on a settled line. The last few launches may still be in flight when the waveforms end."""
     launches = crossings(time, start, start_level, start_direction)
-    arrivals = crossings(time, end, vdd / 2, end_direction)
     if launches.size == 0:
         raise DelayError("the strobe never crossed in the saved window")
-    delays = []
-    for launch in launches:
-        later = arrivals[arrivals > launch]
-        if later.size == 0:
+    arrivals = crossings(time, end, vdd / 2, end_direction)
+    arrivals = arrivals[arrivals > launches[0]]
+    if arrivals.size == 0:
+        raise DelayError("no strobe crossing was answered in the saved window")
+    if arrivals.size > launches.size:
+        raise DelayError(f"{arrivals.size} clock edges answer {launches.size} strobe crossings")
+    in_flight = launches.size - arrivals.size
+    if in_flight > LONGEST / STROBE_PERIOD + 1:
+        raise DelayError(f"{in_flight} strobe crossings are never answered")
+    launches = launches[:arrivals.size]
+    delays = arrivals - launches
+    if np.any(delays <= 0) or np.any(delays > LONGEST):
+        worst = delays[np.argmax(np.abs(delays))]
+        raise DelayError(f"a strobe crossing is answered after {worst * 1e12:.1f} ps")
+    return launches, delays
+
+
+def code_windows(time, levels, vdd):
+    """Code held between successive code changes, as (code, start, end) in seconds. A change of
+    several bits at once leaves short windows between their crossings, which are dropped."""
+    changes = np.sort(np.concatenate([crossings(time, volts, vdd / 2, 0) for volts in levels]))
+    edges = np.concatenate([[time[0]], changes, [time[-1]]])
+    windows = []
+    for start, end in zip(edges[:-1], edges[1:]):
+        if end - start < SHORTEST:
             continue
-        delay = later[0] - launch
-        if delay >= STROBE_PERIOD:
-            raise DelayError(f"no answer within a strobe period to the crossing at {launch * 1e12:.1f} ps")
-        delays.append(delay)
-    if not delays:
-        raise DelayError("no crossing was answered in the saved window")
-    return np.array(delays)
+        middle = (start + end) / 2
+        code = sum(1 << bit for bit, volts in enumerate(levels) if np.interp(middle, time, volts) > vdd / 2)
+        windows.append((code, float(start), float(end)))
+    if not windows:
+        raise DelayError("no code was held long enough to measure")
+    return windows
+
+
+def settled_delay(launches, delays, start, end):
+    """Mean delay of the launches that leave a settled code window and are answered within it."""
+    keep = (launches >= start + SETTLE) & (launches + delays <= end)
+    if not np.any(keep):
+        return None
+    return float(np.mean(delays[keep]))
 
 
 def transition(time, volts, vdd, direction):
@@ -86,25 +132,44 @@ def skew(time, ck, ckb, vdd):
 
 
 def code_figures(path, vdd):
-    """Delays and clock figures of one code's waveforms, in seconds."""
+    """Delays of every code held in one run's waveforms, and the run's clock figures, in seconds."""
     waves = read_waveforms(path, VECTORS)
     time = waves["time"]
     pin = waves["v(dqs_t)"] - waves["v(dqs_c)"]
     amplified = waves["v(amp_p)"] - waves["v(amp_n)"]
     delayed, ck, ckb = waves["v(delayed)"], waves["v(ck)"], waves["v(ckb)"]
-    return {
-        "rise": float(np.mean(edge_delays(time, pin, 1, ck, 1, vdd))),
-        "fall": float(np.mean(edge_delays(time, pin, -1, ckb, 1, vdd))),
-        "line_rise": float(np.mean(edge_delays(time, amplified, 1, delayed, 1, vdd))),
-        "line_fall": float(np.mean(edge_delays(time, amplified, -1, delayed, -1, vdd))),
-        "fixed_rise": float(np.mean(edge_delays(time, amplified, 1, ck, 1, vdd))),
-        "fixed_fall": float(np.mean(edge_delays(time, amplified, -1, ckb, 1, vdd))),
-        "skew": skew(time, ck, ckb, vdd),
-        "ck_rise_time": transition(time, ck, vdd, 1),
-        "ck_fall_time": transition(time, ck, vdd, -1),
-        "ckb_rise_time": transition(time, ckb, vdd, 1),
-        "ckb_fall_time": transition(time, ckb, vdd, -1),
+
+    # Pair every strobe crossing with its answer
+    paths = {
+        "rise": paired_delays(time, pin, 1, ck, 1, vdd),
+        "fall": paired_delays(time, pin, -1, ckb, 1, vdd),
+        "line_rise": paired_delays(time, amplified, 1, delayed, 1, vdd),
+        "line_fall": paired_delays(time, amplified, -1, delayed, -1, vdd),
+        "fixed_rise": paired_delays(time, amplified, 1, ck, 1, vdd),
+        "fixed_fall": paired_delays(time, amplified, -1, ckb, 1, vdd),
     }
+
+    # Sort the delays into code windows
+    codes = {}
+    for code, start, end in code_windows(time, [waves[name] for name in CODE_VECTORS], vdd):
+        if code in codes:
+            raise DelayError(f"code {code} is held twice in {path}")
+        found = {name: settled_delay(*paths[name], start, end) for name in paths}
+        missing = [name for name, value in found.items() if value is None]
+        if missing:
+            raise DelayError(f"code {code} has no settled {' or '.join(missing)} edge in {path}")
+        codes[code] = found
+
+    # Take the clock figures after the first strobe edge
+    after = time >= crossings(time, pin, 0.0, 0)[0]
+    clocks = {
+        "skew": skew(time[after], ck[after], ckb[after], vdd),
+        "ck_rise_time": transition(time[after], ck[after], vdd, 1),
+        "ck_fall_time": transition(time[after], ck[after], vdd, -1),
+        "ckb_rise_time": transition(time[after], ckb[after], vdd, 1),
+        "ckb_fall_time": transition(time[after], ckb[after], vdd, -1),
+    }
+    return codes, clocks
 
 
 def steps(table):
@@ -141,33 +206,74 @@ def range_limit_ps(fixed_ss_ps=None, fixed_ff_ps=None):
     return fixed_ss_ps - fixed_ff_ps + HALF_UI_PS
 
 
-def run_half(setting, folder, first, last):
-    """Run one deck over codes first to last and return its log."""
+def centres(rise, fall, amplifier_delay, cycles=3):
+    """Every data centre that both edges' tables reach, with the code nearest it and the table left
+    below and above it, in seconds.
+
+    The slicer must sample half a UI plus a whole number of UI after the data's pin crossing, plus
+    the DQ amplifier's delay. The worse edge sets each figure."""
+    rise, fall = np.asarray(rise, dtype=float), np.asarray(fall, dtype=float)
+    steps(rise), steps(fall)
+    if rise.shape != fall.shape:
+        raise DelayError("the rise and fall tables differ in length")
+    if not np.isfinite(amplifier_delay) or not 0 <= amplifier_delay < UI:
+        raise DelayError(f"an amplifier delay of {amplifier_delay * 1e12:g} ps is outside one UI")
+    found = []
+    for cycle in range(cycles):
+        target = UI / 2 + cycle * UI + amplifier_delay
+        below = min(target - rise[0], target - fall[0])
+        above = min(rise[-1] - target, fall[-1] - target)
+        if below >= 0 and above >= 0:
+            code = int(np.argmin(np.maximum(np.abs(rise - target), np.abs(fall - target))))
+            found.append({"cycle": cycle, "target": target, "code": code, "below": below, "above": above})
+    return found
+
+
+def centre(rise, fall, amplifier_delay):
+    """The centre with the most table on its shorter side."""
+    found = centres(rise, fall, amplifier_delay)
+    if not found:
+        raise DelayError(f"no data centre lies inside the table of {min(rise[0], fall[0]) * 1e12:.1f} to "
+                         f"{max(rise[-1], fall[-1]) * 1e12:.1f} ps")
+    return max(found, key=lambda middle: min(middle["below"], middle["above"]))
+
+
+def run_half(setting, folder, first):
+    """Run the deck that steps the codes from first on and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
-    for code in range(first, last + 1):
-        (folder / file_name(code)).unlink(missing_ok=True)
+    (folder / file_name(first)).unlink(missing_ok=True)
     deck = folder / "rx_delay_run.sp"
-    lines = [f".param first_code={first} last_code={last}"]
-    deck.write_text(dc.wrapper(setting, f"Strobe delay, codes {first} to {last}", DECK, lines=lines,
-                               source="bulrush.rx_delay"))
-    print(f"rx_delay: {setting.name} codes {first} to {last} in {folder}", flush=True)
-    return corners.run(deck, folder)
+    lines = [f".param first_code={first}"]
+    deck.write_text(dc.wrapper(setting, f"Strobe delay, codes {first} to {first + HALF_CODES - 1}", DECK,
+                               lines=lines, source="bulrush.rx_delay"))
+    print(f"rx_delay: {setting.name} codes {first} to {first + HALF_CODES - 1} in {folder}", flush=True)
+    log = corners.run(deck, folder)
+    print(f"rx_delay: {setting.name} codes {first} to {first + HALF_CODES - 1} took {log.cpu_seconds:.1f} CPU-s, "
+          f"{log.wall_seconds:.1f} s", flush=True)
+    return log
 
 
 def run_codes(setting, folder):
-    """Waveform figures of every code, from both halves run side by side, and the CPU seconds."""
+    """Figures of every code from both halves run side by side, the clock figures, and the run's
+    CPU and wall seconds."""
     folder = Path(folder).resolve()
-    folders = [folder / f"codes_{first}_{last}" for first, last in HALVES]
-    logs = dc.side_by_side([(run_half, setting, where, first, last)
-                            for where, (first, last) in zip(folders, HALVES)])
-    found = []
-    for where, (first, last) in zip(folders, HALVES):
-        for code in range(first, last + 1):
-            path = where / file_name(code)
-            if not path.is_file():
-                raise DelayError(f"code {code} left no waveforms in {where}")
-            found.append(code_figures(path, setting.vdd))
-    return found, sum(log.cpu_seconds for log in logs)
+    folders = [folder / f"codes_{first}_{first + HALF_CODES - 1}" for first in HALVES]
+    started = clock.monotonic()
+    logs = dc.side_by_side([(run_half, setting, where, first) for where, first in zip(folders, HALVES)])
+    wall = clock.monotonic() - started
+    found, clocks = {}, []
+    for where, first in zip(folders, HALVES):
+        path = where / file_name(first)
+        if not path.is_file():
+            raise DelayError(f"codes {first} on left no waveforms in {where}")
+        codes, figures = code_figures(path, setting.vdd)
+        expected = set(range(first, first + HALF_CODES))
+        if set(codes) != expected:
+            raise DelayError(f"{path} holds codes {sorted(set(codes) ^ expected)} it should not, or lacks them")
+        found.update(codes)
+        clocks.append(figures)
+    figures = [found[code] for code in range(CODES)]
+    return figures, clocks, sum(log.cpu_seconds for log in logs), wall
 
 
 def tables(found):
@@ -177,14 +283,20 @@ def tables(found):
 def strobe_delays(setting, folder):
     """Delay from the strobe pins' differential crossing to the rising slicer clock that samples on
     that edge, for every code, in seconds: ck for a rising strobe, ckb for a falling one."""
-    found, _ = run_codes(setting, folder)
+    found, _, _, _ = run_codes(setting, folder)
     table = tables(found)
     return {"rise": table["rise"], "fall": table["fall"]}
 
 
+def amplifier_delay(setting, folder):
+    """The DQ amplifier's own delay at the corner, in seconds, from its bench."""
+    from bulrush import rx_amp
+    return rx_amp.measure(setting, Path(folder) / "rx_amp")["delay_ps"] * 1e-12
+
+
 def measure(setting, folder):
     """Delay tables and figures of the delay line and clocks at one corner."""
-    found, cpu_seconds = run_codes(setting, folder)
+    found, clocks, cpu_seconds, wall_seconds = run_codes(setting, folder)
     table = tables(found)
     result = table_figures(table["rise"], table["fall"])
     line = table_figures(table["line_rise"], table["line_fall"])
@@ -196,10 +308,23 @@ def measure(setting, folder):
         "delay_fall_first_ps": table["fall"][0] * 1e12,
         "delay_fall_last_ps": table["fall"][-1] * 1e12,
         "fixed_delay_ps": (table["fixed_rise"][0] + table["fixed_fall"][0]) / 2 * 1e12,
-        "skew_ps": float(np.max(table["skew"])) * 1e12,
-        "clock_rise_ps": float(max(np.max(table["ck_rise_time"]), np.max(table["ckb_rise_time"]))) * 1e12,
-        "clock_fall_ps": float(max(np.max(table["ck_fall_time"]), np.max(table["ckb_fall_time"]))) * 1e12,
+        "skew_ps": max(figures["skew"] for figures in clocks) * 1e12,
+        "clock_rise_ps": max(max(figures["ck_rise_time"], figures["ckb_rise_time"]) for figures in clocks) * 1e12,
+        "clock_fall_ps": max(max(figures["ck_fall_time"], figures["ckb_fall_time"]) for figures in clocks) * 1e12,
         "cpu_s": cpu_seconds,
+        "wall_s": wall_seconds,
+    })
+
+    # Place the data centre in the table
+    amplifier = amplifier_delay(setting, folder)
+    middle = centre(table["rise"], table["fall"], amplifier)
+    result["centres"] = centres(table["rise"], table["fall"], amplifier)
+    result.update({
+        "amplifier_delay_ps": amplifier * 1e12,
+        "centre_ps": middle["target"] * 1e12,
+        "centre_code": middle["code"],
+        "centre_below_ps": middle["below"] * 1e12,
+        "centre_above_ps": middle["above"] * 1e12,
     })
     result["range_limit_ps"] = range_limit_ps()
     result["tables"] = table
@@ -231,6 +356,10 @@ def main(arguments=None):
         print(f"rx_delay: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
     table = result.pop("tables")
+    for middle in result.pop("centres"):
+        print(f"rx_delay: centre {middle['target'] * 1e12:.1f} ps (half a UI and {middle['cycle']} UI after the data) "
+              f"nearest code {middle['code']}, {middle['below'] * 1e12:.1f} ps below and "
+              f"{middle['above'] * 1e12:.1f} ps above", flush=True)
     for code in range(CODES):
         print(f"rx_delay: code {code:2d}  rise {table['rise'][code] * 1e12:7.2f} ps  "
               f"fall {table['fall'][code] * 1e12:7.2f} ps", flush=True)

@@ -1,5 +1,5 @@
 * Strobe delay line
-.subckt bq_rx_dly inp inn code0 code1 code2 code3 code4 out vdd vss
+.subckt bq_rx_dly inp inn code0 code1 code2 code3 code4 code5 out vdd vss
 
 * tail bias
 Nbias_p bias vss vdd vdd pmos_lvt l=20n nfin=2 $ always-on source into the diode, about 40 uA of reference
@@ -22,51 +22,66 @@ Nmirror_co amp_c mirror_c vdd vdd pmos_lvt l=20n nfin=4 $ same as the true side
 * first inverters with cross-coupled keepers
 * The keepers make amp_t and amp_c cross together, so a rising and a falling strobe leave the stage
 * after the same delay although each comparator's own output rises slower than it falls.
-Nfirst_tp mid_t amp_t vdd vdd pmos_lvt l=20n nfin=3 $ switching threshold near the comparator's output middle
-Nfirst_tn mid_t amp_t vss vss nmos_lvt l=20n nfin=3 $ balanced with the pull-up
-Nfirst_cp mid_c amp_c vdd vdd pmos_lvt l=20n nfin=3 $ same as the true side
-Nfirst_cn mid_c amp_c vss vss nmos_lvt l=20n nfin=3 $ same as the true side
-Nkeep_tp mid_t mid_c vdd vdd pmos_lvt l=20n nfin=1 $ a third of the first inverter, aligns without latching
-Nkeep_tn mid_t mid_c vss vss nmos_lvt l=20n nfin=1 $ same strength as the keeper pull-up
-Nkeep_cp mid_c mid_t vdd vdd pmos_lvt l=20n nfin=1 $ same as the true keeper
-Nkeep_cn mid_c mid_t vss vss nmos_lvt l=20n nfin=1 $ same as the true keeper
-Ndummy_p dummy mid_c vdd vdd pmos_lvt l=20n nfin=10 $ loads mid_c as the first loaded stage loads mid_t
-Ndummy_n dummy mid_c vss vss nmos_lvt l=20n nfin=10 $ loads mid_c as the first loaded stage loads mid_t
+Nfirst_tp mid_t amp_t vdd vdd pmos_lvt l=20n nfin=6 $ about a third of the first loaded stage, threshold near the comparator's output middle
+Nfirst_tn mid_t amp_t vss vss nmos_lvt l=20n nfin=6 $ balanced with the pull-up
+Nfirst_cp mid_c amp_c vdd vdd pmos_lvt l=20n nfin=6 $ same as the true side
+Nfirst_cn mid_c amp_c vss vss nmos_lvt l=20n nfin=6 $ same as the true side
+Nkeep_tp mid_t mid_c vdd vdd pmos_lvt l=20n nfin=2 $ a third of the first inverter, aligns without latching
+Nkeep_tn mid_t mid_c vss vss nmos_lvt l=20n nfin=2 $ same strength as the keeper pull-up
+Nkeep_cp mid_c mid_t vdd vdd pmos_lvt l=20n nfin=2 $ same as the true keeper
+Nkeep_cn mid_c mid_t vss vss nmos_lvt l=20n nfin=2 $ same as the true keeper
+Ndummy_p dummy mid_c vdd vdd pmos_lvt l=20n nfin=19 $ loads mid_c as the first loaded stage loads mid_t
+Ndummy_n dummy mid_c vss vss nmos_lvt l=20n nfin=19 $ loads mid_c as the first loaded stage loads mid_t
 
 * code buffers
-Ncode_b0p bar0 code0 vdd vdd pmos_lvt l=20n nfin=1 $ isolates the logic's code line from the switch gates
-Ncode_b0n bar0 code0 vss vss nmos_lvt l=20n nfin=1 $ isolates the logic's code line from the switch gates
-Ncode_t0p on0 bar0 vdd vdd pmos_lvt l=20n nfin=1 $ true gate drive of bit 0
-Ncode_t0n on0 bar0 vss vss nmos_lvt l=20n nfin=1 $ true gate drive of bit 0
-Ncode_b1p bar1 code1 vdd vdd pmos_lvt l=20n nfin=1 $ isolates the logic's code line from the switch gates
-Ncode_b1n bar1 code1 vss vss nmos_lvt l=20n nfin=1 $ isolates the logic's code line from the switch gates
-Ncode_t1p on1 bar1 vdd vdd pmos_lvt l=20n nfin=1 $ true gate drive of bit 1
-Ncode_t1n on1 bar1 vss vss nmos_lvt l=20n nfin=1 $ true gate drive of bit 1
-Ncode_b2p bar2 code2 vdd vdd pmos_lvt l=20n nfin=1 $ isolates the logic's code line from the switch gates
-Ncode_b2n bar2 code2 vss vss nmos_lvt l=20n nfin=1 $ isolates the logic's code line from the switch gates
-Ncode_t2p on2 bar2 vdd vdd pmos_lvt l=20n nfin=1 $ true gate drive of bit 2
-Ncode_t2n on2 bar2 vss vss nmos_lvt l=20n nfin=1 $ true gate drive of bit 2
-Ncode_b3p bar3 code3 vdd vdd pmos_lvt l=20n nfin=1 $ isolates the logic's code line from the switch gates
-Ncode_b3n bar3 code3 vss vss nmos_lvt l=20n nfin=1 $ isolates the logic's code line from the switch gates
-Ncode_t3p on3 bar3 vdd vdd pmos_lvt l=20n nfin=1 $ true gate drive of bit 3
-Ncode_t3n on3 bar3 vss vss nmos_lvt l=20n nfin=1 $ true gate drive of bit 3
-Ncode_b4p bar4 code4 vdd vdd pmos_lvt l=20n nfin=1 $ isolates the logic's code line from the switch gates
-Ncode_b4n bar4 code4 vss vss nmos_lvt l=20n nfin=1 $ isolates the logic's code line from the switch gates
-Ncode_t4p on4 bar4 vdd vdd pmos_lvt l=20n nfin=1 $ true gate drive of bit 4
-Ncode_t4n on4 bar4 vss vss nmos_lvt l=20n nfin=1 $ true gate drive of bit 4
+* A bit drives its own units on all eight stages, so its buffers grow with its weight.
+Ncode_b0p bar0 code0 vdd vdd pmos_lvt l=20n nfin=2 $ drives the p switches and holds of 8 units
+Ncode_b0n bar0 code0 vss vss nmos_lvt l=20n nfin=2 $ balanced with the pull-up
+Ncode_t0p on0 bar0 vdd vdd pmos_lvt l=20n nfin=1 $ drives the n switches of 8 units
+Ncode_t0n on0 bar0 vss vss nmos_lvt l=20n nfin=1 $ balanced with the pull-up
+Ncode_b1p bar1 code1 vdd vdd pmos_lvt l=20n nfin=4 $ drives the p switches and holds of 16 units
+Ncode_b1n bar1 code1 vss vss nmos_lvt l=20n nfin=4 $ balanced with the pull-up
+Ncode_t1p on1 bar1 vdd vdd pmos_lvt l=20n nfin=2 $ drives the n switches of 16 units
+Ncode_t1n on1 bar1 vss vss nmos_lvt l=20n nfin=2 $ balanced with the pull-up
+Ncode_b2p bar2 code2 vdd vdd pmos_lvt l=20n nfin=8 $ drives the p switches and holds of 32 units
+Ncode_b2n bar2 code2 vss vss nmos_lvt l=20n nfin=8 $ balanced with the pull-up
+Ncode_t2p on2 bar2 vdd vdd pmos_lvt l=20n nfin=4 $ drives the n switches of 32 units
+Ncode_t2n on2 bar2 vss vss nmos_lvt l=20n nfin=4 $ balanced with the pull-up
+Ncode_b3p bar3 code3 vdd vdd pmos_lvt l=20n nfin=16 $ drives the p switches and holds of 64 units
+Ncode_b3n bar3 code3 vss vss nmos_lvt l=20n nfin=16 $ balanced with the pull-up
+Ncode_t3p on3 bar3 vdd vdd pmos_lvt l=20n nfin=8 $ drives the n switches of 64 units
+Ncode_t3n on3 bar3 vss vss nmos_lvt l=20n nfin=8 $ balanced with the pull-up
+Ncode_b4p bar4 code4 vdd vdd pmos_lvt l=20n nfin=32 $ drives the p switches and holds of 128 units
+Ncode_b4n bar4 code4 vss vss nmos_lvt l=20n nfin=32 $ balanced with the pull-up
+Ncode_t4p on4 bar4 vdd vdd pmos_lvt l=20n nfin=16 $ drives the n switches of 128 units
+Ncode_t4n on4 bar4 vss vss nmos_lvt l=20n nfin=16 $ balanced with the pull-up
+Ncode_b5p bar5 code5 vdd vdd pmos_lvt l=20n nfin=64 $ drives the p switches and holds of 256 units
+Ncode_b5n bar5 code5 vss vss nmos_lvt l=20n nfin=64 $ balanced with the pull-up
+Ncode_t5p on5 bar5 vdd vdd pmos_lvt l=20n nfin=32 $ drives the n switches of 256 units
+Ncode_t5n on5 bar5 vss vss nmos_lvt l=20n nfin=32 $ balanced with the pull-up
 
 * loaded inverter chain
-* Four equal stages, so each strobe edge sees two rising and two falling loaded nodes.
-Nstage1p stage1 mid_t vdd vdd pmos_lvt l=20n nfin=10 $ with the unit load, sets a step of about 2.2 ps at ss
-Nstage1n stage1 mid_t vss vss nmos_lvt l=20n nfin=10 $ balanced with the pull-up
-Nstage2p stage2 stage1 vdd vdd pmos_lvt l=20n nfin=10 $ with the unit load, sets a step of about 2.2 ps at ss
-Nstage2n stage2 stage1 vss vss nmos_lvt l=20n nfin=10 $ balanced with the pull-up
-Nstage3p stage3 stage2 vdd vdd pmos_lvt l=20n nfin=10 $ with the unit load, sets a step of about 2.2 ps at ss
-Nstage3n stage3 stage2 vss vss nmos_lvt l=20n nfin=10 $ balanced with the pull-up
-Nstage4p stage4 stage3 vdd vdd pmos_lvt l=20n nfin=10 $ with the unit load, sets a step of about 2.2 ps at ss
-Nstage4n stage4 stage3 vss vss nmos_lvt l=20n nfin=10 $ balanced with the pull-up
-Nout_p out stage4 vdd vdd pmos_lvt l=20n nfin=4 $ restores the edge for the clock buffers
-Nout_n out stage4 vss vss nmos_lvt l=20n nfin=4 $ balanced with the pull-up
+* Eight equal stages, so each strobe edge sees four rising and four falling loaded nodes. Eight
+* stages of 19 fins carry the 63 units of the last code with edges no slower than four stages of
+* 10 fins at 31 units.
+Nstage1p stage1 mid_t vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage1n stage1 mid_t vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
+Nstage2p stage2 stage1 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage2n stage2 stage1 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
+Nstage3p stage3 stage2 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage3n stage3 stage2 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
+Nstage4p stage4 stage3 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage4n stage4 stage3 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
+Nstage5p stage5 stage4 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage5n stage5 stage4 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
+Nstage6p stage6 stage5 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage6n stage6 stage5 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
+Nstage7p stage7 stage6 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage7n stage7 stage6 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
+Nstage8p stage8 stage7 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage8n stage8 stage7 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
+Nout_p out stage8 vdd vdd pmos_lvt l=20n nfin=4 $ restores the edge for the clock buffers
+Nout_n out stage8 vss vss nmos_lvt l=20n nfin=4 $ balanced with the pull-up
 
 * switched loads on stage1
 * A load of 2^k units per bit, each unit a transmission gate onto a one-fin gate capacitor, and
@@ -91,9 +106,12 @@ Nswitch1_4n stage1 on4 load1_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary
 Nswitch1_4p stage1 bar4 load1_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
 Nload1_4 vss load1_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
 Nhold1_4 load1_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
+Nswitch1_5n stage1 on5 load1_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
+Nswitch1_5p stage1 bar5 load1_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
+Nload1_5 vss load1_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
+Nhold1_5 load1_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
 
 * switched loads on stage2
-* A load of 2^k units per bit, each unit a transmission gate onto a one-fin gate capacitor, and
 Nswitch2_0n stage2 on0 load2_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
 Nswitch2_0p stage2 bar0 load2_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
 Nload2_0 vss load2_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
@@ -114,9 +132,12 @@ Nswitch2_4n stage2 on4 load2_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary
 Nswitch2_4p stage2 bar4 load2_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
 Nload2_4 vss load2_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
 Nhold2_4 load2_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
+Nswitch2_5n stage2 on5 load2_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
+Nswitch2_5p stage2 bar5 load2_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
+Nload2_5 vss load2_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
+Nhold2_5 load2_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
 
 * switched loads on stage3
-* A load of 2^k units per bit, each unit a transmission gate onto a one-fin gate capacitor, and
 Nswitch3_0n stage3 on0 load3_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
 Nswitch3_0p stage3 bar0 load3_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
 Nload3_0 vss load3_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
@@ -137,9 +158,12 @@ Nswitch3_4n stage3 on4 load3_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary
 Nswitch3_4p stage3 bar4 load3_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
 Nload3_4 vss load3_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
 Nhold3_4 load3_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
+Nswitch3_5n stage3 on5 load3_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
+Nswitch3_5p stage3 bar5 load3_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
+Nload3_5 vss load3_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
+Nhold3_5 load3_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
 
 * switched loads on stage4
-* A load of 2^k units per bit, each unit a transmission gate onto a one-fin gate capacitor, and
 Nswitch4_0n stage4 on0 load4_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
 Nswitch4_0p stage4 bar0 load4_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
 Nload4_0 vss load4_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
@@ -160,6 +184,114 @@ Nswitch4_4n stage4 on4 load4_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary
 Nswitch4_4p stage4 bar4 load4_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
 Nload4_4 vss load4_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
 Nhold4_4 load4_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
+Nswitch4_5n stage4 on5 load4_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
+Nswitch4_5p stage4 bar5 load4_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
+Nload4_5 vss load4_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
+Nhold4_5 load4_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
+
+* switched loads on stage5
+Nswitch5_0n stage5 on0 load5_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
+Nswitch5_0p stage5 bar0 load5_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
+Nload5_0 vss load5_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
+Nhold5_0 load5_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
+Nswitch5_1n stage5 on1 load5_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
+Nswitch5_1p stage5 bar1 load5_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
+Nload5_1 vss load5_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
+Nhold5_1 load5_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
+Nswitch5_2n stage5 on2 load5_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
+Nswitch5_2p stage5 bar2 load5_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
+Nload5_2 vss load5_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
+Nhold5_2 load5_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
+Nswitch5_3n stage5 on3 load5_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
+Nswitch5_3p stage5 bar3 load5_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
+Nload5_3 vss load5_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
+Nhold5_3 load5_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
+Nswitch5_4n stage5 on4 load5_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
+Nswitch5_4p stage5 bar4 load5_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
+Nload5_4 vss load5_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
+Nhold5_4 load5_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
+Nswitch5_5n stage5 on5 load5_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
+Nswitch5_5p stage5 bar5 load5_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
+Nload5_5 vss load5_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
+Nhold5_5 load5_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
+
+* switched loads on stage6
+Nswitch6_0n stage6 on0 load6_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
+Nswitch6_0p stage6 bar0 load6_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
+Nload6_0 vss load6_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
+Nhold6_0 load6_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
+Nswitch6_1n stage6 on1 load6_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
+Nswitch6_1p stage6 bar1 load6_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
+Nload6_1 vss load6_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
+Nhold6_1 load6_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
+Nswitch6_2n stage6 on2 load6_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
+Nswitch6_2p stage6 bar2 load6_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
+Nload6_2 vss load6_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
+Nhold6_2 load6_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
+Nswitch6_3n stage6 on3 load6_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
+Nswitch6_3p stage6 bar3 load6_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
+Nload6_3 vss load6_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
+Nhold6_3 load6_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
+Nswitch6_4n stage6 on4 load6_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
+Nswitch6_4p stage6 bar4 load6_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
+Nload6_4 vss load6_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
+Nhold6_4 load6_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
+Nswitch6_5n stage6 on5 load6_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
+Nswitch6_5p stage6 bar5 load6_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
+Nload6_5 vss load6_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
+Nhold6_5 load6_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
+
+* switched loads on stage7
+Nswitch7_0n stage7 on0 load7_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
+Nswitch7_0p stage7 bar0 load7_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
+Nload7_0 vss load7_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
+Nhold7_0 load7_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
+Nswitch7_1n stage7 on1 load7_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
+Nswitch7_1p stage7 bar1 load7_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
+Nload7_1 vss load7_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
+Nhold7_1 load7_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
+Nswitch7_2n stage7 on2 load7_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
+Nswitch7_2p stage7 bar2 load7_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
+Nload7_2 vss load7_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
+Nhold7_2 load7_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
+Nswitch7_3n stage7 on3 load7_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
+Nswitch7_3p stage7 bar3 load7_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
+Nload7_3 vss load7_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
+Nhold7_3 load7_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
+Nswitch7_4n stage7 on4 load7_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
+Nswitch7_4p stage7 bar4 load7_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
+Nload7_4 vss load7_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
+Nhold7_4 load7_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
+Nswitch7_5n stage7 on5 load7_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
+Nswitch7_5p stage7 bar5 load7_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
+Nload7_5 vss load7_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
+Nhold7_5 load7_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
+
+* switched loads on stage8
+Nswitch8_0n stage8 on0 load8_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
+Nswitch8_0p stage8 bar0 load8_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
+Nload8_0 vss load8_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
+Nhold8_0 load8_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
+Nswitch8_1n stage8 on1 load8_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
+Nswitch8_1p stage8 bar1 load8_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
+Nload8_1 vss load8_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
+Nhold8_1 load8_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
+Nswitch8_2n stage8 on2 load8_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
+Nswitch8_2p stage8 bar2 load8_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
+Nload8_2 vss load8_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
+Nhold8_2 load8_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
+Nswitch8_3n stage8 on3 load8_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
+Nswitch8_3p stage8 bar3 load8_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
+Nload8_3 vss load8_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
+Nhold8_3 load8_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
+Nswitch8_4n stage8 on4 load8_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
+Nswitch8_4p stage8 bar4 load8_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
+Nload8_4 vss load8_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
+Nhold8_4 load8_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
+Nswitch8_5n stage8 on5 load8_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
+Nswitch8_5p stage8 bar5 load8_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
+Nload8_5 vss load8_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
+Nhold8_5 load8_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
 
 * wire loads
 * A bit's load net runs past all its units, so its wire grows with its weight and the weights stay
@@ -179,34 +311,68 @@ Cbar1 bar1 vss {0.15f*wscale}
 Cbar2 bar2 vss {0.15f*wscale}
 Cbar3 bar3 vss {0.15f*wscale}
 Cbar4 bar4 vss {0.15f*wscale}
+Cbar5 bar5 vss {0.15f*wscale}
 Con0 on0 vss {0.15f*wscale}
 Con1 on1 vss {0.15f*wscale}
 Con2 on2 vss {0.15f*wscale}
 Con3 on3 vss {0.15f*wscale}
 Con4 on4 vss {0.15f*wscale}
+Con5 on5 vss {0.15f*wscale}
 Cstage1 stage1 vss {0.15f*wscale}
 Cstage2 stage2 vss {0.15f*wscale}
 Cstage3 stage3 vss {0.15f*wscale}
 Cstage4 stage4 vss {0.15f*wscale}
+Cstage5 stage5 vss {0.15f*wscale}
+Cstage6 stage6 vss {0.15f*wscale}
+Cstage7 stage7 vss {0.15f*wscale}
+Cstage8 stage8 vss {0.15f*wscale}
 Cout out vss {0.15f*wscale}
 Cload1_0 load1_0 vss {0.15f*wscale}
 Cload1_1 load1_1 vss {2*0.15f*wscale}
 Cload1_2 load1_2 vss {4*0.15f*wscale}
 Cload1_3 load1_3 vss {8*0.15f*wscale}
 Cload1_4 load1_4 vss {16*0.15f*wscale}
+Cload1_5 load1_5 vss {32*0.15f*wscale}
 Cload2_0 load2_0 vss {0.15f*wscale}
 Cload2_1 load2_1 vss {2*0.15f*wscale}
 Cload2_2 load2_2 vss {4*0.15f*wscale}
 Cload2_3 load2_3 vss {8*0.15f*wscale}
 Cload2_4 load2_4 vss {16*0.15f*wscale}
+Cload2_5 load2_5 vss {32*0.15f*wscale}
 Cload3_0 load3_0 vss {0.15f*wscale}
 Cload3_1 load3_1 vss {2*0.15f*wscale}
 Cload3_2 load3_2 vss {4*0.15f*wscale}
 Cload3_3 load3_3 vss {8*0.15f*wscale}
 Cload3_4 load3_4 vss {16*0.15f*wscale}
+Cload3_5 load3_5 vss {32*0.15f*wscale}
 Cload4_0 load4_0 vss {0.15f*wscale}
 Cload4_1 load4_1 vss {2*0.15f*wscale}
 Cload4_2 load4_2 vss {4*0.15f*wscale}
 Cload4_3 load4_3 vss {8*0.15f*wscale}
 Cload4_4 load4_4 vss {16*0.15f*wscale}
+Cload4_5 load4_5 vss {32*0.15f*wscale}
+Cload5_0 load5_0 vss {0.15f*wscale}
+Cload5_1 load5_1 vss {2*0.15f*wscale}
+Cload5_2 load5_2 vss {4*0.15f*wscale}
+Cload5_3 load5_3 vss {8*0.15f*wscale}
+Cload5_4 load5_4 vss {16*0.15f*wscale}
+Cload5_5 load5_5 vss {32*0.15f*wscale}
+Cload6_0 load6_0 vss {0.15f*wscale}
+Cload6_1 load6_1 vss {2*0.15f*wscale}
+Cload6_2 load6_2 vss {4*0.15f*wscale}
+Cload6_3 load6_3 vss {8*0.15f*wscale}
+Cload6_4 load6_4 vss {16*0.15f*wscale}
+Cload6_5 load6_5 vss {32*0.15f*wscale}
+Cload7_0 load7_0 vss {0.15f*wscale}
+Cload7_1 load7_1 vss {2*0.15f*wscale}
+Cload7_2 load7_2 vss {4*0.15f*wscale}
+Cload7_3 load7_3 vss {8*0.15f*wscale}
+Cload7_4 load7_4 vss {16*0.15f*wscale}
+Cload7_5 load7_5 vss {32*0.15f*wscale}
+Cload8_0 load8_0 vss {0.15f*wscale}
+Cload8_1 load8_1 vss {2*0.15f*wscale}
+Cload8_2 load8_2 vss {4*0.15f*wscale}
+Cload8_3 load8_3 vss {8*0.15f*wscale}
+Cload8_4 load8_4 vss {16*0.15f*wscale}
+Cload8_5 load8_5 vss {32*0.15f*wscale}
 .ends bq_rx_dly
