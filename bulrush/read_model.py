@@ -21,7 +21,7 @@ UI = pda.UI
 VREF_RATIO = 0.75
 WORKERS = 2
 VREF_CODES = 64
-DELAY_CODES = 32
+FEWEST_DELAY_CODES = 8
 EDGE_NAMES = ("rise", "fall")
 
 STEP_DECK = ROOT / "bench/read_step.sp"
@@ -209,7 +209,7 @@ def vref_levels(values, vdd):
 
 
 def strobe_delay_table(values):
-    """Strobe delay from the amplifier's input crossing to the slicer clock at each of the 32 codes, both edges."""
+    """Strobe delay from the amplifier's input crossing to the slicer clock at every code, both edges."""
     if not isinstance(values, dict) or set(values) != set(EDGE_NAMES):
         raise ReadModelError("the strobe delay table must hold exactly rise and fall")
     delays = {}
@@ -218,11 +218,13 @@ def strobe_delay_table(values):
             delays[name] = np.asarray(values[name], dtype=float)
         except (TypeError, ValueError):
             raise ReadModelError(f"the strobe delays of the {name} edge are not numeric") from None
-        if delays[name].shape != (DELAY_CODES,) or not np.all(np.isfinite(delays[name])):
-            raise ReadModelError(f"the strobe delays of the {name} edge must be {DELAY_CODES} numbers")
+        if delays[name].ndim != 1 or delays[name].size < FEWEST_DELAY_CODES or not np.all(np.isfinite(delays[name])):
+            raise ReadModelError(f"the strobe delays of the {name} edge must be {FEWEST_DELAY_CODES} numbers or more")
         if delays[name].min() <= 0 or delays[name].max() > 2e-9:
             raise ReadModelError(f"the strobe delays of the {name} edge run {delays[name].min() * 1e12:.1f} to "
                                  f"{delays[name].max() * 1e12:.1f} ps")
+    if delays["rise"].size != delays["fall"].size:
+        raise ReadModelError(f"the strobe delays hold {delays['rise'].size} rising and {delays['fall'].size} falling codes")
     return delays
 
 
@@ -293,8 +295,9 @@ def error_rate(result, vref_code, delay_code, channel=None):
     """Bit error ratio of a VREF code and a strobe delay code, both strobe edges together."""
     channel = channel or next(iter(result.eyes))
     tables = result.tables[channel]
-    if not 0 <= vref_code < VREF_CODES or not 0 <= delay_code < DELAY_CODES:
-        raise ReadModelError(f"codes {vref_code} and {delay_code} are outside 0 to 63 and 0 to 31")
+    last = len(tables["strobe_delays"]["rise"]) - 1
+    if not 0 <= vref_code < VREF_CODES or not 0 <= delay_code <= last:
+        raise ReadModelError(f"codes {vref_code} and {delay_code} are outside 0 to {VREF_CODES - 1} and 0 to {last}")
     _, eye, _ = result.eyes[channel]
     phases = [tables["sample_phases"][name][delay_code] for name in EDGE_NAMES]
     rates = bit_error_rate(eye, [tables["vref_levels"][vref_code]], phases)

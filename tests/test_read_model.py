@@ -181,6 +181,14 @@ def test_garbled_strobe_table_fails(name):
         read_model.strobe_delay_table(load(name))
 
 
+def test_strobe_table_of_any_length():
+    delays = load("read_strobe_delays.json")
+    longer = {name: values + [value + 70e-12 for value in values] for name, values in delays.items()}
+    assert read_model.strobe_delay_table(longer)["fall"].size == 64
+    with pytest.raises(ReadModelError):
+        read_model.strobe_delay_table({"rise": longer["rise"], "fall": delays["fall"]})
+
+
 def test_missing_strobe_table_fails():
     with pytest.raises(ReadModelError):
         read_model.strobe_delay_table(None)
