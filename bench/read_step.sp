@@ -1,10 +1,11 @@
 * Read model edge response of one DQ
 
-* The wrapper includes the corner header, the cells, the bench buffer, the phases, the DRAM
-* fixture's transmitter, the terminating pin and a subcircuit named channel for the channel under
-* test, and the cells include bq_rx_amp and bq_slicer. It sets n and w, vpd, the data before the step (start, 0 or 1), the bit step_bit (a
-* multiple of 4) at which the data steps, tstop and the maximum time step max_step. The run
-* starts from its operating point, so the channel starts settled.
+* The wrapper includes the corner header, the cells (bq_rx_amp and bq_slicer among them), the
+* bench buffer, the phases, the DRAM fixture's transmitter, the terminating pin and a subcircuit
+* named channel for the channel under test. It sets n and w, vpd, the data before the step
+* (start, 0 or 1), the bit step_bit (a multiple of 4) at which the data steps, tstop and the
+* maximum time step max_step. The run starts from its operating point, so the channel starts
+* settled.
 
 .param ui=78.125p edge=15p
 
