@@ -347,8 +347,9 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Strobe delay line and clocks at one corner")
     parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS), help="hand-run corner without signoff")
     parser.add_argument("--folder", help="hand-run folder (default build/rx_delay/CORNER)")
+    parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
     options = parser.parse_args(arguments)
-    setting = corners.from_environment("rx_delay", options.corner, folder=options.folder)
+    setting = corners.from_environment("rx_delay", options.corner, folder=options.folder, wscale=options.wscale)
     print(f"rx_delay: corner {setting.name}, VDD {setting.vdd:g} V, folder {setting.folder}", flush=True)
     try:
         result = measure(setting, setting.folder)
