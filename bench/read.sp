@@ -2,7 +2,7 @@
 
 * This file is the body of the read bench. In front of it you need the corner's models, .temp,
 * .param vdd and rspread, the leaf cells, and .param lines for wscale, zq_code, read_weight,
-* vpd (the bias's VPD at its operating point), delay_b0 to delay_b4 and vref_b0 to vref_b5 (0 or
+* vpd (the bias's VPD at its operating point), delay_b0 to delay_b5 and vref_b0 to vref_b5 (0 or
 * 1, b0 the least significant), vref_start (the VREF generator's level at its code) and tstop.
 * The DQ's four streams come from read_stimulus.sp in the folder you run in, a subckt
 * read_streams of four PWL sources. python -m bulrush.read writes both files into its run
@@ -52,10 +52,10 @@ xtx_dq dq0 dq1 dq2 dq3 pa_dq pb_dq pc_dq pd_dq dram_dq vdd_dram vddq_dram vpd_dr
 xtx_st st0 st1 st2 st3 pa_st pb_st pc_st pd_st dram_st vdd_dram vddq_dram vpd_dram 0 dram_tx n={zq_code} w={read_weight}
 xtx_sc sc0 sc1 sc2 sc3 pa_sc pb_sc pc_sc pd_sc dram_sc vdd_dram vddq_dram vpd_dram 0 dram_tx n={zq_code} w={read_weight}
 
-* channels
-xch_dq dram_dq pad_dq ch8db
-xch_st dram_st pad_st ch8db
-xch_sc dram_sc pad_sc ch8db
+* channels, lane side at the input as in the read model's step deck
+xch_dq pad_dq dram_dq ch8db
+xch_st pad_st dram_st ch8db
+xch_sc pad_sc dram_sc ch8db
 
 * lane pins in read mode
 xterm_dq pad_dq vdd vddq vpd 0 bq_dq_term n={zq_code}
@@ -68,11 +68,13 @@ vdly1 dly1_src 0 {delay_b1*vdd}
 vdly2 dly2_src 0 {delay_b2*vdd}
 vdly3 dly3_src 0 {delay_b3*vdd}
 vdly4 dly4_src 0 {delay_b4*vdd}
+vdly5 dly5_src 0 {delay_b5*vdd}
 rdly0 dly0_src dly0 100
 rdly1 dly1_src dly1 100
 rdly2 dly2_src dly2 100
 rdly3 dly3_src dly3 100
 rdly4 dly4_src dly4 100
+rdly5 dly5_src dly5 100
 vvref0 vref0_src 0 {vref_b0*vdd}
 vvref1 vref1_src 0 {vref_b1*vdd}
 vvref2 vref2_src 0 {vref_b2*vdd}
@@ -95,7 +97,7 @@ xamp_dq pad_dq vref amp_dq_p amp_dq_n vdd 0 bq_rx_amp
 xamp_st pad_st pad_sc amp_st_p amp_st_n vdd 0 bq_rx_amp
 
 * strobe delay and clocks
-xdelay amp_st_p amp_st_n dly0 dly1 dly2 dly3 dly4 strobe_late vdd 0 bq_rx_dly
+xdelay amp_st_p amp_st_n dly0 dly1 dly2 dly3 dly4 dly5 strobe_late vdd 0 bq_rx_dly
 xclocks strobe_late ck ckb vdd 0 bq_rx_clk
 
 * DQ slicers
@@ -113,9 +115,11 @@ xslicer7_fall seven_p seven_n ckb q7_fall qb7_fall vdd 0 bq_slicer m=7
 * T-line edges otherwise meet within rounding.
 .option minbreak=1e-14
 
-* Integrate as the lane does: gear, reltol=2e-3, KLU and Newton's current check at 1e-10 A.
+* Integrate as the lane does (gear, reltol=2e-3, KLU, Newton's current check at 1e-10 A), but
+* with a 1.5 ps maximum step. At 2 ps the step collapses to 1e-24 s at ff near 1.57 ns on pad_dq,
+* and at 2.5 or 3 ps on the phase source's node, whatever the tolerances, gmin or rshunt.
 .option method=gear reltol=2e-3 klu abstol=1e-10
-.tran 1p {tstop} 0 2p uic
+.tran 1p {tstop} 0 1.5p uic
 .save v(pad_dq) v(pad_st) v(pad_sc) v(vref) v(amp_dq_p) v(amp_dq_n) v(ck) v(ckb) v(q_rise) v(q_fall)
 
 .control

@@ -37,7 +37,7 @@ COMPARED_BITS = 256
 TAIL = 4
 
 # Longest strobe path, pad to slicer clock, that the run's length allows for (amplifier, delay
-# line at code 31 and clock buffers)
+# line at its last code and clock buffers)
 STROBE_PATH = 3 * UI
 
 # A slicer is read 1.5 UI after its clock rises: after its slowest decision, before its next one
@@ -49,8 +49,8 @@ MODEL_WORKERS = 6
 SAVED = ["v(pad_dq)", "v(pad_st)", "v(pad_sc)", "v(vref)", "v(amp_dq_p)", "v(amp_dq_n)", "v(ck)", "v(ckb)",
          "v(q_rise)", "v(q_fall)"]
 CODE_NAMES = ("zq_code", "trim", "weight_read", "vref_code", "delay_code")
-VREF_CODES = 64
-DELAY_CODES = 32
+VREF_BITS = 6
+DELAY_BITS = 6
 
 
 class ReadError(RuntimeError):
@@ -97,7 +97,7 @@ def code_bits(prefix, code, width):
 
 def vref_nominal(code, vdd):
     """VREF of a code on the generator's string, 0.50 to 0.95 of VDDQ in 63 steps."""
-    return vdd * (0.50 + 0.45 * code / (VREF_CODES - 1))
+    return vdd * (0.50 + 0.45 * code / ((1 << VREF_BITS) - 1))
 
 
 # Decisions
@@ -281,7 +281,7 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED):
 
     # Write the front file and run
     parameters = {**corners.wire_scale(setting.header), "zq_code": zq_code, "read_weight": weight,
-                  "vpd": f"{vpd:.6g}", **code_bits("delay", delay_code, 5), **code_bits("vref", vref_code, 6),
+                  "vpd": f"{vpd:.6g}", **code_bits("delay", delay_code, DELAY_BITS), **code_bits("vref", vref_code, VREF_BITS),
                   "vref_start": f"{vref_nominal(vref_code, vdd):.6g}", "tstop": f"{tstop * 1e12:.3f}p"}
     run_deck = folder / "read_run.sp"
     run_deck.write_text(front_file(setting, f"* Read bench at {setting.name}", parameters, deck))

@@ -49,7 +49,7 @@ def test_sent_bits_idle_high_then_prbs7():
 
 def test_bad_codes_are_refused():
     with pytest.raises(read.ReadError):
-        read.code_bits("delay", 32, 5)
+        read.code_bits("delay", 64, read.DELAY_BITS)
     with pytest.raises(read.ReadError):
         read.code_bits("vref", -1, 6)
     assert read.code_bits("vref", 37, 6) == {"vref_b0": 1, "vref_b1": 0, "vref_b2": 1, "vref_b3": 0,
@@ -209,7 +209,7 @@ def test_deck_uses_only_the_front_file_parameters():
     body = "\n".join(line for line in text.split("\n") if not line.startswith("*"))
     names = set(re.findall(r"[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", body))))
     given = {"vdd", "wscale", "zq_code", "read_weight", "vpd", "vref_start", "tstop",
-             *read.code_bits("delay", 0, 5), *read.code_bits("vref", 0, 6)}
+             *read.code_bits("delay", 0, read.DELAY_BITS), *read.code_bits("vref", 0, read.VREF_BITS)}
     assert names <= given, f"the deck uses {sorted(names - given)}, which no front file sets"
     assert {"zq_code", "read_weight", "vpd", "tstop"} <= names
     saved = re.search(r"^wrdata read\.dat (.*)$", text, re.M)[1].split()
