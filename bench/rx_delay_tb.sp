@@ -1,8 +1,9 @@
 * Strobe delay and clocks against the delay code
 
-* The wrapper includes the corner header and the cells and sets wscale and first_code (0 or 32).
-* One transient steps the code from first_code through the next 31 codes, one code a window of
-* six UI, and writes its waveforms to rx_delay_FIRST.dat. Run it by hand with ngspice -b in the
+* The wrapper includes the corner header and the cells and sets wscale, first_code (0 or 32) and
+* window_ui (UI a code, six unless the line is slower than at ss).
+* One transient steps the code from first_code through the next 31 codes, one code a window,
+* and writes its waveforms to rx_delay_FIRST.dat. Run it by hand with ngspice -b in the
 * folder that holds the wrapper.
 
 .param ui=78.125p
@@ -10,9 +11,9 @@
 .param swing=150m
 .param edge=25p
 .param start=300p
-.param window={6*ui}
+.param window={window_ui*ui}
 .param code_edge=20p
-.param first_step={start+5*ui-40p}
+.param first_step={start+7*ui-40p}
 .param codes=32
 .csparam first_code={first_code}
 .csparam stop={first_step+(codes-1)*window}
@@ -33,7 +34,7 @@ Cpad_c dqs_c 0 200f $ pad capacitance of the lane's pin
 
 * code bits from the logic
 * Each bit is a CMOS level behind 1 kohm, a weak logic output. Bits 0 to 4 count up one code a
-* window from first_step on, and bit 5 holds the half of the table. A code changes 40 ps before
+* window from first_step on, and bit 5 holds the half of the table. A code changes 50 ps before
 * a strobe edge. That edge is not measured, because each edge's delay depends on the edge before
 * it, and the next two edges pass a settled line within the window even at ss.
 Vcode0 code0_source 0 pulse(0 {vdd} {first_step-code_edge/2} {code_edge} {code_edge} {window-code_edge} {2*window})

@@ -26,11 +26,14 @@ HALVES = (0, 32)
 HALF_CODES = CODES // len(HALVES)
 
 # A strobe edge counts for a code only if it crosses at the pins this long after the code's last
-# bit changed, and its clock edge arrives before the next change. The bench changes the code 40 ps
+# bit changed, and its clock edge arrives before the next change. The bench changes the code 50 ps
 # before a strobe edge, and that first edge is not taken, because each edge's delay depends on the
 # edge before it, which the change disturbed.
 SETTLE = 120e-12
 SHORTEST = 40e-12
+
+# UI a code, enough for the skipped edge and one settled edge of each direction at ss
+WINDOW_UI = 6
 
 # Longest delay from the pins to the slicer clock that is taken for real, three times the last
 # code's at ss
@@ -238,12 +241,12 @@ def centre(rise, fall, amplifier_delay):
     return max(found, key=lambda middle: min(middle["below"], middle["above"]))
 
 
-def run_half(setting, folder, first):
+def run_half(setting, folder, first, window_ui=WINDOW_UI):
     """Run the deck that steps the codes from first on and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / file_name(first)).unlink(missing_ok=True)
     deck = folder / "rx_delay_run.sp"
-    lines = [f".param first_code={first}"]
+    lines = [f".param first_code={first} window_ui={window_ui}"]
     deck.write_text(dc.wrapper(setting, f"Strobe delay, codes {first} to {first + HALF_CODES - 1}", DECK,
                                lines=lines, source="bulrush.rx_delay"))
     print(f"rx_delay: {setting.name} codes {first} to {first + HALF_CODES - 1} in {folder}", flush=True)
@@ -253,13 +256,13 @@ def run_half(setting, folder, first):
     return log
 
 
-def run_codes(setting, folder):
+def run_codes(setting, folder, window_ui=WINDOW_UI):
     """Figures of every code from both halves run side by side, the clock figures, and the run's
     CPU and wall seconds."""
     folder = Path(folder).resolve()
     folders = [folder / f"codes_{first}_{first + HALF_CODES - 1}" for first in HALVES]
     started = clock.monotonic()
-    logs = dc.side_by_side([(run_half, setting, where, first) for where, first in zip(folders, HALVES)])
+    logs = dc.side_by_side([(run_half, setting, where, first, window_ui) for where, first in zip(folders, HALVES)])
     wall = clock.monotonic() - started
     found, clocks = {}, []
     for where, first in zip(folders, HALVES):
@@ -294,9 +297,9 @@ def amplifier_delay(setting, folder):
     return rx_amp.measure(setting, Path(folder) / "rx_amp")["delay_ps"] * 1e-12
 
 
-def measure(setting, folder):
+def measure(setting, folder, window_ui=WINDOW_UI):
     """Delay tables and figures of the delay line and clocks at one corner."""
-    found, clocks, cpu_seconds, wall_seconds = run_codes(setting, folder)
+    found, clocks, cpu_seconds, wall_seconds = run_codes(setting, folder, window_ui)
     table = tables(found)
     result = table_figures(table["rise"], table["fall"])
     line = table_figures(table["line_rise"], table["line_fall"])
@@ -348,11 +351,12 @@ def main(arguments=None):
     parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS), help="hand-run corner without signoff")
     parser.add_argument("--folder", help="hand-run folder (default build/rx_delay/CORNER)")
     parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
+    parser.add_argument("--window", type=int, default=WINDOW_UI, help="UI a code, more for a line slower than at ss")
     options = parser.parse_args(arguments)
     setting = corners.from_environment("rx_delay", options.corner, folder=options.folder, wscale=options.wscale)
     print(f"rx_delay: corner {setting.name}, VDD {setting.vdd:g} V, folder {setting.folder}", flush=True)
     try:
-        result = measure(setting, setting.folder)
+        result = measure(setting, setting.folder, options.window)
     except (SimulationError, MeasureError) as error:
         print(f"rx_delay: FAILED: {error}", file=sys.stderr, flush=True)
         return 1
