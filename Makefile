@@ -7,7 +7,7 @@ SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 CONFIG := signoff/bulrush.toml
 CORNER ?= tt
 
-.PHONY: all setup lane model bias zq deemph mismatch logic reset flow window wires crossed mux-timing test check signoff pending channels plots clean
+.PHONY: all setup lane model bias zq deemph mismatch logic reset flow read read-model receiver window wires crossed mux-timing test check signoff pending channels plots clean
 
 all: lane
 
@@ -59,6 +59,21 @@ reset: setup
 # Logic layout from RTL to routed timing, on two cores
 flow: setup
 	$(SIGNOFF) sim $(CONFIG) flow
+
+# Read path at one corner: the read model, then the receiver on transistors at its codes
+read: setup
+	$(SIGNOFF) sim $(CONFIG) read --corner $(CORNER)
+
+# Read model alone at one corner, with its margin scan
+read-model: setup
+	$(PYTHON) -m bulrush.read_model --corner $(CORNER) --plot build/read_model/$(CORNER)
+
+# Receiver blocks' own benches at one corner: amplifier, slicer, strobe delay and VREF generator
+receiver: setup
+	$(PYTHON) -m bulrush.rx_amp --corner $(CORNER)
+	$(PYTHON) -m bulrush.slicer --corner $(CORNER)
+	$(PYTHON) -m bulrush.rx_delay --corner $(CORNER)
+	$(PYTHON) -m bulrush.vref --corner $(CORNER)
 
 # ZQ window from the model at ff and ss
 window: setup

@@ -758,3 +758,45 @@ VREF ripple close to its limit with the real amplifiers
    string cut from 1 kohm to 800 ohm so that the time constant at ss stays at 23 ns. The ripple
    is 1.10, 0.89 and 1.32 mV at tt, ss and ff (``python -m bulrush.vref``, ``build/vref``,
    schematic).
+
+Strobe delay could not reach the data centre with 32 codes
+   Cause: every CMOS stage is about 1.6 times slower at ss than at ff and a switched-load step
+   1.75 times, so with the step held to 2.5 ps at ss the 32-code line spanned only 37.9 ps at
+   ff, against the 71 ps that the fixed path's spread and half a UI need. From the strobe pin to
+   the sampling clock it spanned 81.4 to 148.6 ps at ss, 61.5 to 112.1 ps at tt and 49.2 to
+   87.5 ps at ff, while the slicers must sample UI/2 + k UI after the data (about 46 or 124 ps
+   with the amplifier's delay), so at tt the best code sampled 12.2 ps early, 0.156 UI (schematic,
+   ``build/rx_delay``, and the read model at tt on 3e883ce). Attempts with 32 codes: two loaded
+   stages (35.7 ps at ff), four loaded stages (37.9 ps), switched varactor loads (a step ratio of
+   1.16 between ss and ff, but 40 ps more fixed delay) and current-starved stages near the
+   zero-temperature-coefficient bias (rising and falling delays 20 to 50 ps apart). Fix: a 6-bit
+   code on eight loaded stages of 19 fins, 64 steps of 2.43, 1.85 and 1.40 ps at most at ss, tt
+   and ff, over 143.3, 107.5 and 82.1 ps (``python -m bulrush.rx_delay``, ``build/rx_delay6``,
+   schematic, 7629632). The centre then lies 20.2 ps above the table's start at ss and 21.4 ps
+   below its end at ff, so read training will reach one eye edge there only at the range end.
+
+Strobe delay's falling edge late with eight stages
+   Cause: the eight-stage line first kept the 3-fin inverters after the input stage while its
+   first loaded stage grew to 19 fins, and their slow edges made the falling strobe 5.3 to 8.8
+   ps later than the rising one at ss. Fix: 6-fin inverters and 2-fin keepers, about a third of
+   the first loaded stage, which leaves 0.67 ps at worst.
+
+Stepped strobe delay bench read a step too large
+   Cause: one transient steps the code every six UI, and the first strobe edge after a change read
+   up to 0.6 ps from its static value at ss, because each edge's delay depends on the edge
+   already in the line, so a 2.84 ps step was printed where the static runs gave about 2.3 ps.
+   Fix: the edges in the first 120 ps after a change are not measured, and the first code of a
+   half is held one strobe period longer. The stepped delays match runs at one code within 0.01
+   ps at codes 31, 32, 47 and 48 at ss (``build/rx_delay6/static``).
+
+Strobe delay at doubled wire loads
+   Cause: about half of each load unit is its stated 0.15 fF wire, so at ``wscale`` = 2 the step
+   at ss grows to 2.36 to 3.71 ps over codes 0 to 31, and at codes 62 and 63 the line's output
+   peaks at only 0.62 and 0.41 V, so the strobe is lost at code 63 (``--wscale 2``,
+   ``build/rx_delay6/ss_wire2``, schematic). Not mended: a drawn line needs its load nets held
+   within a few per cent of the stated wire, or a unit capacitor much larger than its wire. The
+   case stands in ``signoff/pending``.
+
+Read model's worst-case error rate near one in a shut eye
+   Cause: where the eye is shut from both sides, both worst-case levels miss the threshold and
+   their rates add to almost one. Fix: the rate is capped at 0.5.
