@@ -26,7 +26,7 @@ EDGE = 15e-12
 IDLE_BITS = 16
 
 # From a window opening at the fixture to the same bit's crossing at the pad: the 4:1 mux, the
-# predrivers, the slices and the 8 dB channel (1.59 ns at ss)
+# predrivers, the slices and the 8 dB channel
 LAUNCH_TO_PAD = 1.6e-9
 
 # PRBS7 bits that reach the pad before the first compared bit, so its eye holds no idle ones
@@ -38,7 +38,7 @@ TAIL = 4
 
 # Longest strobe path, pad to slicer clock, that the run's length allows for (amplifier, delay
 # line at its last code and clock buffers)
-STROBE_PATH = 3 * UI
+STROBE_PATH = 4 * UI
 
 # A slicer is read 1.5 UI after its clock rises: after its slowest decision, before its next one
 READ_AFTER = 1.5 * UI
