@@ -7,7 +7,7 @@ import time as clock
 import numpy as np
 
 from bulrush import corner as corners
-from bulrush import caption, lane, measure
+from bulrush import caption, measure, receiver
 from bulrush.corner import ROOT, SimulationError
 from bulrush.decks import bias_operating_point, front_file
 
@@ -29,8 +29,11 @@ IDLE_BITS = 16
 # predrivers, the slices and the 8 dB channel
 LAUNCH_TO_PAD = 1.6e-9
 
-# PRBS7 bits that reach the pad before the first compared bit, so its eye holds no idle ones
-HISTORY = lane.HISTORY
+# PRBS7 bits that reach the pad before the first compared bit, so its eye holds no idle ones. The
+# check after the run allows no fewer than HISTORY_MIN, and PRBS7 holds a level for seven bits at most.
+HISTORY = 20
+HISTORY_MIN = 16
+LONGEST_RUN = 7
 
 # Compared bits and the UIs after them that the last decision and its eye need
 COMPARED_BITS = 256
@@ -243,8 +246,8 @@ def read_figures(time, pad, vref, instants, slicers, sent, amplifier):
         figures[f"eye_middle_{name}_v"] = middle
         delay_errors.append(abs(offset) / UI)
         vref_errors.append(abs(vref - middle) / (low - high) * 100)
-    figures["delay_error_ui"] = max(delay_errors)
-    figures["vref_error_pct"] = max(vref_errors)
+    figures["model_codes_delay_error_ui"] = max(delay_errors)
+    figures["model_codes_vref_error_pct"] = max(vref_errors)
     return figures, centres
 
 
@@ -313,9 +316,9 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED):
     result = measure.compare(pattern, received)
     print(f"read: {result.bits} bits compared, {result.errors} errors, pattern shift {result.shift}", flush=True)
     first_centre = instants[0] - amplifier
-    if not lane.pattern_reached(time, pad, vref_level, first_centre):
-        raise ReadError(f"the pad did not toggle between {lane.HISTORY_MIN} and "
-                        f"{lane.HISTORY_MIN - lane.LONGEST_RUN - 1} UI before the first compared bit at "
+    if not measure.pattern_reached(time, pad, vref_level, first_centre, UI, HISTORY_MIN, LONGEST_RUN):
+        raise ReadError(f"the pad did not toggle between {HISTORY_MIN} and "
+                        f"{HISTORY_MIN - LONGEST_RUN - 1} UI before the first compared bit at "
                         f"{first_centre * 1e9:.3f} ns, so PRBS7 came later than LAUNCH_TO_PAD allows for")
 
     # Pad eye and the sampling instants against it
@@ -347,22 +350,9 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED):
 
 
 def plot_eye(time, volts, centres, vref, name, path, run_caption):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
-    for centre in centres[1:-1]:
-        chosen = (time >= centre - UI) & (time <= centre + UI)
-        axes.plot((time[chosen] - centre) / UI, volts[chosen], color="tab:blue", alpha=0.15, linewidth=0.8)
-    axes.axhline(vref, color="tab:red", linewidth=0.8)
-    axes.set_xlim(-1, 1)
-    axes.set_xlabel("time from bit centre (UI)")
-    axes.set_ylabel("lane pad (V)")
-    axes.set_title(f"Read eye at the pad, 8 dB channel, {name} (schematic)")
-    caption.draw(figure, run_caption)
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    caption.draw_eye(time, volts, centres, UI, vref, path, run_caption,
+                     ("time from bit centre (UI)", "lane pad (V)", f"Read eye at the pad, 8 dB channel, {name} (schematic)"),
+                     size=(5, 3.4))
 
 
 def hand_codes(text):
@@ -390,6 +380,7 @@ def main():
     setting = corners.from_environment("read", arguments.corner, folder=arguments.folder, wscale=arguments.wscale)
     commit = caption.tree_commit()
 
+    blocks = {}
     try:
         codes = arguments.codes
         if codes is None:
@@ -398,11 +389,25 @@ def main():
             except ImportError as error:
                 raise ReadError(f"the read model can't be loaded ({error}), and no --codes were given") from error
             print("read: running the read model first", flush=True)
-            codes = read_model.run(setting, setting.folder / "model", workers=arguments.workers).codes
+            model = read_model.run(setting, setting.folder / "model", workers=arguments.workers)
+            codes = model.codes
+
+            # Judge every receiver block at this corner before the transient
+            tables = model.tables["8db"]
+            blocks, missed = receiver.checks(setting, setting.folder / "blocks", tables["vref_levels"],
+                                             tables["strobe_delays"])
+            for name, value in blocks.items():
+                print(f"read: block figure {name} = {value:.6g}", flush=True)
+            if missed:
+                raise ReadError("receiver blocks miss their limits: " + "; ".join(missed))
+        else:
+            print("read: hand codes given, so the read model and the receiver blocks' limits are not run", flush=True)
         figures = read(setting, codes, plot=arguments.plot, commit=commit)
     except (RuntimeError, ValueError) as error:
         print(f"read failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
+    if blocks:
+        figures.update(blocks)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

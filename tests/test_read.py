@@ -132,8 +132,8 @@ def test_clean_eye_is_full_height_and_width():
     figures, centres = eye_case((0.0, 0.0))
     assert figures["eye_height_mv"] == pytest.approx((HIGH - LOW) * 1e3, abs=0.5)
     assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.02)
-    assert figures["delay_error_ui"] == pytest.approx(0.0, abs=0.005)
-    assert figures["vref_error_pct"] == pytest.approx(0.0, abs=0.2)
+    assert figures["model_codes_delay_error_ui"] == pytest.approx(0.0, abs=0.005)
+    assert figures["model_codes_vref_error_pct"] == pytest.approx(0.0, abs=0.2)
     assert np.allclose(centres - START, np.arange(20, 180) * UI, atol=0.3e-12)
 
 
@@ -141,7 +141,7 @@ def test_clean_eye_is_full_height_and_width():
 def test_delay_error_is_the_worse_slicer(offsets):
     print(f"sampling {offsets[0] * 1e12:+.0f} ps rising and {offsets[1] * 1e12:+.0f} ps falling")
     figures, _ = eye_case(offsets)
-    assert figures["delay_error_ui"] == pytest.approx(12e-12 / UI, abs=0.003)
+    assert figures["model_codes_delay_error_ui"] == pytest.approx(12e-12 / UI, abs=0.003)
     assert figures["sample_offset_rise_ps"] == pytest.approx(offsets[0] * 1e12, abs=0.2)
     assert figures["sample_offset_fall_ps"] == pytest.approx(offsets[1] * 1e12, abs=0.2)
 
@@ -150,7 +150,7 @@ def test_delay_error_is_the_worse_slicer(offsets):
 def test_vref_error_on_either_side(shift):
     print(f"placing VREF {shift * 1e3:+.0f} mV from the eye's middle")
     figures, _ = eye_case((0.0, 0.0), vref=MIDDLE + shift)
-    assert figures["vref_error_pct"] == pytest.approx(30 / 350 * 100, rel=0.01)
+    assert figures["model_codes_vref_error_pct"] == pytest.approx(30 / 350 * 100, rel=0.01)
 
 
 @pytest.mark.parametrize("offsets", [(0.0, 30e-12), (30e-12, 0.0)])
@@ -159,7 +159,7 @@ def test_vref_error_is_the_worse_slicer(offsets):
     rise = 20e-12
     figures, _ = eye_case(offsets, vref=MIDDLE + 0.020, rise=rise)
     height = (HIGH - LOW) * np.tanh((UI / 2 - 30e-12) / rise)
-    assert figures["vref_error_pct"] == pytest.approx(20e-3 / height * 100, rel=0.02)
+    assert figures["model_codes_vref_error_pct"] == pytest.approx(20e-3 / height * 100, rel=0.02)
 
 
 def test_eye_closed_at_the_sampling_instant_fails():
