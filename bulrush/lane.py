@@ -90,14 +90,8 @@ def slicer_decisions(time, strobe, q_rise, q_fall, tdelay, vdd, settle):
 
 
 def pattern_reached(time, volts, vref, first_centre):
-    """Whether the pin crossed VREF in the eight UIs from HISTORY_MIN before the first compared bit.
-
-    Idle zeros never cross there, while PRBS7 must, because no run of it is longer than seven bits.
-    A start-up glitch long before is no evidence, so only that window counts.
-    """
-    start = first_centre - HISTORY_MIN * UI
-    toggles = measure.crossings(time, volts, vref, 0)
-    return bool(np.any((toggles >= start) & (toggles < start + (LONGEST_RUN + 1) * UI)))
+    """Whether the pin crossed VREF in the eight UIs from HISTORY_MIN before the first compared bit."""
+    return measure.pattern_reached(time, volts, vref, first_centre, UI, HISTORY_MIN, LONGEST_RUN)
 
 
 def model_bits(shift, compared):
@@ -252,24 +246,8 @@ def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMM
 
 
 def plot_eye(time, volts, centres, vref, name, path, run_caption):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
-    for centre in centres[1:-1]:
-        chosen = (time >= centre - UI) & (time <= centre + UI)
-        axes.plot((time[chosen] - centre) / UI, volts[chosen], color="tab:blue", alpha=0.15, linewidth=0.8)
-    axes.axhline(vref, color="tab:red", linewidth=0.8)
-    axes.set_xlim(-1, 1)
-    axes.set_xlabel("time from strobe crossing (UI)")
-    axes.set_ylabel("DRAM pin (V)")
-    axes.set_title(f"Far-end eye, 8 dB channel, {name} (schematic)")
-    caption.draw(figure, run_caption)
-
-    # Save at 90 dpi, since a few hundred faint traces make a large PNG at 100 dpi
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    caption.draw_eye(time, volts, centres, UI, vref, path, run_caption,
+                     ("time from strobe crossing (UI)", "DRAM pin (V)", f"Far-end eye, 8 dB channel, {name} (schematic)"))
 
 
 def hand_codes(text):

@@ -435,3 +435,14 @@ def crossings(time, volts, level, direction):
     before, after = time[index], time[index + 1]
     low, high = volts[index], volts[index + 1]
     return before + (level - low) * (after - before) / (high - low)
+
+
+def pattern_reached(time, volts, level, first_centre, ui, history_min=16, longest_run=7):
+    """Whether volts crossed level in the longest_run + 1 UIs from history_min UIs before the first compared bit.
+
+    An idle level never crosses there, while PRBS7 must, because no run of it is longer than seven bits.
+    A start-up glitch long before is no evidence, so only that window counts.
+    """
+    start = first_centre - history_min * ui
+    toggles = crossings(time, volts, level, 0)
+    return bool(np.any((toggles >= start) & (toggles < start + (longest_run + 1) * ui)))
