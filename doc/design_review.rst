@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the
 plan. Findings R1 to R10 came from that review, S1 to S3 from a second reading of the plan, A1 to A5
 from a review of the revised plan, B1 to B6 from a reading of the lane as built, C1 to C5 from a
-third reading after three landings, and D1 to D4 from a review of the plan for the flow and the CI budget. Each was
+third reading after three landings, D1 to D4 from a review of the plan for the flow and the CI budget, and E1 to E5 from a review of the
+read path. Each was
 checked against the design. Figures in the table are from schematic runs of the ``bias`` bench and
 the pin-edge bench at tt, ss and ff, unless the model is named. Every finding has a test or a run that
 covers it, or an open row in ``signoff/pending`` until its part is built.
@@ -323,3 +324,58 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        ``flow_derate_swap`` swaps early and late in the SDC.
      - The flow fault caught in the ``.ci/run`` of 756470e, ``flow_derate`` at -5%, the flow
        stopped at its constraints check; ``tests/test_flow.py``.
+   * - E1
+     - The strobe passes through clock buffers that the data does not, 18 to 30 ps in the
+       fixture's one-slicer receiver and more for sixteen slicers, and that delay moves with
+       corner, so a fixed strobe path samples away from the data centre.
+     - high
+     - The DRAM fixture sends the strobe edge-aligned, and the lane delays it with a trained
+       delay line, ``bq_rx_dly``. With 32 codes of 2.5 ps at most no code reached the centre at
+       tt and ff, so the line has a 6-bit code: 64 steps of 2.43, 1.85 and 1.40 ps at most over
+       143.3, 107.5 and 82.1 ps at ss, tt and ff, against a range of 79.8 ps (the fixed path's
+       spread plus half a UI). ``bq_rx_clk`` drives all sixteen slicer clocks, and every bench
+       of the strobe path loads it with them.
+     - ``python -m bulrush.rx_delay`` at tt, ss and ff (schematic, 7629632, ``build/rx_delay6``).
+       The read bench at the read model's codes (schematic, hand runs of 08fe6aa,
+       ``build/read``): 0 errors in 262 bits at every corner, the slicers sampling 4.6 to 5.4 ps
+       after the pad eye's centre, 0.064 to 0.069 UI. The trained codes wait for the read
+       training (``read_delay_error`` in ``signoff/pending``).
+   * - E2
+     - A VREF range of 0.30 of VDDQ is narrower than the 3 dB read eye, and a code with errors
+       every few dozen bits never locks and passes.
+     - high
+     - ``bq_vref`` spans 0.50 to 0.95 of VDDQ in 64 steps. The failing-code rule belongs to the
+       read training.
+     - ``python -m bulrush.vref`` at tt, ss and ff (schematic, ``build/vref``): code 0 at 0.500
+       and code 63 at 0.950, 0.949 and 0.950 of VDDQ, monotonic, steps of 4.1 to 5.25 mV, ripple
+       of 1.10, 0.89 and 1.32 mV with sixteen amplifier inputs switching in phase. The logic
+       bench's cases wait for the read training (``read_training`` in ``signoff/pending``).
+   * - E3
+     - Two searches of about 40 to 64 codes each would push bring-up past ``cal_time``.
+     - medium
+     - Read training is a step of its own. The VREF generator's slowest one-code time constant is
+       23 ns (19 word clocks) at ss, and a jump to the middle code settles within half a step in
+       about four of them.
+     - ``python -m bulrush.vref`` at ss (schematic, ``build/vref/ss``). The training time waits
+       for the read training (``read_training``).
+   * - E4
+     - Eight untrimmed DQ amplifiers share one VREF, and a 16-fin pair has 9.2 mV of offset
+       sigma.
+     - medium
+     - ``bq_rx_amp`` has an input pair of 720 fins a side in weak inversion. Shifting each device
+       by its own sigma gives 1.37 mV of input offset sigma at tt, ss and ff, all of it from the
+       pair.
+     - ``python -m bulrush.rx_amp`` at tt, ss and ff (schematic, ``build/rx_amp``), and the read
+       bench's block checks at each corner. The amplifier has not joined the mismatch bench's
+       seeds yet (``read_mismatch`` in ``signoff/pending``).
+   * - E5
+     - A read bench behind three clocked serialisers and transmitters would cost about 3.5
+       CPU-s a UI.
+     - medium
+     - The read bench holds only what a read switches: the fixture's transmitters from the 4:1
+       muxes, the lane's terminating slices held on, no bias loop, no serialiser. It still costs
+       3.5 to 4.0 CPU-s a UI, because the fixture, channels and terminating pins alone cost 1.4
+       at a 2 ps step, the static VREF tree and the delay line add about 1, and the time step
+       collapses at ff above 1.5 ps.
+     - The read bench prints ``cpu_s_per_ui``: 3.53, 3.56 and 3.98 at ss, tt and ff (hand runs of
+       08fe6aa, ``build/read``). Not met: ``ci_time`` in ``signoff/pending``.

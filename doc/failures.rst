@@ -800,3 +800,33 @@ Strobe delay at doubled wire loads
 Read model's worst-case error rate near one in a shut eye
    Cause: where the eye is shut from both sides, both worst-case levels miss the threshold and
    their rates add to almost one. Fix: the rate is capped at 0.5.
+
+Read bench time step collapsed at ff
+   Cause: at a 2 ps maximum step the step collapsed to 2.5e-24 s at 1.569 ns at ff, with
+   ngspice naming the DQ pad. It stayed at the same instant under the trapezoidal rule, abstol
+   1e-9, ``itl4=50``, gmin 1e-10, ``rshunt``, ``minbreak=1e-13`` and either channel
+   orientation, and starting the pads at VDDQ moved it to 1.766 ns. At 2.5 and 3 ps it collapsed
+   on a phase buffer's input at 0.34 and 0.19 ns, and at ss a 4 ps step collapsed at 1.878 ns.
+   Fix: a 1.5 ps maximum step at every corner, which runs through at tt, ss and ff. With an
+   ideal VREF stand-in at ss, a 3 ps step cost 24% less than 2 ps and kept the eye within 0.7 mV
+   and 0.001 UI, but moved the amplifier's delay and the sampling offsets by 1 to 1.25 ps, so it
+   was not kept.
+
+Read bench at 3.5 to 4 CPU-s a UI
+   Cause: the fixture's three transmitters, the channels and the terminating pins alone cost 1.36
+   CPU-s a UI at a 2 ps step. The VREF generator's 276 static transistors raised the bench to 2.1
+   to 2.5 at the same time points and iterations, the eight-stage delay line added more, and the
+   1.5 ps step brought it to 3.53, 3.56 and 3.98 at ss, tt and ff (hand runs of 08fe6aa,
+   ``build/read``). Not mended: the cost stands in ``ci_time`` in ``signoff/pending``.
+
+Read bench had no operating point
+   Cause: without ``uic`` the operating point met singular matrices at inner nodes of the delay
+   line and the VREF tree and ended in NaN. Fix: the bench starts from ``uic``, with VREF set to
+   its code's level by ``.ic``. VREF then dips by about 1.7 mV after the start and recovers with
+   the generator's time constant, so it moves by about 1 mV over the compared bits, and the
+   figures use its mean.
+
+A swapped pair of read slicers passed the compare
+   Cause: swapping the rising and falling slicers' outputs only moves the decisions by one bit,
+   which the compare's pattern search absorbs. Fix: each decision stays tied to its own clock
+   edge in the eye measurement, so a swap misplaces the eye, and a test covers it.

@@ -1,6 +1,7 @@
 # bulrush-dq
 
-bulrush-dq is the write-path transmitter of a DRAM controller: one GDDR6-style byte lane of eight
+bulrush-dq is the PHY of a DRAM controller's byte lane, its write-path transmitter and read-path
+receiver: one GDDR6-style byte lane of eight
 single-ended DQ pins and a differential strobe (DQS_t, DQS_c) at 12.8 Gb/s a pin, on the ASAP7
 low-threshold models at VDD = VDDQ = 0.7 V ±5% from -40 to 125 °C. Each pin is a segmented SST
 driver of 48 slices with a main and a post-cursor tap, fed by an RTL 2:1 stage, a transistor 8:4
@@ -8,7 +9,11 @@ flip-flop mux and two quarter-rate 4:1 NAND muxes. One replica bias, shared by a
 sets the supply of every pull-down predriver (VPD) so that each pull-down tracks its pull-up.
 The bring-up logic trims the bias op-amp's offset, finds the ZQ code against the external 50 ohm
 resistor, holds a post-cursor weight for each pin and sends and checks PRBS7. It is laid out by
-the kit's stock OpenROAD flow and timed at the slow and fast corners.
+the kit's stock OpenROAD flow and timed at the slow and fast corners. For reads the pins hold
+their calibrated pull-ups on as a 50 ohm termination, a differential amplifier compares each DQ
+pad with a shared VREF, and the strobe pair, sent edge-aligned by the DRAM, is amplified the same
+way, delayed by a 6-bit delay line to the bit centre and buffered into the clocks of the sixteen
+StrongARM slicers.
 
 ```
 word[15:0] 800 MHz   d8[7:0] 1.6 GHz      q[3:0] 3.2 Gb/s             dm, dp 12.8 Gb/s
@@ -20,12 +25,19 @@ word[15:0] 800 MHz   d8[7:0] 1.6 GHz      q[3:0] 3.2 Gb/s             dm, dp 12.
                                                                                  DRAM pin 250 fF, 50 ohm to VDDQ
 ```
 
+```
+ read path, one DQ and the strobe pair (the DRAM end is a fixture: the lane's own 4:1 muxes, predrivers and slices)
+ DQ pad ── bq_dq_term (n pull-ups on, 200 fF) ──► bq_rx_amp ──► outp, outn ──► bq_slicer on ck (rising), bq_slicer on ckb (falling)
+ VREF ◄── bq_vref (64 codes, 0.50 to 0.95 VDDQ, 50 pF) ──┘ inn                         ▲
+ DQS_t, DQS_c pads ──► bq_rx_amp ──► bq_rx_dly (64 codes) ──► bq_rx_clk ──► ck, ckb to all sixteen slicers
+```
+
 ## Results
 
 Every figure below comes from the `signoff run signoff/bulrush.toml` that `.ci/run` started on
 commit 756470e in a clean clone with an empty HOME on 8 cores. That run ended SIGNOFF OPEN after
 41 min 49 s: 38 of 44 specification items met, the 6 open ones being the rows of the read path,
-which is not built yet, and 4 of 4 planted faults caught. All figures of the lane are from the
+which was not built then, and 4 of 4 planted faults caught. All figures of the lane are from the
 schematic (transistor netlists with estimated wire loads of 0.15 fF a net), except margins, which
 are model estimates at 1e-12 from the edge responses of the same corner's transistors, with the
 slicer noise measured on its transistor noise bench at that corner, 0.5 ps rms of random jitter
@@ -98,6 +110,46 @@ At typical the energy of one DQ splits into 0.186 pJ of termination, 0.035 pJ fr
 driver's own VDDQ, 0.034 pJ of muxes, predrivers and the pin's clock buffers, 0.005 pJ of VPD
 current counted at VDD and 0.007 pJ for a tenth of the bias.
 
+The read path's figures come from hand runs of the read bench (`python -m bulrush.read`) on
+08fe6aa, one corner at a time, in `build/read` (schematic, every receiver block on transistors).
+Each ran the read model first and took its codes from the model's eye centre, because the read
+training of the logic is not built yet. The eye is measured at the lane's pad, VREF at the VREF
+generator's output.
+
+| Read figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Codes: ZQ n, trim, read weight, VREF, strobe delay | 30, 0, 6, 36, 28 | 40, 0, 8, 37, 43 | 23, 0, 4, 36, 49 | | read model |
+| PRBS7 errors, bits compared | 0, 262 | 0, 262 | 0, 262 | 0, 254 or more | schematic, read |
+| Eye height at the pad (mV) | 141.1 | 130.8 | 146.6 | 60 or more at ss | schematic, read |
+| Eye width at the pad (UI) | 0.843 | 0.786 | 0.860 | 0.50 or more at ss | schematic, read |
+| VREF (V) | 0.5290 | 0.5073 | 0.5555 | | schematic, read |
+| Sampling instant from the eye's centre at the model's codes (UI) | 0.064 | 0.068 | 0.069 | 0.1 at trained codes | schematic, read |
+| VREF from the eye's middle at the model's codes (% of height) | 1.43 | 0.26 | 1.21 | 10 at trained codes | schematic, read |
+| Read margin, 8 dB channel (mV, UI) | 48.6, 0.269 | 43.7, 0.258 | 49.3, 0.274 | | model, read model |
+| Read bench cost (CPU-s a UI) | 3.56 | 3.53 | 3.98 | about 1 (architecture) | read |
+
+The receiver blocks' own benches (`make receiver`, schematic) give these figures. The amplifier
+and slicer come from `build/rx_amp` and `build/slicer` after 9059f1c, the strobe delay from
+`build/rx_delay6` on 7629632 and the VREF generator from `build/vref` after b74f0dc.
+
+| Block figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Amplifier gain at 0.75 VDD, bandwidth into two slicers (GHz) | 3.19, 25.6 | 2.21, 32.0 | 4.30, 21.5 | |
+| Amplifier input offset sigma (mV) | 1.37 | 1.37 | 1.37 | 1.5 or less |
+| Slicer clock-to-q at 1 mV (ps) | 24.0 | 32.6 | 18.2 | 40 or less |
+| Strobe delay: largest step, range (ps) | 1.85, 107.5 | 2.43, 143.3 | 1.40, 82.1 | 2.5 or less, 79.8 or more |
+| VREF generator: code 0 and 63 (of VDDQ), ripple (mV) | 0.500, 0.950, 1.10 | 0.500, 0.949, 0.89 | 0.500, 0.950, 1.32 | 0.50, 0.95, 2 or less |
+| VREF time constant of a one-code step (ns) | 17.7 | 23.0 | 13.3 | |
+
+The read bench runs at 3.5 to 4 CPU-s a UI, not the architecture's 1, and with its read model
+takes about 25 minutes a corner, so it lengthens `.ci/run`, which already missed 30 minutes with
+the flow (`ci_time` in `signoff/pending`). The DRAM fixture's slicer became the IP block
+`bq_slicer` and was resized for the 40 ps clock-to-q. The model's margins and the measured slicer
+noise in the first table are from the run of 756470e, before that change. With the resized slicer
+the slicer noise bench measures 1.54, 1.90 and 1.52 mV rms at tt, ss and ff (`build/slicer`), and
+a hand lane at ss at the codes 40, 8 and 0 gave the same figures as that run (0 errors in 258 bits,
+136.2 mV, 0.788 UI, 0.05% fixture error).
+
 In that run the specification phase started 2 minutes after `.ci/run`. The three lanes started
 first and ended 20 to 23 minutes into it, and the bias benches started 13 minutes in. The flow
 started 6 minutes in, once the impedance, de-emphasis, logic and reset benches had freed their
@@ -141,13 +193,13 @@ and read each checker's lock (0x0E) and error count (0x10 onwards).
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One subcircuit a file: the leaf blocks (`bq_*.sp`, the ZQ comparator `bq_zqcmp.sp` among them) and the parents `bq_dq_drv.sp` (4:1 muxes to pad), `bq_dq_tx.sp`, `bq_bias.sp` and `bq_zq.sp` (ZQ leg and comparator) |
-| `spice/dram/` | The DRAM end, a test fixture: strobe receiver, slicer and `dram_end.sp` |
+| `spice/` | One subcircuit a file: the leaf blocks (`bq_*.sp`, the ZQ comparator `bq_zqcmp.sp` and the receiver's `bq_rx_amp.sp`, `bq_rx_dly.sp`, `bq_rx_clk.sp`, `bq_slicer.sp` and `bq_vref.sp` among them) and the parents `bq_dq_drv.sp` (4:1 muxes to pad), `bq_dq_tx.sp`, `bq_dq_term.sp` (a pin terminating in read mode), `bq_bias.sp` and `bq_zq.sp` (ZQ leg and comparator) |
+| `spice/dram/` | The DRAM end, a test fixture: strobe receiver, `dram_end.sp` (which instances the IP's slicer) and the read transmitter `dram_tx.sp` |
 | `rtl/` | The logic in SystemVerilog: `bq_logic`, the controller `bq_ctrl`, PRBS7, the word clock and the 2:1 stage, with the timing and the ZQ window |
 | `flow/` | The logic's layout: `run.sh` runs the stock OpenROAD flow with `config.mk`, the constraints `bq_logic.sdc`, two hooks around the clock tree, the constraints check before placement and the routed timing of each corner |
 | `channel/` | `make.py` and the two channel ladders it writes |
 | `bench/` | Plain ngspice decks of the lane, the model and the block benches, the 8:4 mux's input timing, the lane's clock and word source, the reset test and the cocotb bench (`bench/logic/`) |
-| `bulrush/` | The scripts that run the decks and measure: lane, model (DC tables, ZQ comparator, slicer noise, peak distortion analysis), bias, zq, deemph, mismatch, pin edges, bring-up on the model, logic bench, reset test, the flow bench, the 8:4 mux's input timing, crossed corners and doubled wire loads, with the deck helpers they share (`decks.py`) and the progress follower of `make lane` (`follow.py`) |
+| `bulrush/` | The scripts that run the decks and measure: lane, model (DC tables, ZQ comparator, slicer noise, peak distortion analysis), bias, zq, deemph, mismatch, pin edges, bring-up on the model, logic bench, reset test, the flow bench, the 8:4 mux's input timing, the read bench and read model, the receiver blocks' benches (`rx_amp`, `slicer`, `rx_delay`, `vref`, judged together by `receiver`), crossed corners and doubled wire loads, with the deck helpers they share (`decks.py`) and the progress follower of `make lane` (`follow.py`) |
 | `tests/` | Unit tests, with the inputs they need in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design review, design failures, crossed corners, doubled wire loads and plots |
 | `signoff/` | The sign-off configuration, the locked limits and the open items |
@@ -172,7 +224,7 @@ took 13 minutes, the Python environment included, and the transient cost 1.84 CP
 
 `make lane CORNER=ss` runs another corner. For margins only, `make model` runs the model at one
 corner in about 2 minutes. `make bias`, `make zq`, `make deemph`, `make mismatch`, `make logic`,
-`make reset` and `make flow` run one bench alone; the flow needs the OpenROAD flow scripts in
+`make reset`, `make flow` and `make read` run one bench alone, `make read-model` runs the read model with its margin scan, and `make receiver` runs the four receiver blocks' benches at one corner; the flow needs the OpenROAD flow scripts in
 `$FLOW_HOME` and takes about 28 minutes on two cores. `make mux-timing` finds the 8:4 mux's input
 timing at ss (`CORNER=ff` for fast, about 25 minutes a corner), from which the constraints take
 the output delays of the bytes. Two longer runs stay outside CI and record their results in
