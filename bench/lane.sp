@@ -114,7 +114,10 @@ xdram dram_dq dram_st dram_sc vref q_rise q_fall vdd vddq 0 dram_end tdelay={tde
 * moved by 0.4 mV. XSPICE cuts trtol to 1 for its bridges; xtrtol=7 gives the
 * analog part back the usual truncation tolerance. doc/failures.rst has both comparisons.
 .option method=gear reltol=2e-3 klu abstol=1e-10 xtrtol=7
-.tran 1p {tstop} 0 2p uic
+* The maximum step is 1.5 ps, not 2 ps, since the resized slicer: at 2 ps the step collapsed to
+* 2.5e-24 s at ff near 9.9 ns on dram_st, and reltol=1e-3 or a stronger strobe receiver moved the
+* collapse but kept it, while 1.5 ps ran through with fewer Newton iterations.
+.tran 1p {tstop} 0 1.5p uic
 .save v(dram_dq) v(dram_st) v(dram_sc) v(xdram.dq_late) v(q_rise) v(q_fall) v(vpd)
 + i(vq_dq) i(vd_dq) i(vp_dq) i(vp_st) i(vp_sc) i(vp_7) i(vd_bias) i(vq_bias)
 
