@@ -830,3 +830,12 @@ A swapped pair of read slicers passed the compare
    Cause: swapping the rising and falling slicers' outputs only moves the decisions by one bit,
    which the compare's pattern search absorbs. Fix: each decision stays tied to its own clock
    edge in the eye measurement, so a swap misplaces the eye, and a test covers it.
+
+Lane time step collapsed at ff with the resized slicer
+   Cause: in the ``.ci/run`` of 3407f75 the lane at ff stopped at 9.9 ns with the step at
+   2.5e-24 s and ngspice naming the DRAM strobe pin, once the fixture instanced the resized
+   slicer. Hand runs of the same deck to 11 ns collapsed again at 9.9 ns at a 2 ps maximum step,
+   at 10.76 ns with reltol=1e-3 and at 4.8 ns with the strobe receiver's output drivers doubled.
+   Fix: a 1.5 ps maximum step, which ran through with 30381 Newton iterations to 11 ns where the
+   2 ps run had taken 47900 to 9.9 ns. The same run found that the read bench's slicer bench
+   needs the DRAM fixture's strobe receiver among the bench's cells.
