@@ -696,7 +696,9 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     cells = list(corners.LEAF_BLOCKS) + ([COMPARATOR_FILE] if COMPARATOR_FILE not in corners.LEAF_BLOCKS else [])
     started, begun = time.monotonic(), model.total_cpu()
-    corners.background()
+
+    # Run at normal priority, because beside the read benches a lowered one left the bench
+    # unfinished after 30 minutes in CI
     try:
         setting = corners.from_environment("mismatch", options.corner, cells=cells, folder=options.folder)
         results, failures = run(setting, setting.folder, range(1, options.seeds + 1), max(1, options.workers))

@@ -839,3 +839,9 @@ Lane time step collapsed at ff with the resized slicer
    Fix: a 1.5 ps maximum step, which ran through with 30381 Newton iterations to 11 ns where the
    2 ps run had taken 47900 to 9.9 ns. The same run found that the read bench's slicer bench
    needs the DRAM fixture's strobe receiver among the bench's cells.
+
+Mismatch bench timed out beside the read benches
+   Cause: in the ``.ci/run`` of f181895 the mismatch bench, started at a lowered priority, had
+   not finished after its 30 minutes, because the three read benches, the three lanes and the
+   flow kept every core busy (load average above 15 on 8 cores). Every other bench and row
+   passed there. Fix: the mismatch bench runs at normal priority, with 60 minutes allowed.
