@@ -268,8 +268,8 @@ and ss one deck each still fell back to source stepping after gmin stepping fail
 did. Without the holds two decks did so at tt, one at ss and two at ff.
 
 The holds leave the locked corners where they were. Each corner was run with and without them on
-the same working tree (on top of 2f8aca6, ``build/work/cold/before_CORNER`` without and
-``build/work/cold/model_CORNER`` with them, model). The codes are unchanged (zq_code 30, 40 and 23,
+the same working tree (on top of 2f8aca6, ``build/model_without_holds/CORNER`` without and
+``build/model_with_holds/CORNER`` with them, model). The codes are unchanged (zq_code 30, 40 and 23,
 trim 0), the records before the step are identical, and at every weight from 0 to 10 the margins
 moved by 0.08 mV and 0.0005 UI or less, rise and fall by 0.003 ps or less and the window spread
 by 0.0013 ps or less. The only visible change is the 3 dB weight at tt, where weights 2 and 3 score
@@ -318,8 +318,8 @@ the same two runs, so these differences are numerical noise.
      - 4.84 ps
 
 At ``ss_cold`` the model and the lane were then run by hand, the model on both channels in
-``build/work/cold/model_ss_cold`` and the lane, which runs the model on the 8 dB channel first, in
-``build/work/cold/lane_ss_cold``. Both found the same codes. The logic settles on zq_code 35, one
+``build/model/ss_cold`` and the lane, which runs the model on the 8 dB channel first, in
+``build/lane/ss_cold``. Both found the same codes. The logic settles on zq_code 35, one
 below the nearest whole count to n_real in the table above, as in the zq row at ``ss_cold``. Every
 row of the model and the lane is met there, including those that the limits set only at ss or tt.
 
@@ -379,7 +379,7 @@ The margins above assume the stated 1.0 mV rms of slicer noise. The model now me
 noise itself (``bulrush.noise``), and at ``ss_cold`` it measured 2.47 mV rms (±0.25 mV), which
 leaves 34.36 mV and 0.209 UI at weight 7 on the 8 dB channel and 65.26 mV and 0.332 UI at weight
 4 on the 3 dB channel, with the same codes (zq_code 35, trim 0). These figures come from the
-model in ``build/work/lead/model_ss_cold`` on commit 2161b45 with the held nodes added. The lane
+model in ``build/model_measured_noise/ss_cold`` on commit 2161b45 with the held nodes added. The lane
 ran at weight 7, which the model still chooses with the measured noise. The pin-edge bench and the lane start from ``.ic`` with ``uic`` and were not
 affected by the operating point.
 

@@ -582,7 +582,7 @@ Slicer noise bench at seven times its CPU budget
    Cause: seeded noise held for 1 ps at every slicer input puts a breakpoint on every
    picosecond, and ngspice takes four or five steps between breakpoints. Seven slicers over
    twenty cycles took 65 CPU-s against 9 CPU-s without noise (schematic runs at tt in
-   ``build/work/noise/scratch/t1``). Fix: 2 ps input pulses showed that the decision follows
+   ``build/slicer_noise_seven_slicers/tt``). Fix: 2 ps input pulses showed that the decision follows
    its input only from about 2 ps before to 8 ps after clk crosses VDD/2 at tt, ss and ff (same
    folder), so ``bench/slicer_noise.sp`` draws PWL noise in that window alone, placed by a short
    run without noise, with KLU and a sine clock source.
@@ -598,23 +598,23 @@ Slicer noise above the stated 1.0 mV rms
    takes its input over a window of about 5 ps and integrates the pair's 7.0 to 12.5 nV/rtHz
    over a noise bandwidth of 70 to 130 GHz. ``python -m bulrush.noise`` measures 2.71 mV rms at
    tt, 3.33 mV at ss and 2.52 mV at ff, each with about 10% statistical error (schematic, 299
-   decisions a corner, working tree on top of 2f8aca6, ``build/work/noise/tt``, ``ss`` and
+   decisions a corner, working tree on top of 2f8aca6, ``build/slicer_noise/tt``, ``ss`` and
    ``ff``), against the 1.0 mV that the model states. The same deck at tt with the density set by
    hand gave 5.33 mV at 3.9 times the density, 1.97 times the sigma
-   (``build/work/noise/check_four``), and decided every cycle alike within 0.05 mV without noise
-   (``build/work/noise/check_quiet``), so the figure is the circuit's and not the simulator's.
+   (``build/slicer_noise_four_times_density/tt``), and decided every cycle alike within 0.05 mV without noise
+   (``build/slicer_noise_without_noise/tt``), so the figure is the circuit's and not the simulator's.
    Not mended: at 7.03 sigma a side it takes 11 to 16 mV more of the voltage margin than the
    model allows for.
 
 Bias bench took 12 to 14 minutes a corner
    Cause: the six decks ran one after another, and the static-to-toggling run, 150 ns at a 1 ps
    maximum step, took 513 to 532 of the 677 to 780 CPU-s that the bench used (schematic, hand
-   runs of f65c30b in ``build/work/bias/before_tt``, ``before_ss`` and ``before_ff``, 718 to
+   runs of f65c30b in ``build/bias_serial/tt``, ``ss`` and ``ff``, 718 to
    820 s a corner). The step set that cost, not the tolerances: with the lane's reltol=2e-3 and
-   abstol=1e-10 at 1 ps the run took 542 CPU-s at tt (``build/work/bias/exp/tt_b``). Fix: the
+   abstol=1e-10 at 1 ps the run took 542 CPU-s at tt (``build/bias_toggle_lane_tolerances/tt``). Fix: the
    decks run side by side, each in its own folder under the corner's, and the loop at the
    toggling load starts when the toggle run ends. The toggle run takes a 3 ps maximum step. Alone,
-   the toggle deck cost these CPU seconds (``build/work/bias/exp``, 4 ps at tt only):
+   the toggle deck cost these CPU seconds (``build/bias_toggle_step``, 4 ps at tt only):
 
    ====  ===  ===  ===
    Step  tt   ss   ff
@@ -626,7 +626,7 @@ Bias bench took 12 to 14 minutes a corner
    ====  ===  ===  ===
 
    At 3 ps every figure of the bench is that of the serial runs, except the three that the
-   toggle run sets, below (working tree on top of e57ea73, ``build/work/bias/tt``, ``ss`` and
+   toggle run sets, below (working tree on top of e57ea73, ``build/bias/tt``, ``ss`` and
    ``ff``, three runs at a time). Those runs took 276, 238 and 349 s.
 
    ======================  ==============  ==============  ==============
@@ -641,17 +641,17 @@ Model's decks at ``ss_cold`` still without an operating point
    Cause: without ``rshunt`` the step and window decks still had no operating point at
    ``ss_cold``. On the working tree on top of 2f8aca6 seven of the nine decks solved at n = 36
    and the two post-tap decks starting low ended in NaN after gmin and source stepping
-   (``build/work/cold/scratch/head_ss_cold_36``). Holding any one of several unrelated nodes let
+   (``build/model_decks_n36/ss_cold``). Holding any one of several unrelated nodes let
    the 3 dB one pass, and ``.nodeset`` on the weak nodes or ``.ic`` on the bias nodes did not, so
    the outcome hung on the path of the stepping. The weak nodes are not only those between two
    off devices in the 4:1 mux's NAND stacks. A node reached through one device passing a weak
    level, the stack under a disabled tri-state in the predriver, and the enable stacks of the
    unused slices are as weak, and the pin failed the same way with an ideal VPD in place of the
-   bias (these trials in ``build/work/cold/scratch/exp``). Fix: both decks hold each such node
+   bias (these trials in ``build/model_decks_held_nodes/ss_cold``). Fix: both decks hold each such node
    with ``.ic`` (without ``uic``) at its level for the phases and data at t = 0, which ngspice keeps during the operating point alone, and a test
    checks the levels against a switch-level evaluation of the stacks. All nine decks then solve at
    ``ss_cold`` in dynamic gmin stepping, and the model at tt, ss and ff agrees with the runs
-   without holds to within numerical noise (``build/work/cold``, Crossed corners, Results).
+   without holds to within numerical noise (``build/model_with_holds``, Crossed corners, Results).
 
 Timing margin at ss missed at doubled wire loads
    Cause: the 4:1 mux combines its four windows in one NAND4 stack. The window at the top of the
@@ -663,7 +663,7 @@ Timing margin at ss missed at doubled wire loads
    transistor lane there stays error-free with a 123.1 mV and 0.725 UI eye (schematic).
    Attempt: four NAND4 stacks in parallel, one fin each, the window inputs in rotated order, so
    every window meets every place in a stack once (commit dd12935). The window spread fell to
-   0.24 ps at every corner and load (``build/work/lead/mux``, model), and with four-fin
+   0.24 ps at every corner and load (``build/model_rotated_mux``, model), and with four-fin
    pull-ups the model's 8 dB timing margin at ss rose to 0.172 UI and to 0.182 UI at doubled
    loads (``build/wires_rotated``). With two-fin pull-ups the rising edge charged the inner
    nodes of three stacks and came 9.2 ps later at ss, and with three-fin ones the model's 3 dB
@@ -681,7 +681,7 @@ Bias start-up and toggling loop at the crossings
    ``ff_rslow``, with ngspice naming the trim input t0, and at ``ss_cold`` the loop at the
    toggling load found no operating point, with NaN on the inner nodes of the op-amp's trim
    sources. A trim source whose bit is clear has no DC path, so its stack floats up to VDD on
-   leakage alone. Attempts (``build/work/lead``): gear integration ran ``ff_hot_low`` but
+   leakage alone. Attempts (``build/bias_crossed_attempts``): gear integration ran ``ff_hot_low`` but
    collapsed at tt, where the trapezoidal rule runs; a 200 ps maximum step and 20 fF on each trim
    input left the collapse in place; switches that sink a clear bit's source to ground let the
    loop at ``ss_cold`` solve, but the start-up deck then collapsed at ss, a locked corner. That
