@@ -3,6 +3,7 @@
 import argparse
 import ast
 import dataclasses
+import json
 import math
 import operator
 import re
@@ -20,8 +21,10 @@ from bulrush.corner import ROOT, SimulationError
 TRIM_DECK = ROOT / "bench/mismatch_trim.sp"
 OPAMP_DECK = ROOT / "bench/mismatch_opamp.sp"
 DRIVER_DECK = ROOT / "bench/mismatch_driver.sp"
+RX_AMP_DECK = ROOT / "bench/mismatch_rx_amp.sp"
 BIAS_PARENT = ROOT / "spice/bq_bias.sp"
 COMPARATOR_FILE = "spice/bq_zqcmp.sp"
+READ_TABLE = ROOT / "bench/logic/read_tables/read_errors_{corner}_8db.json"
 
 SEEDS = range(1, 21)
 WORKERS = 3
@@ -38,6 +41,11 @@ NOMINAL_BIAS_BLOCKS = {"bq_vpdreg"}
 COMPARATOR = "bq_zqcmp"
 DRIVER_SLICE = "bq_slice"
 DRIVER_GROUPS = ("main", "off")
+AMPLIFIER = "bq_rx_amp"
+DQ_PINS = 8
+
+# Sweep of the amplifier deck either side of VREF
+RX_SWEEP_MV = 20.0
 
 
 class MismatchError(SimulationError):
@@ -297,13 +305,15 @@ def bias_blocks(bias_text):
 
 
 def streams(seed):
-    """Generators of the bias, the comparator and the driver for one seed.
+    """Generators of the bias, the comparator, the driver and the DQ amplifiers for one seed.
 
-    default_rng(seed) spawns the three in that order, so a change in one block leaves the others'
-    draws alone. The bias draws its blocks in the parent's instance order and the driver its main
-    group, then its off group. Within a block, transistors are drawn depth first in file order.
+    default_rng(seed) spawns the four in that order, so a change in one block leaves the others'
+    draws alone. A child depends only on its place in the order, so the amplifiers' stream, the
+    last, does not move the other three. The bias draws its blocks in the parent's instance
+    order, the driver its main group, then its off group, and the amplifiers DQ0 to DQ7. Within a
+    block, transistors are drawn depth first in file order.
     """
-    return np.random.default_rng(seed).spawn(3)
+    return np.random.default_rng(seed).spawn(4)
 
 
 def seed_cells(cells_text, bias_text, seed):
@@ -316,7 +326,7 @@ def seed_cells(cells_text, bias_text, seed):
     blocks = bias_blocks(bias_text)
     if COMPARATOR not in found:
         raise MismatchError(f"the cells netlist does not define {COMPARATOR}")
-    bias_rng, comparator_rng, _ = streams(seed)
+    bias_rng, comparator_rng, _, _ = streams(seed)
     draws, added = [], []
     for name in blocks:
         added += sample(found, name, name, {}, bias_rng, name, draws)
@@ -337,12 +347,24 @@ def driver_cells(cells_text, seed, code):
     found = definitions(cells_text)
     if "m" not in found.get(DRIVER_SLICE, Definition("", [], {}, [])).parameters:
         raise MismatchError(f"the cells netlist has no {DRIVER_SLICE} with an m parameter")
-    _, _, driver_rng = streams(seed)
+    _, _, driver_rng, _ = streams(seed)
     draws, added = [], []
     for group, multiplicity in zip(DRIVER_GROUPS, (code, SLICES - code)):
         name = f"{DRIVER_SLICE}_{group}"
         added += sample(found, DRIVER_SLICE, name, {"m": float(multiplicity)}, driver_rng, f"driver.{group}", draws)
     return f"* driver slice groups of mismatch seed {seed} at code {code}\n" + "\n".join(added) + "\n", draws
+
+
+def amplifier_cells(cells_text, seed):
+    """The seed's eight DQ amplifiers, bq_rx_amp_dq0 to bq_rx_amp_dq7, each a drawn copy."""
+    found = definitions(cells_text)
+    if AMPLIFIER not in found:
+        raise MismatchError(f"the cells netlist does not define {AMPLIFIER}")
+    *_, amplifier_rng = streams(seed)
+    draws, added = [], []
+    for pin in range(DQ_PINS):
+        added += sample(found, AMPLIFIER, f"{AMPLIFIER}_dq{pin}", {}, amplifier_rng, f"rx_amp.dq{pin}", draws)
+    return f"* DQ amplifiers of mismatch seed {seed}\n" + "\n".join(added) + "\n", draws
 
 
 def write_draws(draws, path):
@@ -428,6 +450,28 @@ def parse_offset(text):
     return volts * 1e3
 
 
+def parse_amplifiers(text):
+    """Input offsets in mV of the eight DQ amplifiers, DQ0 first, from the amplifier deck's log."""
+    done(text, "mismatch_rx_amp")
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] != ["rx_amp_offset"]:
+            continue
+        try:
+            pin, millivolts = int(fields[1]), float(fields[2])
+        except (IndexError, ValueError):
+            raise MismatchError(f"garbled amplifier line: {line.strip()}") from None
+        if len(fields) != 3 or pin in found or not 0 <= pin < DQ_PINS:
+            raise MismatchError(f"garbled amplifier line: {line.strip()}")
+        if not math.isfinite(millivolts) or abs(millivolts) >= RX_SWEEP_MV:
+            raise MismatchError(f"amplifier {pin} offset {millivolts:g} mV is outside the sweep")
+        found[pin] = millivolts
+    if sorted(found) != list(range(DQ_PINS)):
+        raise MismatchError(f"amplifier log holds pins {sorted(found)}, not 0 to {DQ_PINS - 1}")
+    return [found[pin] for pin in range(DQ_PINS)]
+
+
 def parse_driver(text):
     """Pull-up, pull-down and VPD, untrimmed and trimmed, from the driver deck's log."""
     done(text, "mismatch_driver")
@@ -457,6 +501,39 @@ def mismatch_pct(r_pu, r_pd):
     if not (r_pu > 0 and r_pd > 0):
         raise MismatchError(f"impedances {r_pu} and {r_pd} ohm must be positive")
     return 100.0 * abs(r_pd - r_pu) / r_pu
+
+
+def vref_errors(offsets_mv):
+    """Each pin's distance from its own eye middle after training with one shared VREF, and the worst.
+
+    Training passes only where every pin passes, so it centres VREF between the pins' shifted
+    windows. Each pin then sits off its middle by its offset less the mean of the largest and
+    smallest offsets, and the worst pin by half the spread.
+    """
+    try:
+        values = [float(value) for value in offsets_mv]
+    except (TypeError, ValueError):
+        raise MismatchError(f"amplifier offsets {offsets_mv!r} are not numbers") from None
+    if not values or not all(math.isfinite(value) for value in values):
+        raise MismatchError(f"amplifier offsets {offsets_mv!r} are empty or not finite")
+    middle = (max(values) + min(values)) / 2
+    errors = [value - middle for value in values]
+    return errors, max(abs(error) for error in errors)
+
+
+def eye_height_mv(path):
+    """PDA eye height in mV of a read model table."""
+    path = Path(path)
+    if not path.is_file():
+        raise MismatchError(f"the read model table {path} is missing, so the VREF error can't be given as a share "
+                            "of the read eye")
+    try:
+        height = float(json.loads(path.read_text())["pda_height_mv"])
+    except (ValueError, KeyError, TypeError):
+        raise MismatchError(f"the read model table {path} holds no readable pda_height_mv") from None
+    if not (math.isfinite(height) and height > 0):
+        raise MismatchError(f"the read model table {path} gives an eye height of {height:g} mV")
+    return height
 
 
 def furthest(values, target=TARGET_OHM):
@@ -522,17 +599,31 @@ def seed_comparator(setting, folder, seed, netlist):
     return measure_comparator(setting, folder / "comparator", netlist)
 
 
+def seed_amplifiers(setting, folder, seed, netlist):
+    folder = folder / "rx_amp"
+    folder.mkdir(parents=True, exist_ok=True)
+    text, draws = amplifier_cells(Path(netlist).read_text(), seed)
+    amplifiers = folder / "rx_amp_cells.spice"
+    amplifiers.write_text(text)
+    write_draws(draws, folder / "rx_amp_draws.txt")
+    log = run_deck(seed_corner(setting, netlist), folder, f"DQ amplifiers of seed {seed}", RX_AMP_DECK, [amplifiers])
+    return {"offsets_mv": parse_amplifiers(log), "cpu_s": log.cpu_seconds}
+
+
 # Decks of a seed that need only its netlist, the longest first
-SEED_RUNS = {"comparator": seed_comparator, "trim": seed_trim, "op-amp": seed_opamp}
+SEED_RUNS = {"comparator": seed_comparator, "trim": seed_trim, "op-amp": seed_opamp, "rx_amp": seed_amplifiers}
 
 
 def seed_front(seed, netlist, draws, found):
-    """Trim search, untrimmed op-amp offset and comparator figures of one seed, from its SEED_RUNS."""
+    """Trim search, untrimmed op-amp offset, comparator and DQ amplifier figures of one seed, from its SEED_RUNS."""
     trim, opamp, comparator = found["trim"], found["op-amp"], found["comparator"]
+    offsets = found["rx_amp"]["offsets_mv"]
     return {"seed": seed, "netlist": netlist, "trim": trim["code"], "trim_range": trim["out_of_range"],
             "opamp_offset_mv": opamp["offset_mv"], "zq_offset_mv": comparator["offset_mv"],
             "zq_offset_swapped_mv": comparator["offset_swapped_mv"], "zq_min_input_mv": comparator["min_input_mv"],
-            "draws": draws, "cpu": {name: found[name]["cpu_s"] for name in ("trim", "op-amp", "comparator")}}
+            "rx_offsets_mv": offsets, "rx_offset_mv": max(abs(offset) for offset in offsets),
+            "rx_spread_mv": max(offsets) - min(offsets), "rx_vref_error_mv": vref_errors(offsets)[1],
+            "draws": draws, "cpu": {name: found[name]["cpu_s"] for name in SEED_RUNS}}
 
 
 def driver(setting, folder, cells_text, result):
@@ -587,7 +678,8 @@ def seed_line(result):
             f"{result['zq_offset_mv']:+6.2f} mV straight and {result['zq_offset_swapped_mv']:+6.2f} mV swapped, "
             f"trim {result['trim']:+3d}, n {result['n']}, r_pu {trimmed['r_pu_ohm']:.2f} ohm, r_pd {trimmed['r_pd_ohm']:.2f} ohm "
             f"({result['untrimmed']['r_pd_ohm']:.2f} untrimmed), mismatch {result['untrimmed_pct']:.2f} % untrimmed, "
-            f"{result['trimmed_pct']:.2f} % trimmed")
+            f"{result['trimmed_pct']:.2f} % trimmed, DQ amplifiers worst {result['rx_offset_mv']:.2f} mV, "
+            f"spread {result['rx_spread_mv']:.2f} mV, VREF error {result['rx_vref_error_mv']:.2f} mV")
 
 
 def run(setting, folder, seeds=SEEDS, workers=WORKERS):
@@ -640,8 +732,8 @@ def run(setting, folder, seeds=SEEDS, workers=WORKERS):
             failed(seed, error)
 
     # Run the nominal tables and every seed's decks, the longest first, so the short ones fill the tail
-    print("mismatch: nominal DC tables of the model beside the comparator, trim and op-amp decks of every seed",
-          flush=True)
+    print("mismatch: nominal DC tables of the model beside the comparator, trim, op-amp and DQ amplifier decks of "
+          "every seed", flush=True)
     table_calls = dc.table_calls(setting, folder / "dc")
     seed_calls = [(name, seed) for name in SEED_RUNS for seed in netlists]
     found = dc.side_by_side(table_calls + [(seed_job, name, seed, netlists[seed][0]) for name, seed in seed_calls],
@@ -661,7 +753,8 @@ def run(setting, folder, seeds=SEEDS, workers=WORKERS):
         say(f"mismatch: seed {seed}: {front['draws']} devices drawn, trim {front['trim']:+d}, "
             f"op-amp offset {front['opamp_offset_mv']:+.2f} mV, "
             f"comparator offset {front['zq_offset_mv']:+.2f} mV ({front['zq_offset_swapped_mv']:+.2f} swapped), "
-            f"smallest input {front['zq_min_input_mv']:.2f} mV")
+            f"smallest input {front['zq_min_input_mv']:.2f} mV, DQ amplifiers "
+            + " ".join(f"{offset:+.2f}" for offset in front["rx_offsets_mv"]) + " mV")
         fronts.append(front)
 
     # ZQ codes from the logic on the model
@@ -684,11 +777,14 @@ def figures(results):
         "trimmed_pct": max(result["trimmed_pct"] for result in results),
         "r_pu_ohm": furthest([result["trimmed"]["r_pu_ohm"] for result in results]),
         "r_pd_ohm": furthest([result["trimmed"]["r_pd_ohm"] for result in results]),
+        "rx_offset_worst_mv": max(result["rx_offset_mv"] for result in results),
+        "rx_vref_error_worst_mv": max(result["rx_vref_error_mv"] for result in results),
     }
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Fixed-seed mismatch of the bias, the ZQ comparator and one driver")
+    parser = argparse.ArgumentParser(description="Fixed-seed mismatch of the bias, the ZQ comparator, one driver and "
+                                     "the eight DQ amplifiers")
     parser.add_argument("--corner", default="tt", choices=sorted(corners.CORNERS), help="hand-run corner without signoff")
     parser.add_argument("--folder", help="run folder (default build/mismatch/CORNER)")
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
@@ -712,16 +808,30 @@ def main(arguments=None):
     for seed, reason in failures.items():
         print(f"mismatch: seed {seed:2d}: FAILED: {reason}", flush=True)
     print(f"samples = {len(results)}", flush=True)
+    missing = None
     if results:
-        for name, value in figures(results).items():
+        found = figures(results)
+        for name, value in found.items():
             print(f"{name} = {value:.6g}", flush=True)
+
+        # Give the VREF error as a share of the read eye at this corner
+        table = Path(str(READ_TABLE).format(corner=setting.name))
+        try:
+            height = eye_height_mv(table)
+            print(f"mismatch: read eye {height:.1f} mV high at {setting.name} on the 8 dB channel ({table.name})",
+                  flush=True)
+            print(f"rx_vref_error_worst_pct = {100 * found['rx_vref_error_worst_mv'] / height:.6g}", flush=True)
+        except MismatchError as error:
+            missing = error
     stages = {stage: sum(result["cpu"][stage] for result in results) for stage in (results[0]["cpu"] if results else {})}
     print(f"mismatch: done in {time.monotonic() - started:.0f} s, {model.total_cpu() - begun:.0f} CPU-s, of which ngspice "
           + ", ".join(f"{stage} {seconds:.0f}" for stage, seconds in stages.items()), flush=True)
+    if missing:
+        print(f"mismatch: FAILED: {missing}", file=sys.stderr, flush=True)
     if failures or not results:
         print(f"mismatch: FAILED: {len(failures)} of {options.seeds} seeds failed", file=sys.stderr, flush=True)
         return 1
-    return 0
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

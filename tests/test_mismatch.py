@@ -5,6 +5,7 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bulrush import corner, mismatch
@@ -24,8 +25,22 @@ class Constant:
         return self.value
 
 
+class Listed:
+    """A stand-in generator that draws the given values in turn."""
+
+    def __init__(self, values):
+        self.values = iter(values)
+
+    def standard_normal(self):
+        return next(self.values)
+
+
 def cells():
     return (CASES / "mismatch_cells.sp").read_text()
+
+
+def amplifier():
+    return (corner.ROOT / "spice/bq_rx_amp.sp").read_text()
 
 
 def bias():
@@ -114,6 +129,121 @@ def test_driver_draw_scales_with_its_group():
         mismatch.driver_cells(cells(), 5, 48)
 
 
+def test_earlier_draws_stay_as_they_were():
+    print("draws of seeds 1 to 20 against those kept from before the amplifier stream")
+    kept = {}
+    for line in (CASES / "mismatch_seed_draws.txt").read_text().splitlines():
+        if line.startswith("#"):
+            continue
+        seed, path, value = line.split()
+        kept.setdefault(int(seed), []).append((path, float(value)))
+    assert sorted(kept) == list(range(1, 21))
+    for seed, expected in kept.items():
+        _, draws = mismatch.seed_cells(cells(), bias(), seed)
+        _, driver = mismatch.driver_cells(cells(), seed, 30)
+        assert [(draw.path, draw.delvtrand_v) for draw in draws + driver] == expected
+
+
+def test_amplifier_stream_is_the_fourth_child():
+    print("the first three streams against a spawn of three, and the amplifiers' own")
+    for seed in (1, 20):
+        three = np.random.default_rng(seed).spawn(3)
+        four = mismatch.streams(seed)
+        assert len(four) == 4
+        for before, after in zip(three, four):
+            assert np.array_equal(before.standard_normal(8), after.standard_normal(8))
+        last = np.random.default_rng(seed).spawn(4)[3].standard_normal(4)
+        _, draws = mismatch.amplifier_cells(amplifier(), seed)
+        assert [draw.delvtrand_v / draw.sigma_v for draw in draws[:4]] == pytest.approx(last, rel=1e-12)
+
+
+def test_eight_amplifiers_each_drawn():
+    print("eight amplifier copies of seed 2")
+    text, draws = mismatch.amplifier_cells(cells() + amplifier(), 2)
+    found = mismatch.definitions(text)
+    assert sorted(found) == [f"bq_rx_amp_dq{pin}" for pin in range(8)]
+    assert len(draws) == 32
+    sigma = {draw.path: draw.sigma_v for draw in draws}
+    assert sigma["rx_amp.dq5.nin_n"] == pytest.approx(SIGMA_V / math.sqrt(720))
+    assert sigma["rx_amp.dq0.ntail"] == pytest.approx(SIGMA_V / math.sqrt(40))
+    offsets = drawn_offsets(text)
+    pairs = [offsets[f"bq_rx_amp_dq{pin}.nin_p"] for pin in range(8)]
+    assert len(set(pairs)) == 8
+    again, _ = mismatch.amplifier_cells(cells() + amplifier(), 2)
+    assert again == text
+    with pytest.raises(MismatchError, match="bq_rx_amp"):
+        mismatch.amplifier_cells(cells(), 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_vref_error_is_half_the_spread(order):
+    print(f"VREF error of known offsets, order {order}")
+    offsets = [1.5, -0.5, 3.0, -2.0, 0.0, 0.25, 1.0, -1.0][::order]
+    errors, worst = mismatch.vref_errors(offsets)
+    assert worst == pytest.approx(2.5)
+    assert errors == pytest.approx([value - 0.5 for value in offsets])
+    assert mismatch.vref_errors([4.0, 4.0])[1] == pytest.approx(0.0)
+    assert mismatch.vref_errors([0.0, -3.0][::order])[1] == pytest.approx(1.5)
+
+
+@pytest.mark.parametrize("offsets", [[], [1.0, math.nan], [1.0, "x"], None, [1.0, math.inf]])
+def test_garbled_offsets_fail(offsets):
+    print(f"VREF error of {offsets!r}")
+    with pytest.raises(MismatchError):
+        mismatch.vref_errors(offsets)
+
+
+def test_amplifier_log():
+    print("reading an amplifier log")
+    found = mismatch.parse_amplifiers((CASES / "mismatch_rx_amp_ok.log").read_text())
+    assert found == pytest.approx([-1.21081, 1.64848, -1.04597, 1.89951, -0.756256, -0.287342, 1.05333, 0.438097])
+
+
+@pytest.mark.parametrize("name", ["mismatch_rx_amp_missing.log", "mismatch_rx_amp_repeated.log",
+                                  "mismatch_rx_amp_garbled.log", "mismatch_rx_amp_unfinished.log",
+                                  "mismatch_rx_amp_outside.log"])
+def test_bad_amplifier_log_fails(name):
+    print(f"reading {name}")
+    with pytest.raises(MismatchError):
+        mismatch.parse_amplifiers((CASES / name).read_text())
+
+
+def test_eye_height():
+    print("reading the eye height of a read table")
+    assert mismatch.eye_height_mv(CASES / "mismatch_read_table_ok.json") == pytest.approx(120.0)
+
+
+@pytest.mark.parametrize("name", ["mismatch_read_table_absent.json", "mismatch_read_table_no_height.json",
+                                  "mismatch_read_table_negative.json", "mismatch_read_table_truncated.json"])
+def test_bad_read_table_fails(name):
+    print(f"reading {name}")
+    with pytest.raises(MismatchError, match="read model table"):
+        mismatch.eye_height_mv(CASES / name)
+
+
+def test_amplifier_offsets_follow_their_draws(tmp_path, monkeypatch):
+    print("offsets of eight amplifiers in ngspice, each input device of DQk shifted by a known amount")
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+
+    # Shift the pad-side device of DQ0 to DQ3 and the VREF-side device of DQ4 to DQ7, by 1 to 4 sigma
+    values = []
+    for pin in range(8):
+        step = float(pin % 4 + 1)
+        values += [0.0, 0.0, step, 0.0] if pin < 4 else [0.0, 0.0, 0.0, step]
+    monkeypatch.setattr(mismatch, "streams", lambda seed: [None, None, None, Listed(values)])
+    setting = corner.from_environment("mismatch_test", "tt", cells=["spice/bq_rx_amp.sp", "spice/bq_slicer.sp"],
+                                      folder=tmp_path)
+    found = mismatch.seed_amplifiers(setting, tmp_path, 1, setting.netlist)
+    sigma = SIGMA_V / math.sqrt(720)
+
+    # A lower threshold on the pad side balances at a lower pad voltage
+    expected = [-(pin % 4 + 1) * sigma * 1e3 if pin < 4 else (pin % 4 + 1) * sigma * 1e3 for pin in range(8)]
+    print("offsets", [f"{value:+.3f}" for value in found["offsets_mv"]], "mV")
+    assert found["offsets_mv"] == pytest.approx(expected, abs=0.03)
+    assert found["cpu_s"] > 0
+
+
 @pytest.mark.parametrize("name", ["mismatch_bad_nodes.sp", "mismatch_bad_nfin.sp", "mismatch_bad_m.sp",
                                   "mismatch_bad_mosfet.sp"])
 def test_unreadable_transistor_fails(name):
@@ -143,17 +273,19 @@ def test_mismatch_figure_divides_by_the_pull_up():
         mismatch.mismatch_pct(50.0, -1.0)
 
 
-def result(seed, untrimmed, trimmed, r_pu, r_pd):
+def result(seed, untrimmed, trimmed, r_pu, r_pd, rx_offset=1.0, rx_vref_error=0.5):
     return {"seed": seed, "untrimmed_pct": untrimmed, "trimmed_pct": trimmed,
-            "trimmed": {"r_pu_ohm": r_pu, "r_pd_ohm": r_pd}}
+            "trimmed": {"r_pu_ohm": r_pu, "r_pd_ohm": r_pd}, "rx_offset_mv": rx_offset,
+            "rx_vref_error_mv": rx_vref_error}
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_seed_in_either_order(order):
     print(f"worst of two seeds, order {order}")
-    results = [result(1, 7.0, 0.5, 48.0, 52.5), result(2, 2.0, 1.5, 53.0, 49.0)][::order]
+    results = [result(1, 7.0, 0.5, 48.0, 52.5, 3.1, 1.2), result(2, 2.0, 1.5, 53.0, 49.0, 2.4, 2.2)][::order]
     figures = mismatch.figures(results)
-    assert figures == {"untrimmed_pct": 7.0, "trimmed_pct": 1.5, "r_pu_ohm": 53.0, "r_pd_ohm": 52.5}
+    assert figures == {"untrimmed_pct": 7.0, "trimmed_pct": 1.5, "r_pu_ohm": 53.0, "r_pd_ohm": 52.5,
+                       "rx_offset_worst_mv": 3.1, "rx_vref_error_worst_mv": 2.2}
     assert mismatch.furthest([47.0, 52.0][::order]) == 47.0
     with pytest.raises(MismatchError):
         mismatch.furthest([])
@@ -259,7 +391,8 @@ def stand_in_bench(monkeypatch, tmp_path, broken_seed=None, broken_table=False):
             if seed == broken_seed and name == "trim":
                 raise corner.SimulationError("ngspice failed on mismatch_trim_run.sp (exit 1): Timestep too small")
             return {"code": 0, "out_of_range": False, "offset_mv": 0.1 * seed, "offset_swapped_mv": 0.0,
-                    "min_input_mv": 0.06, "cpu_s": 1.0}
+                    "min_input_mv": 0.06, "offsets_mv": [0.2 * seed, -0.1, 0.0, 0.3, 0.1, -0.2, 0.05, 0.0],
+                    "cpu_s": 1.0}
         return run
 
     for name in mismatch.SEED_RUNS:
@@ -280,6 +413,9 @@ def test_failing_seed_run_is_that_seed_failure(tmp_path, monkeypatch):
     results, failures = mismatch.run(setting, tmp_path / "run", seeds=range(1, 4), workers=2)
     assert [result["seed"] for result in results] == [1, 3]
     assert [result["opamp_offset_mv"] for result in results] == pytest.approx([0.1, 0.3])
+    assert [result["rx_offset_mv"] for result in results] == pytest.approx([0.3, 0.6])
+    assert [result["rx_vref_error_mv"] for result in results] == pytest.approx([0.25, 0.4])
+    assert set(results[0]["cpu"]) == {"comparator", "trim", "op-amp", "rx_amp", "driver"}
     assert list(failures) == [2] and "trim" in failures[2] and "Timestep too small" in failures[2]
 
 
