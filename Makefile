@@ -7,7 +7,7 @@ SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 CONFIG := signoff/bulrush.toml
 CORNER ?= tt
 
-.PHONY: all setup lane model bias zq deemph mismatch logic reset flow read read-model receiver window wires crossed mux-timing test check signoff pending channels plots clean
+.PHONY: all setup lane model bias zq deemph mismatch logic reset flow read read-model read-tables receiver window wires crossed mux-timing test check signoff pending channels plots clean
 
 all: lane
 
@@ -67,6 +67,12 @@ read: setup
 # Read model alone at one corner, with its margin scan
 read-model: setup
 	$(PYTHON) -m bulrush.read_model --corner $(CORNER) --plot build/read_model/$(CORNER)
+
+# Read model's error tables at tt, ss and ff on both channels, into the logic bench's folder
+read-tables: setup
+	$(PYTHON) -m bulrush.read_model --corner tt --channels 8db,3db --workers 3 --folder build/read_tables/tt --tables bench/logic/read_tables
+	$(PYTHON) -m bulrush.read_model --corner ss --channels 8db,3db --workers 3 --folder build/read_tables/ss --tables bench/logic/read_tables
+	$(PYTHON) -m bulrush.read_model --corner ff --channels 8db,3db --workers 3 --folder build/read_tables/ff --tables bench/logic/read_tables
 
 # Receiver blocks' own benches at one corner: amplifier, slicer, strobe delay and VREF generator
 receiver: setup

@@ -4,6 +4,8 @@ import argparse
 import dataclasses
 import json
 import math
+import shlex
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -28,6 +30,14 @@ STEP_DECK = ROOT / "bench/read_step.sp"
 PARENTS = [ROOT / "bench/lane_source.sp", ROOT / "bench/model_pin.sp", ROOT / "spice/bq_dq_drv.sp",
            ROOT / "spice/dram/dram_tx.sp", ROOT / "spice/bq_dq_term.sp"]
 ERRORS_FILE = "read_errors_{channel}.json"
+TABLE_FILE = "read_errors_{corner}_{channel}.json"
+SHRUNK_FILE = "read_errors_{corner}_{channel}_shrunk.json"
+
+# Keys of an errors table, and the rates that count as passing for the training's 2,048 bits a code
+ERRORS_KEYS = ("corner", "channel", "vdd", "weight_read", "vref_code", "delay_code", "vref_v", "ber",
+               "vref_centre_v", "phase_centre_ps", "pda_height_mv", "pda_width_ui", "sample_phase_ps", "vref_tau_ns")
+PASSING_RATE = 1e-6
+VREF_START_CODE = 36
 
 # Centre search
 CENTRE_ROUNDS = 40
@@ -43,6 +53,14 @@ LARGEST_RATE = 0.5
 
 # Strobe bits beyond the edge record, whose crossings are averaged
 STROBE_TAIL_BITS = 8
+
+# Eye of the ss 8 dB channel shrunk to the read rows' limits, where training must still succeed
+SHRUNK_CORNER, SHRUNK_CHANNEL = "ss", "8db"
+SHRUNK_HEIGHT_V = 60e-3
+SHRUNK_WIDTH_UI = 0.50
+SHRINK_ROUNDS = 40
+SHRINK_TOLERANCE = 1e-4
+SHRINK_STEP = 0.25e-12
 
 # Limits on the chosen codes' distance from the eye's centre, as for the trained codes on the read bench
 DELAY_ERROR_UI = 0.1
@@ -63,6 +81,7 @@ class ReadModel:
     edges: dict
     eyes: dict
     tables: dict
+    calibration: model.Calibration = None
 
 
 @dataclasses.dataclass
@@ -166,6 +185,39 @@ def read_weight(edges, weights, ui=UI):
     return max(found, key=lambda item: (item[2].margins.score(), -item[0]))
 
 
+def shrink(eye, middle, height=SHRUNK_HEIGHT_V, width_ui=SHRUNK_WIDTH_UI, ui=UI):
+    """The eye scaled about middle's VREF and phase until its PDA height and width at its own centre
+    are height and width_ui, with that centre.
+
+    The scaled eye lies on a grid of a UI either side of middle's phase, so the error rate folds
+    phases about it. Beyond the eye's own phases it takes their end values, where the eye is shut.
+    """
+    phase = np.asarray(eye.phase, dtype=float)
+    one = np.asarray(eye.worst_one, dtype=float)
+    zero = np.asarray(eye.worst_zero, dtype=float)
+    if middle.margins.height_v <= 0 or middle.margins.width_s <= 0:
+        raise pda.PdaError("a shut eye can't be scaled")
+    if height <= 0 or width_ui <= 0:
+        raise pda.PdaError(f"the eye can't be scaled to {height * 1e3:.1f} mV and {width_ui:.3f} UI")
+    offsets = np.arange(-math.ceil(ui / SHRINK_STEP), math.ceil(ui / SHRINK_STEP) + 1) * SHRINK_STEP
+    vertical, horizontal = height / middle.margins.height_v, width_ui * ui / middle.margins.width_s
+
+    # Scale both ways until the height and width agree
+    for _ in range(SHRINK_ROUNDS):
+        source = middle.phase + offsets / horizontal
+        scaled = pda.Eye(middle.phase + offsets, middle.vref + vertical * (np.interp(source, phase, one) - middle.vref),
+                         middle.vref + vertical * (np.interp(source, phase, zero) - middle.vref))
+        found = centre(scaled, ui=ui)
+        height_ratio = found.margins.height_v / height
+        width_ratio = found.margins.width_s / (width_ui * ui)
+        if abs(height_ratio - 1) < SHRINK_TOLERANCE and abs(width_ratio - 1) < SHRINK_TOLERANCE:
+            return scaled, found
+        vertical /= height_ratio
+        horizontal /= width_ratio
+    raise pda.PdaError(f"the scaled eye does not reach {height * 1e3:.1f} mV and {width_ui:.3f} UI "
+                       f"after {SHRINK_ROUNDS} rounds")
+
+
 def strobe_crossings(edges, weight, ui=UI):
     """Time from the launch of a strobe edge to the differential crossing of DQS_t and DQS_c at the pads.
 
@@ -226,6 +278,14 @@ def strobe_delay_table(values):
     if delays["rise"].size != delays["fall"].size:
         raise ReadModelError(f"the strobe delays hold {delays['rise'].size} rising and {delays['fall'].size} falling codes")
     return delays
+
+
+def vref_settling(setting, folder):
+    """The VREF generator's slowest one-code time constant in seconds, from its own settling deck."""
+    folder = vref.checked(setting, folder)
+    log = vref.run_deck(setting, folder, vref.SETTLE_DECK, "VREF generator settling", vref.SETTLE_DATA)
+    figures = vref.settling_figures(vref.read_settling(folder / vref.SETTLE_DATA, setting.vdd))
+    return {"tau_s": figures["tau_step_ns"] * 1e-9, "cpu_s": log.cpu_seconds}
 
 
 # Codes
@@ -310,17 +370,106 @@ def error_table(eye, levels, phases):
     return (rates[0] + rates[1]) / 2
 
 
-def write_errors(path, setting, channel, codes, levels, rates):
-    content = {
-        "corner": setting.name,
+def passing_runs(rates, limit=PASSING_RATE):
+    """First and last code of every run of consecutive codes whose rate is below limit."""
+    passing = np.asarray(rates, dtype=float) < limit
+    runs, first = [], None
+    for code, passes in enumerate(passing):
+        if passes and first is None:
+            first = code
+        if not passes and first is not None:
+            runs.append((first, code - 1))
+            first = None
+    if first is not None:
+        runs.append((first, passing.size - 1))
+    return runs
+
+
+def runs_text(runs):
+    return ", ".join(f"{first} to {last}" for first, last in runs) or "none"
+
+
+# Errors tables
+
+def errors_content(corner, vdd, channel, codes, levels, rates, middle, phases, tau):
+    """One channel's errors table as the logic bench and the read bench read it, rounded as it is written."""
+    return {
+        "corner": corner,
         "channel": channel,
-        "vdd": setting.vdd,
-        "weight_read": codes["weight_read"],
-        "vref_code": codes["vref_code"],
-        "delay_code": codes["delay_code"],
-        "vref_v": [round(float(level), 6) for level in levels],
-        "ber": [[float(f"{rate:.3e}") for rate in row] for row in rates],
+        "vdd": float(vdd),
+        "weight_read": int(codes["weight_read"]),
+        "vref_code": int(codes["vref_code"]),
+        "delay_code": int(codes["delay_code"]),
+        "vref_v": [round(float(level), 5) for level in levels],
+        "ber": [[float(f"{rate:.3g}") for rate in row] for row in rates],
+        "vref_centre_v": round(float(middle.vref), 5),
+        "phase_centre_ps": round(float(middle.phase) * 1e12, 2),
+        "pda_height_mv": round(float(middle.margins.height_v) * 1e3, 2),
+        "pda_width_ui": round(float(middle.margins.width_s) / UI, 4),
+        "sample_phase_ps": {name: [round(float(value) * 1e12, 2) for value in phases[name]] for name in EDGE_NAMES},
+        "vref_tau_ns": round(float(tau) * 1e9, 2),
     }
+
+
+def check_errors(content, label="the errors table"):
+    """The table, after checking that every key is there with its shape and its codes in range."""
+    if not isinstance(content, dict):
+        raise ReadModelError(f"{label} is not a JSON object")
+    missing = [key for key in ERRORS_KEYS if key not in content]
+    if missing:
+        raise ReadModelError(f"{label} lacks {', '.join(missing)}")
+
+    # Check the numbers and their shapes
+    try:
+        levels = np.asarray(content["vref_v"], dtype=float)
+        rates = np.asarray(content["ber"], dtype=float)
+        sample = content["sample_phase_ps"]
+        phases = {name: np.asarray(sample[name], dtype=float) for name in EDGE_NAMES}
+        scalars = [float(content[key]) for key in ("vdd", "vref_centre_v", "phase_centre_ps", "pda_height_mv",
+                                                   "pda_width_ui", "vref_tau_ns")]
+    except (TypeError, ValueError, KeyError):
+        raise ReadModelError(f"{label} holds a ragged list, a value that is not a number, or a strobe edge "
+                             "too few") from None
+    if levels.shape != (VREF_CODES,):
+        raise ReadModelError(f"{label} has vref_v of shape {levels.shape}, not {VREF_CODES} levels")
+    if rates.ndim != 2 or rates.shape[0] != VREF_CODES or rates.shape[1] < FEWEST_DELAY_CODES:
+        raise ReadModelError(f"{label} has ber of shape {rates.shape}, not {VREF_CODES} rows of delay codes")
+    for name in EDGE_NAMES:
+        if phases[name].shape != (rates.shape[1],):
+            raise ReadModelError(f"{label} has {phases[name].size} {name} sampling phases for {rates.shape[1]} "
+                                 "delay codes")
+    if not all(np.all(np.isfinite(values)) for values in (levels, rates, *phases.values(), scalars)):
+        raise ReadModelError(f"{label} holds a value that is not finite")
+    if rates.min() < 0 or rates.max() > LARGEST_RATE:
+        raise ReadModelError(f"{label} holds error ratios from {rates.min():.3g} to {rates.max():.3g}")
+    if min(scalars[3:]) <= 0:
+        raise ReadModelError(f"{label} gives an eye or time constant that is not positive")
+
+    # Check the codes
+    for key, count in (("weight_read", None), ("vref_code", VREF_CODES), ("delay_code", rates.shape[1])):
+        value = content[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0 or (count and value >= count):
+            raise ReadModelError(f"{label} has {key} {value!r}")
+    return content
+
+
+def read_errors(path):
+    """An errors table from its file, checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReadModelError(f"errors table {path} is missing")
+    try:
+        content = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as error:
+        raise ReadModelError(f"errors table {path} is garbled: {error}") from None
+    return check_errors(content, f"errors table {path}")
+
+
+def write_errors(path, content, generator=None):
+    """Write a checked table, with a generator line first for a committed copy."""
+    check_errors(content)
+    if generator is not None:
+        content = {"generator": generator, **content}
     Path(path).write_text(json.dumps(content, indent=None, separators=(",", ":")) + "\n")
 
 
@@ -344,18 +493,23 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
     vpd = bias_operating_point(setting, folder, trim)["vpd"]
     print(f"read model: step runs at n = {zq_code}, VPD {vpd:.4f} V, {workers} runs at a time", flush=True)
 
-    # Run the steps beside the VREF table
+    # Run the steps beside the VREF table and settling
     started, cpu["steps"] = time.monotonic(), model.child_cpu()
     keys = [(channel, tap, start) for channel in channels for tap in ("main", "post") for start in (0, 1)]
     calls = [(dc.timed, f"read model: step run {channel} {tap} {start}", run_step, setting,
               folder / f"step_{channel}_{tap}_{start}", channel, tap, start, zq_code, vpd)
              for channel, tap, start in keys]
     calls.append((dc.timed, "read model: VREF table", vref.table, setting, folder / "vref"))
-    *records, levels = dc.side_by_side(calls, workers)
+    calls.append((dc.timed, "read model: VREF settling", vref_settling, setting, folder / "vref_settle"))
+    *records, levels, settling = dc.side_by_side(calls, workers)
     steps = dict(zip(keys, records))
     levels = vref_levels(levels, setting.vdd)
+    vref_tau = settling["tau_s"]
+    if not 0 < vref_tau < 1e-6:
+        raise ReadModelError(f"the VREF generator's one-code time constant is {vref_tau * 1e9:.3g} ns")
     print(f"read model: step runs and VREF table {time.monotonic() - started:.0f} s, "
-          f"{model.child_cpu() - cpu['steps']:.0f} CPU-s", flush=True)
+          f"{model.child_cpu() - cpu['steps']:.0f} CPU-s; VREF one-code time constant {vref_tau * 1e9:.2f} ns",
+          flush=True)
 
     # Take the strobe delays alone, because their bench already runs two decks at a time
     started, cpu["delays"] = time.monotonic(), model.child_cpu()
@@ -408,11 +562,31 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
         # Write the errors of every pair of codes for the logic bench
         rates = error_table(eye, levels, phases)
         channel_codes = {"weight_read": weight, "vref_code": chosen_vref, "delay_code": chosen_delay}
+        content = errors_content(setting.name, setting.vdd, channel, channel_codes, levels, rates, middle, phases,
+                                 vref_tau)
         path = folder / ERRORS_FILE.format(channel=channel)
-        write_errors(path, setting, channel, channel_codes, levels, rates)
-        tables[channel].update({"error_rates": rates, "codes": channel_codes})
+        write_errors(path, content)
+        tables[channel].update({"error_rates": rates, "codes": channel_codes, "errors": content})
         print(f"read model: {channel} errors of every code pair in {path}, {rates[chosen_vref, chosen_delay]:.3g} "
-              f"at the chosen codes", flush=True)
+              f"at the chosen codes; passing delay codes at VREF code {VREF_START_CODE}: "
+              f"{runs_text(passing_runs(rates[VREF_START_CODE]))}", flush=True)
+
+        # Shrink the ss eye to the read rows' limits
+        if setting.name == SHRUNK_CORNER and channel == SHRUNK_CHANNEL:
+            shrunk_eye, shrunk = shrink(eye, middle)
+            shrunk_rates = error_table(shrunk_eye, levels, phases)
+            shrunk_codes = {"weight_read": weight, "vref_code": vref_code(levels, shrunk.vref),
+                            "delay_code": delay_code(phases, shrunk.phase)}
+            content = errors_content(setting.name, setting.vdd, channel, shrunk_codes, levels, shrunk_rates, shrunk,
+                                     phases, vref_tau)
+            path = folder / f"read_errors_{channel}_shrunk.json"
+            write_errors(path, content)
+            tables[channel]["shrunk"] = content
+            print(f"read model: {channel} eye shrunk to {shrunk.margins.height_v * 1e3:.1f} mV and "
+                  f"{shrunk.margins.width_s / UI:.3f} UI, centre {shrunk.vref:.4f} V at {shrunk.phase * 1e12:.1f} ps, "
+                  f"codes {shrunk_codes['vref_code']} and {shrunk_codes['delay_code']}, in {path}; passing delay codes "
+                  f"at VREF code {VREF_START_CODE}: {runs_text(passing_runs(shrunk_rates[VREF_START_CODE]))}",
+                  flush=True)
 
         figures.update({
             f"margin_read{suffix}_mv": margins.voltage_v * 1e3,
@@ -438,9 +612,10 @@ def run(setting, folder, channels=("8db",), workers=WORKERS):
             codes = {"zq_code": zq_code, "trim": trim, **channel_codes}
 
     figures.update({"zq_code": zq_code, "trim": trim, "weight_clamp": clamp, "vpd_v": vpd,
-                    "cpu_calibration_s": cpu["steps"] - cpu["calibration"], "cpu_steps_s": cpu["delays"] - cpu["steps"],
+                    "vref_tau_ns": vref_tau * 1e9, "cpu_calibration_s": cpu["steps"] - cpu["calibration"],
+                    "cpu_steps_s": cpu["delays"] - cpu["steps"],
                     "cpu_delays_s": cpu["end"] - cpu["delays"], "cpu_s": model.total_cpu() - begun})
-    return ReadModel(codes, figures, edges, eyes, tables)
+    return ReadModel(codes, figures, edges, eyes, tables, found)
 
 
 def failures(figures):
@@ -489,6 +664,34 @@ def plot_scan(result, channel, corner_name, path, run_caption):
     plt.close(figure)
 
 
+def generator(arguments, commit, corner_name):
+    """How a committed table was made: the command, the tree's commit and the corner."""
+    command = " ".join(["python -m bulrush.read_model", *(shlex.quote(argument) for argument in arguments)])
+    if commit != caption.UNCOMMITTED and commit == caption.tree_commit():
+        origin = f"commit {commit}"
+    else:
+        try:
+            origin = f"uncommitted tree on {caption.git(ROOT, 'rev-parse', '--short', 'HEAD')}"
+        except (OSError, subprocess.CalledProcessError):
+            origin = "uncommitted tree"
+    return f"{command}, {origin}, corner {corner_name}"
+
+
+def write_tables(result, folder, text):
+    """Committed copies of every channel's table, and of the shrunk eye's where there is one."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for channel, tables in result.tables.items():
+        corner_name = tables["errors"]["corner"]
+        for key, name in (("errors", TABLE_FILE), ("shrunk", SHRUNK_FILE)):
+            if key in tables:
+                path = folder / name.format(corner=corner_name, channel=channel)
+                write_errors(path, tables[key], text)
+                written.append(path)
+    return written
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Edge-response model of the read path at one corner")
     parser.add_argument("--corner", default="tt", choices=sorted({**corners.CORNERS, **corners.CROSSINGS}),
@@ -498,6 +701,8 @@ def main(arguments=None):
     parser.add_argument("--workers", type=int, default=WORKERS, help="ngspice runs at a time")
     parser.add_argument("--plot", help="write read_scan_CHANNEL.png into this folder")
     parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
+    parser.add_argument("--tables", help="write the committed copies read_errors_CORNER_CHANNEL.json into this folder")
+    arguments = sys.argv[1:] if arguments is None else list(arguments)
     options = parser.parse_args(arguments)
     corners.background()
     setting = corners.from_environment("read_model", options.corner, folder=options.folder, wscale=options.wscale)
@@ -512,6 +717,9 @@ def main(arguments=None):
             for channel in channels:
                 plot_scan(result, channel, setting.name, folder / f"read_scan_{channel}.png", run_caption)
             print(f"read model: plots in {folder}", flush=True)
+        if options.tables:
+            written = write_tables(result, options.tables, generator(arguments, commit, setting.name))
+            print(f"read model: tables {', '.join(path.name for path in written)} in {options.tables}", flush=True)
     except (SimulationError, measure.MeasureError, pda.PdaError, training.TrainingError, model.ModelError,
             ReadModelError, comparators.TableError, TimingError) as error:
         print(f"read model: FAILED: {error}", file=sys.stderr, flush=True)

@@ -1,5 +1,7 @@
 """Read model measurement tests"""
 
+import copy
+import dataclasses
 import json
 import math
 from pathlib import Path
@@ -8,7 +10,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from bulrush import measure, model, pda, read_model, rx_delay, vref
+from bulrush import corner, measure, model, pda, read_model, rx_delay, vref
 from bulrush.corner import Corner
 from bulrush.pda import UI, Edges, Eye
 from bulrush.read_model import ReadModelError
@@ -91,6 +93,55 @@ def test_read_weight_helps_a_slow_channel():
     print(f"weight {weight}, score {found.margins.score():.3f} against {none.margins.score():.3f} at weight 0")
     assert weight > 0
     assert found.margins.score() > none.margins.score()
+
+
+# Shrunk eye
+
+def triangle_eye(height, width, centre_v=0.5, centre_phase=100e-12):
+    """An eye whose worst one and zero fall linearly from its centre, height high there and width wide at
+    the contour."""
+    contour = pda.CONTOUR_V + pda.Q * pda.NOISE_V_RMS
+    reach = width / 2 / (1 - 2 * contour / height)
+    phases = centre_phase + np.arange(-320, 321) * 0.25e-12
+    opening = height / 2 * (1 - np.abs(phases - centre_phase) / reach)
+    return Eye(phases, centre_v + opening, centre_v - opening), reach
+
+
+def test_shrink_known_eye():
+    # The triangle keeps its shape, so the shrunk eye is known at every phase
+    eye, _ = triangle_eye(0.118, 0.61 * UI)
+    middle = read_model.centre(eye)
+    assert middle.margins.height_v == pytest.approx(0.118, abs=0.05e-3)
+    assert middle.margins.width_s / UI == pytest.approx(0.61, abs=1e-3)
+    shrunk_eye, shrunk = read_model.shrink(eye, middle)
+    expected, reach = triangle_eye(60e-3, 0.50 * UI)
+    print(f"shrunk to {shrunk.margins.height_v * 1e3:.3f} mV and {shrunk.margins.width_s / UI:.4f} UI, "
+          f"reach {reach * 1e12:.2f} ps")
+    assert shrunk.margins.height_v == pytest.approx(60e-3, abs=0.01e-3)
+    assert shrunk.margins.width_s / UI == pytest.approx(0.50, abs=1e-4)
+    assert shrunk.vref == pytest.approx(0.5, abs=0.01e-3)
+    assert shrunk.phase == pytest.approx(100e-12, abs=0.1e-12)
+    assert shrunk_eye.phase[0] == pytest.approx(100e-12 - 78.25e-12, abs=0.01e-12)
+    for offset in (-20e-12, 10e-12, 30e-12):
+        found = np.interp(100e-12 + offset, shrunk_eye.phase, shrunk_eye.worst_one)
+        assert found == pytest.approx(np.interp(100e-12 + offset, expected.phase, expected.worst_one), abs=0.05e-3)
+
+
+def test_shrink_widens_a_narrow_eye():
+    eye, _ = triangle_eye(40e-3, 0.30 * UI)
+    _, shrunk = read_model.shrink(eye, read_model.centre(eye))
+    assert shrunk.margins.height_v == pytest.approx(60e-3, abs=0.01e-3)
+    assert shrunk.margins.width_s / UI == pytest.approx(0.50, abs=1e-4)
+
+
+def test_shrink_of_shut_eye_fails():
+    eye, _ = triangle_eye(0.118, 0.61 * UI)
+    middle = read_model.centre(eye)
+    shut = read_model.Centre(middle.vref, middle.phase, dataclasses.replace(middle.margins, width_s=0.0))
+    with pytest.raises(pda.PdaError):
+        read_model.shrink(eye, shut)
+    with pytest.raises(pda.PdaError):
+        read_model.shrink(eye, middle, height=0.0)
 
 
 # Strobe crossing
@@ -286,17 +337,144 @@ def test_error_rate_of_codes_out_of_range_fails():
         read_model.error_rate(result, 0, -1)
 
 
+def known_content(rates=None):
+    rates = np.full((64, 32), 1e-3) if rates is None else rates
+    middle = read_model.Centre(0.5071, 31.2e-12, pda.Margins(31.2e-12, 0.118, 0.03, 0.61 * UI, 0.2, 0.015, 5e-12))
+    phases = {"rise": np.arange(32) * 2e-12, "fall": np.arange(32) * 2e-12 + 1e-12}
+    codes = {"weight_read": 8, "vref_code": 10, "delay_code": 20}
+    return read_model.errors_content("ss", 0.665, "8db", codes, np.linspace(0.33, 0.63, 64), rates, middle, phases,
+                                     23.04e-9)
+
+
+def test_passing_runs_reach_both_ends():
+    rates = [1e-9, 1e-12, 1e-3, 0.5, 1e-7, 2e-6, 1e-30, 1e-30]
+    assert read_model.passing_runs(rates) == [(0, 1), (4, 4), (6, 7)]
+    assert read_model.passing_runs([0.5, 1e-3]) == []
+    assert read_model.runs_text([]) == "none"
+
+
 def test_errors_file_holds_the_table(tmp_path):
     rates = np.full((64, 32), 1e-3)
     rates[10, 20] = 2.5e-17
-    setting = Corner("ss", 0.665, 125, 1.2, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
-    codes = {"weight_read": 4, "vref_code": 10, "delay_code": 20}
     path = tmp_path / "errors.json"
-    read_model.write_errors(path, setting, "8db", codes, np.linspace(0.33, 0.63, 64), rates)
-    content = json.loads(path.read_text())
+    read_model.write_errors(path, known_content(rates), "python -m bulrush.read_model --corner ss, corner ss")
+    content = read_model.read_errors(path)
+    assert next(iter(content)) == "generator"
     assert len(content["ber"]) == 64 and {len(row) for row in content["ber"]} == {32}
     assert content["ber"][10][20] == pytest.approx(2.5e-17)
     assert content["vref_code"] == 10 and content["delay_code"] == 20
+    assert content["pda_height_mv"] == pytest.approx(118.0) and content["pda_width_ui"] == pytest.approx(0.61)
+    assert content["phase_centre_ps"] == pytest.approx(31.2) and content["vref_centre_v"] == pytest.approx(0.5071)
+    assert content["sample_phase_ps"]["fall"][3] == pytest.approx(7.0)
+    assert content["vref_tau_ns"] == pytest.approx(23.04)
+
+
+def broken_tables():
+    """Tables each with one fault: a missing key, a wrong shape, a value out of range or not a number."""
+    def changed(change):
+        content = copy.deepcopy(known_content())
+        change(content)
+        return content
+
+    return {
+        "missing ber": changed(lambda content: content.pop("ber")),
+        "missing tau": changed(lambda content: content.pop("vref_tau_ns")),
+        "63 VREF rows": changed(lambda content: content["ber"].pop()),
+        "short row": changed(lambda content: content["ber"][5].pop()),
+        "63 levels": changed(lambda content: content["vref_v"].pop()),
+        "no fall": changed(lambda content: content["sample_phase_ps"].pop("fall")),
+        "short rise": changed(lambda content: content["sample_phase_ps"]["rise"].pop()),
+        "text rate": changed(lambda content: content["ber"][3].__setitem__(4, "low")),
+        "nan rate": changed(lambda content: content["ber"][3].__setitem__(4, float("nan"))),
+        "rate above a half": changed(lambda content: content["ber"][3].__setitem__(4, 0.7)),
+        "delay code 32": changed(lambda content: content.__setitem__("delay_code", 32)),
+        "vref code 64": changed(lambda content: content.__setitem__("vref_code", 64)),
+        "float code": changed(lambda content: content.__setitem__("vref_code", 10.0)),
+        "shut eye": changed(lambda content: content.__setitem__("pda_height_mv", 0.0)),
+    }
+
+
+@pytest.mark.parametrize("fault", sorted(broken_tables()))
+def test_broken_errors_table_fails(tmp_path, fault):
+    content = broken_tables()[fault]
+    with pytest.raises(ReadModelError):
+        read_model.check_errors(content)
+    path = tmp_path / "errors.json"
+    path.write_text(json.dumps(content))
+    with pytest.raises(ReadModelError):
+        read_model.read_errors(path)
+    with pytest.raises(ReadModelError):
+        read_model.write_errors(tmp_path / "written.json", content)
+    assert not (tmp_path / "written.json").exists()
+
+
+def test_generator_names_command_tree_and_corner(monkeypatch):
+    monkeypatch.setattr(read_model.caption, "tree_commit", lambda: "uncommitted")
+    monkeypatch.setattr(read_model.caption, "git", lambda root, *arguments: "6319550")
+    text = read_model.generator(["--corner", "ss", "--tables", "bench/logic/read_tables"], "uncommitted", "ss")
+    assert text == ("python -m bulrush.read_model --corner ss --tables bench/logic/read_tables, "
+                    "uncommitted tree on 6319550, corner ss")
+    monkeypatch.setattr(read_model.caption, "tree_commit", lambda: "6319550")
+    assert read_model.generator(["--corner", "ff"], "6319550", "ff").endswith(", commit 6319550, corner ff")
+    assert "uncommitted tree" in read_model.generator(["--corner", "ff"], "5f04310", "ff")
+
+
+def test_missing_or_garbled_errors_file_fails(tmp_path):
+    with pytest.raises(ReadModelError):
+        read_model.read_errors(tmp_path / "absent.json")
+    path = tmp_path / "garbled.json"
+    path.write_text(json.dumps(known_content())[:-200])
+    with pytest.raises(ReadModelError):
+        read_model.read_errors(path)
+    path.write_text("[1, 2, 3]")
+    with pytest.raises(ReadModelError):
+        read_model.read_errors(path)
+
+
+# VREF time constant
+
+def settling_run(path, step_tau, jump_tau, vdd=0.7, dwell=240e-9, sample=0.5e-9):
+    """A settling run in wrdata form, one-code steps on step_tau and jumps on jump_tau."""
+    codes = vref.SETTLE_CODES
+    levels = vdd * (0.5 + 0.45 * np.arange(64) / 63)
+    time = np.arange(0, len(codes) * dwell + sample / 2, sample)
+    segment = np.minimum((time // dwell).astype(int), len(codes) - 1)
+    volts = np.full(time.size, levels[codes[0]])
+    for index in range(1, len(codes)):
+        inside = segment == index
+        tau = step_tau if abs(codes[index] - codes[index - 1]) == 1 else jump_tau
+        start = volts[np.flatnonzero(inside)[0] - 1]
+        elapsed = time[inside] - index * dwell
+        volts[inside] = levels[codes[index]] + (start - levels[codes[index]]) * np.exp(-elapsed / tau)
+    bits = [vdd * ((np.asarray(codes)[segment] >> bit) & 1) for bit in range(6)]
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in zip(time, volts, *bits)]
+    path.write_text("time v(vref) " + " ".join(f"v(bit{bit})" for bit in range(6)) + "\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("step_tau, jump_tau", [(20e-9, 10e-9), (10e-9, 20e-9)])
+def test_vref_settling_gives_the_one_code_time_constant(tmp_path, monkeypatch, step_tau, jump_tau):
+    # The jumps settle at half or twice the steps' time constant, and only the steps' counts
+    def run_deck(setting, folder, body, title, data):
+        settling_run(folder / data, step_tau, jump_tau)
+        log = corner.RunLog("")
+        log.cpu_seconds = 12.0
+        return log
+
+    monkeypatch.setattr(vref, "checked", lambda setting, folder: Path(folder))
+    monkeypatch.setattr(vref, "run_deck", run_deck)
+    setting = Corner("tt", 0.7, 25, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    found = read_model.vref_settling(setting, tmp_path)
+    print(f"one-code time constant {found['tau_s'] * 1e9:.2f} ns for steps of {step_tau * 1e9:.0f} ns")
+    assert found["tau_s"] == pytest.approx(step_tau, rel=0.02)
+    assert found["cpu_s"] == 12.0
+
+
+def test_vref_settling_without_its_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(vref, "checked", lambda setting, folder: Path(folder))
+    monkeypatch.setattr(vref, "run_deck", lambda setting, folder, body, title, data: corner.RunLog(""))
+    setting = Corner("tt", 0.7, 25, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(measure.MeasureError):
+        read_model.vref_settling(setting, tmp_path)
 
 
 # Step records
@@ -353,6 +531,7 @@ def stand_ins(monkeypatch, broken=None):
     monkeypatch.setattr(read_model, "bias_operating_point", lambda setting, folder, trim: {"vpd": 0.48})
     monkeypatch.setattr(read_model, "run_step", step)
     monkeypatch.setattr(vref, "table", lambda setting, folder: load("read_vref_table.json"))
+    monkeypatch.setattr(read_model, "vref_settling", lambda setting, folder: {"tau_s": 17.7e-9, "cpu_s": 1.0})
     monkeypatch.setattr(rx_delay, "strobe_delays", lambda setting, folder: load("read_strobe_delays.json"))
 
 
@@ -369,10 +548,34 @@ def test_run_on_stand_ins(tmp_path, monkeypatch):
     assert result.figures["delay_error_ui"] * UI * 1e12 == pytest.approx(
         max(abs(result.figures["sample_error_rise_ps"]), abs(result.figures["sample_error_fall_ps"])))
     assert read_model.failures(result.figures) == []
-    content = json.loads((tmp_path / "read_errors_8db.json").read_text())
+    content = read_model.read_errors(tmp_path / "read_errors_8db.json")
+    assert content == result.tables["8db"]["errors"]
+    assert "generator" not in content
     assert content["vref_code"] == codes["vref_code"] and content["delay_code"] == codes["delay_code"]
+    assert content["vref_tau_ns"] == pytest.approx(17.7)
+    assert content["vref_centre_v"] == pytest.approx(result.figures["vref_centre_v"], abs=1e-5)
     rate = read_model.error_rate(result, codes["vref_code"], codes["delay_code"])
-    assert content["ber"][codes["vref_code"]][codes["delay_code"]] == pytest.approx(rate, rel=1e-3)
+    assert content["ber"][codes["vref_code"]][codes["delay_code"]] == pytest.approx(rate, rel=1e-2)
+    assert result.calibration.zq_code == 30
+    assert "shrunk" not in result.tables["8db"]
+
+
+def test_run_at_ss_shrinks_the_eye(tmp_path, monkeypatch):
+    stand_ins(monkeypatch)
+    setting = Corner("ss", 0.665, 125, 1.2, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    result = read_model.run(setting, tmp_path, channels=("8db", "3db"))
+    shrunk = read_model.read_errors(tmp_path / "read_errors_8db_shrunk.json")
+    print(f"shrunk eye {shrunk['pda_height_mv']} mV, {shrunk['pda_width_ui']} UI")
+    assert shrunk == result.tables["8db"]["shrunk"]
+    assert shrunk["pda_height_mv"] == pytest.approx(60.0, abs=0.01)
+    assert shrunk["pda_width_ui"] == pytest.approx(0.50, abs=1e-4)
+    assert "shrunk" not in result.tables["3db"]
+    written = read_model.write_tables(result, tmp_path / "committed", "python -m bulrush.read_model, corner ss")
+    assert sorted(path.name for path in written) == ["read_errors_ss_3db.json", "read_errors_ss_8db.json",
+                                                     "read_errors_ss_8db_shrunk.json"]
+    copy = read_model.read_errors(tmp_path / "committed/read_errors_ss_8db_shrunk.json")
+    assert copy.pop("generator") == "python -m bulrush.read_model, corner ss"
+    assert copy == shrunk
 
 
 def test_failures_name_each_missed_limit():
