@@ -4,7 +4,7 @@
 
 module reset_tb;
 
-    localparam int OUTPUT_BITS = 147;
+    localparam int OUTPUT_BITS = 160;
 
     logic         clk_1g6 = 1'b0;
     logic         rst_n = 1'b1;
@@ -22,6 +22,8 @@ module reset_tb;
     logic [5:0]  zq_code, trim;
     logic [39:0] post_weight;
     logic        cal, zq_clk, zq_swap, zq_half, ready, fail;
+    logic [5:0]  rx_delay_code, vref_code;
+    logic        read_mode;
 
     logic [OUTPUT_BITS-1:0] outputs, unknown;
     int count;
@@ -31,14 +33,15 @@ module reset_tb;
         .reg_write(reg_write), .user_word(user_word), .check_word(check_word),
         .trim_sense(trim_sense), .zq_out(zq_out), .reg_rdata(reg_rdata), .clk_word(clk_word),
         .d8(d8), .zq_code(zq_code), .post_weight(post_weight), .trim(trim), .cal(cal),
-        .zq_clk(zq_clk), .zq_swap(zq_swap), .zq_half(zq_half), .ready(ready), .fail(fail)
+        .zq_clk(zq_clk), .zq_swap(zq_swap), .zq_half(zq_half), .rx_delay_code(rx_delay_code),
+        .vref_code(vref_code), .read_mode(read_mode), .ready(ready), .fail(fail)
     );
 
     always #312 clk_1g6 = ~clk_1g6;
 
     // Every output bit, in the order of the name table below
-    assign outputs = {fail, ready, zq_half, zq_swap, zq_clk, cal, trim, post_weight, zq_code, d8,
-                      clk_word, reg_rdata};
+    assign outputs = {read_mode, vref_code, rx_delay_code, fail, ready, zq_half, zq_swap, zq_clk, cal, trim,
+                      post_weight, zq_code, d8, clk_word, reg_rdata};
 
     function automatic string bit_name(input int index);
         if (index < 8)   return $sformatf("reg_rdata[%0d]", index);
@@ -47,14 +50,19 @@ module reset_tb;
         if (index < 95)  return $sformatf("zq_code[%0d]", index - 89);
         if (index < 135) return $sformatf("post_weight[%0d]", index - 95);
         if (index < 141) return $sformatf("trim[%0d]", index - 135);
-        case (index)
-            141: return "cal";
-            142: return "zq_clk";
-            143: return "zq_swap";
-            144: return "zq_half";
-            145: return "ready";
-            default: return "fail";
-        endcase
+        if (index < 147) begin
+            case (index)
+                141: return "cal";
+                142: return "zq_clk";
+                143: return "zq_swap";
+                144: return "zq_half";
+                145: return "ready";
+                default: return "fail";
+            endcase
+        end
+        if (index < 153) return $sformatf("rx_delay_code[%0d]", index - 147);
+        if (index < 159) return $sformatf("vref_code[%0d]", index - 153);
+        return "read_mode";
     endfunction
 
     // Note every bit that is x or z now

@@ -69,10 +69,11 @@ set core_outputs [get_ports {reg_rdata[*] ready fail}]
 set_output_delay -max 400 {*}$word_clock $core_outputs
 set_output_delay -min -30 {*}$word_clock $core_outputs
 
-# No clock captures the analog controls. Bring-up waits word clocks for each to settle before it
-# acts on it, so they only need to settle within the word clock that launches them, with 400 ps
-# left for the route, and they get no hold check.
-set analog_outputs [get_ports {zq_code[*] post_weight[*] trim[*] cal zq_clk zq_swap zq_half}]
+# No clock captures the analog controls. Bring-up and read training wait word clocks for each to
+# settle before they act on it, so they only need to settle within the word clock that launches
+# them, with 400 ps left for the route, and they get no hold check.
+set analog_outputs [get_ports {zq_code[*] post_weight[*] trim[*] cal zq_clk zq_swap zq_half \
+    rx_delay_code[*] vref_code[*] read_mode}]
 set_output_delay -max 400 {*}$word_clock $analog_outputs
 
 # Asynchronous inputs, each synchronised inside: rst_n is released through two clk_1g6 flops,

@@ -20,6 +20,9 @@ module bq_logic (
     output logic         zq_clk,
     output logic         zq_swap,
     output logic         zq_half,
+    output logic [5:0]   rx_delay_code,
+    output logic [5:0]   vref_code,
+    output logic         read_mode,
     output logic         ready,
     output logic         fail
 );
@@ -40,6 +43,7 @@ module bq_logic (
         .user_word(user_word), .dq_word(dq_word), .dqs_t_word(dqs_t_word), .dqs_c_word(dqs_c_word),
         .check_word(check_word), .zq_code(zq_code), .post_weight(post_weight), .trim(trim), .cal(cal),
         .trim_sense(trim_sense), .zq_clk(zq_clk), .zq_swap(zq_swap), .zq_half(zq_half), .zq_out(zq_out),
+        .rx_delay_code(rx_delay_code), .vref_code(vref_code), .read_mode(read_mode),
         .ready(ready), .fail(fail)
     );
 

@@ -17,3 +17,15 @@ localparam int ZQ_STEP_CLOCKS = 8;
 localparam int TRIM_WATCHDOG_CLOCKS = 448;
 localparam int SETTLE_WATCHDOG_CLOCKS = 576;
 localparam int ZQ_WATCHDOG_CLOCKS = 256;
+
+// Read training, a delay code held for the latency, the checkers' lock and a count
+localparam int READ_LATENCY_CLOCKS = 4;
+localparam int READ_LOCK_CLOCKS = 3;
+localparam int READ_COUNT_CLOCKS = 16;
+
+// One VREF time constant at ss for a step, about five for a jump
+localparam int READ_STEP_CLOCKS = 18;
+localparam int READ_JUMP_CLOCKS = 90;
+
+// Read watchdog, above 64 delay codes, 64 VREF codes and three jumps
+localparam int READ_WATCHDOG_CLOCKS = 6144;

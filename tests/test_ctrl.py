@@ -27,4 +27,4 @@ def test_bring_up_registers_and_checkers(tmp_path):
     lines = result.stdout.splitlines()
     assert not any(line.startswith("FAIL") for line in lines)
     assert "PASS" in lines, "testbench gave no verdict"
-    assert sum(line.startswith("case ") for line in lines) == 19
+    assert sum(line.startswith("case ") for line in lines) == 39

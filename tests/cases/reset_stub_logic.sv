@@ -20,6 +20,9 @@ module bq_logic (
     output logic         zq_clk,
     output logic         zq_swap,
     output logic         zq_half,
+    output logic [5:0]   rx_delay_code,
+    output logic [5:0]   vref_code,
+    output logic         read_mode,
     output logic         ready,
     output logic         fail
 );
@@ -37,5 +40,8 @@ module bq_logic (
     assign post_weight = 40'd0;
     assign trim = {3'd0, held, 2'd0};
     assign {cal, zq_clk, zq_swap, zq_half, ready, fail} = 6'd0;
+    assign rx_delay_code = 6'd32;
+    assign vref_code = 6'd36;
+    assign read_mode = 1'b0;
 
 endmodule
