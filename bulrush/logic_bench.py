@@ -6,10 +6,11 @@ import math
 import os
 import sys
 import time
+import zlib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from bulrush import comparators
+from bulrush import comparators, training
 from bulrush.corner import ROOT, SimulationError
 from bulrush.timing import TimingError, logic_timing, zq_window
 from bulrush.training import TrainingError, model_tables, run_cases
@@ -35,6 +36,24 @@ LOCK_WINDOW_ERROR = (3, 5, 1)
 LATER_ERROR = (6, 9, 24)
 
 DEFAULTS = {"zq_code": 30, "trim": 0}
+
+# Read model tables, one a corner and channel, and the ss eye shrunk to the read rows' limits
+READ_TABLES = ROOT / "bench" / "logic" / "read_tables"
+CHANNEL_NAMES = ("8db", "3db")
+SHRUNK_TABLE = "ss_8db_shrunk"
+
+# Synthetic tables: ratios far on either side of what a count of 2,048 bits can tell apart
+PASS_BER = 1e-30
+FREQUENT_BER = 0.1
+CLOSED_BER = 0.5
+SYNTHETIC_VREF_PASSING = range(28, 45)
+
+# VREF settles within a word clock on a synthetic table, so the reference needs no settling model
+SYNTHETIC_TAU_NS = 0.1
+
+# Word clocks into training at which a bring-up start or a reset arrives, both inside the sweep
+ABORT_AT = 500
+READ_RESET_AT = 700
 
 
 def hand_run_tables(folder):
@@ -159,9 +178,172 @@ def build_cases(tables, window, timing):
     return cases
 
 
+def committed_errors(folder=READ_TABLES):
+    """The read model's committed error tables, by name (CORNER_CHANNEL and the shrunk ss eye)."""
+    names = [f"{corner}_{channel}" for corner in CORNER_NAMES for channel in CHANNEL_NAMES] + [SHRUNK_TABLE]
+    return {name: training.load_errors(Path(folder) / f"read_errors_{name}.json") for name in names}
+
+
+def synthetic_errors(vdd, delay_ratios, corner="tt", vref_passing=SYNTHETIC_VREF_PASSING):
+    """An error table with a ratio a delay code at the passing VREF codes, and a closed eye elsewhere."""
+    codes = range(training.CODES)
+    if len(delay_ratios) != training.CODES:
+        raise ValueError(f"{len(delay_ratios)} ratios for {training.CODES} delay codes")
+    levels = [round(vdd * (0.50 + 0.45 * code / (training.CODES - 1)), 6) for code in codes]
+    middle = (vref_passing[0] + vref_passing[-1]) // 2
+    return {"corner": corner, "channel": "synthetic", "vdd": vdd, "weight_read": 0, "vref_code": middle,
+            "delay_code": training.DELAY_RESET, "vref_v": levels,
+            "ber": [[float(ratio) if code in vref_passing else CLOSED_BER for ratio in delay_ratios] for code in codes],
+            "vref_centre_v": levels[middle], "phase_centre_ps": 2.0 * training.DELAY_RESET, "pda_height_mv": 100.0,
+            "pda_width_ui": 0.5, "sample_phase_ps": {"rise": [2.0 * code for code in codes],
+                                                     "fall": [2.0 * code + 1.0 for code in codes]},
+            "vref_tau_ns": SYNTHETIC_TAU_NS}
+
+
+def delay_ratios(runs, outside=CLOSED_BER):
+    """Ratios at every delay code from (first, last, ratio) runs, and outside elsewhere."""
+    ratios = [outside] * training.CODES
+    for first, last, ratio in runs:
+        ratios[first:last + 1] = [ratio] * (last - first + 1)
+    return ratios
+
+
+def limit_inputs(errors):
+    """The part of an error table that judging the read rows' limits needs."""
+    names = ("vref_v", "vref_centre_v", "pda_height_mv", "sample_phase_ps", "phase_centre_ps")
+    return {name: errors[name] for name in names}
+
+
+def case_seed(name):
+    return zlib.crc32(name.encode())
+
+
+def build_read_cases(tables, model_errors):
+    """Read training cases, and every error table that they name."""
+    errors = dict(model_errors)
+    cases = []
+
+    # Train on the read model's tables, each at its own corner
+    for name, table in model_errors.items():
+        cases.append({"name": f"read_{name}", "kind": "read_train", "corner": table["corner"], "errors": name,
+                      "seed": case_seed(name), "expect": {"done": True, "limits": limit_inputs(table)}})
+
+    # Synthetic eyes with exact expected codes
+    # The run at a ratio of 0.1 is the longest, and it would be taken by checkers that pass a code
+    # that never locks.
+    vdd = float(tables["tt"]["vdd"])
+    frequent = (22, 52)
+    synthetic = {
+        "frequent_errors": [(4, 17, PASS_BER), (*frequent, FREQUENT_BER)],
+        "frequent_errors_no_window": [(4, 13, PASS_BER), (*frequent, FREQUENT_BER)],
+        "closed_eye": [],
+        "equal_windows": [(8, 21, PASS_BER), (36, 49, PASS_BER)],
+        "window_at_end": [(0, 15, PASS_BER), (30, 38, PASS_BER)],
+        "inner_before_end": [(0, 30, PASS_BER), (40, 51, PASS_BER)],
+    }
+    for name, runs in synthetic.items():
+        table = synthetic_errors(vdd, delay_ratios(runs))
+        errors[name] = table
+        expect = {"reference": training.reference_training(table)}
+        if name.startswith("frequent_errors"):
+            expect["avoid"] = list(frequent)
+        cases.append({"name": f"read_{name}", "kind": "read_train", "corner": "tt", "errors": name,
+                      "seed": case_seed(name), "expect": expect})
+
+    # Interrupt training, or start it too early, on the tt 8 dB table
+    tt = "tt_8db"
+    common = {"corner": "tt", "errors": tt, "resistor_ohm": 50.0}
+    cases.append({"name": "read_aborted", "kind": "read_aborted", "abort_at": ABORT_AT, "seed": case_seed("aborted"),
+                  **common, "expect": {"cause": "read_aborted"}})
+    cases.append({"name": "read_not_ready", "kind": "read_not_ready", "seed": case_seed("not_ready"), **common,
+                  "expect": {"cause": "read_not_ready"}})
+    cases.append({"name": "read_reset", "kind": "read_reset", "reset_at": READ_RESET_AT, "seed": case_seed("reset"),
+                  **common, "expect": {"done": True, "limits": limit_inputs(model_errors[tt])}})
+    return cases, errors
+
+
+READ_DEFAULTS = {"rx_delay_code": training.DELAY_RESET, "vref_code": training.VREF_RESET}
+
+
+def judge_read(case, result):
+    """Whether one read case meets its expectation, and a line that says what was seen."""
+    expect = case["expect"]
+    registers = result["registers"]
+    seen = (f"done {int(result['done'])}, fail {int(result['fail'])}, cause {result['cause']}, "
+            f"rx_delay_code {result['rx_delay_code']}, vref_code {result['vref_code']}, window "
+            f"{result['window_first']} to {result['window_last']}{' at an end' if result['window_at_end'] else ''}, "
+            f"VREF edges {result['vref_low']} and {result['vref_high']}, {result['train_word_clocks']} word clocks")
+    stop = "aborted" if case["kind"] == "read_aborted" else "done"
+    passed = result["stopped"] == stop and result["bring_up_stopped"] in ("done", "none")
+    if result["stopped"] != stop:
+        seen += f", stopped at the {result['stopped']}"
+
+    # Check that the registers agree with the ports and that the pins terminate
+    passed &= registers["rx_delay_code"] == result["rx_delay_code"] and registers["vref_code"] == result["vref_code"]
+    passed &= result["read_mode"] == 1 and result["terminated"] and not result["busy"]
+    if not result["terminated"]:
+        seen += ", pins not terminated in read mode"
+
+    # Check that training leaves bring-up alone
+    untouched = result["zq_code"] == result["zq_code_before"] and result["trim"] == result["trim_before"]
+    if case["kind"] == "read_not_ready":
+        untouched &= not result["ready"] and not result["bring_up_fail"] and result["bring_up_cause"] == "none"
+    elif case["kind"] == "read_aborted":
+        untouched = (result["rerun_stopped"] == "done" and result["ready"] and not result["bring_up_fail"]
+                     and result["interrupted_ports"]["busy"])
+        seen += (f", bring-up after the abort {'ready' if result['ready'] else 'not ready'} in "
+                 f"{result['rerun_word_clocks']} word clocks")
+    else:
+        untouched &= result["ready"] and not result["bring_up_fail"] and result["bring_up_cause"] == "none"
+    passed &= untouched
+    seen += f", zq_code {result['zq_code_before']} to {result['zq_code']}, trim {result['trim_before']} to {result['trim']}"
+
+    # Expect a training failure with the codes back at their reset values
+    reference = expect.get("reference", {})
+    cause = expect.get("cause", reference.get("cause", "none"))
+    if cause != "none":
+        passed &= (result["fail"] and not result["done"] and result["cause"] == cause
+                   and all(result[name] == value for name, value in READ_DEFAULTS.items()))
+        return bool(passed), seen
+
+    # Expect done, with the codes of the reference or within the read rows' limits
+    passed &= result["done"] and not result["fail"] and result["cause"] == "none"
+    for name, value in reference.items():
+        if name not in ("done", "fail", "cause") and result[name] != value:
+            passed = False
+            seen += f", {name} expected {value}"
+    if "avoid" in expect:
+        first, last = expect["avoid"]
+        passed &= not first <= result["rx_delay_code"] <= last
+    if "limits" in expect:
+        found = training.limits(expect["limits"], result["rx_delay_code"], result["vref_code"])
+        passed &= found["passed"]
+        seen += (f", VREF {100 * found['vref_error']:.1f}% of the eye height off centre, worst edge "
+                 f"{found['worst_edge']} {found['phase_error_ui'][found['worst_edge']]:.3f} UI off centre")
+
+    # Check that reset restored every read default before the clean training
+    if case["kind"] == "read_reset":
+        after = result["after_reset"]
+        cleared = (after["read_status"] == 0 and after["read_control"] == 0 and after["read_mode"] == 0
+                   and after["registers"]["vref_start"] == training.VREF_RESET
+                   and after["registers"]["min_run"] == training.MIN_RUN_RESET
+                   and after["window_first"] == 0 and after["window_last"] == 0
+                   and all(after[name] == value and after["registers"][name] == value
+                           for name, value in READ_DEFAULTS.items())
+                   and not after["bring_up_ready"] and not after["bring_up_fail"]
+                   and after["bring_up_zq_code"] == DEFAULTS["zq_code"] and after["bring_up_trim"] == DEFAULTS["trim"])
+        passed &= cleared and result["interrupted_busy"]
+        seen = (f"reset at word clock {result['interrupted_at']} of training (busy "
+                f"{'yes' if result['interrupted_busy'] else 'no'}), defaults after reset "
+                f"({'yes' if cleared else 'no'}), then " + seen)
+    return bool(passed), seen
+
+
 def judge(case, result):
     """Whether one case's result meets its expectation, and a line that says what was seen."""
     expect = case["expect"]
+    if case["kind"] in training.READ_KINDS:
+        return judge_read(case, result)
     if case["kind"] == "prbs":
         counts = result["error_counts"]
         locks = result["locks"]
@@ -226,6 +408,13 @@ def main(arguments=None):
     tables = hand_run_tables(folder)
     window_matches = check_window(tables, window)
     cases = build_cases(tables, window, timing)
+    model_errors = committed_errors()
+    read_cases, errors = build_read_cases(tables, model_errors)
+    cases += read_cases
+    for name, table in model_errors.items():
+        print(f"logic: read table {name}: model codes {table['vref_code']} and {table['delay_code']}, "
+              f"eye {table['pda_height_mv']:.1f} mV by {table['pda_width_ui']:.3f} UI, VREF time constant "
+              f"{table['vref_tau_ns']:g} ns", flush=True)
     for name in CORNER_NAMES:
         slope = comparators.slope_per_slice(tables[name], 50.0)
         print(f"logic: {name}: the pin moves {slope * 1e3:.2f} mV a slice at 50 ohm, so a 3 mV comparator offset "
@@ -234,7 +423,7 @@ def main(arguments=None):
 
     # Run every case in one simulator process
     print(f"logic: {len(cases)} cases in one Icarus run", flush=True)
-    results = run_cases(tables, cases, folder / "cocotb")
+    results = run_cases(tables, cases, folder / "cocotb", errors)
 
     # Count the failed cases
     failed = [] if window_matches else ["zq_window_committed"]
@@ -249,7 +438,12 @@ def main(arguments=None):
     if ready:
         print(f"logic: bring-up took {min(r['cal_word_clocks'] for r in ready)} to "
               f"{max(r['cal_word_clocks'] for r in ready)} word clocks", flush=True)
+    channel_runs = [result for case, result in zip(cases, results)
+                    if case["kind"] == "read_train" and case["errors"] in model_errors and case["errors"] != SHRUNK_TABLE]
+    if len(channel_runs) != len(CORNER_NAMES) * len(CHANNEL_NAMES):
+        raise TrainingError(f"{len(channel_runs)} read trainings on the channel tables")
     print(f"failures = {len(failed)}", flush=True)
+    print(f"train_word_clocks = {max(result['train_word_clocks'] for result in channel_runs)}", flush=True)
     print(f"zq_out_of_range_flagged = {flagged}", flush=True)
     print(f"logic: done in {time.monotonic() - started:.0f} s", flush=True)
 

@@ -1,14 +1,18 @@
 """Bring-up of the lane logic on the model"""
 
 import argparse
+import collections
 import json
 import math
+import numbers
 import sys
 from pathlib import Path
 
-from bulrush import caption, comparators
+import numpy as np
+
+from bulrush import caption, comparators, measure
 from bulrush.corner import CORNERS, ROOT, SimulationError
-from bulrush.timing import TimingError, logic_timing
+from bulrush.timing import TimingError, logic_timing, read_localparams, require
 
 TOPLEVEL = "bq_logic"
 TEST_MODULE = "bringup"
@@ -16,6 +20,37 @@ BENCH_FOLDER = ROOT / "bench" / "logic"
 
 # Word clocks after the last watchdog has expired, before a run counts as hung
 SPARE_CLOCKS = 256
+
+READ_TIMING_NAMES = ("READ_LATENCY_CLOCKS", "READ_LOCK_CLOCKS", "READ_COUNT_CLOCKS", "READ_STEP_CLOCKS",
+                     "READ_JUMP_CLOCKS", "READ_WATCHDOG_CLOCKS")
+READ_KINDS = ("read_train", "read_not_ready", "read_aborted", "read_reset")
+READ_CAUSES = ("none", "read_window", "read_aborted", "read_not_ready", "read_timeout")
+
+# Codes and reset values of read training
+CODES = 64
+DELAY_RESET = 32
+VREF_RESET = 36
+MIN_RUN_RESET = 12
+
+WORD_NS = 1.25
+UI_PS = 78.125
+EDGES = ("rise", "fall")
+
+# Read rows: VREF within 10% of the PDA height and each strobe edge within 0.1 UI of the centre
+VREF_LIMIT = 0.10
+PHASE_LIMIT_UI = 0.10
+
+# Code change at the read source to the word it sends, in word clocks
+SOURCE_LATENCY_WORDS = 2
+
+# The reference counts a code as passing below this ratio, which 2,048 counted bits can't tell from zero
+REFERENCE_PASS_BER = 1e-6
+
+# Floor on the ratio before its logarithm, since the model writes exact zeros deep inside the eye
+BER_FLOOR = 1e-300
+
+ERROR_NUMBERS = ("vdd", "vref_centre_v", "phase_centre_ps", "pda_height_mv", "pda_width_ui", "vref_tau_ns")
+ERROR_CODES = ("weight_read", "vref_code", "delay_code")
 
 
 class TrainingError(RuntimeError):
@@ -34,8 +69,226 @@ def bound_clocks(timing):
     return timing["CAL_CLOCKS"] + timing["SETTLE_WATCHDOG_CLOCKS"] + timing["ZQ_WATCHDOG_CLOCKS"] + SPARE_CLOCKS
 
 
-def run_cases(tables_by_corner, cases, folder):
-    """Run cases in one Icarus run through cocotb, in folder; return one result a case."""
+def read_timing(path=ROOT / "rtl/bq_timing.svh"):
+    """Read training timing of the logic in word clocks."""
+    try:
+        values = require(read_localparams(path), READ_TIMING_NAMES, path)
+    except TimingError as error:
+        raise TrainingError(str(error)) from None
+    for name in READ_TIMING_NAMES:
+        if values[name] < 1:
+            raise TrainingError(f"{path}: {name} = {values[name]} must be at least 1")
+    return values
+
+
+def read_bound_clocks(timing):
+    """Word clocks after read_start within which training either finishes or its watchdog fires."""
+    return timing["READ_WATCHDOG_CLOCKS"] + SPARE_CLOCKS
+
+
+# Error tables
+
+def _number(errors, name):
+    try:
+        value = float(errors[name])
+    except KeyError:
+        raise TrainingError(f"error table lacks {name}") from None
+    except (TypeError, ValueError):
+        raise TrainingError(f"error table {name} is not a number") from None
+    if not math.isfinite(value):
+        raise TrainingError(f"error table {name} is {value}")
+    return value
+
+
+def _array(errors, name, shape):
+    try:
+        values = np.asarray(errors[name], dtype=float)
+    except KeyError:
+        raise TrainingError(f"error table lacks {name}") from None
+    except (TypeError, ValueError):
+        raise TrainingError(f"error table {name} is not an array of numbers") from None
+    if values.shape != shape:
+        raise TrainingError(f"error table {name} has shape {values.shape}, not {shape}")
+    if not np.all(np.isfinite(values)):
+        raise TrainingError(f"error table {name} holds a value that is not finite")
+    return values
+
+
+def check_errors(errors):
+    """Return an error table unchanged, or raise TrainingError on anything the read source can't use."""
+    if not isinstance(errors, dict):
+        raise TrainingError("error table is not a dict")
+    for name in ("corner", "channel"):
+        if not isinstance(errors.get(name), str):
+            raise TrainingError(f"error table lacks {name} or it is not a string")
+    for name in ERROR_NUMBERS:
+        _number(errors, name)
+    for name in ("vdd", "pda_height_mv", "pda_width_ui", "vref_tau_ns"):
+        if _number(errors, name) <= 0:
+            raise TrainingError(f"error table {name} must be positive")
+    for name in ERROR_CODES:
+        value = errors.get(name)
+        if not isinstance(value, numbers.Integral) or isinstance(value, bool) or not 0 <= value < CODES:
+            raise TrainingError(f"error table {name} must be an integer code 0 to {CODES - 1}, not {value!r}")
+
+    # Check the levels, the ratios and the sampling instants
+    levels = _array(errors, "vref_v", (CODES,))
+    if np.any(np.diff(levels) <= 0):
+        raise TrainingError("error table vref_v is not strictly increasing")
+    ratios = _array(errors, "ber", (CODES, CODES))
+    if np.any(ratios < 0) or np.any(ratios > 1):
+        raise TrainingError("error table ber holds a ratio outside 0 to 1")
+    phases = errors.get("sample_phase_ps")
+    if not isinstance(phases, dict):
+        raise TrainingError("error table lacks sample_phase_ps or it is not a dict")
+    for edge in EDGES:
+        _array(phases, edge, (CODES,))
+    return errors
+
+
+def load_errors(path):
+    """An error table from a JSON file, checked."""
+    path = Path(path)
+    if not path.is_file():
+        raise TrainingError(f"no error table {path}")
+    try:
+        errors = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise TrainingError(f"error table {path} is garbled: {error}") from None
+    return check_errors(errors)
+
+
+def error_ratio(errors, level_v, delay_code):
+    """Bit error ratio at a VREF level, log10 of the ratio interpolated between the two rows around it."""
+    levels = np.asarray(errors["vref_v"], dtype=float)
+    logs = np.log10(np.clip(np.asarray(errors["ber"], dtype=float)[:, delay_code], BER_FLOOR, 1.0))
+    return float(10 ** np.interp(level_v, levels, logs))
+
+
+def prbs7_words():
+    """One period of PRBS7 as 127 words of 16 bits, first bit in bit 0."""
+    bits = measure.prbs7(127 * 16).reshape(127, 16).astype(np.int64)
+    return [int(word) for word in bits @ (1 << np.arange(16))]
+
+
+def flip_masks(generator, ratio, pins=8, bits=16):
+    """One word a pin with each bit set independently at ratio."""
+    flips = (generator.random((pins, bits)) < ratio).astype(np.int64)
+    return [int(mask) for mask in flips @ (1 << np.arange(bits))]
+
+
+class ReadSource:
+    """The DRAM's PRBS7 words on eight pins, with the model's bit errors at the codes the logic drives."""
+
+    def __init__(self, errors, seed, latency=SOURCE_LATENCY_WORDS):
+        check_errors(errors)
+        self.levels = np.asarray(errors["vref_v"], dtype=float)
+        self.logs = np.log10(np.clip(np.asarray(errors["ber"], dtype=float), BER_FLOOR, 1.0))
+        self.approach = 1.0 - math.exp(-WORD_NS / float(errors["vref_tau_ns"]))
+        self.generator = np.random.default_rng(seed)
+        self.latency = latency
+        self.line = collections.deque()
+        self.words = prbs7_words()
+        self.count = 0
+        self.level = None
+        self.ratio = None
+
+    def step(self, delay_code, vref_code):
+        """The eight words of one word clock, for the codes driven now."""
+        # Delay the codes
+        if not self.line:
+            self.line.extend([(delay_code, vref_code)] * self.latency)
+        self.line.append((delay_code, vref_code))
+        delay, vref = self.line.popleft()
+
+        # Let VREF approach its code's level, starting settled
+        target = self.levels[vref]
+        if self.level is None:
+            self.level = target
+        self.level += (target - self.level) * self.approach
+        self.ratio = float(10 ** np.interp(self.level, self.levels, self.logs[:, delay]))
+
+        # Send the next word with its errors
+        word = self.words[self.count % len(self.words)]
+        self.count += 1
+        return [word ^ mask for mask in flip_masks(self.generator, self.ratio)]
+
+
+# Reference of the training rule
+
+def choose_window(passing, min_run=MIN_RUN_RESET):
+    """The passing run that training takes, as (first, last, at_end), or None.
+
+    The longest run that reaches neither end and is at least min_run long wins, the lower of two
+    equal ones. A run at an end is taken only when no such run exists.
+    """
+    runs, first = [], None
+    for code, passed in enumerate(list(passing) + [False]):
+        if passed and first is None:
+            first = code
+        elif not passed and first is not None:
+            runs.append((first, code - 1))
+            first = None
+    last_code = len(passing) - 1
+    for at_end in (False, True):
+        found = [(first, last) for first, last in runs if (first == 0 or last == last_code) == at_end
+                 and last - first + 1 >= min_run]
+        if found:
+            first, last = max(found, key=lambda run: (run[1] - run[0], -run[0]))
+            return first, last, at_end
+    return None
+
+
+def reference_training(errors, vref_start=VREF_RESET, min_run=MIN_RUN_RESET, pass_ber=REFERENCE_PASS_BER):
+    """Codes that training should end with on a settled table, where a code passes below pass_ber."""
+    ratios = np.asarray(errors["ber"], dtype=float)
+    passes = ratios < pass_ber
+    failed = {"done": False, "fail": True, "cause": "read_window", "rx_delay_code": DELAY_RESET,
+              "vref_code": VREF_RESET}
+
+    # Sweep the delay at the start code
+    window = choose_window(passes[vref_start], min_run)
+    if window is None:
+        return failed
+    first, last, at_end = window
+    delay = (first + last) // 2
+    found = {"window_first": first, "window_last": last, "window_at_end": at_end}
+    if not passes[vref_start, delay]:
+        return {**failed, **found}
+
+    # Step VREF down, then up, to the first failing code
+    low = next((code for code in range(vref_start - 1, -1, -1) if not passes[code, delay]), 0)
+    high = next((code for code in range(vref_start + 1, CODES) if not passes[code, delay]), CODES - 1)
+    return {"done": True, "fail": False, "cause": "none", "rx_delay_code": delay, "vref_code": (low + high) // 2,
+            "vref_low": low, "vref_high": high, **found}
+
+
+def wrap_ps(offset_ps):
+    """An offset folded into half a UI either side of zero."""
+    return (offset_ps + UI_PS / 2) % UI_PS - UI_PS / 2
+
+
+def limits(errors, rx_delay_code, vref_code):
+    """Trained codes against the read rows' limits on the model: VREF in PDA heights, each edge in UI."""
+    vref_error = abs(errors["vref_v"][vref_code] - errors["vref_centre_v"]) / (errors["pda_height_mv"] * 1e-3)
+    phase_error = {edge: abs(wrap_ps(errors["sample_phase_ps"][edge][rx_delay_code] - errors["phase_centre_ps"]))
+                   / UI_PS for edge in EDGES}
+    worst = max(EDGES, key=lambda edge: phase_error[edge])
+    return {"vref_error": float(vref_error), "phase_error_ui": phase_error, "worst_edge": worst,
+            "passed": bool(vref_error <= VREF_LIMIT and phase_error[worst] <= PHASE_LIMIT_UI)}
+
+
+def plain(value):
+    """Lists and numbers from numpy values, for JSON."""
+    if isinstance(value, (np.ndarray, np.generic)):
+        return value.tolist()
+    raise TypeError(f"{type(value).__name__} can't be written to the cases file")
+
+
+def run_cases(tables_by_corner, cases, folder, errors_by_name=None):
+    """Run cases in one Icarus run through cocotb, in folder; return one result a case.
+
+    A read case names its error table, one of errors_by_name."""
     from cocotb_tools.check_results import get_results
     from cocotb_tools.runner import get_runner
 
@@ -48,9 +301,27 @@ def run_cases(tables_by_corner, cases, folder):
     except TimingError as error:
         raise TrainingError(str(error)) from None
 
+    # Check the read cases' tables and timing
+    errors_by_name = errors_by_name or {}
+    for name, errors in errors_by_name.items():
+        try:
+            check_errors(errors)
+        except TrainingError as error:
+            raise TrainingError(f"{name}: {error}") from None
+    read_bound = None
+    if any(case["kind"] in READ_KINDS for case in cases):
+        read_bound = read_bound_clocks(read_timing())
+        for case in cases:
+            if case["kind"] in READ_KINDS and case.get("errors") not in errors_by_name:
+                raise TrainingError(f"case {case['name']} names no known error table")
+
     # Hand the cases over
-    plan = {"tables": tables_by_corner, "bound_clocks": bound, "cases": cases}
-    (folder / "cases.json").write_text(json.dumps(plan, indent=1))
+    plan = {"tables": tables_by_corner, "bound_clocks": bound, "read_bound_clocks": read_bound,
+            "errors": errors_by_name, "cases": cases}
+    try:
+        (folder / "cases.json").write_text(json.dumps(plan, indent=1, default=plain))
+    except (TypeError, ValueError) as error:
+        raise TrainingError(f"the cases can't be handed over: {error}") from None
     results_file = folder / "results.json"
     results_file.unlink(missing_ok=True)
 
@@ -66,7 +337,8 @@ def run_cases(tables_by_corner, cases, folder):
         raise TrainingError(f"Icarus compile failed ({error}): {log[-2000:]}") from None
 
     # Run every case in one simulator process
-    print(f"training: {len(cases)} case(s), each bounded at {bound} word clocks", flush=True)
+    print(f"training: {len(cases)} case(s), each bounded at {bound} word clocks"
+          + (f" and {read_bound} more for read training" if read_bound else ""), flush=True)
     for path in (str(ROOT), str(BENCH_FOLDER)):
         if path not in sys.path:
             sys.path.insert(0, path)
@@ -132,6 +404,39 @@ def bring_up(tables, folder, resistor_ohm=50.0, zq_offset_mv=0.0, opamp_offset_m
     print(f"training: ready {int(outcome['ready'])}, fail {int(outcome['fail'])}, cause {outcome['cause']}, "
           f"zq_code {outcome['zq_code']}, trim {outcome['trim']}, {outcome['cal_word_clocks']} word clocks"
           + (", timed out" if outcome["timed_out"] else ""), flush=True)
+    return outcome
+
+
+def read_train(dc_tables, comparator, errors, folder, seed=1, vref_start=VREF_RESET, min_run=MIN_RUN_RESET):
+    """Bring-up on the model comparators at one corner, then read training on an error table.
+
+    comparator holds the ZQ comparator's bench figures (offset_mv, offset_swapped_mv and
+    min_input_mv), as model.calibrate finds them.
+    """
+    comparators.check_tables(dc_tables)
+    check_errors(errors)
+    try:
+        thresholds = [float(comparator["offset_mv"]), float(comparator["offset_swapped_mv"])]
+        min_input_mv = float(comparator["min_input_mv"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise TrainingError(f"the ZQ comparator's figures are incomplete: {error!r}") from None
+    corner = str(dc_tables.get("corner", errors["corner"]))
+    print(f"training: read training at {corner} on the {errors['corner']} {errors['channel']} error table, "
+          f"VREF start {vref_start}, minimum run {min_run}, seed {seed}", flush=True)
+    case = {"name": "read_train", "kind": "read_train", "corner": corner, "errors": "table", "seed": seed,
+            "zq_threshold_mv": thresholds, "zq_min_input_mv": min_input_mv, "vref_start": vref_start,
+            "min_run": min_run}
+    result = run_cases({corner: dc_tables}, [case], folder, {"table": errors})[0]
+    outcome = {name: result[name] for name in
+               ("done", "fail", "cause", "rx_delay_code", "vref_code", "window_first", "window_last",
+                "window_at_end", "vref_low", "vref_high", "train_word_clocks", "trace", "ready", "zq_code", "trim")}
+    outcome["timed_out"] = result["stopped"] == "bound"
+    if outcome["timed_out"]:
+        raise TrainingError(f"read training neither finished nor failed within {result['train_word_clocks']} word clocks")
+    print(f"training: done {int(outcome['done'])}, fail {int(outcome['fail'])}, cause {outcome['cause']}, "
+          f"rx_delay_code {outcome['rx_delay_code']}, vref_code {outcome['vref_code']}, window "
+          f"{outcome['window_first']} to {outcome['window_last']}, VREF edges {outcome['vref_low']} and "
+          f"{outcome['vref_high']}, {outcome['train_word_clocks']} word clocks", flush=True)
     return outcome
 
 

@@ -7,6 +7,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge
 
 from bulrush.comparators import signed_trim
+from bulrush.training import READ_CAUSES, ReadSource
 
 CLOCK_PS = 625
 PINS = 10
@@ -24,6 +25,13 @@ LOCK_DQS = 0x0F
 ERROR_COUNT = 0x10
 START, PRBS_ENABLE, CHECK_CLEAR = 0x01, 0x02, 0x04
 
+# Read training registers and bits
+READ_CONTROL = 0x24
+READ_STATUS = 0x25
+READ_REGISTERS = {"vref_start": 0x26, "min_run": 0x27, "rx_delay_code": 0x28, "vref_code": 0x29,
+                  "window_first": 0x2A, "window_last": 0x2B, "vref_low": 0x2C, "vref_high": 0x2D}
+READ_START, READ_MODE = 0x01, 0x02
+
 
 class BenchError(RuntimeError):
     pass
@@ -37,6 +45,8 @@ class LogicBench:
         self.comparators = None
         self.word_clock = 0
         self.loopback = None
+        self.read_source = None
+        self.read_trace = None
 
     async def start(self):
         dut = self.dut
@@ -70,6 +80,8 @@ class LogicBench:
         self.word_clock += 1
         if self.comparators is not None:
             self.answer()
+        if self.read_source is not None:
+            self.send_read_words()
 
     def answer(self):
         dut = self.dut
@@ -146,6 +158,87 @@ class LogicBench:
             low = await self.read(ERROR_COUNT + 2 * pin)
             counts.append(low | (await self.read(ERROR_COUNT + 2 * pin + 1) << 8))
         return locks, counts
+
+    def start_read_source(self, errors, seed):
+        self.read_source = ReadSource(errors, seed)
+        self.read_trace = []
+        self.trace_origin = self.word_clock
+
+    def stop_read_source(self):
+        self.read_source = None
+        self.dut.check_word.value = 0
+
+    def send_read_words(self):
+        """Answer the codes on the ports with the DRAM's words, and trace the codes and each judged code."""
+        dut = self.dut
+        delay_code, vref_code = int(dut.rx_delay_code.value), int(dut.vref_code.value)
+        words = self.read_source.step(delay_code, vref_code)
+        dut.check_word.value = sum(word << (16 * pin) for pin, word in enumerate(words))
+
+        # Trace a code change, and whether the code held until then passed
+        passed = self.judged()
+        last = self.read_trace[-1] if self.read_trace else None
+        if last is None or last[1:3] != [delay_code, vref_code] or passed is not None:
+            self.read_trace.append([self.word_clock - self.trace_origin, delay_code, vref_code, passed])
+
+    def judged(self):
+        """Whether the code held now passes, on the clock that judges it, else None.
+
+        The verdict is taken from the controller's own judge signals, read through the hierarchy."""
+        ctrl = self.dut.ctrl
+        try:
+            judging, passing = int(ctrl.read_judge.value), int(ctrl.code_pass.value)
+        except AttributeError:
+            raise BenchError("bq_ctrl has no read_judge or code_pass to trace the judged codes") from None
+        return bool(passing) if judging else None
+
+    def read_ports(self):
+        dut = self.dut
+        return {"rx_delay_code": int(dut.rx_delay_code.value), "vref_code": int(dut.vref_code.value),
+                "read_mode": int(dut.read_mode.value)}
+
+    def terminated(self):
+        """Whether every pin sends ones and every post weight is 0, as read mode asks."""
+        dut = self.dut
+        return int(dut.d8.value) == (1 << 8 * PINS) - 1 and int(dut.post_weight.value) == 0
+
+    async def train(self, bound_clocks, stop_at=None, control=READ_START | READ_MODE):
+        """Write read_start and watch read_status until done or fail, the bound, or stop_at word clocks.
+
+        The status register is read every clock, one clock late, so a result first seen at clock k
+        of the loop was reached k word clocks after read_start was taken. The trace starts afresh
+        with read_start at clock 0."""
+        if self.read_trace is not None:
+            self.read_trace = []
+            self.trace_origin = self.word_clock + 1
+        await self.write(READ_CONTROL, control)
+        self.dut.reg_addr.value = READ_STATUS
+        terminated = True
+        for clock in range(bound_clocks + 1):
+            await self.clock()
+            status = int(self.dut.reg_rdata.value)
+            if control & READ_MODE:
+                terminated &= self.terminated()
+            if clock == stop_at:
+                return {"stopped": "aborted", "train_word_clocks": clock, "terminated": terminated}
+            if status & 0x3 and not status & 0x4:
+                return {"stopped": "done", "train_word_clocks": clock, "terminated": terminated}
+        return {"stopped": "bound", "train_word_clocks": bound_clocks, "terminated": terminated}
+
+    async def read_training_result(self):
+        """Read status, every read register and the ports."""
+        status = await self.read(READ_STATUS)
+        cause = (status >> 3) & 0x7
+        result = {"done": bool(status & 1), "fail": bool(status & 2), "busy": bool(status & 4),
+                  "cause": READ_CAUSES[cause] if cause < len(READ_CAUSES) else f"unknown_{cause}",
+                  "window_at_end": bool(status & 0x40), "read_status": status,
+                  "read_control": await self.read(READ_CONTROL)}
+        registers = {name: await self.read(address) for name, address in READ_REGISTERS.items()}
+        result["registers"] = registers
+        result["ports"] = self.read_ports()
+        result.update({name: registers[name] for name in READ_REGISTERS if name not in ("rx_delay_code", "vref_code")})
+        result.update(result["ports"])
+        return result
 
     def start_loopback(self, delay_words, errors):
         self.loopback = cocotb.start_soon(self._loop(delay_words, errors))
