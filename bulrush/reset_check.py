@@ -39,7 +39,7 @@ def parse_figure(text):
 
 def run(folder, sources=None, testbench=TESTBENCH):
     """Compile and run the reset test in folder; return the count and names of unknown output bits."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
