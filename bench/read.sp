@@ -1,12 +1,13 @@
 * Read path on transistors, 8 dB channel
 
 * This file is the body of the read bench. In front of it you need the corner's models, .temp,
-* .param vdd and rspread, the leaf cells, and .param lines for wscale, zq_code, read_weight,
-* vpd (the bias's VPD at its operating point), delay_b0 to delay_b5 and vref_b0 to vref_b5 (0 or
-* 1, b0 the least significant), vref_start (the VREF generator's level at its code) and tstop.
-* The DQ's four streams come from read_stimulus.sp in the folder you run in, a subckt
-* read_streams of four PWL sources. python -m bulrush.read writes both files into its run
-* folder, the front file as read_run.sp, and you can rerun the bench there with
+* .param vdd and rspread, the leaf cells, .param lines for wscale, zq_code, read_weight, vpd (the
+* bias's VPD at its operating point), delay_b0 to delay_b5 and vref_b0 to vref_b5 (0 or 1, b0 the
+* least significant), other_pad (the other seven DQs' held pad level) and tstop, and the .ic
+* lines of the VREF generator and the DQ amplifiers at their operating point (read_start.ic, from
+* bench/read_start.sp). The DQ's four streams come from read_stimulus.sp in the folder you run
+* in, a subckt read_streams of four PWL sources. python -m bulrush.read writes these files into
+* its run folder, the front file as read_run.sp, and you can rerun the bench there with
 * ngspice -b read_run.sp.
 
 .include ../spice/bq_dq_drv.sp
@@ -88,9 +89,12 @@ rvref3 vref3_src vref3 100
 rvref4 vref4_src vref4 100
 rvref5 vref5_src vref5 100
 
-* VREF generator, started at its level so that its decoupling need not charge from zero
+* VREF generator
+* Every named node of the generator and of the DQ amplifiers on vref starts at its operating point
+* from read_start.ic, and vref above it by the charge that the devices' internal nodes then draw
+* (see read_start.sp). An .ic on vref alone leaves the rest at zero under uic, and the charge
+* they draw from the decoupling returns through the compare window as drift.
 xvref vref0 vref1 vref2 vref3 vref4 vref5 vref vddq 0 bq_vref
-.ic v(vref)={vref_start}
 
 * input amplifiers
 xamp_dq pad_dq vref amp_dq_p amp_dq_n vdd 0 bq_rx_amp
@@ -104,12 +108,15 @@ xclocks strobe_late ck ckb vdd 0 bq_rx_clk
 xslicer_rise amp_dq_p amp_dq_n ck q_rise qb_rise vdd 0 bq_slicer
 xslicer_fall amp_dq_p amp_dq_n ckb q_fall qb_fall vdd 0 bq_slicer
 
-* Other seven DQs' slicers, as clock load. Their inputs sit 100 mV apart about the amplifier's
-* output level, so every decision resolves at once and draws the same clock current each cycle.
-vseven_p seven_p 0 {vdd-0.07}
-vseven_n seven_n 0 {vdd-0.17}
-xslicer7_rise seven_p seven_n ck q7_rise qb7_rise vdd 0 bq_slicer m=7
-xslicer7_fall seven_p seven_n ckb q7_fall qb7_fall vdd 0 bq_slicer m=7
+* other seven DQs, as clock load
+* Their amplifiers sit on vref with the pads held 50 mV above the VREF code's level through the
+* pads' own 25 ohm, so each slicer pair sees an amplifier's output impedance, every decision
+* resolves at once and draws the same clock current each cycle.
+vother other_src 0 {other_pad}
+rother other_src other_dq {25/7}
+xamp_other other_dq vref other_p other_n vdd 0 bq_rx_amp m=7
+xslicer7_rise other_p other_n ck q7_rise qb7_rise vdd 0 bq_slicer m=7
+xslicer7_fall other_p other_n ckb q7_fall qb7_fall vdd 0 bq_slicer m=7
 
 * Merge breakpoints closer than 10 fs, as in the lane, because the PWL corners and the delayed
 * T-line edges otherwise meet within rounding.

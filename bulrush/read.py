@@ -1,6 +1,8 @@
 """Read bench on transistors"""
 
 import argparse
+import re
+import resource
 import sys
 import time as clock
 
@@ -13,7 +15,9 @@ from bulrush.decks import bias_operating_point, front_file
 
 UI = 78.125e-12
 DECK = ROOT / "bench" / "read.sp"
+START_DECK = ROOT / "bench" / "read_start.sp"
 STIMULUS = "read_stimulus.sp"
+START = "read_start.ic"
 WAVES = "read.dat"
 
 # Each phase crosses VDD/2 6 ps after its slot, and each stream changes 1.5 UI before its
@@ -49,9 +53,29 @@ READ_AFTER = 1.5 * UI
 # Read model runs at once: its four step runs and the two block tables
 MODEL_WORKERS = 6
 
+# The other seven DQs' pads sit this far above the VREF code's level
+OTHER_PAD_ABOVE = 0.05
+
+# Nodes that the start's operating point must give, and the groups whose nodes are started there
+START_NEEDED = ("vref", "amp_dq_p", "amp_dq_n", "other_p", "other_n", "xamp_dq.tail", "xamp_other.tail",
+                "xvref.node5_0", "xvref.node5_1", "xvref.code5_t", "xvref.tap63")
+START_GROUPS = ("xvref", "xamp_dq", "xamp_other")
+START_NODES = ("vref", "amp_dq_p", "amp_dq_n", "other_dq", "other_p", "other_n")
+
+# Starts of the VREF generator, and how near its operating point vref must be 2 ns on
+START_ATTEMPTS = 4
+START_TOLERANCE = 0.05e-3
+
+# Training figures printed beside the trained codes
+TRAINED_FIGURES = ("window_first", "window_last", "window_at_end", "vref_low", "vref_high", "train_word_clocks")
+
+# VREF drift is the mean over this many UI at the end of the compare window less that at its start
+DRIFT_SPAN = 32
+
 SAVED = ["v(pad_dq)", "v(pad_st)", "v(pad_sc)", "v(vref)", "v(amp_dq_p)", "v(amp_dq_n)", "v(ck)", "v(ckb)",
          "v(q_rise)", "v(q_fall)"]
 CODE_NAMES = ("zq_code", "trim", "weight_read", "vref_code", "delay_code")
+SLICER_NAMES = ("rise", "fall")
 VREF_BITS = 6
 DELAY_BITS = 6
 
@@ -196,6 +220,33 @@ def open_window(time, volts, centres, bits, vref, steps=129):
     return float(begin), float(end)
 
 
+def wrap(offset):
+    """An offset folded into half a UI either side of zero."""
+    return (offset + UI / 2) % UI - UI / 2
+
+
+def slicer_errors(time, pad, centres, sent, offsets, vref):
+    """Delay error in UI and VREF error in percent of the worse slicer, each slicer sampling the pad
+    at its own offset from the bit centres, and each slicer's middle of the opening there.
+
+    The VREF error is the distance of vref from the middle of the pad eye's opening at the
+    slicer's offset, in percent of that opening.
+    """
+    delay_errors, vref_errors, middles = [], [], {}
+    for name in SLICER_NAMES:
+        offset = offsets[name]
+        if not np.isfinite(offset) or not np.isfinite(vref):
+            raise measure.MeasureError(f"the {name} slicer's offset {offset} or VREF {vref} is not a number")
+        low, high = opening(time, pad, centres, sent, offset)
+        if low <= high:
+            raise measure.MeasureError(f"the pad eye is closed at the {name} slicer's sampling instant "
+                                       f"({offset * 1e12:+.1f} ps)")
+        middles[name] = (low + high) / 2
+        delay_errors.append(abs(offset) / UI)
+        vref_errors.append(abs(vref - middles[name]) / (low - high) * 100)
+    return max(delay_errors), max(vref_errors), middles
+
+
 def read_figures(time, pad, vref, instants, slicers, sent, amplifier):
     """Pad eye at its bit centres, and each slicer's sampling instant and VREF against that eye.
 
@@ -203,8 +254,7 @@ def read_figures(time, pad, vref, instants, slicers, sent, amplifier):
     pad is amplifier earlier. The eye is taken on a grid of whole UIs at the pad's own bit
     phase, moved to the middle of its open width, and each decision is matched with the grid
     centre nearest its instant. The delay error is the worse slicer's mean offset from the
-    centres, and the VREF error the worse slicer's distance of vref from the middle of the pad
-    eye's opening at that slicer's mean offset, in percent of the opening.
+    centres, and the VREF error the worse slicer's, from slicer_errors at that mean offset.
     """
     sampled = np.asarray(instants) - amplifier
     sent = np.asarray(sent)
@@ -231,24 +281,65 @@ def read_figures(time, pad, vref, instants, slicers, sent, amplifier):
     figures = {"eye_height_mv": found.height_v * 1e3, "eye_width_ui": found.width_ui}
 
     # Each slicer against the eye
-    delay_errors, vref_errors = [], []
-    for slicer, name in ((0, "rise"), (1, "fall")):
+    offsets = {}
+    for slicer, name in enumerate(SLICER_NAMES):
         mine = slicers == slicer
         if not mine.any():
             raise measure.MeasureError(f"the {name} slicer made no decision")
-        offset = float(np.mean(sampled[mine] - centres[mine]))
-        low, high = opening(time, pad, centres, sent, offset)
-        if low <= high:
-            raise measure.MeasureError(f"the pad eye is closed at the {name} slicer's sampling instant "
-                                       f"({offset * 1e12:+.1f} ps)")
-        middle = (low + high) / 2
-        figures[f"sample_offset_{name}_ps"] = offset * 1e12
-        figures[f"eye_middle_{name}_v"] = middle
-        delay_errors.append(abs(offset) / UI)
-        vref_errors.append(abs(vref - middle) / (low - high) * 100)
-    figures["model_codes_delay_error_ui"] = max(delay_errors)
-    figures["model_codes_vref_error_pct"] = max(vref_errors)
+        offsets[name] = float(np.mean(sampled[mine] - centres[mine]))
+    delay_error, vref_error, middles = slicer_errors(time, pad, centres, sent, offsets, vref)
+    for name in SLICER_NAMES:
+        figures[f"sample_offset_{name}_ps"] = offsets[name] * 1e12
+        figures[f"eye_middle_{name}_v"] = middles[name]
+    figures["delay_error_ui"] = delay_error
+    figures["vref_error_pct"] = vref_error
     return figures, centres
+
+
+def code_table(values, count, label):
+    try:
+        table = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise measure.MeasureError(f"the {label} table is not numeric") from None
+    if table.shape != (count,) or not np.all(np.isfinite(table)):
+        raise measure.MeasureError(f"the {label} table must hold {count} finite numbers, got shape {table.shape}")
+    return table
+
+
+def moved_codes(offsets, vref, delays, levels, trained, model):
+    """Each slicer's offset and VREF moved from the trained codes to the model's, with no second run.
+
+    offsets are the slicers' sampling offsets from the bit centres at the trained delay code (s).
+    A slicer moves by its own strobe edge's delay at the model's code less that at the trained
+    code, folded into half a UI either side of the centre, and VREF by the VREF table's
+    difference between the two codes. trained and model hold vref_code and delay_code.
+    """
+    levels = code_table(levels, 1 << VREF_BITS, "VREF")
+    if not isinstance(delays, dict):
+        raise measure.MeasureError("the strobe delay table is not a dict of rise and fall")
+    tables = {}
+    for name in SLICER_NAMES:
+        if name not in delays:
+            raise measure.MeasureError(f"the strobe delay table lacks {name}")
+        tables[name] = code_table(delays[name], 1 << DELAY_BITS, f"{name} strobe delay")
+    (trained_vref, trained_delay), (model_vref, model_delay) = (
+        (int(codes["vref_code"]), int(codes["delay_code"])) for codes in (trained, model))
+    for vref_code, delay_code in ((trained_vref, trained_delay), (model_vref, model_delay)):
+        code_bits("vref", vref_code, VREF_BITS)
+        code_bits("delay", delay_code, DELAY_BITS)
+    moved = {name: float(wrap(offsets[name] + tables[name][model_delay] - tables[name][trained_delay]))
+             for name in SLICER_NAMES}
+    return moved, float(vref + levels[model_vref] - levels[trained_vref])
+
+
+def vref_drift(time, vref, start, stop, span=DRIFT_SPAN * UI):
+    """Mean of vref over the last span before stop less its mean over the first span after start."""
+    first = (time >= start) & (time <= start + span)
+    last = (time >= stop - span) & (time <= stop)
+    if stop - start < 2 * span or not first.any() or not last.any():
+        raise measure.MeasureError(f"the compare window from {start * 1e9:.3f} to {stop * 1e9:.3f} ns is shorter "
+                                   f"than two spans of {span * 1e9:.3f} ns")
+    return float(np.mean(vref[last]) - np.mean(vref[first]))
 
 
 # Bench
@@ -260,7 +351,58 @@ def read_waves(folder, tstop):
     return waves
 
 
-def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED):
+def start_nodes(log):
+    """Node voltages of the start's operating point from its log: the VREF generator's and the DQ
+    amplifiers' nodes and the named ones between them, every one needed present."""
+    found = {name: float(value) for name, value in re.findall(r"(?m)^([a-z_][\w.]*) = ([-+0-9.eE]+)$", log)}
+    missing = [name for name in START_NEEDED if name not in found]
+    if missing:
+        raise SimulationError(f"the start's operating point lacks {', '.join(missing)}")
+    return {name: value for name, value in found.items()
+            if name in START_NODES or name.split(".")[0] in START_GROUPS}
+
+
+def settled_vref(log):
+    """vref at the end of the start's transient, from its log."""
+    found = re.findall(r"(?m)^vref_settled\s+=\s+([-+0-9.eE]+)", log)
+    if len(found) != 1:
+        raise SimulationError(f"the start's log holds {len(found)} settled VREF levels, not one")
+    return float(found[0])
+
+
+def start_point(setting, folder, vref_code, other_pad):
+    """The VREF generator and the DQ amplifiers at their operating point, written as .ic lines to
+    START in folder, with vref raised until it holds its operating point through the start's
+    transient. Returns the node voltages and the rise of vref."""
+    parameters = {**corners.wire_scale(setting.header), **code_bits("vref", vref_code, VREF_BITS),
+                  "other_pad": f"{other_pad:.6g}"}
+    deck = folder / "read_start_run.sp"
+
+    # Find the operating point
+    deck.write_text(front_file(setting, f"* Read bench start at {setting.name}", parameters, START_DECK))
+    nodes = start_nodes(corners.run(deck, folder))
+    target = nodes["vref"]
+
+    # Raise vref by what the internal nodes draw, until it holds
+    deck.write_text(front_file(setting, f"* Read bench start at {setting.name}", parameters, START_DECK, START))
+    rise = 0.0
+    for attempt in range(1, START_ATTEMPTS + 1):
+        (folder / START).write_text("".join(f".ic v({name})={value + (rise if name == 'vref' else 0.0):.7g}\n"
+                                            for name, value in sorted(nodes.items())))
+        settled = settled_vref(corners.run(deck, folder))
+        print(f"read: start {attempt}, vref from {(target + rise) * 1e3:.3f} mV settles at {settled * 1e3:.3f} mV "
+              f"against {target * 1e3:.3f} mV", flush=True)
+        if abs(settled - target) <= START_TOLERANCE:
+            return nodes, rise
+        rise += target - settled
+    raise SimulationError(f"vref misses its operating point by {(settled - target) * 1e3:.3f} mV after "
+                          f"{START_ATTEMPTS} starts")
+
+
+def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model=None):
+    """The read bench at codes. model, when given, holds the model's own codes (vref_code and
+    delay_code), the strobe delay table (delays) and the VREF table (levels), and adds the
+    errors at the model's codes, moved from this run."""
     folder = setting.folder
     missing = [name for name in CODE_NAMES if name not in codes]
     if missing:
@@ -268,12 +410,18 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED):
     zq_code, trim, weight, vref_code, delay_code = (int(codes[name]) for name in CODE_NAMES)
     print(f"read: corner {setting.name}, n = {zq_code}, trim = {trim}, w = {weight}, vref_code = {vref_code}, "
           f"delay_code = {delay_code}", flush=True)
-    print("read: the codes come from the read model's eye centre until the logic trains them", flush=True)
     vdd = setting.vdd
 
     # VPD from the bias at its trim code
     vpd = bias_operating_point(setting, folder, trim)["vpd"]
     print(f"read: bias operating point, VPD {vpd:.4f} V", flush=True)
+
+    # Start VREF and the DQ amplifiers from their operating point
+    other_pad = vref_nominal(vref_code, vdd) + OTHER_PAD_ABOVE
+    nodes, rise = start_point(setting, folder, vref_code, other_pad)
+    print(f"read: start at VREF {nodes['vref']:.4f} V raised by {rise * 1e3:.2f} mV, DQ amplifier outputs "
+          f"{nodes['amp_dq_p']:.4f} V, other DQs' outputs {nodes['other_p'] - nodes['other_n']:.4f} V apart, "
+          f"{len(nodes)} nodes in {START}", flush=True)
 
     # Length of the run
     first_at_pad = IDLE_BITS * UI + PHASE_LEAD + LAUNCH_TO_PAD
@@ -285,9 +433,9 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED):
     # Write the front file and run
     parameters = {**corners.wire_scale(setting.header), "zq_code": zq_code, "read_weight": weight,
                   "vpd": f"{vpd:.6g}", **code_bits("delay", delay_code, DELAY_BITS), **code_bits("vref", vref_code, VREF_BITS),
-                  "vref_start": f"{vref_nominal(vref_code, vdd):.6g}", "tstop": f"{tstop * 1e12:.3f}p"}
+                  "other_pad": f"{other_pad:.6g}", "tstop": f"{tstop * 1e12:.3f}p"}
     run_deck = folder / "read_run.sp"
-    run_deck.write_text(front_file(setting, f"* Read bench at {setting.name}", parameters, deck))
+    run_deck.write_text(front_file(setting, f"* Read bench at {setting.name}", parameters, deck, START))
     print(f"read: transient to {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI), compare from {settle * 1e9:.2f} ns",
           flush=True)
     started = clock.monotonic()
@@ -300,14 +448,16 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED):
 
     # VREF and the amplifier's delay
     pad = waves["v(pad_dq)"]
-    window = (time >= settle) & (time <= time[-1] - READ_AFTER)
+    stop = time[-1] - READ_AFTER
+    window = (time >= settle) & (time <= stop)
     vref = waves["v(vref)"]
     vref_level = float(np.mean(vref[window]))
     vref_ripple = float(np.ptp(vref[window]))
-    amplifier, edges = amplifier_delay(time, pad, vref, waves["v(amp_dq_p)"] - waves["v(amp_dq_n)"],
-                                       settle, time[-1] - READ_AFTER)
-    print(f"read: VREF {vref_level:.4f} V ({vref_ripple * 1e3:.1f} mV peak to peak), amplifier delay "
-          f"{edges[0] * 1e12:.1f} ps rising, {edges[1] * 1e12:.1f} ps falling", flush=True)
+    drift = vref_drift(time, vref, settle, stop)
+    amplifier, edges = amplifier_delay(time, pad, vref, waves["v(amp_dq_p)"] - waves["v(amp_dq_n)"], settle, stop)
+    print(f"read: VREF {vref_level:.4f} V ({vref_ripple * 1e3:.2f} mV peak to peak, {drift * 1e3:+.2f} mV drift "
+          f"through the compare window), amplifier delay {edges[0] * 1e12:.1f} ps rising, "
+          f"{edges[1] * 1e12:.1f} ps falling", flush=True)
 
     # Decisions from the pad-referred instant settle on, against PRBS7
     instants, received, slicers = decisions(time, waves["v(ck)"], waves["v(ckb)"], waves["v(q_rise)"],
@@ -325,13 +475,29 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED):
     sent = pattern[(np.arange(result.bits) + result.shift) % len(pattern)]
     figures, centres = read_figures(time, pad, vref_level, instants, slicers, sent, amplifier)
     print(f"read: samples {figures['sample_offset_rise_ps']:+.1f} ps rising and "
-          f"{figures['sample_offset_fall_ps']:+.1f} ps falling from the pad eye's centre", flush=True)
+          f"{figures['sample_offset_fall_ps']:+.1f} ps falling from the pad eye's centre, delay error "
+          f"{figures['delay_error_ui']:.3f} UI, VREF error {figures['vref_error_pct']:.2f}%", flush=True)
+
+    # The model's codes, moved from this run
+    if model is not None:
+        offsets = {name: figures[f"sample_offset_{name}_ps"] * 1e-12 for name in SLICER_NAMES}
+        moved, moved_vref = moved_codes(offsets, vref_level, model["delays"], model["levels"],
+                                        {"vref_code": vref_code, "delay_code": delay_code}, model["codes"])
+        delay_error, vref_error, _ = slicer_errors(time, pad, centres, sent, moved, moved_vref)
+        figures.update({"model_codes_delay_error_ui": delay_error, "model_codes_vref_error_pct": vref_error,
+                        "model_vref_code": int(model["codes"]["vref_code"]),
+                        "model_delay_code": int(model["codes"]["delay_code"])})
+        print(f"read: at the model's codes {model['codes']['vref_code']} and {model['codes']['delay_code']} the "
+              f"slicers would sample {moved['rise'] * 1e12:+.1f} ps and {moved['fall'] * 1e12:+.1f} ps from the "
+              f"centre at VREF {moved_vref:.4f} V, delay error {delay_error:.3f} UI, VREF error {vref_error:.2f}%",
+              flush=True)
     if plot:
         plot_eye(time, pad, centres, vref_level, setting.name, plot, caption.text(commit, setting.name, "schematic"))
 
     return {
         "errors": result.errors,
         "bits": result.bits,
+        "pattern_shift": result.shift,
         **figures,
         "zq_code": zq_code,
         "trim": trim,
@@ -340,6 +506,8 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED):
         "delay_code": delay_code,
         "vref_v": vref_level,
         "vref_ripple_mv": vref_ripple * 1e3,
+        "vref_drift_mv": drift * 1e3,
+        "vref_start_rise_mv": rise * 1e3,
         "amplifier_delay_ps": amplifier * 1e12,
         "vpd_v": vpd,
         "cpu_s_per_ui": cpu_per_ui,
@@ -365,13 +533,90 @@ def hand_codes(text):
     return dict(zip(CODE_NAMES, values))
 
 
+def trained_codes(model_codes, outcome):
+    """Codes of the transient: the model's ZQ code, trim and read weight with the trained strobe
+    delay and VREF codes, and the training's figures. A training that failed or did not finish
+    fails the bench with its cause."""
+    if not isinstance(outcome, dict):
+        raise ReadError("the read training returned no result")
+    if outcome.get("fail") or not outcome.get("done"):
+        raise ReadError(f"read training failed with cause {outcome.get('cause', 'unknown')} "
+                        f"(done {outcome.get('done')}, fail {outcome.get('fail')})")
+    missing = [name for name in ("rx_delay_code", "vref_code", *TRAINED_FIGURES) if name not in outcome]
+    if missing:
+        raise ReadError(f"the read training's result lacks {', '.join(missing)}")
+    try:
+        codes = {name: int(model_codes[name]) for name in ("zq_code", "trim", "weight_read")}
+        codes.update(vref_code=int(outcome["vref_code"]), delay_code=int(outcome["rx_delay_code"]))
+        figures = {name: int(outcome[name]) for name in TRAINED_FIGURES}
+    except (KeyError, TypeError, ValueError) as error:
+        raise ReadError(f"the model's or the training's codes are garbled: {error}") from None
+    code_bits("vref", codes["vref_code"], VREF_BITS)
+    code_bits("delay", codes["delay_code"], DELAY_BITS)
+    return codes, figures
+
+
+def spent():
+    """CPU seconds of this process and its finished children."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def trained_run(setting, arguments, commit):
+    """The read model, the receiver blocks' limits and the read training, then the transient at the
+    trained codes; returns every figure."""
+    try:
+        from bulrush import read_model, training
+    except ImportError as error:
+        raise ReadError(f"the read model or the training can't be loaded ({error}), and no --codes were given") from error
+    cpu = {}
+
+    # Run the read model
+    print("read: running the read model first", flush=True)
+    begun = spent()
+    model = read_model.run(setting, setting.folder / "model", workers=arguments.workers)
+    cpu["cpu_read_model_s"] = spent() - begun
+    tables = model.tables["8db"]
+    print(f"read: model codes n = {model.codes['zq_code']}, trim = {model.codes['trim']}, "
+          f"w = {model.codes['weight_read']}, vref_code = {model.codes['vref_code']}, "
+          f"delay_code = {model.codes['delay_code']}, {cpu['cpu_read_model_s']:.0f} CPU-s", flush=True)
+
+    # Judge every receiver block at this corner
+    begun = spent()
+    blocks, missed = receiver.checks(setting, setting.folder / "blocks", tables["vref_levels"], tables["strobe_delays"])
+    cpu["cpu_blocks_s"] = spent() - begun
+    for name, value in blocks.items():
+        print(f"read: block figure {name} = {value:.6g}", flush=True)
+    if missed:
+        raise ReadError("receiver blocks miss their limits: " + "; ".join(missed))
+
+    # Train on the model's 8 dB table
+    print("read: read training on the model's 8 dB errors", flush=True)
+    begun = spent()
+    calibration = model.calibration
+    outcome = training.read_train(calibration.tables, calibration.comparator, tables["errors"],
+                                  setting.folder / "training")
+    cpu["cpu_training_s"] = spent() - begun
+    codes, trained = trained_codes(model.codes, outcome)
+    print(f"read: trained rx_delay_code {codes['delay_code']} (window {trained['window_first']} to "
+          f"{trained['window_last']}), vref_code {codes['vref_code']} (edges {trained['vref_low']} and "
+          f"{trained['vref_high']}), {trained['train_word_clocks']} word clocks after bring-up at n = "
+          f"{outcome.get('zq_code')} and trim {outcome.get('trim')}, {cpu['cpu_training_s']:.0f} CPU-s", flush=True)
+
+    # Run the transient at the trained codes
+    reference = {"codes": model.codes, "delays": tables["strobe_delays"], "levels": tables["vref_levels"]}
+    figures = read(setting, codes, plot=arguments.plot, commit=commit, model=reference)
+    return {**figures, **trained, **blocks, **cpu}
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Run the read model, then the read bench on transistors at the "
-                                                 "model's codes, at one corner")
+    parser = argparse.ArgumentParser(description="Run the read model, the receiver blocks' checks and the read "
+                                                 "training, then the read bench on transistors at the trained "
+                                                 "codes, at one corner")
     parser.add_argument("--corner", default="tt", help="corner for a hand run outside signoff")
     parser.add_argument("--codes", type=hand_codes, metavar="N,TRIM,W,VREF,DELAY",
-                        help="run the bench at these codes and skip the model, for development runs; "
-                             "the sign-off figures come from the model's codes")
+                        help="run the bench at these codes and skip the model, the blocks and the training, for "
+                             "development runs; the sign-off figures come from the trained codes")
     parser.add_argument("--plot", help="write the read eye at the pad to this PNG")
     parser.add_argument("--folder", help="hand-run folder (default build/read/CORNER)")
     parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
@@ -380,34 +625,16 @@ def main():
     setting = corners.from_environment("read", arguments.corner, folder=arguments.folder, wscale=arguments.wscale)
     commit = caption.tree_commit()
 
-    blocks = {}
     try:
-        codes = arguments.codes
-        if codes is None:
-            try:
-                from bulrush import read_model
-            except ImportError as error:
-                raise ReadError(f"the read model can't be loaded ({error}), and no --codes were given") from error
-            print("read: running the read model first", flush=True)
-            model = read_model.run(setting, setting.folder / "model", workers=arguments.workers)
-            codes = model.codes
-
-            # Judge every receiver block at this corner before the transient
-            tables = model.tables["8db"]
-            blocks, missed = receiver.checks(setting, setting.folder / "blocks", tables["vref_levels"],
-                                             tables["strobe_delays"])
-            for name, value in blocks.items():
-                print(f"read: block figure {name} = {value:.6g}", flush=True)
-            if missed:
-                raise ReadError("receiver blocks miss their limits: " + "; ".join(missed))
+        if arguments.codes is None:
+            figures = trained_run(setting, arguments, commit)
         else:
-            print("read: hand codes given, so the read model and the receiver blocks' limits are not run", flush=True)
-        figures = read(setting, codes, plot=arguments.plot, commit=commit)
+            print("read: hand codes given, so the read model, the receiver blocks' limits and the training are "
+                  "not run", flush=True)
+            figures = read(setting, arguments.codes, plot=arguments.plot, commit=commit)
     except (RuntimeError, ValueError) as error:
         print(f"read failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    if blocks:
-        figures.update(blocks)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

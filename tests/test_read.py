@@ -118,13 +118,16 @@ def pad_waveform(bits, rise=RISE, step=0.5e-12):
     return time, volts
 
 
-def eye_case(offsets, vref=MIDDLE, rise=RISE):
+def eye_case(offsets, vref=MIDDLE, rise=RISE, pieces=False):
     bits = measure.prbs7(200)
     time, pad = pad_waveform(bits, rise)
     index = np.arange(20, 180)
     slicers = (index % 2).astype(np.uint8)
     instants = START + index * UI + AMPLIFIER + np.where(slicers == 0, offsets[0], offsets[1])
-    return read.read_figures(time, pad, vref, instants, slicers, bits[index], AMPLIFIER)
+    figures, centres = read.read_figures(time, pad, vref, instants, slicers, bits[index], AMPLIFIER)
+    if pieces:
+        return figures, centres, time, pad, bits[index]
+    return figures, centres
 
 
 def test_clean_eye_is_full_height_and_width():
@@ -132,8 +135,8 @@ def test_clean_eye_is_full_height_and_width():
     figures, centres = eye_case((0.0, 0.0))
     assert figures["eye_height_mv"] == pytest.approx((HIGH - LOW) * 1e3, abs=0.5)
     assert figures["eye_width_ui"] == pytest.approx(1.0, abs=0.02)
-    assert figures["model_codes_delay_error_ui"] == pytest.approx(0.0, abs=0.005)
-    assert figures["model_codes_vref_error_pct"] == pytest.approx(0.0, abs=0.2)
+    assert figures["delay_error_ui"] == pytest.approx(0.0, abs=0.005)
+    assert figures["vref_error_pct"] == pytest.approx(0.0, abs=0.2)
     assert np.allclose(centres - START, np.arange(20, 180) * UI, atol=0.3e-12)
 
 
@@ -141,7 +144,7 @@ def test_clean_eye_is_full_height_and_width():
 def test_delay_error_is_the_worse_slicer(offsets):
     print(f"sampling {offsets[0] * 1e12:+.0f} ps rising and {offsets[1] * 1e12:+.0f} ps falling")
     figures, _ = eye_case(offsets)
-    assert figures["model_codes_delay_error_ui"] == pytest.approx(12e-12 / UI, abs=0.003)
+    assert figures["delay_error_ui"] == pytest.approx(12e-12 / UI, abs=0.003)
     assert figures["sample_offset_rise_ps"] == pytest.approx(offsets[0] * 1e12, abs=0.2)
     assert figures["sample_offset_fall_ps"] == pytest.approx(offsets[1] * 1e12, abs=0.2)
 
@@ -150,7 +153,7 @@ def test_delay_error_is_the_worse_slicer(offsets):
 def test_vref_error_on_either_side(shift):
     print(f"placing VREF {shift * 1e3:+.0f} mV from the eye's middle")
     figures, _ = eye_case((0.0, 0.0), vref=MIDDLE + shift)
-    assert figures["model_codes_vref_error_pct"] == pytest.approx(30 / 350 * 100, rel=0.01)
+    assert figures["vref_error_pct"] == pytest.approx(30 / 350 * 100, rel=0.01)
 
 
 @pytest.mark.parametrize("offsets", [(0.0, 30e-12), (30e-12, 0.0)])
@@ -159,7 +162,7 @@ def test_vref_error_is_the_worse_slicer(offsets):
     rise = 20e-12
     figures, _ = eye_case(offsets, vref=MIDDLE + 0.020, rise=rise)
     height = (HIGH - LOW) * np.tanh((UI / 2 - 30e-12) / rise)
-    assert figures["model_codes_vref_error_pct"] == pytest.approx(20e-3 / height * 100, rel=0.02)
+    assert figures["vref_error_pct"] == pytest.approx(20e-3 / height * 100, rel=0.02)
 
 
 def test_eye_closed_at_the_sampling_instant_fails():
@@ -178,6 +181,167 @@ def test_amplifier_delay_and_an_inverted_output():
     assert edges == pytest.approx([AMPLIFIER, AMPLIFIER], abs=0.2e-12)
     with pytest.raises(measure.MeasureError):
         read.amplifier_delay(time, pad, MIDDLE, -output, START, START + 150 * UI)
+
+
+# Errors at the model's codes
+
+def ramp_tables(rise_step, fall_step, vref_step=5e-3):
+    codes = np.arange(64)
+    return {"rise": 300e-12 + rise_step * codes, "fall": 310e-12 + fall_step * codes}, 0.45 + vref_step * codes
+
+
+def model_errors(trained_offsets, trained_vref, delays, levels, trained, model, rise=RISE):
+    figures, centres, time, pad, sent = eye_case(trained_offsets, vref=trained_vref, rise=rise, pieces=True)
+    offsets = {name: figures[f"sample_offset_{name}_ps"] * 1e-12 for name in read.SLICER_NAMES}
+    moved, vref = read.moved_codes(offsets, trained_vref, delays, levels, trained, model)
+    delay_error, vref_error, _ = read.slicer_errors(time, pad, centres, sent, moved, vref)
+    return figures, moved, vref, delay_error, vref_error
+
+
+def test_known_shift_moves_the_errors_by_exactly_that():
+    print("moving both slicers 10 ps later and VREF 10 mV up from the trained codes")
+    delays, levels = ramp_tables(2.5e-12, 2.5e-12)
+    figures, moved, vref, delay_error, vref_error = model_errors(
+        (5e-12, 5e-12), MIDDLE, delays, levels, {"vref_code": 30, "delay_code": 20}, {"vref_code": 32, "delay_code": 24})
+    assert figures["delay_error_ui"] == pytest.approx(5e-12 / UI, abs=0.003)
+    assert moved["rise"] == pytest.approx(figures["sample_offset_rise_ps"] * 1e-12 + 10e-12, abs=1e-15)
+    assert moved["fall"] == pytest.approx(figures["sample_offset_fall_ps"] * 1e-12 + 10e-12, abs=1e-15)
+    assert delay_error - figures["delay_error_ui"] == pytest.approx(10e-12 / UI, abs=1e-6)
+    assert vref == pytest.approx(MIDDLE + 10e-3, abs=1e-12)
+    assert vref_error == pytest.approx(10 / 350 * 100, rel=0.01)
+
+
+def test_swapped_sign_is_caught():
+    print("trained codes 10 ps late and 10 mV high, model codes back at the centre")
+    delays, levels = ramp_tables(2.5e-12, 2.5e-12)
+    figures, moved, vref, delay_error, vref_error = model_errors(
+        (10e-12, 10e-12), MIDDLE + 10e-3, delays, levels, {"vref_code": 32, "delay_code": 24},
+        {"vref_code": 30, "delay_code": 20})
+    assert figures["delay_error_ui"] == pytest.approx(10e-12 / UI, abs=0.003)
+    assert figures["vref_error_pct"] == pytest.approx(10 / 350 * 100, rel=0.01)
+    assert delay_error == pytest.approx(0.0, abs=0.003)
+    assert vref_error == pytest.approx(0.0, abs=0.2)
+    assert vref == pytest.approx(MIDDLE, abs=1e-12)
+
+
+@pytest.mark.parametrize("steps", [(3e-12, 1e-12), (1e-12, 3e-12)])
+def test_model_codes_take_the_worse_slicer(steps):
+    print(f"strobe steps of {steps[0] * 1e12:.0f} ps rising and {steps[1] * 1e12:.0f} ps falling, 4 codes apart")
+    delays, levels = ramp_tables(*steps)
+    _, moved, _, delay_error, _ = model_errors((0.0, 0.0), MIDDLE, delays, levels, {"vref_code": 30, "delay_code": 20},
+                                               {"vref_code": 30, "delay_code": 24})
+    assert moved["rise"] == pytest.approx(4 * steps[0], abs=0.3e-12)
+    assert moved["fall"] == pytest.approx(4 * steps[1], abs=0.3e-12)
+    assert delay_error == pytest.approx(12e-12 / UI, abs=0.003)
+
+
+@pytest.mark.parametrize("offsets", [(0.0, 30e-12), (30e-12, 0.0)])
+def test_model_codes_vref_error_is_the_worse_slicer(offsets):
+    print("moving one slicer 30 ps late on slow edges, VREF 20 mV up")
+    rise = 20e-12
+    delays, levels = ramp_tables(*(2.5e-12 if offset else 0.0 for offset in offsets), vref_step=10e-3)
+    _, _, _, _, vref_error = model_errors((0.0, 0.0), MIDDLE, delays, levels, {"vref_code": 30, "delay_code": 20},
+                                          {"vref_code": 32, "delay_code": 32}, rise=rise)
+    height = (HIGH - LOW) * np.tanh((UI / 2 - 30e-12) / rise)
+    assert vref_error == pytest.approx(20e-3 / height * 100, rel=0.02)
+
+
+def test_a_move_past_half_a_ui_folds_back():
+    print("moving the slicers by a UI and 3 ps")
+    delays, levels = ramp_tables(0.0, 0.0)
+    delays["rise"][40] += UI + 3e-12
+    delays["fall"][40] += UI + 3e-12
+    moved, _ = read.moved_codes({"rise": 0.0, "fall": -1e-12}, MIDDLE, delays, levels,
+                                {"vref_code": 30, "delay_code": 20}, {"vref_code": 30, "delay_code": 40})
+    assert moved["rise"] == pytest.approx(3e-12, abs=1e-15)
+    assert moved["fall"] == pytest.approx(2e-12, abs=1e-15)
+
+
+def garbled_tables():
+    delays, levels = ramp_tables(2.5e-12, 2.5e-12)
+    cases = [
+        ({"rise": delays["rise"]}, levels, 30, 20),
+        ({"rise": delays["rise"], "fall": delays["fall"][:63]}, levels, 30, 20),
+        ({"rise": np.where(np.arange(64) == 24, np.nan, delays["rise"]), "fall": delays["fall"]}, levels, 30, 20),
+        ({"rise": ["a"] * 64, "fall": delays["fall"]}, levels, 30, 20),
+        (list(delays["rise"]), levels, 30, 20),
+        (delays, levels[:40], 30, 20),
+        (delays, levels, 64, 20),
+        (delays, levels, 30, -1),
+    ]
+    return cases
+
+
+@pytest.mark.parametrize("index", range(8))
+def test_garbled_tables_and_codes_fail(index):
+    delays, levels, vref_code, delay_code = garbled_tables()[index]
+    print(f"moving the codes on garbled case {index}")
+    with pytest.raises((measure.MeasureError, read.ReadError)):
+        read.moved_codes({"rise": 0.0, "fall": 0.0}, MIDDLE, delays, levels, {"vref_code": 30, "delay_code": 20},
+                         {"vref_code": vref_code, "delay_code": delay_code})
+
+
+def test_not_a_number_offset_fails():
+    print("judging a slicer whose offset is not a number")
+    _, centres, time, pad, sent = eye_case((0.0, 0.0), pieces=True)
+    with pytest.raises(measure.MeasureError):
+        read.slicer_errors(time, pad, centres, sent, {"rise": 0.0, "fall": np.nan}, MIDDLE)
+
+
+# VREF drift
+
+def test_vref_drift_of_a_known_ramp():
+    print("measuring the drift of a 1 mV ramp over 200 UI")
+    time = np.arange(0.0, 220 * UI, 1e-12)
+    vref = 0.5 + 1e-3 * time / (200 * UI)
+    span = read.DRIFT_SPAN * UI
+    drift = read.vref_drift(time, vref, 10 * UI, 210 * UI)
+    assert drift == pytest.approx(1e-3 * (200 * UI - span) / (200 * UI), rel=1e-3)
+    assert read.vref_drift(time, -vref, 10 * UI, 210 * UI) == pytest.approx(-drift, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        read.vref_drift(time, vref, 10 * UI, 10 * UI + 1.5 * span)
+
+
+# Training result
+
+MODEL_CODES = {"zq_code": 40, "trim": 0, "weight_read": 8, "vref_code": 37, "delay_code": 43}
+
+
+def outcome(**changes):
+    found = {"done": True, "fail": False, "cause": "none", "rx_delay_code": 41, "vref_code": 36, "window_first": 31,
+             "window_last": 51, "window_at_end": False, "vref_low": 30, "vref_high": 43, "train_word_clocks": 2600, "trace": []}
+    found.update(changes)
+    return found
+
+
+def test_trained_codes_join_the_model_codes():
+    print("joining the model's ZQ code, trim and weight with the trained codes")
+    codes, figures = read.trained_codes(MODEL_CODES, outcome())
+    assert codes == {"zq_code": 40, "trim": 0, "weight_read": 8, "vref_code": 36, "delay_code": 41}
+    assert figures == {"window_first": 31, "window_last": 51, "window_at_end": 0, "vref_low": 30, "vref_high": 43,
+                       "train_word_clocks": 2600}
+
+
+@pytest.mark.parametrize("changes", [{"done": False, "fail": True, "cause": "read_window"},
+                                     {"done": False, "fail": False}, {"done": True, "fail": True}])
+def test_failed_training_fails_the_bench(changes):
+    print(f"training ends with {changes}")
+    with pytest.raises(read.ReadError, match="read training failed"):
+        read.trained_codes(MODEL_CODES, outcome(**changes))
+
+
+@pytest.mark.parametrize("changes", [{"rx_delay_code": 64}, {"vref_code": None}, {"window_last": "x"}])
+def test_garbled_training_result_fails(changes):
+    print(f"training result with {changes}")
+    with pytest.raises(read.ReadError):
+        read.trained_codes(MODEL_CODES, outcome(**changes))
+
+
+def test_training_result_without_a_code_fails():
+    found = outcome()
+    del found["vref_high"]
+    with pytest.raises(read.ReadError, match="vref_high"):
+        read.trained_codes(MODEL_CODES, found)
 
 
 # Waveform file and deck
@@ -208,12 +372,92 @@ def test_deck_uses_only_the_front_file_parameters():
     text = read.DECK.read_text()
     body = "\n".join(line for line in text.split("\n") if not line.startswith("*"))
     names = set(re.findall(r"[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", body))))
-    given = {"vdd", "wscale", "zq_code", "read_weight", "vpd", "vref_start", "tstop",
+    given = {"vdd", "wscale", "zq_code", "read_weight", "vpd", "other_pad", "tstop",
              *read.code_bits("delay", 0, read.DELAY_BITS), *read.code_bits("vref", 0, read.VREF_BITS)}
     assert names <= given, f"the deck uses {sorted(names - given)}, which no front file sets"
-    assert {"zq_code", "read_weight", "vpd", "tstop"} <= names
+    assert {"zq_code", "read_weight", "vpd", "other_pad", "tstop"} <= names
     saved = re.search(r"^wrdata read\.dat (.*)$", text, re.M)[1].split()
     assert saved == read.SAVED
+    assert not re.search(r"(?im)^\.ic\b", text), "the deck's start belongs in read_start.ic"
+
+
+def test_start_deck_matches_the_bench():
+    print("matching the start deck's parameters and instances with the bench's")
+    text = read.START_DECK.read_text()
+    body = "\n".join(line for line in text.split("\n") if not line.startswith("*"))
+    names = set(re.findall(r"[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", body))))
+    assert names <= {"vdd", "wscale", "other_pad", *read.code_bits("vref", 0, read.VREF_BITS)}
+    bench = read.DECK.read_text()
+    for instance in ("xvref", "xamp_other"):
+        started = re.search(rf"(?m)^{instance} (.*)$", text)[1]
+        assert started == re.search(rf"(?m)^{instance} (.*)$", bench)[1], f"{instance} differs between the decks"
+    assert re.search(r"(?m)^xamp_dq vref vref amp_dq_p amp_dq_n vdd 0 bq_rx_amp$", text)
+    assert re.search(r"(?m)^xamp_dq pad_dq vref amp_dq_p amp_dq_n vdd 0 bq_rx_amp$", bench)
+
+
+def test_start_nodes_from_the_operating_point():
+    print("reading the start's operating point")
+    nodes = read.start_nodes((CASES / "read_start_ok.log").read_text())
+    assert nodes["vref"] == pytest.approx(0.5083352)
+    assert nodes["xamp_dq.tail"] == pytest.approx(0.3194093)
+    assert "vdd" not in nodes and "vref0_src" not in nodes
+    assert not any(name.startswith("n.") or "#" in name for name in nodes)
+    assert sum(name.startswith("xvref.") for name in nodes) == 138
+
+
+@pytest.mark.parametrize("case", ["read_start_no_vref.log", "read_start_nan.log", "read_start_empty.log"])
+def test_broken_operating_point_fails(case):
+    print(f"reading the start's operating point from {case}")
+    with pytest.raises(corner.SimulationError):
+        read.start_nodes((CASES / case).read_text())
+
+
+def fake_starts(monkeypatch, tmp_path, loss):
+    """ngspice stand-in: the operating point from the case log, and vref settling loss(start) below its start."""
+    log = (CASES / "read_start_ok.log").read_text()
+    opening_log = re.sub(r"(?m)^vref_settled .*$", "", log)
+    setting = corner.Corner("ss", 0.665, 125, 1.2, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    setting.header.write_text("* header\n")
+
+    def run(deck, folder, **_):
+        initial = tmp_path / read.START
+        if ".include read_start.ic" not in deck.read_text():
+            return opening_log
+        start = float(re.search(r"(?m)^\.ic v\(vref\)=(.*)$", initial.read_text())[1])
+        return re.sub(r"(?m)^vref_settled .*$", f"vref_settled        =  {start - loss(start):.7e}", log)
+
+    monkeypatch.setattr(read.corners, "run", run)
+    return setting
+
+
+def test_start_raises_vref_by_the_loss(monkeypatch, tmp_path):
+    print("starting vref against a loss of 5.4 mV")
+    setting = fake_starts(monkeypatch, tmp_path, lambda start: 5.4e-3)
+    nodes, rise = read.start_point(setting, tmp_path, 37, 0.558)
+    assert rise == pytest.approx(5.4e-3, abs=1e-9)
+    assert nodes["vref"] == pytest.approx(0.5083352)
+    lines = (tmp_path / read.START).read_text().splitlines()
+    assert ".ic v(vref)=0.5137352" in lines
+    assert ".ic v(xamp_dq.tail)=0.3194093" in lines
+
+
+def test_start_that_never_holds_fails(monkeypatch, tmp_path):
+    print("starting vref against a loss that grows with every rise")
+    setting = fake_starts(monkeypatch, tmp_path, lambda start: 5.4e-3 + 2 * (start - 0.5083352))
+    with pytest.raises(corner.SimulationError, match="misses its operating point"):
+        read.start_point(setting, tmp_path, 37, 0.558)
+
+
+def test_settled_vref_of_the_start():
+    print("reading the start's settled VREF")
+    assert read.settled_vref((CASES / "read_start_ok.log").read_text()) == pytest.approx(0.5082854)
+
+
+@pytest.mark.parametrize("case", ["read_start_empty.log", "read_start_twice.log"])
+def test_settled_vref_missing_or_twice_fails(case):
+    print(f"reading the start's settled VREF from {case}")
+    with pytest.raises(corner.SimulationError):
+        read.settled_vref((CASES / case).read_text())
 
 
 def test_hand_codes():
