@@ -262,7 +262,8 @@ class Margins:
         return min(self.voltage_v / row_v, self.timing_ui / row_ui)
 
 
-def _open_runs(mask):
+def open_runs(mask):
+    """First and last index of every run of true values in mask."""
     runs, start = [], None
     for index, value in enumerate(mask):
         if value and start is None:
@@ -305,7 +306,7 @@ def margins(eye, vref, noise=NOISE_V_RMS, rj=RJ_S_RMS, dj=DJ_S, ui=UI):
     # Width at the contour
     contour = CONTOUR_V + Q * noise
     distance = np.minimum(one - vref - contour, vref - contour - zero)
-    runs = _open_runs(distance >= 0)
+    runs = open_runs(distance >= 0)
     if runs:
         first, last = max(runs, key=lambda run: phases[run[1]] - phases[run[0]])
         left = _edge_phase(phases, distance, first, first - 1) if first > 0 else float(phases[first])

@@ -4,6 +4,7 @@ import argparse
 import dataclasses
 import json
 import math
+import numbers
 import shlex
 import subprocess
 import sys
@@ -372,17 +373,7 @@ def error_table(eye, levels, phases):
 
 def passing_runs(rates, limit=PASSING_RATE):
     """First and last code of every run of consecutive codes whose rate is below limit."""
-    passing = np.asarray(rates, dtype=float) < limit
-    runs, first = [], None
-    for code, passes in enumerate(passing):
-        if passes and first is None:
-            first = code
-        if not passes and first is not None:
-            runs.append((first, code - 1))
-            first = None
-    if first is not None:
-        runs.append((first, passing.size - 1))
-    return runs
+    return pda.open_runs(np.asarray(rates, dtype=float) < limit)
 
 
 def runs_text(runs):
@@ -448,7 +439,7 @@ def check_errors(content, label="the errors table"):
     # Check the codes
     for key, count in (("weight_read", None), ("vref_code", VREF_CODES), ("delay_code", rates.shape[1])):
         value = content[key]
-        if isinstance(value, bool) or not isinstance(value, int) or value < 0 or (count and value >= count):
+        if isinstance(value, bool) or not isinstance(value, numbers.Integral) or value < 0 or (count and value >= count):
             raise ReadModelError(f"{label} has {key} {value!r}")
     return content
 

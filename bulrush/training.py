@@ -4,7 +4,6 @@ import argparse
 import collections
 import json
 import math
-import numbers
 import sys
 from pathlib import Path
 
@@ -49,9 +48,6 @@ REFERENCE_PASS_BER = 1e-6
 # Floor on the ratio before its logarithm, since the model writes exact zeros deep inside the eye
 BER_FLOOR = 1e-300
 
-ERROR_NUMBERS = ("vdd", "vref_centre_v", "phase_centre_ps", "pda_height_mv", "pda_width_ui", "vref_tau_ns")
-ERROR_CODES = ("weight_read", "vref_code", "delay_code")
-
 
 class TrainingError(RuntimeError):
     pass
@@ -88,74 +84,31 @@ def read_bound_clocks(timing):
 
 # Error tables
 
-def _number(errors, name):
-    try:
-        value = float(errors[name])
-    except KeyError:
-        raise TrainingError(f"error table lacks {name}") from None
-    except (TypeError, ValueError):
-        raise TrainingError(f"error table {name} is not a number") from None
-    if not math.isfinite(value):
-        raise TrainingError(f"error table {name} is {value}")
-    return value
-
-
-def _array(errors, name, shape):
-    try:
-        values = np.asarray(errors[name], dtype=float)
-    except KeyError:
-        raise TrainingError(f"error table lacks {name}") from None
-    except (TypeError, ValueError):
-        raise TrainingError(f"error table {name} is not an array of numbers") from None
-    if values.shape != shape:
-        raise TrainingError(f"error table {name} has shape {values.shape}, not {shape}")
-    if not np.all(np.isfinite(values)):
-        raise TrainingError(f"error table {name} holds a value that is not finite")
-    return values
-
-
 def check_errors(errors):
     """Return an error table unchanged, or raise TrainingError on anything the read source can't use."""
-    if not isinstance(errors, dict):
-        raise TrainingError("error table is not a dict")
-    for name in ("corner", "channel"):
-        if not isinstance(errors.get(name), str):
-            raise TrainingError(f"error table lacks {name} or it is not a string")
-    for name in ERROR_NUMBERS:
-        _number(errors, name)
-    for name in ("vdd", "pda_height_mv", "pda_width_ui", "vref_tau_ns"):
-        if _number(errors, name) <= 0:
-            raise TrainingError(f"error table {name} must be positive")
-    for name in ERROR_CODES:
-        value = errors.get(name)
-        if not isinstance(value, numbers.Integral) or isinstance(value, bool) or not 0 <= value < CODES:
-            raise TrainingError(f"error table {name} must be an integer code 0 to {CODES - 1}, not {value!r}")
+    from bulrush import read_model
 
-    # Check the levels, the ratios and the sampling instants
-    levels = _array(errors, "vref_v", (CODES,))
-    if np.any(np.diff(levels) <= 0):
+    # Check the format, then what the read source needs beyond it
+    try:
+        read_model.check_errors(errors, "error table")
+    except read_model.ReadModelError as error:
+        raise TrainingError(str(error)) from None
+    delay_codes = np.shape(errors["ber"])[1]
+    if delay_codes != CODES:
+        raise TrainingError(f"error table ber holds {delay_codes} delay codes, not {CODES}")
+    if np.any(np.diff(np.asarray(errors["vref_v"], dtype=float)) <= 0):
         raise TrainingError("error table vref_v is not strictly increasing")
-    ratios = _array(errors, "ber", (CODES, CODES))
-    if np.any(ratios < 0) or np.any(ratios > 1):
-        raise TrainingError("error table ber holds a ratio outside 0 to 1")
-    phases = errors.get("sample_phase_ps")
-    if not isinstance(phases, dict):
-        raise TrainingError("error table lacks sample_phase_ps or it is not a dict")
-    for edge in EDGES:
-        _array(phases, edge, (CODES,))
     return errors
 
 
 def load_errors(path):
     """An error table from a JSON file, checked."""
-    path = Path(path)
-    if not path.is_file():
-        raise TrainingError(f"no error table {path}")
+    from bulrush import read_model
+
     try:
-        errors = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise TrainingError(f"error table {path} is garbled: {error}") from None
-    return check_errors(errors)
+        return check_errors(read_model.read_errors(path))
+    except read_model.ReadModelError as error:
+        raise TrainingError(str(error)) from None
 
 
 def error_ratio(errors, level_v, delay_code):
