@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bulrush import caption, comparators, measure
+from bulrush import caption, comparators, measure, pda
 from bulrush.corner import CORNERS, ROOT, SimulationError
 from bulrush.timing import TimingError, logic_timing, read_localparams, require
 
@@ -175,13 +175,7 @@ def choose_window(passing, min_run=MIN_RUN_RESET):
     The longest run that reaches neither end and is at least min_run long wins, the lower of two
     equal ones. A run at an end is taken only when no such run exists.
     """
-    runs, first = [], None
-    for code, passed in enumerate(list(passing) + [False]):
-        if passed and first is None:
-            first = code
-        elif not passed and first is not None:
-            runs.append((first, code - 1))
-            first = None
+    runs = pda.open_runs(list(passing))
     last_code = len(passing) - 1
     for at_end in (False, True):
         found = [(first, last) for first, last in runs if (first == 0 or last == last_code) == at_end
