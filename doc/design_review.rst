@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the
 plan. Findings R1 to R10 came from that review, S1 to S3 from a second reading of the plan, A1 to A5
 from a review of the revised plan, B1 to B6 from a reading of the lane as built, C1 to C5 from a
-third reading after three landings, D1 to D4 from a review of the plan for the flow and the CI budget, and E1 to E5 from a review of the
-read path. Each was
+third reading after three landings, D1 to D4 from a review of the plan for the flow and the CI budget, E1 to E5 from a review of the
+read path, and F1 to F5 from a review of the read training and the CI budget against the read
+model's error tables. Each was
 checked against the design. Figures in the table are from schematic runs of the ``bias`` bench and
 the pin-edge bench at tt, ss and ff, unless the model is named. Every finding has a test or a run that
 covers it, or an open row in ``signoff/pending`` until its part is built.
@@ -336,10 +337,8 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        spread plus half a UI). ``bq_rx_clk`` drives all sixteen slicer clocks, and every bench
        of the strobe path loads it with them.
      - ``python -m bulrush.rx_delay`` at tt, ss and ff (schematic, 7629632, ``build/rx_delay6``).
-       The read bench at the read model's codes (schematic, hand runs of 08fe6aa,
-       ``build/read``): 0 errors in 262 bits at every corner, the slicers sampling 4.6 to 5.4 ps
-       after the pad eye's centre, 0.064 to 0.069 UI. The trained codes wait for the read
-       training (``read_delay_error`` in ``signoff/pending``).
+       The read bench at the codes that the logic trains on the read model, at every corner
+       (``read_prbs``, ``read_delay_error``, schematic, CI_RUN).
    * - E2
      - A VREF range of 0.30 of VDDQ is narrower than the 3 dB read eye, and a code with errors
        every few dozen bits never locks and passes.
@@ -348,16 +347,22 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        read training.
      - ``python -m bulrush.vref`` at tt, ss and ff (schematic, ``build/vref``): code 0 at 0.500
        and code 63 at 0.950, 0.949 and 0.950 of VDDQ, monotonic, steps of 4.1 to 5.25 mV, ripple
-       of 1.10, 0.89 and 1.32 mV with sixteen amplifier inputs switching in phase. The logic
-       bench's cases wait for the read training (``read_training`` in ``signoff/pending``).
+       of 1.10, 0.89 and 1.32 mV with sixteen amplifier inputs switching in phase. Read training
+       counts a code as failing when a checker has errors or has not locked by the end of its
+       hold. The ``logic`` bench trains on the read model's tables of both channels at tt, ss
+       and ff, and case ``read_frequent_errors`` puts a ratio of 0.1 on the run that training
+       would otherwise take: the checkers never lock there, and training takes the run outside
+       it (``logic_failures``, RTL on the model, CI_RUN).
    * - E3
      - Two searches of about 40 to 64 codes each would push bring-up past ``cal_time``.
      - medium
      - Read training is a step of its own. The VREF generator's slowest one-code time constant is
        23 ns (19 word clocks) at ss, and a jump to the middle code settles within half a step in
        about four of them.
-     - ``python -m bulrush.vref`` at ss (schematic, ``build/vref/ss``). The training time waits
-       for the read training (``read_training``).
+     - ``python -m bulrush.vref`` at ss (schematic, ``build/vref/ss``). The ``logic`` bench
+       prints ``train_word_clocks``, 3406 at most over both channels and three corners, and the
+       read bench prints it at its own corner (``read_train_time``, stretch, RTL on the model,
+       CI_RUN).
    * - E4
      - Eight untrimmed DQ amplifiers share one VREF, and a 16-fin pair has 9.2 mV of offset
        sigma.
@@ -366,8 +371,10 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        by its own sigma gives 1.37 mV of input offset sigma at tt, ss and ff, all of it from the
        pair.
      - ``python -m bulrush.rx_amp`` at tt, ss and ff (schematic, ``build/rx_amp``), and the read
-       bench's block checks at each corner. The amplifier has not joined the mismatch bench's
-       seeds yet (``read_mismatch`` in ``signoff/pending``).
+       bench's block checks at each corner. The ``mismatch`` bench draws the eight DQ
+       amplifiers of each of its 20 seeds and prints the worst offset, MISMATCH_OFFSET, and the
+       worst VREF error that training leaves with one VREF for eight pins, half the spread of a
+       seed's offsets, MISMATCH_VREF (schematic, CI_RUN).
    * - E5
      - A read bench behind three clocked serialisers and transmitters would cost about 3.5
        CPU-s a UI.
@@ -379,3 +386,62 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        collapses at ff above 1.5 ps.
      - The read bench prints ``cpu_s_per_ui``: 3.53, 3.56 and 3.98 at ss, tt and ff (hand runs of
        08fe6aa, ``build/read``). Not met: ``ci_time`` in ``signoff/pending``.
+   * - F1
+     - VREF code 32 lies 21 to 23 mV below the read eye's middle, so a delay sweep there sees a
+       narrower eye, and an eye that just meets the read rows at ss would fail with
+       ``read_window``.
+     - high
+     - The sweep runs at the VREF start code, a register with reset value 36 (0.757 of VDDQ),
+       and ``read_window`` is judged there. At code 36 the read model's passing runs are 13 to
+       43 at tt, 33 to 53 at ss and 29 to 63 at ff on the 8 dB channel.
+     - ``logic`` bench cases ``read_tt_8db`` to ``read_ff_3db`` on the read model's tables, and
+       ``read_ss_8db_shrunk`` on the ss 8 dB eye scaled to a PDA eye of 60 mV and 0.50 UI,
+       which trains on the run 35 to 51 and lands 1.4% and 0.007 UI from its centre (RTL on the
+       model, CI_RUN). The tables are ``bench/logic/read_tables``, written by
+       ``make read-tables``.
+   * - F2
+     - Bring-up's failure branch returns the ZQ code and trim to their defaults, so a read
+       training failure that took it would leave every driver uncalibrated while status shows
+       ready.
+     - high
+     - Training has its own done, fail and cause in ``read_status`` (0x25) and its own
+       failure path, which returns only the strobe delay and VREF codes to 32 and 36. A
+       bring-up start during training ends it with ``read_aborted``, and training started
+       before ready fails with ``read_not_ready``.
+     - ``logic`` bench cases ``read_closed_eye`` (``read_window``, ZQ code and trim unchanged),
+       ``read_aborted``, ``read_not_ready`` and ``read_reset``; Icarus cases in
+       ``tests/cases/ctrl_tb.sv``, with ``read_timeout`` reached by forcing the watchdog
+       (``tests/test_ctrl.py``).
+   * - F3
+     - The delay step differs 1.8 times over corners and within the line, the two passing
+       windows at ss are equal in time, and a run may be cut by code 0 or 63.
+     - medium
+     - The minimum run is a register (0x27, reset 12). The longest run inside the range is
+       preferred, the lower of two equal runs, and a run cut by a range end is taken only when
+       no other run is long enough. ``window_first`` and ``window_last`` (0x2A, 0x2B) and
+       ``window_at_end`` in ``read_status`` report the run taken. At ff both channels train on
+       the run cut by code 63, and on the 3 dB channel the strobe lands 0.082 UI from the
+       model's centre, the closest of the six tables to the 0.1 UI limit.
+     - ``logic`` bench cases ``read_equal_windows``, ``read_window_at_end`` and
+       ``read_inner_before_end`` against a Python reference of the rule
+       (``tests/test_training.py``). The read bench prints the window taken and the pattern
+       shift (CI_RUN).
+   * - F4
+     - The CI budget table did not add up and set the read transient below what its fixture,
+       channels and terminating pins alone cost.
+     - high
+     - The budget is rebuilt from the measured spec phase, each line at a cost its contents can
+       reach, with the cut named for each line.
+     - The clean-clone ``.ci/run`` time and the CPU that each bench prints. Not met:
+       ``ci_time`` in ``signoff/pending``.
+   * - F5
+     - The run time was taken as all CPU over 8 cores, but set-up and faults run outside the
+       spec phase, and the same decks cost up to 1.9 times more CPU on a slow day, which ran the
+       model bench out of its 15 minutes.
+     - medium
+     - Run time is the set-up, plus the spec's CPU over its busy cores, plus the fault phase.
+       CPU is compared only within one run, and every bench's time-out in
+       ``signoff/bulrush.toml`` leaves room for a machine twice as slow (the model bench 30
+       minutes, the read bench and the mismatch bench 90).
+     - The clean-clone ``.ci/run`` and its phases (CI_RUN). Not met: ``ci_time`` in
+       ``signoff/pending``.

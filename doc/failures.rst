@@ -845,3 +845,18 @@ Mismatch bench timed out beside the read benches
    not finished after its 30 minutes, because the three read benches, the three lanes and the
    flow kept every core busy (load average above 15 on 8 cores). Every other bench and row
    passed there. Fix: the mismatch bench runs at normal priority, with 60 minutes allowed.
+
+VREF drifted through the compare window after an ``.ic`` on every named node
+   Cause: the read bench started VREF alone at its level with ``.ic`` and ``uic``, so the DQ
+   amplifier's input gate charged from VREF's decoupling and VREF rose from 506.8 to 507.7 mV
+   through the compare window at ss (hand run at the read model's codes, ``build/read/ss_before_repair``).
+   Setting every named node of the VREF generator and the amplifiers to its operating point made
+   it worse: VREF dipped 5.8 mV in the first nanosecond and drifted 2.7 mV through the window
+   (``build/read/ss_model_codes_named_nodes``), because the devices' internal nodes can't take
+   an ``.ic`` and start at zero, drawing their charge from the decoupling. The VREF generator
+   alone with every named node set dipped 7.5 mV, and stayed flat without the forced start
+   (``build/read/start_check``). Fix: ``bench/read_start.sp`` finds the operating point of the
+   VREF generator and the amplifiers and runs 2 ns from it, and ``bulrush.read`` raises VREF's
+   start value by the loss that run shows until VREF holds within 0.05 mV (three runs and
+   +5.96 mV at ss). VREF then moved 0.12 mV through the window at ss
+   (``build/read/ss_model_codes``, schematic).

@@ -189,6 +189,63 @@ and read each checker's lock (0x0E) and error count (0x10 onwards).
 
 ![Bring-up on the model at typical](doc/training_tt.png)
 
+## Read training
+
+Read training finds the strobe delay and VREF codes of the receiver. Start it once bring-up is
+ready and the DRAM sends PRBS7 on every DQ. Set `read_mode` first (0x24, bit 1), so that every
+pin sends all ones at weight 0 and its calibrated pull-up slices terminate the pad at 50 ohm,
+then write `read_start` (0x24, bit 0).
+
+Training holds VREF at the start code (0x26, reset 36, 0.757 of VDDQ) and sweeps the strobe
+delay through all 64 codes. Each code is held for 4 word clocks of latency, then the eight
+checkers are cleared, lock within 3 words and count for 16. A code passes only when every checker
+is locked with no error, because a code with errors every few dozen bits never locks. The delay
+is set to the centre of the longest run of passing codes that reaches neither code 0 nor code 63,
+the lower of two equal runs. A run cut by a range end is taken only when no other run is as long
+as the minimum run (0x27, reset 12). VREF is then stepped down and up from the start code at that
+delay, each one-code step waiting 18 word clocks (one VREF time constant at ss) and each jump 90,
+and set halfway between the first failing codes on either side. An edge not found is taken at the
+range end.
+
+Training has its own status and failure path. A failure returns only the strobe delay and VREF
+codes to their reset values (32 and 36) and leaves the ZQ code, the trim and bring-up's status
+alone.
+
+| Cause | Code | When |
+|---|---|---|
+| `read_window` | 1 | no run of passing delay codes is as long as the minimum run, or the start code fails at the chosen delay |
+| `read_aborted` | 2 | a bring-up start arrives during training; bring-up then runs as usual |
+| `read_not_ready` | 3 | training is started while bring-up is not ready |
+| `read_timeout` | 4 | training runs past 6144 word clocks |
+
+The delay range spans more than one UI, so there are two passing windows at every corner, and the
+rising-edge slicers may take a bit one UI later at one corner than at another. The read
+deserialiser's word alignment, which is not part of this receiver, absorbs that. `window_first`,
+`window_last` and `window_at_end` report the run taken.
+
+## Registers
+
+Registers are written one a word clock on `reg_addr`, `reg_wdata` and `reg_write`, and read data
+appears on `reg_rdata` one word clock after the address.
+
+| Register | Address | Access | Fields |
+|---|---|---|---|
+| control | 0x00 | write, bit 1 read back | bit 0 start (self-clearing), bit 1 prbs_enable, bit 2 check_clear (self-clearing) |
+| status | 0x01 | read | bit 0 ready, bit 1 fail, bit 2 busy, bits 5:3 cause (0 none, 1 trim_range, 2 zq_window, 3 trim_watchdog, 4 settle_watchdog, 5 zq_watchdog) |
+| zq_code | 0x02 | read | pull-up slice count n |
+| trim | 0x03 | read | op-amp trim, bit 5 sign, bits 4:0 magnitude |
+| post_weight | 0x04 to 0x0D | read and write | weight w of DQ0 to DQ7, DQS_t and DQS_c, read back clamped to floor(n/3) |
+| lock | 0x0E, 0x0F | read | checker lock, one bit a DQ (0x0F reads 0) |
+| error_count | 0x10 to 0x23 | read | low and high byte of each pin's saturating count (the strobes read 0) |
+| read_control | 0x24 | write, bit 1 read back | bit 0 read_start (self-clearing), bit 1 read_mode |
+| read_status | 0x25 | read | bit 0 done, bit 1 fail, bit 2 busy, bits 5:3 cause, bit 6 window_at_end |
+| vref_start | 0x26 | read and write | VREF start code, reset 36 |
+| min_run | 0x27 | read and write | minimum passing run in delay codes, reset 12 |
+| rx_delay_code | 0x28 | read, and write while training is idle | strobe delay code, reset 32 |
+| vref_code | 0x29 | read, and write while training is idle | VREF code, reset 36 |
+| window_first, window_last | 0x2A, 0x2B | read | first and last delay code of the run taken |
+| vref_low, vref_high | 0x2C, 0x2D | read | VREF edge codes found below and above the start code |
+
 ## Repository
 
 | Folder | Contents |
@@ -224,7 +281,7 @@ took 13 minutes, the Python environment included, and the transient cost 1.84 CP
 
 `make lane CORNER=ss` runs another corner. For margins only, `make model` runs the model at one
 corner in about 2 minutes. `make bias`, `make zq`, `make deemph`, `make mismatch`, `make logic`,
-`make reset`, `make flow` and `make read` run one bench alone, `make read-model` runs the read model with its margin scan, and `make receiver` runs the four receiver blocks' benches at one corner; the flow needs the OpenROAD flow scripts in
+`make reset`, `make flow` and `make read` run one bench alone, `make read-model` runs the read model with its margin scan, `make read-tables` writes the read model's error tables of both channels at tt, ss and ff into `bench/logic/read_tables` for the logic bench (about 11 minutes on three cores), and `make receiver` runs the four receiver blocks' benches at one corner; the flow needs the OpenROAD flow scripts in
 `$FLOW_HOME` and takes about 28 minutes on two cores. `make mux-timing` finds the 8:4 mux's input
 timing at ss (`CORNER=ff` for fast, about 25 minutes a corner), from which the constraints take
 the output delays of the bytes. Two longer runs stay outside CI and record their results in
