@@ -14,10 +14,12 @@ def git(root, *arguments):
 
 def tree_commit(root=ROOT):
     """Short commit of the tree at root, or UNCOMMITTED when any file differs from it."""
-    # Skip PNGs, because the plots of one make run are written into the tree one after another
+    # Skip PNGs and the read error tables, because one make run writes them into the tree one
+    # corner after another
     try:
         head = git(root, "rev-parse", "--short", "HEAD")
-        changed = git(root, "status", "--porcelain", "--", ".", ":(exclude)*.png")
+        changed = git(root, "status", "--porcelain", "--", ".", ":(exclude)*.png",
+                      ":(exclude)bench/logic/read_tables/*.json")
     except (OSError, subprocess.CalledProcessError):
         return UNCOMMITTED
     return head if head and not changed else UNCOMMITTED
