@@ -338,7 +338,9 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        of the strobe path loads it with them.
      - ``python -m bulrush.rx_delay`` at tt, ss and ff (schematic, 7629632, ``build/rx_delay6``).
        The read bench at the codes that the logic trains on the read model, at every corner
-       (``read_prbs``, ``read_delay_error``, schematic, CI_RUN).
+       (``read_prbs``, ``read_delay_error``, schematic, the ``.ci/run`` of 1386142): 0 errors in
+       263 bits at every corner, the slicers sampling 0.040, 0.038 and 0.018 UI from the pad
+       eye's centre at tt, ss and ff, against 0.062 to 0.070 UI at the read model's own codes.
    * - E2
      - A VREF range of 0.30 of VDDQ is narrower than the 3 dB read eye, and a code with errors
        every few dozen bits never locks and passes.
@@ -352,7 +354,7 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        hold. The ``logic`` bench trains on the read model's tables of both channels at tt, ss
        and ff, and case ``read_frequent_errors`` puts a ratio of 0.1 on the run that training
        would otherwise take: the checkers never lock there, and training takes the run outside
-       it (``logic_failures``, RTL on the model, CI_RUN).
+       it (``logic_failures``, RTL on the model, the ``.ci/run`` of 1386142).
    * - E3
      - Two searches of about 40 to 64 codes each would push bring-up past ``cal_time``.
      - medium
@@ -362,7 +364,7 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - ``python -m bulrush.vref`` at ss (schematic, ``build/vref/ss``). The ``logic`` bench
        prints ``train_word_clocks``, 3406 at most over both channels and three corners, and the
        read bench prints it at its own corner (``read_train_time``, stretch, RTL on the model,
-       CI_RUN).
+       the ``.ci/run`` of 1386142).
    * - E4
      - Eight untrimmed DQ amplifiers share one VREF, and a 16-fin pair has 9.2 mV of offset
        sigma.
@@ -372,9 +374,9 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        pair.
      - ``python -m bulrush.rx_amp`` at tt, ss and ff (schematic, ``build/rx_amp``), and the read
        bench's block checks at each corner. The ``mismatch`` bench draws the eight DQ
-       amplifiers of each of its 20 seeds and prints the worst offset, MISMATCH_OFFSET, and the
+       amplifiers of each of its 20 seeds and prints the worst offset, 4.46 mV, and the
        worst VREF error that training leaves with one VREF for eight pins, half the spread of a
-       seed's offsets, MISMATCH_VREF (schematic, CI_RUN).
+       seed's offsets, 2.99 mV, 2.3% of the read model's PDA eye at tt (schematic, the ``.ci/run`` of 1386142).
    * - E5
      - A read bench behind three clocked serialisers and transmitters would cost about 3.5
        CPU-s a UI.
@@ -385,7 +387,9 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        at a 2 ps step, the static VREF tree and the delay line add about 1, and the time step
        collapses at ff above 1.5 ps.
      - The read bench prints ``cpu_s_per_ui``: 3.53, 3.56 and 3.98 at ss, tt and ff (hand runs of
-       08fe6aa, ``build/read``). Not met: ``ci_time`` in ``signoff/pending``.
+       08fe6aa, ``build/read``), and 1.64, 1.84 and 1.96 in the ``.ci/run`` of 1386142, whose
+       machine was not shared. CPU is compared only within one run (F5). Not met: ``ci_time`` in
+       ``signoff/pending``.
    * - F1
      - VREF code 32 lies 21 to 23 mV below the read eye's middle, so a delay sweep there sees a
        narrower eye, and an eye that just meets the read rows at ss would fail with
@@ -397,7 +401,7 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - ``logic`` bench cases ``read_tt_8db`` to ``read_ff_3db`` on the read model's tables, and
        ``read_ss_8db_shrunk`` on the ss 8 dB eye scaled to a PDA eye of 60 mV and 0.50 UI,
        which trains on the run 35 to 51 and lands 1.4% and 0.007 UI from its centre (RTL on the
-       model, CI_RUN). The tables are ``bench/logic/read_tables``, written by
+       model, the ``.ci/run`` of 1386142). The tables are ``bench/logic/read_tables``, written by
        ``make read-tables``.
    * - F2
      - Bring-up's failure branch returns the ZQ code and trim to their defaults, so a read
@@ -425,15 +429,18 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - ``logic`` bench cases ``read_equal_windows``, ``read_window_at_end`` and
        ``read_inner_before_end`` against a Python reference of the rule
        (``tests/test_training.py``). The read bench prints the window taken and the pattern
-       shift (CI_RUN).
+       shift (the ``.ci/run`` of 1386142).
    * - F4
      - The CI budget table did not add up and set the read transient below what its fixture,
        channels and terminating pins alone cost.
      - high
      - The budget is rebuilt from the measured spec phase, each line at a cost its contents can
        reach, with the cut named for each line.
-     - The clean-clone ``.ci/run`` time and the CPU that each bench prints. Not met:
-       ``ci_time`` in ``signoff/pending``.
+     - The clean-clone ``.ci/run`` time and the CPU that each bench prints. The ``.ci/run`` of
+       1386142 took 29 min 24 s and about 180 CPU-minutes, with the read transient at 1.64 to
+       1.96 CPU-s a UI. The budget's cuts are not made yet, and one run within the aim on a
+       machine whose speed varies 1.9 times does not show it, so ``ci_time`` stays in
+       ``signoff/pending``.
    * - F5
      - The run time was taken as all CPU over 8 cores, but set-up and faults run outside the
        spec phase, and the same decks cost up to 1.9 times more CPU on a slow day, which ran the
@@ -443,5 +450,6 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        CPU is compared only within one run, and every bench's time-out in
        ``signoff/bulrush.toml`` leaves room for a machine twice as slow (the model bench 30
        minutes, the read bench and the mismatch bench 90).
-     - The clean-clone ``.ci/run`` and its phases (CI_RUN). Not met: ``ci_time`` in
-       ``signoff/pending``.
+     - The clean-clone ``.ci/run`` of 1386142: 185 s of set-up and unit tests, a spec phase of
+       1374 s and faults for 205 s, every bench within half its time-out. ``ci_time`` stays in
+       ``signoff/pending`` (F4).

@@ -35,9 +35,10 @@ word[15:0] 800 MHz   d8[7:0] 1.6 GHz      q[3:0] 3.2 Gb/s             dm, dp 12.
 ## Results
 
 Every figure below comes from the `signoff run signoff/bulrush.toml` that `.ci/run` started on
-commit 756470e in a clean clone with an empty HOME on 8 cores. That run ended SIGNOFF OPEN after
-41 min 49 s: 38 of 44 specification items met, the 6 open ones being the rows of the read path,
-which was not built then, and 4 of 4 planted faults caught. All figures of the lane are from the
+commit 1386142 in a clean clone with an empty HOME on 8 cores, unless a figure names another run.
+That run ended SIGNOFF PASS after 29 min 24 s: 44 of 44 specification items met and 4 of 4
+planted faults caught. `signoff` judges only its own items, so the project's open items in
+`signoff/pending` (below) still stand. All figures of the lane and the read path are from the
 schematic (transistor netlists with estimated wire loads of 0.15 fF a net), except margins, which
 are model estimates at 1e-12 from the edge responses of the same corner's transistors, with the
 slicer noise measured on its transistor noise bench at that corner, 0.5 ps rms of random jitter
@@ -51,17 +52,17 @@ weight that the logic found on the model of that corner.
 | Codes from the logic: ZQ n, trim, 8 dB weight | 30, 0, 6 | 40, 0, 8 | 23, 0, 4 | | model, logic |
 | PRBS7 errors | 0 | 0 | 0 | 0 | schematic, lane |
 | Bits compared after settling | 258 | 258 | 258 | 254 or more | schematic, lane |
-| Far-end eye height (mV) | 146.3 | 136.2 | 152.3 | 60 or more at ss | schematic, lane |
-| Far-end eye width (UI) | 0.837 | 0.788 | 0.864 | 0.50 or more at ss | schematic, lane |
+| Far-end eye height (mV) | 146.5 | 136.5 | 152.2 | 60 or more at ss | schematic, lane |
+| Far-end eye width (UI) | 0.838 | 0.788 | 0.866 | 0.50 or more at ss | schematic, lane |
 | Energy per bit of one DQ (pJ) | 0.266 | 0.241 | 0.293 | 0.8 or less at tt | schematic, lane |
 | VPD ripple in the lane (mV) | 0.27 | 0.79 | 0.53 | 5 or less | schematic, lane |
-| Model against lane, eye height (%) | 2.3 | 3.7 | 1.4 | 20 or less | model and schematic, lane |
-| Model against lane, eye width (%) | 2.7 | 9.5 | 0.5 | 20 or less | model and schematic, lane |
-| Lane cost (CPU-s a UI, 8 cores shared) | 2.45 | 2.34 | 2.79 | | lane |
-| Margin, 8 dB channel (mV, UI) | 38.1, 0.211 | 29.0, 0.153 | 40.6, 0.230 | 20, 0.15 or more | model |
-| Margin, 3 dB channel (mV, UI) | 73.4, 0.339 | 60.7, 0.287 | 83.0, 0.351 | 20, 0.15 or more | model |
+| Model against lane, eye height (%) | 2.1 | 3.4 | 1.4 | 20 or less | model and schematic, lane |
+| Model against lane, eye width (%) | 2.4 | 9.6 | 0.7 | 20 or less | model and schematic, lane |
+| Lane cost (CPU-s a UI, 8 cores shared) | 1.52 | 1.42 | 1.61 | | lane |
+| Margin, 8 dB channel (mV, UI) | 46.0, 0.248 | 38.6, 0.203 | 47.4, 0.259 | 20, 0.15 or more | model |
+| Margin, 3 dB channel (mV, UI) | 81.6, 0.353 | 70.8, 0.306 | 89.9, 0.361 | 20, 0.15 or more | model |
 | Post-cursor weight, 8 dB and 3 dB | 6, 3 | 8, 5 | 4, 2 | | model |
-| Slicer noise used (mV rms), measured | 2.71 | 3.33 | 2.52 | | schematic, slicer noise bench in model |
+| Slicer noise used (mV rms), measured | 1.54 | 1.90 | 1.52 | | schematic, slicer noise bench in model |
 | Deterministic jitter used (ps) | 6.2 | 9.4 | 5.0 | | model (mux spread, or 5) |
 | Bring-up time (word clocks) | 1160 | 1160 | 1160 | 4096 or less (stretch) | logic on the model |
 | Pull-up and pull-down after calibration (ohm) | 50.1, 50.1 | 49.7, 49.6 | 49.9, 50.0 | 45 to 55 | schematic, zq |
@@ -79,27 +80,80 @@ weight that the logic found on the model of that corner.
 | Op-amp trim step, range (mV) | 1.17, 35.7 | 1.35, 40.7 | 0.97, 29.7 | | schematic, bias |
 | Op-amp offset sigma (mV), range over sigma | 4.86, 7.4 | 4.93, 8.3 | 4.84, 6.1 | 4 or more | schematic, bias |
 
-The ss timing margin on the 8 dB channel, 0.153 UI against 0.15, is the thinnest figure, and it
-falls to 0.126 UI at doubled wire loads (`doc/wire_loads.rst`), which stands open in
-`signoff/pending`. The slicer noise is measured at each corner by a transient run of the DRAM
-fixture's slicer with seeded noise sources and a swept input (`bench/slicer_noise.sp`), and it is
-2.5 to 3.3 mV rms, not the 1.0 mV that the plan assumed. The logic bench passed all 31 of its
-cases on the model's comparators at tt, ss and ff (`failures` 0, `zq_out_of_range_flagged` 1),
+The ss timing margin on the 8 dB channel, 0.203 UI against 0.15, is the thinnest model figure.
+Before the slicer was resized it was 0.153 UI, and it fell to 0.126 UI at doubled wire loads
+(`doc/wire_loads.rst`, `make wires` on 5ade421), which stands open in `signoff/pending` until
+`make wires` runs again. The slicer noise is measured at each corner by a transient run of the
+slicer with seeded noise sources and a swept input (`bench/slicer_noise.sp`). The logic bench
+passed all 47 of its cases, 31 of bring-up and 16 of read training, on the model's comparators
+and the read model's error tables at tt, ss and ff (`failures` 0, `zq_out_of_range_flagged` 1),
 and the reset test found no unknown output of `bq_logic`. PRBS7 rows count the bits simulated,
 so they prove no low error rate, and the margins are estimates. The 8 dB margins rest on the
 model's treatment of the channel's slow tail, which `doc/failures.rst` describes together with
 the transistor run that supports it.
 
+The read bench runs the read model at its corner, the logic's read training on the model's 8 dB
+error table (Icarus), and then the read path on transistors at the strobe delay and VREF codes
+that the training found. The eye is measured at the lane's pad and VREF at the VREF generator's
+output. The errors at the read model's own codes are taken from the same transistor run, with each
+slicer's sampling instant moved by the strobe delay table's difference between the two codes and
+VREF by the VREF table's.
+
+| Read figure | tt | ss | ff | Limit | Source |
+|---|---|---|---|---|---|
+| Codes: ZQ n, trim, read weight | 30, 0, 6 | 40, 0, 8 | 23, 0, 4 | | read model, logic |
+| Trained strobe delay and VREF codes | 27, 36 | 42, 37 | 46, 36 | | logic on the read model |
+| Read model's own codes at its eye centre | 28, 36 | 43, 37 | 49, 36 | | read model |
+| Run of passing delay codes taken, VREF edges | 12 to 43, 24 and 48 | 32 to 53, 26 and 49 | 29 to 63 (at code 63), 25 and 47 | | logic on the read model |
+| Read training time (word clocks) | 2722 | 2684 | 2646 | 4096 or less (stretch) | logic on the read model |
+| PRBS7 errors, bits compared | 0, 263 | 0, 263 | 0, 263 | 0, 254 or more | schematic, read |
+| Eye height at the pad (mV) | 141.4 | 130.8 | 146.6 | 60 or more at ss | schematic, read |
+| Eye width at the pad (UI) | 0.840 | 0.779 | 0.853 | 0.50 or more at ss | schematic, read |
+| Sampling instant from the eye's centre, trained codes (UI) | 0.040 | 0.038 | 0.018 | 0.1 or less | schematic, read |
+| VREF from the eye's middle, trained codes (% of height) | 0.74 | 1.10 | 1.26 | 10 or less | schematic, read |
+| The same at the read model's codes (UI, %) | 0.062, 0.84 | 0.068, 0.90 | 0.070, 0.66 | | schematic, read |
+| VREF (V), drift through the compare window (mV) | 0.5299, 0.13 | 0.5082, 0.12 | 0.5564, 0.18 | | schematic, read |
+| Read margin, 8 dB channel (mV, UI) | 48.6, 0.269 | 43.7, 0.258 | 49.3, 0.274 | | model, read model |
+| Read transient cost (CPU-s a UI, 8 cores shared) | 1.84 | 1.64 | 1.96 | | read |
+
+The delay range spans more than one UI, so the passing delay codes form two runs at every corner.
+At ff both runs at the VREF start code reach a range end (0 to 9 and 29 to 63 in the read model),
+so training takes the run cut by code 63. On the read model's tables of the 3 dB channel the
+training lands 0.018, 0.009 and 0.082 UI from the model's centre at tt, ss and ff, and takes up to
+3406 word clocks at ss, because its VREF search covers about 42 codes (logic bench, same run). The
+mismatch bench draws the eight DQ amplifiers of each of its 20 seeds at tt: the worst amplifier
+offset is 4.46 mV, and the worst VREF error that training leaves with one VREF for eight pins, half
+the spread of a seed's offsets, is 2.99 mV, 2.3% of the read model's 127.3 mV PDA eye at tt
+(schematic, mismatch).
+
+The receiver blocks are judged by the read bench at every corner on their own benches and on the
+read model's tables, with these figures.
+
+| Block figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Amplifier gain, lowest over its common-mode range, and bandwidth into two slicers (GHz) | 2.89, 25.6 | 1.77, 32.0 | 3.99, 21.5 | gain 1 or more |
+| Amplifier input offset sigma (mV) | 1.37 | 1.37 | 1.37 | 1.5 or less |
+| Slicer clock-to-q at 1 mV (ps) | 24.0 | 32.6 | 18.2 | 40 or less |
+| Strobe delay: largest step, range (ps) | 1.85, 107.5 | 2.43, 143.3 | 1.40, 82.1 | 2.5 or less, 79.8 or more |
+| VREF generator: code 0 and 63 (of VDDQ), largest step (mV) | 0.500, 0.950, 5.00 | 0.500, 0.949, 4.84 | 0.500, 0.950, 5.25 | 0.50, 0.95 |
+| VREF time constant of a one-code step (ns) | 17.7 | 23.0 | 13.3 | |
+
+The VREF time constants come from the read model's own run of the VREF generator's settling deck
+(`make read-tables` on f42f354). The VREF ripple with sixteen amplifier inputs switching in phase
+is 1.10, 0.89 and 1.32 mV at tt, ss and ff on the VREF generator's own bench (`make receiver`,
+`build/vref` after b74f0dc), within 2 mV.
+
 The logic's layout comes from the stock OpenROAD flow on ASAP7 (`flow/`), timed with extracted
-wires and a 5% derate at each corner loaded alone.
+wires and a 5% derate at each corner loaded alone. The worst setup path at slow lies in a PRBS7
+checker's error count, which read training did not change.
 
 | Figure of the logic, routed layout | Value | Limit |
 |---|---|---|
 | Router violations | 0 | 0 |
 | Derate as the timer applies it (%) | 5.0 | 5 or more |
 | Word clock and 2:1 stage periods (ns) | 1.250, 0.625 | 1.25, 0.625 or less |
-| Worst setup and hold slack at slow (ps) | 63.7, 25.2 | 0 or more |
-| Worst setup and hold slack at fast (ps) | 253.1, 9.1 | 0 or more |
+| Worst setup and hold slack at slow (ps) | 35.0, 25.6 | 0 or more |
+| Worst setup and hold slack at fast (ps) | 255.3, 10.2 | 0 or more |
 
 The bytes into the 8:4 muxes are timed by bit group, with output delays from the mux's input
 timing at ss and ff (`make mux-timing`, schematic, 61fa835): bits 4 to 7 by the rising edge of ck
@@ -108,54 +162,15 @@ that launched them.
 
 At typical the energy of one DQ splits into 0.186 pJ of termination, 0.035 pJ from the
 driver's own VDDQ, 0.034 pJ of muxes, predrivers and the pin's clock buffers, 0.005 pJ of VPD
-current counted at VDD and 0.007 pJ for a tenth of the bias.
+current counted at VDD and 0.007 pJ for a tenth of the bias (the `.ci/run` of 756470e, which gave
+the same total).
 
-The read path's figures come from hand runs of the read bench (`python -m bulrush.read`) on
-08fe6aa, one corner at a time, in `build/read` (schematic, every receiver block on transistors).
-Each ran the read model first and took its codes from the model's eye centre, because the read
-training of the logic is not built yet. The eye is measured at the lane's pad, VREF at the VREF
-generator's output.
-
-| Read figure | tt | ss | ff | Limit | Source |
-|---|---|---|---|---|---|
-| Codes: ZQ n, trim, read weight, VREF, strobe delay | 30, 0, 6, 36, 28 | 40, 0, 8, 37, 43 | 23, 0, 4, 36, 49 | | read model |
-| PRBS7 errors, bits compared | 0, 262 | 0, 262 | 0, 262 | 0, 254 or more | schematic, read |
-| Eye height at the pad (mV) | 141.1 | 130.8 | 146.6 | 60 or more at ss | schematic, read |
-| Eye width at the pad (UI) | 0.843 | 0.786 | 0.860 | 0.50 or more at ss | schematic, read |
-| VREF (V) | 0.5290 | 0.5073 | 0.5555 | | schematic, read |
-| Sampling instant from the eye's centre at the model's codes (UI) | 0.064 | 0.068 | 0.069 | 0.1 at trained codes | schematic, read |
-| VREF from the eye's middle at the model's codes (% of height) | 1.43 | 0.26 | 1.21 | 10 at trained codes | schematic, read |
-| Read margin, 8 dB channel (mV, UI) | 48.6, 0.269 | 43.7, 0.258 | 49.3, 0.274 | | model, read model |
-| Read bench cost (CPU-s a UI) | 3.56 | 3.53 | 3.98 | about 1 (architecture) | read |
-
-The receiver blocks' own benches (`make receiver`, schematic) give these figures. The amplifier
-and slicer come from `build/rx_amp` and `build/slicer` after 9059f1c, the strobe delay from
-`build/rx_delay6` on 7629632 and the VREF generator from `build/vref` after b74f0dc.
-
-| Block figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Amplifier gain at 0.75 VDD, bandwidth into two slicers (GHz) | 3.19, 25.6 | 2.21, 32.0 | 4.30, 21.5 | |
-| Amplifier input offset sigma (mV) | 1.37 | 1.37 | 1.37 | 1.5 or less |
-| Slicer clock-to-q at 1 mV (ps) | 24.0 | 32.6 | 18.2 | 40 or less |
-| Strobe delay: largest step, range (ps) | 1.85, 107.5 | 2.43, 143.3 | 1.40, 82.1 | 2.5 or less, 79.8 or more |
-| VREF generator: code 0 and 63 (of VDDQ), ripple (mV) | 0.500, 0.950, 1.10 | 0.500, 0.949, 0.89 | 0.500, 0.950, 1.32 | 0.50, 0.95, 2 or less |
-| VREF time constant of a one-code step (ns) | 17.7 | 23.0 | 13.3 | |
-
-The read bench runs at 3.5 to 4 CPU-s a UI, not the architecture's 1, and with its read model
-takes about 25 minutes a corner, so it lengthens `.ci/run`, which already missed 30 minutes with
-the flow (`ci_time` in `signoff/pending`). The DRAM fixture's slicer became the IP block
-`bq_slicer` and was resized for the 40 ps clock-to-q. The model's margins and the measured slicer
-noise in the first table are from the run of 756470e, before that change. With the resized slicer
-the slicer noise bench measures 1.54, 1.90 and 1.52 mV rms at tt, ss and ff (`build/slicer`), and
-a hand lane at ss at the codes 40, 8 and 0 gave the same figures as that run (0 errors in 258 bits,
-136.2 mV, 0.788 UI, 0.05% fixture error).
-
-In that run the specification phase started 2 minutes after `.ci/run`. The three lanes started
-first and ended 20 to 23 minutes into it, and the bias benches started 13 minutes in. The flow
-started 6 minutes in, once the impedance, de-emphasis, logic and reset benches had freed their
-places, and ended the phase after 33 minutes, 27 of them its own on two cores (2769 CPU-s). The
-faults took the last 7 minutes, so `.ci/run` does not end within 30 minutes with the flow; this
-stands open in `signoff/pending`.
+`.ci/run` on 1386142 took 29 min 24 s and about 180 CPU-minutes of the machine's 8 cores: 185 s
+of set-up and unit tests (934 passed in 148 s), a specification phase of 1374 s and the faults
+for 205 s. The three lanes took 12.5 to 13.6 minutes, the three read benches 13.6 to 15.8, the
+flow 17.5 and the model 5.4 to 5.9, and every bench's time-out is at least twice its time there.
+Earlier clean-clone runs of other trees took 40 to 55 minutes, and the same decks have cost 1.9
+times the CPU on a slow day, so `ci_time` stays open in `signoff/pending`.
 
 The plots come from `make plots` in a clean clone of 6c2ab01, and each names its run in a caption:
 the eye from the lane at typical (schematic, 146.3 mV and 0.837 UI, 0 errors in 258 bits), the
@@ -255,7 +270,7 @@ appears on `reg_rdata` one word clock after the address.
 | `rtl/` | The logic in SystemVerilog: `bq_logic`, the controller `bq_ctrl`, PRBS7, the word clock and the 2:1 stage, with the timing and the ZQ window |
 | `flow/` | The logic's layout: `run.sh` runs the stock OpenROAD flow with `config.mk`, the constraints `bq_logic.sdc`, two hooks around the clock tree, the constraints check before placement and the routed timing of each corner |
 | `channel/` | `make.py` and the two channel ladders it writes |
-| `bench/` | Plain ngspice decks of the lane, the model and the block benches, the 8:4 mux's input timing, the lane's clock and word source, the reset test and the cocotb bench (`bench/logic/`) |
+| `bench/` | Plain ngspice decks of the lane, the model and the block benches, the 8:4 mux's input timing, the lane's clock and word source, the reset test, the read bench with its start deck, and the cocotb bench (`bench/logic/`) with the read model's error tables that it trains on (`bench/logic/read_tables/`, written by `make read-tables`) |
 | `bulrush/` | The scripts that run the decks and measure: lane, model (DC tables, ZQ comparator, slicer noise, peak distortion analysis), bias, zq, deemph, mismatch, pin edges, bring-up on the model, logic bench, reset test, the flow bench, the 8:4 mux's input timing, the read bench and read model, the receiver blocks' benches (`rx_amp`, `slicer`, `rx_delay`, `vref`, judged together by `receiver`), crossed corners and doubled wire loads, with the deck helpers they share (`decks.py`) and the progress follower of `make lane` (`follow.py`) |
 | `tests/` | Unit tests, with the inputs they need in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design review, design failures, crossed corners, doubled wire loads and plots |
@@ -294,4 +309,6 @@ corners (`doc/corners.rst`).
 `signoff` is a tool the project needs and does not provide. `make check` ends with
 `signoff run signoff/bulrush.toml`, whose last line is its verdict. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending
-list, so the lane is not signed off while any row stands in `signoff/pending`.
+list. `signoff` judges only its own items, so the project's own open items in `signoff/pending`
+(the datasheet, the run time, the crossed corners and the doubled wire loads) stand beside a
+`SIGNOFF PASS`, and the IP is not released while any row stands there.
