@@ -9,14 +9,17 @@
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vdd}
 
-* trim code 0 and cal, each through a source resistor
-Rt0 t0 0 100
-Rt1 t1 0 100
-Rt2 t2 0 100
-Rt3 t3 0 100
-Rt4 t4 0 100
-Rt5 t5 0 100
-Vcal calin 0 0
+* trim code 0 and cal from the logic
+* Each reaches the bias through 1 kohm, the output resistance of the flop that drives it.
+Vtrim trim_src 0 0
+Rt0 trim_src t0 1k
+Rt1 trim_src t1 1k
+Rt2 trim_src t2 1k
+Rt3 trim_src t3 1k
+Rt4 trim_src t4 1k
+Rt5 trim_src t5 1k
+Vcal cal_src 0 0
+Rcal cal_src calin 1k
 
 * predriver controls: main tap, enabled
 Vsel sel_src 0 0

@@ -2,8 +2,9 @@
 
 * The wrapper includes the corner header, the cells and the bias parent, sets wscale, and sets the
 * stimulus times: cal_start (cal rises), cal_release (cal falls), edge (cal's edge time) and
-* run_stop. VPD starts at VDD, so the run shows the discharge during cal and the start-up after it.
-* VPD goes to startup.txt in the working folder.
+* run_stop. It also includes the cal source Vcal on cal_src, which follows those times and holds
+* the step short just after the fall. VPD starts at VDD, so the run shows the discharge during cal
+* and the start-up after it. VPD goes to startup.txt in the working folder.
 
 .csparam run_stop={run_stop}
 .csparam end_window={run_stop-20n}
@@ -12,15 +13,16 @@
 Vdd vdd 0 {vdd}
 Vddq vddq 0 {vdd}
 
-* trim code 0 and cal, each through a source resistor
-Rt0 t0 0 100
-Rt1 t1 0 100
-Rt2 t2 0 100
-Rt3 t3 0 100
-Rt4 t4 0 100
-Rt5 t5 0 100
-Vcal cal_src 0 pwl(0 0 {cal_start} 0 {cal_start+edge} {vdd} {cal_release} {vdd} {cal_release+edge} 0)
-Rcal cal_src calin 100
+* trim code 0 and cal from the logic
+* Each reaches the bias through 1 kohm, the output resistance of the flop that drives it.
+Vtrim trim_src 0 0
+Rt0 trim_src t0 1k
+Rt1 trim_src t1 1k
+Rt2 trim_src t2 1k
+Rt3 trim_src t3 1k
+Rt4 trim_src t4 1k
+Rt5 trim_src t5 1k
+Rcal cal_src calin 1k
 
 * predriver controls: main tap, enabled
 Vsel sel_src 0 0
@@ -47,8 +49,11 @@ Cpads pads 0 2000f
 Rterms pads vddq 5
 .ic v(vpds)={vdd}
 
+* With VPD held at VDD the pass device sits at zero drain-source voltage with its gate at VDD, and the
+* operating point at ss models and -40 C found a singular node there. A 1 Tohm shunt on every node
+* gives it a path and moves no figure.
 .tran 100p {run_stop}
-.option maxstep=1n
+.option maxstep=1n rshunt=1e12
 .control
 run
 let t_end = time[length(time) - 1]

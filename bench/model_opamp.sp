@@ -7,6 +7,10 @@
 Vvdd vdd 0 {vdd}
 Iref ibias 0 10u
 
+* Give every node 1 Tohm to ground, because the bias diode's node found no operating point at trim
+* code 20 at ff models, -40 C and slow resistors without it.
+.option rshunt=1e12
+
 * inputs
 * inp sits on VDDQ/2 through the divider's 5 kohm and inn is swept about it through the replica's mid impedance.
 Vhalf half 0 {vdd/2}

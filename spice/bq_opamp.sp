@@ -77,6 +77,11 @@ Nin_p first inp tail vdd pmos_lvt l=20n nfin=128 $ 0.22 uA a fin, the density of
 Nin_m diode minus tail vdd pmos_lvt l=20n nfin=128 $ matches Nin_p
 Nload_d diode diode vss vss nmos_lvt l=20n nfin=128 $ 128 fins hold the load's share of the input offset to 2.5 mV sigma a device
 Nload_o first diode vss vss nmos_lvt l=20n nfin=128 $ mirrors the diode side
+* Hold the first stage's gain near the pair's gm times Rfirst, because the devices' own output resistance
+* rises at -40 C and the loop crossover at the toggling load rises with it (76.5 MHz and 49.6 degrees at
+* ss models, -40 C and 0.665 V without Rfirst). Rfirst also raises the pole at first, and it carries no
+* current while the stage is balanced.
+Rfirst first diode {50k*rspread} $ ideal, because the kit has none, and spread with rspread like Rref, so the pair's gm times Rfirst does not spread
 
 * second stage
 Ngain out first vss vss nmos_lvt l=20n nfin=64 $ the load's current density, so the stage balances without offset, and few fins keep the first pole clear of the loop crossover
@@ -144,6 +149,15 @@ Nsign_inv_p signb trim5 vdd vdd pmos_lvt l=20n nfin=1 $ static, minimum
 Nsign_inv_n signb trim5 vss vss nmos_lvt l=20n nfin=1 $ static, minimum
 Nsign_pos trim_sum signb diode vss nmos_lvt l=20n nfin=4 $ steers the sum to the diode side while trim5 is low
 Nsign_neg trim_sum trim5 first vss nmos_lvt l=20n nfin=4 $ steers the sum to the output side while trim5 is high
+
+* clear-bit ties
+* Tie the tap of a clear bit to vdd, because its stack has no other DC path and floats on leakage, which
+* left the loop without an operating point at ss models and -40 C. A clear stack then carries no current.
+Ntie0 tap0 trim0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, and off while the bit is set
+Ntie1 tap1 trim1 vdd vdd pmos_lvt l=20n nfin=1 $ as Ntie0
+Ntie2 tap2 trim2 vdd vdd pmos_lvt l=20n nfin=1 $ as Ntie0
+Ntie3 tap3 trim3 vdd vdd pmos_lvt l=20n nfin=1 $ as Ntie0
+Ntie4 tap4 trim4 vdd vdd pmos_lvt l=20n nfin=1 $ as Ntie0
 
 * wire load
 Cpbias pbias vss {0.15f*wscale}

@@ -181,6 +181,58 @@ def test_startup_deck_holds_cal_for_the_given_length(tmp_path):
     assert float(values["edge"]) == pytest.approx(bias.EDGE, rel=1e-9)
 
 
+def pwl_points(text):
+    fields = text.split()
+    return [(float(moment.rstrip("p")) * 1e-12, float(value)) for moment, value in zip(fields[0::2], fields[1::2])]
+
+
+def test_cal_source_rises_holds_and_falls():
+    times = bias.startup_times(600e-9)
+    points = pwl_points(bias.cal_pwl(0.7, times))
+    print("cal source:", points[:6], "...", len(points), "corners")
+    level = lambda moment: np.interp(moment, [p[0] for p in points], [p[1] for p in points])
+    assert level(bias.CAL_START - 1e-12) == 0
+    assert level(bias.CAL_START + bias.EDGE / 2) == pytest.approx(0.35)
+    assert level(bias.CAL_START + 300e-9) == pytest.approx(0.7)
+    assert level(times["cal_release"] - 1e-12) == pytest.approx(0.7)
+    assert level(times["cal_release"] + bias.EDGE / 2) == pytest.approx(0.35)
+    assert level(times["cal_release"] + 100e-12) == 0
+
+
+def test_cal_source_holds_the_step_after_the_fall_only():
+    times = bias.startup_times(600e-9)
+    moments = np.array([moment for moment, _ in pwl_points(bias.cal_pwl(0.7, times))])
+    fall_end = times["cal_release"] + bias.EDGE
+    after = moments[moments > fall_end]
+    assert np.all(np.diff(moments) > 0)
+    assert len(after) == round(bias.CAL_FALL_SPAN / bias.CAL_FALL_SPACING)
+    assert np.diff(np.concatenate([[fall_end], after])) == pytest.approx(bias.CAL_FALL_SPACING, abs=1e-15)
+    assert after[-1] == pytest.approx(fall_end + bias.CAL_FALL_SPAN, abs=1e-15)
+    assert not np.any((moments > bias.CAL_START + bias.EDGE) & (moments < times["cal_release"]))
+
+
+@pytest.mark.parametrize("cal_start, hold", [(0.0, 600e-9), (2e-9, 5e-12)])
+def test_cal_source_out_of_order_fails(cal_start, hold):
+    times = dict(bias.startup_times(600e-9), cal_start=cal_start, cal_release=cal_start + hold)
+    with pytest.raises(SimulationError):
+        bias.cal_pwl(0.7, times)
+
+
+def test_startup_deck_writes_its_cal_source(tmp_path):
+    text, release, _ = bias.startup_deck(hand_corner(tmp_path), 600e-9)
+    source = (tmp_path / "cal_source.sp").read_text().splitlines()
+    assert f".include {tmp_path / 'cal_source.sp'}" in text.splitlines()
+    assert len(source) == 2 and source[1].startswith("Vcal cal_src 0 pwl(0.000p 0 ")
+    assert f"{release * 1e12:.3f}p 0.7 " in source[1]
+
+
+def test_ripple_window_follows_the_settling_periods():
+    period = 127 * bias.UI
+    window_start = bias.TOGGLE_STOP - bias.RIPPLE_WINDOW
+    assert bias.RIPPLE_WINDOW == pytest.approx(2 * period)
+    assert window_start == pytest.approx(bias.STATIC_TIME + 7 * period)
+
+
 def test_wrapper_includes_the_plain_deck_last(tmp_path):
     corner = hand_corner(tmp_path)
     text, _, _ = bias.startup_deck(corner, 600e-9)
