@@ -44,11 +44,11 @@ STEP_LIMIT_PS = 2.5
 HALF_UI_PS = UI / 2 * 1e12
 
 # Fixed delay of the strobe path beyond the amplifier, from the delay line's input to the rising
-# slicer clock at code 0, mean of both strobe edges (schematic, hand runs of 7629632 in
-# build/rx_delay6/final_ss and build/rx_delay6/final_ff). Its spread between ss and ff sets the
-# range limit, and the amplifier's own delay is left out because the DQ path has the same amplifier.
-FIXED_SS_PS = 97.70
-FIXED_FF_PS = 56.97
+# slicer clock at code 0, mean of both strobe edges (schematic, hand runs in build/rx_delay/ss_w1
+# and build/rx_delay/ff_w1). Its spread between ss and ff sets the range limit, and the amplifier's
+# own delay is left out because the DQ path has the same amplifier.
+FIXED_SS_PS = 97.46
+FIXED_FF_PS = 56.83
 
 
 class DelayError(SimulationError):

@@ -42,7 +42,20 @@ FIGURES = [
     ("lane", "model_height_error_pct", "Model height error", "%", 1),
     ("lane", "model_width_error_pct", "Model width error", "%", 1),
     ("lane", "cpu_s_per_ui", "Lane cost", "CPU-s/UI", 2),
+    ("read", "errors", "Read PRBS7 errors", "", 0),
+    ("read", "bits", "Read bits compared", "", 0),
+    ("read", "eye_height_mv", "Read eye height", "mV", 1),
+    ("read", "eye_width_ui", "Read eye width", "UI", 3),
+    ("read", "delay_error_ui", "Trained strobe delay error", "UI", 3),
+    ("read", "vref_error_pct", "Trained VREF error", "%", 2),
+    ("read", "delay_code", "Trained strobe delay code", "", 0),
+    ("read", "vref_code", "Trained VREF code", "", 0),
+    ("read", "delay_step_max_ps", "Strobe delay worst step", "ps", 3),
+    ("read", "delay_range_ps", "Strobe delay range", "ps", 1),
 ]
+
+# Benches of one run, in running order, with their own options
+BENCHES = {"model": [], "lane": [], "read": ["--workers", "2"]}
 
 
 def spec_limits(rows):
@@ -88,39 +101,53 @@ class WiresError(RuntimeError):
     pass
 
 
+def bench_figures(module, output, returncode):
+    """Figures that one bench command printed, checked for every figure of the table."""
+    if returncode:
+        last = output.strip().splitlines()
+        raise WiresError(f"{module} exited {returncode}: {last[-1] if last else 'no output'}")
+    try:
+        figures = measure.printed_figures(output)
+    except measure.MeasureError as error:
+        raise WiresError(f"{module}: {error}") from None
+    missing = [key for source, key, *_ in FIGURES if source == module and key not in figures]
+    if missing:
+        raise WiresError(f"{module} printed no {', '.join(missing)}")
+    return figures
+
+
 def run_bench(module, name, wscale, folder):
     """One bench command at a hand-run corner and wire-load scale; returns its printed figures."""
     command = [sys.executable, "-m", f"bulrush.{module}", "--corner", name, "--wscale", f"{wscale:g}",
-               "--folder", str(folder)]
+               "--folder", str(folder), *BENCHES[module]]
     print(f"wires: {' '.join(command[1:])}", flush=True)
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     Path(folder).mkdir(parents=True, exist_ok=True)
     (Path(folder) / f"{module}.out").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        last = (done.stderr or done.stdout).strip().splitlines()
-        raise WiresError(f"{module} exited {done.returncode}: {last[-1] if last else 'no output'}")
-    try:
-        figures = measure.printed_figures(done.stdout)
-    except measure.MeasureError as error:
-        raise WiresError(f"{module}: {error}") from None
-    if not figures:
-        raise WiresError(f"{module} printed no figures")
-    return figures
+    return bench_figures(module, done.stdout + ("\n" + done.stderr if done.returncode else ""), done.returncode)
 
 
 def run_one(name, wscale, folder):
-    """The model on both channels, then the lane bench (its own model on the 8 dB channel and the
-    transistor lane at the codes found), at one corner and wire-load scale."""
+    """The model on both channels, the lane bench (its own model on the 8 dB channel and the
+    transistor lane at the codes found) and the read bench at its trained codes, at one corner and
+    wire-load scale. A failed bench is recorded and the next one still runs."""
     folder = Path(folder)
     print(f"wires: {name} at wscale {wscale:g} in {folder}", flush=True)
-    figures = {"model": run_bench("model", name, wscale, folder / "model"),
-               "lane": run_bench("lane", name, wscale, folder / "lane")}
-    (folder / "figures.json").write_text(json.dumps(figures, indent=1) + "\n")
+    figures, failed = {}, {}
+    for module in BENCHES:
+        try:
+            figures[module] = run_bench(module, name, wscale, folder / module)
+        except WiresError as error:
+            failed[module] = str(error)
+            print(f"wires: {name} at wscale {wscale:g} FAILED: {error}", flush=True)
+    (folder / "figures.json").write_text(json.dumps({**figures, "failed": failed}, indent=1) + "\n")
     print(f"wires: {name} at wscale {wscale:g} done", flush=True)
+    return 1 if failed else 0
 
 
 def read_figures(folder):
-    """Figures of one finished run, or None when it wrote none."""
+    """Figures of one finished run, or None when it wrote none. Each bench has figures or a reason
+    for its failure."""
     path = Path(folder) / "figures.json"
     if not path.is_file():
         return None
@@ -128,8 +155,11 @@ def read_figures(folder):
         figures = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise WiresError(f"{path} is garbled: {error}") from None
-    if not isinstance(figures, dict) or set(figures) != {"model", "lane"}:
-        raise WiresError(f"{path} does not hold model and lane figures")
+    if not isinstance(figures, dict) or not isinstance(figures.get("failed"), dict):
+        raise WiresError(f"{path} does not say which benches failed")
+    for module in BENCHES:
+        if isinstance(figures.get(module), dict) == (module in figures["failed"]):
+            raise WiresError(f"{path} holds neither figures nor a failure for the {module} bench, or both")
     return figures
 
 
@@ -151,9 +181,10 @@ def table_rows(results):
     for name in CORNER_NAMES:
         normal, doubled = results.get((name, 1.0)), results.get((name, 2.0))
         for source, key, label, unit, digits in FIGURES:
-            values = [None if run is None else run[source].get(key) for run in (normal, doubled)]
-            cells = ["failed" if run is None else ("missing" if value is None else value_text(value, digits)
-                                                   + (" (missed)" if misses(name, source, key, value) else ""))
+            values = [None if run is None or source not in run else run[source].get(key) for run in (normal, doubled)]
+            cells = ["failed" if run is None or source not in run else
+                     ("missing" if value is None else value_text(value, digits)
+                      + (" (missed)" if misses(name, source, key, value) else ""))
                      for run, value in zip((normal, doubled), values)]
             change = change_text(values[0], values[1], digits) if None not in values else ""
             rows.append([name, f"{label} ({unit})" if unit else label, *cells, change])
@@ -185,7 +216,7 @@ def missed_figures(results):
     found = []
     for (name, wscale), run in sorted(results.items()):
         for source, key, label, unit, _ in FIGURES:
-            value = run[source].get(key)
+            value = run[source].get(key) if source in run else None
             missed = missed_limit(name, source, key, value)
             if missed is None:
                 continue
@@ -193,6 +224,24 @@ def missed_figures(results):
             limit = f"{low:g} or more" if high is None else f"{high:g} or less" if low is None else f"{low:g} to {high:g}"
             found.append(f"{name} at wscale {wscale:g}: {label} {value:.4g} {unit}".rstrip() + f", limit {limit}")
     return found
+
+
+def failed_benches(results):
+    """Each bench that failed within a finished run, as text naming the corner, the load and the reason."""
+    return [f"{name} at wscale {wscale:g}, {module} bench: {reason}"
+            for (name, wscale), run in sorted(results.items()) for module, reason in run.get("failed", {}).items()]
+
+
+def missing_figures(results):
+    """Each figure of the table that a bench which ran did not give."""
+    return [f"{name} at wscale {wscale:g}: {label} ({source}.{key})"
+            for (name, wscale), run in sorted(results.items()) for source, key, label, *_ in FIGURES
+            if source in run and run[source].get(key) is None]
+
+
+def incomplete(results, failed):
+    """Whether any run, bench or figure of the table is missing."""
+    return bool(failed or failed_benches(results) or missing_figures(results))
 
 
 def document(results, failed, source, day):
@@ -206,8 +255,11 @@ def document(results, failed, source, day):
         "No analog block of the lane is drawn, so the wire loads are estimates: 0.15 fF on every local net",
         "of every block (``wscale`` = 1). This table shows what doubling them (``wscale`` = 2) does to every",
         "margin and eye figure. Each corner ran twice, at the normal and at the doubled loads: the model on",
-        "both channels, then the whole transistor lane at the codes that the logic found on that model.",
-        "Margins come from the model, and the eye, errors, energy and ripple from the schematic lane.",
+        "both channels, then the whole transistor lane at the codes that the logic found on that model, then",
+        "the read bench at the codes that read training found on the read model. Margins come from the",
+        "model, and the eye, errors, energy and ripple from the schematic lane. The read figures come from",
+        "the schematic read bench, and the strobe delay line's worst step and range from the delay table",
+        "that the read model measured on transistors at the same loads.",
         "",
         f"The runs were made by ``make wires`` on {source}, on {day}, at hand-run corners equal to the",
         "locked ones (tt, ss and ff).",
@@ -217,8 +269,17 @@ def document(results, failed, source, day):
         lines += ["These runs failed and have no figures:", ""]
         lines += [f"- {name} at wscale {wscale:g}: {reason}" for (name, wscale), reason in sorted(failed.items())]
         lines.append("")
-    else:
-        lines += ["Every run finished.", ""]
+    benches, missing = failed_benches(results), missing_figures(results)
+    if benches:
+        lines += ["These benches failed within their runs, and their figures show as failed:", ""]
+        lines += [f"- {text}" for text in benches]
+        lines.append("")
+    if missing:
+        lines += ["These figures are missing from benches that finished:", ""]
+        lines += [f"- {text}" for text in missing]
+        lines.append("")
+    if not (failed or benches or missing):
+        lines += ["Every run finished with every figure.", ""]
     missed = missed_figures(results)
     if missed:
         lines += ["These figures miss a limit of the specification and are marked (missed) in the table:", ""]
@@ -244,18 +305,33 @@ def write_table(base, output):
     results, failed = {}, {}
     for name in CORNER_NAMES:
         for wscale in SCALES:
-            figures = read_figures(base / f"{name}_w{wscale:g}")
+            try:
+                figures = read_figures(base / f"{name}_w{wscale:g}")
+            except WiresError as error:
+                failed[(name, wscale)] = str(error)
+                continue
             if figures is None:
                 failed[(name, wscale)] = "no figures"
             else:
                 results[(name, wscale)] = figures
     Path(output).write_text(document(results, failed, lines[0], lines[1]))
     print(f"wires: table written to {output}", flush=True)
-    return 1 if failed else 0
+    return report(results, failed)
+
+
+def report(results, failed):
+    """Print every failed run or bench and every missing figure; 1 if there is any."""
+    for (name, wscale), reason in sorted(failed.items()):
+        print(f"wires: FAILED: {name} at wscale {wscale:g}: {reason}", flush=True)
+    for text in failed_benches(results):
+        print(f"wires: FAILED: {text}", flush=True)
+    for text in missing_figures(results):
+        print(f"wires: FAILED: missing figure, {text}", flush=True)
+    return 1 if incomplete(results, failed) else 0
 
 
 def main(arguments=None):
-    parser = argparse.ArgumentParser(description="Model and lane at normal and doubled wire loads")
+    parser = argparse.ArgumentParser(description="Model, lane and read bench at normal and doubled wire loads")
     parser.add_argument("--folder", default=str(ROOT / "build/wires"), help="run folders go below this")
     parser.add_argument("--output", default=str(OUTPUT), help="table to write")
     parser.add_argument("--one", nargs=2, metavar=("CORNER", "WSCALE"), help="run one corner and scale only")
@@ -269,8 +345,7 @@ def main(arguments=None):
 
     if options.one:
         name, wscale = options.one[0], float(options.one[1])
-        run_one(name, wscale, base / f"{name}_w{wscale:g}")
-        return 0
+        return run_one(name, wscale, base / f"{name}_w{wscale:g}")
 
     # Name the tree before the runs, so edits made while they go are not taken for theirs
     source = commit_name()
@@ -305,7 +380,11 @@ def main(arguments=None):
     results, failed = {}, {}
     for key, (child, log) in children.items():
         log.close()
-        figures = read_figures(runs[key]) if child.returncode == 0 else None
+        try:
+            figures = read_figures(runs[key])
+        except WiresError as error:
+            figures = None
+            print(f"wires: {error}", flush=True)
         if figures is None:
             lines = (runs[key] / "wires.log").read_text(errors="replace").strip().splitlines()
             failed[key] = f"exit {child.returncode}, {lines[-1] if lines else 'no output'}"
@@ -317,7 +396,7 @@ def main(arguments=None):
     print(f"wires: table written to {options.output}", flush=True)
     for row in table_rows(results):
         print("wires: " + " | ".join(str(cell) for cell in row), flush=True)
-    return 1 if failed else 0
+    return report(results, failed)
 
 
 if __name__ == "__main__":

@@ -678,17 +678,69 @@ Timing margin at ss missed at doubled wire loads
 Bias start-up and toggling loop at the crossings
    Cause: in ``make crossed`` on d49aa11 (``build/crossed``, schematic) the start-up deck
    collapsed its time step 35 to 57 ps after the fall of cal at ``ff_hot_low`` and
-   ``ff_rslow``, with ngspice naming the trim input t0, and at ``ss_cold`` the loop at the
-   toggling load found no operating point, with NaN on the inner nodes of the op-amp's trim
-   sources. A trim source whose bit is clear has no DC path, so its stack floats up to VDD on
-   leakage alone. Attempts (``build/bias_crossed_attempts``): gear integration ran ``ff_hot_low`` but
-   collapsed at tt, where the trapezoidal rule runs; a 200 ps maximum step and 20 fF on each trim
-   input left the collapse in place; switches that sink a clear bit's source to ground let the
-   loop at ``ss_cold`` solve, but the start-up deck then collapsed at ss, a locked corner. That
-   run at ``ss_cold`` gave 49.6° of phase margin at the toggling load (crossover 76.5 MHz,
-   against 24.7 MHz at full static load), under the 60° of ``bias_phase_margin``. Not mended: the
-   op-amp and the decks are as before, and both cases stand in ``signoff/pending``
-   (``crossed_bias_startup_ff`` and ``crossed_bias_ss_cold``).
+   ``ff_rslow``, and at ``ss_cold`` the loop at the toggling load found no operating point,
+   with NaN on the inner nodes of the op-amp's trim sources. A trim source whose bit is clear had
+   no DC path, so its stack floated up to VDD on leakage alone. Attempts
+   (``build/bias_crossed_attempts``): gear integration ran ``ff_hot_low`` but collapsed at tt; a
+   200 ps maximum step and 20 fF on each trim input left the collapse in place; switches that
+   sink a clear bit's source to ground let the loop at ``ss_cold`` solve, but left 49.6° of phase
+   margin there. Fix: the three entries below. The whole bias bench now runs at every corner and
+   crossing (``build/bias_after_opamp_tie``, ``build/bias_opamp`` and ``build/bias_crossings``,
+   schematic), with a phase margin of 72.3° at ``ss_cold`` and 80° or more elsewhere.
+
+Clear trim sources without a DC path
+   Cause: see above. Fix: a one-fin PMOS on each of the five magnitude bits ties a clear bit's tap
+   to VDD, so the clear stack sits where it used to float and carries no current. The ties follow
+   every other device of the op-amp, so the mismatch bench's draws of the op-amp's own devices
+   are unchanged. The worst trimmed impedance error of 14 seeds is 1.10% (``build/mismatch_opamp/tt``).
+
+Phase margin of 49.6° at ``ss_cold``
+   Cause: the sink was not the cause, because the op-amp with the ties alone gives the same 49.6°
+   at 76.5 MHz. The op-amp's gain is highest in the cold (56.0 dB at ``ss_cold`` against 52.1 dB at
+   tt and 45.3 dB at ``ff_hot_low``), the crossover follows that gain times the pass device's gm,
+   and 0.79 mA of toggling load moves it from 24.7 to 76.5 MHz, where the op-amp's two inner poles
+   (about 195 MHz at ``first`` and 230 MHz at the pass gate) take 40°. Fix: ``Rfirst``, 50 kohm
+   times rspread across the first stage's load, holds that stage's gain (27.3 dB down to 21.6 dB
+   at ``ss_cold``) and raises its pole. The crossover at the toggling load falls to 43.6 MHz and
+   the margin rises to 72.3° there, and to 80.0, 81.5 and 80.8° at tt, ss and ff
+   (``build/bias_opamp``). The op-amp's gain falls to 46.9, 43.8 and 46.4 dB at tt, ss and ff
+   (52.1, 48.3 and 51.7 before), 41.5 dB at ``ff_hot_low``, and the VPD sag rises to 1.89, 2.15
+   and 1.94 mV (3.38 mV at ``ff_hot_low``). Not kept: a lag network of 1 pF and 45 kohm kept the gain
+   and gave 71.5°, but its slow tail stretched the start-up at ``ss_rfast`` from 279 to 915 ns;
+   a 128-fin second-stage source lost its operating point at ``ss_cold``, and with a 128-fin gain
+   device as well gave 46.6°; 30 kohm put the gain at 39.7 dB at ``ff_hot_low``.
+
+Bias start-up step collapse after the fall of cal
+   Cause: the step grew to 12 to 23 ps while the op-amp's output and the pass gate slewed 0.25 to
+   0.4 V after cal fell, and ngspice then cut it below its minimum. The node that ngspice names is
+   only the first free node of the netlist (t0, and calin once the trim resistors moved). The
+   collapse stayed with the load removed, with xmu = 0.45, itl4 = 200, abstol = 1e-10, rshunt, and
+   2 fF or an inverter on the sense node, and it cleared with breakpoints 1 ps apart over that
+   window or with trtol of 1 or 3. Driving cal and the trim bits through the flop's 1 kohm alone
+   moved the collapse to tt, ff and ``ss_cold``. Fix: cal and the trim bits come through 1 kohm
+   as from the logic's flops, cal falls in 12 ps, and its source has a corner every 5 ps for
+   300 ps after the fall, which holds the step short there. The deck ran with 10 ps spacing too,
+   so 5 ps leaves a factor of two (``build/bias_startup_final``).
+
+Start-up, toggle and trim decks without an operating point once the trim ties were in
+   Cause: with VPD held at VDD by ``.ic`` the 240-fin pass device is off at zero drain voltage, and
+   ngspice reported a singular matrix at the pass device in the start-up deck at ``ss_cold``. The
+   toggle deck at ``ss_cold`` and the op-amp's trim sweep at ``ff_rslow`` (code 20, at the bias
+   diode's node) then found no operating point either. Fix: ``rshunt`` of 1 Tohm in those three
+   decks. The figures match the runs without it where both ran. Starting VPD 1 mV lower also
+   solved the start-up deck but moved the discharge time by 0.7 ns, so it was not used.
+
+Bias decks longer than their figures
+   Cause: the start-up run went on 2 µs after the fall of cal, and the toggle run spent 10 ns
+   static and 150 ns in all, while VPD settles within 300 ns of the fall (281 ns at
+   ``ss_rfast``) and is flat in the static part. Fix: the start-up run ends 600 ns after the fall,
+   and the toggle run has 2 ns static and stops after seven PRBS7 periods of settling and the two
+   periods of its ripple window (91.3 ns). Stops at 41.7 and 51.6 ns read the ripple at
+   ``ff_hot_low`` 9% and 24% high, because the op-amp with ``Rfirst`` settles slower. Every figure
+   stays within its numerical noise, and the bias decks at tt, ss and ff cost 462 CPU-s against
+   843 in one run on the same op-amp (``build/bias_before_opamp_tie``, ``build/bias_after_opamp_tie``).
+   A larger step did not pay: 4 and 6 ps cost the toggle run no less than 3 ps, and a 1 ns step in
+   the start-up deck collapsed at ``ss_rfast``.
 
 A pending row under a stretch row that is not measured
    Cause: the ``.ci/run`` of 62f156c in a clean clone ended SIGNOFF FAIL after 1553 s, because
@@ -790,12 +842,35 @@ Stepped strobe delay bench read a step too large
    ps at codes 31, 32, 47 and 48 at ss (``build/rx_delay6/static``).
 
 Strobe delay at doubled wire loads
-   Cause: about half of each load unit is its stated 0.15 fF wire, so at ``wscale`` = 2 the step
-   at ss grows to 2.36 to 3.71 ps over codes 0 to 31, and at codes 62 and 63 the line's output
-   peaks at only 0.62 and 0.41 V, so the strobe is lost at code 63 (``--wscale 2``,
-   ``build/rx_delay6/ss_wire2``, schematic). Not mended: a drawn line needs its load nets held
-   within a few per cent of the stated wire, or a unit capacitor much larger than its wire. The
-   case stands in ``signoff/pending``.
+   Cause: about half of each of the 504 small load units was its stated 0.15 fF wire, so at
+   ``wscale`` = 2 the step at ss grew to 2.36 to 3.71 ps over codes 0 to 31, and at codes 62 and
+   63 the line's output peaked at only 0.62 and 0.41 V, so the strobe was lost at code 63
+   (``--wscale 2``, ``build/rx_delay6/ss_wire2``, schematic). Fix: 63 large units, each an 8-fin
+   transmission gate onto a 30-fin gate capacitor with one wire of its own, about 2 fF of devices
+   against 0.15 fF of wire. Bits 3 to 5 put 1, 2 and 4 units on every stage, bit 2 uses stages 1
+   to 4, bit 1 stages 5 and 6, and bit 0 is two half units on stages 7 and 8. The worst step is
+   now 1.99, 2.41 and 1.76 ps at tt, ss and ff at normal loads and 1.99, 2.36 and 1.74 ps at
+   doubled loads, the range grows 6 to 7.5% with the doubled wires (50% before), and the strobe
+   is kept at every code (``build/rx_delay/C_wW``, schematic). The bench costs 11% less CPU.
+
+Strobe delay's bit 0 heavy as two half units
+   Cause: each half unit of bit 0 carried its own wire and hold device, so the bit-0 steps came
+   out 2.27 ps against about 1.98 ps on average at ss (``build/rx_delay_units/v1``, schematic).
+   Fix: bit 0's capacitors are trimmed to 11 and 7 fins.
+
+Strobe delay's bit 0 unbalanced on one stage
+   Cause: bit 0 as one unit on one stage loaded only one edge's node, so at ff its rising steps
+   were 0.67 ps against 0.90 ps falling and the rise and fall delays differed by 1.27 ps
+   (``build/rx_delay_units/v3``). Fix: half units on stages 7 and 8, so every bit loads as many
+   rising as falling nodes.
+
+Large carries from the last stage's units
+   Cause: behind the small output inverter a full unit on stage 8 was worth about 1.2 units
+   elsewhere, so every carry into bits 3 to 5 was 2.5 to 2.67 ps at ss with doubled loads
+   (``build/rx_delay_units/v2``). Fix: four-fifths units on stage 8. A stronger 23-fin stage 8
+   was tried instead and not kept (rise and fall 0.90 ps apart at ff, worst step 2.49 ps at ss,
+   ``v6``), and so were split NMOS and PMOS capacitors (worst step 2.45 to 2.53 ps at ss with
+   doubled loads, ``v7`` and ``v8``).
 
 Read model's worst-case error rate near one in a shut eye
    Cause: where the eye is shut from both sides, both worst-case levels miss the threshold and

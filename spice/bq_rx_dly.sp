@@ -33,269 +33,209 @@ Nkeep_cn mid_c mid_t vss vss nmos_lvt l=20n nfin=2 $ same as the true keeper
 Ndummy_p dummy mid_c vdd vdd pmos_lvt l=20n nfin=19 $ loads mid_c as the first loaded stage loads mid_t
 Ndummy_n dummy mid_c vss vss nmos_lvt l=20n nfin=19 $ loads mid_c as the first loaded stage loads mid_t
 
+
 * code buffers
-* A bit drives its own units on all eight stages, so its buffers grow with its weight.
-Ncode_b0p bar0 code0 vdd vdd pmos_lvt l=20n nfin=2 $ drives the p switches and holds of 8 units
+* A bit's buffers grow with its weight, as the switch fins they drive do.
+Ncode_b0p bar0 code0 vdd vdd pmos_lvt l=20n nfin=2 $ drives 8 fins of p switch and 2 of hold
 Ncode_b0n bar0 code0 vss vss nmos_lvt l=20n nfin=2 $ balanced with the pull-up
-Ncode_t0p on0 bar0 vdd vdd pmos_lvt l=20n nfin=1 $ drives the n switches of 8 units
+Ncode_t0p on0 bar0 vdd vdd pmos_lvt l=20n nfin=1 $ drives 8 fins of n switch
 Ncode_t0n on0 bar0 vss vss nmos_lvt l=20n nfin=1 $ balanced with the pull-up
-Ncode_b1p bar1 code1 vdd vdd pmos_lvt l=20n nfin=4 $ drives the p switches and holds of 16 units
+Ncode_b1p bar1 code1 vdd vdd pmos_lvt l=20n nfin=4 $ drives 16 fins of p switch and 4 of hold
 Ncode_b1n bar1 code1 vss vss nmos_lvt l=20n nfin=4 $ balanced with the pull-up
-Ncode_t1p on1 bar1 vdd vdd pmos_lvt l=20n nfin=2 $ drives the n switches of 16 units
+Ncode_t1p on1 bar1 vdd vdd pmos_lvt l=20n nfin=2 $ drives 16 fins of n switch
 Ncode_t1n on1 bar1 vss vss nmos_lvt l=20n nfin=2 $ balanced with the pull-up
-Ncode_b2p bar2 code2 vdd vdd pmos_lvt l=20n nfin=8 $ drives the p switches and holds of 32 units
+Ncode_b2p bar2 code2 vdd vdd pmos_lvt l=20n nfin=8 $ drives 32 fins of p switch and 8 of hold
 Ncode_b2n bar2 code2 vss vss nmos_lvt l=20n nfin=8 $ balanced with the pull-up
-Ncode_t2p on2 bar2 vdd vdd pmos_lvt l=20n nfin=4 $ drives the n switches of 32 units
+Ncode_t2p on2 bar2 vdd vdd pmos_lvt l=20n nfin=4 $ drives 32 fins of n switch
 Ncode_t2n on2 bar2 vss vss nmos_lvt l=20n nfin=4 $ balanced with the pull-up
-Ncode_b3p bar3 code3 vdd vdd pmos_lvt l=20n nfin=16 $ drives the p switches and holds of 64 units
+Ncode_b3p bar3 code3 vdd vdd pmos_lvt l=20n nfin=16 $ drives 63 fins of p switch and 16 of hold
 Ncode_b3n bar3 code3 vss vss nmos_lvt l=20n nfin=16 $ balanced with the pull-up
-Ncode_t3p on3 bar3 vdd vdd pmos_lvt l=20n nfin=8 $ drives the n switches of 64 units
+Ncode_t3p on3 bar3 vdd vdd pmos_lvt l=20n nfin=8 $ drives 63 fins of n switch
 Ncode_t3n on3 bar3 vss vss nmos_lvt l=20n nfin=8 $ balanced with the pull-up
-Ncode_b4p bar4 code4 vdd vdd pmos_lvt l=20n nfin=32 $ drives the p switches and holds of 128 units
+Ncode_b4p bar4 code4 vdd vdd pmos_lvt l=20n nfin=32 $ drives 126 fins of p switch and 32 of hold
 Ncode_b4n bar4 code4 vss vss nmos_lvt l=20n nfin=32 $ balanced with the pull-up
-Ncode_t4p on4 bar4 vdd vdd pmos_lvt l=20n nfin=16 $ drives the n switches of 128 units
+Ncode_t4p on4 bar4 vdd vdd pmos_lvt l=20n nfin=16 $ drives 126 fins of n switch
 Ncode_t4n on4 bar4 vss vss nmos_lvt l=20n nfin=16 $ balanced with the pull-up
-Ncode_b5p bar5 code5 vdd vdd pmos_lvt l=20n nfin=64 $ drives the p switches and holds of 256 units
+Ncode_b5p bar5 code5 vdd vdd pmos_lvt l=20n nfin=64 $ drives 252 fins of p switch and 64 of hold
 Ncode_b5n bar5 code5 vss vss nmos_lvt l=20n nfin=64 $ balanced with the pull-up
-Ncode_t5p on5 bar5 vdd vdd pmos_lvt l=20n nfin=32 $ drives the n switches of 256 units
+Ncode_t5p on5 bar5 vdd vdd pmos_lvt l=20n nfin=32 $ drives 252 fins of n switch
 Ncode_t5n on5 bar5 vss vss nmos_lvt l=20n nfin=32 $ balanced with the pull-up
 
 * loaded inverter chain
-* Eight equal stages, so each strobe edge sees four rising and four falling loaded nodes. Eight
-* stages of 19 fins carry the 63 units of the last code with edges no slower than four stages of
-* 10 fins at 31 units.
-Nstage1p stage1 mid_t vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+* Eight equal stages, so each strobe edge sees four rising and four falling loaded nodes. Each
+* stage carries 7 or 8 load units at code 63.
+Nstage1p stage1 mid_t vdd vdd pmos_lvt l=20n nfin=19 $ a step near 2 ps a unit at ss
 Nstage1n stage1 mid_t vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
-Nstage2p stage2 stage1 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage2p stage2 stage1 vdd vdd pmos_lvt l=20n nfin=19 $ same as stage 1
 Nstage2n stage2 stage1 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
-Nstage3p stage3 stage2 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage3p stage3 stage2 vdd vdd pmos_lvt l=20n nfin=19 $ same as stage 1
 Nstage3n stage3 stage2 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
-Nstage4p stage4 stage3 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage4p stage4 stage3 vdd vdd pmos_lvt l=20n nfin=19 $ same as stage 1
 Nstage4n stage4 stage3 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
-Nstage5p stage5 stage4 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage5p stage5 stage4 vdd vdd pmos_lvt l=20n nfin=19 $ same as stage 1
 Nstage5n stage5 stage4 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
-Nstage6p stage6 stage5 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage6p stage6 stage5 vdd vdd pmos_lvt l=20n nfin=19 $ same as stage 1
 Nstage6n stage6 stage5 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
-Nstage7p stage7 stage6 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage7p stage7 stage6 vdd vdd pmos_lvt l=20n nfin=19 $ same as stage 1
 Nstage7n stage7 stage6 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
-Nstage8p stage8 stage7 vdd vdd pmos_lvt l=20n nfin=19 $ with the unit load on 8 stages, a step of about 2.4 ps at ss
+Nstage8p stage8 stage7 vdd vdd pmos_lvt l=20n nfin=19 $ same as stage 1
 Nstage8n stage8 stage7 vss vss nmos_lvt l=20n nfin=19 $ balanced with the pull-up
 Nout_p out stage8 vdd vdd pmos_lvt l=20n nfin=4 $ restores the edge for the clock buffers
 Nout_n out stage8 vss vss nmos_lvt l=20n nfin=4 $ balanced with the pull-up
 
-* switched loads on stage1
-* A load of 2^k units per bit, each unit a transmission gate onto a one-fin gate capacitor, and
-* a hold device that grounds the capacitor while the transmission gate is off.
-Nswitch1_0n stage1 on0 load1_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
-Nswitch1_0p stage1 bar0 load1_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
-Nload1_0 vss load1_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
-Nhold1_0 load1_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
-Nswitch1_1n stage1 on1 load1_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
-Nswitch1_1p stage1 bar1 load1_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
-Nload1_1 vss load1_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
-Nhold1_1 load1_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
-Nswitch1_2n stage1 on2 load1_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
-Nswitch1_2p stage1 bar2 load1_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
-Nload1_2 vss load1_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
-Nhold1_2 load1_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
-Nswitch1_3n stage1 on3 load1_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
-Nswitch1_3p stage1 bar3 load1_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
-Nload1_3 vss load1_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
-Nhold1_3 load1_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
-Nswitch1_4n stage1 on4 load1_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
-Nswitch1_4p stage1 bar4 load1_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
-Nload1_4 vss load1_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
-Nhold1_4 load1_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
-Nswitch1_5n stage1 on5 load1_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
-Nswitch1_5p stage1 bar5 load1_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
-Nload1_5 vss load1_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
-Nhold1_5 load1_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
+* switched loads
+* A unit is a transmission gate onto a gate capacitor, and a hold device that grounds the
+* capacitor while the gate is off. Its devices hold about 2 fF against the 0.15 fF wire of its
+* own load net, so doubled wires lengthen a step by about 7%. Bits 3 to 5 put 1, 2 and 4 units on
+* every stage, bit 2 one unit on stages 1 to 4, bit 1 one on stages 5 and 6, and bit 0 half a
+* unit on stages 7 and 8, so every bit loads as many rising as falling nodes.
 
-* switched loads on stage2
-Nswitch2_0n stage2 on0 load2_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
-Nswitch2_0p stage2 bar0 load2_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
-Nload2_0 vss load2_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
-Nhold2_0 load2_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
-Nswitch2_1n stage2 on1 load2_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
-Nswitch2_1p stage2 bar1 load2_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
-Nload2_1 vss load2_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
-Nhold2_1 load2_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
-Nswitch2_2n stage2 on2 load2_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
-Nswitch2_2p stage2 bar2 load2_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
-Nload2_2 vss load2_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
-Nhold2_2 load2_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
-Nswitch2_3n stage2 on3 load2_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
-Nswitch2_3p stage2 bar3 load2_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
-Nload2_3 vss load2_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
-Nhold2_3 load2_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
-Nswitch2_4n stage2 on4 load2_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
-Nswitch2_4p stage2 bar4 load2_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
-Nload2_4 vss load2_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
-Nhold2_4 load2_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
-Nswitch2_5n stage2 on5 load2_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
-Nswitch2_5p stage2 bar5 load2_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
-Nload2_5 vss load2_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
-Nhold2_5 load2_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
+* bit 0
+* A half unit carries a whole wire, so its capacitor is trimmed for the second wire of bit 0.
+Nswitch7_0n stage7 on0 load7_0 vss nmos_lvt l=20n nfin=4 m=1 $ half a unit
+Nswitch7_0p stage7 bar0 load7_0 vdd pmos_lvt l=20n nfin=4 m=1 $ half a unit
+Nload7_0 vss load7_0 vss vss nmos_lvt l=20n nfin=11 m=1 $ 11 fins, trimmed for the second wire of bit 0
+Nhold7_0 load7_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ half a unit's hold
+Nswitch8_0n stage8 on0 load8_0 vss nmos_lvt l=20n nfin=4 m=1 $ half a unit
+Nswitch8_0p stage8 bar0 load8_0 vdd pmos_lvt l=20n nfin=4 m=1 $ half a unit
+Nload8_0 vss load8_0 vss vss nmos_lvt l=20n nfin=7 m=1 $ 7 fins, trimmed as on stage 7 and by four fifths
+Nhold8_0 load8_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ half a unit's hold
 
-* switched loads on stage3
-Nswitch3_0n stage3 on0 load3_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
-Nswitch3_0p stage3 bar0 load3_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
-Nload3_0 vss load3_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
-Nhold3_0 load3_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
-Nswitch3_1n stage3 on1 load3_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
-Nswitch3_1p stage3 bar1 load3_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
-Nload3_1 vss load3_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
-Nhold3_1 load3_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
-Nswitch3_2n stage3 on2 load3_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
-Nswitch3_2p stage3 bar2 load3_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
-Nload3_2 vss load3_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
-Nhold3_2 load3_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
-Nswitch3_3n stage3 on3 load3_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
-Nswitch3_3p stage3 bar3 load3_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
-Nload3_3 vss load3_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
-Nhold3_3 load3_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
-Nswitch3_4n stage3 on4 load3_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
-Nswitch3_4p stage3 bar4 load3_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
-Nload3_4 vss load3_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
-Nhold3_4 load3_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
-Nswitch3_5n stage3 on5 load3_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
-Nswitch3_5p stage3 bar5 load3_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
-Nload3_5 vss load3_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
-Nhold3_5 load3_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
+* bit 1
+Nswitch5_1n stage5 on1 load5_1 vss nmos_lvt l=20n nfin=8 m=1 $ 8 fins keep the gate's time constant well inside the stage's edge
+Nswitch5_1p stage5 bar1 load5_1 vdd pmos_lvt l=20n nfin=8 m=1 $ passes the high half of the swing
+Nload5_1 vss load5_1 vss vss nmos_lvt l=20n nfin=30 m=1 $ 30 fins give the unit about 2 fF, a step near 2 ps at ss
+Nhold5_1 load5_1 bar1 vss vss nmos_lvt l=20n nfin=2 m=1 $ grounds the capacitor while the unit is off
+Nswitch6_1n stage6 on1 load6_1 vss nmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nswitch6_1p stage6 bar1 load6_1 vdd pmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nload6_1 vss load6_1 vss vss nmos_lvt l=20n nfin=30 m=1 $ same as a full unit
+Nhold6_1 load6_1 bar1 vss vss nmos_lvt l=20n nfin=2 m=1 $ same as a full unit
 
-* switched loads on stage4
-Nswitch4_0n stage4 on0 load4_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
-Nswitch4_0p stage4 bar0 load4_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
-Nload4_0 vss load4_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
-Nhold4_0 load4_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
-Nswitch4_1n stage4 on1 load4_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
-Nswitch4_1p stage4 bar1 load4_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
-Nload4_1 vss load4_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
-Nhold4_1 load4_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
-Nswitch4_2n stage4 on2 load4_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
-Nswitch4_2p stage4 bar2 load4_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
-Nload4_2 vss load4_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
-Nhold4_2 load4_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
-Nswitch4_3n stage4 on3 load4_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
-Nswitch4_3p stage4 bar3 load4_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
-Nload4_3 vss load4_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
-Nhold4_3 load4_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
-Nswitch4_4n stage4 on4 load4_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
-Nswitch4_4p stage4 bar4 load4_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
-Nload4_4 vss load4_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
-Nhold4_4 load4_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
-Nswitch4_5n stage4 on5 load4_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
-Nswitch4_5p stage4 bar5 load4_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
-Nload4_5 vss load4_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
-Nhold4_5 load4_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
+* bit 2
+Nswitch1_2n stage1 on2 load1_2 vss nmos_lvt l=20n nfin=8 m=1 $ 8 fins keep the gate's time constant well inside the stage's edge
+Nswitch1_2p stage1 bar2 load1_2 vdd pmos_lvt l=20n nfin=8 m=1 $ passes the high half of the swing
+Nload1_2 vss load1_2 vss vss nmos_lvt l=20n nfin=30 m=1 $ 30 fins give the unit about 2 fF, a step near 2 ps at ss
+Nhold1_2 load1_2 bar2 vss vss nmos_lvt l=20n nfin=2 m=1 $ grounds the capacitor while the unit is off
+Nswitch2_2n stage2 on2 load2_2 vss nmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nswitch2_2p stage2 bar2 load2_2 vdd pmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nload2_2 vss load2_2 vss vss nmos_lvt l=20n nfin=30 m=1 $ same as a full unit
+Nhold2_2 load2_2 bar2 vss vss nmos_lvt l=20n nfin=2 m=1 $ same as a full unit
+Nswitch3_2n stage3 on2 load3_2 vss nmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nswitch3_2p stage3 bar2 load3_2 vdd pmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nload3_2 vss load3_2 vss vss nmos_lvt l=20n nfin=30 m=1 $ same as a full unit
+Nhold3_2 load3_2 bar2 vss vss nmos_lvt l=20n nfin=2 m=1 $ same as a full unit
+Nswitch4_2n stage4 on2 load4_2 vss nmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nswitch4_2p stage4 bar2 load4_2 vdd pmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nload4_2 vss load4_2 vss vss nmos_lvt l=20n nfin=30 m=1 $ same as a full unit
+Nhold4_2 load4_2 bar2 vss vss nmos_lvt l=20n nfin=2 m=1 $ same as a full unit
 
-* switched loads on stage5
-Nswitch5_0n stage5 on0 load5_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
-Nswitch5_0p stage5 bar0 load5_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
-Nload5_0 vss load5_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
-Nhold5_0 load5_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
-Nswitch5_1n stage5 on1 load5_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
-Nswitch5_1p stage5 bar1 load5_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
-Nload5_1 vss load5_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
-Nhold5_1 load5_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
-Nswitch5_2n stage5 on2 load5_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
-Nswitch5_2p stage5 bar2 load5_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
-Nload5_2 vss load5_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
-Nhold5_2 load5_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
-Nswitch5_3n stage5 on3 load5_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
-Nswitch5_3p stage5 bar3 load5_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
-Nload5_3 vss load5_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
-Nhold5_3 load5_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
-Nswitch5_4n stage5 on4 load5_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
-Nswitch5_4p stage5 bar4 load5_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
-Nload5_4 vss load5_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
-Nhold5_4 load5_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
-Nswitch5_5n stage5 on5 load5_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
-Nswitch5_5p stage5 bar5 load5_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
-Nload5_5 vss load5_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
-Nhold5_5 load5_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
+* bit 3
+* The output inverter is lightly loaded, so its delay follows stage 8's edge more closely than a
+* loaded stage follows its input, and a full unit on stage 8 added about a fifth more delay than
+* elsewhere. Units on stage 8 are four fifths of a unit.
+Nswitch1_3n stage1 on3 load1_3 vss nmos_lvt l=20n nfin=8 m=1 $ 8 fins keep the gate's time constant well inside the stage's edge
+Nswitch1_3p stage1 bar3 load1_3 vdd pmos_lvt l=20n nfin=8 m=1 $ passes the high half of the swing
+Nload1_3 vss load1_3 vss vss nmos_lvt l=20n nfin=30 m=1 $ 30 fins give the unit about 2 fF, a step near 2 ps at ss
+Nhold1_3 load1_3 bar3 vss vss nmos_lvt l=20n nfin=2 m=1 $ grounds the capacitor while the unit is off
+Nswitch2_3n stage2 on3 load2_3 vss nmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nswitch2_3p stage2 bar3 load2_3 vdd pmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nload2_3 vss load2_3 vss vss nmos_lvt l=20n nfin=30 m=1 $ same as a full unit
+Nhold2_3 load2_3 bar3 vss vss nmos_lvt l=20n nfin=2 m=1 $ same as a full unit
+Nswitch3_3n stage3 on3 load3_3 vss nmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nswitch3_3p stage3 bar3 load3_3 vdd pmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nload3_3 vss load3_3 vss vss nmos_lvt l=20n nfin=30 m=1 $ same as a full unit
+Nhold3_3 load3_3 bar3 vss vss nmos_lvt l=20n nfin=2 m=1 $ same as a full unit
+Nswitch4_3n stage4 on3 load4_3 vss nmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nswitch4_3p stage4 bar3 load4_3 vdd pmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nload4_3 vss load4_3 vss vss nmos_lvt l=20n nfin=30 m=1 $ same as a full unit
+Nhold4_3 load4_3 bar3 vss vss nmos_lvt l=20n nfin=2 m=1 $ same as a full unit
+Nswitch5_3n stage5 on3 load5_3 vss nmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nswitch5_3p stage5 bar3 load5_3 vdd pmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nload5_3 vss load5_3 vss vss nmos_lvt l=20n nfin=30 m=1 $ same as a full unit
+Nhold5_3 load5_3 bar3 vss vss nmos_lvt l=20n nfin=2 m=1 $ same as a full unit
+Nswitch6_3n stage6 on3 load6_3 vss nmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nswitch6_3p stage6 bar3 load6_3 vdd pmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nload6_3 vss load6_3 vss vss nmos_lvt l=20n nfin=30 m=1 $ same as a full unit
+Nhold6_3 load6_3 bar3 vss vss nmos_lvt l=20n nfin=2 m=1 $ same as a full unit
+Nswitch7_3n stage7 on3 load7_3 vss nmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nswitch7_3p stage7 bar3 load7_3 vdd pmos_lvt l=20n nfin=8 m=1 $ same as a full unit
+Nload7_3 vss load7_3 vss vss nmos_lvt l=20n nfin=30 m=1 $ same as a full unit
+Nhold7_3 load7_3 bar3 vss vss nmos_lvt l=20n nfin=2 m=1 $ same as a full unit
+Nswitch8_3n stage8 on3 load8_3 vss nmos_lvt l=20n nfin=7 m=1 $ 7 fins, four fifths of a unit on the last stage
+Nswitch8_3p stage8 bar3 load8_3 vdd pmos_lvt l=20n nfin=7 m=1 $ four fifths of a unit
+Nload8_3 vss load8_3 vss vss nmos_lvt l=20n nfin=24 m=1 $ four fifths of a unit
+Nhold8_3 load8_3 bar3 vss vss nmos_lvt l=20n nfin=2 m=1 $ same as a full unit
 
-* switched loads on stage6
-Nswitch6_0n stage6 on0 load6_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
-Nswitch6_0p stage6 bar0 load6_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
-Nload6_0 vss load6_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
-Nhold6_0 load6_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
-Nswitch6_1n stage6 on1 load6_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
-Nswitch6_1p stage6 bar1 load6_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
-Nload6_1 vss load6_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
-Nhold6_1 load6_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
-Nswitch6_2n stage6 on2 load6_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
-Nswitch6_2p stage6 bar2 load6_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
-Nload6_2 vss load6_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
-Nhold6_2 load6_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
-Nswitch6_3n stage6 on3 load6_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
-Nswitch6_3p stage6 bar3 load6_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
-Nload6_3 vss load6_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
-Nhold6_3 load6_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
-Nswitch6_4n stage6 on4 load6_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
-Nswitch6_4p stage6 bar4 load6_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
-Nload6_4 vss load6_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
-Nhold6_4 load6_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
-Nswitch6_5n stage6 on5 load6_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
-Nswitch6_5p stage6 bar5 load6_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
-Nload6_5 vss load6_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
-Nhold6_5 load6_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
+* bit 4
+Nswitch1_4n stage1 on4 load1_4 vss nmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nswitch1_4p stage1 bar4 load1_4 vdd pmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nload1_4 vss load1_4 vss vss nmos_lvt l=20n nfin=30 m=2 $ same as a full unit
+Nhold1_4 load1_4 bar4 vss vss nmos_lvt l=20n nfin=2 m=2 $ same as a full unit
+Nswitch2_4n stage2 on4 load2_4 vss nmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nswitch2_4p stage2 bar4 load2_4 vdd pmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nload2_4 vss load2_4 vss vss nmos_lvt l=20n nfin=30 m=2 $ same as a full unit
+Nhold2_4 load2_4 bar4 vss vss nmos_lvt l=20n nfin=2 m=2 $ same as a full unit
+Nswitch3_4n stage3 on4 load3_4 vss nmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nswitch3_4p stage3 bar4 load3_4 vdd pmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nload3_4 vss load3_4 vss vss nmos_lvt l=20n nfin=30 m=2 $ same as a full unit
+Nhold3_4 load3_4 bar4 vss vss nmos_lvt l=20n nfin=2 m=2 $ same as a full unit
+Nswitch4_4n stage4 on4 load4_4 vss nmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nswitch4_4p stage4 bar4 load4_4 vdd pmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nload4_4 vss load4_4 vss vss nmos_lvt l=20n nfin=30 m=2 $ same as a full unit
+Nhold4_4 load4_4 bar4 vss vss nmos_lvt l=20n nfin=2 m=2 $ same as a full unit
+Nswitch5_4n stage5 on4 load5_4 vss nmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nswitch5_4p stage5 bar4 load5_4 vdd pmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nload5_4 vss load5_4 vss vss nmos_lvt l=20n nfin=30 m=2 $ same as a full unit
+Nhold5_4 load5_4 bar4 vss vss nmos_lvt l=20n nfin=2 m=2 $ same as a full unit
+Nswitch6_4n stage6 on4 load6_4 vss nmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nswitch6_4p stage6 bar4 load6_4 vdd pmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nload6_4 vss load6_4 vss vss nmos_lvt l=20n nfin=30 m=2 $ same as a full unit
+Nhold6_4 load6_4 bar4 vss vss nmos_lvt l=20n nfin=2 m=2 $ same as a full unit
+Nswitch7_4n stage7 on4 load7_4 vss nmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nswitch7_4p stage7 bar4 load7_4 vdd pmos_lvt l=20n nfin=8 m=2 $ same as a full unit
+Nload7_4 vss load7_4 vss vss nmos_lvt l=20n nfin=30 m=2 $ same as a full unit
+Nhold7_4 load7_4 bar4 vss vss nmos_lvt l=20n nfin=2 m=2 $ same as a full unit
+Nswitch8_4n stage8 on4 load8_4 vss nmos_lvt l=20n nfin=7 m=2 $ same as bit 3 on stage 8
+Nswitch8_4p stage8 bar4 load8_4 vdd pmos_lvt l=20n nfin=7 m=2 $ same as bit 3 on stage 8
+Nload8_4 vss load8_4 vss vss nmos_lvt l=20n nfin=24 m=2 $ same as bit 3 on stage 8
+Nhold8_4 load8_4 bar4 vss vss nmos_lvt l=20n nfin=2 m=2 $ same as bit 3 on stage 8
 
-* switched loads on stage7
-Nswitch7_0n stage7 on0 load7_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
-Nswitch7_0p stage7 bar0 load7_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
-Nload7_0 vss load7_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
-Nhold7_0 load7_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
-Nswitch7_1n stage7 on1 load7_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
-Nswitch7_1p stage7 bar1 load7_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
-Nload7_1 vss load7_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
-Nhold7_1 load7_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
-Nswitch7_2n stage7 on2 load7_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
-Nswitch7_2p stage7 bar2 load7_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
-Nload7_2 vss load7_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
-Nhold7_2 load7_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
-Nswitch7_3n stage7 on3 load7_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
-Nswitch7_3p stage7 bar3 load7_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
-Nload7_3 vss load7_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
-Nhold7_3 load7_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
-Nswitch7_4n stage7 on4 load7_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
-Nswitch7_4p stage7 bar4 load7_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
-Nload7_4 vss load7_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
-Nhold7_4 load7_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
-Nswitch7_5n stage7 on5 load7_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
-Nswitch7_5p stage7 bar5 load7_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
-Nload7_5 vss load7_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
-Nhold7_5 load7_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
-
-* switched loads on stage8
-Nswitch8_0n stage8 on0 load8_0 vss nmos_lvt l=20n nfin=1 m=1 $ one unit, the least significant step
-Nswitch8_0p stage8 bar0 load8_0 vdd pmos_lvt l=20n nfin=1 m=1 $ passes the high half of the swing
-Nload8_0 vss load8_0 vss vss nmos_lvt l=20n nfin=1 m=1 $ unit capacitor
-Nhold8_0 load8_0 bar0 vss vss nmos_lvt l=20n nfin=1 m=1 $ keeps the capacitor at ground while its gate is off
-Nswitch8_1n stage8 on1 load8_1 vss nmos_lvt l=20n nfin=1 m=2 $ 2 units, binary weight of bit 1
-Nswitch8_1p stage8 bar1 load8_1 vdd pmos_lvt l=20n nfin=1 m=2 $ passes the high half of the swing
-Nload8_1 vss load8_1 vss vss nmos_lvt l=20n nfin=1 m=2 $ unit capacitor
-Nhold8_1 load8_1 bar1 vss vss nmos_lvt l=20n nfin=1 m=2 $ keeps the capacitor at ground while its gate is off
-Nswitch8_2n stage8 on2 load8_2 vss nmos_lvt l=20n nfin=1 m=4 $ 4 units, binary weight of bit 2
-Nswitch8_2p stage8 bar2 load8_2 vdd pmos_lvt l=20n nfin=1 m=4 $ passes the high half of the swing
-Nload8_2 vss load8_2 vss vss nmos_lvt l=20n nfin=1 m=4 $ unit capacitor
-Nhold8_2 load8_2 bar2 vss vss nmos_lvt l=20n nfin=1 m=4 $ keeps the capacitor at ground while its gate is off
-Nswitch8_3n stage8 on3 load8_3 vss nmos_lvt l=20n nfin=1 m=8 $ 8 units, binary weight of bit 3
-Nswitch8_3p stage8 bar3 load8_3 vdd pmos_lvt l=20n nfin=1 m=8 $ passes the high half of the swing
-Nload8_3 vss load8_3 vss vss nmos_lvt l=20n nfin=1 m=8 $ unit capacitor
-Nhold8_3 load8_3 bar3 vss vss nmos_lvt l=20n nfin=1 m=8 $ keeps the capacitor at ground while its gate is off
-Nswitch8_4n stage8 on4 load8_4 vss nmos_lvt l=20n nfin=1 m=16 $ 16 units, binary weight of bit 4
-Nswitch8_4p stage8 bar4 load8_4 vdd pmos_lvt l=20n nfin=1 m=16 $ passes the high half of the swing
-Nload8_4 vss load8_4 vss vss nmos_lvt l=20n nfin=1 m=16 $ unit capacitor
-Nhold8_4 load8_4 bar4 vss vss nmos_lvt l=20n nfin=1 m=16 $ keeps the capacitor at ground while its gate is off
-Nswitch8_5n stage8 on5 load8_5 vss nmos_lvt l=20n nfin=1 m=32 $ 32 units, binary weight of bit 5
-Nswitch8_5p stage8 bar5 load8_5 vdd pmos_lvt l=20n nfin=1 m=32 $ passes the high half of the swing
-Nload8_5 vss load8_5 vss vss nmos_lvt l=20n nfin=1 m=32 $ unit capacitor
-Nhold8_5 load8_5 bar5 vss vss nmos_lvt l=20n nfin=1 m=32 $ keeps the capacitor at ground while its gate is off
+* bit 5
+Nswitch1_5n stage1 on5 load1_5 vss nmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nswitch1_5p stage1 bar5 load1_5 vdd pmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nload1_5 vss load1_5 vss vss nmos_lvt l=20n nfin=30 m=4 $ same as a full unit
+Nhold1_5 load1_5 bar5 vss vss nmos_lvt l=20n nfin=2 m=4 $ same as a full unit
+Nswitch2_5n stage2 on5 load2_5 vss nmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nswitch2_5p stage2 bar5 load2_5 vdd pmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nload2_5 vss load2_5 vss vss nmos_lvt l=20n nfin=30 m=4 $ same as a full unit
+Nhold2_5 load2_5 bar5 vss vss nmos_lvt l=20n nfin=2 m=4 $ same as a full unit
+Nswitch3_5n stage3 on5 load3_5 vss nmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nswitch3_5p stage3 bar5 load3_5 vdd pmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nload3_5 vss load3_5 vss vss nmos_lvt l=20n nfin=30 m=4 $ same as a full unit
+Nhold3_5 load3_5 bar5 vss vss nmos_lvt l=20n nfin=2 m=4 $ same as a full unit
+Nswitch4_5n stage4 on5 load4_5 vss nmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nswitch4_5p stage4 bar5 load4_5 vdd pmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nload4_5 vss load4_5 vss vss nmos_lvt l=20n nfin=30 m=4 $ same as a full unit
+Nhold4_5 load4_5 bar5 vss vss nmos_lvt l=20n nfin=2 m=4 $ same as a full unit
+Nswitch5_5n stage5 on5 load5_5 vss nmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nswitch5_5p stage5 bar5 load5_5 vdd pmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nload5_5 vss load5_5 vss vss nmos_lvt l=20n nfin=30 m=4 $ same as a full unit
+Nhold5_5 load5_5 bar5 vss vss nmos_lvt l=20n nfin=2 m=4 $ same as a full unit
+Nswitch6_5n stage6 on5 load6_5 vss nmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nswitch6_5p stage6 bar5 load6_5 vdd pmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nload6_5 vss load6_5 vss vss nmos_lvt l=20n nfin=30 m=4 $ same as a full unit
+Nhold6_5 load6_5 bar5 vss vss nmos_lvt l=20n nfin=2 m=4 $ same as a full unit
+Nswitch7_5n stage7 on5 load7_5 vss nmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nswitch7_5p stage7 bar5 load7_5 vdd pmos_lvt l=20n nfin=8 m=4 $ same as a full unit
+Nload7_5 vss load7_5 vss vss nmos_lvt l=20n nfin=30 m=4 $ same as a full unit
+Nhold7_5 load7_5 bar5 vss vss nmos_lvt l=20n nfin=2 m=4 $ same as a full unit
+Nswitch8_5n stage8 on5 load8_5 vss nmos_lvt l=20n nfin=7 m=4 $ same as bit 3 on stage 8
+Nswitch8_5p stage8 bar5 load8_5 vdd pmos_lvt l=20n nfin=7 m=4 $ same as bit 3 on stage 8
+Nload8_5 vss load8_5 vss vss nmos_lvt l=20n nfin=24 m=4 $ same as bit 3 on stage 8
+Nhold8_5 load8_5 bar5 vss vss nmos_lvt l=20n nfin=2 m=4 $ same as bit 3 on stage 8
 
 * wire loads
-* A bit's load net runs past all its units, so its wire grows with its weight and the weights stay
-* binary.
+* Every unit has its own load net, so a group at m = 2 or 4 carries two or four wires.
 Cbias bias vss {0.15f*wscale}
 Ctail_t tail_t vss {0.15f*wscale}
 Ctail_c tail_c vss {0.15f*wscale}
@@ -327,52 +267,36 @@ Cstage6 stage6 vss {0.15f*wscale}
 Cstage7 stage7 vss {0.15f*wscale}
 Cstage8 stage8 vss {0.15f*wscale}
 Cout out vss {0.15f*wscale}
-Cload1_0 load1_0 vss {0.15f*wscale}
-Cload1_1 load1_1 vss {2*0.15f*wscale}
-Cload1_2 load1_2 vss {4*0.15f*wscale}
-Cload1_3 load1_3 vss {8*0.15f*wscale}
-Cload1_4 load1_4 vss {16*0.15f*wscale}
-Cload1_5 load1_5 vss {32*0.15f*wscale}
-Cload2_0 load2_0 vss {0.15f*wscale}
-Cload2_1 load2_1 vss {2*0.15f*wscale}
-Cload2_2 load2_2 vss {4*0.15f*wscale}
-Cload2_3 load2_3 vss {8*0.15f*wscale}
-Cload2_4 load2_4 vss {16*0.15f*wscale}
-Cload2_5 load2_5 vss {32*0.15f*wscale}
-Cload3_0 load3_0 vss {0.15f*wscale}
-Cload3_1 load3_1 vss {2*0.15f*wscale}
-Cload3_2 load3_2 vss {4*0.15f*wscale}
-Cload3_3 load3_3 vss {8*0.15f*wscale}
-Cload3_4 load3_4 vss {16*0.15f*wscale}
-Cload3_5 load3_5 vss {32*0.15f*wscale}
-Cload4_0 load4_0 vss {0.15f*wscale}
-Cload4_1 load4_1 vss {2*0.15f*wscale}
-Cload4_2 load4_2 vss {4*0.15f*wscale}
-Cload4_3 load4_3 vss {8*0.15f*wscale}
-Cload4_4 load4_4 vss {16*0.15f*wscale}
-Cload4_5 load4_5 vss {32*0.15f*wscale}
-Cload5_0 load5_0 vss {0.15f*wscale}
-Cload5_1 load5_1 vss {2*0.15f*wscale}
-Cload5_2 load5_2 vss {4*0.15f*wscale}
-Cload5_3 load5_3 vss {8*0.15f*wscale}
-Cload5_4 load5_4 vss {16*0.15f*wscale}
-Cload5_5 load5_5 vss {32*0.15f*wscale}
-Cload6_0 load6_0 vss {0.15f*wscale}
-Cload6_1 load6_1 vss {2*0.15f*wscale}
-Cload6_2 load6_2 vss {4*0.15f*wscale}
-Cload6_3 load6_3 vss {8*0.15f*wscale}
-Cload6_4 load6_4 vss {16*0.15f*wscale}
-Cload6_5 load6_5 vss {32*0.15f*wscale}
 Cload7_0 load7_0 vss {0.15f*wscale}
-Cload7_1 load7_1 vss {2*0.15f*wscale}
-Cload7_2 load7_2 vss {4*0.15f*wscale}
-Cload7_3 load7_3 vss {8*0.15f*wscale}
-Cload7_4 load7_4 vss {16*0.15f*wscale}
-Cload7_5 load7_5 vss {32*0.15f*wscale}
 Cload8_0 load8_0 vss {0.15f*wscale}
-Cload8_1 load8_1 vss {2*0.15f*wscale}
-Cload8_2 load8_2 vss {4*0.15f*wscale}
-Cload8_3 load8_3 vss {8*0.15f*wscale}
-Cload8_4 load8_4 vss {16*0.15f*wscale}
-Cload8_5 load8_5 vss {32*0.15f*wscale}
+Cload5_1 load5_1 vss {0.15f*wscale}
+Cload6_1 load6_1 vss {0.15f*wscale}
+Cload1_2 load1_2 vss {0.15f*wscale}
+Cload2_2 load2_2 vss {0.15f*wscale}
+Cload3_2 load3_2 vss {0.15f*wscale}
+Cload4_2 load4_2 vss {0.15f*wscale}
+Cload1_3 load1_3 vss {0.15f*wscale}
+Cload2_3 load2_3 vss {0.15f*wscale}
+Cload3_3 load3_3 vss {0.15f*wscale}
+Cload4_3 load4_3 vss {0.15f*wscale}
+Cload5_3 load5_3 vss {0.15f*wscale}
+Cload6_3 load6_3 vss {0.15f*wscale}
+Cload7_3 load7_3 vss {0.15f*wscale}
+Cload8_3 load8_3 vss {0.15f*wscale}
+Cload1_4 load1_4 vss {2*0.15f*wscale}
+Cload2_4 load2_4 vss {2*0.15f*wscale}
+Cload3_4 load3_4 vss {2*0.15f*wscale}
+Cload4_4 load4_4 vss {2*0.15f*wscale}
+Cload5_4 load5_4 vss {2*0.15f*wscale}
+Cload6_4 load6_4 vss {2*0.15f*wscale}
+Cload7_4 load7_4 vss {2*0.15f*wscale}
+Cload8_4 load8_4 vss {2*0.15f*wscale}
+Cload1_5 load1_5 vss {4*0.15f*wscale}
+Cload2_5 load2_5 vss {4*0.15f*wscale}
+Cload3_5 load3_5 vss {4*0.15f*wscale}
+Cload4_5 load4_5 vss {4*0.15f*wscale}
+Cload5_5 load5_5 vss {4*0.15f*wscale}
+Cload6_5 load6_5 vss {4*0.15f*wscale}
+Cload7_5 load7_5 vss {4*0.15f*wscale}
+Cload8_5 load8_5 vss {4*0.15f*wscale}
 .ends bq_rx_dly

@@ -1,18 +1,22 @@
 """Doubled wire-load table"""
 
 import json
+from pathlib import Path
 
 import pytest
 
 from bulrush import measure, wires
 
 
+CASES = Path(__file__).parent / "cases"
+
+
 def figures(height, errors=0):
-    model = {key: 1.0 for source, key, *_ in wires.FIGURES if source == "model"}
-    lane = {key: 1.0 for source, key, *_ in wires.FIGURES if source == "lane"}
-    lane["eye_height_mv"] = height
-    lane["errors"] = errors
-    return {"model": model, "lane": lane}
+    found = {module: {key: 1.0 for source, key, *_ in wires.FIGURES if source == module} for module in wires.BENCHES}
+    found["lane"]["eye_height_mv"] = height
+    found["lane"]["errors"] = errors
+    found["failed"] = {}
+    return found
 
 
 def row(rows, corner, label):
@@ -59,6 +63,12 @@ def test_garbled_or_partial_figures_fail(tmp_path):
     (tmp_path / "figures.json").write_text(json.dumps({"model": {}}))
     with pytest.raises(wires.WiresError):
         wires.read_figures(tmp_path)
+    (tmp_path / "figures.json").write_text(json.dumps({"model": {}, "lane": {}, "failed": {}}))
+    with pytest.raises(wires.WiresError):
+        wires.read_figures(tmp_path)
+    (tmp_path / "figures.json").write_text(json.dumps({"model": {}, "lane": {}, "read": {}, "failed": {"read": "x"}}))
+    with pytest.raises(wires.WiresError):
+        wires.read_figures(tmp_path)
 
 
 def test_printed_figures_are_read():
@@ -80,6 +90,8 @@ def passing():
     found = figures(140.0)
     found["model"].update(margin_8db_mv=40.0, margin_8db_ui=0.2, margin_3db_mv=80.0, margin_3db_ui=0.3)
     found["lane"].update(bits=258.0, eye_width_ui=0.8, energy_pj_per_bit=0.3)
+    found["read"].update(errors=0.0, bits=263.0, eye_height_mv=130.0, eye_width_ui=0.78, delay_error_ui=0.04,
+                         vref_error_pct=1.1)
     return found
 
 
@@ -138,3 +150,80 @@ def test_rows_of_a_garbled_file_fail(tmp_path):
         measure.spec_rows([headless])
     with pytest.raises(measure.MeasureError):
         measure.spec_rows([tmp_path / "absent.toml"])
+
+
+def test_recorded_read_output_gives_its_figures():
+    print("the read bench's recorded output at ss gives every figure of the table")
+    found = wires.bench_figures("read", (CASES / "wires_read_ss.out").read_text(), 0)
+    assert found["errors"] == 0 and found["bits"] == 263
+    assert found["eye_height_mv"] == pytest.approx(130.773)
+    assert found["eye_width_ui"] == pytest.approx(0.778539)
+    assert found["delay_error_ui"] == pytest.approx(0.0375905)
+    assert found["vref_error_pct"] == pytest.approx(1.10212)
+    assert (found["delay_code"], found["vref_code"]) == (42, 37)
+    assert found["delay_step_max_ps"] == pytest.approx(2.42724)
+    assert found["delay_range_ps"] == pytest.approx(143.298)
+
+
+def test_read_output_without_a_figure_fails():
+    print("a read output that lacks the eye width fails and names it")
+    with pytest.raises(wires.WiresError, match="eye_width_ui"):
+        wires.bench_figures("read", (CASES / "wires_read_no_width.out").read_text(), 0)
+    with pytest.raises(wires.WiresError, match="printed no"):
+        wires.bench_figures("read", "", 0)
+
+
+def test_failed_read_bench_fails_with_its_reason():
+    print("a read bench that exits 1 fails with its last line, though it printed figures before")
+    with pytest.raises(wires.WiresError, match="step_max_ps 3.710"):
+        wires.bench_figures("read", (CASES / "wires_read_failed.out").read_text(), 1)
+    with pytest.raises(wires.WiresError, match="no output"):
+        wires.bench_figures("read", "", 1)
+
+
+def test_failed_bench_keeps_the_others_and_fails_the_table():
+    print("a failed read bench shows as failed beside the lane's figures, and the table fails")
+    doubled = figures(140.0)
+    del doubled["read"]
+    doubled["failed"] = {"read": "read exited 1: strobe delay misses"}
+    results = {("ss", 1.0): figures(150.0), ("ss", 2.0): doubled}
+    rows = wires.table_rows(results)
+    assert row(rows, "ss", "Trained strobe delay code")[2:] == ["1", "failed", ""]
+    assert row(rows, "ss", "Eye height, 8 dB (mV)")[2:4] == ["150.0", "140.0"]
+    assert wires.failed_benches(results) == ["ss at wscale 2, read bench: read exited 1: strobe delay misses"]
+    assert wires.report(results, {}) == 1
+    assert "ss at wscale 2, read bench: read exited 1" in wires.document(results, {}, "commit x", "today")
+    assert wires.report({("ss", 1.0): figures(150.0), ("ss", 2.0): figures(140.0)}, {}) == 0
+
+
+def test_missing_figure_fails_the_table():
+    print("a figure missing from a finished bench is listed and fails the table")
+    doubled = figures(140.0)
+    del doubled["read"]["delay_range_ps"]
+    results = {("tt", 1.0): figures(150.0), ("tt", 2.0): doubled}
+    assert wires.missing_figures(results) == ["tt at wscale 2: Strobe delay range (read.delay_range_ps)"]
+    assert wires.report(results, {}) == 1
+    assert "Strobe delay range (read.delay_range_ps)" in wires.document(results, {}, "commit x", "today")
+
+
+def test_table_from_runs_fails_on_a_failed_run(tmp_path):
+    print("a table from finished runs with one run failed and one figure missing exits 1 and names both")
+    (tmp_path / "source.txt").write_text("commit x\n2026-12-21\n")
+    for name in wires.CORNER_NAMES:
+        for wscale in wires.SCALES:
+            folder = tmp_path / f"{name}_w{wscale:g}"
+            folder.mkdir()
+            found = figures(150.0)
+            if (name, wscale) == ("ff", 2.0):
+                del found["read"]["eye_width_ui"]
+            if (name, wscale) != ("ss", 2.0):
+                (folder / "figures.json").write_text(json.dumps(found))
+    output = tmp_path / "table.rst"
+    assert wires.write_table(tmp_path, output) == 1
+    text = output.read_text()
+    assert "- ss at wscale 2: no figures" in text
+    assert "- ff at wscale 2: Read eye width (read.eye_width_ui)" in text
+    (tmp_path / "ss_w2" / "figures.json").write_text(json.dumps(figures(150.0)))
+    (tmp_path / "ff_w2" / "figures.json").write_text(json.dumps(figures(150.0)))
+    assert wires.write_table(tmp_path, output) == 0
+    assert "Every run finished with every figure." in output.read_text()
