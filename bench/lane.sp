@@ -3,9 +3,9 @@
 * This file is the body of the lane bench. In front of it you need the corner's models, .temp,
 * .param vdd and rspread, the leaf cells, and .param lines for wscale, zq_code, post_weight,
 * trim_b0 to trim_b5 (0 or 1, trim_b5 the sign), treset (reset release), tdelay (strobe
-* receiver delay) and tstop, then the bias operating point as .ic lines. python -m bulrush.lane
-* writes that front file as lane_run.sp in its run folder, and you can rerun the lane there
-* with ngspice -b lane_run.sp.
+* receiver delay), tstop and max_step (the corner's maximum time step), then the bias operating
+* point as .ic lines. python -m bulrush.lane writes that front file as lane_run.sp in its run
+* folder, and you can rerun the lane there with ngspice -b lane_run.sp.
 
 .include ../spice/bq_dq_drv.sp
 .include ../spice/bq_dq_tx.sp
@@ -114,10 +114,10 @@ xdram dram_dq dram_st dram_sc vref q_rise q_fall vdd vddq 0 dram_end tdelay={tde
 * moved by 0.4 mV. XSPICE cuts trtol to 1 for its bridges; xtrtol=7 gives the
 * analog part back the usual truncation tolerance. doc/failures.rst has both comparisons.
 .option method=gear reltol=2e-3 klu abstol=1e-10 xtrtol=7
-* The maximum step is 1.5 ps, not 2 ps, since the resized slicer: at 2 ps the step collapsed to
-* 2.5e-24 s at ff near 9.9 ns on dram_st, and reltol=1e-3 or a stronger strobe receiver moved the
-* collapse but kept it, while 1.5 ps ran through with fewer Newton iterations.
-.tran 1p {tstop} 0 1.5p uic
+* The maximum step is 1.5 ps at ff: at 2 ps the step collapsed to 2.5e-24 s there near 9.9 ns on
+* dram_st, and reltol=1e-3 or a stronger strobe receiver moved the collapse but kept it, while
+* 1.5 ps ran through with fewer Newton iterations. bulrush.lane sets it by corner.
+.tran 1p {tstop} 0 {max_step} uic
 .save v(dram_dq) v(dram_st) v(dram_sc) v(xdram.dq_late) v(q_rise) v(q_fall) v(vpd)
 + i(vq_dq) i(vd_dq) i(vp_dq) i(vp_st) i(vp_sc) i(vp_7) i(vd_bias) i(vq_bias)
 

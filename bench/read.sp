@@ -3,12 +3,12 @@
 * This file is the body of the read bench. In front of it you need the corner's models, .temp,
 * .param vdd and rspread, the leaf cells, .param lines for wscale, zq_code, read_weight, vpd (the
 * bias's VPD at its operating point), delay_b0 to delay_b5 and vref_b0 to vref_b5 (0 or 1, b0 the
-* least significant), other_pad (the other seven DQs' held pad level) and tstop, and the .ic
-* lines of the VREF generator and the DQ amplifiers at their operating point (read_start.ic, from
-* bench/read_start.sp). The DQ's four streams come from read_stimulus.sp in the folder you run
-* in, a subckt read_streams of four PWL sources. python -m bulrush.read writes these files into
-* its run folder, the front file as read_run.sp, and you can rerun the bench there with
-* ngspice -b read_run.sp.
+* least significant), other_pad (the other seven DQs' held pad level), tstop and max_step (the
+* corner's maximum time step), and the .ic lines of the VREF generator and the DQ amplifiers at
+* their operating point (read_start.ic, from bench/read_start.sp). The DQ's four streams come
+* from read_stimulus.sp in the folder you run in, a subckt read_streams of four PWL sources.
+* python -m bulrush.read writes these files into its run folder, the front file as read_run.sp,
+* and you can rerun the bench there with ngspice -b read_run.sp.
 
 .include ../spice/bq_dq_drv.sp
 .include ../spice/dram/dram_tx.sp
@@ -122,11 +122,12 @@ xslicer7_fall other_p other_n ckb q7_fall qb7_fall vdd 0 bq_slicer m=7
 * T-line edges otherwise meet within rounding.
 .option minbreak=1e-14
 
-* Integrate as the lane does (gear, reltol=2e-3, KLU, Newton's current check at 1e-10 A), but
-* with a 1.5 ps maximum step. At 2 ps the step collapses to 1e-24 s at ff near 1.57 ns on pad_dq,
-* and at 2.5 or 3 ps on the phase source's node, whatever the tolerances, gmin or rshunt.
+* Integrate as the lane does (gear, reltol=2e-3, KLU, Newton's current check at 1e-10 A), with
+* the maximum step that bulrush.read gives (1.5 ps). At 2 ps the step collapses to 1e-24 s at ff
+* near 1.57 ns on pad_dq, and at 2.5 or 3 ps on the phase source's node, whatever the tolerances,
+* gmin or rshunt.
 .option method=gear reltol=2e-3 klu abstol=1e-10
-.tran 1p {tstop} 0 1.5p uic
+.tran 1p {tstop} 0 {max_step} uic
 .save v(pad_dq) v(pad_st) v(pad_sc) v(vref) v(amp_dq_p) v(amp_dq_n) v(ck) v(ckb) v(q_rise) v(q_fall)
 
 .control

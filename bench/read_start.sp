@@ -2,9 +2,10 @@
 
 * This file is the body of the runs that start the read bench. In front of it you need the
 * corner's models, .temp, .param vdd and rspread, the leaf cells, .param lines for wscale,
-* vref_b0 to vref_b5 and other_pad, and from the second run on the .ic lines of read_start.ic.
-* python -m bulrush.read writes that front file as read_start_run.sp and runs it until vref
-* holds its operating point through the first 2 ns, then read_run.sp includes the same .ic lines.
+* vref_b0 to vref_b5, other_pad and transient, and from the second run on the .ic lines of
+* read_start.ic. python -m bulrush.read writes that front file as read_start_run.sp, finds the
+* operating point with transient=0 and then runs the transient alone with transient=1 until vref
+* holds its operating point through the first 2 ns, and read_run.sp includes the same .ic lines.
 
 * The .ic lines reach every named node, but not the devices' internal nodes, which start at zero
 * under uic. In the first nanosecond these draw about 6 mV of charge from vref's decoupling at ss,
@@ -43,10 +44,15 @@ rother other_src other_dq {25/7}
 xamp_other other_dq vref other_p other_n vdd 0 bq_rx_amp m=7
 
 .option method=gear reltol=2e-3 klu abstol=1e-10
+.csparam transient={transient}
 
+* Run the operating point or the transient, never both
 .control
-op
-print all
-tran 1p 2n 0 1.5p uic
-meas tran vref_settled find v(vref) at=2n
+if transient > 0
+  tran 1p 2n 0 1.5p uic
+  meas tran vref_settled find v(vref) at=2n
+else
+  op
+  print all
+end
 .endc

@@ -28,9 +28,17 @@ RESET_RELEASE = 0.5e-9
 BYTE_TO_PIN = 2.2e-9
 
 # PRBS7 bits that reach the DRAM pin before the first compared bit, so the pin has forgotten
-# the idle zeros before the pattern. The check after the run allows no fewer than HISTORY_MIN.
-HISTORY = 20
-HISTORY_MIN = 16
+# the idle zeros before the pattern. In runs at tt, ss and ff, 256-bit eyes that began at any of
+# PRBS7's bits 8 to 22 at the pin agreed within 1.4 mV, the spread that the serialiser slots give
+# windows that end at different bits, while at ff those that began at bits 0 to 6 were 3.9 to
+# 4.7 mV lower. The check after the run finds PRBS7's first rising edge (bit 6) in the eight UI
+# from HISTORY_MIN before the first compared bit, which proves at least 8.5 bits.
+HISTORY = 11
+HISTORY_MIN = 11
+
+# VPD starts from the bias alone and settles to its loaded level about 20 UI after PRBS7 reaches
+# the pin, later than the pin itself, so its ripple is taken from there on
+VPD_SETTLING = 20 * UI
 
 # Idle bits in front of PRBS7 in the model's pattern, longer than the channel's slow tail
 IDLE_BITS = 64
@@ -38,10 +46,17 @@ IDLE_BITS = 64
 # PRBS7 never holds a level for more than seven bits
 LONGEST_RUN = 7
 
-# Compared bits, with a few above the 254 the specification asks, and the UIs after the last
-# compared crossing that its slicer decision and eye need
+# Compared bits, two above the 254 the specification asks, and the UIs after the last compared
+# crossing that its slicer decision and eye need
 COMPARED_BITS = 256
-TAIL = 4
+TAIL = 2
+
+# Maximum time step of each corner. At tt and ss 2 ps moved the eye by 0.3 mV and 0.001 UI at most
+# against 1.5 ps on the same bits, with 22% fewer Newton iterations. At ff 2 ps collapsed the step
+# to 2.5e-24 s near 9.9 ns on dram_st. 1.75 ps ran through there with 9% fewer iterations, but the
+# read bench, on the same channels, collapsed at 1.75 ps, so ff and every crossing stay at 1.5 ps.
+MAX_STEP = {"tt": 2e-12, "ss": 2e-12}
+SAFE_STEP = 1.5e-12
 
 # The model's four 8 dB step runs, its mux run and the slicer noise bench go at once, because they
 # stand before the transient on the lane's critical path; each is one single-threaded ngspice.
@@ -132,7 +147,7 @@ def model_errors(lane_time, lane_volts, model_time, model_volts, centres, sent, 
     }
 
 
-def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMMITTED):
+def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMMITTED, max_step=None):
     folder = setting.folder
     zq_code, post_weight, trim_code = codes["zq_code"], codes["weight_8db"], codes["trim"]
     print(f"lane: corner {setting.name}, n = {zq_code}, w = {post_weight}, trim = {trim_code}", flush=True)
@@ -147,7 +162,9 @@ def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMM
     compile_words(folder)
     first_byte = first_byte_time(folder, RESET_RELEASE)
     settle = first_byte + BYTE_TO_PIN + HISTORY * UI
+    vpd_settle = first_byte + BYTE_TO_PIN + VPD_SETTLING
     tstop = settle + (COMPARED_BITS + TAIL) * UI + tdelay
+    max_step = max_step or MAX_STEP.get(setting.name, SAFE_STEP)
     print(f"lane: first PRBS byte at {first_byte * 1e9:.3f} ns, compare from {settle * 1e9:.2f} ns", flush=True)
 
     # Write the front file and run
@@ -155,10 +172,11 @@ def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMM
     initial.write_text("".join(f".ic v({name})={value:.6g}\n" for name, value in sorted(bias_nodes.items())))
     parameters = {**corners.wire_scale(setting.header), "zq_code": zq_code, "post_weight": post_weight, **trim_parameters(trim_code),
                   "treset": f"{RESET_RELEASE * 1e12:.3f}p", "tdelay": f"{tdelay * 1e12:.3f}p",
-                  "tstop": f"{tstop * 1e12:.3f}p"}
+                  "tstop": f"{tstop * 1e12:.3f}p", "max_step": f"{max_step * 1e12:.3f}p"}
     run_deck = folder / "lane_run.sp"
     run_deck.write_text(front_file(setting, f"* Lane at {setting.name}", parameters, deck, initial))
-    print(f"lane: transient to {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI)", flush=True)
+    print(f"lane: transient to {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI), maximum step {max_step * 1e12:g} ps",
+          flush=True)
     started = clock.monotonic()
     log = corners.run(run_deck, folder, progress="lane", stop_time=tstop)
     wall = clock.monotonic() - started
@@ -206,7 +224,7 @@ def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMM
     shares = ", ".join(f"{name} {measure.energy_per_bit(time, [term], t_start, t_stop, result.bits) * 1e12:.3f}"
                        for name, term in terms.items())
     print(f"lane: energy in pJ/bit: {shares}", flush=True)
-    vpd = waves["v(vpd)"][time >= settle]
+    vpd = waves["v(vpd)"][time >= vpd_settle]
     ripple = float(vpd.max() - vpd.min())
 
     if plot:
@@ -227,6 +245,7 @@ def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMM
         "transient_cpu_s": log.cpu_seconds,
         "transient_wall_s": wall,
         "simulated_ui": tstop / UI,
+        "max_step_ps": max_step * 1e12,
         "zq_code": zq_code,
         "post_weight": post_weight,
         "trim": trim_code,
@@ -268,6 +287,8 @@ def main():
     parser.add_argument("--plot", help="write the far-end eye to this PNG")
     parser.add_argument("--folder", help="hand-run folder (default build/lane/CORNER)")
     parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
+    parser.add_argument("--max-step", type=float, metavar="PS",
+                        help="maximum time step of a hand run in ps (default the corner's own)")
     arguments = parser.parse_args()
     setting = corners.from_environment("lane", arguments.corner, folder=arguments.folder, wscale=arguments.wscale)
     commit = caption.tree_commit()
@@ -284,7 +305,7 @@ def main():
             model_result = model.run(setting, setting.folder / "model", channels=("8db",), workers=MODEL_WORKERS)
             codes = model_result.codes
         figures = lane(setting, codes, model=model_result, plot=arguments.plot or setting.folder / "eye.png",
-                       commit=commit)
+                       commit=commit, max_step=arguments.max_step and arguments.max_step * 1e-12)
     except (RuntimeError, ValueError) as error:
         print(f"lane failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -26,26 +26,36 @@ PHASE_LEAD = 6e-12
 STREAM_LEAD = 1.5 * UI
 EDGE = 15e-12
 
-# Ones in front of PRBS7, so the pad idles high as a terminated read bus does
-IDLE_BITS = 16
+# Ones in front of PRBS7, so the pad idles high as a terminated read bus does. The strobe reaches
+# the pad with the first idle bit and its slicer clocks hold their period within 0.3 ps from
+# the fourth edge on, before PRBS7 arrives.
+IDLE_BITS = 8
 
 # From a window opening at the fixture to the same bit's crossing at the pad: the 4:1 mux, the
 # predrivers, the slices and the 8 dB channel
 LAUNCH_TO_PAD = 1.6e-9
 
-# PRBS7 bits that reach the pad before the first compared bit, so its eye holds no idle ones. The
-# check after the run allows no fewer than HISTORY_MIN, and PRBS7 holds a level for seven bits at most.
-HISTORY = 20
+# PRBS7 bits that reach the pad before the first compared bit, so its eye holds no idle ones. At
+# tt and ss, 254-bit eyes that began 8 to 12 UI after LAUNCH_TO_PAD agreed exactly, and those that
+# began at 4 or 6 UI were 4.6 and 6.5 mV lower; at ff they agreed from 6 UI on. The check after
+# the run finds the pad's first toggle, at PRBS7's first bit, in the eight UI from HISTORY_MIN
+# before the first compared bit, which proves at least 7.5 bits.
+HISTORY = 10
 HISTORY_MIN = 16
 LONGEST_RUN = 7
 
-# Compared bits and the UIs after them that the last decision and its eye need
+# Compared bits, two above the 254 the specification asks, and the UIs after them that the last
+# decision needs. A decision's clock edge comes an amplifier delay after its bit at the pad,
+# however long the strobe path, so the run ends a read and a UI after the last bit, and the
+# first COMPARED_BITS decisions are kept wherever the slicer clocks fall.
 COMPARED_BITS = 256
-TAIL = 4
+TAIL = 2
 
-# Longest strobe path, pad to slicer clock, that the run's length allows for (amplifier, delay
-# line at its last code and clock buffers)
-STROBE_PATH = 4 * UI
+# Maximum time step, 1.5 ps at every corner. At ff both 2 ps and 1.75 ps collapsed the step to
+# about 2e-24 s on pad_dq, near 1.57 and 2.31 ns. At tt and ss the slicers' sampling instant moves
+# by about 0.5 ps for each ps of step, and 2 ps raised the delay error by 0.005 and 0.0035 UI
+# against 1.5 ps, more than 1.5 ps differs from 1 ps (0.004 and 0.003 UI).
+MAX_STEP = 1.5e-12
 
 # A slicer is read 1.5 UI after its clock rises: after its slowest decision, before its next one
 READ_AFTER = 1.5 * UI
@@ -379,12 +389,14 @@ def start_point(setting, folder, vref_code, other_pad):
     deck = folder / "read_start_run.sp"
 
     # Find the operating point
-    deck.write_text(front_file(setting, f"* Read bench start at {setting.name}", parameters, START_DECK))
+    deck.write_text(front_file(setting, f"* Read bench start at {setting.name}", {**parameters, "transient": 0},
+                               START_DECK))
     nodes = start_nodes(corners.run(deck, folder))
     target = nodes["vref"]
 
     # Raise vref by what the internal nodes draw, until it holds
-    deck.write_text(front_file(setting, f"* Read bench start at {setting.name}", parameters, START_DECK, START))
+    deck.write_text(front_file(setting, f"* Read bench start at {setting.name}", {**parameters, "transient": 1},
+                               START_DECK, START))
     rise = 0.0
     for attempt in range(1, START_ATTEMPTS + 1):
         (folder / START).write_text("".join(f".ic v({name})={value + (rise if name == 'vref' else 0.0):.7g}\n"
@@ -399,7 +411,7 @@ def start_point(setting, folder, vref_code, other_pad):
                           f"{START_ATTEMPTS} starts")
 
 
-def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model=None):
+def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model=None, max_step=None):
     """The read bench at codes. model, when given, holds the model's own codes (vref_code and
     delay_code), the strobe delay table (delays) and the VREF table (levels), and adds the
     errors at the model's codes, moved from this run."""
@@ -412,8 +424,11 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model
           f"delay_code = {delay_code}", flush=True)
     vdd = setting.vdd
 
-    # VPD from the bias at its trim code
-    vpd = bias_operating_point(setting, folder, trim)["vpd"]
+    # VPD from the bias at its trim code, unless the read model found it at that code
+    if model is not None and int(model["codes"]["trim"]) == trim and "vpd" in model:
+        vpd = float(model["vpd"])
+    else:
+        vpd = bias_operating_point(setting, folder, trim)["vpd"]
     print(f"read: bias operating point, VPD {vpd:.4f} V", flush=True)
 
     # Start VREF and the DQ amplifiers from their operating point
@@ -426,18 +441,20 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model
     # Length of the run
     first_at_pad = IDLE_BITS * UI + PHASE_LEAD + LAUNCH_TO_PAD
     settle = first_at_pad + HISTORY * UI
-    tstop = settle + (COMPARED_BITS + TAIL) * UI + STROBE_PATH + READ_AFTER
+    tstop = settle + (COMPARED_BITS + TAIL) * UI + READ_AFTER
+    max_step = max_step or MAX_STEP
     bits = sent_bits(int(np.ceil(tstop / UI)) + 4)
     (folder / STIMULUS).write_text(stimulus(bits, vdd))
 
     # Write the front file and run
     parameters = {**corners.wire_scale(setting.header), "zq_code": zq_code, "read_weight": weight,
                   "vpd": f"{vpd:.6g}", **code_bits("delay", delay_code, DELAY_BITS), **code_bits("vref", vref_code, VREF_BITS),
-                  "other_pad": f"{other_pad:.6g}", "tstop": f"{tstop * 1e12:.3f}p"}
+                  "other_pad": f"{other_pad:.6g}", "tstop": f"{tstop * 1e12:.3f}p",
+                  "max_step": f"{max_step * 1e12:.3f}p"}
     run_deck = folder / "read_run.sp"
     run_deck.write_text(front_file(setting, f"* Read bench at {setting.name}", parameters, deck, START))
-    print(f"read: transient to {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI), compare from {settle * 1e9:.2f} ns",
-          flush=True)
+    print(f"read: transient to {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI), compare from {settle * 1e9:.2f} ns, "
+          f"maximum step {max_step * 1e12:g} ps", flush=True)
     started = clock.monotonic()
     log = corners.run(run_deck, folder, progress="read", stop_time=tstop)
     wall = clock.monotonic() - started
@@ -459,9 +476,12 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model
           f"through the compare window), amplifier delay {edges[0] * 1e12:.1f} ps rising, "
           f"{edges[1] * 1e12:.1f} ps falling", flush=True)
 
-    # Decisions from the pad-referred instant settle on, against PRBS7
+    # Decisions on COMPARED_BITS bits from the pad-referred instant settle on, against PRBS7
     instants, received, slicers = decisions(time, waves["v(ck)"], waves["v(ckb)"], waves["v(q_rise)"],
                                             waves["v(q_fall)"], vdd, settle + amplifier, time[-1] - UI)
+    if instants.size < COMPARED_BITS:
+        raise ReadError(f"the run holds {instants.size} decisions after settling, not {COMPARED_BITS}")
+    instants, received, slicers = instants[:COMPARED_BITS], received[:COMPARED_BITS], slicers[:COMPARED_BITS]
     pattern = measure.prbs7(127)
     result = measure.compare(pattern, received)
     print(f"read: {result.bits} bits compared, {result.errors} errors, pattern shift {result.shift}", flush=True)
@@ -514,6 +534,7 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model
         "transient_cpu_s": log.cpu_seconds,
         "transient_wall_s": wall,
         "simulated_ui": tstop / UI,
+        "max_step_ps": max_step * 1e12,
     }
 
 
@@ -604,8 +625,10 @@ def trained_run(setting, arguments, commit):
           f"{outcome.get('zq_code')} and trim {outcome.get('trim')}, {cpu['cpu_training_s']:.0f} CPU-s", flush=True)
 
     # Run the transient at the trained codes
-    reference = {"codes": model.codes, "delays": tables["strobe_delays"], "levels": tables["vref_levels"]}
-    figures = read(setting, codes, plot=arguments.plot, commit=commit, model=reference)
+    reference = {"codes": model.codes, "delays": tables["strobe_delays"], "levels": tables["vref_levels"],
+                 "vpd": model.figures["vpd_v"]}
+    step = getattr(arguments, "max_step", None)
+    figures = read(setting, codes, plot=arguments.plot, commit=commit, model=reference, max_step=step and step * 1e-12)
     return {**figures, **trained, **blocks, **cpu}
 
 
@@ -621,6 +644,8 @@ def main():
     parser.add_argument("--folder", help="hand-run folder (default build/read/CORNER)")
     parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
     parser.add_argument("--workers", type=int, default=MODEL_WORKERS, help="read model runs at once")
+    parser.add_argument("--max-step", type=float, metavar="PS",
+                        help="maximum time step of a hand run in ps (default the corner's own)")
     arguments = parser.parse_args()
     setting = corners.from_environment("read", arguments.corner, folder=arguments.folder, wscale=arguments.wscale)
     commit = caption.tree_commit()
@@ -631,7 +656,8 @@ def main():
         else:
             print("read: hand codes given, so the read model, the receiver blocks' limits and the training are "
                   "not run", flush=True)
-            figures = read(setting, arguments.codes, plot=arguments.plot, commit=commit)
+            figures = read(setting, arguments.codes, plot=arguments.plot, commit=commit,
+                           max_step=arguments.max_step and arguments.max_step * 1e-12)
     except (RuntimeError, ValueError) as error:
         print(f"read failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -125,6 +125,48 @@ Lane too slow for a 30-minute CI
    * The lane's model runs only the 8 dB channel, five step runs at a time, about a minute at
      ss instead of three.
 
+Lane and read benches waiting longer than their first settled bit
+   Cause: the lane compared its 258 bits after 98 UI of settling and the read bench its 263
+   after 57 UI, more than either needs. Eye rows taken over windows that start at each bit after
+   PRBS7 reaches the pin (lane) or pad (read) are up to 4.7 mV low for windows starting at bits 0
+   to 6 at ff on the lane, and 4.6 and 6.5 mV low at tt and ss for windows starting 4 to 6 UI
+   after the read's arrival, and agree from bit 8 on (CI waveforms of 1386142 and hand runs in
+   ``build/lane_cost`` and ``build/read_cost``, schematic). Fix: the lane keeps 11 bits of history
+   before its window and proves at least 8.5, the read bench 10 (proving 7.5) after 8 idle bits,
+   and both compare exactly 256 bits. The lane simulates 345 UI instead of 356 and the read bench
+   298 instead of 322. The lane's Newton iterations fell 22% at tt and ss, where a 2 ps maximum
+   step moved the eye by 0.3 mV and 0.001 UI at most, and 3% at ff. The read bench's fell 7%. The
+   rows move by up to 1.4 mV and 0.0016 pJ/bit with the choice of the 256 bits alone, because a
+   pattern bit and its copy 127 UI later leave through different serialiser slots.
+
+VPD ripple read while VPD still settled
+   Cause: with the lane's window moved earlier, the ripple row took in VPD's settling from the
+   bias's own start (0.38 mV against 0.27 mV at tt). Fix: the ripple is taken from 20 UI after
+   PRBS7 reaches the pin, and the row is as before.
+
+Read bench one decision short at ff
+   Cause: with the run's end tied to the last decision, a slicer clock edge fell within the
+   amplifier's delay of the window's end at ff, and only 255 bits were compared. Fix: the bench
+   runs one UI more and keeps the first 256 decisions.
+
+Read bench's settling chosen at ff alone
+   Cause: a history of 8 bits with 12 to prove, chosen from ff, left windows starting 6 UI after
+   arrival 4.6 and 6.5 mV low at tt and ss. Fix: a history of 10 bits with 16 to prove.
+
+Largest step of the read bench and the lane at ff
+   Cause: the read bench collapsed at 1.75 ps at ff (pad_dq, 2.307 ns), and at tt and ss a 2 ps
+   step moved the sampling instants by about 0.5 ps for each ps of step, more than 1.5 ps differs
+   from 1 ps (trained strobe error 0.0411, 0.0462 and 0.0369 UI at 1.5, 2 and 1 ps at tt). Fix:
+   the read bench keeps 1.5 ps at every corner. The lane ran through at 1.75 ps at ff with 9% fewer
+   iterations and its eye within 0.13 mV, but keeps 1.5 ps there, because the read bench collapses
+   at that step on the same channels.
+
+Read start run twice
+   Cause: the read bench's start run found an operating point and then threw away a 2 ns
+   transient (7.3 CPU-s), each retry ran the operating point again, and the bias's operating point
+   ran in the read model and again in the bench. Fix: the start deck runs the operating point or
+   the transient, chosen by a parameter, and the bench takes VPD from the read model.
+
 The DQ pin's first crossing was a start-up glitch
    Cause: at typical the pin crossed VREF at 1.5 ns, while the nodes charged from zero, and
    PRBS7 reached it only at 7.66 ns, so a check on the first crossing proves nothing. Fix: the

@@ -139,10 +139,10 @@ def test_deck_uses_only_the_front_file_parameters():
     text = lane.DECK.read_text()
     body = "\n".join(line for line in text.split("\n") if not line.startswith("*"))
     names = set(re.findall(r"[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", body))))
-    given = {"vdd", "wscale", "zq_code", "post_weight", "treset", "tdelay", "tstop",
+    given = {"vdd", "wscale", "zq_code", "post_weight", "treset", "tdelay", "tstop", "max_step",
              *decks.trim_parameters(0)}
     assert names <= given, f"the deck uses {sorted(names - given)}, which no front file sets"
-    assert {"zq_code", "post_weight", "treset", "tdelay", "tstop"} <= names
+    assert {"zq_code", "post_weight", "treset", "tdelay", "tstop", "max_step"} <= names
 
 
 def test_word_source_starts_after_reset(tmp_path):

@@ -118,6 +118,20 @@ def pad_waveform(bits, rise=RISE, step=0.5e-12):
     return time, volts
 
 
+def test_pattern_history_of_the_first_compared_bit():
+    print("telling PRBS7 from idle ones before the first compared bit")
+    bits = np.concatenate([np.ones(read.IDLE_BITS, dtype=np.uint8), measure.prbs7(60)])
+    time, volts = pad_waveform(bits)
+    first_prbs = START + read.IDLE_BITS * UI
+
+    def reached(centre):
+        return measure.pattern_reached(time, volts, MIDDLE, centre, UI, read.HISTORY_MIN, read.LONGEST_RUN)
+
+    assert reached(first_prbs + read.HISTORY * UI)
+    assert reached(first_prbs + (read.HISTORY - 2) * UI)
+    assert not reached(first_prbs + 3 * UI)
+
+
 def eye_case(offsets, vref=MIDDLE, rise=RISE, pieces=False):
     bits = measure.prbs7(200)
     time, pad = pad_waveform(bits, rise)
@@ -372,10 +386,10 @@ def test_deck_uses_only_the_front_file_parameters():
     text = read.DECK.read_text()
     body = "\n".join(line for line in text.split("\n") if not line.startswith("*"))
     names = set(re.findall(r"[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", body))))
-    given = {"vdd", "wscale", "zq_code", "read_weight", "vpd", "other_pad", "tstop",
+    given = {"vdd", "wscale", "zq_code", "read_weight", "vpd", "other_pad", "tstop", "max_step",
              *read.code_bits("delay", 0, read.DELAY_BITS), *read.code_bits("vref", 0, read.VREF_BITS)}
     assert names <= given, f"the deck uses {sorted(names - given)}, which no front file sets"
-    assert {"zq_code", "read_weight", "vpd", "other_pad", "tstop"} <= names
+    assert {"zq_code", "read_weight", "vpd", "other_pad", "tstop", "max_step"} <= names
     saved = re.search(r"^wrdata read\.dat (.*)$", text, re.M)[1].split()
     assert saved == read.SAVED
     assert not re.search(r"(?im)^\.ic\b", text), "the deck's start belongs in read_start.ic"
@@ -386,7 +400,7 @@ def test_start_deck_matches_the_bench():
     text = read.START_DECK.read_text()
     body = "\n".join(line for line in text.split("\n") if not line.startswith("*"))
     names = set(re.findall(r"[A-Za-z_]\w*", " ".join(re.findall(r"\{([^}]*)\}", body))))
-    assert names <= {"vdd", "wscale", "other_pad", *read.code_bits("vref", 0, read.VREF_BITS)}
+    assert names <= {"vdd", "wscale", "other_pad", "transient", *read.code_bits("vref", 0, read.VREF_BITS)}
     bench = read.DECK.read_text()
     for instance in ("xvref", "xamp_other"):
         started = re.search(rf"(?m)^{instance} (.*)$", text)[1]
