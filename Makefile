@@ -89,7 +89,8 @@ window: setup
 wires: setup
 	$(PYTHON) -m bulrush.wires
 
-# Shortest bench of each block at the four crossed corners, four blocks at a time
+# Shortest bench of each block, the receiver's own benches and the read bench at the four crossed
+# corners, four runs at a time
 crossed: setup
 	$(PYTHON) -m bulrush.crossed --folder build/crossed
 

@@ -1,7 +1,8 @@
 * VREF generator ripple under switching amplifier inputs
 
 * This file is the body of the ripple bench. In front of it you need the corner's models, .temp,
-* .param vdd, rspread and wscale, and the leaf cells with bq_vref, bq_rx_amp and bq_slicer.
+* .param vdd, rspread, wscale and ripple_step, and the leaf cells with bq_vref, bq_rx_amp and
+* bq_slicer.
 * python -m bulrush.vref writes that front file as vref_ripple_run.sp in its run folder, and you
 * can rerun it there with ngspice -b vref_ripple_run.sp. The waveforms are written to
 * vref_ripple.dat.
@@ -103,7 +104,7 @@ Xckb_rest ckb_source ckb_rest vddq 0 tb_clock fins=60
 
 * integration
 .option klu method=gear reltol=1e-3 abstol=1e-10 minbreak=1e-14
-.tran 1p {tstop} 0 4p
+.tran 1p {tstop} 0 {ripple_step}
 .save v(vref) v(pad_one) v(outp_one) v(outn_one)
 .control
 set wr_singlescale

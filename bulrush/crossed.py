@@ -7,6 +7,7 @@ import importlib
 import importlib.util
 import json
 import math
+import numbers
 import os
 import re
 import subprocess
@@ -16,7 +17,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from bulrush import bias, dc, edges, fixture, measure, model, serial_check, window
+import numpy as np
+
+from bulrush import bias, caption, dc, edges, fixture, measure, model, rx_amp, rx_delay, serial_check, vref, window
 from bulrush.decks import bias_operating_point
 from bulrush import corner as corners
 from bulrush.corner import CROSSINGS, ROOT, SimulationError
@@ -38,6 +41,12 @@ OPAMP = "spice/bq_opamp.sp"
 SLICER_DECISIONS = 10
 SLICER_CAPTURES = 16
 SLICER_RESOLVE_PS = 40.0
+
+# Read model runs at once inside one read bench, since each crossed run holds one core
+READ_MODEL_WORKERS = 1
+
+# Half a VREF step as a share of VDDQ, the tolerance on the string's ends
+VREF_HALF_STEP = (vref.HIGH_RATIO - vref.LOW_RATIO) / (vref.CODES - 1) / 2
 
 FAILURES = (SimulationError, measure.MeasureError, serial_check.CheckError, fixture.FixtureError, TimingError,
             model.ModelError, OSError, ValueError)
@@ -295,17 +304,39 @@ def run_receiver(crossing):
     return "bulrush.fixture receiver_delay (dqs_rx_delay deck, 150 mV strobe, 25 ps edges)", figures
 
 
-def run_slicer(crossing):
-    rise, fall = crossing.receiver()
-    tdelay = (rise + fall) / 2
-    setting = crossing.setting("slicer")
-    deck = slicer_deck(setting, tdelay, setting.folder)
+def scalar_figures(result, tables=()):
+    """The figures of a bench's result. Entries named in tables are left out, and any other entry
+    that is not a number fails the run."""
+    if not isinstance(result, dict) or not result:
+        raise CrossedError("the bench returned no figures")
+    figures = {}
+    for name, value in result.items():
+        if name in tables:
+            continue
+        if isinstance(value, (bool, np.bool_)):
+            value = int(value)
+        if not isinstance(value, numbers.Real):
+            raise CrossedError(f"figure {name} is {value!r}, not a number")
+        figures[name] = value
+    return figures
 
-    # Read back a log that the deck's own failed checks or an unresolved small input flagged
-    from bulrush import slicer
-    figures = slicer_figures(slicer.run_tolerant(deck, setting.folder, slicer.VERDICT))
-    figures["tdelay_ps"] = tdelay * 1e12
-    return f"bench/slicer_tb.sp, capture line {tdelay * 1e12:.2f} ps", figures
+
+def receiver_bench(module, tables=()):
+    """A receiver block's own bench, measure(setting, folder) in its module, as make receiver runs it."""
+    def run(crossing):
+        bench = importlib.import_module(f"bulrush.{module}")
+        setting = crossing.setting(module)
+        return f"bulrush.{module}.measure", scalar_figures(bench.measure(setting, setting.folder), tables)
+    return run
+
+
+def run_read(crossing):
+    """The read model, the logic's read training on its 8 dB table and the read bench at the trained codes."""
+    read = importlib.import_module("bulrush.read")
+    setting = crossing.setting("read")
+    options = argparse.Namespace(workers=READ_MODEL_WORKERS, plot=None)
+    figures = read.trained_run(setting, options, caption.UNCOMMITTED)
+    return "bulrush.read trained_run, bench/read.sp at the trained codes", scalar_figures(figures)
 
 
 def blob_id(path):
@@ -391,11 +422,35 @@ BLOCKS = {
         Check("delay_rise_ps", 0, UI_PS, "clock within a UI of the rising strobe", works=True),
         Check("delay_fall_ps", 0, UI_PS, "clock within a UI of the falling strobe", works=True),
     )),
-    "slicer": Block("bq_slicer", run_slicer, (
+    "rx_amp": Block("bq_rx_amp", receiver_bench("rx_amp"), (
+        Check("delay_max_ps", 0, UI_PS, "read-like steps pass within a UI", works=True),
+        Check("offset_sigma_mv", None, rx_amp.OFFSET_LIMIT_MV, "the specification's offset sigma"),
+        Check("bandwidth_ghz", rx_amp.BANDWIDTH_LIMIT_GHZ, None, "bandwidth into two slicers"),
+        Check("gain_min", rx_amp.GAIN_LIMIT, None, "gain over the common-mode range"),
+    )),
+    "slicer": Block("bq_slicer, bq_rx_amp", receiver_bench("slicer"), (
         Check("decision_failures", None, 0, "decisions of the 1 to 20 mV sweep", works=True),
         Check("capture_failures", None, 0, "DRAM end captures", works=True),
-        Check("resolve_1mv_ps", None, SLICER_RESOLVE_PS, "the slicer bench's resolution check"),
+        Check("clock_to_q_ps", None, SLICER_RESOLVE_PS, "the specification's clock-to-q at 1 mV, slicer alone"),
+        Check("amp_clock_to_q_ps", None, SLICER_RESOLVE_PS, "clock-to-q at 1 mV behind the amplifier"),
     )),
+    "rx_delay": Block("bq_rx_dly, bq_rx_clk", receiver_bench("rx_delay", ("centres", "tables")), (
+        Check("centre_below_ps", 0, None, "a data centre inside the delay table", works=True),
+        Check("centre_above_ps", 0, None, "a data centre inside the delay table", works=True),
+        Check("monotonic", 1, None, "delay rises with the code"),
+        Check("step_max_ps", None, rx_delay.STEP_LIMIT_PS, "the specification's delay step"),
+        Check("range_ps", rx_delay.range_limit_ps(), None, "fixed delay's spread from ss to ff and half a UI"),
+    )),
+    "vref": Block("bq_vref", receiver_bench("vref"), (
+        Check("step_min_mv", 0, None, "VREF rises with the code", works=True),
+        Check("ratio_min", vref.LOW_RATIO - VREF_HALF_STEP, vref.LOW_RATIO + VREF_HALF_STEP, "code 0 of VDDQ"),
+        Check("ratio_max", vref.HIGH_RATIO - VREF_HALF_STEP, vref.HIGH_RATIO + VREF_HALF_STEP, "code 63 of VDDQ"),
+        Check("step_max_mv", None, vref.LIMITS["step_max_mv"], "VREF step"),
+        Check("ripple_mv", None, vref.LIMITS["ripple_mv"], "ripple with sixteen amplifier inputs switching"),
+    )),
+    "read": Block("read path and DRAM fixture", run_read, (
+        Check("errors", None, 0, "PRBS7 at the slicers", works=True),
+    ), prefix="read"),
     "bias": Block("bq_replica, bq_opamp, bq_vpdreg", run_bias, (
         Check("vpd_v", 0.40, 0.58, "VPD range of the bias design"),
     ), prefix="bias", rows={"lane_ripple": "vpd_ripple_mv"}, last=True),
@@ -403,7 +458,8 @@ BLOCKS = {
     "zq": Block("ZQ leg and driver", module_bench("zq", "calibrate"), prefix="zq", module="bulrush.zq"),
     "deemph": Block("bq_dq_drv", module_bench("deemph", "run"), prefix="deemph", module="bulrush.deemph"),
 }
-DEFAULT_BLOCKS = ["serialiser", "mux", "windows", "receiver", "slicer", "zqcmp", "zq", "deemph", "bias"]
+DEFAULT_BLOCKS = ["read", "serialiser", "mux", "windows", "receiver", "rx_amp", "slicer", "rx_delay", "vref", "zqcmp",
+                  "zq", "deemph", "bias"]
 
 
 def run_block(name, crossing, rows):

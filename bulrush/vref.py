@@ -41,6 +41,16 @@ RIPPLE_PERIODS = 3
 
 LIMITS = {"step_max_mv": 5.5, "ripple_mv": 2.0}
 
+# Linear solvers of the table sweep, tried in turn. With KLU the sweep found no operating point at
+# one code at ss models and 0.665 V, both at -40 C and behind fast resistors, and Sparse 1.3
+# found every code there; KLU stays first because it found every code at tt, ss and ff.
+TABLE_SOLVERS = ("klu", "sparse")
+
+# Largest time step of the ripple deck. At 4 ps the step collapsed in a slicer's output buffer 54 ps
+# into the run at ss models, 0.665 V and -40 C, so the crossings run at 2 ps.
+RIPPLE_STEP = {"tt": 4e-12, "ss": 4e-12, "ff": 4e-12}
+RIPPLE_SAFE_STEP = 2e-12
+
 
 class VrefError(SimulationError):
     pass
@@ -235,34 +245,70 @@ def checked(setting, folder):
     return folder
 
 
-def run_deck(setting, folder, body, title, data):
+def ripple_step(setting):
+    return RIPPLE_STEP.get(setting.name, RIPPLE_SAFE_STEP)
+
+
+def run_deck(setting, folder, body, title, data, lines=()):
     deck = folder / body.name.replace(".sp", "_run.sp")
-    deck.write_text(dc.wrapper(setting, title, body, source="bulrush.vref"))
+    deck.write_text(dc.wrapper(setting, title, body, lines=lines, source="bulrush.vref"))
     (folder / data).unlink(missing_ok=True)
     return corners.run(deck, folder)
+
+
+def table_text(setting, solver):
+    """The table deck's front file, with the deck's own solver replaced unless it is KLU."""
+    text = dc.wrapper(setting, f"VREF generator table, {solver}", TABLE_DECK, source="bulrush.vref")
+    if solver == "klu":
+        return text
+
+    # Set the solver after the deck, because a later option replaces an earlier one
+    include = f".include {TABLE_DECK}\n"
+    if text.count(include) != 1:
+        raise VrefError(f"the table deck's front file does not include {TABLE_DECK} once")
+    return text.replace(include, f"{include}.option {solver}\n")
+
+
+def run_table(setting, folder, solvers=TABLE_SOLVERS):
+    """VREF at each code from the first solver whose sweep finds every operating point, with the
+    number of sweeps run and the CPU seconds of the one that found them."""
+    errors = []
+    for solver in solvers:
+        deck = folder / ("vref_tb_run.sp" if solver == "klu" else f"vref_tb_{solver}_run.sp")
+        deck.write_text(table_text(setting, solver))
+        (folder / TABLE_DATA).unlink(missing_ok=True)
+        try:
+            log = corners.run(deck, folder)
+        except SimulationError as error:
+            print(f"vref: table sweep with {solver} failed at {setting.name}: {error}", flush=True)
+            errors.append(f"{solver}: {error}")
+            continue
+        return read_table(folder / TABLE_DATA), {"table_attempts": len(errors) + 1, "cpu_table_s": log.cpu_seconds}
+    raise VrefError("the table sweep found no operating point with any solver; " + "; ".join(errors))
 
 
 def table(setting, folder):
     """VREF at each of the 64 codes at DC, the amplifiers' inputs on vref, in volts."""
     folder = checked(setting, folder)
-    run_deck(setting, folder, TABLE_DECK, "VREF generator table", TABLE_DATA)
-    return read_table(folder / TABLE_DATA)
+    return run_table(setting, folder)[0]
 
 
 def measure(setting, folder):
     """Table, settling and ripple figures of the VREF generator at one corner."""
     folder = checked(setting, folder)
-    runs = [(run_deck, setting, folder, RIPPLE_DECK, "VREF generator ripple", RIPPLE_DATA),
+    step = [f".param ripple_step={ripple_step(setting) * 1e12:g}p"]
+    runs = [(run_deck, setting, folder, RIPPLE_DECK, "VREF generator ripple", RIPPLE_DATA, step),
             (run_deck, setting, folder, SETTLE_DECK, "VREF generator settling", SETTLE_DATA),
-            (run_deck, setting, folder, TABLE_DECK, "VREF generator table", TABLE_DATA)]
-    logs = dc.side_by_side(runs, workers=2)
+            (run_table, setting, folder)]
+    *logs, (volts, attempts) = dc.side_by_side(runs, workers=2)
 
-    result = table_figures(read_table(folder / TABLE_DATA), setting.vdd)
+    result = table_figures(volts, setting.vdd)
     result.update(settling_figures(read_settling(folder / SETTLE_DATA, setting.vdd)))
     result.update(read_ripple(folder / RIPPLE_DATA))
-    for name, log in zip(("ripple", "settle", "table"), logs):
+    for name, log in zip(("ripple", "settle"), logs):
         result[f"cpu_{name}_s"] = log.cpu_seconds
-    result["cpu_s"] = sum(log.cpu_seconds for log in logs)
+    result.update(attempts)
+    result["cpu_s"] = result["cpu_ripple_s"] + result["cpu_settle_s"] + result["cpu_table_s"]
     return result
 
 

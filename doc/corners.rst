@@ -70,8 +70,9 @@ own corner under the crossing's name.
      - Slow transistors behind low resistors. The transistor carries the largest share of the
        slice impedance, so pull-up and pull-down differ most and the edges are least balanced.
 
-The strobe receiver and the slicer have no slice resistors, so for them ``ff_rslow`` is the same
-as ff and ``ss_rfast`` the same as ss.
+The strobe receiver, the slicer, the receiver amplifier and the strobe delay line have no slice
+resistors, so for them ``ff_rslow`` is the same as ff and ``ss_rfast`` the same as ss. The VREF
+generator's string and the read path's slices do scale with rspread.
 
 Running the crossings
 ---------------------
@@ -80,6 +81,11 @@ Run every block at every crossing with ``make crossed``, which writes into ``bui
 choose blocks and crossings yourself::
 
    python -m bulrush.crossed --blocks slicer bias --crossings ss_cold --folder DIR
+
+To run the receiver by hand on one core, one run at a time, give ``--workers 1``::
+
+   python -m bulrush.crossed --blocks rx_amp slicer rx_delay vref --crossings ss_cold ff_hot_low \
+       --workers 1 --folder build/crossed_receiver
 
 The script runs at most four blocks at a time (``--workers`` sets fewer), and the bias after
 every other block. The bias bench itself runs up to four ngspice processes side by side. It prints the figures of each run as ``block.crossing.figure = value``
@@ -135,11 +141,38 @@ Code      36          26          31        32
      - ``bulrush.fixture`` ``receiver_delay``
      - both strobe-to-clock delays lie within one UI
      - none
+   * - ``rx_amp``
+     - bq_rx_amp
+     - ``bulrush.rx_amp`` ``measure``: ``bench/rx_amp_tb.sp`` and one offset deck a device
+     - read-like steps pass within a UI
+     - offset sigma 1.5 mV or less, bandwidth 8 GHz or more, gain 1 or more over the common-mode
+       range
    * - ``slicer``
-     - dram_slicer
-     - ``bench/slicer_tb.sp``, capture line at the crossing's receiver delay
+     - bq_slicer, bq_rx_amp
+     - ``bulrush.slicer`` ``measure``: ``bench/slicer_tb.sp`` with the capture line at the
+       crossing's receiver delay, and ``bench/slicer_amp.sp``
      - every decision of the 1 to 20 mV sweep and every DRAM end capture is right
-     - the bench's 40 ps limit on the slower clock-to-q edge at 1 mV
+     - clock-to-q at 1 mV 40 ps or less, alone and behind the amplifier
+   * - ``rx_delay``
+     - bq_rx_dly, bq_rx_clk
+     - ``bulrush.rx_delay`` ``measure``: ``bench/rx_delay_tb.sp``, both halves of the codes, and
+       the amplifier bench for the data centre
+     - a data centre lies inside the delay table
+     - monotonic, steps 2.5 ps or less, range at least the fixed delay's spread from ss to ff and
+       half a UI (79.8 ps)
+   * - ``vref``
+     - bq_vref
+     - ``bulrush.vref`` ``measure``: table, settling and ripple decks
+     - VREF rises with every code
+     - codes 0 and 63 within half a step of 0.50 and 0.95 of VDDQ, steps 5.5 mV or less, ripple
+       2 mV or less
+   * - ``read``
+     - the read path and the DRAM fixture
+     - ``bulrush.read`` ``trained_run``: the read model, the logic's read training on its 8 dB
+       table, then ``bench/read.sp`` at the trained codes
+     - PRBS7 arrives at the slicers without error
+     - rows ``read_*``, of which ``read_eye_height`` and ``read_eye_width`` are set at ss and
+       ``read_train_time`` is printed only
    * - ``bias``
      - bq_replica, bq_opamp, bq_vpdreg
      - the four decks of ``bulrush.bias``, trim 0
@@ -160,9 +193,11 @@ the logic with the comparator measured there.
 Results
 -------
 
-Every block ran at every crossing in one ``make crossed`` on commit d49aa11, in
-``build/crossed``, four blocks at a time (schematic). No circuit or deck has changed since that
-commit. The model and the lane, which ``bulrush.crossed`` does not run, were run by hand at
+Every block of the write path ran at every crossing in one ``make crossed`` on commit d49aa11,
+in ``build/crossed``, four blocks at a time (schematic). The slicer has been resized since then,
+so its rows in the table below are those of the old slicer. The receiver's blocks and the read
+bench joined ``make crossed`` later. The blocks were run by hand at all four crossings and the read
+bench at ``ss_cold`` and ``ff_hot_low`` (below). The model and the lane, which ``bulrush.crossed`` does not run, were run by hand at
 ``ss_cold`` (below).
 
 .. list-table::
@@ -203,11 +238,11 @@ commit. The model and the lane, which ``bulrush.crossed`` does not run, were run
      - all four
      - met
      - mean delay 24.7, 22.8, 18.4 and 28.9 ps, in the same order
-   * - slicer
+   * - slicer (before the resize)
      - ``ff_hot_low``, ``ff_rslow``
      - met
      - decisions and captures right, 1 mV resolved in 38.7 and 29.3 ps
-   * - slicer
+   * - slicer (before the resize)
      - ``ss_cold``, ``ss_rfast``
      - missed rows
      - decisions and captures right, 1 mV resolved in 46.1 and 52.9 ps, against the bench's 40 ps
@@ -247,6 +282,163 @@ gear integration, a shorter step, capacitance on the trim inputs, and switches t
 bit's source. The last let the loop at ``ss_cold`` solve and gave 49.6° of phase margin at the
 toggling load, under the 60° of the row, but broke the start-up deck at ss, so it was not kept.
 Both cases are open in ``signoff/pending`` (``crossed_bias_startup_ff``, ``crossed_bias_ss_cold``).
+
+Receiver and read path at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The receiver's own benches ran by hand on one core through ``bulrush.crossed --workers 1``, the
+amplifier, slicer and strobe delay line in ``build/crossed_receiver`` and the VREF generator,
+after the two repairs below, in ``build/crossed_vref``. The read bench ran at ``ss_cold`` with
+``python -m bulrush.read --corner ss_cold --workers 1`` in ``build/read/ss_cold`` and at
+``ff_hot_low`` through ``bulrush.crossed --blocks read --workers 1`` in ``build/crossed_read``.
+Every figure in the table is from a schematic run, and the read bench's codes come from the
+logic's read training on the read model at the same crossing. The strobe delay line in these
+runs is the working tree's redesign for doubled wire loads as it stood when each run started.
+Every block and the read bench met every check and row at both crossings.
+
+.. list-table:: Receiver and read path at ss_cold and ff_hot_low (schematic)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ``ss_cold``
+     - ``ff_hot_low``
+     - Limit
+   * - Amplifier gain at the read eye's common mode, lowest gain (common mode)
+     - 3.22, 3.15 (0.45 V)
+     - 2.61, 1.24 (0.665 V)
+     - 1 or more
+   * - Amplifier bandwidth into two slicers (GHz), delay (ps)
+     - 27.0, 5.8
+     - 26.4, 6.7
+     - 8 or more
+   * - Amplifier offset sigma (mV)
+     - 1.37
+     - 1.37
+     - 1.5 or less
+   * - Slicer clock-to-q at 1 mV alone, behind the amplifier (ps)
+     - 28.8, 27.1
+     - 24.2, 23.2
+     - 40 or less
+   * - Slicer decisions of the sweep and DRAM end captures
+     - all right
+     - all right
+     - all right
+   * - Strobe delay: largest step, range (ps)
+     - 2.13, 108.7
+     - 2.04, 102.1
+     - 2.5 or less, 79.7 or more
+   * - Strobe delay: fixed delay at code 0, data centre code (ps, code)
+     - 81.6, 22
+     - 73.8, 28
+     - none
+   * - VREF generator: code 0 and 63 (of VDDQ), largest step (mV)
+     - 0.500, 0.950, 4.75
+     - 0.500, 0.949, 4.84
+     - within half a step of 0.50 and 0.95, 5.5 or less
+   * - VREF one-code time constant (ns), ripple (mV)
+     - 23.9, 0.96
+     - 14.8, 1.05
+     - ripple 2 or less
+   * - Read codes: ZQ n, trim, read weight
+     - 35, 0, 6
+     - 26, 0, 5
+     - none
+   * - Trained strobe delay and VREF codes (read model's own)
+     - 23, 36 (23, 37)
+     - 29, 36 (29, 36)
+     - none
+   * - Passing delay codes taken, VREF edges, training time (word clocks)
+     - 8 to 38, 25 and 48, 2684
+     - 13 to 45, 24 and 48, 2722
+     - 4096 or less (stretch)
+   * - PRBS7 errors, bits compared
+     - 0, 256
+     - 0, 256
+     - 0, 254 or more
+   * - Eye height and width at the pad
+     - 130.1 mV, 0.827 UI
+     - 132.5 mV, 0.810 UI
+     - 60 mV, 0.50 UI, set at ss
+   * - Sampling instant from the eye's centre (UI), VREF from its middle (%)
+     - 0.067, 1.35
+     - 0.080, 1.28
+     - 0.1 or less, 10 or less
+   * - The same at the read model's codes
+     - 0.067, 2.28
+     - 0.080, 1.28
+     - none
+   * - Read transient (UI, CPU-s, CPU-s a UI)
+     - 298, 668, 2.24
+     - 298, 376, 1.26
+     - none
+
+The fixed delay of the strobe path at both crossings lies between those at ss and ff (97.5 and 56.8
+ps), so the range limit that their spread sets covers the crossings. At ``ff_hot_low`` the
+amplifier's gain falls to 1.24 at a common mode of VDD, the lowest of any corner run, and stays
+above 1. The trained sampling instant lies 0.067 UI from the eye's centre at ``ss_cold`` and 0.080
+UI at ``ff_hot_low``, which leaves 0.020 UI under the 0.1 UI of ``read_delay_error``. On the read
+model the 8 dB read margins are 41.7 mV and 0.262 UI at weight 6 at ``ss_cold`` and 44.8 mV and
+0.266 UI at weight 5 at ``ff_hot_low`` (model).
+
+The four receiver blocks then ran at ``ss_rfast`` and ``ff_rslow`` in the same way, in
+``build/crossed_receiver_other`` (schematic), and met every check. Their figures there are those
+of ss and ff, because only the VREF generator's string scales with rspread.
+
+.. list-table:: Receiver blocks at ss_rfast and ff_rslow (schematic)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - ``ss_rfast``
+     - ``ff_rslow``
+     - Limit
+   * - Amplifier lowest gain (common mode), bandwidth (GHz)
+     - 1.77 (0.665 V), 32.0
+     - 3.99 (0.735 V), 21.5
+     - 1 or more, 8 or more
+   * - Slicer clock-to-q at 1 mV alone, behind the amplifier (ps)
+     - 32.6, 31.7
+     - 18.2, 16.7
+     - 40 or less
+   * - Strobe delay: largest step, range (ps)
+     - 2.40, 124.5
+     - 1.76, 83.5
+     - 2.5 or less, 79.7 or more
+   * - VREF generator: code 63 (of VDDQ), largest step (mV), ripple (mV)
+     - 0.949, 4.83, 0.88
+     - 0.950, 5.25, 1.30
+     - 0.95, 5.5 or less, 2 or less
+
+The strobe delay line leaves the least room at these two: 0.10 ps under its 2.5 ps step at
+``ss_rfast`` and 3.8 ps over its range limit at ``ff_rslow``.
+
+Two decks of the VREF generator failed at ``ss_cold`` and were repaired. The table deck's DC sweep
+found no operating point at code 14 with KLU, and neither more Newton iterations, a larger
+abstol, a 1 Tohm shunt on every node nor a smaller pivot ratio cured it at every corner. With the
+Sparse 1.3 solver the sweep solved every code at ``ss_cold`` and ``ss_rfast``, but not at tt and
+ss, where KLU does. ``bulrush.vref`` therefore runs the sweep with KLU and, when that fails, once
+more with Sparse 1.3, and prints the attempts as ``table_attempts``. The KLU sweep also fails at
+``ss_rfast`` (code 13) and solves at ``ff_hot_low`` and ``ff_rslow``. A failed sweep is
+numerical only, because the one-code time constant at ``ss_cold`` (23.9 ns) is close to that at
+ss (23.0 ns). Sparse 1.3 is slow on this sweep, 34 CPU-s at ``ss_cold`` but 424 CPU-s at
+``ss_rfast``. The trial sweeps are in ``build/vref_table_trials``.
+
+The ripple deck's time step collapsed 54 ps into the run at ``ss_cold``, in the output buffer of a
+slicer, at its 4 ps maximum step. Sparse 1.3, a shunt on every node, other pivot settings,
+trapezoidal integration and ``.option maxstep`` of 1 and 2 ps did not help, and a 2 ps maximum
+step on the ``.tran`` line did (``build/vref_ripple_trials``). The deck now takes its maximum step
+from ``ripple_step``, which ``bulrush.vref`` sets to 4 ps at tt, ss and ff, as before, and to 2 ps
+at every crossing. At ``ff_hot_low`` the ripple was 1.057 mV at 4 ps and 1.051 mV at 2 ps.
+
+In ``make crossed`` the read bench runs at all four crossings, first, with one read model run at a
+time. At ``ss_cold`` it took 22.8 minutes pinned to one core, of which the read model took 567
+CPU-s, the amplifier and slicer benches 36 CPU-s, the training 14 CPU-s and the transient 668 CPU-s
+(2.24 CPU-s a UI). At ``ff_hot_low`` the same parts took 257, 27, 10 and 376 CPU-s (1.26 CPU-s a
+UI), in 19.2 minutes on a core that it shared with the VREF runs. At ``ss_rfast`` the read model's
+VREF table will need Sparse 1.3, about 420 CPU-s more. The read bench runs the amplifier and slicer
+benches again, and the strobe delay bench runs the amplifier bench once more, which adds under 100
+CPU-s a crossing.
 
 Model and lane at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -383,13 +575,11 @@ model in ``build/model_measured_noise/ss_cold`` on commit 2161b45 with the held 
 ran at weight 7, which the model still chooses with the measured noise. The pin-edge bench and the lane start from ``.ic`` with ``uic`` and were not
 affected by the operating point.
 
-The slicer bench allows 40 ps for the slower clock-to-q edge at 1 mV. The DRAM fixture's slicer
-takes 46.1 ps at ``ss_cold`` and 52.9 ps at ``ss_rfast``, which is the locked ss for the slicer,
-because it has no slice resistors. Every decision and capture is still right. In the lane the
-slicer outputs are read a UI and the capture delay after each strobe crossing, about 100 ps after
-the clock, so the lane does not depend on the 40 ps. The limit holds at ``ff_hot_low`` (38.7 ps)
-and at ``ff_rslow`` (29.3 ps), which is the locked ff for the slicer. The miss is open in
-``signoff/pending`` (``slicer_clock_to_q``).
+The slicer bench allows 40 ps for the slower clock-to-q edge at 1 mV. Before its resize the
+slicer took 46.1 ps at ``ss_cold`` and 52.9 ps at ``ss_rfast``, which is the locked ss for the
+slicer, because it has no slice resistors. Every decision and capture was still right. The
+resized slicer resolves 1 mV in 28.8, 24.2, 18.2 and 32.6 ps at ``ss_cold``, ``ff_hot_low``,
+``ff_rslow`` and ``ss_rfast`` (below).
 
 At ``ss_rfast`` the falling edge at the DRAM pin is 15% faster than the rising one (fall/rise
 0.852) and the eye crosses 4.5 mV above VREF, the widest imbalance of the crossings. No row sets
@@ -400,6 +590,7 @@ Not run
 -------
 
 * The lane and the model at ``ff_hot_low``, ``ff_rslow`` and ``ss_rfast``.
+* The read bench at ``ff_rslow`` and ``ss_rfast``.
 * The mismatch bench and the doubled wire loads at the crossings.
 * The bias's start-up at ``ff_hot_low`` and ``ff_rslow`` and its loop at the toggling load at
   ``ss_cold``, whose decks fail as described above.

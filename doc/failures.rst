@@ -846,6 +846,24 @@ VREF generator found no operating point without gmin stepping
    tolerances, ``rshunt`` or ``itl1``. Fix: each code gets a few Newton iterations before gmin
    stepping, with KLU (``.option klu itl2=10``), which also cut the table from 91 to 37 CPU-s.
 
+VREF table without an operating point at two crossings
+   Cause: with KLU the table's DC sweep found no operating point at code 14 at ``ss_cold`` and at
+   code 13 at ``ss_rfast``. The failure is numerical, because the tree still conducts there (one
+   code's time constant 23.9 ns at ``ss_cold`` against 23.0 ns at ss). None of these worked at
+   every corner: ``itl2=100`` with abstol 1e-10, ``rshunt`` (mended ``ss_cold``, broke ss and
+   ff), ``pivrel=1e-6``, Sparse 1.3 alone (mended both crossings, broke tt and ss), a fresh
+   operating point at each code, and on code 14 alone gmin, gmin steps, ``pivtol``, source steps
+   and ``itl1`` (``build/vref_table_trials``, schematic). Fix: the sweep runs with KLU first and
+   again with Sparse 1.3 when KLU misses a code, and the bench prints how many sweeps it ran.
+   Sparse costs 34 CPU-s at ``ss_cold`` and 262 to 424 CPU-s at ``ss_rfast``.
+
+VREF ripple deck's step collapsed at ``ss_cold``
+   Cause: 53.9 ps into the run the step collapsed with a singular matrix in a slicer's output
+   buffer. Sparse 1.3, ``rshunt``, pivot settings, the trapezoidal rule, reltol 2e-3, a 1 or 2 ps
+   ``maxstep`` option and gmin did not help (``build/vref_ripple_trials``). Fix: a 2 ps maximum step
+   on the ``.tran`` line at the crossings, 4 ps at tt, ss and ff as before. At ``ff_hot_low`` the
+   ripple moved from 1.057 to 1.051 mV.
+
 VREF ripple close to its limit with the real amplifiers
    Cause: with the real amplifiers' inputs on VREF, 30 pF gave 1.82 mV of ripple at tt, where a
    stand-in input pair had predicted 1.2 mV. Fix: 50 pF, with the tree twice as wide and the

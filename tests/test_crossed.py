@@ -6,6 +6,7 @@ import sys
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bulrush import corner, crossed, serial_check
@@ -135,9 +136,11 @@ def test_slicer_log_with_failures():
     assert figures["capture_failures"] == 2
     assert figures["resolve_1mv_ps"] == 47.0
     assert figures["smallest_resolved_uv"] == 0.0
-    status, notes = crossed.judge(figures, crossed.BLOCKS["slicer"].checks)
+    measured = {"decision_failures": figures["decision_failures"], "capture_failures": figures["capture_failures"],
+                "clock_to_q_ps": figures["resolve_1mv_ps"], "amp_clock_to_q_ps": 30.0}
+    status, notes = crossed.judge(measured, crossed.BLOCKS["slicer"].checks)
     assert status == "did not work"
-    assert any("resolve_1mv_ps = 47" in note for note in notes)
+    assert any("clock_to_q_ps = 47" in note for note in notes)
 
 
 @pytest.mark.parametrize("case", ["crossed_slicer_truncated.log", "empty"])
@@ -305,3 +308,239 @@ def test_blob_id_is_git_object_id(tmp_path):
     path = tmp_path / "hello.txt"
     path.write_text("hello\n")
     assert crossed.blob_id(path) == "ce013625030ba8dba906f756967f9e9ca394464a"
+
+
+# Receiver blocks
+
+RX_AMP = {"delay_max_ps": 20.0, "offset_sigma_mv": 1.4, "bandwidth_ghz": 16.0, "gain_min": 1.5}
+SLICER = {"decision_failures": 0, "capture_failures": 0, "clock_to_q_ps": 30.0, "amp_clock_to_q_ps": 35.0}
+RX_DELAY = {"centre_below_ps": 40.0, "centre_above_ps": 30.0, "monotonic": 1, "step_max_ps": 2.0, "range_ps": 100.0}
+VREF = {"step_min_mv": 4.8, "ratio_min": 0.5, "ratio_max": 0.95, "step_max_mv": 5.0, "ripple_mv": 1.1}
+READ = {"errors": 0, "bits": 263, "eye_height_mv": 130.0, "eye_width_ui": 0.78, "vref_error_pct": 1.1,
+        "delay_error_ui": 0.04, "train_word_clocks": 2684, "vref_code": 37, "delay_code": 42, "cpu_s_per_ui": 1.6}
+
+
+def receiver_status(block, figures, **changes):
+    return crossed.judge({**figures, **changes}, crossed.block_checks(crossed.BLOCKS[block], crossed.read_rows()))
+
+
+def test_scalar_figures_known_answer():
+    print("figures of a bench result with its tables left out")
+    result = {"step_max_ps": 2.0, "range_ps": np.float64(100.5), "centre_code": np.int64(31), "monotonic": np.bool_(True),
+              "flag": False, "tables": {"rise": np.arange(3)}, "centres": [{"code": 31}]}
+    figures = crossed.scalar_figures(result, ("tables", "centres"))
+    assert figures == {"step_max_ps": 2.0, "range_ps": 100.5, "centre_code": 31, "monotonic": 1, "flag": 0}
+
+
+@pytest.mark.parametrize("result", [{}, None, ["step_max_ps", 2.0], {"step_max_ps": "2.0"}, {"step_max_ps": None},
+                                    {"step_max_ps": 2.0, "tables": {"rise": [1.0]}}])
+def test_scalar_figures_refuses_garbled_results(result):
+    print(f"bench result {result!r}")
+    with pytest.raises(crossed.CrossedError):
+        crossed.scalar_figures(result, ("centres",))
+
+
+@pytest.mark.parametrize("block, figures", [("rx_amp", RX_AMP), ("slicer", SLICER), ("rx_delay", RX_DELAY),
+                                            ("vref", VREF), ("read", READ)])
+def test_receiver_blocks_met(block, figures):
+    print(f"{block} with every figure inside its limits")
+    assert receiver_status(block, figures) == ("met", [])
+
+
+@pytest.mark.parametrize("block, figures, changes, status", [
+    ("rx_amp", RX_AMP, {"offset_sigma_mv": 3.0}, "missed rows"),
+    ("rx_amp", RX_AMP, {"bandwidth_ghz": 4.0}, "missed rows"),
+    ("rx_amp", RX_AMP, {"gain_min": 0.75}, "missed rows"),
+    ("rx_amp", RX_AMP, {"delay_max_ps": 160.0}, "did not work"),
+    ("slicer", SLICER, {"clock_to_q_ps": 60.0}, "missed rows"),
+    ("slicer", SLICER, {"amp_clock_to_q_ps": 70.0}, "missed rows"),
+    ("slicer", SLICER, {"amp_clock_to_q_ps": math.inf}, "missed rows"),
+    ("slicer", SLICER, {"capture_failures": 1}, "did not work"),
+    ("rx_delay", RX_DELAY, {"step_max_ps": 4.0}, "missed rows"),
+    ("rx_delay", RX_DELAY, {"range_ps": 50.0}, "missed rows"),
+    ("rx_delay", RX_DELAY, {"monotonic": 0}, "missed rows"),
+    ("rx_delay", RX_DELAY, {"centre_above_ps": -1.0}, "did not work"),
+    ("vref", VREF, {"ratio_min": 0.5 + 1.1 * crossed.VREF_HALF_STEP}, "missed rows"),
+    ("vref", VREF, {"ratio_min": 0.5 - 1.1 * crossed.VREF_HALF_STEP}, "missed rows"),
+    ("vref", VREF, {"ratio_min": 0.95, "ratio_max": 0.5}, "missed rows"),
+    ("vref", VREF, {"step_max_mv": 11.0}, "missed rows"),
+    ("vref", VREF, {"ripple_mv": 4.0}, "missed rows"),
+    ("vref", VREF, {"step_min_mv": -0.1}, "did not work"),
+    ("read", READ, {"eye_height_mv": 30.0}, "missed rows"),
+    ("read", READ, {"eye_width_ui": 0.25}, "missed rows"),
+    ("read", READ, {"delay_error_ui": 0.2}, "missed rows"),
+    ("read", READ, {"vref_error_pct": 20.0}, "missed rows"),
+    ("read", READ, {"bits": 127}, "missed rows"),
+    ("read", READ, {"errors": 1}, "did not work"),
+    ("read", READ, {"train_word_clocks": 8192}, "met"),
+])
+def test_receiver_blocks_missed(block, figures, changes, status):
+    print(f"{block} with {changes}")
+    found, notes = receiver_status(block, figures, **changes)
+    assert found == status
+    assert any(name in note for note in notes for name in changes)
+
+
+@pytest.mark.parametrize("block, figures", [("rx_amp", RX_AMP), ("slicer", SLICER), ("rx_delay", RX_DELAY),
+                                            ("vref", VREF), ("read", READ)])
+def test_receiver_block_without_a_figure(block, figures):
+    print(f"{block} with a figure missing")
+    for name in figures:
+        if name in ("vref_code", "delay_code", "cpu_s_per_ui"):
+            continue
+        status, notes = receiver_status(block, {key: value for key, value in figures.items() if key != name})
+        assert status == "did not work" and name in notes[0]
+
+
+def test_read_rows_come_from_the_signoff_files():
+    print("rows of the read bench from the sign-off files")
+    checks = {check.source.split(",")[0]: check
+              for check in crossed.block_checks(crossed.BLOCKS["read"], crossed.read_rows())}
+    assert checks["row read_prbs"].high == 0 and checks["row read_bits"].low == 254
+    assert checks["row read_eye_height"].low == 60 and checks["row read_eye_width"].low == 0.5
+    assert checks["row read_delay_error"].high == 0.1 and checks["row read_vref_error"].high == 10
+    assert not checks["row read_train_time"].gates
+
+
+def test_receiver_bench_at_a_crossing(tmp_path, monkeypatch, hand_run):
+    print("a receiver bench called with the crossing's setting, its tables left out")
+    seen = []
+
+    def measure(setting, folder):
+        seen.append((setting.name, setting.vdd, Path(folder).name))
+        return {**RX_DELAY, "step_max_ps": 5.0, "tables": {"rise": np.zeros(64)}, "centres": []}
+
+    fake_bench(monkeypatch, "fake_rx_delay", measure=measure)
+    block = crossed.Block("bq_rx_dly", crossed.receiver_bench("fake_rx_delay", ("tables", "centres")),
+                          crossed.BLOCKS["rx_delay"].checks)
+    monkeypatch.setitem(crossed.BLOCKS, "fake_rx_delay", block)
+    result = crossed.run_block("fake_rx_delay", crossed.Crossing("ff_hot_low", tmp_path), crossed.read_rows())
+    assert seen == [("ff_hot_low", 0.665, "fake_rx_delay")]
+    assert result.status == "missed rows" and "step_max_ps = 5" in result.notes[0]
+    assert "tables" not in result.figures and result.figures["range_ps"] == 100.0
+
+
+@pytest.mark.parametrize("case", ["raises", "table left in", "no figures"])
+def test_receiver_bench_that_fails(case, tmp_path, monkeypatch, hand_run):
+    print(f"a receiver bench: {case}")
+
+    def raises(setting, folder):
+        raise rx_delay_error("no data centre lies inside the table")
+
+    rx_delay_error = crossed.rx_delay.DelayError
+    measure = {"raises": raises, "table left in": lambda setting, folder: {**RX_DELAY, "tables": {"rise": [1.0]}},
+               "no figures": lambda setting, folder: {}}[case]
+    fake_bench(monkeypatch, "fake_rx", measure=measure)
+    block = crossed.Block("bq_rx_dly", crossed.receiver_bench("fake_rx"), crossed.BLOCKS["rx_delay"].checks)
+    monkeypatch.setitem(crossed.BLOCKS, "fake_rx", block)
+    result = crossed.run_block("fake_rx", crossed.Crossing("ss_cold", tmp_path), crossed.read_rows())
+    assert result.status == "failed" and not result.figures
+
+
+def test_read_bench_at_a_crossing(tmp_path, monkeypatch, hand_run):
+    print("the read bench called with the crossing's setting and one read model run at a time")
+    seen = []
+
+    def trained_run(setting, options, commit):
+        seen.append((setting.name, Path(setting.folder).name, options.workers, options.plot))
+        return {**READ, "eye_width_ui": 0.45}
+
+    fake_bench(monkeypatch, "read", trained_run=trained_run)
+    result = crossed.run_block("read", crossed.Crossing("ss_cold", tmp_path), crossed.read_rows())
+    assert seen == [("ss_cold", "read", 1, None)]
+    assert result.status == "missed rows" and "eye_width_ui = 0.45" in result.notes[0]
+    assert result.figures["delay_code"] == 42 and result.figures["train_word_clocks"] == 2684
+
+
+@pytest.mark.parametrize("case", ["training failed", "garbled", "no eye"])
+def test_read_bench_that_fails(case, tmp_path, monkeypatch, hand_run):
+    print(f"the read bench: {case}")
+
+    class ReadError(RuntimeError):
+        pass
+
+    def failed(setting, options, commit):
+        raise ReadError("read training failed with cause read_window")
+
+    runs = {"training failed": failed, "garbled": lambda setting, options, commit: {**READ, "errors": "0"},
+            "no eye": lambda setting, options, commit: {key: value for key, value in READ.items()
+                                                        if key != "eye_height_mv"}}
+    fake_bench(monkeypatch, "read", trained_run=runs[case])
+    result = crossed.run_block("read", crossed.Crossing("ff_hot_low", tmp_path), crossed.read_rows())
+    assert result.status == {"training failed": "failed", "garbled": "failed", "no eye": "did not work"}[case]
+    if case == "training failed":
+        assert "read_window" in result.notes[0]
+
+
+# VREF table sweep, whose KLU sweep found no operating point at two crossings
+
+def table_file(path, vdd=0.665):
+    with open(path, "w") as handle:
+        handle.write("v-sweep v(code) v(vref) v(code0) v(code5)\n")
+        for code in range(64):
+            handle.write(f"{code} {code} {vdd * (0.5 + 0.45 * code / 63):.9e} 0 0\n")
+
+
+def test_table_deck_solvers(tmp_path, hand_run):
+    print("table deck as written, and with Sparse 1.3 after the deck's own KLU")
+    setting = corner.from_environment("test", "ss_cold", cells=[], folder=tmp_path)
+    plain = crossed.vref.table_text(setting, "klu")
+    assert ".option sparse" not in plain and f".include {crossed.vref.TABLE_DECK}\n.end\n" in plain
+    sparse = crossed.vref.table_text(setting, "sparse")
+    assert f".include {crossed.vref.TABLE_DECK}\n.option sparse\n.end\n" in sparse
+
+
+@pytest.mark.parametrize("failing, attempts", [((), 1), (("klu",), 2), (("klu", "sparse"), None)])
+def test_table_sweep_tries_the_next_solver(failing, attempts, tmp_path, monkeypatch, hand_run):
+    print(f"table sweep with {failing or 'no solver'} failing")
+    setting = corner.from_environment("test", "ss_cold", cells=[], folder=tmp_path)
+    ran = []
+
+    def run(deck, folder):
+        solver = "sparse" if ".option sparse" in Path(deck).read_text() else "klu"
+        ran.append(solver)
+        if solver in failing:
+            raise SimulationError(f"no operating point with {solver}")
+        table_file(Path(folder) / crossed.vref.TABLE_DATA)
+        log = corner.RunLog("done")
+        log.cpu_seconds = 30.0
+        return log
+
+    monkeypatch.setattr(crossed.vref.corners, "run", run)
+    if attempts is None:
+        with pytest.raises(crossed.vref.VrefError, match="klu: no operating point.*sparse: no operating point"):
+            crossed.vref.run_table(setting, tmp_path)
+        assert ran == ["klu", "sparse"]
+        return
+    volts, figures = crossed.vref.run_table(setting, tmp_path)
+    assert ran == list(crossed.vref.TABLE_SOLVERS[:attempts])
+    assert figures == {"table_attempts": attempts, "cpu_table_s": 30.0}
+    assert volts[0] == pytest.approx(0.3325) and volts[-1] == pytest.approx(0.63175)
+
+
+def test_table_sweep_without_a_table_fails(tmp_path, monkeypatch, hand_run):
+    print("table sweep that ran and left no table")
+    setting = corner.from_environment("test", "ss_cold", cells=[], folder=tmp_path)
+    monkeypatch.setattr(crossed.vref.corners, "run", lambda deck, folder: corner.RunLog("done"))
+    with pytest.raises(crossed.vref.MeasureError, match="missing"):
+        crossed.vref.run_table(setting, tmp_path)
+
+
+@pytest.mark.parametrize("name, step", [("tt", "4p"), ("ss", "4p"), ("ff", "4p"), ("ss_cold", "2p"), ("ff_hot_low", "2p")])
+def test_ripple_step_of_each_corner(name, step, tmp_path, monkeypatch, hand_run):
+    print(f"ripple deck's largest step at {name}")
+    setting = corner.from_environment("test", name, cells=[], folder=tmp_path)
+    written = {}
+
+    def run_deck(setting, folder, body, title, data, lines=()):
+        written[body.name] = list(lines)
+        if body == crossed.vref.RIPPLE_DECK:
+            raise SimulationError("stop after the ripple deck's front file")
+
+    monkeypatch.setattr(crossed.vref, "run_deck", run_deck)
+    monkeypatch.setattr(crossed.vref, "checked", lambda setting, folder: Path(folder))
+    monkeypatch.setattr(crossed.vref, "run_table", lambda setting, folder: None)
+    with pytest.raises(SimulationError):
+        crossed.vref.measure(setting, tmp_path)
+    assert written["vref_ripple.sp"] == [f".param ripple_step={step}"]
+    assert "{ripple_step}" in crossed.vref.RIPPLE_DECK.read_text()
