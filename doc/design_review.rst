@@ -436,11 +436,14 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
      - high
      - The budget is rebuilt from the measured spec phase, each line at a cost its contents can
        reach, with the cut named for each line.
-     - The clean-clone ``.ci/run`` time and the CPU that each bench prints. The ``.ci/run`` of
-       1386142 took 29 min 24 s and about 180 CPU-minutes, with the read transient at 1.64 to
-       1.96 CPU-s a UI. The budget's cuts are not made yet, and one run within the aim on a
-       machine whose speed varies 1.9 times does not show it, so ``ci_time`` stays in
-       ``signoff/pending``.
+     - The clean-clone ``.ci/run`` time and the CPU that each bench prints. The budget's cuts
+       are made: the lane and the read bench compare 256 bits from the first settled bit (345
+       and 298 UI simulated instead of 356 and 322), the lane takes a 2 ps step at tt and ss,
+       the read start runs nothing twice, and the bias decks end when their figures are settled
+       (``doc/failures.rst``). The ``.ci/run`` of e7996d9 in a clean clone with an empty HOME on
+       8 unshared cores took 21 min 55 s and about 129 CPU-minutes, with the lane transient at
+       0.92 to 1.24 CPU-s a UI, the read transient at 1.13 to 1.31, the read model at 253 to 284
+       CPU-s a corner and the bias decks at 139 to 174 CPU-s a corner.
    * - F5
      - The run time was taken as all CPU over 8 cores, but set-up and faults run outside the
        spec phase, and the same decks cost up to 1.9 times more CPU on a slow day, which ran the
@@ -450,6 +453,7 @@ covers it, or an open row in ``signoff/pending`` until its part is built.
        CPU is compared only within one run, and every bench's time-out in
        ``signoff/bulrush.toml`` leaves room for a machine twice as slow (the model bench 30
        minutes, the read bench and the mismatch bench 90).
-     - The clean-clone ``.ci/run`` of 1386142: 185 s of set-up and unit tests, a spec phase of
-       1374 s and faults for 205 s, every bench within half its time-out. ``ci_time`` stays in
-       ``signoff/pending`` (F4).
+     - ``.ci/run`` prints its phase times. The clean-clone ``.ci/run`` of e7996d9: set-up 22 s,
+       unit tests 119 s, a spec phase of 1035 s and faults for 138 s, 1315 s in all, every bench
+       within half its time-out. The spec phase ended with the flow, which started 3.6 minutes
+       in and took 13.6 minutes.

@@ -291,8 +291,10 @@ The flow takes 28 minutes on its two cores
    trees of c58bd6d and 9850cad); the word registers of ``bq_ctrl`` without reset, 288 fewer set-reset flops
    and tie cells (9850cad); the benches that signoff must finish before it starts the flow at
    normal priority. The flow fault stops at the constraints check on the floorplan, in 114 s.
-   Not mended: ``.ci/run`` of 756470e took 41 min 49 s, the flow 1615 s and 2769 CPU-s of it,
-   and ``ci_time`` stands in ``signoff/pending``.
+   The flow was not made shorter: ``.ci/run`` of 756470e took 41 min 49 s, the flow 1615 s and
+   2769 CPU-s of it. After the cuts to the lane, the read bench and the bias, the clean-clone
+   ``.ci/run`` of e7996d9 took 21 min 55 s, and its flow started 3.6 minutes into the spec phase,
+   took 13.6 minutes and 1305 CPU-s, and ended the phase.
 
 Serialiser
 ----------
@@ -747,7 +749,9 @@ Phase margin of 49.6° at ``ss_cold``
    the margin rises to 72.3° there, and to 80.0, 81.5 and 80.8° at tt, ss and ff
    (``build/bias_opamp``). The op-amp's gain falls to 46.9, 43.8 and 46.4 dB at tt, ss and ff
    (52.1, 48.3 and 51.7 before), 41.5 dB at ``ff_hot_low``, and the VPD sag rises to 1.89, 2.15
-   and 1.94 mV (3.38 mV at ``ff_hot_low``). Not kept: a lag network of 1 pF and 45 kohm kept the gain
+   and 1.94 mV (3.38 mV at ``ff_hot_low``). The VPD ripple in the lane rose from 0.27, 0.79 and
+   0.53 mV at tt, ss and ff (the ``.ci/run`` of 1386142) to 1.04, 1.69 and 1.01 mV (the ``.ci/run`` of e7996d9),
+   within the 5 mV of the row. Not kept: a lag network of 1 pF and 45 kohm kept the gain
    and gave 71.5°, but its slow tail stretched the start-up at ``ss_rfast`` from 279 to 915 ns;
    a 128-fin second-stage source lost its operating point at ``ss_cold``, and with a 128-fin gain
    device as well gave 46.6°; 30 kohm put the gain at 39.7 dB at ``ff_hot_low``.
@@ -952,7 +956,8 @@ Read bench at 3.5 to 4 CPU-s a UI
    CPU-s a UI at a 2 ps step. The VREF generator's 276 static transistors raised the bench to 2.1
    to 2.5 at the same time points and iterations, the eight-stage delay line added more, and the
    1.5 ps step brought it to 3.53, 3.56 and 3.98 at ss, tt and ff (hand runs of 08fe6aa,
-   ``build/read``). Not mended: the cost stands in ``ci_time`` in ``signoff/pending``.
+   ``build/read``). The transient cost 1.13 to 1.31 CPU-s a UI in the clean-clone ``.ci/run``
+   of e7996d9, whose machine was not shared, and CPU is compared only within one run.
 
 Read bench had no operating point
    Cause: without ``uic`` the operating point met singular matrices at inner nodes of the delay

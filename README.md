@@ -12,8 +12,8 @@ resistor, holds a post-cursor weight for each pin and sends and checks PRBS7. It
 the kit's stock OpenROAD flow and timed at the slow and fast corners. For reads the pins hold
 their calibrated pull-ups on as a 50 ohm termination, a differential amplifier compares each DQ
 pad with a shared VREF, and the strobe pair, sent edge-aligned by the DRAM, is amplified the same
-way, delayed by a 6-bit delay line to the bit centre and buffered into the clocks of the sixteen
-StrongARM slicers.
+way, delayed by a 6-bit delay line of 63 switched load units to the bit centre and buffered
+into the clocks of the sixteen StrongARM slicers.
 
 ```
 word[15:0] 800 MHz   d8[7:0] 1.6 GHz      q[3:0] 3.2 Gb/s             dm, dp 12.8 Gb/s
@@ -35,9 +35,9 @@ word[15:0] 800 MHz   d8[7:0] 1.6 GHz      q[3:0] 3.2 Gb/s             dm, dp 12.
 ## Results
 
 Every figure below comes from the `signoff run signoff/bulrush.toml` that `.ci/run` started on
-commit 1386142 in a clean clone with an empty HOME on 8 cores, unless a figure names another run.
-That run ended SIGNOFF PASS after 29 min 24 s: 44 of 44 specification items met and 4 of 4
-planted faults caught. `signoff` judges only its own items, so the project's open items in
+commit e7996d9 in a clean clone with an empty HOME on 8 unshared cores, unless a figure names
+another run. That run ended SIGNOFF PASS after 21 min 55 s: 44 of 44 specification items met and
+4 of 4 planted faults caught. `signoff` judges only its own items, so the project's open items in
 `signoff/pending` (below) still stand. All figures of the lane and the read path are from the
 schematic (transistor netlists with estimated wire loads of 0.15 fF a net), except margins, which
 are model estimates at 1e-12 from the edge responses of the same corner's transistors, with the
@@ -45,86 +45,92 @@ slicer noise measured on its transistor noise bench at that corner, 0.5 ps rms o
 and 5 ps of deterministic jitter and skew, or the measured spread of the 4:1 mux's windows where
 that is larger. The logic's figures are from its routed layout. No analog figure comes from a
 layout. The lane runs PRBS7 on the 8 dB channel at the ZQ code, trim code and 8 dB post-cursor
-weight that the logic found on the model of that corner.
+weight that the logic found on the model of that corner. It simulates 345 UI with a maximum step of
+2 ps at tt and ss and 1.5 ps at ff, and compares the 256 bits that follow the first settled one.
 
 | Figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | Codes from the logic: ZQ n, trim, 8 dB weight | 30, 0, 6 | 40, 0, 8 | 23, 0, 4 | | model, logic |
 | PRBS7 errors | 0 | 0 | 0 | 0 | schematic, lane |
-| Bits compared after settling | 258 | 258 | 258 | 254 or more | schematic, lane |
-| Far-end eye height (mV) | 146.5 | 136.5 | 152.2 | 60 or more at ss | schematic, lane |
-| Far-end eye width (UI) | 0.838 | 0.788 | 0.866 | 0.50 or more at ss | schematic, lane |
-| Energy per bit of one DQ (pJ) | 0.266 | 0.241 | 0.293 | 0.8 or less at tt | schematic, lane |
-| VPD ripple in the lane (mV) | 0.27 | 0.79 | 0.53 | 5 or less | schematic, lane |
-| Model against lane, eye height (%) | 2.1 | 3.4 | 1.4 | 20 or less | model and schematic, lane |
-| Model against lane, eye width (%) | 2.4 | 9.6 | 0.7 | 20 or less | model and schematic, lane |
-| Lane cost (CPU-s a UI, 8 cores shared) | 1.52 | 1.42 | 1.61 | | lane |
-| Margin, 8 dB channel (mV, UI) | 46.0, 0.248 | 38.6, 0.203 | 47.4, 0.259 | 20, 0.15 or more | model |
-| Margin, 3 dB channel (mV, UI) | 81.6, 0.353 | 70.8, 0.306 | 89.9, 0.361 | 20, 0.15 or more | model |
+| Bits compared after settling | 256 | 256 | 256 | 254 or more | schematic, lane |
+| Far-end eye height (mV) | 147.5 | 137.8 | 152.5 | 60 or more at ss | schematic, lane |
+| Far-end eye width (UI) | 0.835 | 0.788 | 0.865 | 0.50 or more at ss | schematic, lane |
+| Energy per bit of one DQ (pJ) | 0.263 | 0.239 | 0.290 | 0.8 or less at tt | schematic, lane |
+| VPD ripple in the lane (mV) | 1.04 | 1.69 | 1.01 | 5 or less | schematic, lane |
+| Model against lane, eye height (%) | 1.4 | 2.6 | 0.1 | 20 or less | model and schematic, lane |
+| Model against lane, eye width (%) | 4.5 | 9.7 | 1.1 | 20 or less | model and schematic, lane |
+| Lane cost (CPU-s a UI, 8 cores shared) | 0.97 | 0.92 | 1.24 | | lane |
+| Margin, 8 dB channel (mV, UI) | 46.1, 0.248 | 38.9, 0.204 | 47.3, 0.260 | 20, 0.15 or more | model |
+| Margin, 3 dB channel (mV, UI) | 81.6, 0.353 | 71.0, 0.307 | 89.9, 0.361 | 20, 0.15 or more | model |
 | Post-cursor weight, 8 dB and 3 dB | 6, 3 | 8, 5 | 4, 2 | | model |
 | Slicer noise used (mV rms), measured | 1.54 | 1.90 | 1.52 | | schematic, slicer noise bench in model |
 | Deterministic jitter used (ps) | 6.2 | 9.4 | 5.0 | | model (mux spread, or 5) |
 | Bring-up time (word clocks) | 1160 | 1160 | 1160 | 4096 or less (stretch) | logic on the model |
-| Pull-up and pull-down after calibration (ohm) | 50.1, 50.1 | 49.7, 49.6 | 49.9, 50.0 | 45 to 55 | schematic, zq |
+| Pull-up and pull-down after calibration (ohm) | 50.1, 50.1 | 49.7, 49.5 | 49.9, 50.0 | 45 to 55 | schematic, zq |
 | ZQ comparator offset, smallest input (mV) | -0.057, 0.062 | -0.055, 0.061 | -0.058, 0.062 | | schematic, zq |
 | De-emphasis at weight 0, largest, largest step (dB) | | 0.0004, 8.70, 0.89 | | 0.1 or less, 6 or more, 2 or less at ss | schematic, deemph |
-| Pull-up to pull-down mismatch, 20 seeds, trimmed and untrimmed (%) | 1.18, 4.66 | | | 6 or less (untrimmed: stretch) | schematic, mismatch |
-| Worst pull-up and pull-down over the seeds (ohm) | 48.4, 48.1 | | | | schematic, mismatch |
-| VPD (V) | 0.480 | 0.452 | 0.496 | 0.40 to 0.58 | schematic, bias |
-| Headroom VDD - VPD (mV) | 220 | 213 | 239 | 150 or more | schematic, bias |
-| Op-amp gain at its operating point (dB) | 52.1 | 48.3 | 51.7 | 40 or more | schematic, bias |
-| Bias loop phase margin (deg) | 67.6 | 73.0 | 68.8 | 60 or more | schematic, bias |
-| VPD sag, static to toggling (mV) | 1.12 | 1.34 | 1.16 | 5 or less | schematic, bias |
-| VPD discharge in cal, start-up after it (ns) | 174, 222 | 248, 261 | 129, 160 | cal 600 | schematic, bias |
-| Twice the start-up, in word clocks | 356 | 418 | 257 | 512 or less | schematic, bias |
-| Op-amp trim step, range (mV) | 1.17, 35.7 | 1.35, 40.7 | 0.97, 29.7 | | schematic, bias |
-| Op-amp offset sigma (mV), range over sigma | 4.86, 7.4 | 4.93, 8.3 | 4.84, 6.1 | 4 or more | schematic, bias |
+| Pull-up to pull-down mismatch, 20 seeds, trimmed and untrimmed (%) | 1.14, 4.79 | | | 6 or less (untrimmed: stretch) | schematic, mismatch |
+| Worst pull-up and pull-down over the seeds (ohm) | 48.4, 48.0 | | | | schematic, mismatch |
+| VPD (V) | 0.480 | 0.453 | 0.496 | 0.40 to 0.58 | schematic, bias |
+| Headroom VDD - VPD (mV) | 220 | 212 | 239 | 150 or more | schematic, bias |
+| Op-amp gain at its operating point (dB) | 46.9 | 43.8 | 46.4 | 40 or more | schematic, bias |
+| Bias loop phase margin (deg) | 80.0 | 81.5 | 80.8 | 60 or more | schematic, bias |
+| VPD sag, static to toggling (mV) | 1.89 | 2.15 | 1.94 | 5 or less | schematic, bias |
+| VPD discharge in cal, start-up after it (ns) | 174, 224 | 247, 265 | 129, 162 | cal 600 | schematic, bias |
+| Twice the start-up, in word clocks | 360 | 425 | 260 | 512 or less | schematic, bias |
+| Op-amp trim step, range (mV) | 1.17, 35.1 | 1.35, 40.0 | 0.97, 29.1 | | schematic, bias |
+| Op-amp offset sigma (mV), range over sigma | 4.87, 7.2 | 4.93, 8.1 | 4.84, 6.0 | 4 or more | schematic, bias |
 
-The ss timing margin on the 8 dB channel, 0.203 UI against 0.15, is the thinnest model figure.
-Before the slicer was resized it was 0.153 UI, and it fell to 0.126 UI at doubled wire loads
-(`doc/wire_loads.rst`, `make wires` on 5ade421), which stands open in `signoff/pending` until
-`make wires` runs again. The slicer noise is measured at each corner by a transient run of the
-slicer with seeded noise sources and a swept input (`bench/slicer_noise.sp`). The logic bench
-passed all 47 of its cases, 31 of bring-up and 16 of read training, on the model's comparators
-and the read model's error tables at tt, ss and ff (`failures` 0, `zq_out_of_range_flagged` 1),
-and the reset test found no unknown output of `bq_logic`. PRBS7 rows count the bits simulated,
-so they prove no low error rate, and the margins are estimates. The 8 dB margins rest on the
-model's treatment of the channel's slow tail, which `doc/failures.rst` describes together with
-the transistor run that supports it.
+The ss timing margin on the 8 dB channel, 0.204 UI against 0.15, is the thinnest model figure.
+Before the slicer was resized it was 0.153 UI. At doubled wire loads it stands open in
+`signoff/pending`, and `make wires` has been run again on e7996d9 for it (`doc/wire_loads.rst`). The
+op-amp's first stage carries a 50 kohm resistor across its load (Rfirst), which holds the bias
+loop's phase margin at the cold crossing and costs the op-amp about 5 dB of gain, and the source of
+each clear trim bit is tied to VDD so that it cannot float (`doc/failures.rst`). The VPD ripple in
+the lane rose to 1.0 to 1.7 mV with Rfirst and stays within its 5 mV. The slicer noise is measured
+at each corner by a transient run of the slicer with seeded noise sources and a swept input
+(`bench/slicer_noise.sp`). The logic bench passed all 47 of its cases, 31 of bring-up and 16 of read
+training, on the model's comparators and the read model's error tables of 743c2be at tt, ss and ff
+(`failures` 0, `zq_out_of_range_flagged` 1), and the reset test found no unknown output of
+`bq_logic`. PRBS7 rows count the bits simulated, so they prove no low error rate, and the margins
+are estimates. The 8 dB margins rest on the model's treatment of the channel's slow tail, which
+`doc/failures.rst` describes together with the transistor run that supports it.
 
 The read bench runs the read model at its corner, the logic's read training on the model's 8 dB
-error table (Icarus), and then the read path on transistors at the strobe delay and VREF codes
-that the training found. The eye is measured at the lane's pad and VREF at the VREF generator's
-output. The errors at the read model's own codes are taken from the same transistor run, with each
-slicer's sampling instant moved by the strobe delay table's difference between the two codes and
-VREF by the VREF table's.
+error table (Icarus), and then the read path on transistors at the strobe delay and VREF codes that
+the training found. Like the lane, it compares the 256 bits that follow the first settled one, here
+in 298 UI with a maximum step of 1.5 ps. The eye is measured at the lane's pad and VREF at the VREF
+generator's output. The errors at the read model's own codes are taken from the same transistor run,
+with each slicer's sampling instant moved by the strobe delay table's difference between the two
+codes and VREF by the VREF table's.
 
 | Read figure | tt | ss | ff | Limit | Source |
 |---|---|---|---|---|---|
 | Codes: ZQ n, trim, read weight | 30, 0, 6 | 40, 0, 8 | 23, 0, 4 | | read model, logic |
-| Trained strobe delay and VREF codes | 27, 36 | 42, 37 | 46, 36 | | logic on the read model |
-| Read model's own codes at its eye centre | 28, 36 | 43, 37 | 49, 36 | | read model |
-| Run of passing delay codes taken, VREF edges | 12 to 43, 24 and 48 | 32 to 53, 26 and 49 | 29 to 63 (at code 63), 25 and 47 | | logic on the read model |
-| Read training time (word clocks) | 2722 | 2684 | 2646 | 4096 or less (stretch) | logic on the read model |
-| PRBS7 errors, bits compared | 0, 263 | 0, 263 | 0, 263 | 0, 254 or more | schematic, read |
-| Eye height at the pad (mV) | 141.4 | 130.8 | 146.6 | 60 or more at ss | schematic, read |
-| Eye width at the pad (UI) | 0.840 | 0.779 | 0.853 | 0.50 or more at ss | schematic, read |
-| Sampling instant from the eye's centre, trained codes (UI) | 0.040 | 0.038 | 0.018 | 0.1 or less | schematic, read |
-| VREF from the eye's middle, trained codes (% of height) | 0.74 | 1.10 | 1.26 | 10 or less | schematic, read |
-| The same at the read model's codes (UI, %) | 0.062, 0.84 | 0.068, 0.90 | 0.070, 0.66 | | schematic, read |
-| VREF (V), drift through the compare window (mV) | 0.5299, 0.13 | 0.5082, 0.12 | 0.5564, 0.18 | | schematic, read |
-| Read margin, 8 dB channel (mV, UI) | 48.6, 0.269 | 43.7, 0.258 | 49.3, 0.274 | | model, read model |
-| Read transient cost (CPU-s a UI, 8 cores shared) | 1.84 | 1.64 | 1.96 | | read |
+| Trained strobe delay and VREF codes | 30, 36 | 50, 37 | 46, 36 | | logic on the read model |
+| Read model's own codes at its eye centre | 30, 36 | 11, 37 | 48, 36 | | read model |
+| Run of passing delay codes taken, VREF edges | 13 to 47, 24 and 49 | 38 to 62, 25 and 50 | 29 to 63 (at code 63), 25 and 47 | | logic on the read model |
+| Read training time (word clocks) | 2760 | 2760 | 2646 | 4096 or less (stretch) | logic on the read model |
+| PRBS7 errors, bits compared | 0, 256 | 0, 256 | 0, 256 | 0, 254 or more | schematic, read |
+| Eye height at the pad (mV) | 141.2 | 130.8 | 146.7 | 60 or more at ss | schematic, read |
+| Eye width at the pad (UI) | 0.838 | 0.774 | 0.855 | 0.50 or more at ss | schematic, read |
+| Sampling instant from the eye's centre, trained codes (UI) | 0.061 | 0.077 | 0.031 | 0.1 or less | schematic, read |
+| VREF from the eye's middle, trained codes (% of height) | 0.64 | 1.50 | 1.26 | 10 or less | schematic, read |
+| The same at the read model's codes (UI, %) | 0.061, 0.64 | 0.057, 1.12 | 0.065, 1.09 | | schematic, read |
+| VREF (V), drift through the compare window (mV) | 0.5299, 0.15 | 0.5082, 0.14 | 0.5563, 0.21 | | schematic, read |
+| Read margin, 8 dB channel (mV, UI) | 48.6, 0.269 | 43.8, 0.258 | 49.3, 0.274 | | model, read model |
+| Read transient cost (CPU-s a UI, 8 cores shared) | 1.27 | 1.13 | 1.31 | | read |
 
-The delay range spans more than one UI, so the passing delay codes form two runs at every corner.
-At ff both runs at the VREF start code reach a range end (0 to 9 and 29 to 63 in the read model),
-so training takes the run cut by code 63. On the read model's tables of the 3 dB channel the
-training lands 0.018, 0.009 and 0.082 UI from the model's centre at tt, ss and ff, and takes up to
-3406 word clocks at ss, because its VREF search covers about 42 codes (logic bench, same run). The
-mismatch bench draws the eight DQ amplifiers of each of its 20 seeds at tt: the worst amplifier
-offset is 4.46 mV, and the worst VREF error that training leaves with one VREF for eight pins, half
-the spread of a seed's offsets, is 2.99 mV, 2.3% of the read model's 127.3 mV PDA eye at tt
-(schematic, mismatch).
+The delay range spans more than one UI, so the passing delay codes form two runs at every corner. At
+ff both runs at the VREF start code reach a range end (0 to 9 and 29 to 63 in the read model), so
+training takes the run cut by code 63. At ss the read model's own centre, code 11, lies in the
+earlier run, and training takes the later run (38 to 62), which reaches neither end, about one UI
+later. On the read model's tables of the 3 dB channel the training lands 0.004, 0.017 and 0.077 UI
+from the model's centre at tt, ss and ff, and takes up to 3444 word clocks at tt, because its VREF
+search covers about 43 codes (logic bench, same run). The mismatch bench draws the eight DQ
+amplifiers of each of its 20 seeds at tt: the worst amplifier offset is 4.46 mV, and the worst VREF
+error that training leaves with one VREF for eight pins, half the spread of a seed's offsets, is
+2.99 mV, 2.3% of the read model's 127.3 mV PDA eye at tt (schematic, mismatch).
 
 The receiver blocks are judged by the read bench at every corner on their own benches and on the
 read model's tables, with these figures.
@@ -134,14 +140,14 @@ read model's tables, with these figures.
 | Amplifier gain, lowest over its common-mode range, and bandwidth into two slicers (GHz) | 2.89, 25.6 | 1.77, 32.0 | 3.99, 21.5 | gain 1 or more |
 | Amplifier input offset sigma (mV) | 1.37 | 1.37 | 1.37 | 1.5 or less |
 | Slicer clock-to-q at 1 mV (ps) | 24.0 | 32.6 | 18.2 | 40 or less |
-| Strobe delay: largest step, range (ps) | 1.85, 107.5 | 2.43, 143.3 | 1.40, 82.1 | 2.5 or less, 79.8 or more |
+| Strobe delay: largest step, range (ps) | 1.99, 99.8 | 2.40, 124.5 | 1.76, 83.5 | 2.5 or less, 79.7 or more |
 | VREF generator: code 0 and 63 (of VDDQ), largest step (mV) | 0.500, 0.950, 5.00 | 0.500, 0.949, 4.84 | 0.500, 0.950, 5.25 | 0.50, 0.95 |
 | VREF time constant of a one-code step (ns) | 17.7 | 23.0 | 13.3 | |
 
-The VREF time constants come from the read model's own run of the VREF generator's settling deck
-(`make read-tables` on f42f354). The VREF ripple with sixteen amplifier inputs switching in phase
-is 1.10, 0.89 and 1.32 mV at tt, ss and ff on the VREF generator's own bench (`make receiver`,
-`build/vref` after b74f0dc), within 2 mV.
+The VREF time constants come from the read model's own run of the VREF generator's settling deck in
+the read bench. The VREF ripple with sixteen amplifier inputs switching in phase is 1.10, 0.89 and
+1.32 mV at tt, ss and ff on the VREF generator's own bench (`make receiver`, `build/vref` after
+b74f0dc), within 2 mV.
 
 The logic's layout comes from the stock OpenROAD flow on ASAP7 (`flow/`), timed with extracted
 wires and a 5% derate at each corner loaded alone. The worst setup path at slow lies in a PRBS7
@@ -160,17 +166,34 @@ timing at ss and ff (`make mux-timing`, schematic, 61fa835): bits 4 to 7 by the 
 less 18 ps and not before 3 ps after it, bits 1 to 3 by 429 ps and bit 0 by 505 ps after the edge
 that launched them.
 
-At typical the energy of one DQ splits into 0.186 pJ of termination, 0.035 pJ from the
+At typical the energy of one DQ splits into 0.184 pJ of termination, 0.034 pJ from the
 driver's own VDDQ, 0.034 pJ of muxes, predrivers and the pin's clock buffers, 0.005 pJ of VPD
-current counted at VDD and 0.007 pJ for a tenth of the bias (the `.ci/run` of 756470e, which gave
-the same total).
+current counted at VDD and 0.006 pJ for a tenth of the bias.
 
-`.ci/run` on 1386142 took 29 min 24 s and about 180 CPU-minutes of the machine's 8 cores: 185 s
-of set-up and unit tests (934 passed in 148 s), a specification phase of 1374 s and the faults
-for 205 s. The three lanes took 12.5 to 13.6 minutes, the three read benches 13.6 to 15.8, the
-flow 17.5 and the model 5.4 to 5.9, and every bench's time-out is at least twice its time there.
-Earlier clean-clone runs of other trees took 40 to 55 minutes, and the same decks have cost 1.9
-times the CPU on a slow day, so `ci_time` stays open in `signoff/pending`.
+`.ci/run` on e7996d9 took 21 min 55 s, within the 30-minute aim, and about 129 CPU-minutes of
+the machine's 8 cores (7,761 CPU-s, 5.9 cores busy on average, 4.9 CPU-s of steal). The phase
+times that it prints at its end are 22 s of set-up, 119 s of unit tests (1008 passed), a
+specification phase of 1035 s and 138 s of faults. The benches of the specification phase took
+these times.
+
+| Bench | Wall time at tt, ss, ff (s) | CPU |
+|---|---|---|
+| lane | 528, 509, 636 | transient 0.97, 0.92, 1.24 CPU-s a UI |
+| read | 607, 534, 593 | transient 1.27, 1.13, 1.31 CPU-s a UI, read model 277, 253, 284 CPU-s |
+| flow | 818 | 1305 CPU-s |
+| model | 300, 273, 283 | 178, 171, 191 CPU-s |
+| bias | 319, 183, 180 | decks 174, 139, 174 CPU-s |
+| mismatch | 238 at tt | 385 CPU-s |
+| logic | 112 | |
+| zq | 81, 65, 81 | 70, 53, 75 CPU-s |
+| deemph | 105 at ss | |
+
+The flow started 217 s into the specification phase, after the logic bench, and finished last. Every
+time-out in `signoff/bulrush.toml` is at least twice the bench's time in this run. CPU figures
+compare only within one run, because the machine's speed varies. The lane cost 1.52, 1.42 and 1.61
+CPU-s a UI at tt, ss and ff in the run of 1386142 and 0.97, 0.92 and 1.24 here, while its Newton
+iterations a UI fell by 19 to 20% at tt and ss and hardly at all at ff, so fewer iterations account
+for only part of the change.
 
 The plots come from `make plots` in a clean clone of 6c2ab01, and each names its run in a caption:
 the eye from the lane at typical (schematic, 146.3 mV and 0.837 UI, 0 errors in 258 bits), the
@@ -300,9 +323,10 @@ corner in about 2 minutes. `make bias`, `make zq`, `make deemph`, `make mismatch
 `$FLOW_HOME` and takes about 28 minutes on two cores. `make mux-timing` finds the 8:4 mux's input
 timing at ss (`CORNER=ff` for fast, about 25 minutes a corner), from which the constraints take
 the output delays of the bytes. Two longer runs stay outside CI and record their results in
-`doc/`: `make wires` runs the model and the lane at normal and doubled wire loads at tt, ss and ff
-(`doc/wire_loads.rst`), and `make crossed` runs each block's shortest bench at the crossed
-corners (`doc/corners.rst`).
+`doc/`: `make wires` runs the model, the lane and the read bench at normal and doubled wire loads
+at tt, ss and ff (`doc/wire_loads.rst`), and `make crossed` runs each block's shortest bench, the
+receiver blocks' own benches and the read bench at its trained codes at the four crossed corners
+(`doc/corners.rst`).
 
 ## Sign-off
 
@@ -310,5 +334,5 @@ corners (`doc/corners.rst`).
 `signoff run signoff/bulrush.toml`, whose last line is its verdict. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending
 list. `signoff` judges only its own items, so the project's own open items in `signoff/pending`
-(the datasheet, the run time, the crossed corners and the doubled wire loads) stand beside a
+(the datasheet, the crossed corners and the doubled wire loads) stand beside a
 `SIGNOFF PASS`, and the IP is not released while any row stands there.
