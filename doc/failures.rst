@@ -716,8 +716,10 @@ Timing margin at ss missed at doubled wire loads
    0.725 down to 0.611 UI at ss with doubled loads, because the charge left on twelve inner nodes
    now depends on the bits before, which the model's step responses do not see. Its width error
    against the lane rose to 20.0% at ss and 40.8% at ss with doubled loads (``build/wires_rotated``,
-   schematic and model). The single stack was put back. Not mended: the miss stands in
-   ``signoff/pending`` (``wire_loads_ss_timing``) with this one recorded attempt.
+   schematic and model). The single stack was put back. Mended by the resized slicer, whose
+   lower noise raised the margin at normal loads to 0.204 UI: in ``make wires`` on e7996d9
+   (``build/wires``, ``doc/wire_loads.rst``) the mux's spread at ss grows from 9.4 to 15.1 ps at
+   doubled loads as before, and the margin falls to 0.165 UI, within the 0.15 of the row.
 
 Bias start-up and toggling loop at the crossings
    Cause: in ``make crossed`` on d49aa11 (``build/crossed``, schematic) the start-up deck

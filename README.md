@@ -82,8 +82,10 @@ weight that the logic found on the model of that corner. It simulates 345 UI wit
 | Op-amp offset sigma (mV), range over sigma | 4.87, 7.2 | 4.93, 8.1 | 4.84, 6.0 | 4 or more | schematic, bias |
 
 The ss timing margin on the 8 dB channel, 0.204 UI against 0.15, is the thinnest model figure.
-Before the slicer was resized it was 0.153 UI. At doubled wire loads it stands open in
-`signoff/pending`, and `make wires` has been run again on e7996d9 for it (`doc/wire_loads.rst`). The
+Before the slicer was resized it was 0.153 UI. At doubled wire loads it falls to 0.165 UI, because
+the 4:1 mux's window spread grows from 9.4 to 15.1 ps, and the read bench there stays error-free
+with a 115.0 mV and 0.708 UI eye (`make wires` on e7996d9, model and schematic,
+`doc/wire_loads.rst`). The
 op-amp's first stage carries a 50 kohm resistor across its load (Rfirst), which holds the bias
 loop's phase margin at the cold crossing and costs the op-amp about 5 dB of gain, and the source of
 each clear trim bit is tied to VDD so that it cannot float (`doc/failures.rst`). The VPD ripple in
@@ -334,5 +336,5 @@ receiver blocks' own benches and the read bench at its trained codes at the four
 `signoff run signoff/bulrush.toml`, whose last line is its verdict. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending
 list. `signoff` judges only its own items, so the project's own open items in `signoff/pending`
-(the datasheet, the crossed corners and the doubled wire loads) stand beside a
+(now only the datasheet) stand beside a
 `SIGNOFF PASS`, and the IP is not released while any row stands there.
