@@ -19,7 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
-from bulrush import bias, caption, dc, edges, fixture, measure, model, rx_amp, rx_delay, serial_check, vref, window
+from bulrush import bias, dc, edges, fixture, measure, model, rx_amp, rx_delay, serial_check, vref, window
 from bulrush.decks import bias_operating_point
 from bulrush import corner as corners
 from bulrush.corner import CROSSINGS, ROOT, SimulationError
@@ -44,6 +44,9 @@ SLICER_RESOLVE_PS = 40.0
 
 # Read model runs at once inside one read bench, since each crossed run holds one core
 READ_MODEL_WORKERS = 1
+
+# Bias decks at once, so the bias runs of four crossings side by side keep to eight ngspice runs
+BIAS_CORES = 2
 
 # Half a VREF step as a share of VDDQ, the tolerance on the string's ends
 VREF_HALF_STEP = (vref.HIGH_RATIO - vref.LOW_RATIO) / (vref.CODES - 1) / 2
@@ -331,12 +334,32 @@ def receiver_bench(module, tables=()):
 
 
 def run_read(crossing):
-    """The read model, the logic's read training on its 8 dB table and the read bench at the trained codes."""
-    read = importlib.import_module("bulrush.read")
-    setting = crossing.setting("read")
-    options = argparse.Namespace(workers=READ_MODEL_WORKERS, plot=None)
-    figures = read.trained_run(setting, options, caption.UNCOMMITTED)
-    return "bulrush.read trained_run, bench/read.sp at the trained codes", scalar_figures(figures)
+    """The read model, the logic's read training on its 8 dB table and the read bench at the trained codes.
+
+    The bench runs as a command of its own, because its CPU figures count its own process and
+    children, which in this process would take in every other block running beside it.
+    """
+    folder = crossing.folder / "read"
+    command = [sys.executable, "-m", "bulrush.read", "--corner", crossing.name, "--folder", str(folder),
+               "--workers", str(READ_MODEL_WORKERS)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "read.out").write_text(done.stdout + done.stderr)
+    return "python -m bulrush.read, bench/read.sp at the trained codes", command_figures("read", done)
+
+
+def command_figures(name, done):
+    """The figures that a finished bench command printed; a failed command or a garbled line fails."""
+    if done.returncode:
+        lines = (done.stdout + done.stderr).strip().splitlines()
+        raise CrossedError(f"{name} exited {done.returncode}: {lines[-1] if lines else 'no output'}")
+    try:
+        figures = measure.printed_figures(done.stdout)
+    except measure.MeasureError as error:
+        raise CrossedError(f"{name}: {error}") from None
+    if not figures:
+        raise CrossedError(f"{name} printed no figures")
+    return figures
 
 
 def blob_id(path):
@@ -359,13 +382,14 @@ def opamp_version():
 
 
 def run_bias(crossing):
-    """The bias bench's four runs: loop gain, start-up after cal, static to toggling, loop gain while toggling."""
+    """The bias bench's six decks: offset, trim, loop gain, start-up after cal, static to toggling and loop
+    gain while toggling, BIAS_CORES of them at a time."""
     version = opamp_version()
     corner = crossing.setting("bias", bias.CELLS)
     if opamp_version() != version:
         raise CrossedError(f"{OPAMP} changed while the bias netlist was written")
     say(f"crossed: bias at {crossing.name}: {version}")
-    figures = bias.measure(corner)
+    figures = bias.measure(corner, BIAS_CORES)
     return f"bulrush.bias measure (offset, trim, loop, start-up, toggle, heavy), trim 0, {version}", figures
 
 

@@ -7,8 +7,8 @@ resistors, and the fast models meet the high supply, the cold end and low resist
 specification's ranges (VDD = VDDQ = 0.7 V ±5%, -40 to 125 °C, resistors ±20%) also allow other
 pairings. Before the corners count as closed, the shortest bench of each block runs once at four
 of them, the crossings, by hand and outside CI. Every figure on this page comes from the schematic
-(transistor netlists with the estimated wire loads), except the model's margins at ``ss_cold``,
-which are marked as such.
+(transistor netlists with the estimated wire loads), except the model's, which are marked as
+such.
 
 Locked corners
 --------------
@@ -87,9 +87,11 @@ To run the receiver by hand on one core, one run at a time, give ``--workers 1``
    python -m bulrush.crossed --blocks rx_amp slicer rx_delay vref --crossings ss_cold ff_hot_low \
        --workers 1 --folder build/crossed_receiver
 
-The script runs at most four blocks at a time (``--workers`` sets fewer), and the bias after
-every other block. The bias bench itself runs up to four ngspice processes side by side. It prints the figures of each run as ``block.crossing.figure = value``
-lines followed by the run's result, then a summary table, and writes ``results.json`` into the
+The script runs at most four blocks at a time (``--workers`` sets fewer), the read bench first
+and the bias after every other block. The read bench runs as a command of its own, so its CPU
+figures count only its own work. The bias bench runs two of its decks side by side, so the bias
+runs of four crossings keep to eight ngspice processes. The script prints the figures of each run as ``block.crossing.figure = value`` lines
+followed by the run's result, then a summary table, and writes ``results.json`` into the
 folder. It exits 0 only when every run met every check. A result is one of the following:
 
 * met: the bench ran and every check held;
@@ -100,14 +102,15 @@ folder. It exits 0 only when every run met every check. A result is one of the f
 * not run: the block's bench module does not exist yet.
 
 Each crossing uses the ZQ code that 50 ohm needs there. The slice table of
-``bench/model_dc.sp`` at the crossing gives the real-valued count n_real, and the code is the
-nearest whole count, which is what the ZQ search returns. All four codes lie inside the logic's
-ZQ window of 22 to 40.
+``bench/model_dc.sp`` at the crossing gives the real-valued count n_real, and the serialiser, mux
+and windows blocks run at the nearest whole count. The zq, deemph and read blocks take the code
+that the logic finds on the model, which is the same except at ``ss_cold``, where it is 35. All
+four codes lie inside the logic's ZQ window of 22 to 40.
 
 ========  ==========  ==========  ========  ========
           ss_cold     ff_hot_low  ff_rslow  ss_rfast
 ========  ==========  ==========  ========  ========
-n_real    35.513      25.733      31.109    32.280
+n_real    35.512      25.733      31.109    32.280
 Code      36          26          31        32
 ========  ==========  ==========  ========  ========
 
@@ -159,7 +162,7 @@ Code      36          26          31        32
        the amplifier bench for the data centre
      - a data centre lies inside the delay table
      - monotonic, steps 2.5 ps or less, range at least the fixed delay's spread from ss to ff and
-       half a UI (79.8 ps)
+       half a UI (79.7 ps)
    * - ``vref``
      - bq_vref
      - ``bulrush.vref`` ``measure``: table, settling and ripple decks
@@ -168,20 +171,21 @@ Code      36          26          31        32
        2 mV or less
    * - ``read``
      - the read path and the DRAM fixture
-     - ``bulrush.read`` ``trained_run``: the read model, the logic's read training on its 8 dB
-       table, then ``bench/read.sp`` at the trained codes
+     - ``bulrush.read`` ``trained_run``: the read model, the receiver blocks' checks, the
+       logic's read training on its 8 dB table, then ``bench/read.sp`` at the trained codes
      - PRBS7 arrives at the slicers without error
      - rows ``read_*``, of which ``read_eye_height`` and ``read_eye_width`` are set at ss and
        ``read_train_time`` is printed only
    * - ``bias``
      - bq_replica, bq_opamp, bq_vpdreg
-     - the four decks of ``bulrush.bias``, trim 0
+     - the six decks of ``bulrush.bias`` (offset, trim, loop, start-up, toggle and the loop at
+       the toggling load), trim 0
      - every deck runs and VPD discharges before cal falls
      - rows ``bias_*``, ``lane_ripple`` on the bench's ten toggling pins, VPD 0.40 to 0.58 V
 
 The serialiser bench takes about 16 minutes at tt for its 40 ns. At the crossings it compares 140
 bits, one PRBS7 period and a few more, so it stops at 20.1 ns (``serial_check --bits``) and takes
-about 8 minutes.
+4 to 6 minutes.
 
 The ZQ comparator, zq and deemph blocks call ``measure`` in ``bulrush.zqcmp``, ``calibrate`` in
 ``bulrush.zq`` and ``run`` in ``bulrush.deemph`` with the crossing's setting, because their mains
@@ -193,14 +197,14 @@ the logic with the comparator measured there.
 Results
 -------
 
-Every block of the write path ran at every crossing in one ``make crossed`` on commit d49aa11,
-in ``build/crossed``, four blocks at a time (schematic). The slicer has been resized since then,
-so its rows in the table below are those of the old slicer. The receiver's blocks and the read
-bench joined ``make crossed`` later. The blocks were run by hand at all four crossings and the read
-bench at ``ss_cold`` and ``ff_hot_low`` (below). The model and the lane, which ``bulrush.crossed`` does not run, were run by hand at
-``ss_cold`` (below).
+Every block ran at every crossing in one ``make crossed`` on commit e7996d9, in ``build/crossed``
+(schematic), and all 52 runs met every check and row. The four read runs went first and held all
+four workers for 870 to 1344 s. The other blocks took the workers as they came free, and the four
+bias runs went last, side by side, in 96 to 115 s. The whole run took about 36 minutes from its
+first run file to ``results.json``, and its runs add up to 134 minutes. The model and the lane,
+which ``make crossed`` does not run, were run by hand at ``ss_cold`` (below).
 
-.. list-table::
+.. list-table:: Write path, strobe receiver and ZQ at the crossings (schematic)
    :header-rows: 1
    :widths: 11 10 11 68
 
@@ -211,24 +215,25 @@ bench at ``ss_cold`` and ``ff_hot_low`` (below). The model and the lane, which `
    * - serialiser
      - all four
      - met
-     - 141 or 142 bits, 0 errors, window setup margin 56.5 to 62.7 ps and hold 86.1 to 91.9 ps,
-       edges 7.3 ps (``ff_rslow``) to 14.3 ps (``ss_rfast``)
+     - 141 or 142 bits, 0 errors, byte hold 108.7 ps or more, window setup margin 56.5 ps
+       (``ss_rfast``) to 62.7 ps (``ff_rslow``) and hold 86.1 to 91.9 ps, slowest edge 7.5 ps
+       (``ff_rslow``) to 14.3 ps (``ss_rfast``), 258 to 339 s a run
    * - mux
      - ``ss_cold``
      - met
-     - 0 errors, eye 124.0 mV and 0.754 UI, fall/rise 0.929, crossing -2.5 mV from VREF
+     - 0 errors in 88 bits, eye 124.0 mV and 0.753 UI, fall/rise 0.929, crossing -2.4 mV from VREF
    * - mux
      - ``ff_hot_low``
      - met
-     - 0 errors, eye 129.6 mV and 0.790 UI, fall/rise 0.921, crossing -3.2 mV
+     - 0 errors in 88 bits, eye 129.8 mV and 0.787 UI, fall/rise 0.923, crossing -3.5 mV
    * - mux
      - ``ff_rslow``
      - met
-     - 0 errors, eye 141.5 mV and 0.804 UI, fall/rise 0.985, crossing -2.9 mV
+     - 0 errors in 88 bits, eye 141.5 mV and 0.804 UI, fall/rise 0.985, crossing -2.8 mV
    * - mux
      - ``ss_rfast``
      - met
-     - 0 errors, eye 121.8 mV and 0.729 UI, fall/rise 0.852, crossing +4.5 mV
+     - 0 errors in 87 bits, eye 121.9 mV and 0.730 UI, fall/rise 0.852, crossing +4.3 mV
    * - windows
      - all four
      - met
@@ -237,15 +242,7 @@ bench at ``ss_cold`` and ``ff_hot_low`` (below). The model and the lane, which `
    * - receiver
      - all four
      - met
-     - mean delay 24.7, 22.8, 18.4 and 28.9 ps, in the same order
-   * - slicer (before the resize)
-     - ``ff_hot_low``, ``ff_rslow``
-     - met
-     - decisions and captures right, 1 mV resolved in 38.7 and 29.3 ps
-   * - slicer (before the resize)
-     - ``ss_cold``, ``ss_rfast``
-     - missed rows
-     - decisions and captures right, 1 mV resolved in 46.1 and 52.9 ps, against the bench's 40 ps
+     - mean delay 26.1, 24.3, 19.6 and 30.7 ps, in the same order
    * - zqcmp
      - all four
      - met
@@ -254,191 +251,289 @@ bench at ``ss_cold`` and ``ff_hot_low`` (below). The model and the lane, which `
    * - zq
      - all four
      - met
-     - n = 35, 26, 31 and 32, pull-up 50.73, 49.49, 50.18 and 50.44 ohm, pull-down 50.76,
-       49.34, 50.20 and 50.36 ohm, leg decisions as the model's
+     - n = 35, 26, 31 and 32, pull-up 50.73, 49.49, 50.18 and 50.44 ohm, pull-down 50.79,
+       49.26, 50.22 and 50.30 ohm, leg decisions as the model's
    * - deemph
      - all four
      - met
-     - 0.0004 to 0.0006 dB at weight 0, 7.94 to 8.85 dB at the top, largest step 1.05 to 1.30 dB
-   * - bias
-     - ``ss_rfast``
-     - met
-     - VPD 0.467 V, headroom 198 mV, gain 48.0 dB, margin 70.9°, sag 0.96 mV, ripple 0.30 mV,
-       start-up 279 ns (447 word clocks of settle), trim step 0.95 mV, range 5.8 σ
-   * - bias
-     - ``ff_hot_low``, ``ff_rslow``
-     - failed
-     - the start-up deck collapsed its time step just after the fall of cal
-   * - bias
-     - ``ss_cold``
-     - failed
-     - the loop at the toggling load has no operating point
+     - 0.0004 to 0.0006 dB at weight 0, 7.94 to 8.85 dB at the top, largest step 1.06 to 1.30 dB
 
-The start-up deck failed at ``ff_hot_low`` and ``ff_rslow`` 35 and 57 ps after the fall of cal,
-with ngspice naming the trim input t0, and the loop at the toggling load found no operating point
-at ``ss_cold``, with NaN on the inner nodes of the op-amp's trim sources. Their other decks ran
-(offset, trim, loop and static-to-toggling at each). ``doc/failures.rst`` lists what was tried:
-gear integration, a shorter step, capacitance on the trim inputs, and switches that sink a clear
-bit's source. The last let the loop at ``ss_cold`` solve and gave 49.6° of phase margin at the
-toggling load, under the 60° of the row, but broke the start-up deck at ss, so it was not kept.
-Both cases are open in ``signoff/pending`` (``crossed_bias_startup_ff``, ``crossed_bias_ss_cold``).
+At ``ss_rfast`` the falling edge at the DRAM pin is 15% faster than the rising one (fall/rise
+0.852) and the eye crosses 4.3 mV above VREF, the widest imbalance of the crossings. No row sets
+the ratio, and the eye there is 121.9 mV and 0.730 UI, the smallest of the four.
 
 Receiver and read path at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The receiver's own benches ran by hand on one core through ``bulrush.crossed --workers 1``, the
-amplifier, slicer and strobe delay line in ``build/crossed_receiver`` and the VREF generator,
-after the two repairs below, in ``build/crossed_vref``. The read bench ran at ``ss_cold`` with
-``python -m bulrush.read --corner ss_cold --workers 1`` in ``build/read/ss_cold`` and at
-``ff_hot_low`` through ``bulrush.crossed --blocks read --workers 1`` in ``build/crossed_read``.
-Every figure in the table is from a schematic run, and the read bench's codes come from the
-logic's read training on the read model at the same crossing. The strobe delay line in these
-runs is the working tree's redesign for doubled wire loads as it stood when each run started.
-Every block and the read bench met every check and row at both crossings.
+The read bench's codes come from the logic's read training on the read model at the same
+crossing. Every receiver block and the read bench met every check and row at all four crossings.
 
-.. list-table:: Receiver and read path at ss_cold and ff_hot_low (schematic)
+.. list-table:: Receiver and read path at the crossings (schematic)
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 28 14 14 14 14 16
 
    * - Figure
      - ``ss_cold``
      - ``ff_hot_low``
+     - ``ff_rslow``
+     - ``ss_rfast``
      - Limit
-   * - Amplifier gain at the read eye's common mode, lowest gain (common mode)
+   * - Amplifier gain, lowest gain (common mode)
      - 3.22, 3.15 (0.45 V)
      - 2.61, 1.24 (0.665 V)
+     - 4.30, 3.99 (0.735 V)
+     - 2.21, 1.77 (0.665 V)
      - 1 or more
    * - Amplifier bandwidth into two slicers (GHz), delay (ps)
      - 27.0, 5.8
      - 26.4, 6.7
+     - 21.5, 6.1
+     - 32.0, 6.4
      - 8 or more
    * - Amplifier offset sigma (mV)
+     - 1.37
+     - 1.37
      - 1.37
      - 1.37
      - 1.5 or less
    * - Slicer clock-to-q at 1 mV alone, behind the amplifier (ps)
      - 28.8, 27.1
      - 24.2, 23.2
+     - 18.2, 16.7
+     - 32.6, 31.7
      - 40 or less
    * - Slicer decisions of the sweep and DRAM end captures
+     - all right
+     - all right
      - all right
      - all right
      - all right
    * - Strobe delay: largest step, range (ps)
      - 2.13, 108.7
      - 2.04, 102.1
+     - 1.76, 83.5
+     - 2.40, 124.5
      - 2.5 or less, 79.7 or more
-   * - Strobe delay: fixed delay at code 0, data centre code (ps, code)
+   * - Strobe delay: fixed delay at code 0 (ps), data centre code
      - 81.6, 22
      - 73.8, 28
+     - 56.8, 47
+     - 97.5, 50
      - none
    * - VREF generator: code 0 and 63 (of VDDQ), largest step (mV)
      - 0.500, 0.950, 4.75
      - 0.500, 0.949, 4.84
+     - 0.500, 0.950, 5.25
+     - 0.500, 0.949, 4.83
      - within half a step of 0.50 and 0.95, 5.5 or less
    * - VREF one-code time constant (ns), ripple (mV)
      - 23.9, 0.96
      - 14.8, 1.05
+     - 17.4, 1.30
+     - 19.0, 0.88
      - ripple 2 or less
+   * - VREF table sweeps run
+     - 2
+     - 1
+     - 1
+     - 2
+     - none
    * - Read codes: ZQ n, trim, read weight
      - 35, 0, 6
      - 26, 0, 5
+     - 31, 0, 6
+     - 32, 0, 6
+     - none
+   * - Read model's 8 dB margins (model)
+     - 41.7 mV, 0.262 UI
+     - 44.8 mV, 0.266 UI
+     - 52.8 mV, 0.274 UI
+     - 33.5 mV, 0.208 UI
      - none
    * - Trained strobe delay and VREF codes (read model's own)
      - 23, 36 (23, 37)
      - 29, 36 (29, 36)
+     - 46, 35 (48, 36)
+     - 50, 39 (12, 39)
      - none
-   * - Passing delay codes taken, VREF edges, training time (word clocks)
-     - 8 to 38, 25 and 48, 2684
-     - 13 to 45, 24 and 48, 2722
+   * - Passing delay codes taken, VREF edges
+     - 8 to 38, 25 and 48
+     - 13 to 45, 24 and 48
+     - 29 to 63, 24 and 47
+     - 42 to 59, 30 and 49
+     - none
+   * - Training time (word clocks)
+     - 2684
+     - 2722
+     - 2684
+     - 2532
      - 4096 or less (stretch)
    * - PRBS7 errors, bits compared
      - 0, 256
      - 0, 256
+     - 0, 256
+     - 0, 256
      - 0, 254 or more
    * - Eye height and width at the pad
-     - 130.1 mV, 0.827 UI
+     - 130.1 mV, 0.828 UI
      - 132.5 mV, 0.810 UI
+     - 150.4 mV, 0.874 UI
+     - 126.2 mV, 0.718 UI
      - 60 mV, 0.50 UI, set at ss
    * - Sampling instant from the eye's centre (UI), VREF from its middle (%)
-     - 0.067, 1.35
+     - 0.067, 1.44
      - 0.080, 1.28
+     - 0.037, 3.02
+     - 0.081, 6.58
      - 0.1 or less, 10 or less
    * - The same at the read model's codes
-     - 0.067, 2.28
+     - 0.067, 2.19
      - 0.080, 1.28
+     - 0.071, 0.35
+     - 0.090, 6.82
      - none
-   * - Read transient (UI, CPU-s, CPU-s a UI)
-     - 298, 668, 2.24
-     - 298, 376, 1.26
+   * - Read transient: UI, CPU-s, CPU-s a UI
+     - 298, 424, 1.42
+     - 298, 416, 1.39
+     - 298, 440, 1.48
+     - 298, 373, 1.25
+     - none
+   * - Wall time of the transient and of the whole read run (s)
+     - 586, 1048
+     - 596, 870
+     - 634, 968
+     - 540, 1344
      - none
 
-The fixed delay of the strobe path at both crossings lies between those at ss and ff (97.5 and 56.8
-ps), so the range limit that their spread sets covers the crossings. At ``ff_hot_low`` the
-amplifier's gain falls to 1.24 at a common mode of VDD, the lowest of any corner run, and stays
-above 1. The trained sampling instant lies 0.067 UI from the eye's centre at ``ss_cold`` and 0.080
-UI at ``ff_hot_low``, which leaves 0.020 UI under the 0.1 UI of ``read_delay_error``. On the read
-model the 8 dB read margins are 41.7 mV and 0.262 UI at weight 6 at ``ss_cold`` and 44.8 mV and
-0.266 UI at weight 5 at ``ff_hot_low`` (model).
+In this run the read bench was called inside ``bulrush.crossed``'s own process, so its read model,
+block and training CPU figures took in other blocks' work and are left out. The read bench now
+runs as a command of its own, and ``python -m bulrush.crossed --blocks read`` after that change
+(``build/crossed_read_command``, four crossings at once, schematic) gave the same codes, errors
+and read rows at every crossing, with the read model at 323, 228, 270 and 575 CPU-s, the
+receiver blocks' checks at 24 to 26 CPU-s and the training at 9 to 11 CPU-s at ``ss_cold``,
+``ff_hot_low``, ``ff_rslow`` and ``ss_rfast``. The read models at ``ss_cold`` and ``ss_rfast`` include the VREF
+table's second sweep with Sparse 1.3, which costs most at ``ss_rfast``.
 
-The four receiver blocks then ran at ``ss_rfast`` and ``ff_rslow`` in the same way, in
-``build/crossed_receiver_other`` (schematic), and met every check. Their figures there are those
-of ss and ff, because only the VREF generator's string scales with rspread.
+The read bench's tightest figure is the trained sampling instant, 0.081 UI from the eye's centre
+at ``ss_rfast`` and 0.080 UI at ``ff_hot_low``, which leaves 0.019 UI under the 0.1 UI of
+``read_delay_error``. The trained VREF lies 6.58% of the eye height from its middle at
+``ss_rfast``, against 10%, and 3.02% or less at the other three. The training needs at most 2722
+word clocks, against the stretch goal of 4096.
 
-.. list-table:: Receiver blocks at ss_rfast and ff_rslow (schematic)
+At ``ss_rfast`` the strobe delay's range (124.5 ps) is longer than a UI, so the read model passes
+two delay windows at VREF code 36 (codes 4 to 20 and 43 to 58). The training settled in the later
+one on code 50, and the read model chose code 12, which samples 0.090 UI from the centre. At
+``ff_rslow`` the window that the training found runs to the last code, 63, and the trained code
+46 lies two below the read model's 48.
+
+The strobe delay line leaves the least room of the receiver's blocks. Its largest step is 2.40 ps
+at ``ss_rfast``, 0.10 ps under the 2.5 ps limit, and its range is 83.5 ps at ``ff_rslow``, 3.9 ps
+over the 79.7 ps that the fixed delay's spread from ss to ff and half a UI need. The fixed delays
+at ``ss_cold`` and ``ff_hot_low`` (81.6 and 73.8 ps) lie between those at ss and ff (97.5 and
+56.8 ps), so the range limit covers the crossings. The amplifier's gain falls to 1.24 at
+``ff_hot_low`` with its inputs at VDD, the lowest of the run, against 1. The VREF generator's
+largest step is 5.25 mV at ``ff_rslow``, against 5.5 mV, and the slicer's slowest clock-to-q at
+1 mV is 32.6 ps at ``ss_rfast``, against 40 ps.
+
+At ``ss_cold`` and ``ss_rfast`` KLU found no operating point in the VREF table at codes 14 and 13,
+so both the VREF bench and the read model ran the table again with Sparse 1.3. At ``ss_rfast`` that
+table took 252 of the VREF bench's 363 CPU-s, and the VREF run took 407 s. The ripple deck ran with
+its 2 ps maximum step at every crossing. Both repairs are described in Design failures, section
+Read path ("VREF table without an operating point at two crossings" and "VREF ripple deck's step
+collapsed at ``ss_cold``").
+
+Only the transient's CPU time is given for the read bench, because it is measured on its own
+ngspice process. The read model, block and training CPU figures in ``results.json`` count every
+ngspice run that ended in the same Python process meanwhile, so under ``make crossed`` they include
+the other crossings' work.
+
+Bias at the crossings
+~~~~~~~~~~~~~~~~~~~~~
+
+The bias bench ran all six of its decks at every crossing, with trim 0.
+
+.. list-table:: Bias at the crossings (schematic)
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 28 14 14 14 14 16
 
    * - Figure
-     - ``ss_rfast``
+     - ``ss_cold``
+     - ``ff_hot_low``
      - ``ff_rslow``
+     - ``ss_rfast``
      - Limit
-   * - Amplifier lowest gain (common mode), bandwidth (GHz)
-     - 1.77 (0.665 V), 32.0
-     - 3.99 (0.735 V), 21.5
-     - 1 or more, 8 or more
-   * - Slicer clock-to-q at 1 mV alone, behind the amplifier (ps)
-     - 32.6, 31.7
-     - 18.2, 16.7
-     - 40 or less
-   * - Strobe delay: largest step, range (ps)
-     - 2.40, 124.5
-     - 1.76, 83.5
-     - 2.5 or less, 79.7 or more
-   * - VREF generator: code 63 (of VDDQ), largest step (mV), ripple (mV)
-     - 0.949, 4.83, 0.88
-     - 0.950, 5.25, 1.30
-     - 0.95, 5.5 or less, 2 or less
+   * - VPD (V)
+     - 0.478
+     - 0.459
+     - 0.479
+     - 0.467
+     - 0.40 to 0.58
+   * - Headroom (mV)
+     - 187.0
+     - 206.5
+     - 255.9
+     - 197.8
+     - 150 or more
+   * - Op-amp gain (dB)
+     - 49.3
+     - 41.4
+     - 46.4
+     - 43.1
+     - 40 or more
+   * - Phase margin, bleeder only to full load (°)
+     - 72.3
+     - 85.8
+     - 81.8
+     - 81.0
+     - 60 or more
+   * - VPD sag, static to toggling (mV)
+     - 1.23
+     - 3.38
+     - 2.84
+     - 1.58
+     - 5 or less
+   * - VPD ripple, ten pins toggling (mV)
+     - 0.31
+     - 0.34
+     - 0.37
+     - 0.29
+     - 5 or less
+   * - VPD discharge with cal held 600 ns (ns)
+     - 196
+     - 151
+     - 138
+     - 231
+     - under 600
+   * - Start-up after cal falls (ns)
+     - 258
+     - 222
+     - 159
+     - 281
+     - none (stretch)
+   * - Settle needed (word clocks)
+     - 414
+     - 356
+     - 255
+     - 450
+     - 512 or less
+   * - Trim step (mV), trim range over the offset sigma
+     - 1.32, 7.9 σ
+     - 0.87, 5.3 σ
+     - 1.73, 10.9 σ
+     - 0.95, 5.6 σ
+     - range 4 σ or more
+   * - Wall time (s)
+     - 107
+     - 104
+     - 115
+     - 96
+     - none
 
-The strobe delay line leaves the least room at these two: 0.10 ps under its 2.5 ps step at
-``ss_rfast`` and 3.8 ps over its range limit at ``ff_rslow``.
-
-Two decks of the VREF generator failed at ``ss_cold`` and were repaired. The table deck's DC sweep
-found no operating point at code 14 with KLU, and neither more Newton iterations, a larger
-abstol, a 1 Tohm shunt on every node nor a smaller pivot ratio cured it at every corner. With the
-Sparse 1.3 solver the sweep solved every code at ``ss_cold`` and ``ss_rfast``, but not at tt and
-ss, where KLU does. ``bulrush.vref`` therefore runs the sweep with KLU and, when that fails, once
-more with Sparse 1.3, and prints the attempts as ``table_attempts``. The KLU sweep also fails at
-``ss_rfast`` (code 13) and solves at ``ff_hot_low`` and ``ff_rslow``. A failed sweep is
-numerical only, because the one-code time constant at ``ss_cold`` (23.9 ns) is close to that at
-ss (23.0 ns). Sparse 1.3 is slow on this sweep, 34 CPU-s at ``ss_cold`` but 424 CPU-s at
-``ss_rfast``. The trial sweeps are in ``build/vref_table_trials``.
-
-The ripple deck's time step collapsed 54 ps into the run at ``ss_cold``, in the output buffer of a
-slicer, at its 4 ps maximum step. Sparse 1.3, a shunt on every node, other pivot settings,
-trapezoidal integration and ``.option maxstep`` of 1 and 2 ps did not help, and a 2 ps maximum
-step on the ``.tran`` line did (``build/vref_ripple_trials``). The deck now takes its maximum step
-from ``ripple_step``, which ``bulrush.vref`` sets to 4 ps at tt, ss and ff, as before, and to 2 ps
-at every crossing. At ``ff_hot_low`` the ripple was 1.057 mV at 4 ps and 1.051 mV at 2 ps.
-
-In ``make crossed`` the read bench runs at all four crossings, first, with one read model run at a
-time. At ``ss_cold`` it took 22.8 minutes pinned to one core, of which the read model took 567
-CPU-s, the amplifier and slicer benches 36 CPU-s, the training 14 CPU-s and the transient 668 CPU-s
-(2.24 CPU-s a UI). At ``ff_hot_low`` the same parts took 257, 27, 10 and 376 CPU-s (1.26 CPU-s a
-UI), in 19.2 minutes on a core that it shared with the VREF runs. At ``ss_rfast`` the read model's
-VREF table will need Sparse 1.3, about 420 CPU-s more. The read bench runs the amplifier and slicer
-benches again, and the strobe delay bench runs the amplifier bench once more, which adds under 100
-CPU-s a crossing.
+The op-amp's gain at ``ff_hot_low``, 41.4 dB, is the bias figure closest to its row of 40 dB. The
+phase margin is lowest at ``ss_cold``, 72.3° against 60°, and the settle at ``ss_rfast`` needs 450
+word clocks, which leaves 62 of the logic's 512. The trim range is smallest at ``ff_hot_low``,
+5.3 σ against 4 σ. The bias failures of earlier runs at these crossings and their repairs are
+described in Design failures, section Bias.
 
 Model and lane at ss_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -571,26 +666,12 @@ The margins above assume the stated 1.0 mV rms of slicer noise. The model now me
 noise itself (``bulrush.noise``), and at ``ss_cold`` it measured 2.47 mV rms (±0.25 mV), which
 leaves 34.36 mV and 0.209 UI at weight 7 on the 8 dB channel and 65.26 mV and 0.332 UI at weight
 4 on the 3 dB channel, with the same codes (zq_code 35, trim 0). These figures come from the
-model in ``build/model_measured_noise/ss_cold`` on commit 2161b45 with the held nodes added. The lane
-ran at weight 7, which the model still chooses with the measured noise. The pin-edge bench and the lane start from ``.ic`` with ``uic`` and were not
-affected by the operating point.
-
-The slicer bench allows 40 ps for the slower clock-to-q edge at 1 mV. Before its resize the
-slicer took 46.1 ps at ``ss_cold`` and 52.9 ps at ``ss_rfast``, which is the locked ss for the
-slicer, because it has no slice resistors. Every decision and capture was still right. The
-resized slicer resolves 1 mV in 28.8, 24.2, 18.2 and 32.6 ps at ``ss_cold``, ``ff_hot_low``,
-``ff_rslow`` and ``ss_rfast`` (below).
-
-At ``ss_rfast`` the falling edge at the DRAM pin is 15% faster than the rising one (fall/rise
-0.852) and the eye crosses 4.5 mV above VREF, the widest imbalance of the crossings. No row sets
-the ratio, and the eye there is 121.8 mV and 0.729 UI. The bias at ``ss_rfast`` needs 447 word
-clocks of settle, the most of any corner or crossing that ran, and leaves 65 of the logic's 512.
+model in ``build/model_measured_noise/ss_cold`` on commit 2161b45 with the held nodes added.
+The lane ran at weight 7, which the model still chooses with the measured noise. The pin-edge
+bench and the lane start from ``.ic`` with ``uic`` and were not affected by the operating point.
 
 Not run
 -------
 
 * The lane and the model at ``ff_hot_low``, ``ff_rslow`` and ``ss_rfast``.
-* The read bench at ``ff_rslow`` and ``ss_rfast``.
 * The mismatch bench and the doubled wire loads at the crossings.
-* The bias's start-up at ``ff_hot_low`` and ``ff_rslow`` and its loop at the toggling load at
-  ``ss_cold``, whose decks fail as described above.

@@ -870,6 +870,19 @@ VREF ripple deck's step collapsed at ``ss_cold``
    on the ``.tran`` line at the crossings, 4 ps at tt, ss and ff as before. At ``ff_hot_low`` the
    ripple moved from 1.057 to 1.051 mV.
 
+Read bench's CPU under ``make crossed`` counted other blocks
+   Cause: ``make crossed`` on e7996d9 called the read bench inside its own process, beside the
+   other blocks' threads, and the read bench counts the CPU of its process and its finished
+   children. Its read model, block and training figures took in the other crossings' work (the
+   training 164 CPU-s at ``ff_hot_low`` against about 10 elsewhere). Its transient's CPU, read from
+   its own ngspice run, was right. Fix: ``make crossed`` runs the read bench as a command of its
+   own and reads the figures it prints.
+
+Bias runs of four crossings on sixteen ngspice processes
+   Cause: ``make crossed`` starts the bias of the four crossings together, and each ran up to four
+   decks side by side, so up to sixteen ngspice runs shared the eight cores for about two
+   minutes. Fix: the bias runs two decks at a time under ``make crossed``.
+
 VREF ripple close to its limit with the real amplifiers
    Cause: with the real amplifiers' inputs on VREF, 30 pF gave 1.82 mV of ripple at tt, where a
    stand-in input pair had predicted 1.2 mV. Fix: 50 pF, with the tree twice as wide and the

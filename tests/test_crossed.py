@@ -437,35 +437,62 @@ def test_receiver_bench_that_fails(case, tmp_path, monkeypatch, hand_run):
     assert result.status == "failed" and not result.figures
 
 
-def test_read_bench_at_a_crossing(tmp_path, monkeypatch, hand_run):
-    print("the read bench called with the crossing's setting and one read model run at a time")
+def finished(stdout, returncode=0, stderr=""):
+    return types.SimpleNamespace(stdout=stdout, stderr=stderr, returncode=returncode)
+
+
+def printed(figures):
+    return "read: running the read model first\n" + "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+def test_command_figures_known_answer():
+    print("figures printed by a read bench command")
+    done = finished("read: trained rx_delay_code 50\nerrors = 0\nbits = 256\ndelay_error_ui = 0.077\n"
+                    "cpu_training_s = 10.6\n")
+    assert crossed.command_figures("read", done) == {"errors": 0.0, "bits": 256.0, "delay_error_ui": 0.077,
+                                                     "cpu_training_s": 10.6}
+
+
+@pytest.mark.parametrize("done", [finished("errors = 0\n", returncode=1, stderr="ReadError: no operating point"),
+                                  finished("errors = 0\nbits = many\n"), finished("errors = nan\n"),
+                                  finished("read: done\n"), finished("")])
+def test_command_figures_refuses_failed_or_garbled_output(done):
+    print(f"read bench output {done.stdout!r}, exit {done.returncode}")
+    with pytest.raises(crossed.CrossedError):
+        crossed.command_figures("read", done)
+
+
+def fake_read_command(monkeypatch, done):
+    """Replace the read bench command with a finished one, recording the command lines."""
     seen = []
 
-    def trained_run(setting, options, commit):
-        seen.append((setting.name, Path(setting.folder).name, options.workers, options.plot))
-        return {**READ, "eye_width_ui": 0.45}
+    def run(command, **options):
+        seen.append(command)
+        return done
 
-    fake_bench(monkeypatch, "read", trained_run=trained_run)
+    monkeypatch.setattr(crossed.subprocess, "run", run)
+    return seen
+
+
+def test_read_bench_at_a_crossing(tmp_path, monkeypatch, hand_run):
+    print("the read bench run as its own command at the crossing, one read model run at a time")
+    seen = fake_read_command(monkeypatch, finished(printed({**READ, "eye_width_ui": 0.45})))
     result = crossed.run_block("read", crossed.Crossing("ss_cold", tmp_path), crossed.read_rows())
-    assert seen == [("ss_cold", "read", 1, None)]
+    assert len(seen) == 1 and seen[0][1:] == ["-m", "bulrush.read", "--corner", "ss_cold", "--folder",
+                                              str(tmp_path / "ss_cold" / "read"), "--workers", "1"]
     assert result.status == "missed rows" and "eye_width_ui = 0.45" in result.notes[0]
     assert result.figures["delay_code"] == 42 and result.figures["train_word_clocks"] == 2684
+    assert (tmp_path / "ss_cold" / "read" / "read.out").is_file()
 
 
 @pytest.mark.parametrize("case", ["training failed", "garbled", "no eye"])
 def test_read_bench_that_fails(case, tmp_path, monkeypatch, hand_run):
     print(f"the read bench: {case}")
-
-    class ReadError(RuntimeError):
-        pass
-
-    def failed(setting, options, commit):
-        raise ReadError("read training failed with cause read_window")
-
-    runs = {"training failed": failed, "garbled": lambda setting, options, commit: {**READ, "errors": "0"},
-            "no eye": lambda setting, options, commit: {key: value for key, value in READ.items()
-                                                        if key != "eye_height_mv"}}
-    fake_bench(monkeypatch, "read", trained_run=runs[case])
+    done = {"training failed": finished("read: running the read model first\n", returncode=1,
+                                        stderr="ReadError: read training failed with cause read_window"),
+            "garbled": finished(printed({**READ, "errors": "none"})),
+            "no eye": finished(printed({key: value for key, value in READ.items() if key != "eye_height_mv"}))}[case]
+    fake_read_command(monkeypatch, done)
     result = crossed.run_block("read", crossed.Crossing("ff_hot_low", tmp_path), crossed.read_rows())
     assert result.status == {"training failed": "failed", "garbled": "failed", "no eye": "did not work"}[case]
     if case == "training failed":
