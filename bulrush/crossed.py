@@ -350,16 +350,11 @@ def run_read(crossing):
 
 def command_figures(name, done):
     """The figures that a finished bench command printed; a failed command or a garbled line fails."""
-    if done.returncode:
-        lines = (done.stdout + done.stderr).strip().splitlines()
-        raise CrossedError(f"{name} exited {done.returncode}: {lines[-1] if lines else 'no output'}")
+    output = done.stdout + ("\n" + done.stderr if done.returncode else "")
     try:
-        figures = measure.printed_figures(done.stdout)
+        return measure.command_figures(name, output, done.returncode)
     except measure.MeasureError as error:
-        raise CrossedError(f"{name}: {error}") from None
-    if not figures:
-        raise CrossedError(f"{name} printed no figures")
-    return figures
+        raise CrossedError(str(error)) from None
 
 
 def blob_id(path):

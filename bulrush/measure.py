@@ -35,6 +35,21 @@ def printed_figures(text):
     return figures
 
 
+
+def command_figures(name, output, returncode):
+    """The figures that a finished bench command printed. A command that failed, a garbled figure
+    line or no figure at all fails, a failed command with the last line of its output."""
+    if returncode:
+        lines = output.strip().splitlines()
+        raise MeasureError(f"{name} exited {returncode}: {lines[-1] if lines else 'no output'}")
+    try:
+        figures = printed_figures(output)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from None
+    if not figures:
+        raise MeasureError(f"{name} printed no figures")
+    return figures
+
 SPEC_FILES = (Path(__file__).resolve().parent.parent / "signoff/bulrush.limits.toml",
               Path(__file__).resolve().parent.parent / "signoff/bulrush.toml")
 

@@ -103,13 +103,10 @@ class WiresError(RuntimeError):
 
 def bench_figures(module, output, returncode):
     """Figures that one bench command printed, checked for every figure of the table."""
-    if returncode:
-        last = output.strip().splitlines()
-        raise WiresError(f"{module} exited {returncode}: {last[-1] if last else 'no output'}")
     try:
-        figures = measure.printed_figures(output)
+        figures = measure.command_figures(module, output, returncode)
     except measure.MeasureError as error:
-        raise WiresError(f"{module}: {error}") from None
+        raise WiresError(str(error)) from None
     missing = [key for source, key, *_ in FIGURES if source == module and key not in figures]
     if missing:
         raise WiresError(f"{module} printed no {', '.join(missing)}")

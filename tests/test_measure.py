@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from bulrush import measure
 from bulrush.measure import (
     MeasureError, compare, crossings, energy_per_bit, eye, eye_at_best, prbs7, read_waveforms)
 
@@ -403,3 +404,22 @@ def test_crossings_exact_samples_and_touches():
 def test_crossings_reject_bad_inputs(time, volts, level, direction):
     with pytest.raises(MeasureError):
         crossings(time, volts, level, direction)
+
+
+def test_command_figures_known_answer():
+    print("figures printed by a bench command, other lines passed over")
+    output = "lane: transient done\nerrors = 0\neye_height_mv = 137.78\ncpu_s_per_ui = 0.92\n"
+    assert measure.command_figures("lane", output, 0) == {"errors": 0.0, "eye_height_mv": 137.78, "cpu_s_per_ui": 0.92}
+
+
+@pytest.mark.parametrize("output, returncode, reason", [
+    ("errors = 0\nlane failed: no operating point\n", 1, "exited 1: lane failed: no operating point"),
+    ("", 2, "exited 2: no output"),
+    ("errors = 0\neye_height_mv = wide\n", 0, "lane: garbled figure line"),
+    ("errors = inf\n", 0, "lane: figure line without a finite value"),
+    ("lane: transient done\n", 0, "lane printed no figures"),
+])
+def test_command_figures_refuses_failed_or_garbled_output(output, returncode, reason):
+    print(f"bench output {output!r}, exit {returncode}")
+    with pytest.raises(measure.MeasureError, match=reason):
+        measure.command_figures("lane", output, returncode)
