@@ -7,7 +7,7 @@ SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 CONFIG := signoff/bulrush.toml
 CORNER ?= tt
 
-.PHONY: all setup lane model bias zq deemph mismatch logic reset flow read read-model read-tables receiver window wires crossed mux-timing test check signoff pending channels plots clean
+.PHONY: all setup lane model bias zq deemph mismatch logic reset flow read read-model read-tables receiver window wires package-channel crossed mux-timing test check signoff pending channels plots clean
 
 all: lane
 
@@ -89,6 +89,10 @@ window: setup
 wires: setup
 	$(PYTHON) -m bulrush.wires
 
+# Lane and read bench on the 3 dB package channel at tt, ss and ff, five runs at once
+package-channel: setup
+	$(PYTHON) -m bulrush.package_channel
+
 # Shortest bench of each block, the receiver's own benches and the read bench at the four crossed
 # corners, four runs at a time
 crossed: setup
@@ -117,11 +121,30 @@ check: test pending signoff
 channels: setup
 	$(PYTHON) channel/make.py
 
-# Far-end eye, margin scans and training trace at typical
-plots: setup
-	$(PYTHON) -m bulrush.lane --corner tt --plot doc/eye_tt.png
-	$(PYTHON) -m bulrush.model --corner tt --plot doc
-	$(PYTHON) -m bulrush.training --corner tt --plot doc/training_tt.png
+# Datasheet plots from one tree, the four runs at once under make -j4, each logged in build/plots
+PLOTS := plots-write plots-read plots-lane plots-training
+.PHONY: $(PLOTS)
+plots: $(PLOTS)
+
+plots-write: setup
+	@mkdir -p build/plots
+	$(PYTHON) -m bulrush.model --corner ss --workers 2 --plot doc --folder build/plots/model_ss \
+		> build/plots/write_ss.log 2>&1 || { tail -20 build/plots/write_ss.log; exit 1; }
+
+plots-read: setup
+	@mkdir -p build/plots
+	$(PYTHON) -m bulrush.read --corner ss --workers 2 --plots doc --folder build/plots/read_ss \
+		> build/plots/read_ss.log 2>&1 || { tail -20 build/plots/read_ss.log; exit 1; }
+
+plots-lane: setup
+	@mkdir -p build/plots
+	$(PYTHON) -m bulrush.lane --corner ss --workers 2 --plot doc/eye_ss.png --folder build/plots/lane_ss \
+		> build/plots/lane_ss.log 2>&1 || { tail -20 build/plots/lane_ss.log; exit 1; }
+
+plots-training: setup
+	@mkdir -p build/plots
+	$(PYTHON) -m bulrush.training --corner tt --plot doc/training_tt.png --folder build/plots/training_tt \
+		> build/plots/training_tt.log 2>&1 || { tail -20 build/plots/training_tt.log; exit 1; }
 
 clean:
 	rm -rf build

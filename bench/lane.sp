@@ -1,17 +1,17 @@
-* Whole lane on transistors, 8 dB channel
+* Whole lane on transistors, on either channel
 
 * This file is the body of the lane bench. In front of it you need the corner's models, .temp,
-* .param vdd and rspread, the leaf cells, and .param lines for wscale, zq_code, post_weight,
+* .param vdd and rspread, the leaf cells, .param lines for wscale, zq_code, post_weight,
 * trim_b0 to trim_b5 (0 or 1, trim_b5 the sign), treset (reset release), tdelay (strobe
-* receiver delay), tstop and max_step (the corner's maximum time step), then the bias operating
-* point as .ic lines. python -m bulrush.lane writes that front file as lane_run.sp in its run
-* folder, and you can rerun the lane there with ngspice -b lane_run.sp.
+* receiver delay), tstop and max_step (the corner's maximum time step), the bias operating
+* point as .ic lines, and a subcircuit named channel (ports in and out) that wraps ch8db or
+* ch3db. python -m bulrush.lane writes that front file as lane_run.sp in its run folder, and
+* you can rerun the lane there with ngspice -b lane_run.sp.
 
 .include ../spice/bq_dq_drv.sp
 .include ../spice/bq_dq_tx.sp
 .include ../spice/bq_bias.sp
 .include ../spice/dram/dram_end.sp
-.include ../channel/ch8db.sp
 .include lane_source.sp
 
 * supplies, one DQ on its own sources
@@ -92,9 +92,9 @@ iref ibias 0 10u
 xbias vddq_bias trim0 trim1 trim2 trim3 trim4 trim5 0 ibias vpd mid sense vdd_bias 0 bq_bias
 
 * channels
-xch_dq pad_dq dram_dq ch8db
-xch_st pad_st dram_st ch8db
-xch_sc pad_sc dram_sc ch8db
+xch_dq pad_dq dram_dq channel
+xch_st pad_st dram_st channel
+xch_sc pad_sc dram_sc channel
 
 * DRAM end
 vref vref_source 0 {0.75*vdd}

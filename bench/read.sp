@@ -1,19 +1,20 @@
-* Read path on transistors, 8 dB channel
+* Read path on transistors, on either channel
 
 * This file is the body of the read bench. In front of it you need the corner's models, .temp,
 * .param vdd and rspread, the leaf cells, .param lines for wscale, zq_code, read_weight, vpd (the
 * bias's VPD at its operating point), delay_b0 to delay_b5 and vref_b0 to vref_b5 (0 or 1, b0 the
 * least significant), other_pad (the other seven DQs' held pad level), tstop and max_step (the
-* corner's maximum time step), and the .ic lines of the VREF generator and the DQ amplifiers at
-* their operating point (read_start.ic, from bench/read_start.sp). The DQ's four streams come
-* from read_stimulus.sp in the folder you run in, a subckt read_streams of four PWL sources.
+* corner's maximum time step), the .ic lines of the VREF generator and the DQ amplifiers at
+* their operating point (read_start.ic, from bench/read_start.sp), and a subcircuit named channel
+* (ports in and out) that wraps ch8db or ch3db, after an .include of that channel's file. The
+* DQ's four streams come from read_stimulus.sp in the folder you run in, a subckt read_streams of
+* four PWL sources.
 * python -m bulrush.read writes these files into its run folder, the front file as read_run.sp,
 * and you can rerun the bench there with ngspice -b read_run.sp.
 
 .include ../spice/bq_dq_drv.sp
 .include ../spice/dram/dram_tx.sp
 .include ../spice/bq_dq_term.sp
-.include ../channel/ch8db.sp
 .include lane_source.sp
 .include read_source.sp
 .include read_stimulus.sp
@@ -23,8 +24,17 @@ vd_dram vdd_dram 0 {vdd}
 vq_dram vddq_dram 0 {vdd}
 
 * lane supplies
+* Each read-side block has its own source, so that its current can be saved. vdd feeds only the
+* terminating pins' static predrivers.
 vvdd vdd 0 {vdd}
-vvddq vddq 0 {vdd}
+vq_term_dq vddq_term_dq 0 {vdd}
+vq_term_strobe vddq_term_strobe 0 {vdd}
+vq_vref vddq_vref 0 {vdd}
+vd_amp_dq vdd_amp_dq 0 {vdd}
+vd_slicers vdd_slicers 0 {vdd}
+vd_strobe vdd_strobe 0 {vdd}
+vd_other_amp vdd_other_amp 0 {vdd}
+vd_other_slicers vdd_other_slicers 0 {vdd}
 
 * A read switches no bias loop, so the VPD rails of the fixture and of the terminating pins are
 * stated ideal sources at the bias's operating point.
@@ -54,14 +64,14 @@ xtx_st st0 st1 st2 st3 pa_st pb_st pc_st pd_st dram_st vdd_dram vddq_dram vpd_dr
 xtx_sc sc0 sc1 sc2 sc3 pa_sc pb_sc pc_sc pd_sc dram_sc vdd_dram vddq_dram vpd_dram 0 dram_tx n={zq_code} w={read_weight}
 
 * channels, lane side at the input as in the read model's step deck
-xch_dq pad_dq dram_dq ch8db
-xch_st pad_st dram_st ch8db
-xch_sc pad_sc dram_sc ch8db
+xch_dq pad_dq dram_dq channel
+xch_st pad_st dram_st channel
+xch_sc pad_sc dram_sc channel
 
 * lane pins in read mode
-xterm_dq pad_dq vdd vddq vpd 0 bq_dq_term n={zq_code}
-xterm_st pad_st vdd vddq vpd 0 bq_dq_term n={zq_code}
-xterm_sc pad_sc vdd vddq vpd 0 bq_dq_term n={zq_code}
+xterm_dq pad_dq vdd vddq_term_dq vpd 0 bq_dq_term n={zq_code}
+xterm_st pad_st vdd vddq_term_strobe vpd 0 bq_dq_term n={zq_code}
+xterm_sc pad_sc vdd vddq_term_strobe vpd 0 bq_dq_term n={zq_code}
 
 * register outputs for the codes
 vdly0 dly0_src 0 {delay_b0*vdd}
@@ -94,19 +104,19 @@ rvref5 vref5_src vref5 100
 * from read_start.ic, and vref above it by the charge that the devices' internal nodes then draw
 * (see read_start.sp). An .ic on vref alone leaves the rest at zero under uic, and the charge
 * they draw from the decoupling returns through the compare window as drift.
-xvref vref0 vref1 vref2 vref3 vref4 vref5 vref vddq 0 bq_vref
+xvref vref0 vref1 vref2 vref3 vref4 vref5 vref vddq_vref 0 bq_vref
 
 * input amplifiers
-xamp_dq pad_dq vref amp_dq_p amp_dq_n vdd 0 bq_rx_amp
-xamp_st pad_st pad_sc amp_st_p amp_st_n vdd 0 bq_rx_amp
+xamp_dq pad_dq vref amp_dq_p amp_dq_n vdd_amp_dq 0 bq_rx_amp
+xamp_st pad_st pad_sc amp_st_p amp_st_n vdd_strobe 0 bq_rx_amp
 
 * strobe delay and clocks
-xdelay amp_st_p amp_st_n dly0 dly1 dly2 dly3 dly4 dly5 strobe_late vdd 0 bq_rx_dly
-xclocks strobe_late ck ckb vdd 0 bq_rx_clk
+xdelay amp_st_p amp_st_n dly0 dly1 dly2 dly3 dly4 dly5 strobe_late vdd_strobe 0 bq_rx_dly
+xclocks strobe_late ck ckb vdd_strobe 0 bq_rx_clk
 
 * DQ slicers
-xslicer_rise amp_dq_p amp_dq_n ck q_rise qb_rise vdd 0 bq_slicer
-xslicer_fall amp_dq_p amp_dq_n ckb q_fall qb_fall vdd 0 bq_slicer
+xslicer_rise amp_dq_p amp_dq_n ck q_rise qb_rise vdd_slicers 0 bq_slicer
+xslicer_fall amp_dq_p amp_dq_n ckb q_fall qb_fall vdd_slicers 0 bq_slicer
 
 * other seven DQs, as clock load
 * Their amplifiers sit on vref with the pads held 50 mV above the VREF code's level through the
@@ -114,9 +124,9 @@ xslicer_fall amp_dq_p amp_dq_n ckb q_fall qb_fall vdd 0 bq_slicer
 * resolves at once and draws the same clock current each cycle.
 vother other_src 0 {other_pad}
 rother other_src other_dq {25/7}
-xamp_other other_dq vref other_p other_n vdd 0 bq_rx_amp m=7
-xslicer7_rise other_p other_n ck q7_rise qb7_rise vdd 0 bq_slicer m=7
-xslicer7_fall other_p other_n ckb q7_fall qb7_fall vdd 0 bq_slicer m=7
+xamp_other other_dq vref other_p other_n vdd_other_amp 0 bq_rx_amp m=7
+xslicer7_rise other_p other_n ck q7_rise qb7_rise vdd_other_slicers 0 bq_slicer m=7
+xslicer7_fall other_p other_n ckb q7_fall qb7_fall vdd_other_slicers 0 bq_slicer m=7
 
 * Merge breakpoints closer than 10 fs, as in the lane, because the PWL corners and the delayed
 * T-line edges otherwise meet within rounding.
@@ -129,6 +139,7 @@ xslicer7_fall other_p other_n ckb q7_fall qb7_fall vdd 0 bq_slicer m=7
 .option method=gear reltol=2e-3 klu abstol=1e-10
 .tran 1p {tstop} 0 {max_step} uic
 .save v(pad_dq) v(pad_st) v(pad_sc) v(vref) v(amp_dq_p) v(amp_dq_n) v(ck) v(ckb) v(q_rise) v(q_fall)
++ i(vq_term_dq) i(vq_term_strobe) i(vq_vref) i(vd_amp_dq) i(vd_slicers) i(vd_strobe) i(vd_other_amp) i(vd_other_slicers)
 
 .control
 set wr_singlescale
@@ -138,6 +149,6 @@ let t_end = time[length(time) - 1]
 print t_end
 rusage traniter tranpoints accept rejected
 * Resample on the 1 ps grid, because a collapsed step prints equal times.
-linearize v(pad_dq) v(pad_st) v(pad_sc) v(vref) v(amp_dq_p) v(amp_dq_n) v(ck) v(ckb) v(q_rise) v(q_fall)
-wrdata read.dat v(pad_dq) v(pad_st) v(pad_sc) v(vref) v(amp_dq_p) v(amp_dq_n) v(ck) v(ckb) v(q_rise) v(q_fall)
+linearize v(pad_dq) v(pad_st) v(pad_sc) v(vref) v(amp_dq_p) v(amp_dq_n) v(ck) v(ckb) v(q_rise) v(q_fall) i(vq_term_dq) i(vq_term_strobe) i(vq_vref) i(vd_amp_dq) i(vd_slicers) i(vd_strobe) i(vd_other_amp) i(vd_other_slicers)
+wrdata read.dat v(pad_dq) v(pad_st) v(pad_sc) v(vref) v(amp_dq_p) v(amp_dq_n) v(ck) v(ckb) v(q_rise) v(q_fall) i(vq_term_dq) i(vq_term_strobe) i(vq_vref) i(vd_amp_dq) i(vd_slicers) i(vd_strobe) i(vd_other_amp) i(vd_other_slicers)
 .endc

@@ -12,9 +12,10 @@
 * which then returns on the 23 ns time constant. So read_start.ic raises vref above its operating
 * point by the loss that the transient below shows, and the run is repeated until that is met.
 
-* supplies
-vvdd vdd 0 {vdd}
-vvddq vddq 0 {vdd}
+* supplies, named as in the read bench
+vq_vref vddq_vref 0 {vdd}
+vd_amp_dq vdd_amp_dq 0 {vdd}
+vd_other_amp vdd_other_amp 0 {vdd}
 
 * register outputs for the VREF code
 vvref0 vref0_src 0 {vref_b0*vdd}
@@ -31,17 +32,17 @@ rvref4 vref4_src vref4 100
 rvref5 vref5_src vref5 100
 
 * VREF generator
-xvref vref0 vref1 vref2 vref3 vref4 vref5 vref vddq 0 bq_vref
+xvref vref0 vref1 vref2 vref3 vref4 vref5 vref vddq_vref 0 bq_vref
 
 * DQ amplifier at balance
 * Its input is tied to vref, the pad's mean level under PRBS, so that the charge on its inn gate
 * starts at its mean under data.
-xamp_dq vref vref amp_dq_p amp_dq_n vdd 0 bq_rx_amp
+xamp_dq vref vref amp_dq_p amp_dq_n vdd_amp_dq 0 bq_rx_amp
 
 * other seven DQs' amplifiers, pads held as in the read bench
 vother other_src 0 {other_pad}
 rother other_src other_dq {25/7}
-xamp_other other_dq vref other_p other_n vdd 0 bq_rx_amp m=7
+xamp_other other_dq vref other_p other_n vdd_other_amp 0 bq_rx_amp m=7
 
 .option method=gear reltol=2e-3 klu abstol=1e-10
 .csparam transient={transient}

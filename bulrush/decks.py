@@ -6,6 +6,7 @@ from bulrush import corner as corners
 from bulrush.corner import ROOT, SimulationError
 
 BIAS_DECK = ROOT / "bench" / "lane_bias.sp"
+CHANNELS = {"8db": ROOT / "channel/ch8db.sp", "3db": ROOT / "channel/ch3db.sp"}
 
 
 def trim_bits(code):
@@ -47,3 +48,28 @@ def bias_operating_point(setting, folder, trim_code):
     if not {"vpd", "mid", "xbias.gate"} <= set(found):
         raise SimulationError("the bias operating point lacks vpd, mid or the pass gate")
     return found
+
+
+# Channels
+
+def checked_channel(channel):
+    if channel not in CHANNELS:
+        raise ValueError(f"channel {channel!r} is not one of {', '.join(CHANNELS)}")
+    return channel
+
+
+def channel_shift(channel):
+    """Line delay of a channel less the 8 dB channel's."""
+    # Import here, because the model imports this module
+    from bulrush import model
+    return model.line_delay(CHANNELS[checked_channel(channel)]) - model.line_delay(CHANNELS["8db"])
+
+
+def channel_subcircuit(channel):
+    """The front file's lines that give a deck its subcircuit named channel."""
+    return "".join(f"{line}\n" for line in (f".include {CHANNELS[checked_channel(channel)]}", ".subckt channel in out",
+                                              f"xline in out ch{channel}", ".ends channel"))
+
+
+def decibels(channel):
+    return int(checked_channel(channel).removesuffix("db"))

@@ -10,7 +10,8 @@ import numpy as np
 
 from bulrush import corner as corners
 from bulrush import caption, fixture, measure
-from bulrush.decks import bias_operating_point, front_file, trim_parameters
+from bulrush.decks import (CHANNELS, bias_operating_point, channel_shift, channel_subcircuit, decibels,
+                           front_file, trim_parameters)
 from bulrush.corner import ROOT, SimulationError
 
 UI = 78.125e-12
@@ -24,7 +25,8 @@ WORD_SOURCE = "lane_logic"
 RESET_RELEASE = 0.5e-9
 
 # From a byte change at the logic's output to the same bit at the DRAM pin: the d_cosim delay,
-# the 8:4 and 4:1 muxes, the driver and the 8 dB channel (2.19 ns at tt).
+# the 8:4 and 4:1 muxes, the driver and the 8 dB channel (2.19 ns at tt). Another channel's own
+# value differs from it by the difference of their line delays.
 BYTE_TO_PIN = 2.2e-9
 
 # PRBS7 bits that reach the DRAM pin before the first compared bit, so the pin has forgotten
@@ -58,7 +60,7 @@ TAIL = 2
 MAX_STEP = {"tt": 2e-12, "ss": 2e-12}
 SAFE_STEP = 1.5e-12
 
-# The model's four 8 dB step runs, its mux run and the slicer noise bench go at once, because they
+# The model's four step runs, its mux run and the slicer noise bench go at once, because they
 # stand before the transient on the lane's critical path; each is one single-threaded ngspice.
 MODEL_WORKERS = 6
 
@@ -68,6 +70,11 @@ SAVED = ["v(dram_dq)", "v(dram_st)", "v(dram_sc)", "v(xdram.dq_late)", "v(q_rise
 
 class LaneError(RuntimeError):
     pass
+
+
+def byte_to_pin(channel):
+    """BYTE_TO_PIN on a channel, moved by the difference of its line delay from the 8 dB channel's."""
+    return BYTE_TO_PIN + channel_shift(channel)
 
 
 def compile_words(folder):
@@ -147,10 +154,11 @@ def model_errors(lane_time, lane_volts, model_time, model_volts, centres, sent, 
     }
 
 
-def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMMITTED, max_step=None):
+def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMMITTED, max_step=None, channel="8db"):
     folder = setting.folder
-    zq_code, post_weight, trim_code = codes["zq_code"], codes["weight_8db"], codes["trim"]
-    print(f"lane: corner {setting.name}, n = {zq_code}, w = {post_weight}, trim = {trim_code}", flush=True)
+    zq_code, post_weight, trim_code = codes["zq_code"], codes[f"weight_{channel}"], codes["trim"]
+    print(f"lane: corner {setting.name}, {decibels(channel)} dB channel, n = {zq_code}, w = {post_weight}, "
+          f"trim = {trim_code}", flush=True)
 
     # Strobe receiver delay and the bias start
     tdelay = fixture.receiver_delay(setting.header, setting.netlist, folder)
@@ -161,8 +169,9 @@ def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMM
     # Time the word source and set the run's length from it
     compile_words(folder)
     first_byte = first_byte_time(folder, RESET_RELEASE)
-    settle = first_byte + BYTE_TO_PIN + HISTORY * UI
-    vpd_settle = first_byte + BYTE_TO_PIN + VPD_SETTLING
+    to_pin = byte_to_pin(channel)
+    settle = first_byte + to_pin + HISTORY * UI
+    vpd_settle = first_byte + to_pin + VPD_SETTLING
     tstop = settle + (COMPARED_BITS + TAIL) * UI + tdelay
     max_step = max_step or MAX_STEP.get(setting.name, SAFE_STEP)
     print(f"lane: first PRBS byte at {first_byte * 1e9:.3f} ns, compare from {settle * 1e9:.2f} ns", flush=True)
@@ -174,7 +183,9 @@ def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMM
                   "treset": f"{RESET_RELEASE * 1e12:.3f}p", "tdelay": f"{tdelay * 1e12:.3f}p",
                   "tstop": f"{tstop * 1e12:.3f}p", "max_step": f"{max_step * 1e12:.3f}p"}
     run_deck = folder / "lane_run.sp"
-    run_deck.write_text(front_file(setting, f"* Lane at {setting.name}", parameters, deck, initial))
+    front = front_file(setting, f"* Lane at {setting.name}, {decibels(channel)} dB channel", parameters, deck, initial)
+    body = f".include {deck}\n"
+    run_deck.write_text(front.replace(body, channel_subcircuit(channel) + body))
     print(f"lane: transient to {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI), maximum step {max_step * 1e12:g} ps",
           flush=True)
     started = clock.monotonic()
@@ -201,7 +212,7 @@ def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMM
     if not pattern_reached(time, waves["v(dram_dq)"], vref, centres[0]):
         raise LaneError(f"the DQ pin did not toggle between {HISTORY_MIN} and {HISTORY_MIN - LONGEST_RUN - 1} UI "
                         f"before the first compared bit at {centres[0] * 1e9:.3f} ns, so PRBS7 came later than "
-                        f"BYTE_TO_PIN allows for")
+                        f"the channel's BYTE_TO_PIN of {to_pin * 1e9:.3f} ns allows for")
 
     # Far-end eye at the DRAM pin, classified by the bits sent
     sent = pattern[(np.arange(len(centres)) + result.shift) % len(pattern)]
@@ -229,7 +240,7 @@ def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMM
 
     if plot:
         plot_eye(time, waves["v(dram_dq)"], centres, vref, setting.name, plot,
-                 caption.text(commit, setting.name, "schematic"))
+                 caption.text(commit, setting.name, "schematic"), channel)
 
     figures = {
         "errors": result.errors,
@@ -249,24 +260,28 @@ def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMM
         "zq_code": zq_code,
         "post_weight": post_weight,
         "trim": trim_code,
+        "channel_db": decibels(channel),
     }
 
     # Model's pattern eye for the same bits, from the idle low before PRBS7 reached the pin
     if model is not None:
         from bulrush import pda
         bits = model_bits(result.shift, len(centres))
-        model_time, model_volts = pda.pattern_waveform(model.edges["8db"], bits, post_weight, 0.0)
+        model_time, model_volts = pda.pattern_waveform(model.edges[channel], bits, post_weight, 0.0)
         found = model_errors(time, waves["v(dram_dq)"], np.asarray(model_time), np.asarray(model_volts),
                              centres, sent, vref, pda.align)
         figures.update(found)
+        figures["margin_mv"] = model.figures[f"margin_{channel}_mv"]
+        figures["margin_ui"] = model.figures[f"margin_{channel}_ui"]
         print(f"lane: model eye {found['model_eye_height_mv']:.1f} mV, {found['model_eye_width_ui']:.3f} UI, "
               f"moved by {found['model_delay_ps']:.1f} ps", flush=True)
     return figures
 
 
-def plot_eye(time, volts, centres, vref, name, path, run_caption):
+def plot_eye(time, volts, centres, vref, name, path, run_caption, channel="8db"):
     caption.draw_eye(time, volts, centres, UI, vref, path, run_caption,
-                     ("time from strobe crossing (UI)", "DRAM pin (V)", f"Far-end eye, 8 dB channel, {name} (schematic)"))
+                     ("time from strobe crossing (UI)", "DRAM pin (V)",
+                      f"Far-end eye, {decibels(channel)} dB channel, {name} (schematic)"))
 
 
 def hand_codes(text):
@@ -284,6 +299,10 @@ def main():
     parser.add_argument("--codes", type=hand_codes, metavar="N,W,TRIM",
                         help="run the lane at these codes and skip the model, for development runs; "
                              "the sign-off figures come from the model's codes")
+    parser.add_argument("--channel", choices=list(CHANNELS), default="8db",
+                        help="channel between the pins and the DRAM (default the 8 dB board channel)")
+    parser.add_argument("--workers", type=int, default=MODEL_WORKERS,
+                        help=f"model runs at once (default {MODEL_WORKERS})")
     parser.add_argument("--plot", help="write the far-end eye to this PNG")
     parser.add_argument("--folder", help="hand-run folder (default build/lane/CORNER)")
     parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
@@ -296,16 +315,19 @@ def main():
     try:
         model_result = None
         codes = arguments.codes
-        if codes is None:
+        channel = arguments.channel
+        if codes is not None:
+            codes = {"zq_code": codes["zq_code"], f"weight_{channel}": codes["weight_8db"], "trim": codes["trim"]}
+        else:
             try:
                 from bulrush import model
             except ImportError as error:
                 raise LaneError(f"the model can't be loaded ({error}), and no --codes were given") from error
-            print("lane: running the model first, on the 8 dB channel only", flush=True)
-            model_result = model.run(setting, setting.folder / "model", channels=("8db",), workers=MODEL_WORKERS)
+            print(f"lane: running the model first, on the {decibels(channel)} dB channel only", flush=True)
+            model_result = model.run(setting, setting.folder / "model", channels=(channel,), workers=arguments.workers)
             codes = model_result.codes
         figures = lane(setting, codes, model=model_result, plot=arguments.plot or setting.folder / "eye.png",
-                       commit=commit, max_step=arguments.max_step and arguments.max_step * 1e-12)
+                       commit=commit, max_step=arguments.max_step and arguments.max_step * 1e-12, channel=channel)
     except (RuntimeError, ValueError) as error:
         print(f"lane failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

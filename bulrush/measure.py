@@ -70,6 +70,39 @@ def spec_rows(paths=SPEC_FILES):
     return rows
 
 
+def figure_limits(rows, shown):
+    """The limits that the rows set on the (bench, name) pairs in shown, stretch rows left out: for
+    each pair, a list of (lowest, highest, corners or None for all)."""
+    limits = {}
+    for row in rows.values():
+        bench, _, name = row["figure"].partition(".")
+        if (bench, name) not in shown or row.get("stretch") or (row.get("min") is None and row.get("max") is None):
+            continue
+        corners = tuple(row["corners"]) if "corners" in row else None
+        limits.setdefault((bench, name), []).append((row.get("min"), row.get("max"), corners))
+    return limits
+
+
+def missed_limit(limits, corner, bench, name, value):
+    """The first of the limits that a figure misses at this corner, as (lowest, highest), or None."""
+    if value is None:
+        return None
+    for low, high, corners in limits.get((bench, name), []):
+        if corners is not None and corner not in corners:
+            continue
+        if (low is not None and value < low) or (high is not None and value > high):
+            return low, high
+    return None
+
+
+def limit_text(low, high):
+    if high is None:
+        return f"{low:g} or more"
+    if low is None:
+        return f"{high:g} or less"
+    return f"{low:g} to {high:g}"
+
+
 class CompareResult(NamedTuple):
     errors: int
     bits: int

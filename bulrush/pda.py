@@ -5,6 +5,7 @@ import math
 
 import numpy as np
 from scipy.optimize import minimize_scalar
+from scipy.special import erfc
 
 UI = 78.125e-12
 Q = 7.03
@@ -20,6 +21,14 @@ CONTOUR_V = 8e-3
 # Margin rows that normalise the weight search
 ROW_V = 20e-3
 ROW_UI = 0.15
+
+# Jitter and noise integration of the error rate
+RJ_SPAN = 8.0
+RJ_POINTS = 65
+SMALLEST_RATE = 1e-30
+
+# Cap the rate where the worst-case eye is shut from both sides, because a guessing slicer does no worse
+LARGEST_RATE = 0.5
 
 
 class PdaError(ValueError):
@@ -338,6 +347,54 @@ def best_weight(edges, vref, weights, dj=DJ_S, ui=UI, noise=NOISE_V_RMS):
         eye = worst_case(edges, weight, eye_phases(edges, weight, ui), ui)
         found.append((weight, eye, margins(eye, vref, noise=noise, dj=dj, ui=ui)))
     return max(found, key=lambda item: (item[2].score(), -item[0]))
+
+
+# Error rate
+
+def wrap(offset, ui=UI):
+    """An offset folded into half a UI either side of zero."""
+    return (np.asarray(offset, dtype=float) + ui / 2) % ui - ui / 2
+
+
+def q_tail(x):
+    return 0.5 * erfc(np.asarray(x) / math.sqrt(2))
+
+
+def bit_error_rate(eye, levels, phases, noise=NOISE_V_RMS, rj=RJ_S_RMS, dj=DJ_S, ui=UI):
+    """Bit error ratio at each threshold level (rows) and sampling phase (columns).
+
+    Every bit is taken at the worst-case one or zero of the eye, so the rate is an upper estimate,
+    capped at LARGEST_RATE.
+    The sampling instant carries the deterministic jitter as two equal impulses dj apart and the
+    random jitter as a Gaussian, and each level the noise as a Gaussian. A phase is folded into
+    half a UI either side of the eye's middle.
+    """
+    eye_phase = _vector(eye.phase, "phases", 3)
+    one = _vector(eye.worst_one, "worst one", 3)
+    zero = _vector(eye.worst_zero, "worst zero", 3)
+    if not eye_phase.size == one.size == zero.size or np.any(np.diff(eye_phase) <= 0):
+        raise PdaError("the eye is garbled")
+    levels = _vector(np.atleast_1d(levels), "levels", 1)
+    phases = _vector(np.atleast_1d(phases), "sampling phases", 1)
+    for label, value in (("noise", noise), ("rj", rj), ("dj", dj), ("ui", ui)):
+        if not math.isfinite(value) or value < 0 or (label in ("noise", "ui") and value == 0):
+            raise PdaError(f"{label} is {value}, it must be positive")
+    middle = (eye_phase[0] + eye_phase[-1]) / 2
+    phases = middle + wrap(phases - middle, ui)
+
+    # Spread the sampling instant over the jitter
+    spread = np.linspace(-RJ_SPAN, RJ_SPAN, RJ_POINTS)
+    weights = np.exp(-spread ** 2 / 2)
+    weights = np.concatenate((weights, weights)) / (2 * weights.sum())
+    jitter = np.concatenate((spread * rj - dj / 2, spread * rj + dj / 2))
+    instants = phases[:, None] + jitter[None, :]
+    one = np.interp(instants, eye_phase, one)
+    zero = np.interp(instants, eye_phase, zero)
+
+    # Count the misses at each level
+    level = levels[:, None, None]
+    misses = 0.5 * (q_tail((one[None] - level) / noise) + q_tail((level - zero[None]) / noise))
+    return np.clip((misses * weights).sum(axis=2), SMALLEST_RATE, LARGEST_RATE)
 
 
 # Pattern eye

@@ -5,13 +5,14 @@ import re
 import resource
 import sys
 import time as clock
+from pathlib import Path
 
 import numpy as np
 
 from bulrush import corner as corners
 from bulrush import caption, measure, receiver
 from bulrush.corner import ROOT, SimulationError
-from bulrush.decks import bias_operating_point, front_file
+from bulrush.decks import CHANNELS, bias_operating_point, channel_shift, channel_subcircuit, decibels, front_file
 
 UI = 78.125e-12
 DECK = ROOT / "bench" / "read.sp"
@@ -32,7 +33,8 @@ EDGE = 15e-12
 IDLE_BITS = 8
 
 # From a window opening at the fixture to the same bit's crossing at the pad: the 4:1 mux, the
-# predrivers, the slices and the 8 dB channel
+# predrivers, the slices and the 8 dB channel. Another channel's own value differs from it by the
+# difference of their line delays.
 LAUNCH_TO_PAD = 1.6e-9
 
 # PRBS7 bits that reach the pad before the first compared bit, so its eye holds no idle ones. At
@@ -84,6 +86,21 @@ DRIFT_SPAN = 32
 
 SAVED = ["v(pad_dq)", "v(pad_st)", "v(pad_sc)", "v(vref)", "v(amp_dq_p)", "v(amp_dq_n)", "v(ck)", "v(ckb)",
          "v(q_rise)", "v(q_fall)"]
+CURRENTS = ["i(vq_term_dq)", "i(vq_term_strobe)", "i(vq_vref)", "i(vd_amp_dq)", "i(vd_slicers)", "i(vd_strobe)",
+            "i(vd_other_amp)", "i(vd_other_slicers)"]
+
+# Supply currents of each read-side block and the share of each that one DQ's bits carry. The
+# strobe path, both strobe pins' terminations and the VREF generator serve all eight DQs.
+PINS = 8
+ENERGY_SHARES = {
+    "termination": (("i(vq_term_dq)", 1.0),),
+    "amplifier": (("i(vd_amp_dq)", 1.0),),
+    "slicers": (("i(vd_slicers)", 1.0),),
+    "strobe": (("i(vd_strobe)", 1.0 / PINS), ("i(vq_term_strobe)", 1.0 / PINS)),
+    "vref": (("i(vq_vref)", 1.0 / PINS),),
+}
+OTHER_SUPPLIES = ("i(vd_other_amp)", "i(vd_other_slicers)")
+OTHER_PINS = 7
 CODE_NAMES = ("zq_code", "trim", "weight_read", "vref_code", "delay_code")
 SLICER_NAMES = ("rise", "fall")
 VREF_BITS = 6
@@ -135,6 +152,13 @@ def code_bits(prefix, code, width):
 def vref_nominal(code, vdd):
     """VREF of a code on the generator's string, 0.50 to 0.95 of VDDQ in 63 steps."""
     return vdd * (0.50 + 0.45 * code / ((1 << VREF_BITS) - 1))
+
+
+# Channel
+
+def launch_to_pad(channel):
+    """LAUNCH_TO_PAD on a channel, moved by the difference of its line delay from the 8 dB channel's."""
+    return LAUNCH_TO_PAD + channel_shift(channel)
 
 
 # Decisions
@@ -352,10 +376,30 @@ def vref_drift(time, vref, start, stop, span=DRIFT_SPAN * UI):
     return float(np.mean(vref[last]) - np.mean(vref[first]))
 
 
+# Energy
+
+def read_energy(time, waves, vdd, t_start, t_stop, bits):
+    """Energy of one DQ per bit read, by block and in all, and the other seven DQs' amplifiers and
+    slicers a pin, in pJ. waves holds each supply's current as ngspice signs it."""
+    def energy(terms):
+        return measure.energy_per_bit(time, terms, t_start, t_stop, bits) * 1e12
+
+    def current(name):
+        if name not in waves:
+            raise measure.MeasureError(f"the run saved no {name}")
+        return np.asarray(waves[name], dtype=float)
+
+    figures = {f"energy_{block}_pj_per_bit": energy([(vdd, current(name) * share) for name, share in sources])
+               for block, sources in ENERGY_SHARES.items()}
+    figures["energy_pj_per_bit"] = sum(figures.values())
+    figures["energy_other_dq_pj_per_bit"] = energy([(vdd, current(name) / OTHER_PINS) for name in OTHER_SUPPLIES])
+    return figures
+
+
 # Bench
 
-def read_waves(folder, tstop):
-    waves = measure.read_waveforms(folder / WAVES, SAVED)
+def read_waves(folder, tstop, names=SAVED):
+    waves = measure.read_waveforms(folder / WAVES, names)
     if waves["time"][-1] < tstop * 0.999:
         raise SimulationError(f"the transient ended at {waves['time'][-1] * 1e9:.3f} ns of {tstop * 1e9:.3f} ns")
     return waves
@@ -411,17 +455,18 @@ def start_point(setting, folder, vref_code, other_pad):
                           f"{START_ATTEMPTS} starts")
 
 
-def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model=None, max_step=None):
-    """The read bench at codes. model, when given, holds the model's own codes (vref_code and
-    delay_code), the strobe delay table (delays) and the VREF table (levels), and adds the
-    errors at the model's codes, moved from this run."""
+def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model=None, max_step=None,
+         channel="8db"):
+    """The read bench at codes on a channel. model, when given, holds the model's own codes
+    (vref_code and delay_code), the strobe delay table (delays) and the VREF table (levels), and
+    adds the errors at the model's codes, moved from this run."""
     folder = setting.folder
     missing = [name for name in CODE_NAMES if name not in codes]
     if missing:
         raise ReadError(f"codes lack {', '.join(missing)}")
     zq_code, trim, weight, vref_code, delay_code = (int(codes[name]) for name in CODE_NAMES)
-    print(f"read: corner {setting.name}, n = {zq_code}, trim = {trim}, w = {weight}, vref_code = {vref_code}, "
-          f"delay_code = {delay_code}", flush=True)
+    print(f"read: corner {setting.name}, {decibels(channel)} dB channel, n = {zq_code}, trim = {trim}, w = {weight}, "
+          f"vref_code = {vref_code}, delay_code = {delay_code}", flush=True)
     vdd = setting.vdd
 
     # VPD from the bias at its trim code, unless the read model found it at that code
@@ -439,7 +484,8 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model
           f"{len(nodes)} nodes in {START}", flush=True)
 
     # Length of the run
-    first_at_pad = IDLE_BITS * UI + PHASE_LEAD + LAUNCH_TO_PAD
+    to_pad = launch_to_pad(channel)
+    first_at_pad = IDLE_BITS * UI + PHASE_LEAD + to_pad
     settle = first_at_pad + HISTORY * UI
     tstop = settle + (COMPARED_BITS + TAIL) * UI + READ_AFTER
     max_step = max_step or MAX_STEP
@@ -452,13 +498,16 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model
                   "other_pad": f"{other_pad:.6g}", "tstop": f"{tstop * 1e12:.3f}p",
                   "max_step": f"{max_step * 1e12:.3f}p"}
     run_deck = folder / "read_run.sp"
-    run_deck.write_text(front_file(setting, f"* Read bench at {setting.name}", parameters, deck, START))
+    front = front_file(setting, f"* Read bench at {setting.name}, {decibels(channel)} dB channel", parameters, deck,
+                       START)
+    body = f".include {deck}\n"
+    run_deck.write_text(front.replace(body, channel_subcircuit(channel) + body))
     print(f"read: transient to {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI), compare from {settle * 1e9:.2f} ns, "
           f"maximum step {max_step * 1e12:g} ps", flush=True)
     started = clock.monotonic()
     log = corners.run(run_deck, folder, progress="read", stop_time=tstop)
     wall = clock.monotonic() - started
-    waves = read_waves(folder, tstop)
+    waves = read_waves(folder, tstop, SAVED + CURRENTS)
     time = waves["time"]
     cpu_per_ui = log.cpu_seconds / (tstop / UI)
     print(f"read: transient done, {log.cpu_seconds:.0f} CPU-s, {wall:.0f} s, {cpu_per_ui:.2f} CPU-s a UI", flush=True)
@@ -489,7 +538,8 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model
     if not measure.pattern_reached(time, pad, vref_level, first_centre, UI, HISTORY_MIN, LONGEST_RUN):
         raise ReadError(f"the pad did not toggle between {HISTORY_MIN} and "
                         f"{HISTORY_MIN - LONGEST_RUN - 1} UI before the first compared bit at "
-                        f"{first_centre * 1e9:.3f} ns, so PRBS7 came later than LAUNCH_TO_PAD allows for")
+                        f"{first_centre * 1e9:.3f} ns, so PRBS7 came later than the channel's launch to pad of "
+                        f"{to_pad * 1e9:.3f} ns allows for")
 
     # Pad eye and the sampling instants against it
     sent = pattern[(np.arange(result.bits) + result.shift) % len(pattern)]
@@ -511,14 +561,28 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model
               f"slicers would sample {moved['rise'] * 1e12:+.1f} ps and {moved['fall'] * 1e12:+.1f} ps from the "
               f"centre at VREF {moved_vref:.4f} V, delay error {delay_error:.3f} UI, VREF error {vref_error:.2f}%",
               flush=True)
+
+    # Energy of one DQ over the compared decisions
+    t_start = instants[0] - UI / 2
+    energy = read_energy(time, waves, vdd, t_start, t_start + result.bits * UI, result.bits)
+    one_dq = energy["energy_amplifier_pj_per_bit"] + energy["energy_slicers_pj_per_bit"]
+    print(f"read: energy in pJ a bit: termination {energy['energy_termination_pj_per_bit']:.4f}, amplifier "
+          f"{energy['energy_amplifier_pj_per_bit']:.4f}, slicers {energy['energy_slicers_pj_per_bit']:.4f}, strobe "
+          f"eighth {energy['energy_strobe_pj_per_bit']:.4f}, VREF eighth {energy['energy_vref_pj_per_bit']:.4f}, "
+          f"sum {energy['energy_pj_per_bit']:.4f}; amplifier and slicers {one_dq:.4f} on this DQ against "
+          f"{energy['energy_other_dq_pj_per_bit']:.4f} a pin on the other seven", flush=True)
+
     if plot:
-        plot_eye(time, pad, centres, vref_level, setting.name, plot, caption.text(commit, setting.name, "schematic"))
+        plot_eye(time, pad, centres, vref_level, setting.name, plot, caption.text(commit, setting.name, "schematic"),
+                 channel)
 
     return {
         "errors": result.errors,
         "bits": result.bits,
         "pattern_shift": result.shift,
+        "channel_db": decibels(channel),
         **figures,
+        **energy,
         "zq_code": zq_code,
         "trim": trim,
         "weight_read": weight,
@@ -538,9 +602,10 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model
     }
 
 
-def plot_eye(time, volts, centres, vref, name, path, run_caption):
+def plot_eye(time, volts, centres, vref, name, path, run_caption, channel="8db"):
     caption.draw_eye(time, volts, centres, UI, vref, path, run_caption,
-                     ("time from bit centre (UI)", "lane pad (V)", f"Read eye at the pad, 8 dB channel, {name} (schematic)"),
+                     ("time from bit centre (UI)", "lane pad (V)",
+                      f"Read eye at the pad, {decibels(channel)} dB channel, {name} (schematic)"),
                      size=(5, 3.4))
 
 
@@ -583,6 +648,14 @@ def spent():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def plot_paths(folder, corner_name):
+    """Where --plots writes the pad eye, each channel's error scan and the training trace."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return {"eye": folder / f"read_eye_{corner_name}.png", "training": folder / f"read_training_{corner_name}.png",
+            **{channel: folder / f"read_scan_{channel}_{corner_name}.png" for channel in CHANNELS}}
+
+
 def trained_run(setting, arguments, commit):
     """The read model, the receiver blocks' limits and the read training, then the transient at the
     trained codes; returns every figure."""
@@ -591,16 +664,25 @@ def trained_run(setting, arguments, commit):
     except ImportError as error:
         raise ReadError(f"the read model or the training can't be loaded ({error}), and no --codes were given") from error
     cpu = {}
+    channel = arguments.channel
+    plots = plot_paths(arguments.plots, setting.name) if arguments.plots else None
+    channels = (channel, *(other for other in CHANNELS if other != channel)) if plots else (channel,)
 
-    # Run the read model
-    print("read: running the read model first", flush=True)
+    # Run the read model, the bench's channel first
+    print(f"read: running the read model first on {', '.join(channels)}", flush=True)
     begun = spent()
-    model = read_model.run(setting, setting.folder / "model", workers=arguments.workers)
+    model = read_model.run(setting, setting.folder / "model", channels=channels, workers=arguments.workers)
     cpu["cpu_read_model_s"] = spent() - begun
-    tables = model.tables["8db"]
+    tables = model.tables[channel]
     print(f"read: model codes n = {model.codes['zq_code']}, trim = {model.codes['trim']}, "
           f"w = {model.codes['weight_read']}, vref_code = {model.codes['vref_code']}, "
-          f"delay_code = {model.codes['delay_code']}, {cpu['cpu_read_model_s']:.0f} CPU-s", flush=True)
+          f"delay_code = {model.codes['delay_code']} on the {decibels(channel)} dB channel, "
+          f"{cpu['cpu_read_model_s']:.0f} CPU-s", flush=True)
+    if plots:
+        run_caption = caption.text(commit, setting.name, "model")
+        for shown in channels:
+            read_model.plot_scan(model, shown, setting.name, plots[shown], run_caption)
+        print(f"read: error scans in {', '.join(str(plots[shown]) for shown in channels)}", flush=True)
 
     # Judge every receiver block at this corner
     begun = spent()
@@ -611,13 +693,16 @@ def trained_run(setting, arguments, commit):
     if missed:
         raise ReadError("receiver blocks miss their limits: " + "; ".join(missed))
 
-    # Train on the model's 8 dB table
-    print("read: read training on the model's 8 dB errors", flush=True)
+    # Train on the model's table of this channel
+    print(f"read: read training on the model's {decibels(channel)} dB errors", flush=True)
     begun = spent()
     calibration = model.calibration
     outcome = training.read_train(calibration.tables, calibration.comparator, tables["errors"],
                                   setting.folder / "training")
     cpu["cpu_training_s"] = spent() - begun
+    if plots:
+        training.plot_read(outcome, tables["errors"], plots["training"], caption.text(commit, setting.name, "model"))
+        print(f"read: training trace in {plots['training']}", flush=True)
     codes, trained = trained_codes(model.codes, outcome)
     print(f"read: trained rx_delay_code {codes['delay_code']} (window {trained['window_first']} to "
           f"{trained['window_last']}), vref_code {codes['vref_code']} (edges {trained['vref_low']} and "
@@ -628,7 +713,9 @@ def trained_run(setting, arguments, commit):
     reference = {"codes": model.codes, "delays": tables["strobe_delays"], "levels": tables["vref_levels"],
                  "vpd": model.figures["vpd_v"]}
     step = getattr(arguments, "max_step", None)
-    figures = read(setting, codes, plot=arguments.plot, commit=commit, model=reference, max_step=step and step * 1e-12)
+    eye = plots["eye"] if plots else arguments.plot
+    figures = read(setting, codes, plot=eye, commit=commit, model=reference, max_step=step and step * 1e-12,
+                   channel=channel)
     return {**figures, **trained, **blocks, **cpu}
 
 
@@ -640,7 +727,11 @@ def main():
     parser.add_argument("--codes", type=hand_codes, metavar="N,TRIM,W,VREF,DELAY",
                         help="run the bench at these codes and skip the model, the blocks and the training, for "
                              "development runs; the sign-off figures come from the trained codes")
+    parser.add_argument("--channel", default="8db", choices=list(CHANNELS), help="channel of the read (default 8db)")
     parser.add_argument("--plot", help="write the read eye at the pad to this PNG")
+    parser.add_argument("--plots", metavar="FOLDER",
+                        help="write the pad eye, both channels' error scans from the read model and the training "
+                             "trace into this folder")
     parser.add_argument("--folder", help="hand-run folder (default build/read/CORNER)")
     parser.add_argument("--wscale", type=float, default=1.0, help="wire-load scale of a hand run")
     parser.add_argument("--workers", type=int, default=MODEL_WORKERS, help="read model runs at once")
@@ -656,8 +747,9 @@ def main():
         else:
             print("read: hand codes given, so the read model, the receiver blocks' limits and the training are "
                   "not run", flush=True)
-            figures = read(setting, arguments.codes, plot=arguments.plot, commit=commit,
-                           max_step=arguments.max_step and arguments.max_step * 1e-12)
+            eye = plot_paths(arguments.plots, setting.name)["eye"] if arguments.plots else arguments.plot
+            figures = read(setting, arguments.codes, plot=eye, commit=commit,
+                           max_step=arguments.max_step and arguments.max_step * 1e-12, channel=arguments.channel)
     except (RuntimeError, ValueError) as error:
         print(f"read failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

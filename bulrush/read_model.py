@@ -12,12 +12,12 @@ import time
 from pathlib import Path
 
 import numpy as np
-from scipy.special import erfc
 
 from bulrush import corner as corners
 from bulrush import caption, comparators, dc, measure, model, pda, rx_delay, training, vref
 from bulrush.corner import ROOT, SimulationError
 from bulrush.decks import bias_operating_point
+from bulrush.pda import LARGEST_RATE, bit_error_rate, wrap
 from bulrush.timing import TimingError
 
 UI = pda.UI
@@ -44,14 +44,6 @@ VREF_START_CODE = 36
 CENTRE_ROUNDS = 40
 CENTRE_TOLERANCE_V = 0.05e-3
 
-# Jitter and noise integration of the error rate
-RJ_SPAN = 8.0
-RJ_POINTS = 65
-SMALLEST_RATE = 1e-30
-
-# Cap the rate where the worst-case eye is shut from both sides, because a guessing slicer does no worse
-LARGEST_RATE = 0.5
-
 # Strobe bits beyond the edge record, whose crossings are averaged
 STROBE_TAIL_BITS = 8
 
@@ -66,9 +58,6 @@ SHRINK_STEP = 0.25e-12
 # Limits on the chosen codes' distance from the eye's centre, as for the trained codes on the read bench
 DELAY_ERROR_UI = 0.1
 VREF_ERROR_PCT = 10.0
-
-PLOT_PHASES = 321
-PLOT_LEVELS = 241
 
 
 class ReadModelError(RuntimeError):
@@ -291,11 +280,6 @@ def vref_settling(setting, folder):
 
 # Codes
 
-def wrap(offset, ui=UI):
-    """An offset folded into half a UI either side of zero."""
-    return (np.asarray(offset, dtype=float) + ui / 2) % ui - ui / 2
-
-
 def sample_phases(strobe, delays, amplifier_delay):
     """Sampling instant of each strobe edge at every delay code, referred to the data pad and its bit's launch."""
     return {name: strobe[name] + delays[name] - amplifier_delay for name in EDGE_NAMES}
@@ -316,41 +300,6 @@ def delay_code(phases, target, ui=UI):
 
 
 # Error rate
-
-def q_tail(x):
-    return 0.5 * erfc(np.asarray(x) / math.sqrt(2))
-
-
-def bit_error_rate(eye, levels, phases, noise=pda.NOISE_V_RMS, rj=pda.RJ_S_RMS, dj=pda.DJ_S, ui=UI):
-    """Bit error ratio at each VREF level (rows) and sampling phase (columns).
-
-    Every bit is taken at the worst-case one or zero of the eye, so the rate is an upper estimate,
-    capped at LARGEST_RATE.
-    The sampling instant carries the deterministic jitter as two equal impulses dj apart and the
-    random jitter as a Gaussian, and each level the noise as a Gaussian. A phase is folded into
-    half a UI either side of the eye's middle.
-    """
-    levels = np.atleast_1d(np.asarray(levels, dtype=float))
-    phases = np.atleast_1d(np.asarray(phases, dtype=float))
-    middle = (eye.phase[0] + eye.phase[-1]) / 2
-    phases = middle + wrap(phases - middle, ui)
-
-    # Spread the sampling instant over the jitter
-    spread = np.linspace(-RJ_SPAN, RJ_SPAN, RJ_POINTS)
-    weights = np.exp(-spread ** 2 / 2)
-    weights = np.concatenate((weights, weights)) / (2 * weights.sum())
-    jitter = np.concatenate((spread * rj - dj / 2, spread * rj + dj / 2))
-    instants = phases[:, None] + jitter[None, :]
-    one = np.interp(instants, eye.phase, eye.worst_one)
-    zero = np.interp(instants, eye.phase, eye.worst_zero)
-
-    # Count the misses at each level
-    if noise <= 0:
-        raise pda.PdaError("the noise must be positive")
-    level = levels[:, None, None]
-    misses = 0.5 * (q_tail((one[None] - level) / noise) + q_tail((level - zero[None]) / noise))
-    return np.clip((misses * weights).sum(axis=2), SMALLEST_RATE, LARGEST_RATE)
-
 
 def error_rate(result, vref_code, delay_code, channel=None):
     """Bit error ratio of a VREF code and a strobe delay code, both strobe edges together."""
@@ -623,36 +572,28 @@ def failures(figures):
 # Plot
 
 def plot_scan(result, channel, corner_name, path, run_caption):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     weight, eye, middle = result.eyes[channel]
     tables = result.tables[channel]
     codes = tables["codes"]
-    low, high = float(np.min(eye.worst_zero)), float(np.max(eye.worst_one))
-    phases = middle.phase + np.linspace(-UI / 2, UI / 2, PLOT_PHASES)
-    levels = np.linspace(low, high, PLOT_LEVELS)
-    rates = bit_error_rate(eye, levels, phases)
+    threshold = tables["vref_levels"][codes["vref_code"]]
+    figure, scan, tub = model.draw_scan(eye, middle.phase, threshold, pda.NOISE_V_RMS, pda.RJ_S_RMS, pda.DJ_S,
+                                        "VREF (V)")
+    scan.plot([0.0], [middle.vref], marker="+", color="black", markersize=10, linestyle="none", label="eye centre")
+    scan.axhline(threshold, color="tab:purple", linewidth=0.8, label=f"vref_code {codes['vref_code']}")
 
-    figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
-    shown = axes.contour((phases - middle.phase) / UI, levels, np.log10(rates), levels=[-12, -9, -6, -3],
-                         colors=["tab:blue", "tab:green", "tab:orange", "tab:red"], linewidths=0.9)
-    axes.clabel(shown, fmt=lambda value: f"1e{value:.0f}", fontsize=7)
-    axes.plot([0.0], [middle.vref], marker="+", color="black", markersize=10, label="eye centre")
-    axes.axhline(tables["vref_levels"][codes["vref_code"]], color="tab:purple", linewidth=0.8,
-                 label=f"vref_code {codes['vref_code']}")
+    # Mark both strobe edges at the chosen delay code
     for name, style in (("rise", "--"), ("fall", ":")):
         offset = float(wrap(tables["sample_phases"][name][codes["delay_code"]] - middle.phase)) / UI
-        axes.axvline(offset, color="tab:purple", linewidth=0.8, linestyle=style,
+        scan.axvline(offset, color="tab:purple", linewidth=0.8, linestyle=style,
                      label=f"delay_code {codes['delay_code']}, {name} strobe")
-    axes.set_xlabel("sampling phase from the eye centre (UI)")
-    axes.set_ylabel("VREF (V)")
-    axes.set_title(f"Read error rate, {channel[0]} dB channel, w = {weight}, {corner_name} (model)")
-    axes.legend(loc="lower left", fontsize=7)
+        tub.axvline(offset, color="tab:purple", linewidth=0.8, linestyle=style)
+    scan.legend(loc="lower left", fontsize=7)
+    tub.set_xlabel("sampling phase from the eye centre (UI)")
+    tub.set_title(f"Bathtub at vref_code {codes['vref_code']}", fontsize=9)
+    scan.set_title(f"Read error rate, {channel[0]} dB channel, w = {weight}, {corner_name}\n"
+                   f"{model.assumed(pda.NOISE_V_RMS, pda.RJ_S_RMS, pda.DJ_S)}", fontsize=9)
     caption.draw(figure, run_caption)
     figure.savefig(path)
-    plt.close(figure)
 
 
 def generator(arguments, commit, corner_name):

@@ -421,6 +421,94 @@ def plot(outcome, tables, path, run_caption):
     plt.close(figure)
 
 
+def read_trace_parts(trace):
+    """A read training trace split into the delay sweep's judged rows and the rows after it.
+
+    Each row is [word_clock, delay_code, vref_code, passed], passed None where no code was
+    judged. The sweep is the run of judged rows at the first row's VREF code whose delay codes
+    rise, and the VREF steps are every row after its last."""
+    def whole(value):
+        return isinstance(value, int) and not isinstance(value, bool)
+
+    if not isinstance(trace, (list, tuple)) or not trace:
+        raise TrainingError("the read training trace is empty")
+    for index, row in enumerate(trace):
+        if (not isinstance(row, (list, tuple)) or len(row) != 4 or not all(whole(value) for value in row[:3])
+                or not 0 <= row[1] < CODES or not 0 <= row[2] < CODES
+                or not (row[3] is None or isinstance(row[3], bool))):
+            raise TrainingError(f"read training trace row {index} is not [word_clock, delay_code, vref_code, "
+                                f"passed]: {row!r}")
+    if any(later[0] < earlier[0] for earlier, later in zip(trace, trace[1:])):
+        raise TrainingError("the read training trace goes back in word clocks")
+
+    # Take the sweep up to the first judged row that breaks it
+    sweep, last = [], None
+    for index, row in enumerate(trace):
+        if row[3] is None:
+            continue
+        if row[2] != trace[0][2] or (sweep and row[1] <= sweep[-1][1]):
+            break
+        sweep.append(row)
+        last = index
+    if not sweep:
+        raise TrainingError("the read training trace judges no delay code")
+    return sweep, list(trace[last + 1:])
+
+
+def plot_read(outcome, errors, path, run_caption):
+    """Read training's delay sweep and VREF steps, with the chosen codes."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    if not isinstance(outcome, dict):
+        raise TrainingError("the read training returned no result to plot")
+    sweep, steps = read_trace_parts(outcome.get("trace"))
+    try:
+        delay, vref = int(outcome["rx_delay_code"]), int(outcome["vref_code"])
+        clocks = int(outcome["train_word_clocks"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise TrainingError(f"the read training's result lacks its codes: {error!r}") from None
+    figure, (sweep_axis, vref_axis) = plt.subplots(2, 1, figsize=(6, 4), dpi=100)
+    colours = {True: "tab:green", False: "tab:red"}
+
+    # Plot pass and fail against delay code
+    for passed, label in ((True, "pass"), (False, "fail")):
+        codes = [row[1] for row in sweep if row[3] is passed]
+        sweep_axis.plot(codes, [int(passed)] * len(codes), linestyle="none", marker="o" if passed else "x",
+                        markersize=4, color=colours[passed], label=label)
+    if outcome.get("window_first") is not None and outcome.get("window_last") is not None:
+        sweep_axis.axvspan(outcome["window_first"] - 0.5, outcome["window_last"] + 0.5, color="tab:green", alpha=0.08,
+                           label="window")
+    sweep_axis.axvline(delay, color="tab:purple", linewidth=0.9, label=f"rx_delay_code {delay}")
+    sweep_axis.set_xlim(-1, CODES)
+    sweep_axis.set_ylim(-0.5, 2.0)
+    sweep_axis.set_yticks([0, 1], ["fail", "pass"])
+    sweep_axis.set_xlabel(f"delay code, VREF code {sweep[0][2]}")
+    sweep_axis.legend(loc="upper center", ncol=4, fontsize=7)
+
+    # Plot the VREF code stepped down and up
+    if steps:
+        vref_axis.step([row[0] for row in steps], [row[2] for row in steps], where="post", color="tab:blue",
+                       linewidth=0.8)
+        for passed, label in ((True, "pass"), (False, "fail")):
+            judged = [row for row in steps if row[3] is passed]
+            vref_axis.plot([row[0] for row in judged], [row[2] for row in judged], linestyle="none",
+                           marker="o" if passed else "x", markersize=4, color=colours[passed], label=label)
+    vref_axis.axhline(vref, color="tab:purple", linewidth=0.9, label=f"vref_code {vref}")
+    vref_axis.set_xlabel("word clocks after read_start")
+    vref_axis.set_ylabel("VREF code")
+    vref_axis.legend(loc="upper left", ncol=3, fontsize=7)
+
+    verdict = "done" if outcome.get("done") and not outcome.get("fail") else f"failed, {outcome.get('cause')}"
+    channel = str(errors.get("channel", "")).removesuffix("db")
+    figure.suptitle(f"Read training on the model, {errors.get('corner', '')}, {channel} dB channel, {verdict} "
+                    f"in {clocks} word clocks", fontsize=9)
+    caption.draw(figure, run_caption)
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Bring-up of the lane logic on the model")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS), help="hand-run corner without signoff")

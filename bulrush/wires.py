@@ -61,15 +61,7 @@ BENCHES = {"model": [], "lane": [], "read": ["--workers", "2"]}
 def spec_limits(rows):
     """The limits that the sign-off files' rows set on the table's figures, stretch rows left out:
     for each (source, name), a list of (lowest, highest, corners or None for all)."""
-    shown = {(source, key) for source, key, *_ in FIGURES}
-    limits = {}
-    for row in rows.values():
-        source, _, key = row["figure"].partition(".")
-        if (source, key) not in shown or row.get("stretch") or (row.get("min") is None and row.get("max") is None):
-            continue
-        corners = tuple(row["corners"]) if "corners" in row else None
-        limits.setdefault((source, key), []).append((row.get("min"), row.get("max"), corners))
-    return limits
+    return measure.figure_limits(rows, {(source, key) for source, key, *_ in FIGURES})
 
 
 @functools.cache
@@ -82,14 +74,7 @@ def limits():
 
 def missed_limit(corner, source, key, value):
     """The first limit that a figure misses at this corner, as (lowest, highest), or None."""
-    if value is None:
-        return None
-    for low, high, corners in limits().get((source, key), []):
-        if corners is not None and corner not in corners:
-            continue
-        if (low is not None and value < low) or (high is not None and value > high):
-            return low, high
-    return None
+    return measure.missed_limit(limits(), corner, source, key, value)
 
 
 def misses(corner, source, key, value):
@@ -217,9 +202,8 @@ def missed_figures(results):
             missed = missed_limit(name, source, key, value)
             if missed is None:
                 continue
-            low, high = missed
-            limit = f"{low:g} or more" if high is None else f"{high:g} or less" if low is None else f"{low:g} to {high:g}"
-            found.append(f"{name} at wscale {wscale:g}: {label} {value:.4g} {unit}".rstrip() + f", limit {limit}")
+            found.append(f"{name} at wscale {wscale:g}: {label} {value:.4g} {unit}".rstrip()
+                         + f", limit {measure.limit_text(*missed)}")
     return found
 
 
@@ -262,30 +246,24 @@ def document(results, failed, source, day):
         "locked ones (tt, ss and ff).",
         "",
     ]
-    if failed:
-        lines += ["These runs failed and have no figures:", ""]
-        lines += [f"- {name} at wscale {wscale:g}: {reason}" for (name, wscale), reason in sorted(failed.items())]
-        lines.append("")
     benches, missing = failed_benches(results), missing_figures(results)
-    if benches:
-        lines += ["These benches failed within their runs, and their figures show as failed:", ""]
-        lines += [f"- {text}" for text in benches]
-        lines.append("")
-    if missing:
-        lines += ["These figures are missing from benches that finished:", ""]
-        lines += [f"- {text}" for text in missing]
-        lines.append("")
+    lines += listed("These runs failed and have no figures:",
+                    [f"{name} at wscale {wscale:g}: {reason}" for (name, wscale), reason in sorted(failed.items())])
+    lines += listed("These benches failed within their runs, and their figures show as failed:", benches)
+    lines += listed("These figures are missing from benches that finished:", missing)
     if not (failed or benches or missing):
         lines += ["Every run finished with every figure.", ""]
     missed = missed_figures(results)
-    if missed:
-        lines += ["These figures miss a limit of the specification and are marked (missed) in the table:", ""]
-        lines += [f"- {text}" for text in missed]
-        lines.append("")
-    else:
+    lines += listed("These figures miss a limit of the specification and are marked (missed) in the table:", missed)
+    if not missed:
         lines += ["No figure misses a limit of the specification.", ""]
     lines += [rst_table(["Corner", "Figure", "Normal", "Doubled", "Change"], rows), ""]
     return "\n".join(lines)
+
+
+def listed(introduction, items):
+    """An introducing sentence and a bullet an item, or nothing when there is no item."""
+    return [introduction, "", *(f"- {item}" for item in items), ""] if items else []
 
 
 SOURCE_FILE = "source.txt"

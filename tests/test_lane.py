@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from bulrush import decks, lane, measure
+from bulrush.corner import ROOT
 
 UI = lane.UI
 DELAY = 22e-12
@@ -190,3 +191,23 @@ def test_model_bits_refuse_a_shift_the_pin_could_not_have_had():
         lane.model_bits(2 * lane.HISTORY + 1, 30)
     with pytest.raises(lane.LaneError):
         lane.model_bits(-1, 30)
+
+
+# Channel choice
+
+def test_byte_to_pin_follows_the_line_delay():
+    print("the 3 dB channel's byte-to-pin time, from the two channels' line delays")
+    assert lane.byte_to_pin("8db") == lane.BYTE_TO_PIN
+    assert lane.byte_to_pin("3db") == pytest.approx(2.2e-9 - 1417.2265e-12 + 273.5293e-12, abs=1e-15)
+
+
+def test_deck_takes_its_channel_from_the_front_file():
+    print("the deck instantiates the subcircuit channel three times and names no channel model itself")
+    text = lane.DECK.read_text()
+    body = [line for line in text.split("\n") if not line.startswith("*")]
+    assert sum(line.split()[-1:] == ["channel"] for line in body if line.lower().startswith("xch_")) == 3
+    assert not re.search(r"ch[38]db", "\n".join(body))
+    for channel in lane.CHANNELS:
+        lines = lane.channel_subcircuit(channel).splitlines()
+        assert lines[0] == f".include {ROOT / 'channel' / f'ch{channel}.sp'}"
+        assert lines[1:] == [".subckt channel in out", f"xline in out ch{channel}", ".ends channel"]

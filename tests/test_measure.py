@@ -423,3 +423,18 @@ def test_command_figures_refuses_failed_or_garbled_output(output, returncode, re
     print(f"bench output {output!r}, exit {returncode}")
     with pytest.raises(measure.MeasureError, match=reason):
         measure.command_figures("lane", output, returncode)
+
+
+def test_missed_limit_on_each_side_and_corner():
+    print("a figure under its lowest, over its highest, or outside its corners")
+    limits = {("lane", "bits"): [(254, None, None)], ("lane", "eye_height_mv"): [(60, None, ("ss",))],
+              ("read", "delay_error_ui"): [(None, 0.1, None)]}
+    assert measure.missed_limit(limits, "tt", "lane", "bits", 253) == (254, None)
+    assert measure.missed_limit(limits, "tt", "lane", "bits", 254) is None
+    assert measure.missed_limit(limits, "ff", "read", "delay_error_ui", 0.11) == (None, 0.1)
+    assert measure.missed_limit(limits, "ff", "read", "delay_error_ui", 0.1) is None
+    assert measure.missed_limit(limits, "ss", "lane", "eye_height_mv", 55) == (60, None)
+    assert measure.missed_limit(limits, "tt", "lane", "eye_height_mv", 55) is None
+    assert measure.missed_limit(limits, "tt", "lane", "errors", 5) is None
+    assert [measure.limit_text(254, None), measure.limit_text(None, 0.1), measure.limit_text(45, 55)] == [
+        "254 or more", "0.1 or less", "45 to 55"]

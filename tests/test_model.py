@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bulrush import measure, model
+from bulrush import measure, model, pda
 from bulrush.corner import ROOT
 from bulrush.model import UI, ModelError
 
@@ -172,6 +172,76 @@ def test_failing_step_or_mux_run_reaches_the_caller(tmp_path, monkeypatch, broke
     setting = Corner("tt", 0.7, 25, 1.0, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     with pytest.raises(SimulationError, match=f"{broken} ends at 1.200 ns"):
         model.run(setting, tmp_path)
+
+
+# Margin scan
+
+VREF = 0.525
+
+
+def triangle_eye(peak=0.0, height=50e-3, slope=2e-3 / 1e-12):
+    phases = np.arange(-2 * UI, 2 * UI, 0.25e-12)
+    return pda.Eye(phases, VREF + height - slope * np.abs(phases - peak), VREF - height + slope * np.abs(phases - peak))
+
+
+def scan_result(eye, figures=None):
+    found = pda.margins(eye, VREF)
+    figures = {"noise_mv_rms": 1.0, "rj_ps_rms": 0.5, "dj_ps": 5.0} if figures is None else figures
+    return model.ModelResult({}, figures, {}, {"8db": (3, eye, found)}, {})
+
+
+def test_scan_bathtub_of_flat_eye():
+    phases = np.arange(-UI, UI, 0.25e-12)
+    eye = pda.Eye(phases, np.full(phases.size, VREF + 3e-3), np.full(phases.size, VREF - 3e-3))
+    for noise, sigmas in ((1e-3, 3.0), (2e-3, 1.5)):
+        _, _, tub = model.draw_scan(eye, 0.0, VREF, noise, 0.5e-12, 5e-12, "threshold (V)")
+        offsets, rates = tub.lines[0].get_data()
+        print(f"noise {noise * 1e3:.0f} mV: bathtub {rates.min():.4g} to {rates.max():.4g}")
+        assert offsets[0] == pytest.approx(-0.5) and offsets[-1] == pytest.approx(0.5)
+        assert rates == pytest.approx(0.5 * math.erfc(sigmas / math.sqrt(2)), rel=1e-3)
+
+
+@pytest.mark.parametrize("peak", [12e-12, -12e-12])
+def test_scan_bathtub_lowest_at_the_eye_peak(peak):
+    eye = triangle_eye(peak)
+    _, _, tub = model.draw_scan(eye, 0.0, VREF, 1e-3, 0.5e-12, 5e-12, "threshold (V)")
+    offsets, rates = tub.lines[0].get_data()
+    lowest = offsets[rates <= rates.min() * 1.0001]
+    print(f"eye peak at {peak * 1e12:+.0f} ps, bathtub lowest from {lowest[0]:+.3f} to {lowest[-1]:+.3f} UI")
+    assert lowest.mean() == pytest.approx(peak / UI, abs=0.01)
+    shut = rates[0] if peak > 0 else rates[-1]
+    assert shut == pytest.approx(pda.LARGEST_RATE)
+
+
+def test_scan_plot_writes_png(tmp_path):
+    import matplotlib.image
+
+    path = tmp_path / "write_scan_8db_tt.png"
+    model.plot_scan(scan_result(triangle_eye()), "8db", "tt", VREF, path, "uncommitted tree, corner tt, from the model")
+    image = matplotlib.image.imread(path)
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert image.shape[:2] == (540, 540)
+
+
+@pytest.mark.parametrize("fault", ["channel", "figure", "eye"])
+def test_scan_plot_of_missing_or_garbled_input_fails(tmp_path, fault):
+    eye = triangle_eye()
+    result = scan_result(eye)
+    if fault == "figure":
+        del result.figures["noise_mv_rms"]
+    if fault == "eye":
+        eye.worst_one[100] = float("nan")
+    path = tmp_path / "write_scan.png"
+    with pytest.raises((KeyError, pda.PdaError)):
+        model.plot_scan(result, "3db" if fault == "channel" else "8db", "tt", VREF, path, "caption")
+    assert not path.exists()
+
+
+@pytest.mark.parametrize("workers", ["0", "-2", "two"])
+def test_bad_worker_count_fails(workers):
+    with pytest.raises(SystemExit) as stopped:
+        model.main(["--corner", "ss", "--workers", workers])
+    assert stopped.value.code == 2
 
 
 # Levels held during the operating point of the step and window decks

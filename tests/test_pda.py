@@ -1,5 +1,7 @@
 """Peak distortion analysis tests"""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -190,6 +192,51 @@ def test_margin_garbled_eye_fails():
         pda.margins(Eye(eye.phase, eye.worst_one[:-1], eye.worst_zero), VREF)
     with pytest.raises(PdaError):
         pda.margins(eye, float("nan"))
+
+
+def flat_eye(opening, middle=VREF):
+    phases = np.arange(0.0, 2 * UI, 0.25e-12)
+    return Eye(phases, np.full(phases.size, middle + opening), np.full(phases.size, middle - opening))
+
+
+def q_tail(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def test_error_rate_of_flat_eye():
+    eye = flat_eye(3e-3)
+    rates = pda.bit_error_rate(eye, [VREF, VREF + 1e-3], [UI])
+    assert rates[0, 0] == pytest.approx(q_tail(3.0), rel=1e-3)
+    assert rates[1, 0] == pytest.approx(0.5 * (q_tail(2.0) + q_tail(4.0)), rel=1e-3)
+    doubled = pda.bit_error_rate(eye, [VREF], [UI], noise=2e-3)
+    assert doubled[0, 0] == pytest.approx(q_tail(1.5), rel=1e-3)
+
+
+def test_error_rate_sees_the_jitter():
+    # An eye shut for a window: a phase just outside it fails half the time from the deterministic jitter
+    eye = flat_eye(20e-3)
+    shut = (eye.phase > 70e-12) & (eye.phase < 90e-12)
+    eye.worst_one[shut], eye.worst_zero[shut] = VREF - 20e-3, VREF + 20e-3
+    near = pda.bit_error_rate(eye, [VREF], [70e-12 - 0.5e-12])[0, 0]
+    edge = pda.bit_error_rate(eye, [VREF], [70e-12 + 0.125e-12 - pda.DJ_S / 2])[0, 0]
+    far = pda.bit_error_rate(eye, [VREF], [40e-12])[0, 0]
+    print(f"error rates {near:.4f} near the shut window, {edge:.4f} with its jitter on the edge, {far:.3g} far")
+    assert near == pytest.approx(0.5, rel=1e-3)
+    assert edge == pytest.approx(0.25, abs=0.01)
+    assert far == pda.SMALLEST_RATE
+
+
+def test_error_rate_garbled_input_fails():
+    eye = flat_eye(3e-3)
+    with pytest.raises(PdaError):
+        pda.bit_error_rate(Eye(eye.phase[::-1], eye.worst_one, eye.worst_zero), [VREF], [UI])
+    with pytest.raises(PdaError):
+        pda.bit_error_rate(Eye(eye.phase, eye.worst_one[:-1], eye.worst_zero), [VREF], [UI])
+    with pytest.raises(PdaError):
+        pda.bit_error_rate(eye, [float("nan")], [UI])
+    for noise in (0.0, -1e-3, float("nan")):
+        with pytest.raises(PdaError):
+            pda.bit_error_rate(eye, [VREF], [UI], noise=noise)
 
 
 def test_pattern_waveform_matches_direct_sum():

@@ -310,7 +310,7 @@ def test_vref_drift_of_a_known_ramp():
     vref = 0.5 + 1e-3 * time / (200 * UI)
     span = read.DRIFT_SPAN * UI
     drift = read.vref_drift(time, vref, 10 * UI, 210 * UI)
-    assert drift == pytest.approx(1e-3 * (200 * UI - span) / (200 * UI), rel=1e-3)
+    assert drift == pytest.approx(1e-3 * (200 * UI - span) / (200 * UI), rel=1e-4)
     assert read.vref_drift(time, -vref, 10 * UI, 210 * UI) == pytest.approx(-drift, rel=1e-9)
     with pytest.raises(measure.MeasureError):
         read.vref_drift(time, vref, 10 * UI, 10 * UI + 1.5 * span)
@@ -358,6 +358,82 @@ def test_training_result_without_a_code_fails():
         read.trained_codes(MODEL_CODES, found)
 
 
+# Energy
+
+ENERGY_BITS = 256
+ENERGY_START = 1e-9
+
+# Supply currents in mA as ngspice signs them, and the energy each block's figure must show in
+# mA of one DQ's share
+SUPPLY_MA = {"i(vq_term_dq)": -2.0, "i(vd_amp_dq)": -1.0, "i(vd_slicers)": -0.5, "i(vd_strobe)": -8.0,
+             "i(vq_term_strobe)": -16.0, "i(vq_vref)": -0.8, "i(vd_other_amp)": -7.0, "i(vd_other_slicers)": -3.5}
+SHARE_MA = {"termination": 2.0, "amplifier": 1.0, "slicers": 0.5, "strobe": 3.0, "vref": 0.1}
+
+
+def supply_waves(scale=None):
+    """Each supply's current swinging between 0 and twice its mean once a UI, so whole UIs hold exactly the mean."""
+    time = np.arange(0.0, ENERGY_START + (ENERGY_BITS + 4) * UI, 0.25e-12)
+    swing = 1.0 + np.sin(2 * np.pi * time / UI)
+    waves = {name: value * 1e-3 * swing * (scale or {}).get(name, 1.0) for name, value in SUPPLY_MA.items()}
+    return time, waves
+
+
+def pj_per_bit(milliamps):
+    return VDD * milliamps * 1e-3 * UI * 1e12
+
+
+def energy(waves, time):
+    return read.read_energy(time, waves, VDD, ENERGY_START, ENERGY_START + ENERGY_BITS * UI, ENERGY_BITS)
+
+
+def test_energy_of_known_supply_currents():
+    print("integrating supply currents of known means")
+    time, waves = supply_waves()
+    figures = energy(waves, time)
+    for block, milliamps in SHARE_MA.items():
+        assert figures[f"energy_{block}_pj_per_bit"] == pytest.approx(pj_per_bit(milliamps), rel=1e-4), block
+    assert figures["energy_pj_per_bit"] == pytest.approx(pj_per_bit(sum(SHARE_MA.values())), rel=1e-4)
+    assert figures["energy_other_dq_pj_per_bit"] == pytest.approx(pj_per_bit(1.5), rel=1e-4)
+
+
+@pytest.mark.parametrize("name, block", [("i(vd_strobe)", "strobe"), ("i(vq_term_strobe)", "strobe"),
+                                         ("i(vq_vref)", "vref"), ("i(vd_amp_dq)", "amplifier")])
+def test_shared_blocks_count_an_eighth(name, block):
+    print(f"adding 8 mA to {name}")
+    time, waves = supply_waves()
+    waves[name] = waves[name] - 8e-3
+    figures = energy(waves, time)
+    added = 8.0 / read.PINS if block in ("strobe", "vref") else 8.0
+    assert figures[f"energy_{block}_pj_per_bit"] == pytest.approx(pj_per_bit(SHARE_MA[block] + added), rel=1e-4)
+    others = {key: value for key, value in SHARE_MA.items() if key != block}
+    for other, milliamps in others.items():
+        assert figures[f"energy_{other}_pj_per_bit"] == pytest.approx(pj_per_bit(milliamps), rel=1e-4)
+
+
+@pytest.mark.parametrize("name", read.CURRENTS)
+def test_negated_supply_current_fails(name):
+    print(f"negating {name}")
+    time, waves = supply_waves({name: -1.0})
+    with pytest.raises(measure.MeasureError):
+        energy(waves, time)
+
+
+@pytest.mark.parametrize("case", ["missing", "nan", "short", "text"])
+def test_missing_or_garbled_supply_current_fails(case):
+    print(f"integrating with a {case} i(vq_vref)")
+    time, waves = supply_waves()
+    if case == "missing":
+        del waves["i(vq_vref)"]
+    elif case == "nan":
+        waves["i(vq_vref)"][1000] = np.nan
+    elif case == "short":
+        waves["i(vq_vref)"] = waves["i(vq_vref)"][:-10]
+    else:
+        waves["i(vq_vref)"] = ["a"] * time.size
+    with pytest.raises((measure.MeasureError, ValueError)):
+        energy(waves, time)
+
+
 # Waveform file and deck
 
 def test_garbled_waveform_file_fails(tmp_path):
@@ -391,7 +467,7 @@ def test_deck_uses_only_the_front_file_parameters():
     assert names <= given, f"the deck uses {sorted(names - given)}, which no front file sets"
     assert {"zq_code", "read_weight", "vpd", "other_pad", "tstop", "max_step"} <= names
     saved = re.search(r"^wrdata read\.dat (.*)$", text, re.M)[1].split()
-    assert saved == read.SAVED
+    assert saved == read.SAVED + read.CURRENTS
     assert not re.search(r"(?im)^\.ic\b", text), "the deck's start belongs in read_start.ic"
 
 
@@ -405,8 +481,48 @@ def test_start_deck_matches_the_bench():
     for instance in ("xvref", "xamp_other"):
         started = re.search(rf"(?m)^{instance} (.*)$", text)[1]
         assert started == re.search(rf"(?m)^{instance} (.*)$", bench)[1], f"{instance} differs between the decks"
-    assert re.search(r"(?m)^xamp_dq vref vref amp_dq_p amp_dq_n vdd 0 bq_rx_amp$", text)
-    assert re.search(r"(?m)^xamp_dq pad_dq vref amp_dq_p amp_dq_n vdd 0 bq_rx_amp$", bench)
+    assert re.search(r"(?m)^xamp_dq vref vref amp_dq_p amp_dq_n vdd_amp_dq 0 bq_rx_amp$", text)
+    assert re.search(r"(?m)^xamp_dq pad_dq vref amp_dq_p amp_dq_n vdd_amp_dq 0 bq_rx_amp$", bench)
+    for source in ("vq_vref", "vd_amp_dq", "vd_other_amp"):
+        started = re.search(rf"(?m)^{source} (.*)$", text)[1]
+        assert started == re.search(rf"(?m)^{source} (.*)$", bench)[1], f"{source} differs between the decks"
+
+
+def test_supplies_feed_only_their_own_blocks():
+    print("matching each saved supply with its blocks")
+    text = read.DECK.read_text()
+    blocks = {"vq_term_dq": {"xterm_dq"}, "vq_term_strobe": {"xterm_st", "xterm_sc"}, "vq_vref": {"xvref"},
+              "vd_amp_dq": {"xamp_dq"}, "vd_slicers": {"xslicer_rise", "xslicer_fall"},
+              "vd_strobe": {"xamp_st", "xdelay", "xclocks"}, "vd_other_amp": {"xamp_other"},
+              "vd_other_slicers": {"xslicer7_rise", "xslicer7_fall"}}
+    assert {f"i({source})" for source in blocks} == set(read.CURRENTS)
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    for source, expected in blocks.items():
+        # A supply at vdd to ground, never a sensing source in a signal path
+        net = re.search(rf"(?m)^{source} (\S+) 0 \{{vdd\}}$", text)[1]
+        fed = {fields[0] for fields in instances if net in fields[1:]}
+        assert fed == expected, f"{source} feeds {sorted(fed)}"
+
+
+def test_deck_takes_its_channel_from_the_front_file():
+    print("finding no channel file in the deck")
+    text = read.DECK.read_text()
+    body = [line for line in text.splitlines() if not line.startswith("*")]
+    assert not any("ch8db" in line or "ch3db" in line for line in body)
+    assert sum(bool(re.match(r"^xch_\w+ \S+ \S+ channel$", line)) for line in body) == 3
+    lines = read.channel_subcircuit("3db").splitlines()
+    assert lines[0] == f".include {read.ROOT / 'channel' / 'ch3db.sp'}"
+    assert lines[1:] == [".subckt channel in out", "xline in out ch3db", ".ends channel"]
+
+
+def test_launch_to_pad_follows_the_line_delay():
+    print("moving the launch to pad by the 3 dB channel's shorter line")
+    assert read.launch_to_pad("8db") == read.LAUNCH_TO_PAD
+    assert read.launch_to_pad("3db") == pytest.approx(read.LAUNCH_TO_PAD - (1417.2265e-12 - 273.5293e-12), abs=1e-16)
+    assert read.decibels("3db") == 3 and read.decibels("8db") == 8
+    for name in ("nokit", "6db", ""):
+        with pytest.raises(ValueError):
+            read.launch_to_pad(name)
 
 
 def test_start_nodes_from_the_operating_point():

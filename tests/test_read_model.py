@@ -273,36 +273,6 @@ def test_delay_code_counts_modulo_a_ui():
 
 # Error rate
 
-def flat_eye(opening):
-    phases = np.arange(0.0, 2 * UI, 0.25e-12)
-    return Eye(phases, np.full(phases.size, MIDDLE + opening), np.full(phases.size, MIDDLE - opening))
-
-
-def q_tail(x):
-    return 0.5 * math.erfc(x / math.sqrt(2))
-
-
-def test_error_rate_of_flat_eye():
-    eye = flat_eye(3e-3)
-    rates = read_model.bit_error_rate(eye, [MIDDLE, MIDDLE + 1e-3], [UI])
-    assert rates[0, 0] == pytest.approx(q_tail(3.0), rel=1e-3)
-    assert rates[1, 0] == pytest.approx(0.5 * (q_tail(2.0) + q_tail(4.0)), rel=1e-3)
-
-
-def test_error_rate_sees_the_jitter():
-    # An eye shut for a window: a phase just outside it fails half the time from the deterministic jitter
-    eye = flat_eye(20e-3)
-    shut = (eye.phase > 70e-12) & (eye.phase < 90e-12)
-    eye.worst_one[shut], eye.worst_zero[shut] = MIDDLE - 20e-3, MIDDLE + 20e-3
-    near = read_model.bit_error_rate(eye, [MIDDLE], [70e-12 - 0.5e-12])[0, 0]
-    edge = read_model.bit_error_rate(eye, [MIDDLE], [70e-12 + 0.125e-12 - pda.DJ_S / 2])[0, 0]
-    far = read_model.bit_error_rate(eye, [MIDDLE], [40e-12])[0, 0]
-    print(f"error rates {near:.4f} near the shut window, {edge:.4f} with its jitter on the edge, {far:.3g} far")
-    assert near == pytest.approx(0.5, rel=1e-3)
-    assert edge == pytest.approx(0.25, abs=0.01)
-    assert far == read_model.SMALLEST_RATE
-
-
 def synthetic_result():
     edges = make_edges(single_pole(20e-12))
     eye = read_model.eye_of(edges, 0)
@@ -335,6 +305,26 @@ def test_error_rate_of_codes_out_of_range_fails():
         read_model.error_rate(result, 64, 0)
     with pytest.raises(ReadModelError):
         read_model.error_rate(result, 0, -1)
+
+
+def test_scan_plot_writes_png(tmp_path):
+    import matplotlib.image
+
+    result = synthetic_result()
+    _, _, middle = result.eyes["8db"]
+    tables = result.tables["8db"]
+    tables["codes"] = {"vref_code": read_model.vref_code(tables["vref_levels"], middle.vref),
+                       "delay_code": read_model.delay_code(tables["sample_phases"], middle.phase)}
+    path = tmp_path / "read_scan_8db_tt.png"
+    read_model.plot_scan(result, "8db", "tt", path, "uncommitted tree, corner tt, from the model")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert matplotlib.image.imread(path).shape[:2] == (540, 540)
+
+    # Drop the codes
+    del tables["codes"]
+    with pytest.raises(KeyError):
+        read_model.plot_scan(result, "8db", "tt", tmp_path / "read_scan_none.png", "caption")
+    assert not (tmp_path / "read_scan_none.png").exists()
 
 
 def known_content(rates=None):

@@ -329,3 +329,72 @@ def test_numpy_table_is_handed_over(centred, tmp_path):
     case = {"name": "early", "kind": "read_not_ready", "corner": "tt", "errors": "table", "seed": 1}
     result = training.run_cases({"tt": centred}, [case], tmp_path, {"table": errors})[0]
     assert result["fail"] and result["cause"] == "read_not_ready"
+
+
+# Read training trace plot
+
+def small_trace():
+    """Delay codes 0 to 5 at VREF code 36, passing 2 to 4, then VREF down to 34 and up to 38 at delay code 3."""
+    rows, clock = [], 0
+    for code in range(6):
+        rows += [[clock, code, 36, None], [clock + 20, code, 36, 2 <= code <= 4]]
+        clock += 21
+    for vref, passed in ((36, True), (35, True), (34, False), (37, True), (38, False), (36, None)):
+        rows.append([clock, 3, vref, None])
+        if passed is not None:
+            rows.append([clock + 30, 3, vref, passed])
+        clock += 31
+    return rows
+
+
+def read_outcome(trace):
+    return {"done": True, "fail": False, "cause": "none", "rx_delay_code": 3, "vref_code": 36, "window_first": 2,
+            "window_last": 4, "vref_low": 34, "vref_high": 38, "train_word_clocks": 320, "trace": trace}
+
+
+def test_read_trace_parts_of_a_known_trace():
+    print("splitting a small read training trace")
+    sweep, steps = training.read_trace_parts(small_trace())
+    assert [row[1] for row in sweep] == list(range(6))
+    assert [row[3] for row in sweep] == [False, False, True, True, True, False]
+    judged = [(row[2], row[3]) for row in steps if row[3] is not None]
+    assert judged == [(36, True), (35, True), (34, False), (37, True), (38, False)]
+    assert steps[-1][1:] == [3, 36, None]
+
+
+def test_read_training_plot(tmp_path):
+    print("plotting a small read training trace")
+    path = tmp_path / "read_training_tt.png"
+    training.plot_read(read_outcome(small_trace()), {"corner": "tt", "channel": "3db"}, path,
+                       "commit abc1234, corner tt, from the model")
+    assert path.stat().st_size > 1000
+
+
+def garbled_traces():
+    trace = small_trace()
+    return {
+        "empty": [],
+        "none": None,
+        "short row": [trace[0][:3], *trace[1:]],
+        "text code": [[0, "1", 36, None], *trace[1:]],
+        "number verdict": [trace[0], [20, 0, 36, 1], *trace[2:]],
+        "code 64": [[0, 64, 36, None], *trace[1:]],
+        "clock back": [*trace[:3], [5, 1, 36, True], *trace[4:]],
+        "nothing judged": [row[:3] + [None] for row in trace],
+    }
+
+
+@pytest.mark.parametrize("case", list(garbled_traces()))
+def test_empty_or_garbled_read_trace_fails(case, tmp_path):
+    print(f"plotting a read training trace that is {case}")
+    path = tmp_path / "read_training_tt.png"
+    with pytest.raises(training.TrainingError):
+        training.plot_read(read_outcome(garbled_traces()[case]), {"corner": "tt", "channel": "3db"}, path, "caption")
+    assert not path.exists()
+
+
+def test_read_training_plot_without_codes_fails(tmp_path):
+    outcome = read_outcome(small_trace())
+    del outcome["vref_code"]
+    with pytest.raises(training.TrainingError):
+        training.plot_read(outcome, {"corner": "tt", "channel": "3db"}, tmp_path / "plot.png", "caption")

@@ -324,11 +324,13 @@ corner in about 2 minutes. `make bias`, `make zq`, `make deemph`, `make mismatch
 `make reset`, `make flow` and `make read` run one bench alone, `make read-model` runs the read model with its margin scan, `make read-tables` writes the read model's error tables of both channels at tt, ss and ff into `bench/logic/read_tables` for the logic bench (about 11 minutes on three cores), and `make receiver` runs the four receiver blocks' benches at one corner; the flow needs the OpenROAD flow scripts in
 `$FLOW_HOME` and takes about 28 minutes on two cores. `make mux-timing` finds the 8:4 mux's input
 timing at ss (`CORNER=ff` for fast, about 25 minutes a corner), from which the constraints take
-the output delays of the bytes. Two longer runs stay outside CI and record their results in
+the output delays of the bytes. Three longer runs stay outside CI and record their results in
 `doc/`: `make wires` runs the model, the lane and the read bench at normal and doubled wire loads
 at tt, ss and ff (`doc/wire_loads.rst`), and `make crossed` runs each block's shortest bench, the
 receiver blocks' own benches and the read bench at its trained codes at the four crossed corners
-(`doc/corners.rst`).
+(`doc/corners.rst`). `make package-channel` runs the lane and the read bench on the 3 dB package
+channel at tt, ss and ff, judges their figures against the specification's limits and writes
+`doc/package_channel.rst`.
 
 ## Sign-off
 
