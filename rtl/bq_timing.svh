@@ -7,7 +7,7 @@ localparam int CAL_CLOCKS = 480;
 // Equal synchronised samples for a decision
 localparam int STABLE_CLOCKS = 2;
 
-// Settle, at least twice the slowest VPD start-up (448 clocks at ss)
+// Settle, at least twice the slowest VPD start-up that the bias bench measures
 localparam int SETTLE_CLOCKS = 512;
 
 // ZQ
