@@ -94,6 +94,14 @@ on the way, with its fix, is in `doc/failures.rst`.
 The plots in `doc/` come from `make -j4 plots` in a clean clone of 833504e, each named in its
 caption, and the datasheet shows them.
 
+The release run, `signoff run signoff/bulrush.toml --release` on 0715500 in a clean clone with an
+empty HOME, took 22 min 42 s, gave every figure of the CI run above again, and ended with this last
+line:
+
+```
+SIGNOFF PASS bulrush: 3 passed; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
 `.ci/run` on 833504e took 24 min 13 s, within the 30-minute aim, and 8,735 CPU-s of the machine's
 8 cores (146 CPU-minutes, 6.0 cores busy on average, 5.2 CPU-s of steal). Its phases were 23 s of
 set-up, 136 s of unit tests (1085 passed), 1154 s of specification benches and 138 s of faults.
