@@ -26,13 +26,14 @@ def trim_parameters(code):
     return {f"trim_b{index}": bit for index, bit in enumerate(trim_bits(code))}
 
 
-def front_file(setting, title, parameters, body, initial=None):
-    """The few lines in front of a body deck: models, cells, parameters and initial conditions."""
+def front_file(setting, title, parameters, body, initial=None, before_body=()):
+    """The few lines in front of a body deck: models, cells, parameters, initial conditions and any
+    lines that the body needs defined, such as its channel."""
     lines = [title, f".include {setting.header}", f".include {setting.netlist}"]
     lines += [f".param {name}={value}" for name, value in parameters.items()]
     if initial:
         lines.append(f".include {initial}")
-    lines += [f".include {body}", ".end"]
+    lines += [*before_body, f".include {body}", ".end"]
     return "\n".join(lines) + "\n"
 
 

@@ -183,9 +183,8 @@ def lane(setting, codes, model=None, deck=DECK, plot=None, commit=caption.UNCOMM
                   "treset": f"{RESET_RELEASE * 1e12:.3f}p", "tdelay": f"{tdelay * 1e12:.3f}p",
                   "tstop": f"{tstop * 1e12:.3f}p", "max_step": f"{max_step * 1e12:.3f}p"}
     run_deck = folder / "lane_run.sp"
-    front = front_file(setting, f"* Lane at {setting.name}, {decibels(channel)} dB channel", parameters, deck, initial)
-    body = f".include {deck}\n"
-    run_deck.write_text(front.replace(body, channel_subcircuit(channel) + body))
+    run_deck.write_text(front_file(setting, f"* Lane at {setting.name}, {decibels(channel)} dB channel", parameters, deck,
+                                   initial, channel_subcircuit(channel).splitlines()))
     print(f"lane: transient to {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI), maximum step {max_step * 1e12:g} ps",
           flush=True)
     started = clock.monotonic()

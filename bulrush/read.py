@@ -498,10 +498,8 @@ def read(setting, codes, deck=DECK, plot=None, commit=caption.UNCOMMITTED, model
                   "other_pad": f"{other_pad:.6g}", "tstop": f"{tstop * 1e12:.3f}p",
                   "max_step": f"{max_step * 1e12:.3f}p"}
     run_deck = folder / "read_run.sp"
-    front = front_file(setting, f"* Read bench at {setting.name}, {decibels(channel)} dB channel", parameters, deck,
-                       START)
-    body = f".include {deck}\n"
-    run_deck.write_text(front.replace(body, channel_subcircuit(channel) + body))
+    run_deck.write_text(front_file(setting, f"* Read bench at {setting.name}, {decibels(channel)} dB channel", parameters,
+                                   deck, START, channel_subcircuit(channel).splitlines()))
     print(f"read: transient to {tstop * 1e9:.2f} ns ({tstop / UI:.0f} UI), compare from {settle * 1e9:.2f} ns, "
           f"maximum step {max_step * 1e12:g} ps", flush=True)
     started = clock.monotonic()
