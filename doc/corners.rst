@@ -256,7 +256,8 @@ which ``make crossed`` does not run, were run by hand at ``ss_cold`` (below).
    * - deemph
      - all four
      - met
-     - 0.0004 to 0.0006 dB at weight 0, 7.94 to 8.85 dB at the top, largest step 1.06 to 1.30 dB
+     - 0.0004 to 0.0006 dB at weight 0, 7.94 to 8.85 dB at the top, largest step 1.06 to 1.30 dB,
+       counted up to the first weight past 6 dB
 
 At ``ss_rfast`` the falling edge at the DRAM pin is 15% faster than the rising one (fall/rise
 0.852) and the eye crosses 4.3 mV above VREF, the widest imbalance of the crossings. No row sets

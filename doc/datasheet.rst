@@ -478,6 +478,11 @@ Bring-up calibrates the bias and the drivers. Do the following in this order:
 6. To check the link, write 0x06 to control, so that every DQ sends PRBS7, and read the lock
    (0x0E) and error counts (0x10 onwards) of the words that return on ``check_word``.
 
+The ZQ code and trim hold the impedance within 45 to 55 ohm only near the die temperature and
+supplies at which bring-up ran, and a code found at one end of the temperature range fails that
+limit at the other, so run bring-up again after the temperature or the supplies have moved. The
+zq bench calibrates and measures at the same corner, so no figure here is of a held code.
+
 The three steps are these.
 
 Trim
@@ -1300,9 +1305,9 @@ the code found. The deemph bench drives 50 ohm at the calibrated code and sweeps
      - 9.119
 
 Weights 14 and 15 are clamped to 13 at n = 40. At weight 0 the de-emphasis is 0.0004 dB, 6 dB is
-first passed at weight 11, the largest is 8.70 dB and the largest step is 0.89 dB. The
-specification's limits at ss are 0.1 dB or less at weight 0, 6 dB or more, and steps of 2 dB or
-less.
+first passed at weight 11, the largest is 8.70 dB, and the largest step is 0.89 dB up to weight 11
+and 1.14 dB over every weight (12 to 13). The specification's limits at ss are 0.1 dB or less at
+weight 0, 6 dB or more, and steps of 2 dB or less.
 
 Mismatch and offsets
 ~~~~~~~~~~~~~~~~~~~~
@@ -1643,7 +1648,7 @@ and row.
      - ``ff_hot_low``, ``ss_cold``
      - 45 to 55 ohm
    * - De-emphasis
-     - 7.94 dB at the top, largest step 1.30 dB
+     - 7.94 dB at the top, largest step 1.30 dB, counted up to the first weight past 6 dB
      -
      - 6 dB or more, 2 dB or less
    * - Bias

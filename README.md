@@ -63,7 +63,7 @@ their corner and compare 256 bits after the first settled one, which proves no l
 | Writes: energy per bit of one DQ (pJ) | 0.263 | 0.239 | 0.290 | 0.8 or less at tt | schematic, lane |
 | Pull-up and pull-down after calibration (ohm) | 50.1, 50.1 | 49.7, 49.5 | 49.9, 50.0 | 45 to 55 | schematic, zq |
 | Pull-up to pull-down mismatch, 20 seeds, trimmed and untrimmed (%) | 1.14, 4.79 | | | 6 or less (untrimmed: stretch) | schematic, mismatch |
-| De-emphasis at weight 0, largest, largest step (dB) | | 0.0004, 8.70, 0.89 | | 0.1 or less, 6 or more, 2 or less | schematic, deemph |
+| De-emphasis at weight 0, largest, largest step (dB) | | 0.0004, 8.70, 0.89 up to 6 dB and 1.14 over every weight | | 0.1 or less, 6 or more, 2 or less | schematic, deemph |
 | Bring-up time (word clocks) | 1160 | 1160 | 1160 | 4096 or less (stretch) | logic on the model |
 | Reads, 8 dB: trained strobe delay and VREF codes | 30, 36 | 50, 37 | 46, 36 | | logic on the read model |
 | Reads, 8 dB: PRBS7 errors in bits compared | 0 in 256 | 0 in 256 | 0 in 256 | 0, 254 bits or more | schematic, read |
