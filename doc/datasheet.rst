@@ -480,8 +480,9 @@ Bring-up calibrates the bias and the drivers. Do the following in this order:
 
 The ZQ code and trim hold the impedance within 45 to 55 ohm only near the die temperature and
 supplies at which bring-up ran, and a code found at one end of the temperature range fails that
-limit at the other, so run bring-up again after the temperature or the supplies have moved. The
-zq bench calibrates and measures at the same corner, so no figure here is of a held code.
+limit at the other, so run bring-up again after the temperature or the supplies have moved. No
+run of this project holds a code across conditions: the zq bench calibrates and measures at the
+same corner.
 
 The three steps are these.
 
